@@ -1,0 +1,50 @@
+# FOGEL build and test
+
+PYTHON_BASE ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CONFIG := signoff/fogel.toml
+CORNERS := tt ss ff
+
+.PHONY: all loop test pytest signoff osc model pfd-window tables plots clean
+
+all: test
+
+# Python environment
+$(VENV)/ready: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Closed loop on transistors at tt
+loop: $(VENV)/ready
+	signoff sim $(CONFIG) loop --corner tt
+
+# Unit tests, then the whole sign-off run
+test: pytest signoff
+
+pytest: $(VENV)/ready
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(VENV)/ready
+	signoff run $(CONFIG)
+
+# Single benches while designing
+osc model: $(VENV)/ready
+	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
+
+# Lock window of the detector at every corner
+pfd-window:
+	for corner in $(CORNERS); do signoff sim $(CONFIG) pfd --corner $$corner || exit 1; done
+
+# Plots for the documentation, from the benches at tt
+plots: $(VENV)/ready
+	signoff sim $(CONFIG) osc --corner tt
+	cp build/signoff/fogel.sim.osc/spec/osc/tt/osc_tuning.png doc/plots/
+	signoff sim $(CONFIG) loop --corner tt
+	cp build/signoff/fogel.sim.loop/spec/loop/tt/loop_lock.png doc/plots/
+
+include make/tables.mk
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+# FOGEL phase-domain model

@@ -1,0 +1,15 @@
+# Bias current over temperature
+
+The bias is a constant-gm beta multiplier, so its current goes as the inverse of the NMOS mobility and of the resistance squared. At the three sign-off corners these effects cancel, because ss is hot with high R and ff is cold with low R, and every output stays within 20.10 to 21.20 uA. Temperature alone does not cancel, and the crossings show it.
+
+| Run of benches/bias.sp (dev copy, before the 10 fF gate wire load) | bias_ib_ua | bias_ib_min_ua | bias_ib_max_ua | power (uW) |
+|---|---|---|---|---|
+| tt, -40 C | 15.49 | 15.46 | 15.51 | not read |
+| tt, 27 C | 20.14 | 20.10 | 20.18 | 328 |
+| tt, 125 C | 26.84 | 26.75 | 26.92 | not read |
+| ss, -40 C, 1.71 V, high R | 12.67 | 12.65 | 12.69 | 196 |
+| ff, 125 C, 1.71 V, low R | 35.47 | 35.28 | 35.60 | 548 |
+
+The bias starts at both crossings, and enable brings it up in 18 ns (ss, -40 C) and 17 ns (ff, 125 C). At ss and -40 C the output never reaches 18 uA, so `bias_start_us` fails there by design of the measure.
+
+This is open. If a receiving block needs a current that holds over temperature rather than a constant gm, a Vgs/R branch with a negative temperature coefficient can be summed into the mirrors, at the cost of a wider spread at the sign-off corners. The blocks that mirror `ibias` into a bias that must be flat (the oscillator's supply device, the CML tails) should be checked against 12.7 and 35.5 uA before that choice is made.
