@@ -25,6 +25,7 @@ PHASE_STEP = 0.5e-9
 LOOP_TIME = 1.2e-6
 STEPS_PER_CYCLE = 50
 SETTLED_CYCLES = 20
+RESET_RELEASE = 8e-9
 VTUNE_WINDOW = (0.4, 1.3)
 VTUNE_POINTS = (0.4, 0.85, 1.3)
 
@@ -244,8 +245,8 @@ vsensed vdd vddd 0
 * static codes from the model's search
 {sources}
 
-* divider reset, released once the oscillator has started
-vrst rst 0 pwl(0 {{vdd}} 3n {{vdd}} 3.1n 0)
+* divider reset, released once the oscillator has settled
+vrst rst 0 pwl(0 {{vdd}} {RESET_RELEASE:.4e} {{vdd}} {RESET_RELEASE + 100e-12:.4e} 0)
 
 * reference through 50 ohm with 100 ps edges
 vref refsource 0 pulse(0 {{vdd}} {reference_delay:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})
@@ -253,11 +254,12 @@ rref refsource ref_in 50
 
 xpll vdda vddd 0 ref_in en mode bank0 bank1 bank2 trim0 trim1 trim2 trim3 preset hold rst clk_p clk_n vtune div up dn early pll
 
-* start at the lock vtune, with a kick to the tank
+* start at the lock vtune with the detector cleared, and kick the tank
 .ic v(vtune)={vtune:.4f} v(xpll.pump)={vtune:.4f} v(xpll.xlpf.zero)={vtune:.4f}
+.ic v(xpll.xpfd.up_q)=0 v(xpll.xpfd.dn_q)=0
 ikick 0 xpll.xosc.a_p pwl(0 0 0.2n 0 0.25n 5m 0.3n 0)
 
-.option method=trap klu bypass=1
+.option method=trap klu bypass=1 noopiter
 .control
 set num_threads=1
 save v(ref_in) v(div) v(vtune) v(clk_p) v(clk_n) i(vsensea) i(vsensed)
@@ -287,21 +289,27 @@ def loop_bench(header, netlist, folder, vdd, rows):
     run_ngspice(folder, "loop_probe", loop_deck(header, netlist, vdd, row, probe_stop, probe_stop, "loop_probe"))
     waves = read_loop(folder, "loop_probe")
     edges = measure.crossings(waves["time"], waves["div"], vdd / 2, "rise")
-    edges = edges[edges > 5e-9]
+    edges = edges[edges > RESET_RELEASE]
     if edges.size == 0:
         raise BenchError("the divider gave no edge in the probe run")
     first = float(edges[0])
 
-    # put the reference edge ahead of the divided one, so the divided clock lags by the step
+    # put the reference edge ahead of the first divided edge after reset, so the divided clock lags by the step
     delay = first - PHASE_STEP - 50e-12
-    while delay < 0:
-        delay += period
+    if delay < RESET_RELEASE - 1e-9:
+        raise BenchError(f"the first divided edge at {first * 1e9:.2f} ns leaves no room for the reference edge")
     say(f"first divided edge at {first * 1e9:.3f} ns, reference delayed to {delay * 1e9:.3f} ns")
 
     say("running the closed loop on transistors")
     before = children_cpu()
     run_ngspice(folder, "loop", loop_deck(header, netlist, vdd, row, delay, delay + LOOP_TIME, "loop"))
     cpu = children_cpu() - before
+    analyse_loop(folder, vdd, row, cpu)
+
+
+def analyse_loop(folder, vdd, row, cpu):
+    """Lock error, agreement with the model, power and duty cycle of a finished loop run."""
+    period = 1 / row["fref"]
     waves = read_loop(folder, "loop")
 
     times, errors = measure.phase_error_trajectory(waves["time"], waves["ref"], waves["div"], vdd / 2)
@@ -316,7 +324,7 @@ def loop_bench(header, netlist, folder, vdd, rows):
     step_error = measure.trajectory_difference(times, errors, model_times, np.asarray(model.errors), PHASE_STEP)
 
     window = waves["time"] > waves["time"][-1] - 200e-9
-    current = -(waves["ia"][window] + waves["id"][window])
+    current = waves["ia"][window] + waves["id"][window]
     power = measure.average_power(waves["time"][window], current, np.full(current.size, vdd))
     duty = measure.duty_cycle(waves["time"], waves["clk_p"] - waves["clk_n"], 0.0, start=waves["time"][-1] - 50e-9)
 

@@ -45,11 +45,11 @@ xmwt3 pcx trim3 sdt3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32
 * mirror to the up side
 * Each replica branch carries a dummy switch so its cascode source sits where the pump's does.
 xmp2 p2z pcy vdda vdda sky130_fd_pr__pfet_01v8_lvt l=2 w=80 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16  $ 0.74 uA/um at code 15, L 2 for output resistance
-xmp2s p2s vss p2z vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 1/16 of msuo
+xmp2s p2s vss p2z vdda sky130_fd_pr__pfet_01v8 l=0.15 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 1/16 of msuo
 xmp2c pcy pcx p2s vdda sky130_fd_pr__pfet_01v8_lvt l=0.5 w=60 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16  $ 1/16 of mpco, 0.8 uA/um
 xrp pcy pcx vss sky130_fd_pr__res_high_po w=1.41 l=12  $ 3.0 kohm, 0.14 V of cascode margin at code 8
 xmp3 p3z pcy vdda vdda sky130_fd_pr__pfet_01v8_lvt l=2 w=80 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16  $ 1:1 copy of mp2 for the down side
-xmp3s p3s vss p3z vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ copy of mp2s
+xmp3s p3s vss p3z vdda sky130_fd_pr__pfet_01v8 l=0.15 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ copy of mp2s
 xmp3c cx pcx p3s vdda sky130_fd_pr__pfet_01v8_lvt l=0.5 w=60 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16  $ copy of mp2c
 
 * mirror to the down side
@@ -66,8 +66,8 @@ xmn dnz cy vss vss sky130_fd_pr__nfet_01v8 l=1 w=320 nf=16 ad=46.4 as=52.2 pd=32
 * The switches sit between each source and a pair of cascodes, so the switched nodes stay at a
 * fixed voltage while out moves. With the switches at the cascode drains, their node followed out
 * during a pulse and was then emptied into dump, which cost 30% of the charge of a 1 ns pulse.
-xmsuo uco gu_o upz vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=80 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16  $ source sits near 1.5 V, so Vsg is 1.5 V and the drop is small
-xmsud ucd gu_d upz vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=80 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16  $ matches msuo
+xmsuo uco gu_o upz vdda sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16  $ minimum L for a fifth of the lvt gate area, 70 mV drop at ss
+xmsud ucd gu_d upz vdda sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16  $ matches msuo
 xmpco out pcx uco vdda sky130_fd_pr__pfet_01v8_lvt l=0.5 w=960 nf=24 ad=139.2 as=150.8 pd=966.96 ps=1047.54  $ 0.8 uA/um, half of 1920 um to limit the drain load on out
 xmpcd dump pcx ucd vdda sky130_fd_pr__pfet_01v8_lvt l=0.5 w=960 nf=24 ad=139.2 as=150.8 pd=966.96 ps=1047.54  $ matches mpco
 xmsdo dco gd_o dnz vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ 25 ohm with Vgs 1.5 V
@@ -100,22 +100,24 @@ xmpre2 presetb preset vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as
 
 * drive the up switches
 * Hold and preset force both switches onto dump, so the sources keep running and out floats.
-* gu_o is built from up and gu_d from upb, through matched three-stage paths.
+* gu_o is built from up and gu_d from upb, through three-stage paths.
+* The pull-up on gu_d (mub7) is kept weak so the dump switch opens late. Each UP pulse otherwise
+* carried about 27 fC more than a DN pulse of the same width (tt), an offset of 35 ps in lock.
 xmua1 ua1 up vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ W 1 inverter, 5 fF at the port
 xmua2 ua1 up vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ W 1 inverter, 5 fF at the port
 xmua3 uan park vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ series pair, acts as W 2
 xmua4 ua2 ua1 uan vdda sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ series pair, acts as W 2
 xmua5 ua2 ua1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ W 2 stage into 55 fF
 xmua6 ua2 park vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ park pull-down
-xmua7 gu_o ua2 vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16  $ W 12, 250 fF switch gate in about 50 ps
-xmua8 gu_o ua2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ W 12, 250 fF switch gate in about 50 ps
+xmua7 gu_o ua2 vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16  $ W 12 into the 70 fF switch gate
+xmua8 gu_o ua2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ W 12 into the 70 fF switch gate
 xmub1 ub1 upb vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ W 1 inverter, 5 fF at the port
 xmub2 ub1 upb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ W 1 inverter, 5 fF at the port
 xmub3 ub2 ub1 vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W 2 stage into 55 fF
 xmub4 ub2 parkb vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ park pull-up
 xmub5 ub2 ub1 ubn vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series pair, acts as W 2
 xmub6 ubn parkb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series pair, acts as W 2
-xmub7 gu_d ub2 vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16  $ same as mua7
+xmub7 gu_d ub2 vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W 2 pull-up, UP and DN pulse charge within 3.3 fC at tt and ff
 xmub8 gu_d ub2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ same as mua8
 
 * drive the down switches

@@ -10,8 +10,10 @@ xupff ref_clk vddd reset_b vss vss vddd vddd up_q sky130_fd_sc_hd__dfrtp_1
 xdnff div_clk vddd reset_b vss vss vddd vddd dn_q sky130_fd_sc_hd__dfrtp_1
 
 * reset both flip-flops
-* The reset is taken from the output pins, so both outputs have reached full swing before it starts.
-xrstnand up dn vss vss vddd vddd rst_nand sky130_fd_sc_hd__nand2_1
+* The reset is taken from the flip-flop outputs, ahead of the output drivers, because every
+* picosecond of overlap turns the pump's up/dn mismatch into phase offset. The clkbuf_1 stays,
+* as without it a 20 ps error reaches the pins 6 ps too wide.
+xrstnand up_q dn_q vss vss vddd vddd rst_nand sky130_fd_sc_hd__nand2_1
 xrstdly rst_nand vss vss vddd vddd reset_b sky130_fd_sc_hd__clkbuf_1
 cwire_reset reset_b vss 3f $ wire 30 um
 

@@ -74,3 +74,36 @@ that shows each.
      - minor
      - The transistor loop starts from 0.5 ns and runs 1.2 us, and its CPU time is stated.
      - The ``loop`` bench prints ``cpu_s``, and the README gives it per corner.
+   * - 10
+     - The varactors load vtune with more than C3. The plan's filter assumed 0.4 pF there, and the oscillator
+       bench measures 1.09 pF at rest and 0.92 pF while oscillating (band 8, tt). With that load the plan's
+       third pole falls and the margin drops towards 42 degrees in the worst ss case, while a model that lists
+       only the filter values would not see it.
+     - blocks phase_margin
+     - The model bench measures the capacitance at vtune in the same run and adds it to C3. R3, C3 and C2 were
+       resized to 1.0 kohm, 0.2 pF and 1.0 pF to hold the margin with that load.
+     - phase_margin at every corner, from the ``model`` bench with the measured load.
+   * - 11
+     - A correct band search can end with a count up to 3 counts from the target, so a threshold of half a band
+       step (1.6 counts) sets the calibration error while the loop locks. Found by arithmetic, since the logic is
+       not built.
+     - blocks logic_bench
+     - The error is set only at a miss of 4 counts or more. A target outside every band still misses by at least
+       4.8 counts. The rule is in the logic page of the documentation.
+     - Logic bench with targets 3 counts from a correct result. Not built yet, so pending.
+   * - 12
+     - The monitor's two-byte count can be read torn across a window boundary, so a healthy 1023 or 1024 reads as
+       1279 or 768. Found by arithmetic, since the logic is not built.
+     - risks the self-test
+     - Reading the low byte copies the high bits of the same count into a holding register, which the high byte
+       returns. The read order is in the register table.
+     - Logic bench with a window ending between the two reads. Not built yet, so pending.
+   * - 13
+     - The plan gave ``osc_core`` one node pair per core, so wired by name the switching pairs would sit on the
+       coils' outer ends and the series resonance that sets the design apart would be lost without any binding
+       row noticing.
+     - risks the oscillator's technique
+     - ``osc_core`` has separate ports for the four inner taps (ta_p, ta_n, tb_p, tb_n), which carry the switching
+       pairs. The varactors stay on the outer ends.
+     - Own row series_resonance_taps: the ``osc`` bench prints the tap-to-tank swing ratio, 0.76 at tt, which
+       would read 1 with the pairs on the outer ends.

@@ -56,6 +56,7 @@ xlpf out vtune 0 lpf
 cvaractor vtune 0 0.8p
 
 * hold out at vtune
+* The source holds out, so the filter draws no net charge once the deck has settled.
 vout out 0 {vtune}
 
 .option method=trap
@@ -176,8 +177,8 @@ def main():
     # run one deck a vtune
     def one(vtune):
         print(f"pfd_cp_gain: vtune {vtune:.2f} V running", flush=True)
-        charges = run(folder, f"gain_{vtune:.2f}".replace(".", "p"), build(header, netlists, vtune, args.errors, args.step),
-                      args.errors)
+        name = f"gain_{vtune:.2f}".replace(".", "p")
+        charges = run(folder, name, build(header, netlists, vtune, args.errors, args.step), args.errors)
         print(f"pfd_cp_gain: vtune {vtune:.2f} V done", flush=True)
         return vtune, charges
 
@@ -198,7 +199,8 @@ def main():
         worst_offset = max(worst_offset, abs(offset))
         worst_gain = max([worst_gain] + [abs(gain - 1) for gain in gains if gain == gain])
         row = "".join(f"{gain:7.3f}" for gain in gains)
-        print(f"pfd_cp_gain: {vtune:5.2f}  {icp * 1e6:7.1f}  {charges[0.0] * 1e15:6.2f}  {offset:10.2f}"
+        still = charges.get(0.0, float("nan"))
+        print(f"pfd_cp_gain: {vtune:5.2f}  {icp * 1e6:7.1f}  {still * 1e15:6.2f}  {offset:10.2f}"
               f"              {row}")
     print(f"static_offset_ps = {worst_offset:.2f}")
     print(f"gain_error_pct = {worst_gain * 100:.2f}")

@@ -19,6 +19,25 @@ beta-multiplier bias with start-up ─▶ every analog block
 
 RESULTS_TABLE
 
+## How it works
+
+The reference passes through the detector's input buffer to a tristate phase-frequency detector built of kit
+flip-flops, whose reset is delayed to close the dead zone. A current-steering charge pump with a replica amplifier
+drives a third-order passive filter of res_high_po and cap_mim_m3_1. The pump's unit current is set by a fraction
+of the supply across a resistor of R1's kind, so the product Icp R1, and with it the loop bandwidth, moves only
+with the supply. A 4-bit trim sets Icp = I0 (1 + code/16) for each band. The filter drives vtune, which tunes
+MOS varactors that are AC-coupled to the tank's outer ends.
+
+The oscillator's switching pairs sit on the coils' inner taps and the tank capacitance on the outer ends, so the
+devices' capacitance, which moves with the supply, loads a higher-order resonance rather than the fundamental.
+Ground-isolating resistors and long channels hold down flicker upconversion. Core A feeds a CML tap buffer, and a
+dummy on core B keeps the loads equal. A CML divide-by-2, a CML-to-CMOS converter and four TSPC stages divide by
+32, and a second converter drives the serializer's input load (per side, the inputs of two
+sky130_fd_sc_hd__clkinv_8 and 30 fF of wire).
+
+The band is chosen by a binary search over {mode, bank} that counts the divided clock. The control logic that runs
+it is not built yet, and the rules that it must keep are written down in the Control logic page of the documentation.
+
 ## Getting started
 
 You need the tools of this machine (ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3.11) and the project's

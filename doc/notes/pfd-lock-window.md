@@ -2,7 +2,7 @@
 
 ## Detector
 
-The pfd contains two dfrtp_1 flip-flops with D tied high, clocked by ref and div through clkbuf_2 input buffers. The reset is a nand2 of the up and dn output pins followed by one clkbuf_1. Because the reset is taken from the pins, both outputs have crossed mid-rail before the reset starts, and the reset delay then holds them at full swing while the pump switches settle.
+The pfd contains two dfrtp_1 flip-flops with D tied high, clocked by ref and div through clkbuf_2 input buffers. The reset is a nand2 of the two flip-flop outputs followed by one clkbuf_1. It is taken ahead of the output drivers because the overlap of up and dn in lock multiplies the pump's up/dn mismatch into phase offset. Even so, both pins reach full swing at every corner, including with a 20 ps error (see `dead_zone_ps` below).
 
 Each output pair is driven by clkinv_4 cells into the pump's switch gates (about 20 fF each). The true output (up, dn) goes through a clkinv_1 and a clkinv_4. The complement (upb, dnb) goes through an always-on transmission gate and a clkinv_4, so both paths have the same number of stages. The gate's NMOS is drawn 0.3 um long so its falling edge keeps pace with the clkinv_1.
 
@@ -22,10 +22,12 @@ These figures come from benches/pfd.sp, run by hand as dev copies that include t
 | early_lag_0p3 | 0 | 0 | 0 |
 | early_lead_0p7 | 1 | 1 | 1 |
 | early_lag_0p7 | 1 | 1 | 1 |
-| reset_pulse_ps | 431.3 | 607.5 | 330.0 |
-| dead_zone_ps | -1.15 | -0.81 | -0.94 |
+| reset_pulse_ps | 270.0 | 371.3 | 202.5 |
+| dead_zone_ps | -4.85 | -4.64 | -4.65 |
 
-`dead_zone_ps` is 20 ps minus the net (up - dn) pulse area, in ps at full swing, over one cycle with div lagging by 20 ps. A value near zero means that the whole error reaches the pins. Both outputs reach full swing in that cycle at every corner.
+`dead_zone_ps` is 20 ps minus the net (up - dn) pulse area, in ps at full swing, over one cycle with div lagging by 20 ps. A value near zero means that the whole error reaches the pins, and a negative value means that slightly more than the error does. It must stay between -5 and 5, so note that the margin is thin at all three corners. With the reset taken from the pins, as in the first cut, the reset pulse was 431.3, 607.5 and 330.0 ps and `dead_zone_ps` was -1.15, -0.81 and -0.94.
+
+The figures below, the runs at the crossings and the threshold sweep were all made with the reset taken from the pins. The output drivers and the sampling chain have not changed since, but the supply current and the reset pulses at the crossings will have moved.
 
 The same dev runs also measured the output alignment and the supply current at zero error.
 
@@ -56,5 +58,7 @@ The window therefore keeps at least 100 ps of margin to both 0.3 and 0.7 ns at e
 On the first cut the delay chain was a dlygate4sd3_1 alone. At ff the threshold fell between 0.25 and 0.30 ns, so `early` was 1 at both signs of a 0.3 ns error (benches/pfd.sp at ff). The threshold sits close to the chain's own delay, and at ff the dlygate4sd3_1 gives only 287 ps. Adding the clkdlybuf4s25_1 moved the threshold to the values above.
 
 The first cut also had two clkbuf_1 cells in the reset, which gave reset pulses of 472 ps at tt, 660 ps at ss and 349 ps at ff. One was removed, because the pin feedback already guarantees full swing and the dead zone stayed closed without it.
+
+When the reset was moved to the flip-flop outputs, the remaining clkbuf_1 was first removed as well. The reset pulse fell to 247.5 ps at tt, but a 20 ps error then reached the pins about 6 ps too wide (`dead_zone_ps` -6.16 at tt, -5.69 at ss and -6.05 at ff), so the clkbuf_1 was put back. An or2_1 on the clkinv_1 outputs in its place gave a reset pulse of 491 ps at tt and was dropped.
 
 With a minimum-length NMOS in the transmission gate, upb rose 22 ps ahead of the falling up at tt and 24 ps at ss. The 0.3 um gate brought this within 8 ps at all three corners.

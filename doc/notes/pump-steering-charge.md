@@ -15,4 +15,4 @@ Single-sided pulses measured at tt, code 8, with the inputs driven through a sky
 
 Into the loop filter from 0.85 V, the UP error was -0.4% at 0.5 ns and -6.8% at 1 ns, against -30% before the change. A 2 ns pulse lifts out above the top of the vtune window and loses 31%.
 
-Note that the short-pulse excess and the down-side deficit are still open. They come from the cascode source nodes, which discharge through their cascodes when the switch opens and must be recharged at the next pulse.
+These single-sided figures were taken with the 80 um lvt UP switches and have not been repeated since. The short-pulse excess comes from the cascode source nodes, which discharge through their cascodes when the switch opens and are recharged through the steering pair at the next pulse. In lock it showed up as 21.5 to 27 fC more charge in each UP pulse than in the DN pulse of the same width (tt), a static offset of about 30 ps. The UP switches are now 40 um at L 0.15 and the dump switch's driver opens it late, which brings the offset within 4 ps at ff and at tt up to vtune 0.85 V. The details and the figures that are still open are in the note on the static phase offset of the detector and pump.
