@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and read only the requirements
 and the plan. They worked concrete cases through it by reading and arithmetic, with no circuit simulation, and
 reported only faults they could show. The plan was fixed afterwards, and no limit was eased. A second reading
-of the plan against the specification added cases 10 to 13, which were then checked by the shortest simulation
-that shows each.
+of the plan against the specification added cases 10 to 13. Cases 10 and 13 were checked by the shortest
+simulation that shows each. Cases 11 and 12 concern logic that is not built yet, so they were checked by
+arithmetic only.
 
 .. list-table::
    :header-rows: 1

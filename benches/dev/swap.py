@@ -48,6 +48,7 @@ def deck(blocks, band, vtune, trim, delay, stop, data):
     library = behavioural_without(blocks)
     load = "" if "outbuf" in blocks else (".subckt serializer_load vss vdd in_p in_n\n"
                                           "cp in_p vss 70f\ncn in_n vss 70f\n.ends serializer_load\n")
+    clear = ".ic v(xpll.xpfd.up_q)=0 v(xpll.xpfd.dn_q)=0" if "pfd" in blocks else ""
     kick = "ikick 0 xpll.xosc.a_p pwl(0 0 0.2n 0 0.25n 5m 0.3n 0)" if "oscillator" in blocks else ""
     mode, bank = band >> 3, band & 7
     levels = {"mode": mode, "bank0": bank & 1, "bank1": bank >> 1 & 1, "bank2": bank >> 2 & 1,
@@ -66,13 +67,14 @@ ven en 0 {{vdd}}
 {controls}
 vpreset preset 0 0
 vhold hold 0 0
-vrst rst 0 pwl(0 {{vdd}} 3n {{vdd}} 3.1n 0)
+vrst rst 0 pwl(0 {{vdd}} 8n {{vdd}} 8.1n 0)
 vref ref_source 0 pulse(0 {{vdd}} {delay:.6e} 100p 100p 4.9n 10n)
 rref ref_source ref 50
 xpll vdda vddd 0 ref en mode bank0 bank1 bank2 trim0 trim1 trim2 trim3 preset hold rst clk_p clk_n vtune div up dn early pll
 .ic v(vtune)={vtune} v(xpll.pump)={vtune}
+{clear}
 {kick}
-.option method=trap klu bypass=1
+.option method=trap klu bypass=1 noopiter
 .control
 set num_threads=1
 save v(ref) v(div) v(vtune)
@@ -106,12 +108,10 @@ def main():
 
     print(f"swap: probing the first divided edge with {args.blocks}", flush=True)
     probe = run(folder, "probe", deck(args.blocks, args.band, args.vtune, args.trim, 40e-9, 40e-9, "probe.txt"))
-    edges = np.asarray([edge for edge in _rising(probe["time"], probe["div"]) if edge > 3e-9])
+    edges = np.asarray([edge for edge in _rising(probe["time"], probe["div"]) if edge > 8e-9])
     if edges.size == 0:
         raise SystemExit("swap: the divider gave no edge")
     delay = edges[0] - 0.5e-9 - 50e-12
-    while delay < 0:
-        delay += PERIOD
 
     print(f"swap: closed loop, reference at {delay * 1e9:.3f} ns", flush=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

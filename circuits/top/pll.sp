@@ -16,4 +16,13 @@ xlpf pump vtune vss lpf
 * output
 xout vdda vss osc_p osc_n clk_p clk_n ib_out outbuf
 xload vss vddd clk_p clk_n serializer_load
+
+* estimated wire loads, 0.1 fF/um
+cwire_vtune vtune vss 15f $ 150 um, filter to varactors
+cwire_up up vss 5f $ 50 um, detector to pump
+cwire_upb upb vss 5f $ 50 um
+cwire_dn dn vss 5f $ 50 um
+cwire_dnb dnb vss 5f $ 50 um
+cwire_osc_p osc_p vss 10f $ 100 um, tap buffer to output buffer
+cwire_osc_n osc_n vss 10f $ 100 um
 .ends pll

@@ -5,7 +5,7 @@ The first transistor loop deck at tt took about 19 ms of CPU a time point, about
 MOS devices: the detector's kit cells (212), the output buffer with the serializer load (100 plus 80, since each
 sky130_fd_sc_hd__clkinv_8 holds 20 devices), the divider chain (87), the pump (92) and the oscillator (41).
 
-Runs of 25 ns of the same deck (build/dev/lead/speed) gave these CPU times:
+Runs of 25 ns of the same deck gave these CPU times:
 
 | Options | CPU for 25 ns |
 |---|---|
@@ -17,4 +17,4 @@ Runs of 25 ns of the same deck (build/dev/lead/speed) gave these CPU times:
 
 The loop decks now use `klu bypass=1`. The tolerances stay at their defaults, because the gain was small. The
 serializer load stays as the kit's cells, because they are the load that the output must drive. The remaining
-cost is set by the device count, so the run takes longer than the plan's 12 minutes, as stated in the README.
+cost is set by the device count, so the run takes longer than its 12-minute budget, as the README states.
