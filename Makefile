@@ -42,7 +42,7 @@ plots: $(VENV)/ready
 	signoff sim $(CONFIG) osc --corner tt
 	cp build/signoff/fogel.sim.osc/spec/osc/tt/osc_tuning.png doc/plots/
 	signoff sim $(CONFIG) loop --corner tt
-	cp build/signoff/fogel.sim.loop/spec/loop/tt/loop_lock.png doc/plots/
+	cp build/signoff/fogel.sim.loop/spec/loop/tt/loop_lock.png doc/plots/loop_lock_tt.png
 
 include make/tables.mk
 

@@ -18,3 +18,6 @@ Runs of 25 ns of the same deck gave these CPU times:
 The loop decks now use `klu bypass=1`. The tolerances stay at their defaults, because the gain was small. The
 serializer load stays as the kit's cells, because they are the load that the output must drive. The remaining
 cost is set by the device count, so the run takes longer than its 12-minute budget, as the README states.
+
+In the sign-off run of 2026-12-20 in a fresh clone, the `loop` bench's transistor run took 2549, 2381 and 2536 s
+of CPU at tt, ss and ff (about 13 ms a point), and the bench's time-out was raised to 100 minutes to hold it.

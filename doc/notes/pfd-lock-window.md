@@ -14,7 +14,7 @@ Most of the delay is in the dlygate4sd3_1 because its delay moves little over th
 
 ## Results
 
-These figures come from benches/pfd.sp, run by hand as dev copies that include the corner header (tt, ss, ff), the kit's standard-cell library and circuits/pfd.sp. The error is the time by which div lags ref (lead is negative).
+These figures come from benches/pfd.sp, run by hand as dev copies that include the corner header (tt, ss, ff), the kit's standard-cell library and circuits/pfd.sp. The error is the time by which div lags ref (lead is negative). The sign-off configuration runs the same bench at every corner (`make pfd-window` runs it alone), and its runs of 2026-12-20 gave the same `early` values and a `dead_zone_ps` of -4.85, -4.64 and -4.65 at tt, ss and ff.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
