@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/fogel.toml
 CORNERS := tt ss ff
 
-.PHONY: all loop test pytest signoff osc model pfd-window tables plots clean
+.PHONY: all loop test pytest signoff osc model pfd-window tables plots dev-headers clean
 
 all: test
 
@@ -43,6 +43,10 @@ plots: $(VENV)/ready
 	cp build/signoff/fogel.sim.osc/spec/osc/tt/osc_tuning.png doc/plots/
 	signoff sim $(CONFIG) loop --corner tt
 	cp build/signoff/fogel.sim.loop/spec/loop/tt/loop_lock.png doc/plots/loop_lock_tt.png
+
+# Model headers for the development decks
+dev-headers:
+	python3 benches/dev/headers.py
 
 include make/tables.mk
 

@@ -101,6 +101,19 @@ Run the tests (the unit tests of the model and measurement code, then the whole 
 
 Both commands create the Python environment in `build/venv` on first use, from `requirements.txt`.
 
+Other targets run one part while you work:
+
+| Target | What it runs |
+|---|---|
+| `make osc`, `make model` | one bench at tt (`CORNER=ss` or `ff` for another corner) |
+| `make pfd-window` | the detector's lock window with errors of plus and minus 0.3 and 0.7 ns at every corner |
+| `make tables` | gm/ID and inverter-delay tables swept from the kit's devices into `build/tables` |
+| `make plots` | the tuning-curve and lock-transient plots in `doc/plots` |
+
+The development decks in `benches/dev/` close the loop on behavioural blocks and swap transistor blocks in one at
+a time. They read the corner's model header from `build/dev/`, which `make dev-headers` writes. A sign-off run
+does not need them.
+
 ## Layout of the repository
 
 | Folder | Contents |
