@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+# Transistor loop run and its comparison with the model
+
+import resource
+
+import numpy as np
+
+from benches.pll import N, ROOT, VTUNE_POINTS, BenchError, figure, run_ngspice, say
+from model import loop as linear, measure, timestep
+
+PHASE_STEP = 0.5e-9
+LOOP_TIME = 1.2e-6
+STEPS_PER_CYCLE = 50
+SETTLED_CYCLES = 20
+RESET_RELEASE = 8e-9
+LEVELS = ["circuits/top/oscillator.sp", "circuits/top/divider.sp", "circuits/top/outbuf.sp", "circuits/top/pll.sp"]
+
+
+def loop_deck(header, netlist, vdd, row, reference_delay, stop, name):
+    band = row["band"]
+    mode, bank = band >> 3, band & 7
+    trim = row["trim"]
+    period = 1 / row["fref"]
+    step = 1 / (N * row["fref"]) / STEPS_PER_CYCLE
+    controls = {"en": 1, "mode": mode, "bank0": bank & 1, "bank1": bank >> 1 & 1, "bank2": bank >> 2 & 1,
+                "trim0": trim & 1, "trim1": trim >> 1 & 1, "trim2": trim >> 2 & 1, "trim3": trim >> 3 & 1,
+                "preset": 0, "hold": 0}
+    sources = "\n".join(f"v{node} {node} 0 {{{'vdd' if level else 0}}}" for node, level in controls.items())
+    levels = "\n".join(f".include {ROOT / level}" for level in LEVELS)
+    vtune = row["vtune"]
+    return f"""* FOGEL closed loop, band {band}, trim {trim}
+.include {header}
+.include {netlist}
+{levels}
+
+* supplies, sensed apart
+vsupply vdd 0 {{vdd}}
+vsensea vdd vdda 0
+vsensed vdd vddd 0
+
+* static codes from the model's search
+{sources}
+
+* divider reset, released once the oscillator has settled
+vrst rst 0 pwl(0 {{vdd}} {RESET_RELEASE:.4e} {{vdd}} {RESET_RELEASE + 100e-12:.4e} 0)
+
+* reference through 50 ohm with 100 ps edges
+vref refsource 0 pulse(0 {{vdd}} {reference_delay:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})
+rref refsource ref_in 50
+
+xpll vdda vddd 0 ref_in en mode bank0 bank1 bank2 trim0 trim1 trim2 trim3 preset hold rst clk_p clk_n vtune div up dn early pll
+
+* start at the lock vtune with the detector cleared, and kick the tank
+.ic v(vtune)={vtune:.4f} v(xpll.pump)={vtune:.4f} v(xpll.xlpf.zero)={vtune:.4f}
+.ic v(xpll.xpfd.up_q)=0 v(xpll.xpfd.dn_q)=0
+ikick 0 xpll.xosc.a_p pwl(0 0 0.2n 0 0.25n 5m 0.3n 0)
+
+.option method=trap klu bypass=1 noopiter
+.control
+set num_threads=1
+save v(ref_in) v(div) v(vtune) v(clk_p) v(clk_n) i(vsensea) i(vsensed)
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
+wrdata {name}.txt v(ref_in) v(div) v(vtune) v(clk_p) v(clk_n) i(vsensea) i(vsensed)
+.endc
+.end
+"""
+
+
+def read_loop(folder, name):
+    waves = measure.read_wrdata(folder / f"{name}.txt", ["ref", "div", "vtune", "clk_p", "clk_n", "ia", "id"])
+    return waves
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def loop_bench(header, netlist, folder, vdd, rows):
+    row = next(row for row in rows if row["fref"] == 100e6)
+    period = 1 / row["fref"]
+
+    say("finding the first divided edge")
+    probe_stop = 40e-9
+    run_ngspice(folder, "loop_probe", loop_deck(header, netlist, vdd, row, probe_stop, probe_stop, "loop_probe"))
+    waves = read_loop(folder, "loop_probe")
+    edges = measure.crossings(waves["time"], waves["div"], vdd / 2, "rise")
+    edges = edges[edges > RESET_RELEASE]
+    if edges.size == 0:
+        raise BenchError("the divider gave no edge in the probe run")
+    first = float(edges[0])
+
+    # put the reference edge ahead of the first divided edge after reset, so the divided clock lags by the step
+    delay = first - PHASE_STEP - 50e-12
+    if delay < RESET_RELEASE - 1e-9:
+        raise BenchError(f"the first divided edge at {first * 1e9:.2f} ns leaves no room for the reference edge")
+    say(f"first divided edge at {first * 1e9:.3f} ns, reference delayed to {delay * 1e9:.3f} ns")
+
+    say("running the closed loop on transistors")
+    before = children_cpu()
+    run_ngspice(folder, "loop", loop_deck(header, netlist, vdd, row, delay, delay + LOOP_TIME, "loop"))
+    cpu = children_cpu() - before
+    analyse_loop(folder, vdd, row, cpu)
+
+
+def analyse_loop(folder, vdd, row, cpu):
+    """Lock error, agreement with the model, power and duty cycle of a finished loop run."""
+    period = 1 / row["fref"]
+    waves = read_loop(folder, "loop")
+
+    times, errors = measure.phase_error_trajectory(waves["time"], waves["ref"], waves["div"], vdd / 2)
+    if times.size < SETTLED_CYCLES + 10:
+        raise BenchError(f"only {times.size} reference cycles in the loop run")
+    lock_error = float(np.max(np.abs(errors[-SETTLED_CYCLES:])))
+
+    params = linear.LoopParameters(**row["params"])
+    curve = timestep.oscillator_curve(list(VTUNE_POINTS), row["curve"])
+    model = timestep.simulate(params, row["vtune"], float(errors[0]), duration=float(times[-1] - times[0]) + period, curve=curve)
+    model_times = np.asarray(model.times) + times[0]
+    step_error = measure.trajectory_difference(times, errors, model_times, np.asarray(model.errors), PHASE_STEP)
+
+    window = waves["time"] > waves["time"][-1] - 200e-9
+    current = waves["ia"][window] + waves["id"][window]
+    power = measure.average_power(waves["time"][window], current, np.full(current.size, vdd))
+    duty = measure.duty_cycle(waves["time"], waves["clk_p"] - waves["clk_n"], 0.0, start=waves["time"][-1] - 50e-9)
+
+    np.savetxt(folder / "trajectory.txt", np.column_stack([times, errors]), header="time_s error_s")
+    plot_lock(folder / "loop_lock.png", times - times[0], errors, model_times - times[0], np.asarray(model.errors))
+    say(f"first error {errors[0] * 1e12:.1f} ps, last {errors[-1] * 1e12:.1f} ps")
+    figure("lock_error_ps", lock_error * 1e12)
+    figure("step_error_pct", step_error)
+    figure("power_mw", power * 1e3)
+    figure("duty_pct", duty)
+    figure("cpu_s", cpu)
+
+
+def plot_lock(path, times, errors, model_times, model_errors):
+    """Phase error per reference cycle, transistors against the model."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure_, axes = pyplot.subplots(figsize=(6, 3.2), dpi=100)
+    axes.plot(model_times * 1e6, model_errors * 1e12, color="0.6", label="phase-domain model")
+    axes.plot(times * 1e6, errors * 1e12, ".", markersize=3, label="transistors")
+    axes.axhline(20, color="0.8", linewidth=0.8)
+    axes.axhline(-20, color="0.8", linewidth=0.8)
+    axes.set_xlabel("time after the first reference edge (us)")
+    axes.set_ylabel("phase error (ps)")
+    axes.legend(frameon=False)
+    figure_.tight_layout()
+    figure_.savefig(path)
+    pyplot.close(figure_)
+
+
