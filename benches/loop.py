@@ -50,6 +50,10 @@ rref refsource ref_in 50
 
 xpll vdda vddd 0 ref_in en mode bank0 bank1 bank2 trim0 trim1 trim2 trim3 preset hold rst clk_p clk_n vtune div up dn early pll
 
+* serializer's clock inverters, on a supply of their own outside the IP's power
+vserial vserial 0 {{vdd}}
+xload 0 vserial clk_p clk_n serializer_load
+
 * start at the lock vtune with the detector cleared, and kick the tank
 .ic v(vtune)={vtune:.4f} v(xpll.pump)={vtune:.4f} v(xpll.xlpf.zero)={vtune:.4f}
 .ic v(xpll.xpfd.up_q)=0 v(xpll.xpfd.dn_q)=0

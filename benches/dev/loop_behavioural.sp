@@ -38,6 +38,7 @@ vref ref_source 0 pulse(0 {vdd} {ref_delay - 50p} 100p 100p 4.9n 10n)
 rref ref_source ref 50
 
 xpll vdda vddd 0 ref en mode bank0 bank1 bank2 trim0 trim1 trim2 trim3 preset hold rst clk_p clk_n vtune div up dn early pll
+xload 0 vddd clk_p clk_n serializer_load
 
 .ic v(vtune)=0.85
 .option method=trap

@@ -3,5 +3,4 @@
 
 * converter into the serializer
 xc2c vdda vss in_p in_n clk_p clk_n ib_out cml2cmos
-xload vss vdda clk_p clk_n serializer_load
 .ends outbuf

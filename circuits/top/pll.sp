@@ -15,7 +15,6 @@ xlpf pump vtune vss lpf
 
 * output
 xout vdda vss osc_p osc_n clk_p clk_n ib_out outbuf
-xload vss vddd clk_p clk_n serializer_load
 
 * estimated wire loads, 0.1 fF/um
 cwire_vtune vtune vss 15f $ 150 um, filter to varactors
