@@ -721,3 +721,26 @@ def _wave_names(run):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# stand-ins for the model bench, until the rebuilt bench lands
+
+CURVE_VTUNES = tuple(round(float(v), 4) for v in np.linspace(0.4, 1.3, 9))
+
+
+def tuning_curves(header, netlist, folder, bands, jobs=1):
+    """Each band's frequency at nine vtune points over the window, started from rest."""
+    bands = list(bands)
+    runs = measure_bands(str(header), str(netlist), Path(folder), bands=bands, vtunes=list(CURVE_VTUNES),
+                         jobs=jobs, switch=False)
+    return {band: {"vtune_v": list(CURVE_VTUNES), "f_hz": [runs[band]["rest"][v]["f_hz"] for v in CURVE_VTUNES]}
+            for band in bands}
+
+
+def vtune_load(header, netlist, folder, band, vtune):
+    """Capacitance at vtune in farads.
+
+    This stand-in reads the AC run of vtune_capacitance, so it sees mode 0 and bank 0 at rest
+    whatever the band.
+    """
+    return vtune_capacitance(str(header), str(netlist), Path(folder), {band: {"v_centre_v": float(vtune)}})[band]

@@ -16,18 +16,22 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import divider, osc, pump  # noqa: E402
-from model import loop as linear, measure, timestep  # noqa: E402
+from model import loop as linear, measure, timestep, trim  # noqa: E402
 
 N = 32
 REFERENCES = (97.5e6, 100e6, 102.5e6)
 VTUNE_WINDOW = (0.4, 1.3)
-VTUNE_POINTS = (0.4, 0.85, 1.3)
+CURVE_POINTS = 9
+TRIM_TABLE = ROOT / "rtl" / "fogel_pkg.sv"
 
-# the pump's preset divider, 2.8 of 6.0 kohm
-PRESET_FRACTION = 2.8 / 6.0
+# points of the curve handed to the loop run, resampled from the measured one
+VTUNE_POINTS = tuple(round(float(v), 4) for v in np.linspace(*VTUNE_WINDOW, CURVE_POINTS))
 
 # Icp times Kvco that gives the nominal 2.65 MHz with R1 = 6.2 kohm
 TARGET_GAIN = 740e-6 * 120e6
+
+# the pll level's estimated wire load on vtune
+VTUNE_WIRE = 15e-15
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix", re.I | re.M)
 
@@ -75,27 +79,86 @@ def run_ngspice(folder, name, text):
     return log
 
 
-# loop filter
+# pump and filter
 
-def measure_filter(header, netlist, folder):
-    """Fit R1, C1, C2, R3 and C3 to the filter's simulated impedance and vtune transfer."""
-    text = f"""* loop filter at this corner
+def pump_filter_deck(header, netlist, title, code, preset, body):
+    """Pump and filter as the pll level joins them, with idle detector inputs and static controls."""
+    controls = [f"vtrim{bit} trim{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}" for bit in range(4)]
+    controls.append(f"vpreset preset 0 {{{'vdd' if preset else 0}}}")
+    lines = "\n".join(controls)
+    return f"""* {title}
 .include {header}
 .include {netlist}
-xfilter in vtune 0 lpf
-iin 0 in dc 0 ac 1
-.control
-set num_threads=1
-ac dec 10 1k 1g
-wrdata filter_in.txt v(in)
-wrdata filter_out.txt v(vtune)
-.endc
+
+* supply, bias and idle detector
+vsupply vdda 0 {{vdd}}
+ibias vdda ib 20u
+vup up 0 0
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+vhold hold 0 0
+{lines}
+
+xcp vdda 0 up upb dn dnb trim0 trim1 trim2 trim3 preset hold pump ib cp
+xfilter pump vtune 0 lpf
+cwire_vtune vtune 0 {VTUNE_WIRE:.4g}
+{body}
 .end
 """
-    run_ngspice(folder, "filter", text)
-    data_in = np.loadtxt(folder / "filter_in.txt")
-    data_out = np.loadtxt(folder / "filter_out.txt")
-    if data_in.ndim != 2 or data_in.shape[1] < 3 or data_out.shape != data_in.shape:
+
+
+def measure_preset(header, netlist, folder, code):
+    """Vtune in V at the operating point of the pump and filter with preset asserted."""
+    body = """
+.control
+set num_threads=1
+op
+let preset_v = v(vtune)
+echo "preset_v = $&preset_v"
+.endc"""
+    log = run_ngspice(folder, "preset", pump_filter_deck(header, netlist, "preset level", code, True, body))
+    found = re.findall(r"^preset_v = ([-+0-9.eE]+)\s*$", log.read_text(errors="replace"), re.M)
+    if len(found) != 1:
+        raise BenchError("the preset run printed no vtune")
+    value = float(found[0])
+    if not VTUNE_WINDOW[0] <= value <= VTUNE_WINDOW[1]:
+        raise BenchError(f"the preset level {value:.3f} V lies outside the vtune window")
+    return value
+
+
+def measure_filter(header, netlist, folder, vtune, code):
+    """Fit R1, C1, C2, R3 and C3 to the impedance and vtune transfer seen from the pump's output node.
+
+    The idle pump leaves its output without a DC path, so a 1 MH coil from a source at vtune sets
+    the operating point. It is open above 100 kHz, where the sweep starts.
+    """
+    body = f"""
+* operating point at vtune, test current into the pump node
+lpark pump park 1e6
+vpark park 0 {vtune:.4f}
+iin 0 pump dc 0 ac 1
+
+.control
+set num_threads=1
+ac dec 20 100k 1g
+wrdata filter_in.txt v(pump)
+wrdata filter_out.txt v(vtune)
+.endc"""
+    for name in ("filter_in.txt", "filter_out.txt"):
+        (folder / name).unlink(missing_ok=True)
+    run_ngspice(folder, "filter", pump_filter_deck(header, netlist, f"pump and filter at {vtune:.3f} V", code, False, body))
+    try:
+        data_in = np.loadtxt(folder / "filter_in.txt", ndmin=2)
+        data_out = np.loadtxt(folder / "filter_out.txt", ndmin=2)
+    except (OSError, ValueError) as problem:
+        raise BenchError(f"filter run wrote no usable data: {problem}") from None
+    return fit_filter(data_in, data_out)
+
+
+def fit_filter(data_in, data_out):
+    """Filter values from AC data (frequency, real, imaginary) at the pump node and at vtune."""
+    if data_in.ndim != 2 or data_in.shape[0] < 20 or data_in.shape[1] < 3 or data_out.shape != data_in.shape:
         raise BenchError("filter run wrote no usable data")
     frequency = data_in[:, 0]
     impedance = data_in[:, 1] + 1j * data_in[:, 2]
@@ -113,13 +176,13 @@ wrdata filter_out.txt v(vtune)
 
     fit = optimize.least_squares(residual, np.zeros(5), method="lm")
     worst = float(np.max(np.abs(fit.fun)))
-    if worst > 0.02:
+    if not np.isfinite(worst) or worst > 0.02:
         raise BenchError(f"filter fit misses the simulated response by {100 * worst:.1f}%")
     r1, c1, c2, r3, c3 = nominal * np.exp(fit.x)
     return {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3": c3}
 
 
-# band search, lock point and trim
+# band search and lock point
 
 def search_band(centres, target):
     """Binary search over the 4-bit code, each count compared with the target shifted by half a band step."""
@@ -132,82 +195,109 @@ def search_band(centres, target):
     return code
 
 
+def tuning_curve(entry):
+    """Callable tuning curve of one band from at least CURVE_POINTS measured points."""
+    vtune, frequency = entry["vtune_v"], entry["f_hz"]
+    if len(vtune) < CURVE_POINTS or len(frequency) != len(vtune):
+        raise BenchError(f"a tuning curve needs {CURVE_POINTS} or more points, got {len(vtune)} and {len(frequency)}")
+    try:
+        return timestep.oscillator_curve(vtune, frequency)
+    except ValueError as problem:
+        raise BenchError(f"unusable tuning curve: {problem}") from None
+
+
 def lock_point(curve, target):
-    """Vtune where the oscillator runs at the target, and Kvco there."""
+    """Vtune where the oscillator runs at the target, and the local slope Kvco there."""
     low, high = VTUNE_WINDOW
     values = np.linspace(low, high, 181)
     offsets = curve(values) - target
     if np.all(offsets > 0) or np.all(offsets < 0):
         raise BenchError(f"{target / 1e9:.4f} GHz lies outside the chosen band's window")
     vtune = optimize.brentq(lambda v: float(curve(v)) - target, low, high)
-    kvco = float(curve(vtune + 1e-3) - curve(vtune - 1e-3)) / 2e-3
+    if hasattr(curve, "derivative"):
+        kvco = float(curve.derivative(vtune))
+    else:
+        kvco = float(curve(vtune + 1e-3) - curve(vtune - 1e-3)) / 2e-3
     return vtune, kvco
-
-
-def choose_trim(currents, kvco):
-    """Trim code whose Icp times |Kvco| lies nearest the nominal loop gain."""
-    gains = {code: currents[code] * abs(kvco) for code in currents}
-    return min(gains, key=lambda code: abs(gains[code] - TARGET_GAIN))
-
-
-def pump_currents(header, netlist, folder, vtune):
-    results = pump.measure_pump(header, netlist, folder / "pump", jobs=1)
-    return {code: pump.icp_at(code, vtune, results) for code in range(16)}, results
 
 
 # model bench
 
 def model_bench(header, netlist, folder, vdd):
-    say("measuring the loop filter")
-    filter_values = measure_filter(header, netlist, folder)
-    for name, value in filter_values.items():
-        say(f"filter {name} {value:.4g}")
+    say("reading the trim table of the logic")
+    try:
+        table = trim.read_table(TRIM_TABLE)
+    except ValueError as problem:
+        raise BenchError(str(problem)) from None
+    say("trim table " + " ".join(str(code) for code in table))
+
+    say("measuring the preset level of the pump into the filter")
+    preset = measure_preset(header, netlist, folder, table[8])
+    say(f"preset vtune {preset:.4f} V")
 
     say("measuring every band at the preset vtune")
-    preset = PRESET_FRACTION * vdd
     ladder = osc.measure_bands(str(header), str(netlist), folder / "bands", bands=range(16), vtunes=[preset], jobs=1, switch=False)
     centres = {band: ladder[band]["rest"][preset]["f_hz"] for band in range(16)}
 
     chosen = {fref: search_band(centres, N * fref) for fref in REFERENCES}
     say("search picks " + ", ".join(f"band {band} at {fref / 1e6:g} MHz" for fref, band in chosen.items()))
 
-    say("measuring tuning curves of the chosen bands and the top band")
+    say(f"measuring tuning curves of the chosen bands and the top band")
     bands = sorted(set(chosen.values()) | {15})
-    runs = osc.measure_bands(str(header), str(netlist), folder / "curves", bands=bands, vtunes=list(VTUNE_POINTS), jobs=1, switch=False)
-    curves = {band: [runs[band]["rest"][v]["f_hz"] for v in VTUNE_POINTS] for band in bands}
-
-    say("measuring the capacitance at vtune")
-    loads = osc.vtune_capacitance(str(header), str(netlist), folder / "cvtune", {band: {"v_centre_v": preset} for band in range(16)})
-
-    say("measuring the pump")
-    currents, pump_results = pump_currents(header, netlist, folder, preset)
+    measured = osc.tuning_curves(header, netlist, folder / "curves", bands, jobs=1)
+    curves = {band: tuning_curve(measured[band]) for band in bands}
 
     say("measuring the divider's highest frequency")
     fmax_divider = divider.divider_max_ghz(str(header), str(netlist), str(folder / "divider"), jobs=1) * 1e9
-    fmax_oscillator = max(curves[15])
+    fmax_oscillator = max(measured[15]["f_hz"])
 
     rows = []
     for fref in REFERENCES:
         band = chosen[fref]
-        curve = timestep.oscillator_curve(list(VTUNE_POINTS), curves[band])
+        label = f"{fref / 1e6:g}".replace(".", "p")
+        curve = curves[band]
         vtune, kvco = lock_point(curve, N * fref)
-        code = choose_trim(currents, kvco)
-        params = linear.LoopParameters(icp=currents[code], kvco=kvco, n=N, fref=fref, cvt=loads[band], **filter_values)
-        bandwidth = linear.crossover(params)
-        margin = linear.phase_margin(params)
-        rows.append({"fref": fref, "band": band, "vtune": vtune, "kvco": kvco, "trim": code, "icp": currents[code],
-                     "bandwidth": bandwidth, "margin": margin, "params": params.__dict__, "curve": curves[band]})
+        code = table[band]
+
+        # measure each parameter at this band's lock point
+        say(f"{fref / 1e6:g} MHz: band {band} locks at {vtune:.4f} V, measuring trim {code}, load and filter there")
+        place = folder / f"lock_{label}"
+        place.mkdir(parents=True, exist_ok=True)
+        currents = pump.currents_at(header, netlist, place / "pump", vtune, codes=[code])
+        icp = float(currents[code]["icp"])
+        load = float(osc.vtune_load(header, netlist, place / "load", band, vtune))
+        filter_values = measure_filter(header, netlist, place, vtune, code)
+
+        params = linear.LoopParameters(icp=icp, kvco=kvco, n=N, fref=fref, cvt=load, **filter_values)
+        row = {"fref": fref, "band": band, "vtune": vtune, "kvco": kvco, "trim": code, "icp": icp,
+               "icp_up": float(currents[code]["up"]), "icp_dn": float(currents[code]["dn"]), "cvt": load,
+               "bandwidth": linear.crossover(params), "margin": linear.phase_margin(params),
+               "bandwidth_3db": linear.closed_loop_bandwidth(params), "peaking": linear.peaking_db(params),
+               "params": params.__dict__, "curve": [float(f) for f in curve(np.array(VTUNE_POINTS))],
+               "curve_vtune": list(measured[band]["vtune_v"]), "curve_f": list(measured[band]["f_hz"])}
+        rows.append(row)
         say(f"{fref / 1e6:g} MHz: band {band}, vtune {vtune:.3f} V, Kvco {kvco / 1e6:.1f} MHz/V, trim {code}, "
-            f"Icp {currents[code] * 1e6:.0f} uA, bandwidth {bandwidth / 1e6:.2f} MHz, margin {margin:.1f} deg")
+            f"Icp {icp * 1e6:.0f} uA, Cvt {load * 1e15:.0f} fF, C2 {filter_values['c2'] * 1e12:.3f} pF, "
+            f"crossover {row['bandwidth'] / 1e6:.2f} MHz, margin {row['margin']:.1f} deg, "
+            f"-3 dB {row['bandwidth_3db'] / 1e6:.2f} MHz, peaking {row['peaking']:.2f} dB")
 
     figure("bw_min_mhz", min(row["bandwidth"] for row in rows) / 1e6)
     figure("bw_max_mhz", max(row["bandwidth"] for row in rows) / 1e6)
     figure("pm_min_deg", min(row["margin"] for row in rows))
+    figure("bw3db_min_mhz", min(row["bandwidth_3db"] for row in rows) / 1e6)
+    figure("bw3db_max_mhz", max(row["bandwidth_3db"] for row in rows) / 1e6)
+    figure("peaking_max_db", max(row["peaking"] for row in rows))
     figure("div_margin_pct", 100 * (fmax_divider / fmax_oscillator - 1))
-    figure("icp_code8_ua", currents[8] * 1e6)
+    figure("preset_v", preset)
+    for row in rows:
+        label = f"{row['fref'] / 1e6:g}".replace(".", "p")
+        figure(f"band_{label}", row["band"])
+        figure(f"trim_{label}", row["trim"])
+        figure(f"kvco_{label}_mhz_v", row["kvco"] / 1e6)
+        figure(f"icp_{label}_ua", row["icp"] * 1e6)
 
-    (folder / "model.json").write_text(json.dumps({"filter": filter_values, "rows": rows, "pump": pump_results,
-                                                    "centres": centres}, indent=1, default=float))
+    (folder / "model.json").write_text(json.dumps({"rows": rows, "centres": centres, "preset": preset,
+                                                    "table": list(table)}, indent=1, default=float))
     return rows
 
 

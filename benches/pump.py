@@ -215,3 +215,16 @@ if __name__ == "__main__":
     except Exception as error:
         print(f"Error: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+# stand-in for the model bench, until the rebuilt bench lands
+
+def currents_at(header, netlist, folder, vtune, codes=range(16)):
+    """UP, DN and their mean Icp in amperes at one vtune for each code."""
+    volts = round(float(vtune), 4)
+    results = measure_pump(header, netlist, folder, jobs=1, codes=tuple(codes), volts=(volts,))
+    currents = {}
+    for code, entry in results.items():
+        up, dn = entry["up"][volts], entry["dn"][volts]
+        currents[code] = {"up": up, "dn": dn, "icp": (up + dn) / 2}
+    return currents

@@ -207,3 +207,41 @@ def phase_error_step(params, times, pade_order=6):
         previous += key
         response[index] = output @ state
     return response
+
+
+def _closed_loop_db(params, frequency):
+    return 20 * np.log10(np.abs(closed_loop(params, laplace(frequency))))
+
+
+def _closed_loop_grid(params):
+    """Log grid of |G/(1+G)| in dB up to half the reference, where the sampled loop ends."""
+    grid = np.logspace(np.log10(params.fref) - 6, np.log10(params.fref / 2), 4001)
+    return grid, _closed_loop_db(params, grid)
+
+
+def closed_loop_bandwidth(params):
+    """Highest frequency in Hz at which |G/(1+G)| falls through -3 dB."""
+    level = 20 * math.log10(math.sqrt(0.5))
+    grid, values = _closed_loop_grid(params)
+    if values[0] < level:
+        raise ValueError("the closed loop is below -3 dB at the lowest frequency")
+    falling = np.flatnonzero((values[:-1] >= level) & (values[1:] < level))
+    if falling.size == 0:
+        raise ValueError("the closed loop never falls through -3 dB below half the reference")
+
+    index = falling[-1]
+    return optimize.brentq(lambda f: _closed_loop_db(params, f) - level, grid[index], grid[index + 1],
+                           xtol=1e-9, rtol=1e-13)
+
+
+def peaking_db(params):
+    """Greatest |G/(1+G)| in dB, found on a log grid and refined about its peak."""
+    grid, values = _closed_loop_grid(params)
+    index = int(np.argmax(values))
+    if index in (0, grid.size - 1):
+        return float(max(values[index], 0.0))
+
+    # refine between the neighbours of the grid's peak
+    refined = optimize.minimize_scalar(lambda f: -_closed_loop_db(params, f), bounds=(grid[index - 1], grid[index + 1]),
+                                       method="bounded", options={"xatol": grid[index] * 1e-9})
+    return float(max(-refined.fun, values[index]))

@@ -252,3 +252,13 @@ def read_wrdata(path, names):
     for index, name in enumerate(names):
         result[name] = table[:, 2 * index + 1]
     return result
+
+
+def lock_error(errors, cycles):
+    """Greatest |error| over the last `cycles` reference cycles."""
+    errors = _vector(errors, "errors")
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 1:
+        raise ValueError(f"cycles must be a positive whole number, got {cycles!r}")
+    if errors.size < cycles:
+        raise ValueError(f"errors holds {errors.size} cycles, fewer than the {cycles} asked for")
+    return float(np.max(np.abs(errors[-cycles:])))

@@ -23,7 +23,10 @@ class Trajectory(NamedTuple):
 
 
 def oscillator_curve(vtune_points, freq_points):
-    """Oscillator frequency in Hz as a callable of vtune, monotone cubic through the points and linear beyond."""
+    """Oscillator frequency in Hz as a callable of vtune, a cubic spline through the points and linear beyond.
+
+    The callable's `derivative` gives the local slope in Hz/V, continuous across the points.
+    """
     vtune_points = measure._vector(vtune_points, "vtune_points", 2)
     freq_points = measure._vector(freq_points, "freq_points", 2)
     if vtune_points.size != freq_points.size:
@@ -35,9 +38,16 @@ def oscillator_curve(vtune_points, freq_points):
     if np.any(freq_points <= 0):
         raise ValueError("freq_points must be positive")
 
-    inside = interpolate.PchipInterpolator(vtune_points, freq_points, extrapolate=False)
+    # A spline keeps the slope smooth between points. A monotone cubic would flatten it at each
+    # point towards the smaller neighbouring chord, which understates the gain mid-window.
+    inside = interpolate.CubicSpline(vtune_points, freq_points, bc_type="not-a-knot")
     slope = inside.derivative()
     low, high = vtune_points[0], vtune_points[-1]
+
+    # refuse a curve that turns over between the points
+    check = slope(np.linspace(low, high, 64 * vtune_points.size))
+    if not (np.all(check > 0) or np.all(check < 0)):
+        raise ValueError("the tuning curve is not monotone between its points")
     low_slope, high_slope = float(slope(low)), float(slope(high))
 
     def curve(vtune):
@@ -47,6 +57,12 @@ def oscillator_curve(vtune_points, freq_points):
         above = freq_points[-1] + high_slope * (vtune - high)
         return np.where(vtune < low, below, np.where(vtune > high, above, inner))
 
+    def derivative(vtune):
+        vtune = np.asarray(vtune, dtype=float)
+        return np.where(vtune < low, low_slope, np.where(vtune > high, high_slope, slope(np.clip(vtune, low, high))))
+
+    curve.derivative = derivative
+    curve.window = (float(low), float(high))
     return curve
 
 

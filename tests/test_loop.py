@@ -174,3 +174,47 @@ def test_phase_error_step_rejects_bad_times():
         loop.phase_error_step(PLAN, [])
     with pytest.raises(ValueError):
         loop.phase_error_step(PLAN, [-1e-9, 0.0])
+
+
+# closed-loop bandwidth and peaking
+
+def textbook_closed_loop(params):
+    """-3 dB frequency in Hz and peaking in dB of (2 zeta wn s + wn^2)/(s^2 + 2 zeta wn s + wn^2)."""
+    k = params.loop_constant
+    wn = math.sqrt(k / params.c1)
+    zeta = k * params.r1 / (2 * wn)
+    a = 1 + 2 * zeta ** 2
+    w3db = wn * math.sqrt(a + math.sqrt(a * a + 1))
+
+    # |H|^2 = (1 + 4 zeta^2 x) / ((1 - x)^2 + 4 zeta^2 x) with x = (w/wn)^2 peaks here
+    x = (math.sqrt(1 + 8 * zeta ** 2) - 1) / (4 * zeta ** 2)
+    peak = (1 + 4 * zeta ** 2 * x) / ((1 - x) ** 2 + 4 * zeta ** 2 * x)
+    return w3db / (2 * math.pi), 10 * math.log10(peak), zeta
+
+
+@pytest.mark.parametrize("changes", [{}, {"icp": 300e-6}, {"c1": 20e-12, "r1": 3e3}])
+def test_closed_loop_bandwidth_and_peaking_match_closed_form(changes):
+    params = second_order(**changes)
+    bandwidth, peaking, zeta = textbook_closed_loop(params)
+    measured = loop.closed_loop_bandwidth(params)
+    peak = loop.peaking_db(params)
+    print(f"zeta {zeta:.3f}: -3 dB at {measured / 1e6:.4f} MHz against {bandwidth / 1e6:.4f}, "
+          f"peaking {peak:.4f} dB against {peaking:.4f}")
+    assert measured == pytest.approx(bandwidth, rel=1e-6)
+    assert peak == pytest.approx(peaking, abs=1e-4)
+
+
+def test_closed_loop_bandwidth_lies_above_crossover():
+    # a type-II loop with 60 degrees or so closes its -3 dB point at about 1.2 to 1.6 times the crossover
+    ratio = loop.closed_loop_bandwidth(PLAN) / loop.crossover(PLAN)
+    print(f"-3 dB over crossover {ratio:.3f}, peaking {loop.peaking_db(PLAN):.3f} dB")
+    assert 1.1 < ratio < 2.0
+
+
+def test_peaking_grows_as_margin_falls():
+    # moving the zero up lowers the margin, and the peaking must rise with it
+    low_margin = dataclasses.replace(PLAN, c1=14e-12)
+    print(f"margin {loop.phase_margin(PLAN):.1f} deg: {loop.peaking_db(PLAN):.3f} dB, "
+          f"margin {loop.phase_margin(low_margin):.1f} deg: {loop.peaking_db(low_margin):.3f} dB")
+    assert loop.phase_margin(low_margin) < loop.phase_margin(PLAN)
+    assert loop.peaking_db(low_margin) > loop.peaking_db(PLAN) + 0.5

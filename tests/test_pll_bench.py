@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from benches import pll
+from model import loop
 
 
 def ladder(start=2.88e9, step=40e6):
@@ -51,18 +52,6 @@ def test_lock_point_outside_band_fails():
         pll.lock_point(curve, 3.2e9)
 
 
-# check the trim picks the nearest loop gain in either order
-def test_trim_nearest_gain():
-    currents = {code: 490e-6 * (1 + code / 16) for code in range(16)}
-    assert pll.choose_trim(currents, 120e6) == 8
-    assert pll.choose_trim(currents, -120e6) == 8
-    assert pll.choose_trim(currents, 90e6) == 15
-    low = pll.choose_trim(currents, 140e6)
-    assert low < 8
-    reversed_currents = dict(reversed(list(currents.items())))
-    assert pll.choose_trim(reversed_currents, 140e6) == low
-
-
 def test_figure_rejects_nan(capsys):
     with pytest.raises(pll.BenchError):
         pll.figure("x", float("nan"))
@@ -74,3 +63,68 @@ def test_environment_missing_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(pll.BenchError):
         pll.environment()
+
+
+# check Kvco is the local slope at lock on an S-shaped curve
+def s_curve(points, width=0.395, amplitude=60e6):
+    return 3.2e9 + amplitude * np.tanh((np.asarray(points) - 0.85) / width)
+
+
+def test_lock_kvco_is_local_slope_of_nine_points():
+    points = np.linspace(0.4, 1.3, 9)
+    curve = pll.tuning_curve({"vtune_v": list(points), "f_hz": list(s_curve(points))})
+    chord = (s_curve(1.3) - s_curve(0.4)) / 0.9
+    for target in (3.2e9, 3.2e9 + 30e6):
+        vtune, kvco = pll.lock_point(curve, target)
+        local = 60e6 / 0.395 / np.cosh((vtune - 0.85) / 0.395) ** 2
+        print(f"target {target / 1e9:.3f} GHz: vtune {vtune:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V, "
+              f"local {local / 1e6:.1f}, chord {chord / 1e6:.1f}")
+        assert vtune == pytest.approx(0.85 + 0.395 * np.arctanh((target - 3.2e9) / 60e6), abs=2e-3)
+        assert kvco == pytest.approx(local, rel=0.03)
+    assert pll.lock_point(curve, 3.2e9)[1] / chord > 1.35
+
+
+def test_tuning_curve_needs_nine_points():
+    points = [0.4, 0.85, 1.3]
+    with pytest.raises(pll.BenchError):
+        pll.tuning_curve({"vtune_v": points, "f_hz": list(s_curve(points))})
+    points = list(np.linspace(0.4, 1.3, 9))
+    with pytest.raises(pll.BenchError):
+        pll.tuning_curve({"vtune_v": points, "f_hz": list(s_curve(points))[:-1]})
+    garbled = list(s_curve(points))
+    garbled[4] = float("nan")
+    with pytest.raises(pll.BenchError):
+        pll.tuning_curve({"vtune_v": points, "f_hz": garbled})
+
+
+# check the filter fit returns known values
+def ac_data(values, frequency=np.logspace(5, 9, 81)):
+    params = loop.LoopParameters(icp=1.0, kvco=1.0, **values)
+    s = loop.laplace(frequency)
+    impedance = loop.impedance(params, s)
+    vtune = impedance * loop.vtune_transfer(params, s)
+    return (np.column_stack([frequency, impedance.real, impedance.imag]),
+            np.column_stack([frequency, vtune.real, vtune.imag]))
+
+
+def test_filter_fit_recovers_values():
+    values = {"r1": 7.1e3, "c1": 50e-12, "c2": 1.4e-12, "r3": 1.2e3, "c3": 0.25e-12}
+    fitted = pll.fit_filter(*ac_data(values))
+    for name, value in values.items():
+        print(f"{name} {fitted[name]:.4g} against {value:.4g}")
+        assert fitted[name] == pytest.approx(value, rel=1e-3)
+
+
+def test_filter_fit_rejects_bad_data():
+    values = {"r1": 6.2e3, "c1": 56e-12, "c2": 1.0e-12, "r3": 1e3, "c3": 0.2e-12}
+    data_in, data_out = ac_data(values)
+    with pytest.raises(pll.BenchError):
+        pll.fit_filter(data_in[:5], data_out[:5])
+    with pytest.raises(pll.BenchError):
+        pll.fit_filter(data_in, data_out[:-1])
+
+    # an inductive pump node is no RC filter
+    wrong = data_in.copy()
+    wrong[:, 2] = -wrong[:, 2]
+    with pytest.raises(pll.BenchError):
+        pll.fit_filter(wrong, data_out)

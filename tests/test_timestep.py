@@ -5,7 +5,7 @@ import time
 
 import numpy as np
 import pytest
-from scipy import linalg
+from scipy import linalg, optimize
 
 from model import loop, timestep
 
@@ -222,3 +222,36 @@ def test_simulate_rejects_curve_below_zero():
     curve = timestep.oscillator_curve([0.5, 1.0], [0.5e9, 3.2e9])
     with pytest.raises(ValueError):
         timestep.simulate(PLAN, 0.2, 0.5e-9, duration=0.1e-6, curve=curve)
+
+
+# S-shaped varactor curve
+
+def s_curve_width(ratio=1.4, half_window=0.45):
+    """Width w of f0 + A tanh((v - centre)/w) whose mid-window slope is ratio times its chord."""
+    x = optimize.brentq(lambda x: x / np.tanh(x) - ratio, 0.1, 5.0)
+    return half_window / x
+
+
+def test_s_curve_slope_is_local_not_chord():
+    width = s_curve_width()
+    amplitude = 60e6
+    points = np.linspace(0.4, 1.3, 9)
+    curve = timestep.oscillator_curve(points, 3.2e9 + amplitude * np.tanh((points - VTUNE) / width))
+    local = amplitude / width
+    chord = float(curve(1.3) - curve(0.4)) / 0.9
+    measured = float(curve.derivative(VTUNE))
+    print(f"local {local / 1e6:.1f} MHz/V, chord {chord / 1e6:.1f} MHz/V, from nine points {measured / 1e6:.1f} MHz/V")
+    assert local / chord == pytest.approx(1.4, rel=1e-3)
+    assert measured == pytest.approx(local, rel=0.03)
+
+    # off centre as well, where the slope has fallen
+    off = VTUNE + 0.2
+    expected = local / np.cosh(0.2 / width) ** 2
+    assert float(curve.derivative(off)) == pytest.approx(expected, rel=0.03)
+    assert float(curve(off)) == pytest.approx(3.2e9 + amplitude * np.tanh(0.2 / width), abs=0.2e6)
+
+
+def test_curve_refuses_a_turn_over():
+    points = np.linspace(0.4, 1.3, 9)
+    with pytest.raises(ValueError):
+        timestep.oscillator_curve(points, 3.2e9 + 40e6 * np.sin(4 * points))
