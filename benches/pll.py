@@ -242,7 +242,7 @@ def model_bench(header, netlist, folder, vdd):
     chosen = {fref: search_band(centres, N * fref) for fref in REFERENCES}
     say("search picks " + ", ".join(f"band {band} at {fref / 1e6:g} MHz" for fref, band in chosen.items()))
 
-    say(f"measuring tuning curves of the chosen bands and the top band")
+    say("measuring tuning curves of the chosen bands and the top band")
     bands = sorted(set(chosen.values()) | {15})
     measured = osc.tuning_curves(header, netlist, folder / "curves", bands, jobs=1)
     curves = {band: tuning_curve(measured[band]) for band in bands}

@@ -21,3 +21,15 @@ The trim table is written by `benches/trim_table.py` from the oscillator and pum
     build/venv/bin/python benches/trim_table.py --run build/signoff/fogel.sim.model/spec/model/tt
 
 The committed table was made from the present blocks. With their pump (I0 about 490 uA) the mid-window slope of about 170 MHz/V needs less current than code 0 gives, so bands 0 to 8 sit at code 0 and bands 0 to 5 stay 2 to 12% above the target gain.
+
+## Figures with the present blocks
+
+The model bench was run once at each corner (`signoff sim signoff/fogel.toml model --corner tt`, then `ss` and `ff`) with the committed table. The oscillator's load at vtune still comes from the AC run at rest with mode and bank at 0, because the oscillator bench that measures it in the band in use is being rebuilt.
+
+| Corner | Bands (97.5, 100, 102.5 MHz) | Codes | Kvco at lock (MHz/V) | C2 with the pump (pF) | Crossover (MHz) | Margin (deg) | -3 dB (MHz) | Peaking (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5, 8, 10 | 0, 0, 1 | 151, 175, 180 | 1.57 | 2.27 to 2.79 | 57.9 | 3.74 to 4.84 | 1.38 |
+| ss | 9, 11, 13 | 1, 1, 2 | 131, 119, 121 | 1.74 | 1.83 to 2.00 | 62.5 | 2.90 to 3.25 | 1.23 |
+| ff | 0, 3, 6 | 0, 0, 0 | 171, 179, 184 | 1.41 | 2.69 to 2.88 | 57.1 | 4.59 to 4.98 | 1.60 |
+
+The pump's output node adds about 0.57 pF to C2 at tt, which moves the filter's high pole down and costs about 3 degrees against the earlier fit of the filter alone. At ss the least bandwidth sits 2% above its 1.8 MHz limit. The varactor's own slope is lower at ss than the f-cubed scaling of the tt curve assumes, and the table, which is one table for every corner, cannot follow that.
