@@ -1,22 +1,30 @@
 #!/usr/bin/env python3
 # Transistor loop run and its comparison with the model
 
+import math
 import resource
 
 import numpy as np
 
-from benches.pll import N, ROOT, VTUNE_POINTS, BenchError, figure, run_ngspice, say
-from model import loop as linear, measure, timestep
+from benches.pll import N, ROOT, BenchError, figure, run_ngspice, say
+from model import agreement, loop as linear, measure, timestep
 
-PHASE_STEP = 0.5e-9
-LOOP_TIME = 1.2e-6
+PHASE_STEP = 0.3e-9
+SETTLE_TIME = 40e-9
+MIN_LOOP_TIME = 0.4e-6
+MAX_LOOP_TIME = 1.2e-6
+SETTLE_MARGIN = 1.25
+
+# Keep the hold release off the reference's falling edge. With both breakpoints at one instant
+# the tt run stopped there on a varactor's cosh overflow and a time step too small.
+HOLD_LEAD = 0.3
 STEPS_PER_CYCLE = 50
 SETTLED_CYCLES = 20
 RESET_RELEASE = 8e-9
 LEVELS = ["circuits/top/oscillator.sp", "circuits/top/divider.sp", "circuits/top/outbuf.sp", "circuits/top/pll.sp"]
 
 
-def loop_deck(header, netlist, vdd, row, reference_delay, stop, name):
+def loop_deck(header, netlist, vdd, row, reference_delay, hold_release, stop, name):
     band = row["band"]
     mode, bank = band >> 3, band & 7
     trim = row["trim"]
@@ -24,7 +32,7 @@ def loop_deck(header, netlist, vdd, row, reference_delay, stop, name):
     step = 1 / (N * row["fref"]) / STEPS_PER_CYCLE
     controls = {"en": 1, "mode": mode, "bank0": bank & 1, "bank1": bank >> 1 & 1, "bank2": bank >> 2 & 1,
                 "trim0": trim & 1, "trim1": trim >> 1 & 1, "trim2": trim >> 2 & 1, "trim3": trim >> 3 & 1,
-                "preset": 0, "hold": 0}
+                "preset": 0}
     sources = "\n".join(f"v{node} {node} 0 {{{'vdd' if level else 0}}}" for node, level in controls.items())
     levels = "\n".join(f".include {ROOT / level}" for level in LEVELS)
     vtune = row["vtune"]
@@ -43,6 +51,9 @@ vsensed vdd vddd 0
 
 * divider reset, released once the oscillator has settled
 vrst rst 0 pwl(0 {{vdd}} {RESET_RELEASE:.4e} {{vdd}} {RESET_RELEASE + 100e-12:.4e} 0)
+
+* pump on hold while the oscillator and divider settle
+vhold hold 0 pwl(0 {{vdd}} {hold_release:.6e} {{vdd}} {hold_release + 100e-12:.6e} 0)
 
 * reference through 50 ohm with 100 ps edges
 vref refsource 0 pulse(0 {{vdd}} {reference_delay:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})
@@ -80,48 +91,89 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def measured_curve(row):
+    """Tuning curve of the band in use, through the points that the model bench measured."""
+    return timestep.oscillator_curve(row["curve_vtune"], row["curve_f"])
+
+
+def start_edges(divided_edges, period, settle, step):
+    """Reference edge that starts the comparison, its first edge in the run, and the hold release.
+
+    The comparison starts at the first divided edge after settle, with the reference edge step ahead
+    of it. The reference runs from early on so that the detector is in its usual state. Hold is
+    released 0.3 of a period before the starting edge, after the last held comparison is over.
+    """
+    later = divided_edges[divided_edges >= settle]
+    if later.size == 0:
+        raise BenchError(f"no divided edge after {settle * 1e9:.1f} ns in the probe run")
+    start = float(later[0]) - step
+    first = start - period * math.floor((start - RESET_RELEASE) / period)
+    return start, first, start - HOLD_LEAD * period
+
+
+def run_length(row, error, settle_threshold=20e-12):
+    """Transistor run after the start edge: the model's settling time and the cycles that judge lock."""
+    params = linear.LoopParameters(**row["params"])
+    curve = measured_curve(row)
+    period = 1 / row["fref"]
+    model = timestep.simulate(params, row["vtune"], error, duration=MAX_LOOP_TIME, curve=curve)
+    try:
+        settled = timestep.settle_time(np.asarray(model.times), np.asarray(model.errors), settle_threshold)
+    except ValueError:
+        raise BenchError(f"the model does not settle to {settle_threshold * 1e12:.0f} ps "
+                         f"in {MAX_LOOP_TIME * 1e6:.1f} us") from None
+    settled -= float(model.times[0])
+    length = SETTLE_MARGIN * settled + (SETTLED_CYCLES + 2) * period
+    return min(max(length, MIN_LOOP_TIME), MAX_LOOP_TIME), settled
+
+
 def loop_bench(header, netlist, folder, vdd, rows):
     row = next(row for row in rows if row["fref"] == 100e6)
     period = 1 / row["fref"]
 
-    say("finding the first divided edge")
-    probe_stop = 40e-9
-    run_ngspice(folder, "loop_probe", loop_deck(header, netlist, vdd, row, probe_stop, probe_stop, "loop_probe"))
+    say("settling the oscillator and divider with the pump on hold")
+    probe_stop = SETTLE_TIME + 2 * period
+    probe_delay = RESET_RELEASE + period / 2
+    before = children_cpu()
+    run_ngspice(folder, "loop_probe",
+                loop_deck(header, netlist, vdd, row, probe_delay, probe_stop, probe_stop, "loop_probe"))
     waves = read_loop(folder, "loop_probe")
     edges = measure.crossings(waves["time"], waves["div"], vdd / 2, "rise")
-    edges = edges[edges > RESET_RELEASE]
-    if edges.size == 0:
-        raise BenchError("the divider gave no edge in the probe run")
-    first = float(edges[0])
+    start, first, release = start_edges(edges[edges > RESET_RELEASE], period, SETTLE_TIME, PHASE_STEP)
+    say(f"starting edge at {start * 1e9:.3f} ns, first reference edge at {first * 1e9:.3f} ns, "
+        f"hold released at {release * 1e9:.3f} ns")
 
-    # put the reference edge ahead of the first divided edge after reset, so the divided clock lags by the step
-    delay = first - PHASE_STEP - 50e-12
-    if delay < RESET_RELEASE - 1e-9:
-        raise BenchError(f"the first divided edge at {first * 1e9:.2f} ns leaves no room for the reference edge")
-    say(f"first divided edge at {first * 1e9:.3f} ns, reference delayed to {delay * 1e9:.3f} ns")
+    length, settled = run_length(row, PHASE_STEP)
+    say(f"model settles to 20 ps in {settled * 1e6:.3f} us, transistor run {length * 1e6:.3f} us after the start")
 
     say("running the closed loop on transistors")
-    before = children_cpu()
-    run_ngspice(folder, "loop", loop_deck(header, netlist, vdd, row, delay, delay + LOOP_TIME, "loop"))
+    run_ngspice(folder, "loop", loop_deck(header, netlist, vdd, row, first, release, start + length, "loop"))
     cpu = children_cpu() - before
-    analyse_loop(folder, vdd, row, cpu)
+    analyse_loop(folder, vdd, row, start, cpu)
 
 
-def analyse_loop(folder, vdd, row, cpu):
+def analyse_loop(folder, vdd, row, start, cpu):
     """Lock error, agreement with the model, power and duty cycle of a finished loop run."""
     period = 1 / row["fref"]
     waves = read_loop(folder, "loop")
 
     times, errors = measure.phase_error_trajectory(waves["time"], waves["ref"], waves["div"], vdd / 2)
+    keep = times >= start - period / 4
+    times, errors = times[keep], errors[keep]
     if times.size < SETTLED_CYCLES + 10:
-        raise BenchError(f"only {times.size} reference cycles in the loop run")
-    lock_error = float(np.max(np.abs(errors[-SETTLED_CYCLES:])))
+        raise BenchError(f"only {times.size} reference cycles after the start in the loop run")
+    lock_error = measure.lock_error(errors, SETTLED_CYCLES)
 
+    # start the model from the vtune and error that the transistors show at the starting edge
+    vtune_start = float(np.interp(times[0], waves["time"], waves["vtune"]))
     params = linear.LoopParameters(**row["params"])
-    curve = timestep.oscillator_curve(list(VTUNE_POINTS), row["curve"])
-    model = timestep.simulate(params, row["vtune"], float(errors[0]), duration=float(times[-1] - times[0]) + period, curve=curve)
+    curve = measured_curve(row)
+    model = timestep.simulate(params, vtune_start, float(errors[0]), duration=float(times[-1] - times[0]) + period,
+                              curve=curve)
     model_times = np.asarray(model.times) + times[0]
     step_error = measure.trajectory_difference(times, errors, model_times, np.asarray(model.errors), PHASE_STEP)
+    gain_ratio, residual = agreement.loop_gain_ratio(params, vtune_start, times, errors, curve=curve)
+    say(f"loop-gain ratio of transistors to model {gain_ratio:.3f}, residual {100 * residual:.1f}% of the first error")
 
     window = waves["time"] > waves["time"][-1] - 200e-9
     current = waves["ia"][window] + waves["id"][window]
@@ -130,9 +182,11 @@ def analyse_loop(folder, vdd, row, cpu):
 
     np.savetxt(folder / "trajectory.txt", np.column_stack([times, errors]), header="time_s error_s")
     plot_lock(folder / "loop_lock.png", times - times[0], errors, model_times - times[0], np.asarray(model.errors))
-    say(f"first error {errors[0] * 1e12:.1f} ps, last {errors[-1] * 1e12:.1f} ps")
+    say(f"vtune at the start {vtune_start:.4f} V, first error {errors[0] * 1e12:.1f} ps, "
+        f"last {errors[-1] * 1e12:.1f} ps")
     figure("lock_error_ps", lock_error * 1e12)
     figure("step_error_pct", step_error)
+    figure("gain_ratio", gain_ratio)
     figure("power_mw", power * 1e3)
     figure("duty_pct", duty)
     figure("cpu_s", cpu)
