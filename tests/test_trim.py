@@ -25,8 +25,8 @@ def test_written_table_reads_back(tmp_path):
 
 def test_parser_reads_every_literal_form():
     entries = ["4'd3", "4'h2", "4'b0001", "0", "4'hF"] + [str(code) for code in CODES[5:]]
-    text = package("  // a comment { with braces }\n  localparam logic [3:0] TRIM_RESET [16] = '{"
-                   + ", ".join(entries) + "};")
+    text = package("  // a comment { with braces }\n  localparam logic [63:0] TRIM_RESET = {"
+                   + ", ".join(reversed(entries)) + "};")
     assert trim.parse_table(text) == CODES
 
 
@@ -38,14 +38,14 @@ def test_committed_table_is_whole():
 
 
 @pytest.mark.parametrize("body", [
-    "localparam logic [3:0] TRIM_RESET [16] = '{" + ", ".join(["4'd1"] * 15) + "};",
-    "localparam logic [3:0] TRIM_RESET [16] = '{" + ", ".join(["4'd1"] * 17) + "};",
-    "localparam logic [3:0] TRIM_RESET [16] = '{" + ", ".join(["4'd1"] * 15 + ["16"]) + "};",
-    "localparam logic [3:0] TRIM_RESET [16] = '{" + ", ".join(["4'd1"] * 15 + ["x"]) + "};",
-    "localparam logic [3:0] TRIM_RESET [16] = '{" + ", ".join(["4'd1"] * 15 + ["4'd"]) + "};",
-    "localparam logic [3:0] TRIM_RESET [16] = '{" + ", ".join(["4'd1"] * 16),
-    "localparam logic [3:0] TRIM_OTHER [16] = '{" + ", ".join(["4'd1"] * 16) + "};",
-    "// localparam logic [3:0] TRIM_RESET [16] = '{" + ", ".join(["4'd1"] * 16) + "};",
+    "localparam logic [63:0] TRIM_RESET = {" + ", ".join(["4'd1"] * 15) + "};",
+    "localparam logic [63:0] TRIM_RESET = {" + ", ".join(["4'd1"] * 17) + "};",
+    "localparam logic [63:0] TRIM_RESET = {" + ", ".join(["4'd1"] * 15 + ["16"]) + "};",
+    "localparam logic [63:0] TRIM_RESET = {" + ", ".join(["4'd1"] * 15 + ["x"]) + "};",
+    "localparam logic [63:0] TRIM_RESET = {" + ", ".join(["4'd1"] * 15 + ["4'd"]) + "};",
+    "localparam logic [63:0] TRIM_RESET = {" + ", ".join(["4'd1"] * 16),
+    "localparam logic [63:0] TRIM_OTHER = {" + ", ".join(["4'd1"] * 16) + "};",
+    "// localparam logic [63:0] TRIM_RESET = {" + ", ".join(["4'd1"] * 16) + "};",
 ])
 def test_garbled_table_fails(body):
     with pytest.raises(ValueError):
@@ -53,7 +53,7 @@ def test_garbled_table_fails(body):
 
 
 def test_missing_package_or_file_fails(tmp_path):
-    body = "localparam logic [3:0] TRIM_RESET [16] = '{" + ", ".join(["4'd1"] * 16) + "};"
+    body = "localparam logic [63:0] TRIM_RESET = {" + ", ".join(["4'd1"] * 16) + "};"
     assert trim.parse_table(package(body)) == (1,) * 16
     with pytest.raises(ValueError):
         trim.parse_table(body)
