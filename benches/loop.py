@@ -73,16 +73,16 @@ ikick 0 xpll.xosc.a_p pwl(0 0 0.2n 0 0.25n 5m 0.3n 0)
 .option method=trap klu bypass=1 noopiter
 .control
 set num_threads=1
-save v(ref_in) v(div) v(vtune) v(clk_p) v(clk_n) i(vsensea) i(vsensed)
+save v(ref_in) v(div) v(vtune) v(clk_p) v(clk_n) i(vsensea) i(vsensed) v(xpll.pump) v(xpll.xlpf.zero)
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
-wrdata {name}.txt v(ref_in) v(div) v(vtune) v(clk_p) v(clk_n) i(vsensea) i(vsensed)
+wrdata {name}.txt v(ref_in) v(div) v(vtune) v(clk_p) v(clk_n) i(vsensea) i(vsensed) v(xpll.pump) v(xpll.xlpf.zero)
 .endc
 .end
 """
 
 
 def read_loop(folder, name):
-    waves = measure.read_wrdata(folder / f"{name}.txt", ["ref", "div", "vtune", "clk_p", "clk_n", "ia", "id"])
+    waves = measure.read_wrdata(folder / f"{name}.txt", ["ref", "div", "vtune", "clk_p", "clk_n", "ia", "id", "pump", "zero"])
     return waves
 
 
@@ -164,15 +164,16 @@ def analyse_loop(folder, vdd, row, start, cpu):
         raise BenchError(f"only {times.size} reference cycles after the start in the loop run")
     lock_error = measure.lock_error(errors, SETTLED_CYCLES)
 
-    # start the model from the vtune and error that the transistors show at the starting edge
-    vtune_start = float(np.interp(times[0], waves["time"], waves["vtune"]))
+    # start the model from the filter voltages and error that the transistors show at the starting edge
+    nodes = [float(np.interp(times[0], waves["time"], waves[name])) for name in ("pump", "zero", "vtune")]
+    vtune_start = nodes[-1]
     params = linear.LoopParameters(**row["params"])
     curve = measured_curve(row)
     model = timestep.simulate(params, vtune_start, float(errors[0]), duration=float(times[-1] - times[0]) + period,
-                              curve=curve)
+                              curve=curve, nodes=nodes)
     model_times = np.asarray(model.times) + times[0]
     step_error = measure.trajectory_difference(times, errors, model_times, np.asarray(model.errors), PHASE_STEP)
-    gain_ratio, residual = agreement.loop_gain_ratio(params, vtune_start, times, errors, curve=curve)
+    gain_ratio, residual = agreement.loop_gain_ratio(params, vtune_start, times, errors, curve=curve, nodes=nodes)
     say(f"loop-gain ratio of transistors to model {gain_ratio:.3f}, residual {100 * residual:.1f}% of the first error")
 
     window = waves["time"] > waves["time"][-1] - 200e-9
@@ -182,8 +183,8 @@ def analyse_loop(folder, vdd, row, start, cpu):
 
     np.savetxt(folder / "trajectory.txt", np.column_stack([times, errors]), header="time_s error_s")
     plot_lock(folder / "loop_lock.png", times - times[0], errors, model_times - times[0], np.asarray(model.errors))
-    say(f"vtune at the start {vtune_start:.4f} V, first error {errors[0] * 1e12:.1f} ps, "
-        f"last {errors[-1] * 1e12:.1f} ps")
+    say(f"pump node, C1 and vtune at the start {nodes[0]:.4f}, {nodes[1]:.4f} and {nodes[2]:.4f} V, "
+        f"first error {errors[0] * 1e12:.1f} ps, last {errors[-1] * 1e12:.1f} ps")
     figure("lock_error_ps", lock_error * 1e12)
     figure("step_error_pct", step_error)
     figure("gain_ratio", gain_ratio)

@@ -12,11 +12,12 @@ MIN_CYCLES = 20
 RATIO_BOUNDS = (0.25, 4.0)
 
 
-def loop_gain_ratio(params, vtune, times, errors, curve=None):
+def loop_gain_ratio(params, vtune, times, errors, curve=None, nodes=None):
     """Scalar g on the model's Icp that best fits a phase-error trajectory, and the fit's residual.
 
     The model starts from the trajectory's first error and the given vtune, like the run it is
-    compared with. The residual is the RMS difference over the run as a share of the first error.
+    compared with, or from the filter's node voltages where nodes gives them. The residual is
+    the RMS difference over the run as a share of the first error.
     """
     times = measure._increasing(measure._vector(times, "times", MIN_CYCLES), "times", strict=True)
     errors = measure._vector(errors, "errors", MIN_CYCLES)
@@ -30,7 +31,7 @@ def loop_gain_ratio(params, vtune, times, errors, curve=None):
 
     def misfit(log_ratio):
         scaled = dataclasses.replace(params, icp=params.icp * math.exp(log_ratio))
-        model = timestep.simulate(scaled, vtune, first, duration=duration, curve=curve)
+        model = timestep.simulate(scaled, vtune, first, duration=duration, curve=curve, nodes=nodes)
         model_errors = np.interp(times, np.asarray(model.times) + times[0], np.asarray(model.errors))
         return float(np.sqrt(np.mean((model_errors - errors) ** 2)))
 

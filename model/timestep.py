@@ -116,6 +116,16 @@ class LoopFilter:
         """Modal state with every node at voltage."""
         return self.from_nodes @ np.full(self.from_nodes.shape[1], float(voltage))
 
+    def modes_from(self, voltages):
+        """Modal state from the voltages of the pump node, C1 and vtune, in that order."""
+        voltages = measure._vector(voltages, "voltages", 2)
+        count = self.from_nodes.shape[1]
+        if voltages.size != 3:
+            raise ValueError(f"expected the pump, C1 and vtune voltages, got {voltages.size} values")
+        if count == 2:
+            voltages = voltages[:2]
+        return self.from_nodes @ voltages
+
     def advance(self, state, current, duration):
         """Modal state after duration with a constant pump current."""
         x = self.eigenvalues * duration
@@ -225,8 +235,11 @@ def _evaluate(schedule, times):
 
 
 def simulate(params, vtune, error, reference=None, duration=1.2e-6, curve=None,
-             up_current=None, down_current=None, reset_width=0.0, watchdog=False):
-    """Run the loop from a phase error (s, positive when divided lags) and return a Trajectory."""
+             up_current=None, down_current=None, reset_width=0.0, watchdog=False, nodes=None):
+    """Run the loop from a phase error (s, positive when divided lags) and return a Trajectory.
+
+    The filter starts at rest at vtune, or from nodes, the voltages of the pump node, C1 and vtune.
+    """
     schedule = _schedule(params, reference)
     fref = float(_evaluate(schedule, np.zeros(1))[0])
     if fref <= 0:
@@ -257,7 +270,7 @@ def simulate(params, vtune, error, reference=None, duration=1.2e-6, curve=None,
 
     # start with the filter at rest and the divided edge at the error
     time = min(0.0, error)
-    state = loop_filter.modes(vtune)
+    state = loop_filter.modes(vtune) if nodes is None else loop_filter.modes_from(nodes)
     phase = -(error - time) * float(oscillator.frequency(vtune))
     cycle = 0
     target = 0.0

@@ -255,3 +255,19 @@ def test_curve_refuses_a_turn_over():
     points = np.linspace(0.4, 1.3, 9)
     with pytest.raises(ValueError):
         timestep.oscillator_curve(points, 3.2e9 + 40e6 * np.sin(4 * points))
+
+
+# check a start from unequal filter voltages
+def test_filter_starts_from_node_voltages():
+    params = loop.LoopParameters(icp=500e-6, kvco=170e6, r1=6.2e3, c1=56e-12, c2=1.5e-12, r3=1e3, c3=1.1e-12)
+    loop_filter = timestep.LoopFilter(params)
+    state = loop_filter.modes_from([0.80, 0.70, 0.76])
+    print("vtune from unequal nodes", loop_filter.vtune(state))
+    assert loop_filter.vtune(state) == pytest.approx(0.76, abs=1e-9)
+    assert loop_filter.modes_from([0.7, 0.7, 0.7]) == pytest.approx(loop_filter.modes(0.7))
+
+    # C2 and C3 share their charge with C1 within a few R1 C2
+    later = loop_filter.advance(state, 0.0, 200e-9)
+    assert loop_filter.vtune(later) == pytest.approx(0.70 + (0.1 * 1.5 + 0.06 * 1.1) / 58.6, abs=1e-4)
+    with pytest.raises(ValueError):
+        loop_filter.modes_from([0.7, 0.7])
