@@ -22,10 +22,12 @@ xcvi gvi vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 0.46 pF dominant pole of th
 
 * make the reference current
 xmvi p1 gvi sref vss sky130_fd_pr__nfet_01v8 l=1 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 1.5 uA/um at 30 uA
-xrr1 sref rr1 vss sky130_fd_pr__res_high_po w=1.41 l=25.72  $ four R1 units, 24.8 kohm
-xrr2 rr1 rr2 vss sky130_fd_pr__res_high_po w=1.41 l=25.72  $ four R1 units, 24.8 kohm
-xrr3 rr2 rr3 vss sky130_fd_pr__res_high_po w=1.41 l=25.72  $ four R1 units, 24.8 kohm
-xrr4 rr3 vss vss sky130_fd_pr__res_high_po w=1.41 l=25.72  $ four R1 units, 24.8 kohm
+xrr1 sref rr1 vss sky130_fd_pr__res_high_po w=1.41 l=25.72  $ six R1 units, 37.2 kohm, sets I0 near 350 uA
+xrr2 rr1 rr2 vss sky130_fd_pr__res_high_po w=1.41 l=25.72  $ six R1 units
+xrr3 rr2 rr3 vss sky130_fd_pr__res_high_po w=1.41 l=25.72  $ six R1 units
+xrr4 rr3 rr4 vss sky130_fd_pr__res_high_po w=1.41 l=25.72  $ six R1 units
+xrr5 rr4 rr5 vss sky130_fd_pr__res_high_po w=1.41 l=25.72  $ six R1 units
+xrr6 rr5 vss vss sky130_fd_pr__res_high_po w=1.41 l=25.72  $ six R1 units
 xmp1 p1 p1 vdda vdda sky130_fd_pr__pfet_01v8_lvt l=1 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 1.5 uA/um
 xmp1m n1 p1 vdda vdda sky130_fd_pr__pfet_01v8_lvt l=1 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 1:1 copy of mp1
 xmn1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 l=1 w=32 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22  $ 16 units of 2/1, 1 uA/um
@@ -53,10 +55,47 @@ xmp3s p3s vss p3z vdda sky130_fd_pr__pfet_01v8 l=0.15 w=2.5 nf=1 ad=0.725 as=0.7
 xmp3c cx pcx p3s vdda sky130_fd_pr__pfet_01v8_lvt l=0.5 w=60 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16  $ copy of mp2c
 
 * mirror to the down side
-xrc cx cy vss sky130_fd_pr__res_high_po w=1.41 l=15  $ 3.7 kohm, 0.17 V of cascode margin at code 8
+xrc cx cy vss sky130_fd_pr__res_high_po w=1.41 l=25.72  $ 6.2 kohm, 0.2 V of cascode margin at code 8
 xmn2c cy cx c2s vss sky130_fd_pr__nfet_01v8 l=0.5 w=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 1/16 of mnco, 1.6 uA/um
 xmn2s c2s vdda cz vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/16 of msdo
 xmn2 cz cy vss vss sky130_fd_pr__nfet_01v8 l=1 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 2.3 uA/um at code 8
+
+* servo the down side to the up side at vtune
+* The replica stack copies one sixteenth of both pump paths, switches included, and meets at rep.
+* The amplifier adds or removes current at the down mirror's diode until rep sits at out, so the
+* down current equals the up current at the present vtune. cy stays a low-impedance diode node,
+* which leaves rep with its MIM as the servo's one slow pole.
+xmp4 p4z pcy vdda vdda sky130_fd_pr__pfet_01v8_lvt l=2 w=80 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16  $ copy of mp2
+xmp4s p4s vss p4z vdda sky130_fd_pr__pfet_01v8 l=0.15 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 1/16 of msuo
+xmp4c rep pcx p4s vdda sky130_fd_pr__pfet_01v8_lvt l=0.5 w=60 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16  $ 1/16 of mpco
+xmn3c rep cx c3s vss sky130_fd_pr__nfet_01v8 l=0.5 w=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 1/16 of mnco
+xmn3s c3s vdda c3z vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/16 of msdo
+xmn3 c3z cy vss vss sky130_fd_pr__nfet_01v8 l=1 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 1/16 of mn
+xcrep rep vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF, servo crossover near 9 MHz, half the pole at cy
+
+* filter the servo's view of out
+* The ripple on out at each pulse would otherwise reach the down mirror straight through the
+* amplifier, about 38 uA of down current per 20 mV. A 400 kHz corner leaves only the slow vtune.
+xrof out outf vss sky130_fd_pr__res_high_po w=0.35 l=35  $ about 200 kohm
+xcof outf vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF
+
+* compare rep with out on both input pairs
+* The NMOS pair works down to about 0.55 V and the PMOS pair up to about 1.05 V at ss, so the
+* two together cover vtune 0.4 to 1.3 V. Each pair's currents are summed on the side they push.
+xmsnt tail_sn ibias vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 uA tail, 1/5 of mbias
+xmsa sps rep tail_sn vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ weak inversion for gm/Id near 20
+xmsb spk outf tail_sn vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches msa
+xmspt tail_sp p1 vdda vdda sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 uA tail, 1/5 of mp1
+xmsc snk rep tail_sp vdda sky130_fd_pr__pfet_01v8_lvt l=0.5 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ weak inversion for gm/Id near 20
+xmsd sns outf tail_sp vdda sky130_fd_pr__pfet_01v8_lvt l=0.5 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches msc
+xmsps sps sps vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ source path, 1 uA/um
+xmspk spk spk vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sink path, matches msps
+xmsns sns sns vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ source path, 2 uA/um
+xmsnk snk snk vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sink path, matches msns
+xmsm1 sps sns vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ folds the PMOS pair into the source path
+xmsm2 snk spk vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ folds the NMOS pair into the sink path
+xmso1 cy sps vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:1 with msps, up to 8 uA into the diode
+xmso2 cy snk vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1:1 with msnk
 
 * drive the pump currents
 xmp upz pcy vdda vdda sky130_fd_pr__pfet_01v8_lvt l=2 w=1280 nf=32 ad=185.6 as=197.2 pd=1289.28 ps=1369.86  $ 16 x mp2, 0.58 uA/um at code 8
@@ -66,14 +105,15 @@ xmn dnz cy vss vss sky130_fd_pr__nfet_01v8 l=1 w=320 nf=16 ad=46.4 as=52.2 pd=32
 * The switches sit between each source and a pair of cascodes, so the switched nodes stay at a
 * fixed voltage while out moves. With the switches at the cascode drains, their node followed out
 * during a pulse and was then emptied into dump, which cost 30% of the charge of a 1 ns pulse.
-xmsuo uco gu_o upz vdda sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16  $ minimum L for a fifth of the lvt gate area, 70 mV drop at ss
-xmsud ucd gu_d upz vdda sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16  $ matches msuo
-xmpco out pcx uco vdda sky130_fd_pr__pfet_01v8_lvt l=0.5 w=960 nf=24 ad=139.2 as=150.8 pd=966.96 ps=1047.54  $ 0.8 uA/um, half of 1920 um to limit the drain load on out
-xmpcd dump pcx ucd vdda sky130_fd_pr__pfet_01v8_lvt l=0.5 w=960 nf=24 ad=139.2 as=150.8 pd=966.96 ps=1047.54  $ matches mpco
-xmsdo dco gd_o dnz vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ 25 ohm with Vgs 1.5 V
-xmsdd dcd gd_d dnz vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ matches msdo
-xmnco out cx dco vss sky130_fd_pr__nfet_01v8 l=0.5 w=480 nf=24 ad=69.6 as=75.4 pd=486.96 ps=527.54  $ 1.6 uA/um at code 8
-xmncd dump cx dcd vss sky130_fd_pr__nfet_01v8 l=0.5 w=480 nf=24 ad=69.6 as=75.4 pd=486.96 ps=527.54  $ matches mnco
+xmsuo uco gu_o upz vdda sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22  $ minimum L, 2.5 um fingers as in the replica switches
+xmsud ucd gu_d upz vdda sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22  $ matches msuo
+xmpco out pcx uco vdda sky130_fd_pr__pfet_01v8_lvt l=0.5 w=960 nf=32 ad=139.2 as=147.9 pd=969.28 ps=1029.86  $ 0.55 uA/um at code 8, 30 um fingers as in the replicas
+xmpcd dump pcx ucd vdda sky130_fd_pr__pfet_01v8_lvt l=0.5 w=960 nf=32 ad=139.2 as=147.9 pd=969.28 ps=1029.86  $ matches mpco
+xcuco uco vss sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2  $ 0.46 pF, matches the drift charge of dco so the two tails cancel between pulses
+xmsdo dco gd_o dnz vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22  $ 25 ohm with Vgs 1.5 V, 1 um fingers as in the replica switches
+xmsdd dcd gd_d dnz vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22  $ matches msdo
+xmnco out cx dco vss sky130_fd_pr__nfet_01v8 l=0.5 w=480 nf=16 ad=69.6 as=78.3 pd=484.64 ps=545.22  $ 1.1 uA/um at code 8, 30 um fingers as in the replicas
+xmncd dump cx dcd vss sky130_fd_pr__nfet_01v8 l=0.5 w=480 nf=16 ad=69.6 as=78.3 pd=484.64 ps=545.22  $ matches mnco
 
 * hold dump at out
 xmtb tail_b ibias vss vss sky130_fd_pr__nfet_01v8 l=1 w=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ 60 uA tail, 3 x mbias
@@ -110,7 +150,7 @@ xmua4 ua2 ua1 uan vdda sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 p
 xmua5 ua2 ua1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ W 2 stage into 55 fF
 xmua6 ua2 park vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ park pull-down
 xmua7 gu_o ua2 vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16  $ W 12 into the 70 fF switch gate
-xmua8 gu_o ua2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ W 12 into the 70 fF switch gate
+xmua8 gu_o ua2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ W 2, turns the out switch on late to cancel the refill of uco from the dump share
 xmub1 ub1 upb vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ W 1 inverter, 5 fF at the port
 xmub2 ub1 upb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ W 1 inverter, 5 fF at the port
 xmub3 ub2 ub1 vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W 2 stage into 55 fF

@@ -1,0 +1,207 @@
+# Offset, gain, spur and search of the pump bench
+
+import math
+
+import numpy as np
+import pytest
+
+from benches import pump
+
+FREF = 100e6
+PERIOD = 1 / FREF
+
+
+def line_charges(errors_ps, icp, offset_ps):
+    return {float(e): icp * (e - offset_ps) * 1e-12 for e in errors_ps}
+
+
+# check the zero-charge offset
+@pytest.mark.parametrize("offset", [-7.5, 0.0, 3.2, 31.0])
+def test_offset_of_a_straight_line(offset):
+    charges = line_charges((-25, 0, 25), 525e-6, offset)
+    assert pump.zero_charge_offset(charges) == pytest.approx(offset, abs=1e-9)
+
+
+def test_offset_sign_follows_the_charge():
+    # more UP charge at zero error means the divided edge must lead, a negative offset
+    charges = {-25.0: -10e-15, 0.0: 3e-15, 25.0: 16e-15}
+    assert pump.zero_charge_offset(charges) < 0
+    charges = {-25.0: -16e-15, 0.0: -3e-15, 25.0: 10e-15}
+    assert pump.zero_charge_offset(charges) > 0
+
+
+def test_offset_refuses_a_falling_charge():
+    with pytest.raises(ValueError):
+        pump.zero_charge_offset({-25.0: 5e-15, 0.0: 0.0, 25.0: -5e-15})
+
+
+def test_offset_refuses_missing_or_invalid_points():
+    with pytest.raises(ValueError):
+        pump.zero_charge_offset({0.0: 1e-15})
+    with pytest.raises(ValueError):
+        pump.zero_charge_offset({-25.0: float("nan"), 0.0: 0.0, 25.0: 1e-15})
+
+
+# check the charge gain
+def test_gain_of_an_ideal_pump_is_one():
+    icp = 525e-6
+    offset = 4.0
+    errors = [offset] + [offset + e for e in pump.GAIN_PS]
+    charges = line_charges(errors, icp, offset)
+    for error in pump.GAIN_PS:
+        assert pump.charge_gain(charges, offset, error, icp) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_gain_catches_a_doubled_icp():
+    icp = 525e-6
+    charges = line_charges([0.0, 100.0], icp, 0.0)
+    assert pump.charge_gain(charges, 0.0, 100.0, 2 * icp) == pytest.approx(0.5)
+    charges = line_charges([0.0, 100.0], 2 * icp, 0.0)
+    assert pump.charge_gain(charges, 0.0, 100.0, icp) == pytest.approx(2.0)
+
+
+def test_gain_is_taken_from_the_offset():
+    # a charge of 1 fC left at the offset must not count as gain
+    icp = 500e-6
+    charges = {0.0: 1e-15, 20.0: 1e-15 + icp * 20e-12 * 0.9, -20.0: 1e-15 - icp * 20e-12 * 1.1}
+    assert pump.charge_gain(charges, 0.0, 20.0, icp) == pytest.approx(0.9)
+    assert pump.charge_gain(charges, 0.0, -20.0, icp) == pytest.approx(1.1)
+
+
+def test_gain_refuses_an_unmeasured_error():
+    charges = line_charges([0.0, 20.0], 500e-6, 0.0)
+    with pytest.raises(ValueError):
+        pump.charge_gain(charges, 0.0, 100.0, 500e-6)
+    with pytest.raises(ValueError):
+        pump.charge_gain(charges, 0.0, 20.0, 0.0)
+
+
+# check the ripple harmonics and the spur
+def sampled_cycle(amplitudes, drift=0.0, points=4000):
+    time = np.linspace(0, 3 * PERIOD, points)
+    wave = 0.85 + drift * time / PERIOD
+    for n, amplitude in enumerate(amplitudes, start=1):
+        wave = wave + amplitude * np.cos(2 * np.pi * n * FREF * time + 0.3 * n)
+    return time, wave
+
+
+def test_harmonics_of_a_known_ripple():
+    time, wave = sampled_cycle([1e-4, 3e-5])
+    cycle = pump.one_cycle(time, wave, 1.3 * PERIOD, PERIOD)
+    amplitudes = pump.harmonics(cycle, count=3)
+    assert amplitudes[0] == pytest.approx(1e-4, rel=1e-3)
+    assert amplitudes[1] == pytest.approx(3e-5, rel=1e-3)
+    assert amplitudes[2] == pytest.approx(0.0, abs=1e-7)
+
+
+def test_drift_across_the_cycle_is_removed():
+    time, wave = sampled_cycle([1e-4], drift=2e-3)
+    amplitudes = pump.harmonics(pump.one_cycle(time, wave, 1.1 * PERIOD, PERIOD), count=1)
+    assert amplitudes[0] == pytest.approx(1e-4, rel=2e-2)
+
+
+def test_spur_of_a_known_ripple():
+    # 100 uV at 100 MHz with 170 MHz/V is beta 1.7e-4, a sideband of -81.41 dBc
+    spurs = pump.spur_dbc([1e-4, 1e-4], 170e6, FREF)
+    assert spurs[0] == pytest.approx(20 * math.log10(170e6 * 1e-4 / (2 * FREF)), abs=1e-9)
+    assert spurs[0] == pytest.approx(-81.41, abs=0.01)
+    assert spurs[1] == pytest.approx(spurs[0] - 20 * math.log10(2), abs=1e-9)
+
+
+def test_spur_follows_the_size_of_kvco_not_its_sign():
+    assert pump.spur_dbc([1e-4], -170e6, FREF) == pump.spur_dbc([1e-4], 170e6, FREF)
+    assert pump.spur_dbc([1e-4], 340e6, FREF)[0] == pytest.approx(pump.spur_dbc([1e-4], 170e6, FREF)[0] + 6.02, abs=0.01)
+
+
+def test_spur_refuses_a_missing_kvco():
+    with pytest.raises(ValueError):
+        pump.spur_dbc([1e-4], 0.0, FREF)
+    with pytest.raises(ValueError):
+        pump.spur_dbc([1e-4], float("nan"), FREF)
+
+
+def test_cycle_refuses_a_short_waveform():
+    time, wave = sampled_cycle([1e-4])
+    with pytest.raises(ValueError):
+        pump.one_cycle(time, wave, 2.5 * PERIOD, PERIOD)
+
+
+# check the band search and the lock point
+def ladder(start=2.88e9, step=40e6):
+    return {code: start + step * code for code in range(16)}
+
+
+def test_search_ends_on_the_nearest_band():
+    centres = ladder()
+    for code in range(16):
+        for shift in (-12e6, 12e6):
+            found, tried = pump.search_band(centres.get, centres[code] + shift, step=40e6 / 3.2e9)
+            assert found == code
+            assert len(tried) == 4
+
+
+def test_search_rounds_at_half_a_step():
+    centres = ladder()
+    step = 40e6 / 3.2e9
+    assert pump.search_band(centres.get, centres[7] + 0.6 * 40e6, step=step)[0] == 8
+    assert pump.search_band(centres.get, centres[7] + 0.4 * 40e6, step=step)[0] == 7
+
+
+def test_lock_point_and_local_slope():
+    # S-shaped curve: the local slope at lock, not the chord from the preset point
+    curve = lambda v: 3.2e9 + 60e6 * np.tanh((np.asarray(v, dtype=float) - 0.85) / 0.35)
+    target = float(curve(1.05))
+    lock, kvco = pump.lock_point(lambda volts: [float(curve(v)) for v in volts], target, 0.84, float(curve(0.84)))
+    slope = float(curve(1.05 + 1e-4) - curve(1.05 - 1e-4)) / 2e-4
+    chord = float(curve(1.05) - curve(0.84)) / 0.21
+    assert lock == pytest.approx(1.05, abs=5e-3)
+    assert kvco == pytest.approx(slope, rel=0.02)
+    assert abs(kvco / chord - 1) > 0.05
+
+
+def test_lock_point_outside_the_window_fails():
+    curve = lambda v: 3.0e9 + 100e6 * v
+    with pytest.raises(ValueError):
+        pump.lock_point(lambda volts: [curve(v) for v in volts], 3.2e9, 0.84, curve(0.84))
+
+
+# check the log readers
+def test_charges_read_back_in_order():
+    text = "charge 0 -25.0000 -1.0e-14\nnoise\ncharge 1 0.0000 2.0e-15\ncharge 2 25.0000 1.5e-14\n"
+    assert pump.read_charges(text, [-25.0, 0.0, 25.0]) == {-25.0: -1.0e-14, 0.0: 2.0e-15, 25.0: 1.5e-14}
+
+
+@pytest.mark.parametrize("text", [
+    "charge 0 -25.0000 -1.0e-14\ncharge 1 0.0000 2.0e-15\n",
+    "charge 0 -25.0000 -1.0e-14\ncharge 1 0.0000 failed\ncharge 2 25.0000 1e-15\n",
+    "charge 0 -25.0000 -1.0e-14\ncharge 1 5.0000 2.0e-15\ncharge 2 25.0000 1e-15\n",
+    "",
+])
+def test_charges_refuse_missing_or_garbled_lines(text):
+    with pytest.raises(RuntimeError):
+        pump.read_charges(text, [-25.0, 0.0, 25.0])
+
+
+def test_currents_read_with_their_signs():
+    text = "current 8 up 5.2e-4\ncurrent 8 dn -5.1e-4\n"
+    entry = pump.read_currents(text, [8])[8]
+    assert entry["up"] == pytest.approx(5.2e-4)
+    assert entry["dn"] == pytest.approx(5.1e-4)
+    assert entry["icp"] == pytest.approx(5.15e-4)
+
+
+@pytest.mark.parametrize("text", [
+    "current 8 up 5.2e-4\n",
+    "current 8 up -5.2e-4\ncurrent 8 dn -5.1e-4\n",
+    "current 8 up 5.2e-4\ncurrent 8 dn oops\n",
+])
+def test_currents_refuse_missing_or_garbled_lines(text):
+    with pytest.raises(RuntimeError):
+        pump.read_currents(text, [8])
+
+
+def test_mismatch_picks_the_worst_in_both_orders():
+    entry = {"up": {0.4: 500e-6, 1.3: 490e-6}, "dn": {0.4: 505e-6, 1.3: 500e-6}}
+    assert pump.mismatch_pct(entry) == pytest.approx(100 * 10 / 495)
+    entry = {"up": {0.4: 500e-6, 1.3: 500e-6}, "dn": {0.4: 490e-6, 1.3: 505e-6}}
+    assert pump.mismatch_pct(entry) == pytest.approx(100 * 10 / 495)
