@@ -46,16 +46,16 @@ xmwt3 pcx trim3 sdt3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32
 
 * mirror to the up side
 * Each replica branch carries a dummy switch so its cascode source sits where the pump's does.
-xmp2 p2z pcy vdda vdda sky130_fd_pr__pfet_01v8_lvt l=2 w=80 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16  $ 0.74 uA/um at code 15, L 2 for output resistance
+xmp2 p2z pcy vdda vdda sky130_fd_pr__pfet_01v8_lvt l=1 w=80 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16  $ 0.5 uA/um at code 15, L 1 keeps it saturated with 0.17 V at ss
 xmp2s p2s vss p2z vdda sky130_fd_pr__pfet_01v8 l=0.15 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 1/16 of msuo
 xmp2c pcy pcx p2s vdda sky130_fd_pr__pfet_01v8_lvt l=0.5 w=60 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16  $ 1/16 of mpco, 0.8 uA/um
 xrp pcy pcx vss sky130_fd_pr__res_high_po w=1.41 l=12  $ 3.0 kohm, 0.14 V of cascode margin at code 8
-xmp3 p3z pcy vdda vdda sky130_fd_pr__pfet_01v8_lvt l=2 w=80 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16  $ 1:1 copy of mp2 for the down side
+xmp3 p3z pcy vdda vdda sky130_fd_pr__pfet_01v8_lvt l=1 w=80 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16  $ 1:1 copy of mp2 for the down side
 xmp3s p3s vss p3z vdda sky130_fd_pr__pfet_01v8 l=0.15 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ copy of mp2s
 xmp3c cx pcx p3s vdda sky130_fd_pr__pfet_01v8_lvt l=0.5 w=60 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16  $ copy of mp2c
 
 * mirror to the down side
-xrc cx cy vss sky130_fd_pr__res_high_po w=1.41 l=25.72  $ 6.2 kohm, 0.2 V of cascode margin at code 8
+xrc cx cy vss sky130_fd_pr__res_high_po w=1.41 l=22.8  $ 5.5 kohm, centres the static offset at ss between vtune 0.4 and 1.3 V
 xmn2c cy cx c2s vss sky130_fd_pr__nfet_01v8 l=0.5 w=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 1/16 of mnco, 1.6 uA/um
 xmn2s c2s vdda cz vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/16 of msdo
 xmn2 cz cy vss vss sky130_fd_pr__nfet_01v8 l=1 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 2.3 uA/um at code 8
@@ -65,7 +65,7 @@ xmn2 cz cy vss vss sky130_fd_pr__nfet_01v8 l=1 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 
 * The amplifier adds or removes current at the down mirror's diode until rep sits at out, so the
 * down current equals the up current at the present vtune. cy stays a low-impedance diode node,
 * which leaves rep with its MIM as the servo's one slow pole.
-xmp4 p4z pcy vdda vdda sky130_fd_pr__pfet_01v8_lvt l=2 w=80 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16  $ copy of mp2
+xmp4 p4z pcy vdda vdda sky130_fd_pr__pfet_01v8_lvt l=1 w=80 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16  $ copy of mp2
 xmp4s p4s vss p4z vdda sky130_fd_pr__pfet_01v8 l=0.15 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 1/16 of msuo
 xmp4c rep pcx p4s vdda sky130_fd_pr__pfet_01v8_lvt l=0.5 w=60 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16  $ 1/16 of mpco
 xmn3c rep cx c3s vss sky130_fd_pr__nfet_01v8 l=0.5 w=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 1/16 of mnco
@@ -98,7 +98,7 @@ xmso1 cy sps vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8
 xmso2 cy snk vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1:1 with msnk
 
 * drive the pump currents
-xmp upz pcy vdda vdda sky130_fd_pr__pfet_01v8_lvt l=2 w=1280 nf=32 ad=185.6 as=197.2 pd=1289.28 ps=1369.86  $ 16 x mp2, 0.58 uA/um at code 8
+xmp upz pcy vdda vdda sky130_fd_pr__pfet_01v8_lvt l=1 w=1280 nf=32 ad=185.6 as=197.2 pd=1289.28 ps=1369.86  $ 16 x mp2, 0.4 uA/um at code 8
 xmn dnz cy vss vss sky130_fd_pr__nfet_01v8 l=1 w=320 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22  $ 16 x mn2, 2.3 uA/um at code 8
 
 * steer below the cascodes

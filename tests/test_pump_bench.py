@@ -205,3 +205,28 @@ def test_mismatch_picks_the_worst_in_both_orders():
     assert pump.mismatch_pct(entry) == pytest.approx(100 * 10 / 495)
     entry = {"up": {0.4: 500e-6, 1.3: 500e-6}, "dn": {0.4: 490e-6, 1.3: 505e-6}}
     assert pump.mismatch_pct(entry) == pytest.approx(100 * 10 / 495)
+
+
+# check the cycle plan of the charge decks
+def test_cycle_plan_settles_before_each_measured_cycle():
+    plan, measured = pump.cycle_plan([-25.0, 0.0, 25.0], settle=3, lead=20)
+    assert len(plan) == 20 + 3 * 4
+    assert measured == [(-25.0, 23), (0.0, 27), (25.0, 31)]
+    for error, cycle in measured:
+        assert plan[cycle] == error
+        assert plan[cycle - 3:cycle] == [error] * 3
+
+
+def test_deck_measures_each_cycle_across_its_reference_edge():
+    text, measured = pump.charge_deck("header.spice", "cells.spice", 0.85, 9, [0.0, 100.0], vdd=1.8)
+    assert "vtrim0 t0 0 {vdd}" in text and "vtrim3 t3 0 {vdd}" in text and "vtrim1 t1 0 0" in text
+    for number, (error, cycle) in enumerate(measured):
+        edge = pump.START_NS + cycle * pump.PERIOD_NS
+        line = next(line for line in text.splitlines() if line.startswith(f"meas tran q{number} "))
+        begin = float(line.split("from=")[1].split("n")[0])
+        end = float(line.split("to=")[1].split("n")[0])
+        assert begin < edge < end
+        assert end - begin == pytest.approx(pump.PERIOD_NS)
+    late = [line for line in text.splitlines() if line.startswith("+ ") and "{vdd}" in line]
+    rise = float(late[measured[1][1]].split()[1].rstrip("n"))
+    assert rise == pytest.approx(pump.START_NS + measured[1][1] * pump.PERIOD_NS + 0.1)
