@@ -396,9 +396,9 @@ tran 10p {stop}n 0 {step}p
 
 PERIOD_NS = 10.0
 START_NS = 2.0
-# Settle 20 cycles before the first error and 4 after each change
-# The pump's charge for one error still moves by several fC over the first cycles after a change,
-# while the dump follower and the cascode tails follow the new average of out.
+# settling, in reference cycles
+# The charge of one cycle keeps moving by several fC for some cycles after the start and after each
+# change of error, while the servo, the dump follower and the cascode tails follow out.
 LEAD_CYCLES = 20
 SETTLE_CYCLES = 4
 STEP_PS = 50

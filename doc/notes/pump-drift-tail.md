@@ -2,7 +2,7 @@
 
 ## Failure
 
-With the replica servo in place, the `pump` bench still found 14 to 19 ps of static offset at tt, a charge gain of 0.77 to 0.87 for 0.1 ns errors, and a vtune ripple whose reference spur was -42.7 dBc at tt. Between pulses out carried a current that decayed as 1/t, from -8 uA 2 ns after the pulse to -1.7 uA at the end of the cycle (tt, vtune 0.85 V, code 7, the filter as the load). It came from the cascode source nodes on the out side. When a steering switch opens, its cascode keeps conducting in weak inversion while its source node drifts (uco fell from 1.54 to 1.32 V, dco rose from 0.21 to 0.40 V), and that current I = C n Ut / t flows into out for the rest of the cycle. The DN side's coefficient was the larger by about 0.46 pF, so out lost 24 fC between pulses and the next pulse made it up. The tail depends on out through the cascodes' drain voltage, which is why the charge gain was low, and it makes a sawtooth on vtune, which is why the spur was high.
+With the replica servo in place, the first `pump` bench (two lead cycles and one settling cycle) still found 10 to 19 ps of static offset at tt, a charge gain of 0.77 to 0.84 for 0.1 ns errors, and a vtune ripple whose reference spur was -42.7 dBc at tt. Between pulses out carried a current that decayed as 1/t, from -8 uA 2 ns after the pulse to -1.7 uA at the end of the cycle (tt, vtune 0.85 V, code 7, the filter as the load). It came from the cascode source nodes on the out side. When a steering switch opens, its cascode keeps conducting in weak inversion while its source node drifts (uco fell from 1.54 to 1.32 V, dco rose from 0.21 to 0.40 V), and that current I = C n Ut / t flows into out for the rest of the cycle. The DN side's coefficient was the larger by about 0.46 pF, so out lost 24 fC between pulses and the next pulse made it up. It makes a sawtooth on vtune, which is why the spur was high. Part of the low gain was the bench's own settling, as the note on the pump bench's settling describes.
 
 ## Fix
 
@@ -18,4 +18,4 @@ With a 16-cycle transient at tt, vtune 0.85 V, code 7 and zero phase error (`tra
 | 0.46 pF on uco | +1.65 uA | -0.20 uA | +0.57 uA | +0.37 uA | +16.9 fC |
 | 0.46 pF on uco, mua8 W 2 | -1.27 uA | -1.64 uA | +0.07 uA | +0.02 uA | +2.0 fC |
 
-The corner figures of the `pump` bench are in the note on the static offset of the detector and pump.
+With the tails matched, the spur at tt went from -42.7 to -66.4 dBc in the same bench. The corner figures are in the note on the static offset at the ends of the vtune window.

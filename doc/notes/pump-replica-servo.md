@@ -16,11 +16,16 @@ The unit current is now set by six R1 units instead of four, so I0 is about 350 
 
 ## Results
 
-From `benches/pump.py` (the DC part of the `pump` bench), worst mismatch of UP and DN over vtune 0.4 to 1.3 V for codes 0, 8 and 15:
+From the DC part of the `pump` bench (`signoff sim signoff/fogel.toml pump --corner CORNER --samples 0`), the worst mismatch of UP and DN over vtune 0.4 to 1.3 V for codes 0, 8 and 15, with the UP sources at L 1 and the DN margin resistor at 5.5 kohm as in the note on the static offset at the ends of the vtune window:
 
-| Corner | Mismatch (%) | Icp at code 8, 0.85 V (uA) |
-|---|---|---|
-| tt | 0.12 | 521.1 |
-| ss | 0.68 | 416.9 |
+| Corner | Mismatch (%) | Icp at code 8, 0.85 V (uA) | Pump supply power, code 8, idle (mW) |
+|---|---|---|---|
+| tt | 0.31 | 530.8 | 1.51 |
+| ss | 0.82 | 424.2 | 1.19 |
+| ff | 0.42 | 673.4 | 1.96 |
 
-The worst case at ss is code 15 at 1.3 V, where the servo's finite gain leaves rep about 30 mV from out.
+The worst case at ss is code 15 at 1.3 V, where the servo's finite gain leaves rep about 25 mV from out.
+
+## Mismatch samples
+
+Six mismatch samples at tt (`signoff sim signoff/fogel.toml pump --corner tt --samples 6`) gave a worst UP and DN mismatch of 0.91 to 3.87%, against 0.31% without mismatch, and a static offset of 7.7 to 23.2 ps. The servo matches the replica stack, so a random difference between the replica devices and the pump devices, at one sixteenth of their area, stays as UP and DN mismatch. The reference spur stayed between -69.7 and -64.7 dBc in the same samples. Larger replica devices, at the cost of replica current, would reduce this. That was not run.

@@ -6,7 +6,7 @@ With the replica servo and the matched tails, the `pump` bench held the static o
 
 ## Fix
 
-The UP source and its three replicas went from L 2 to L 1 at the same width, which lowers the saturation voltage by about a third. In a charge sweep at ss, 1.3 V and code 15 (three settling cycles), the offset went from +18.5 to -0.3 ps. It moved the offset at ss and 0.4 V from about -7 to -13.4 ps. The cascode margin resistor of the DN mirror then went from 6.2 to 5.5 kohm, which shifts the offset at every vtune by about the same amount and centres the ss offsets between the two ends (-7.6 ps at 0.4 V, about +6 ps at 1.3 V by interpolation).
+The UP source and its three replicas went from L 2 to L 1 at the same width, which lowers the saturation voltage by about a third. In a charge sweep at ss, 1.3 V and code 15 (three settling cycles), the offset went from +18.5 to -0.3 ps. It moved the offset at ss and 0.4 V from about -7 to -13.4 ps. The cascode margin resistor of the DN mirror then went from 6.2 to 5.5 kohm, which shifts the offset at every vtune by about the same amount and centres the ss offsets between the two ends.
 
 These cases were run with the charge decks of the `pump` bench on the development headers:
 
@@ -16,8 +16,18 @@ These cases were run with the charge decks of the `pump` bench on the developmen
 | mp L 1, margin 6.2 kohm | -13.4 ps | -0.3 ps | +2.3 ps |
 | mp L 1, margin 4.5 kohm | +4.3 ps | +15.0 ps | |
 | mp L 1, mn L 0.5, margin 4.5 kohm | +7.9 ps | +18.5 ps | |
-| mp L 1, margin 5.5 kohm (fitted) | -7.6 ps | | +6.2 ps |
+| mp L 1, margin 5.5 kohm (fitted) | -7.6 ps | +5.1 ps | +6.2 ps |
+
+## Results
+
+The `pump` bench (`signoff sim signoff/fogel.toml pump --corner CORNER --samples 0`) gives, at the trim code that it picks for 100 MHz:
+
+| Corner | Trim code | Offset at 0.4 V | at 0.85 V | at 1.3 V | at lock | Gain +0.1 ns | Gain -0.1 ns | Spur |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7 | +0.77 ps | -3.97 ps | -8.21 ps | -4.72 ps | 1.011 | 0.878 | -67.0 dBc |
+| ss | 15 | -7.58 ps | -3.24 ps | +5.13 ps | -6.71 ps | 1.010 | 0.890 | -56.4 dBc |
+| ff | 2 | +6.16 ps | +0.84 ps | -3.68 ps | -1.12 ps | 0.958 | 0.921 | -60.7 dBc |
 
 ## Open
 
-The margin resistor moves both ends together, so it cannot remove the spread across vtune at ss, about 13 ps from 0.4 to 1.3 V, which comes from the squeezed DN side at the bottom of the window and the squeezed UP side at the top. The corner figures of the `pump` bench with the fitted version are given in the README's results once they are integrated, and the row `pump_static_offset` stays unmet where they exceed 5 ps.
+The row `pump_static_offset` (5 ps) is missed at every corner, by 3.2 ps at tt, 2.6 ps at ss and 1.2 ps at ff. The margin resistor moves both ends of the window together, so it cannot remove the spread across vtune, which runs one way at tt (+0.8 to -8.2 ps) and the other at ss (-7.6 to +5.1 ps). It comes from the squeezed DN side at the bottom of the window and the squeezed UP side at the top, where a cascode tail leaves the weak-inversion shape that the matching capacitor on uco relies on. Wider out-side cascodes with the matching capacitor resized, or a lower Icp at ss where the trim reaches code 15, are the next things to try. Neither was run.
