@@ -1,5 +1,5 @@
 * bias
-.subckt bias vdda vss en ib_osc ib_tapa ib_tapb ib_div ib_c2c ib_out ib_cp
+.subckt bias vdda vss en ib_osc ib_tapa ib_tapb ib_div ib_c2c ib_out ib_cp ib_reg
 
 * invert the enable
 xeninvp en_b en vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
@@ -34,5 +34,6 @@ xoutdiv ib_div pgate vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=20 nf=2 ad=2.9 as=5
 xoutc2c ib_c2c pgate vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of xcorep2, 0.4% spread over 0.58 to 0.93 V loads
 xoutout ib_out pgate vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of xcorep2, 0.4% spread over 0.58 to 0.93 V loads
 xoutcp ib_cp pgate vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of xcorep2, 0.4% spread over 0.58 to 0.93 V loads
+xoutreg ib_reg pgate vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of xcorep2, oscillator regulator
 
 .ends bias

@@ -7,14 +7,8 @@
 * outer segments, ends to taps
 lop p xop 53.9p
 lon n xon 53.9p
-rop xop tap_p 0.182
-ron xon tap_n 0.182
-
-* eddy loss across the outer segments
-* Keep these: without them the leakage inductance and the pair's capacitance ring near
-* 60 GHz, and the quasi-static transistor model sustains that ring instead of the tank.
-rdp p tap_p 150
-rdn n tap_n 150
+rop xop tap_p 0.191
+ron xon tap_n 0.191
 
 * inner segments, taps to centre tap
 lip tap_p xip 361.1p

@@ -1,40 +1,47 @@
 * osc_core switching pairs and varactors
 .subckt osc_core vdda vss a_p a_n b_p b_n ta_p ta_n tb_p tb_n ct_a ct_b vtune en ibias
 
-* bias input and reference leg
-xmnd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode at 20 uA, gm/ID 14, L 1 for matching
-xmnm xm1 ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 5x mirror, 100 uA
-xmne pg en xm1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable switch, 0.1 V drop at 100 uA
-xmpd pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA/um, vsg 0.95 V
-xmpu pg en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the supply devices off when en is low
+* enable inverter
+xmeip en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
+xmein en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, no load
 
-* tank supply devices
-xmta ct_a pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=195 l=0.5 nf=39 ad=29 as=29 pd=211.6 ps=211.6 $ 39x, 3.9 mA, same 20 uA/um as the diode
-xmtb ct_b pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=225 l=0.5 nf=45 ad=33.35 as=33.35 pd=243.34 ps=243.34 $ 45x, 4.5 mA, core B has 1/1.16 of core A's tank resistance
+* gate bias, a threshold replica plus a resistor drop
+xmen ibias en vg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable switch, a few mV at 20 uA
+xmoff vg en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the pair gates off when disabled
+xrvg vg dg vss sky130_fd_pr__res_high_po w=0.35 l=5 $ 5 kohm, 0.1 V above the replica
+xmnd dg dg vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ pair's channel length at 2 uA/um, near threshold
+xcvg vg vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, quiet gate bias
 
-* centre tap decoupling
-xcca ct_a vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, holds the centre tap at AC ground
-xccb ct_b vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
+* varactor bias mirror
+xmnm pg dg vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 2x the replica, 40 uA
+xmpd pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 4 uA/um
+xmpva vba pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA to core A
+xmpvb vbb pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA to core B
 
 * switching pair A
-xm1a ta_p ta_n sa vss sky130_fd_pr__nfet_01v8 w=128 l=0.3 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86 $ 15 uA/um at rest, gm/ID 13 for start-up at ss, L 0.3 for flicker
-xm2a ta_n ta_p sa vss sky130_fd_pr__nfet_01v8 w=128 l=0.3 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86 $ same as xm1a
-xrga sa vss vss sky130_fd_pr__res_high_po w=40 l=0.5 $ R_G, 14 ohm
+* The gates are AC-coupled to the opposite taps, because at Vgs = Vct a pair has no gain to start.
+xm1a ta_p gap sa vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328 $ 0.1 V across at 4 mA needs 25 ohm, L 0.3 gave too little drive at Vct 0.2 V
+xm2a ta_n gan sa vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328 $ same as xm1a
+xrga sa vss vss sky130_fd_pr__res_high_po w=40 l=0.5 $ R_G
+xcga1 ta_n gap sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, 0.8 of the tap swing reaches the gate
+xcga2 ta_p gan sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ same as xcga1
+xrgap vg gap vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 19 kohm, 2 MHz corner with the coupling
+xrgan vg gan vss sky130_fd_pr__res_high_po w=0.35 l=20 $ same as xrgap
 
-* switching pair B
-xm1b tb_p tb_n sb vss sky130_fd_pr__nfet_01v8 w=148 l=0.3 nf=32 ad=21.46 as=22.8 pd=157.28 ps=167.11 $ 1.16x core A for equal current density
-xm2b tb_n tb_p sb vss sky130_fd_pr__nfet_01v8 w=148 l=0.3 nf=32 ad=21.46 as=22.8 pd=157.28 ps=167.11 $ same as xm1b
-xrgb sb vss vss sky130_fd_pr__res_high_po w=46 l=0.5 $ R_G, 12 ohm
+* switching pair B, 1.16x core A
+xm1b tb_p gbp sb vss sky130_fd_pr__nfet_01v8 w=348 l=0.15 nf=70 ad=50.46 as=51.91 pd=368.2 ps=378.7 $ equal current density to core A
+xm2b tb_n gbn sb vss sky130_fd_pr__nfet_01v8 w=348 l=0.15 nf=70 ad=50.46 as=51.91 pd=368.2 ps=378.7 $ same as xm1b
+xrgb sb vss vss sky130_fd_pr__res_high_po w=46 l=0.5 $ R_G
+xcgb1 tb_n gbp sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5 $ 4.6 pF
+xcgb2 tb_p gbn sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5 $ same as xcgb1
+xrgbp vg gbp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ same as xrgap
+xrgbn vg gbn vss sky130_fd_pr__res_high_po w=0.35 l=20 $ same as xrgap
 
 * varactor bias, one level a core
-* Refer each bias to its own centre tap, so that the tank's common-mode step at start-up
-* (0.1 to 0.15 V) moves the bias with it. Referred to a vdda divider, that step charged the
-* bias node through the coupling MIMs and took microseconds to bleed away.
-xmpva vba pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 uA from the 20 uA/um mirror
-xmpvb vbb pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xmpva
-xroa vba ct_a vss sky130_fd_pr__res_high_po w=0.35 l=16 $ 15 kohm, 0.3 V above the centre tap
-xrob vbb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=16 $ same as xroa
-xcoa vba ct_a sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, 2.6 MHz corner for the mirror noise
+* Refer each bias to its own centre tap, so a step of the tap at start-up moves the bias with it.
+xroa vba ct_a vss sky130_fd_pr__res_high_po w=0.35 l=34 $ 0.9 V above the tap, puts v_centre mid-window
+xrob vbb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=34 $ same as xroa
+xcoa vba ct_a sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, filters the mirror noise
 xcob vbb ct_b sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF
 
 * varactors on core A

@@ -38,7 +38,7 @@ xslave master cka q rst supply vss beh_latch
 * Oscillator
 * The phase is f0*time plus an integrated excess, so the integrator node stays
 * a few cycles in size and the solver tolerances never scale with the run length.
-.subckt oscillator vdda vss vtune en mode bank0 bank1 bank2 ib_osc ib_tapa ib_tapb out_p out_n
+.subckt oscillator vdda vss vtune en mode bank0 bank1 bank2 ib_osc ib_reg ib_tapa ib_tapb out_p out_n
 .param f0=3.2g kvco=120meg band_step=40meg v_centre=0.85 swing=0.3
 bexcess vss excess i = {1n*u(time)*(band_step*(8*beh_on(v(mode), 0.5*v(vdda)) + 4*beh_on(v(bank2), 0.5*v(vdda)) + 2*beh_on(v(bank1), 0.5*v(vdda)) + beh_on(v(bank0), 0.5*v(vdda)) - 8) + kvco*(v(vtune) - v_centre))}
 cexcess excess vss 1n
@@ -56,6 +56,7 @@ cvtune vtune vss 0.8p
 
 * bias pins
 rosc ib_osc vss 30k
+rreg ib_reg vss 30k
 rtapa ib_tapa vss 30k
 rtapb ib_tapb vss 30k
 .ends oscillator
@@ -151,7 +152,7 @@ c3 vtune vss 0.2p
 
 * Bias
 * Each output folds to zero within 0.2 V of vdda, so an open pin stays bounded.
-.subckt bias vdda vss en ib_osc ib_tapa ib_tapb ib_div ib_c2c ib_out ib_cp
+.subckt bias vdda vss en ib_osc ib_tapa ib_tapb ib_div ib_c2c ib_out ib_cp ib_reg
 bosc vdda ib_osc i = {20u*beh_on(v(en), 0.5*v(vdda))*tanh(max(v(vdda) - v(ib_osc), 0)/0.2)}
 btapa vdda ib_tapa i = {20u*beh_on(v(en), 0.5*v(vdda))*tanh(max(v(vdda) - v(ib_tapa), 0)/0.2)}
 btapb vdda ib_tapb i = {20u*beh_on(v(en), 0.5*v(vdda))*tanh(max(v(vdda) - v(ib_tapb), 0)/0.2)}
@@ -159,6 +160,7 @@ bdiv vdda ib_div i = {20u*beh_on(v(en), 0.5*v(vdda))*tanh(max(v(vdda) - v(ib_div
 bc2c vdda ib_c2c i = {20u*beh_on(v(en), 0.5*v(vdda))*tanh(max(v(vdda) - v(ib_c2c), 0)/0.2)}
 bout vdda ib_out i = {20u*beh_on(v(en), 0.5*v(vdda))*tanh(max(v(vdda) - v(ib_out), 0)/0.2)}
 bcp vdda ib_cp i = {20u*beh_on(v(en), 0.5*v(vdda))*tanh(max(v(vdda) - v(ib_cp), 0)/0.2)}
+breg vdda ib_reg i = {20u*beh_on(v(en), 0.5*v(vdda))*tanh(max(v(vdda) - v(ib_reg), 0)/0.2)}
 .ends bias
 
 * Output buffer
