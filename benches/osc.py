@@ -7,6 +7,7 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -16,30 +17,53 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model.measure import crossings, frequency, kvco_fit, phase_difference_deg, read_wrdata  # noqa: E402
+from model.measure import crossings, frequency, phase_difference_deg, read_wrdata  # noqa: E402
 
 LEVEL = "circuits/top/oscillator.sp"
+LOADS = ("circuits/top/divider.sp", "circuits/top/outbuf.sp")
 BANDS = tuple(range(16))
 VTUNES = (0.4, 0.85, 1.3)
+CURVE_POINTS = tuple(round(0.4 + 0.1 * k, 2) for k in range(10))
 STEP = 6.25e-12
 REST_STOP = 12e-9
 REST_START = 8e-9
 SWITCH_AT = 6e-9
 SWITCH_STOP = 20e-9
 SWITCH_START = 14e-9
-KVCO_STEP_V = 0.05
-KVCO_HF_HZ = 10e6
-KVCO_HF_VPK = 0.01
-KVCO_HF_START = 12e-9
+RAMP_LOW = 0.35
+RAMP_HIGH = 1.35
+RAMP_SETTLE = 11e-9
+RAMP_TIME = 30e-9
+RAMP_FIT_HALF_WIDTH = 0.06
+LOAD_HZ = 10e6
+LOAD_VPK = 0.01
+LOAD_SETTLE = 12e-9
 RIPPLE_HZ = 5e6
 RIPPLE_VPP = 0.02
 RIPPLE_SETTLE = 12e-9
 MIN_SWING = 0.1
 MODE_TOLERANCE = 0.003
+TRIODE_LIMIT_V = 0.1
+RESAMPLE_STEP = 0.5e-12
 KIT_DEVICES = re.compile(r"sky130_fd_pr__(nfet_01v8|nfet_01v8_lvt|pfet_01v8|pfet_01v8_lvt|cap_var_lvt)$")
 
-# Load every output with the inputs of div_cml and cml2cmos (estimate, 15 fF each).
-NEXT_STAGE_FF = 30
+# switching devices of the cores, as (name, drain, source)
+SWITCHES = (
+    ("xm1a", "x1.ta_p", "x1.xcore.sa"),
+    ("xm2a", "x1.ta_n", "x1.xcore.sa"),
+    ("xm1b", "x1.tb_p", "x1.xcore.sb"),
+    ("xm2b", "x1.tb_n", "x1.xcore.sb"),
+)
+WAVE_NODES = ("x1.a_p", "x1.a_n", "x1.b_p", "x1.b_n", "x1.ta_p", "x1.ta_n", "x1.tb_p", "x1.tb_n",
+              "x1.xcore.sa", "x1.xcore.sb", "x1.ct_a", "x1.ct_b", "vtune", "outp", "outn")
+
+# Start every deck from these levels, so the operating point converges without gmin stepping,
+# where the varactor model can fail with "out of range for cosh".
+NODESET = {
+    "x1.ct_a": 0.2, "x1.ct_b": 0.2, "x1.ta_p": 0.2, "x1.ta_n": 0.2, "x1.tb_p": 0.2, "x1.tb_n": 0.2,
+    "x1.a_p": 0.2, "x1.a_n": 0.2, "x1.b_p": 0.2, "x1.b_n": 0.2,
+    "x1.xreg.gp": 0.5, "x1.xreg.vref": 0.2, "x1.xreg.sense": 0.2, "x1.xcore.vg": 0.79, "x1.xcore.dg": 0.69,
+}
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -55,6 +79,174 @@ class BenchError(RuntimeError):
 
 def progress(text):
     print(text.replace(" = ", " at "), flush=True)
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# measurements on waveforms
+
+def _finite(values, name, minimum=2):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < minimum or not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} must be {minimum} or more finite numbers")
+    return array
+
+
+def triode_share(t, drain, source, edges, limit=TRIODE_LIMIT_V):
+    """Least share of a whole cycle, between consecutive edges, in which |drain - source| <= limit."""
+    t = _finite(t, "t")
+    drain = _finite(drain, "drain")
+    source = _finite(source, "source")
+    edges = _finite(edges, "edges")
+    if not (t.size == drain.size == source.size):
+        raise ValueError("t, drain and source must have equal lengths")
+    if np.any(np.diff(t) <= 0) or np.any(np.diff(edges) <= 0):
+        raise ValueError("t and edges must increase")
+    edges = edges[(edges >= t[0]) & (edges <= t[-1])]
+    if edges.size < 2:
+        raise ValueError("triode share needs two edges inside the waveform")
+
+    # resample evenly so that the solver's step sizes do not weight the count
+    grid = np.arange(edges[0], edges[-1], RESAMPLE_STEP)
+    near = np.abs(np.interp(grid, t, drain) - np.interp(grid, t, source)) <= limit
+    cycle = np.searchsorted(edges, grid, side="right") - 1
+    shares = np.bincount(cycle, weights=near, minlength=edges.size - 1) / np.bincount(cycle, minlength=edges.size - 1)
+    return float(np.min(shares[: edges.size - 1]))
+
+
+def stress_peak(values):
+    """Greatest stress and its pair from {(a, b): volts}, or an error when a value is missing."""
+    if not values:
+        raise ValueError("no stress value")
+    for pair, value in values.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise ValueError(f"stress across {pair} is {value!r}")
+    pair = max(values, key=values.get)
+    return float(values[pair]), f"{pair[0]} to {pair[1]}"
+
+
+def spur_dbc(edges, ripple_hz, start, stop):
+    """Sideband at ripple_hz, relative to the carrier, from the phase of the output's rising crossings.
+
+    A quadratic is fitted together with the ripple terms, so that a slow drift of the
+    oscillator does not leak into the ripple bins.
+    """
+    edges = _finite(edges, "edges", 3)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 100:
+        raise ValueError("too few cycles for the supply spur")
+    if stop - start < 0.99 / ripple_hz:
+        raise ValueError("the spur window must hold a whole ripple period")
+    cycles = np.arange(edges.size)
+    carrier_hz = (edges.size - 1) / (edges[-1] - edges[0])
+    phase = 2 * np.pi * (cycles - carrier_hz * (edges - edges[0]))
+    angle = 2 * np.pi * ripple_hz * edges
+    span = (edges - edges.mean()) * ripple_hz
+    basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(span), span, span ** 2])
+    (cosine, sine, *_), *_ = np.linalg.lstsq(basis, phase, rcond=None)
+    deviation = math.hypot(cosine, sine)
+    return 20 * math.log10(deviation / 2), carrier_hz
+
+
+def mode_error(phase_deg, switched_hz, rest_hz, tolerance=MODE_TOLERANCE):
+    """True when a core pair runs in the wrong mode.
+
+    phase_deg is core B against core A, with core B inverted in mode 0, so the right mode
+    reads near 0 degrees and the wrong one near 180. The frequency must also match the
+    band's run from rest within tolerance.
+    """
+    for name, value in (("phase", phase_deg), ("switched frequency", switched_hz), ("rest frequency", rest_hz)):
+        if value is None or not math.isfinite(value):
+            raise ValueError(f"{name} is missing")
+    if rest_hz <= 0 or switched_hz <= 0:
+        raise ValueError("frequencies must be positive")
+    wrapped = (phase_deg + 180.0) % 360.0 - 180.0
+    return abs(wrapped) > 90.0 or abs(switched_hz / rest_hz - 1) > tolerance
+
+
+def cycle_frequency(t, signal, vtune, start):
+    """Mid times, frequencies and mean vtune of every whole cycle after start."""
+    edges = crossings(t, signal, 0.0, "rise")
+    edges = edges[edges >= start]
+    if edges.size < 20:
+        raise ValueError("too few cycles")
+    middle = 0.5 * (edges[1:] + edges[:-1])
+    return middle, 1 / np.diff(edges), np.interp(middle, t, vtune)
+
+
+def curve_at(volts, freqs, points, half_width=RAMP_FIT_HALF_WIDTH):
+    """Frequency and slope at each point from a local quadratic fit of (volts, freqs)."""
+    volts = _finite(volts, "volts", 3)
+    freqs = _finite(freqs, "freqs", 3)
+    if volts.size != freqs.size:
+        raise ValueError("volts and freqs must have equal lengths")
+    values, slopes = [], []
+    for point in points:
+        near = np.abs(volts - point) <= half_width
+        if np.count_nonzero(near) < 5 or volts[near].min() > point or volts[near].max() < point:
+            raise ValueError(f"too few cycles around {point} V")
+        coefficients = np.polynomial.polynomial.polyfit(volts[near] - point, freqs[near], 2)
+        values.append(float(coefficients[0]))
+        slopes.append(float(coefficients[1]))
+    return np.array(values), np.array(slopes)
+
+
+def ramp_curve(volts, freqs, rising, points, half_width=RAMP_FIT_HALF_WIDTH):
+    """Tuning curve from an up and down vtune ramp, the mean of both so that the lag cancels."""
+    rising = np.asarray(rising, dtype=bool)
+    volts = _finite(volts, "volts", 3)
+    freqs = _finite(freqs, "freqs", 3)
+    if rising.size != volts.size:
+        raise ValueError("rising must match volts")
+    up = curve_at(volts[rising], freqs[rising], points, half_width)
+    down = curve_at(volts[~rising], freqs[~rising], points, half_width)
+    return 0.5 * (up[0] + down[0]), 0.5 * (up[1] + down[1]), up[0] - down[0]
+
+
+def band_summary(volts, freqs, slopes):
+    """Edges, centre, v_centre and the slope there for one band."""
+    volts = _finite(volts, "volts", 3)
+    freqs = _finite(freqs, "freqs", 3)
+    slopes = _finite(slopes, "slopes", 3)
+    if np.any(np.diff(volts) <= 0):
+        raise ValueError("volts must increase")
+    low, high = float(freqs.min()), float(freqs.max())
+    centre = 0.5 * (low + high)
+
+    # place v_centre where the curve crosses the centre frequency
+    sign = 1.0 if freqs[-1] >= freqs[0] else -1.0
+    order = np.argsort(sign * freqs)
+    v_centre = float(np.interp(sign * centre, sign * freqs[order], volts[order]))
+    return {
+        "f_low_hz": low,
+        "f_high_hz": high,
+        "f_centre_hz": centre,
+        "v_centre_v": v_centre,
+        "kvco_hz_v": float(np.interp(v_centre, volts, slopes)),
+    }
+
+
+def overlap_codes(summary):
+    """Least overlap of adjacent bands, in steps between their centres.
+
+    For bands k and k+1 the overlap is (f_high(k) - f_low(k+1)) / (centre(k+1) - centre(k)).
+    A ladder that does not rise at some step counts as -1.
+    """
+    if len(summary) < 2:
+        raise ValueError("overlap needs two bands or more")
+    worst = math.inf
+    bands = sorted(summary)
+    for band, above_band in zip(bands[:-1], bands[1:]):
+        this, above = summary[band], summary[above_band]
+        step = above["f_centre_hz"] - this["f_centre_hz"]
+        if step <= 0:
+            progress(f"band ladder falls from band {band} to band {above_band}")
+            return -1.0
+        worst = min(worst, (this["f_high_hz"] - above["f_low_hz"]) / step)
+    return worst
 
 
 # netlist reading
@@ -97,9 +289,9 @@ def _device_nodes(cells, cell, prefix, mapping, found):
             _device_nodes(cells, model, f"{prefix}.{words[0]}", inner, found)
 
 
-def stress_pairs(netlist, top_ports):
+def stress_pairs(netlist, top_ports, level=ROOT / LEVEL):
     """Node pairs across every 1.8 V device in the oscillator, as (vector, vector)."""
-    cells = _subckts(Path(netlist).read_text() + "\n" + (ROOT / LEVEL).read_text())
+    cells = _subckts(Path(netlist).read_text() + "\n" + Path(level).read_text())
     if "oscillator" not in cells:
         raise BenchError("oscillator level not found")
     mapping = dict(zip(cells["oscillator"]["ports"], top_ports))
@@ -117,91 +309,172 @@ def stress_pairs(netlist, top_ports):
 
 # decks
 
-TOP_PORTS = ["vdda", "0", "vtune", "en", "mode", "bank0", "bank1", "bank2", "ibo", "iba", "ibb", "outp", "outn"]
+TOP_PORTS = ["vdda", "0", "vtune", "en", "mode", "bank0", "bank1", "bank2", "ibo", "ibr", "iba", "ibb", "outp", "outn"]
 
 
 def _level(bit):
     return "{vdd}" if bit else "0"
 
 
-def _deck(header, netlist, title, band, vtune, analysis, vectors, start_mode=None, ripple=False):
+def split_level(folder):
+    """Copy of the oscillator level with each tap buffer fed from a supply port of its own."""
+    lines, taps = [], []
+    for raw in (ROOT / LEVEL).read_text().splitlines():
+        words = raw.split("$")[0].split()
+        if words and words[0].lower().startswith("x") and words[-1].lower() == "osc_tap":
+            name = f"vdd_{words[0][1:].lower()}"
+            taps.append(name)
+            raw = " ".join([words[0], name] + words[2:])
+        lines.append(raw)
+    if len(taps) != 2:
+        raise BenchError(f"expected two tap buffers in the oscillator level, found {len(taps)}")
+    text = "\n".join(lines)
+    text = re.sub(r"^\.subckt oscillator (.*)$", lambda m: f".subckt oscillator_split {m.group(1)} {' '.join(taps)}",
+                  text, count=1, flags=re.MULTILINE | re.IGNORECASE)
+    text = re.sub(r"^\.ends oscillator\b", ".ends oscillator_split", text, count=1, flags=re.MULTILINE | re.IGNORECASE)
+    path = Path(folder) / "oscillator_split.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text + "\n")
+    return path, taps
+
+
+def _supply(name, node, ripple):
+    if ripple:
+        return f"{name} {node} 0 sin({{vdd}} {RIPPLE_VPP / 2} {RIPPLE_HZ:g})"
+    return f"{name} {node} 0 {{vdd}}"
+
+
+def deck(header, netlist, level, taps, title, band, vtune_source, stop, pairs=(), start_mode=None, ripple=False,
+         extra_vectors=()):
+    """One oscillator run, fed by the bias block and loaded by the divider and output buffer."""
     mode, bank = band >> 3, band & 7
     if start_mode is None or start_mode == mode:
         mode_source = f"vmode mode 0 {_level(mode)}"
     else:
         first, last = _level(start_mode), _level(mode)
         mode_source = f"vmode mode 0 pwl(0 {first} {SWITCH_AT:.4g} {first} {SWITCH_AT + 0.1e-9:.4g} {last})"
-    supply = "vdd vdda 0 {vdd}"
-    if ripple:
-        supply = f"vdd vdda 0 sin({{vdd}} {RIPPLE_VPP / 2} {RIPPLE_HZ:g})"
     lines = [
         title,
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT / LEVEL}",
+        f".include {level}",
+    ]
+    lines += [f".include {ROOT / name}" for name in LOADS]
+    lines += [
         "",
-        "* supply, bias and controls",
-        supply,
+        "* supplies: oscillator, tap buffers, the rest of the analog blocks, and the serializer's own",
+        _supply("vosc", "vdda", ripple),
+    ]
+    lines += [_supply(f"v{name}", name, ripple) for name in taps]
+    lines += [
+        _supply("vrest", "vrest", ripple),
+        "vserial vserial 0 {vdd}",
+        "",
+        "* controls",
         "ven en 0 {vdd}",
-        f"vt vtune 0 {vtune}",
+        "vrst rst 0 {vdd}",
+        f"vt vtune 0 {vtune_source}",
         mode_source,
     ]
     lines += [f"vb{k} bank{k} 0 {_level((bank >> k) & 1)}" for k in range(3)]
     lines += [
-        "iosc vdda ibo 20u",
-        "itapa vdda iba 20u",
-        "itapb vdda ibb 20u",
         "",
-        "* oscillator and next-stage load (estimate)",
-        "x1 " + " ".join(TOP_PORTS) + " oscillator",
-        f"cnp outp 0 {NEXT_STAGE_FF}f",
-        f"cnn outn 0 {NEXT_STAGE_FF}f",
+        "* bias block, oscillator and its loads",
+        "xbias vrest 0 en ibo iba ibb ibd ibc ibx ibcp ibr bias",
+        "x1 " + " ".join(TOP_PORTS + taps) + " oscillator_split",
+        "xdiv vrest 0 outp outn div rst ibd ibc divider",
+        "xout vrest 0 outp outn clkp clkn ibx outbuf",
+        "xser 0 vserial clkp clkn serializer_load",
+        "cwire_osc_p outp 0 10f $ 100 um, tap buffer to output buffer",
+        "cwire_osc_n outn 0 10f $ 100 um",
         "",
         "* start from rest with a 250 fC kick, as noise would",
         "ikick 0 x1.a_p pwl(0 0 0.2n 0 0.25n 5m 0.3n 0)",
+        ".nodeset " + " ".join(f"v({node})={value}" for node, value in NODESET.items()),
         "",
-        ".option method=trap",
+        ".option method=trap klu bypass=1",
         ".control",
         "set num_threads=1",
-        analysis,
-        "wrdata wave.txt " + " ".join(f"v({v})" for v in vectors),
+        f"tran {STEP:g} {stop:g} 0 {STEP:g}",
+    ]
+    if pairs:
+        for index, (a, b) in enumerate(pairs):
+            lines.append(f"let stress{index} = vecmax(abs({_node(a)} - {_node(b)}))")
+        lines.append("print " + " ".join(f"stress{index}" for index in range(len(pairs))) + " > stress.txt")
+    vectors = [f"v({node})" for node in WAVE_NODES] + [f"i(v{name})" for name in ["osc"] + taps] + list(extra_vectors)
+    lines += [
+        "wrdata wave.txt " + " ".join(vectors),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def _run(folder, name, text):
-    run = Path(folder) / name
-    run.mkdir(parents=True, exist_ok=True)
-    (run / ".spiceinit").write_text(SPICEINIT)
-    (run / "deck.sp").write_text(text)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(run.resolve()))
-    with open(run / "deck.log", "w") as handle:
-        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, env=env,
+def _node(name):
+    return "0" if name == "0" else f"v({name})"
+
+
+def wave_names(taps, extra=()):
+    return list(WAVE_NODES) + [f"i_{name}" for name in ["osc"] + taps] + list(extra)
+
+
+def run(folder, name, text):
+    """Write and run one deck, and fail on any ngspice error or on gmin or source stepping."""
+    place = Path(folder) / name
+    place.mkdir(parents=True, exist_ok=True)
+    (place / ".spiceinit").write_text(SPICEINIT)
+    (place / "deck.sp").write_text(text)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(place.resolve()))
+    with open(place / "deck.log", "w") as handle:
+        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=place, env=env,
                               stdout=handle, stderr=subprocess.STDOUT)
-    log = (run / "deck.log").read_text(errors="replace")
-    if proc.returncode != 0 or re.search(r"^\s*(error|fatal)|timestep too small|singular matrix", log,
-                                         re.IGNORECASE | re.MULTILINE):
-        raise BenchError(f"ngspice failed in {run} (exit {proc.returncode})")
-    return run
+    log = (place / "deck.log").read_text(errors="replace")
+    if proc.returncode != 0 or re.search(r"^\s*(error|fatal)|timestep too small|singular matrix|out of range",
+                                         log, re.IGNORECASE | re.MULTILINE):
+        raise BenchError(f"ngspice failed in {place} (exit {proc.returncode})")
+    if re.search(r"gmin stepping|source stepping", log, re.IGNORECASE):
+        raise BenchError(f"the operating point of {place} needed gmin or source stepping")
+    return place
 
 
-# measurements
+def read_stress(place, pairs):
+    """Stress of every pair from the run's stress.txt."""
+    path = Path(place) / "stress.txt"
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*stress(\d+)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                found[int(match.group(1))] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{path} is garbled") from None
+    if sorted(found) != list(range(len(found))):
+        raise BenchError(f"{path} misses some pairs")
+    values = [found[k] for k in sorted(found)]
+    if len(values) != len(pairs):
+        raise BenchError(f"{path} holds {len(values)} values for {len(pairs)} pairs")
+    return dict(zip(pairs, values))
 
-def _wave(run, vectors):
-    return read_wrdata(run / "wave.txt", vectors)
 
+# runs
 
-def _stress(data, pairs):
-    peak, worst = 0.0, None
-    for a, b in pairs:
-        va = data[a] if a != "0" else 0.0
-        vb = data[b] if b != "0" else 0.0
-        value = float(np.max(np.abs(va - vb)))
-        if value > peak:
-            peak, worst = value, f"{a} to {b}"
-    return peak, worst
+class Setup:
+    """Paths, the split level and the stress pairs that every run of a corner shares."""
+
+    def __init__(self, header, netlist, folder):
+        self.header, self.netlist = str(header), str(netlist)
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.level, self.taps = split_level(self.folder)
+        self.pairs = stress_pairs(netlist, TOP_PORTS)
+
+    def deck(self, title, band, vtune_source, stop, **options):
+        return deck(self.header, self.netlist, self.level, self.taps, title, band, vtune_source, stop, **options)
+
+    def wave(self, place, extra=()):
+        return read_wrdata(Path(place) / "wave.txt", wave_names(self.taps, extra))
 
 
 def _core_signals(data, mode):
@@ -212,64 +485,91 @@ def _core_signals(data, mode):
     return core_a, core_b
 
 
-def _settled(t, data, mode, start):
-    """Frequency, inter-core phase and swings after start, or an error when a core is quiet."""
+def settled(t, data, mode, start, stop=None):
+    """Frequency, inter-core phase, swings, switching class and tap level between start and stop."""
+    stop = t[-1] if stop is None else stop
     core_a, core_b = _core_signals(data, mode)
-    output = data["outp"] - data["outn"]
-    window = t >= start
+    window = (t >= start) & (t <= stop)
     swing_a = float(np.ptp(core_a[window])) / 2
     swing_b = float(np.ptp(core_b[window])) / 2
     if min(swing_a, swing_b) < MIN_SWING:
         raise BenchError(f"oscillation not sustained (core swings {swing_a:.3f} and {swing_b:.3f} V)")
+
     # compare the pairs' swing with the tank's, which shows that the pairs sit on the inner taps
     taps_a = data["x1.ta_p"] - data["x1.ta_n"]
     taps_b = data["x1.tb_p"] - data["x1.tb_n"]
     tap_ratio = max(float(np.ptp(taps_a[window])) / 2 / swing_a, float(np.ptp(taps_b[window])) / 2 / swing_b)
+
+    # least deep-triode share of the four switching devices, cycle by cycle
+    shares = {}
+    for name, drain, source in SWITCHES:
+        core = core_a if name.endswith("a") else core_b
+        edges = crossings(t, core, 0.0, "rise")
+        edges = edges[(edges >= start) & (edges <= stop)]
+        shares[name] = triode_share(t, data[drain], data[source], edges)
+    output = data["outp"] - data["outn"]
+    edges = crossings(t, output, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise BenchError("too few output cycles")
     return {
-        "f_hz": frequency(t, output, 0.0, start),
-        "phase_deg": phase_difference_deg(t, core_a, core_b, start),
+        "f_hz": (edges.size - 1) / (edges[-1] - edges[0]),
+        "phase_deg": phase_difference_deg(t[window], core_a[window], core_b[window]),
         "swing_a_v": swing_a,
         "swing_b_v": swing_b,
         "tap_ratio": tap_ratio,
+        "triode_share": min(shares.values()),
+        "triode_device": min(shares, key=shares.get),
+        "tap_low_v": float(min(data[n][window].min() for n in ("x1.ta_p", "x1.ta_n", "x1.tb_p", "x1.tb_n"))),
+        "vct_v": float(np.mean(0.5 * (data["x1.ct_a"][window] + data["x1.ct_b"][window]))),
     }
 
 
-def measure_bands(header, netlist, folder, bands=BANDS, vtunes=VTUNES, jobs=2, switch=True):
-    """Run every band from rest at each vtune, and from the other mode, and measure them."""
-    folder = Path(folder)
-    pairs = stress_pairs(netlist, TOP_PORTS)
-    nodes = sorted({n for pair in pairs for n in pair if n != "0"}
-                   | {"x1.a_p", "x1.a_n", "x1.b_p", "x1.b_n", "x1.ta_p", "x1.ta_n", "x1.tb_p", "x1.tb_n",
-                      "outp", "outn"})
+def _power(t, current, voltage, start):
+    window = t >= start
+    values = -current[window] * voltage
+    span = t[window]
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(span)) / (span[-1] - span[0]))
 
-    jobs_list = [(band, vtune, None) for band in bands for vtune in vtunes]
+
+def static_run(setup, band, vtune, start_mode=None):
+    """One run from rest (or from the other mode) at a fixed vtune, with its stress."""
+    if start_mode is None:
+        name, stop, start = f"band{band:02d}_v{vtune:.2f}", REST_STOP, REST_START
+    else:
+        name, stop, start = f"band{band:02d}_switched", SWITCH_STOP, SWITCH_START
+    text = setup.deck(f"oscillator band {band} {name}", band, f"{vtune:.4f}", stop, pairs=setup.pairs,
+                      start_mode=start_mode)
+    place = run(setup.folder, name, text)
+    data = setup.wave(place)
+    try:
+        result = settled(data["time"], data, band >> 3, start)
+    except (BenchError, ValueError) as error:
+        raise BenchError(f"{name}: {error}") from None
+    result["vpeak_v"], result["vpeak_pair"] = stress_peak(read_stress(place, setup.pairs))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if math.isfinite(vdd):
+        result["power_w"] = {name: _power(data["time"], data[f"i_{name}"], vdd, start) for name in ["osc"] + setup.taps}
+    return result
+
+
+def measure_bands(header, netlist, folder, bands=BANDS, vtunes=VTUNES, jobs=2, switch=True):
+    """Run every band from rest at each vtune, and from the other mode at 0.85 V, and measure them."""
+    setup = Setup(header, netlist, folder)
+    work = [(band, vtune, None) for band in bands for vtune in vtunes]
     if switch:
-        jobs_list += [(band, 0.85, 1 - (band >> 3)) for band in bands]
+        work += [(band, 0.85, 1 - (band >> 3)) for band in bands]
 
     def one(job):
         band, vtune, start_mode = job
-        if start_mode is None:
-            name = f"band{band:02d}_v{vtune:.2f}"
-            analysis = f"tran {STEP:g} {REST_STOP:g} 0 {STEP:g}"
-            start = REST_START
-        else:
-            name = f"band{band:02d}_switched"
-            analysis = f"tran {STEP:g} {SWITCH_STOP:g} 0 {STEP:g}"
-            start = SWITCH_START
-        text = _deck(header, netlist, f"oscillator band {band} {name}", band, vtune, analysis, nodes, start_mode)
-        run = _run(folder, name, text)
-        data = _wave(run, nodes)
-        try:
-            result = _settled(data["time"], data, band >> 3, start)
-        except (BenchError, ValueError) as error:
-            raise BenchError(f"{name}: {error}") from None
-        result["vpeak_v"], result["vpeak_pair"] = _stress(data, pairs)
-        progress(f"band {band} {name}: {result['f_hz'] / 1e9:.4f} GHz, phase {result['phase_deg']:.2f} deg")
+        result = static_run(setup, band, vtune, start_mode)
+        label = "after the mode switch" if start_mode is not None else f"at {vtune:.2f} V"
+        progress(f"band {band} {label}: {result['f_hz'] / 1e9:.4f} GHz, phase {result['phase_deg']:.2f} deg, "
+                 f"triode share {result['triode_share']:.3f}")
         return job, result
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        done = list(pool.map(one, jobs_list))
-
+        done = list(pool.map(one, work))
     results = {band: {"rest": {}, "switched": None} for band in bands}
     for (band, vtune, start_mode), result in done:
         if start_mode is None:
@@ -279,100 +579,98 @@ def measure_bands(header, netlist, folder, bands=BANDS, vtunes=VTUNES, jobs=2, s
     return results
 
 
-def summarize(results):
-    """Band edges, centre, v_centre and Kvco from the runs from rest."""
-    summary = {}
-    for band, entry in sorted(results.items()):
-        volts = np.array(sorted(entry["rest"]))
-        freqs = np.array([entry["rest"][v]["f_hz"] for v in volts])
-        low, high = float(freqs.min()), float(freqs.max())
-        centre = 0.5 * (low + high)
-
-        # place v_centre on the quadratic through the points
-        coefficients = np.polyfit(volts, freqs, min(2, len(volts) - 1))
-        roots = np.roots(np.polysub(coefficients, [centre]))
-        real = [r.real for r in roots if abs(r.imag) < 1e-9 and volts.min() - 0.05 <= r.real <= volts.max() + 0.05]
-        v_centre = min(real, key=lambda r: abs(r - 0.85)) if real else float("nan")
-        phases = [abs(r["phase_deg"]) for r in entry["rest"].values()]
-        if entry["switched"]:
-            phases.append(abs(entry["switched"]["phase_deg"]))
-        summary[band] = {
-            "f_low_hz": low,
-            "f_high_hz": high,
-            "f_centre_hz": centre,
-            "v_centre_v": float(v_centre),
-            "kvco_hz_v": kvco_fit(volts, freqs),
-            "phase_deg": max(phases),
-            "f_by_vtune_hz": {f"{v:.2f}": float(f) for v, f in zip(volts, freqs)},
-            "f_switched_hz": entry["switched"]["f_hz"] if entry["switched"] else None,
-            "tap_ratio": max(r["tap_ratio"] for r in entry["rest"].values()),
-            "vpeak_v": max([r["vpeak_v"] for r in entry["rest"].values()]
-                           + ([entry["switched"]["vpeak_v"]] if entry["switched"] else [])),
-        }
-    return summary
+def ramp_run(setup, band):
+    """Start a band from rest at the low end, then ramp vtune up and down across the window."""
+    turn = RAMP_SETTLE + RAMP_TIME
+    stop = turn + RAMP_TIME
+    source = (f"pwl(0 {RAMP_LOW} {RAMP_SETTLE:.4e} {RAMP_LOW} {turn:.4e} {RAMP_HIGH} {stop:.4e} {RAMP_LOW})")
+    name = f"band{band:02d}_ramp"
+    place = run(setup.folder, name, setup.deck(f"oscillator band {band} vtune ramp", band, source, stop,
+                                               pairs=setup.pairs))
+    data = setup.wave(place)
+    t = data["time"]
+    try:
+        rest = settled(t, data, band >> 3, REST_START, RAMP_SETTLE)
+        whole = settled(t, data, band >> 3, REST_START)
+        core_a, _ = _core_signals(data, band >> 3)
+        middle, freqs, volts = cycle_frequency(t, core_a, data["vtune"], RAMP_SETTLE)
+        inside = middle <= stop
+        values, slopes, lag = ramp_curve(volts[inside], freqs[inside], middle[inside] < turn, CURVE_POINTS)
+    except (BenchError, ValueError) as error:
+        raise BenchError(f"{name}: {error}") from None
+    whole["vpeak_v"], whole["vpeak_pair"] = stress_peak(read_stress(place, setup.pairs))
+    return {"rest": rest, "whole": whole, "vtune_v": list(CURVE_POINTS), "f_hz": values.tolist(),
+            "kvco_hz_v": slopes.tolist(), "lag_hz": lag.tolist(),
+            "cycles": (volts[inside], freqs[inside], middle[inside] < turn)}
 
 
-def overlap_codes(summary):
-    """Least overlap of adjacent bands, in steps between their centres.
+def ramp_frequency(ramp, volts):
+    """Frequency read from a band's ramp at any vtune inside its window."""
+    values, _, _ = ramp_curve(*ramp["cycles"], [volts])
+    return float(values[0])
 
-    For bands k and k+1 the overlap is (f_high(k) - f_low(k+1)) / (centre(k+1) - centre(k)).
-    A ladder that does not rise at some step counts as -1.
+
+def tuning_curves(header, netlist, folder, bands, jobs=1):
+    """Tuning curve of each band at ten vtune points, with the oscillator fed and loaded as in the loop."""
+    setup = Setup(header, netlist, folder)
+
+    def one(band):
+        result = ramp_run(setup, band)
+        progress(f"band {band} curve: " + ", ".join(f"{f / 1e9:.4f}" for f in result["f_hz"]) + " GHz")
+        return band, result
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        done = dict(pool.map(one, bands))
+    return {band: {"vtune_v": done[band]["vtune_v"], "f_hz": done[band]["f_hz"]} for band in bands}
+
+
+def vtune_load(header, netlist, folder, band, vtune):
+    """Capacitance at vtune in farads while the oscillator runs in band at vtune.
+
+    A LOAD_VPK sine at LOAD_HZ rides on vtune after the start, and the vtune charge is fitted
+    over one whole period. Fit the charge rather than the current, because the varactors'
+    RF current is far larger than the 10 MHz current and leaks into a current fit.
     """
-    worst = math.inf
-    for band in sorted(summary)[:-1]:
-        this, above = summary[band], summary[band + 1]
-        step = above["f_centre_hz"] - this["f_centre_hz"]
-        if step <= 0:
-            progress(f"band ladder falls from band {band} to band {band + 1}")
-            return -1.0
-        worst = min(worst, (this["f_high_hz"] - above["f_low_hz"]) / step)
-    return worst
+    setup = Setup(header, netlist, folder)
+    stop = LOAD_SETTLE + 1 / LOAD_HZ
+    source = f"sin({vtune:.4f} {LOAD_VPK:g} {LOAD_HZ:g} {LOAD_SETTLE:g})"
+    name = f"load_band{band:02d}_v{vtune:.3f}"
+    place = run(setup.folder, name, setup.deck(f"vtune load band {band}", band, source, stop,
+                                               extra_vectors=["i(vt)"]))
+    data = setup.wave(place, ["i_vt"])
+    t = data["time"]
+    core_a, _ = _core_signals(data, band >> 3)
+    if float(np.ptp(core_a[t >= LOAD_SETTLE])) / 2 < MIN_SWING:
+        raise BenchError(f"{name}: oscillation not sustained")
+    window = t >= LOAD_SETTLE
+    current = -data["i_vt"]
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))])[window]
+    angle = 2 * np.pi * LOAD_HZ * (t[window] - LOAD_SETTLE)
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle), t[window] - t[window].mean()])
+    (charge_sin, *_), *_ = np.linalg.lstsq(basis, charge, rcond=None)
+    capacitance = charge_sin / LOAD_VPK
+    if not capacitance > 0:
+        raise BenchError(f"{name}: vtune load {capacitance:.3g} F is not positive")
+    return float(capacitance)
 
-
-# vtune capacitance and switch resistance
 
 def vtune_capacitance(header, netlist, folder, summary):
-    """Capacitance at vtune by AC at each band's v_centre, about the core's rest point.
-
-    The core stays enabled because the varactor bias hangs from its centre taps. At rest the
-    centre taps sit about 0.1 V above their oscillating level, so this reads the capacitance
-    of a slightly higher vtune.
-    """
-    lines = [
-        "vtune capacitance",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / LEVEL}",
-        "vdd vdda 0 {vdd}",
-        "ven en 0 {vdd}",
-        "vt vtune 0 dc 0.85 ac 1",
-        "vmode mode 0 0",
-        "vb0 bank0 0 0",
-        "vb1 bank1 0 0",
-        "vb2 bank2 0 0",
-        "iosc vdda ibo 20u",
-        "itapa vdda iba 20u",
-        "itapb vdda ibb 20u",
-        "x1 " + " ".join(TOP_PORTS) + " oscillator",
-        f"cnp outp 0 {NEXT_STAGE_FF}f",
-        f"cnn outn 0 {NEXT_STAGE_FF}f",
-        ".control",
-        "set num_threads=1",
-        "let result = vector(16)",
-    ]
+    """Capacitance at vtune of every band in summary, each in its own band at its v_centre."""
+    loads = {}
     for band, entry in sorted(summary.items()):
         volts = entry["v_centre_v"] if math.isfinite(entry["v_centre_v"]) else 0.85
-        lines += [f"alter vt dc = {volts:.4f}", "ac lin 1 10meg 10meg", f"let result[{band}] = imag(-i(vt))/(2*pi*10e6)"]
-    lines += ["print result > cvtune.txt", ".endc", ".end"]
-    run = _run(folder, "cvtune", "\n".join(lines) + "\n")
-    values = []
-    for line in (run / "cvtune.txt").read_text().splitlines():
-        fields = line.split()
-        if len(fields) == 2 and fields[0].isdigit():
-            values.append(float(fields[1]))
-    if len(values) != 16:
-        raise BenchError("vtune capacitance run returned no result")
-    return {band: values[band] for band in summary}
+        loads[band] = vtune_load(header, netlist, Path(folder) / f"band{band:02d}", band, volts)
+    return loads
+
+
+def supply_spur(setup, band, vtune):
+    """Spur of a 20 mVpp, 5 MHz ripple on every analog supply, in the band's own mode and bank."""
+    stop = RIPPLE_SETTLE + 1 / RIPPLE_HZ
+    place = run(setup.folder, "ripple", setup.deck(f"oscillator supply ripple band {band}", band, f"{vtune:.4f}",
+                                                   stop, ripple=True))
+    data = setup.wave(place)
+    edges = crossings(data["time"], data["outp"] - data["outn"], 0.0, "rise")
+    return spur_dbc(edges, RIPPLE_HZ, RIPPLE_SETTLE, stop)
 
 
 def switch_resistance(header, netlist, folder, common_v):
@@ -403,207 +701,32 @@ def switch_resistance(header, netlist, folder, common_v):
         ".endc",
         ".end",
     ]
-    run = _run(folder, "ron", "\n".join(lines) + "\n")
-    text = (run / "ron_s1.txt").read_text() + (run / "ron_s2.txt").read_text()
+    place = run(folder, "ron", "\n".join(lines) + "\n")
+    text = (place / "ron_s1.txt").read_text() + (place / "ron_s2.txt").read_text()
     found = dict(re.findall(r"(s[12])\s*=\s*([-+0-9.eE]+)", text))
     if "s1" not in found or "s2" not in found:
         raise BenchError("switch resistance run returned no result")
     return float(found["s1"]), float(found["s2"])
 
 
-# tuning response and supply power
-
-def _split_level(folder):
-    """Copy of the oscillator level with each tap buffer fed from a supply port of its own."""
-    lines, taps = [], []
-    for raw in (ROOT / LEVEL).read_text().splitlines():
-        words = raw.split("$")[0].split()
-        if words and words[0].lower().startswith("x") and words[-1].lower() == "osc_tap":
-            name = f"vdd_{words[0][1:].lower()}"
-            taps.append(name)
-            raw = " ".join([words[0], name] + words[2:])
-        lines.append(raw)
-    if len(taps) != 2:
-        raise BenchError(f"expected two tap buffers in the oscillator level, found {len(taps)}")
-    text = "\n".join(lines)
-    text = re.sub(r"^\.subckt oscillator (.*)$", lambda m: f".subckt oscillator_split {m.group(1)} {' '.join(taps)}",
-                  text, count=1, flags=re.MULTILINE | re.IGNORECASE)
-    text = re.sub(r"^\.ends oscillator\b", ".ends oscillator_split", text, count=1, flags=re.MULTILINE | re.IGNORECASE)
-    path = Path(folder) / "oscillator_split.sp"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text + "\n")
-    return path, taps
-
-
-def _response_deck(header, netlist, level, taps, band, vtune_source, stop):
-    mode, bank = band >> 3, band & 7
-    ports = TOP_PORTS + taps
-    lines = [
-        f"oscillator tuning response band {band}",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {level}",
-        "",
-        "* separate supplies for the cores and each tap buffer",
-        "vdd vdda 0 {vdd}",
-    ]
-    lines += [f"v{name} {name} 0 {{vdd}}" for name in taps]
-    lines += [
-        "vbias vbias 0 {vdd}",
-        "ven en 0 {vdd}",
-        f"vt vtune 0 {vtune_source}",
-        f"vmode mode 0 {_level(mode)}",
-    ]
-    lines += [f"vb{k} bank{k} 0 {_level((bank >> k) & 1)}" for k in range(3)]
-    lines += [
-        "iosc vbias ibo 20u",
-        "itapa vbias iba 20u",
-        "itapb vbias ibb 20u",
-        "",
-        "x1 " + " ".join(ports) + " oscillator_split",
-        f"cnp outp 0 {NEXT_STAGE_FF}f",
-        f"cnn outn 0 {NEXT_STAGE_FF}f",
-        "ikick 0 x1.a_p pwl(0 0 0.2n 0 0.25n 5m 0.3n 0)",
-        "",
-        ".option method=trap",
-        ".control",
-        "set num_threads=1",
-        f"tran {STEP:g} {stop:g} 0 {STEP:g}",
-        "wrdata wave.txt v(outp) v(outn) v(vtune) v(vdda) i(vdd) i(vt) "
-        + " ".join(f"i(v{name})" for name in taps),
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def _cycle_frequency(t, output, start):
-    edges = crossings(t, output, 0.0, "rise")
-    edges = edges[edges >= start]
-    if edges.size < 20:
-        raise BenchError("tuning response run holds too few cycles")
-    return 0.5 * (edges[1:] + edges[:-1]), 1 / np.diff(edges)
-
-
-def tuning_response(header, netlist, folder, band, v_centre):
-    """Kvco at DC and at KVCO_HF_HZ, the vtune capacitance while oscillating, and supply power.
-
-    DC Kvco comes from two static runs KVCO_STEP_V either side of v_centre. The HF run adds a
-    KVCO_HF_VPK sine to vtune and fits the cycle-by-cycle frequency, the vtune charge and the
-    supply currents over one whole period of it. Half a period is not enough, because there
-    the cosine term and a linear drift look alike.
-    """
-    folder = Path(folder)
-    level, taps = _split_level(folder)
-    names = ["outp", "outn", "vtune", "vdda", "i(vdd)", "i(vt)"] + [f"i(v{name})" for name in taps]
-
-    # static Kvco either side of v_centre
-    static = {}
-    for sign in (-1, 1):
-        volts = v_centre + sign * KVCO_STEP_V
-        text = _response_deck(header, netlist, level, taps, band, f"{volts:.4f}", REST_STOP)
-        run = _run(folder, f"kvco_dc{'+' if sign > 0 else '-'}", text)
-        data = read_wrdata(run / "wave.txt", names)
-        static[sign] = frequency(data["time"], data["outp"] - data["outn"], 0.0, REST_START)
-    kvco_dc = (static[1] - static[-1]) / (2 * KVCO_STEP_V)
-    progress(f"band {band} static Kvco {kvco_dc / 1e6:.1f} MHz/V")
-
-    # Kvco, vtune charge and supply power with the sine on vtune
-    stop = KVCO_HF_START + 1 / KVCO_HF_HZ
-    source = f"sin({v_centre:.4f} {KVCO_HF_VPK:g} {KVCO_HF_HZ:g} {KVCO_HF_START:g})"
-    run = _run(folder, "kvco_hf", _response_deck(header, netlist, level, taps, band, source, stop))
-    data = read_wrdata(run / "wave.txt", names)
-    t = data["time"]
-    middle, freqs = _cycle_frequency(t, data["outp"] - data["outn"], KVCO_HF_START)
-    angle = 2 * np.pi * KVCO_HF_HZ * (middle - KVCO_HF_START)
-    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle), middle - middle.mean()])
-    (in_phase, quadrature, *_), *_ = np.linalg.lstsq(basis, freqs, rcond=None)
-    kvco_hf = math.hypot(in_phase, quadrature) / KVCO_HF_VPK
-    lag_deg = math.degrees(math.atan2(-quadrature, in_phase))
-
-    # Fit the vtune charge rather than its current, because the varactors' RF current is
-    # 2000 times the 10 MHz current and leaks into a current fit over a short window.
-    window = t >= KVCO_HF_START
-    current = -data["i(vt)"]
-    charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))])[window]
-    angle = 2 * np.pi * KVCO_HF_HZ * (t[window] - KVCO_HF_START)
-    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle), t[window] - t[window].mean()])
-    (charge_sin, *_), *_ = np.linalg.lstsq(basis, charge, rcond=None)
-    cvtune = charge_sin / KVCO_HF_VPK
-
-    # supply power, time-weighted because the solver's steps are not uniform
-    span = t[window]
-
-    def mean_power(current):
-        values = -current[window] * data["vdda"][window]
-        return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(span)) / (span[-1] - span[0]))
-
-    power = {"core": mean_power(data["i(vdd)"])}
-    for name in taps:
-        power[name.removeprefix("vdd_")] = mean_power(data[f"i(v{name})"])
-    progress(f"band {band} Kvco at {KVCO_HF_HZ / 1e6:g} MHz {kvco_hf / 1e6:.1f} MHz/V, lag {lag_deg:.1f} deg")
-    return {
-        "kvco_dc_hz_v": kvco_dc,
-        "kvco_hf_hz_v": kvco_hf,
-        "kvco_hf_ratio": kvco_hf / kvco_dc,
-        "kvco_hf_lag_deg": lag_deg,
-        "cvtune_osc_f": cvtune,
-        "power_w": power,
-    }
-
-
-# supply ripple
-
-def supply_spur(header, netlist, folder, band, vtune):
-    """Sideband at the ripple frequency relative to the carrier, from the output's phase spectrum."""
-    stop = RIPPLE_SETTLE + 1 / RIPPLE_HZ
-    vectors = ["outp", "outn"]
-    analysis = f"tran {STEP:g} {stop:g} 0 {STEP:g}"
-    text = _deck(header, netlist, f"oscillator supply ripple band {band}", band, vtune, analysis, vectors,
-                 ripple=True)
-    run = _run(folder, "ripple", text)
-    data = _wave(run, vectors)
-    t = data["time"]
-    output = data["outp"] - data["outn"]
-
-    # Read the sideband from the phase of the output's zero crossings over one ripple
-    # period. A quadratic is fitted with the ripple terms because the bank bias (vsd) still
-    # settles over about 50 ns, and on a raw spectrum that drift leaks into the 5 MHz bins.
-    edges = crossings(t, output, 0.0, "rise")
-    edges = edges[(edges >= RIPPLE_SETTLE) & (edges <= stop)]
-    if edges.size < 100:
-        raise BenchError("ripple run holds too few cycles")
-    cycles = np.arange(edges.size)
-    carrier_hz = (edges.size - 1) / (edges[-1] - edges[0])
-    phase = 2 * np.pi * (cycles - carrier_hz * (edges - edges[0]))
-    angle = 2 * np.pi * RIPPLE_HZ * edges
-    span = (edges - edges.mean()) * RIPPLE_HZ
-    basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(span), span, span ** 2])
-    (cosine, sine, *_), *_ = np.linalg.lstsq(basis, phase, rcond=None)
-    deviation = math.hypot(cosine, sine)
-    return 20 * math.log10(deviation / 2), carrier_hz
-
-
 # plot
 
-def plot(summary, path):
+def plot(curves, checks, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(6, 4.5))
-    span = np.linspace(min(VTUNES), max(VTUNES), 40)
-    for band, entry in sorted(summary.items()):
-        volts = np.array([float(v) for v in entry["f_by_vtune_hz"]])
-        freqs = np.array(list(entry["f_by_vtune_hz"].values())) / 1e9
-        fit = np.polyval(np.polyfit(volts, freqs, min(2, len(volts) - 1)), span)
-        axes.plot(span, fit, color="C0" if band >> 3 else "C1", linewidth=1)
-        axes.plot(volts, freqs, ".", color="k", markersize=3)
-        axes.annotate(str(band), (span[-1], fit[-1]), fontsize=6)
+    for band, entry in sorted(curves.items()):
+        freqs = np.array(entry["f_hz"]) / 1e9
+        axes.plot(entry["vtune_v"], freqs, ".-", color="C0" if band >> 3 else "C1", linewidth=1, markersize=4)
+        axes.annotate(str(band), (entry["vtune_v"][-1], freqs[-1]), fontsize=6)
+    for band, points in checks.items():
+        axes.plot(list(points), np.array(list(points.values())) / 1e9, "x", color="k", markersize=6)
     axes.axhspan(3.12, 3.28, color="0.9", zorder=0)
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Oscillator tuning curves, mode 0 orange, mode 1 blue")
+    axes.set_title("Oscillator tuning curves, mode 0 orange, mode 1 blue, static runs x")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=120)
@@ -623,100 +746,117 @@ def main():
         if not value or not Path(value).is_file():
             print(f"osc bench cannot run: {name} is unset or names no file", file=sys.stderr)
             return 2
-    if not folder:
-        print("osc bench cannot run: SIGNOFF_DIR is unset", file=sys.stderr)
+    if not folder or not os.environ.get("SIGNOFF_VDD"):
+        print("osc bench cannot run: SIGNOFF_DIR or SIGNOFF_VDD is unset", file=sys.stderr)
         return 2
     header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
     folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
     jobs = int(os.environ.get("FOGEL_JOBS", "2"))
+    cpu_before = children_cpu()
 
     try:
-        progress(f"running 16 bands at three vtune points and from the other mode, {jobs} jobs")
-        results = measure_bands(header, netlist, folder, BANDS, VTUNES, jobs)
-        summary = summarize(results)
+        setup = Setup(header, netlist, folder)
 
-        # pick the band nearest 3.2 GHz for the ripple run
+        # tuning curves, each band started from rest
+        progress(f"running 16 bands from rest with a vtune ramp, {jobs} jobs")
+        with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+            ramps = dict(pool.map(lambda band: (band, ramp_run(setup, band)), BANDS))
+        summary = {}
+        for band, ramp in sorted(ramps.items()):
+            summary[band] = band_summary(ramp["vtune_v"], ramp["f_hz"], ramp["kvco_hz_v"])
+            progress(f"band {band}: " + ", ".join(
+                f"{v:.1f} V {f / 1e9:.4f} GHz {k / 1e6:.0f} MHz/V"
+                for v, f, k in zip(ramp["vtune_v"], ramp["f_hz"], ramp["kvco_hz_v"])))
+            progress(f"band {band}: v_centre {summary[band]['v_centre_v']:.3f} V, edges "
+                     f"{summary[band]['f_low_hz'] / 1e9:.4f} to {summary[band]['f_high_hz'] / 1e9:.4f} GHz, "
+                     f"triode share {ramp['whole']['triode_share']:.3f}, taps down to "
+                     f"{ramp['whole']['tap_low_v']:.3f} V, Vct {ramp['whole']['vct_v']:.3f} V")
+
+        # mode check from the other mode
+        progress("starting every band from the other mode")
+        switched = measure_bands(header, netlist, folder, BANDS, (), jobs, switch=True)
+        mode_errors = 0
+        for band in BANDS:
+            result = switched[band]["switched"]
+            expected = ramp_frequency(ramps[band], 0.85)
+            if mode_error(result["phase_deg"], result["f_hz"], expected):
+                progress(f"band {band} after the mode switch runs at {result['f_hz'] / 1e9:.4f} GHz and "
+                         f"{result['phase_deg']:.1f} deg against {expected / 1e9:.4f} GHz from rest")
+                mode_errors += 1
+
+        # static points against the ramp, and power, in the band nearest 3.2 GHz
         target = min(summary, key=lambda b: abs(summary[b]["f_centre_hz"] - 3.2e9))
+        progress(f"static runs in band {target} against its ramp")
+        static = measure_bands(header, netlist, folder, [target], VTUNES, jobs, switch=False)[target]["rest"]
+        ramp_error = max(abs(static[v]["f_hz"] / ramp_frequency(ramps[target], v) - 1) for v in VTUNES)
+        power = static[0.85]["power_w"]
+
         progress(f"supply ripple run in band {target}")
-        spur_dbc, _ = supply_spur(header, netlist, folder, target, summary[target]["v_centre_v"])
-        progress(f"tuning response and supply power in band {target}")
-        response = tuning_response(header, netlist, folder / "response", target, summary[target]["v_centre_v"])
-        cvtune = vtune_capacitance(header, netlist, folder, summary)
-        common_v = tank_common_mode(folder, target)
+        spur, _ = supply_spur(setup, target, summary[target]["v_centre_v"])
+        progress(f"vtune load in band {target}")
+        cvtune = vtune_load(header, netlist, folder, target, summary[target]["v_centre_v"])
+        common_v = float(np.mean([static[0.85]["vct_v"]]))
         ron_s1, ron_s2 = switch_resistance(header, netlist, folder, common_v)
     except (BenchError, ValueError) as error:
         print(f"osc bench failed: {error}", file=sys.stderr)
         return 1
 
-    # name the worst stress
-    peak, pair, where = max((r["vpeak_v"], r["vpeak_pair"], f"band {band} at {v} V")
-                            for band, entry in results.items() for v, r in entry["rest"].items())
-    for band, entry in results.items():
-        if entry["switched"] and entry["switched"]["vpeak_v"] > peak:
-            peak, pair, where = entry["switched"]["vpeak_v"], entry["switched"]["vpeak_pair"], f"band {band} switched"
-    progress(f"worst stress {peak:.3f} V across {pair}, {where}")
-
-    # check the mode after switching
-    mode_errors = 0
-    for band, entry in summary.items():
-        reference = entry["f_by_vtune_hz"]["0.85"]
-        switched = entry["f_switched_hz"]
-        if switched is None or abs(switched / reference - 1) > MODE_TOLERANCE:
-            progress(f"band {band} after the mode switch runs at {switched} Hz against {reference} Hz")
-            mode_errors += 1
+    # gather the worst cases over every run
+    runs = [(f"band {b} ramp", ramps[b]["whole"]) for b in BANDS]
+    runs += [(f"band {b} switched", switched[b]["switched"]) for b in BANDS]
+    runs += [(f"band {target} at {v} V", static[v]) for v in VTUNES]
+    peak_run = max(runs, key=lambda item: item[1]["vpeak_v"])
+    triode_run = min(runs, key=lambda item: item[1]["triode_share"])
+    progress(f"worst stress {peak_run[1]['vpeak_v']:.3f} V across {peak_run[1]['vpeak_pair']}, {peak_run[0]}")
+    progress(f"least triode share {triode_run[1]['triode_share']:.3f} in {triode_run[1]['triode_device']}, "
+             f"{triode_run[0]}")
+    cpu = children_cpu() - cpu_before
 
     figures = {
         "fmin_ghz": min(e["f_low_hz"] for e in summary.values()) / 1e9,
         "fmax_ghz": max(e["f_high_hz"] for e in summary.values()) / 1e9,
         "overlap_codes": overlap_codes(summary),
-        "vpeak_v": max(e["vpeak_v"] for e in summary.values()),
-        "supply_spur_dbc": spur_dbc,
-        "core_phase_deg": max(e["phase_deg"] for e in summary.values()),
-        "tap_swing_ratio": max(e["tap_ratio"] for e in summary.values()),
+        "vpeak_v": peak_run[1]["vpeak_v"],
+        "supply_spur_dbc": spur,
+        "core_phase_deg": max(abs(r["phase_deg"]) for _, r in runs),
+        "tap_swing_ratio": max(r["tap_ratio"] for _, r in runs),
+        "triode_share_min": triode_run[1]["triode_share"],
+        "tap_low_v": min(r["tap_low_v"] for _, r in runs),
+        "vct_v": static[0.85]["vct_v"],
+        "mode_errors": mode_errors,
         "switch_ron_ohm": ron_s1,
         "switch2_ron_ohm": ron_s2,
-        "mode_errors": mode_errors,
         "kvco_band": target,
-        "kvco_dc_mhz_v": response["kvco_dc_hz_v"] / 1e6,
-        "kvco_hf_ratio": response["kvco_hf_ratio"],
-        "kvco_hf_lag_deg": response["kvco_hf_lag_deg"],
-        "cvtune_osc_ff": response["cvtune_osc_f"] * 1e15,
-        "core_power_mw": response["power_w"]["core"] * 1e3,
-        "tapa_power_mw": response["power_w"]["tapa"] * 1e3,
-        "tapb_power_mw": response["power_w"]["tapb"] * 1e3,
+        "kvco_mhz_v": summary[target]["kvco_hz_v"] / 1e6,
+        "cvtune_osc_ff": cvtune * 1e15,
+        "ramp_static_error_pct": 100 * ramp_error,
+        "core_power_mw": power["osc"] * 1e3,
+        "tapa_power_mw": power[setup.taps[0]] * 1e3,
+        "tapb_power_mw": power[setup.taps[1]] * 1e3,
+        "cpu_s": cpu,
     }
     for band, entry in sorted(summary.items()):
         figures[f"band{band}_f_ghz"] = entry["f_centre_hz"] / 1e9
+        figures[f"band{band}_flow_ghz"] = entry["f_low_hz"] / 1e9
+        figures[f"band{band}_fhigh_ghz"] = entry["f_high_hz"] / 1e9
         figures[f"band{band}_kvco_mhz_v"] = entry["kvco_hz_v"] / 1e6
         figures[f"band{band}_vcentre_v"] = entry["v_centre_v"]
-        figures[f"band{band}_phase_deg"] = entry["phase_deg"]
-        figures[f"band{band}_cvtune_ff"] = cvtune[band] * 1e15
-        entry["cvtune_f"] = cvtune[band]
+        figures[f"band{band}_phase_deg"] = max(abs(ramps[band]["whole"]["phase_deg"]),
+                                               abs(switched[band]["switched"]["phase_deg"]))
 
     (folder / "osc_bands.json").write_text(json.dumps(
-        {"corner": os.environ.get("SIGNOFF_CORNER", ""), "bands": {str(b): e for b, e in summary.items()},
-         "ripple_band": target}, indent=1))
+        {"corner": os.environ.get("SIGNOFF_CORNER", ""), "summary": {str(b): e for b, e in summary.items()},
+         "curves": {str(b): {k: r[k] for k in ("vtune_v", "f_hz", "kvco_hz_v", "lag_hz")} for b, r in ramps.items()},
+         "static": {str(v): r["f_hz"] for v, r in static.items()}, "target": target}, indent=1))
     if args.plot:
-        plot(summary, args.plot)
+        plot(ramps, {target: {v: r["f_hz"] for v, r in static.items()}}, args.plot)
 
     for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"osc bench failed: figure {name} is not a number", file=sys.stderr)
+            return 1
         print(f"{name} = {value:.6g}")
     return 0
-
-
-def tank_common_mode(folder, band):
-    """Mean voltage of the tank ends in the band's run at 0.85 V."""
-    run = Path(folder) / f"band{band:02d}_v0.85"
-    data = read_wrdata(run / "wave.txt", _wave_names(run))
-    window = data["time"] >= REST_START
-    return float(np.mean([np.mean(data[n][window]) for n in ("x1.a_p", "x1.a_n", "x1.b_p", "x1.b_n")]))
-
-
-def _wave_names(run):
-    deck = (run / "deck.sp").read_text()
-    line = next(l for l in deck.splitlines() if l.startswith("wrdata"))
-    return [re.sub(r"^v\((.*)\)$", r"\1", w) for w in line.split()[2:]]
 
 
 if __name__ == "__main__":
