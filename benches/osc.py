@@ -27,13 +27,13 @@ CURVE_POINTS = tuple(round(0.4 + 0.1 * k, 2) for k in range(10))
 STEP = 6.25e-12
 REST_STOP = 12e-9
 REST_START = 8e-9
-SWITCH_AT = 6e-9
-SWITCH_STOP = 20e-9
-SWITCH_START = 14e-9
+SWITCH_AT = 4e-9
+SWITCH_STOP = 26e-9
+SWITCH_START = 20e-9
 RAMP_LOW = 0.35
 RAMP_HIGH = 1.35
 RAMP_SETTLE = 11e-9
-RAMP_TIME = 30e-9
+RAMP_TIME = 25e-9
 RAMP_FIT_HALF_WIDTH = 0.06
 LOAD_HZ = 10e6
 LOAD_VPK = 0.01
@@ -392,7 +392,7 @@ def deck(header, netlist, level, taps, title, band, vtune_source, stop, pairs=()
         "ikick 0 x1.a_p pwl(0 0 0.2n 0 0.25n 5m 0.3n 0)",
         ".nodeset " + " ".join(f"v({node})={value}" for node, value in NODESET.items()),
         "",
-        ".option method=trap klu bypass=1",
+        ".option method=trap bypass=1",
         ".control",
         "set num_threads=1",
         f"tran {STEP:g} {stop:g} 0 {STEP:g}",
@@ -666,8 +666,10 @@ def vtune_capacitance(header, netlist, folder, summary):
 def supply_spur(setup, band, vtune):
     """Spur of a 20 mVpp, 5 MHz ripple on every analog supply, in the band's own mode and bank."""
     stop = RIPPLE_SETTLE + 1 / RIPPLE_HZ
+
+    # run a little past the window, because a deck stopping exactly there once failed on its last step
     place = run(setup.folder, "ripple", setup.deck(f"oscillator supply ripple band {band}", band, f"{vtune:.4f}",
-                                                   stop, ripple=True))
+                                                   stop + 0.5e-9, ripple=True))
     data = setup.wave(place)
     edges = crossings(data["time"], data["outp"] - data["outn"], 0.0, "rise")
     return spur_dbc(edges, RIPPLE_HZ, RIPPLE_SETTLE, stop)
