@@ -57,13 +57,7 @@ SWITCHES = (
 WAVE_NODES = ("x1.a_p", "x1.a_n", "x1.b_p", "x1.b_n", "x1.ta_p", "x1.ta_n", "x1.tb_p", "x1.tb_n",
               "x1.xcore.sa", "x1.xcore.sb", "x1.ct_a", "x1.ct_b", "vtune", "outp", "outn")
 
-# Start every deck from these levels, so the operating point converges without gmin stepping,
-# where the varactor model can fail with "out of range for cosh".
-NODESET = {
-    "x1.ct_a": 0.2, "x1.ct_b": 0.2, "x1.ta_p": 0.2, "x1.ta_n": 0.2, "x1.tb_p": 0.2, "x1.tb_n": 0.2,
-    "x1.a_p": 0.2, "x1.a_n": 0.2, "x1.b_p": 0.2, "x1.b_n": 0.2,
-    "x1.xreg.gp": 0.5, "x1.xreg.vref": 0.2, "x1.xreg.sense": 0.2, "x1.xcore.vg": 0.79, "x1.xcore.dg": 0.69,
-}
+NODESET = ROOT / "benches/osc_nodeset.sp"
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -390,7 +384,8 @@ def deck(header, netlist, level, taps, title, band, vtune_source, stop, pairs=()
         "",
         "* start from rest with a 250 fC kick, as noise would",
         "ikick 0 x1.a_p pwl(0 0 0.2n 0 0.25n 5m 0.3n 0)",
-        ".nodeset " + " ".join(f"v({node})={value}" for node, value in NODESET.items()),
+        f".include {NODESET}",
+        ".nodeset " + " ".join(f"v(x1.xbank.{node})={level:.3f}" for node, level in _gate_lines(band).items()),
         "",
         ".option method=trap bypass=1",
         ".control",
@@ -408,6 +403,15 @@ def deck(header, netlist, level, taps, title, band, vtune_source, stop, pairs=()
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def _gate_lines(band):
+    """Levels of the bank's gate lines in a band, for the start state."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    mode, bank = band >> 3, band & 7
+    lines = {"mode_b": vdd * (1 - mode), "mode_on": vdd * mode}
+    lines.update({f"on{k}": vdd * (1 - ((bank >> k) & 1)) for k in range(3)})
+    return lines
 
 
 def _node(name):

@@ -1,5 +1,5 @@
 * osc_core switching pairs and varactors
-.subckt osc_core vdda vss a_p a_n b_p b_n ta_p ta_n tb_p tb_n ct_a ct_b vtune en ibias
+.subckt osc_core vdda vss a_p a_n b_p b_n ta_p ta_n tb_p tb_n ct_a ct_b vtune en ibias vba vbb
 
 * enable inverter
 xmeip en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
@@ -11,15 +11,6 @@ xmoff vg en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 xrvg vg dg vss sky130_fd_pr__res_high_po w=0.35 l=5 $ 5 kohm, 0.1 V above the replica
 xmnd dg dg vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ pair's channel length at 2 uA/um, near threshold
 xcvg vg vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, quiet gate bias
-
-* varactor bias mirror
-* Cascode the short NMOS copy, because without it pg follows vdda and the copy's drain-induced
-* change moved the varactor bias by 7 mV for 10 mV of supply, a supply spur of -25 dBc at tt.
-xmnm xc dg vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 4x the replica, about 48 uA
-xmnc pg vg xc vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ cascode, wide to keep xmnm saturated
-xmpd pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48 $ L 2 for output resistance
-xmpva vba pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ half the diode, to core A
-xmpvb vbb pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ half the diode, to core B
 
 * switching pair A
 * The gates are AC-coupled to the opposite taps, because at Vgs = Vct a pair has no gain to start.
@@ -41,9 +32,10 @@ xrgbp vg gbp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ same as xrgap
 xrgbn vg gbn vss sky130_fd_pr__res_high_po w=0.35 l=20 $ same as xrgap
 
 * varactor bias, one level a core
-* Refer each bias to its own centre tap, so a step of the tap at start-up moves the bias with it.
-xroa vba ct_a vss sky130_fd_pr__res_high_po w=0.35 l=46 $ 0.9 V above the tap, puts v_centre mid-window
-xrob vbb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=46 $ same as xroa
+* The regulator sources 20 uA into each of vba and vbb. Refer each bias to its own centre tap,
+* so a step of the tap at start-up moves the bias with it.
+xroa vba ct_a vss sky130_fd_pr__res_high_po w=0.35 l=49 $ 0.9 V above the tap, puts v_centre mid-window
+xrob vbb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=49 $ same as xroa
 xcoa vba ct_a sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, filters the mirror noise
 xcob vbb ct_b sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF
 

@@ -1,5 +1,5 @@
 * osc_reg centre tap regulator
-.subckt osc_reg vdda vss ct_a ct_b en ibias
+.subckt osc_reg vdda vss ct_a ct_b en ibias vba vbb
 
 * enable inverter
 xmeip en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
@@ -12,6 +12,10 @@ xmnm bp bn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 
 xmpd bp bp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 5 uA/um
 xmpr vref bp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA into the reference resistor
 xmpt tail bp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 40 uA amplifier tail
+* Take the varactor biases from this mirror, whose long channels hold them against a supply ripple.
+* A short-channel copy in the core moved them by 7 mV for 10 mV of supply, a -25 dBc spur at tt.
+xmpva vba bp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA to core A's varactor bias
+xmpvb vbb bp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA to core B's varactor bias
 
 * reference, the bias current into a resistor
 xrref vref vss vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 10 kohm, Vct 0.2 V at 20 uA
