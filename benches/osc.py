@@ -342,6 +342,7 @@ def deck(header, netlist, level, taps, title, band, vtune_source, stop, pairs=()
          extra_vectors=()):
     """One oscillator run, fed by the bias block and loaded by the divider and output buffer."""
     mode, bank = band >> 3, band & 7
+    start_band = band if start_mode is None else (start_mode << 3) | bank
     if start_mode is None or start_mode == mode:
         mode_source = f"vmode mode 0 {_level(mode)}"
     else:
@@ -385,7 +386,7 @@ def deck(header, netlist, level, taps, title, band, vtune_source, stop, pairs=()
         "* start from rest with a 250 fC kick, as noise would",
         "ikick 0 x1.a_p pwl(0 0 0.2n 0 0.25n 5m 0.3n 0)",
         f".include {NODESET}",
-        ".nodeset " + " ".join(f"v(x1.xbank.{node})={level:.3f}" for node, level in _gate_lines(band).items()),
+        ".nodeset " + " ".join(f"v(x1.xbank.{node})={level:.3f}" for node, level in _gate_lines(start_band).items()),
         "",
         ".option method=trap bypass=1",
         ".control",

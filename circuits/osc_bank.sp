@@ -19,9 +19,9 @@ xmip4 mode_on mode_b vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 
 * of switch width holds it under 10 mV.
 xcdm0 mode_b vss sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.2 pF, 120 um of S2
 xcdm1 mode_on vss sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.2 pF, 120 um of S1
-xcd0 on0 vss sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9 $ 0.65 pF, 66 um of bit 0
-xcd1 on1 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, 132 um of bit 1
-xcd2 on2 vss sky130_fd_pr__cap_mim_m3_1 w=35.3 l=35.3 $ 2.6 pF, 264 um of bit 2
+xcd0 on0 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, 52 um of bit 0
+xcd1 on1 vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, 104 um of bit 1
+xcd2 on2 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, 208 um of bit 2
 
 * bank switch bias
 * Hold the bank switches' source, drain and local bulk at 0.15 V rather than at vss. The tank's
@@ -32,12 +32,12 @@ xrsdb vsd vss vss sky130_fd_pr__res_high_po w=0.35 l=10.5 $ 10 kohm, vsd 0.15 V 
 xcsd vsd vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, keeps vsd within 30 mV through the step
 
 * fixed tank capacitance
-xcfa a_p a_n sky130_fd_pr__cap_mim_m3_1 w=16.55 l=16.55 $ 0.55 pF, sets the top band
-xcfb b_p b_n sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9 $ 0.64 pF, 1.16x core A
+xcfa a_p a_n sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46 $ 0.61 pF, sets the top band
+xcfb b_p b_n sky130_fd_pr__cap_mim_m3_1 w=18.88 l=18.88 $ 0.71 pF, 1.16x core A
 
 * coupling capacitors between like nodes
-xccp a_p b_p sky130_fd_pr__cap_mim_m3_1 w=11.93 l=11.93 $ Cc 285 fF, S1 adds its own off capacitance
-xccn a_n b_n sky130_fd_pr__cap_mim_m3_1 w=11.93 l=11.93
+xccp a_p b_p sky130_fd_pr__cap_mim_m3_1 w=10.22 l=10.22 $ Cc 210 fF, S1 adds its own off capacitance
+xccn a_n b_n sky130_fd_pr__cap_mim_m3_1 w=10.22 l=10.22
 
 * S1 across Cc, closed in mode 1
 xms1p a_p mode_on b_p ws1p sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ low Vt for the 0.88 V tank common mode, 33 ohm measured
@@ -54,45 +54,45 @@ xrs2p ws2p a_p vss sky130_fd_pr__res_high_po w=0.35 l=20 $ R_B
 xrs2n ws2n a_n vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * bank on core A, bit k is 2^k times the unit
-xca0p a_p da0 sky130_fd_pr__cap_mim_m3_1 w=6.36 l=6.36 $ 81 fF, 40 fF across the core
-xca0n a_n sa0 sky130_fd_pr__cap_mim_m3_1 w=6.36 l=6.36
-xma0 da0 on0 sa0 wa0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74 $ 25 ohm from the 760 ohm um of the dev sweep at vgs 1.8, Q 50 on
+xca0p a_p da0 sky130_fd_pr__cap_mim_m3_1 w=5.51 l=5.51 $ 61 fF, 30 fF across the core
+xca0n a_n sa0 sky130_fd_pr__cap_mim_m3_1 w=5.51 l=5.51
+xma0 da0 on0 sa0 wa0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 32 ohm from the 760 ohm um of the dev sweep at vgs 1.8, Q 50 on
 xba0d da0 vsd vss sky130_fd_pr__res_high_po w=0.35 l=20 $ drain bias
 xba0s sa0 vsd vss sky130_fd_pr__res_high_po w=0.35 l=20 $ source bias
 xra0 wa0 vsd vss sky130_fd_pr__res_high_po w=0.35 l=20 $ R_B
 
-xca1p a_p da1 sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98 $ 161 fF
-xca1n a_n sa1 sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98
-xma1 da1 on1 sa1 wa1 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48 $ 13 ohm
+xca1p a_p da1 sky130_fd_pr__cap_mim_m3_1 w=7.78 l=7.78 $ 121 fF
+xca1n a_n sa1 sky130_fd_pr__cap_mim_m3_1 w=7.78 l=7.78
+xma1 da1 on1 sa1 wa1 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ 16 ohm
 xba1d da1 vsd vss sky130_fd_pr__res_high_po w=0.35 l=20
 xba1s sa1 vsd vss sky130_fd_pr__res_high_po w=0.35 l=20
 xra1 wa1 vsd vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-xca2p a_p da2 sky130_fd_pr__cap_mim_m3_1 w=12.73 l=12.73 $ 324 fF
-xca2n a_n sa2 sky130_fd_pr__cap_mim_m3_1 w=12.73 l=12.73
-xma2 da2 on2 sa2 wa2 sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.4 $ 6 ohm
+xca2p a_p da2 sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02 $ 243 fF
+xca2n a_n sa2 sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xma2 da2 on2 sa2 wa2 sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ 8 ohm
 xba2d da2 vsd vss sky130_fd_pr__res_high_po w=0.35 l=20
 xba2s sa2 vsd vss sky130_fd_pr__res_high_po w=0.35 l=20
 xra2 wa2 vsd vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * bank on core B, 1.16x core A
-xcb0p b_p db0 sky130_fd_pr__cap_mim_m3_1 w=6.87 l=6.87 $ 94 fF
-xcb0n b_n sb0 sky130_fd_pr__cap_mim_m3_1 w=6.87 l=6.87
-xmb0 db0 on0 sb0 wb0 sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32 $ 21 ohm
+xcb0p b_p db0 sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 $ 71 fF
+xcb0n b_n sb0 sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
+xmb0 db0 on0 sb0 wb0 sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ 27 ohm
 xbb0d db0 vsd vss sky130_fd_pr__res_high_po w=0.35 l=20
 xbb0s sb0 vsd vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrb0 wb0 vsd vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-xcb1p b_p db1 sky130_fd_pr__cap_mim_m3_1 w=9.66 l=9.66 $ 187 fF
-xcb1n b_n sb1 sky130_fd_pr__cap_mim_m3_1 w=9.66 l=9.66
-xmb1 db1 on1 sb1 wb1 sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 $ 11 ohm
+xcb1p b_p db1 sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 $ 140 fF
+xcb1n b_n sb1 sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37
+xmb1 db1 on1 sb1 wb1 sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9 $ 14 ohm
 xbb1d db1 vsd vss sky130_fd_pr__res_high_po w=0.35 l=20
 xbb1s sb1 vsd vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrb1 wb1 vsd vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-xcb2p b_p db2 sky130_fd_pr__cap_mim_m3_1 w=13.75 l=13.75 $ 378 fF
-xcb2n b_n sb2 sky130_fd_pr__cap_mim_m3_1 w=13.75 l=13.75
-xmb2 db2 on2 sb2 wb2 sky130_fd_pr__nfet_01v8 w=144 l=0.15 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5 $ 5 ohm
+xcb2p b_p db2 sky130_fd_pr__cap_mim_m3_1 w=11.91 l=11.91 $ 284 fF
+xcb2n b_n sb2 sky130_fd_pr__cap_mim_m3_1 w=11.91 l=11.91
+xmb2 db2 on2 sb2 wb2 sky130_fd_pr__nfet_01v8 w=112 l=0.15 nf=16 ad=16.24 as=18.27 pd=116.6 ps=131.2 $ 7 ohm
 xbb2d db2 vsd vss sky130_fd_pr__res_high_po w=0.35 l=20
 xbb2s sb2 vsd vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrb2 wb2 vsd vss sky130_fd_pr__res_high_po w=0.35 l=20

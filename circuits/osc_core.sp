@@ -10,7 +10,10 @@ xmen ibias en vg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=
 xmoff vg en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the pair gates off when disabled
 xrvg vg dg vss sky130_fd_pr__res_high_po w=0.35 l=5 $ 5 kohm, 0.1 V above the replica
 xmnd dg dg vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ pair's channel length at 2 uA/um, near threshold
-xcvg vg vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, quiet gate bias
+xcvg vg vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
+* Filter the gate bias, because the bias current carries the supply ripple.
+xrvf vg vgf vss sky130_fd_pr__res_high_po w=0.35 l=95 $ 100 kohm, no DC current
+xcvf vgf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, 0.8 MHz corner
 
 * switching pair A
 * The gates are AC-coupled to the opposite taps, because at Vgs = Vct a pair has no gain to start.
@@ -19,8 +22,8 @@ xm2a ta_n gan sa vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95
 xrga sa vss vss sky130_fd_pr__res_high_po w=40 l=0.5 $ R_G
 xcga1 ta_n gap sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, 0.8 of the tap swing reaches the gate
 xcga2 ta_p gan sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ same as xcga1
-xrgap vg gap vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 19 kohm, 2 MHz corner with the coupling
-xrgan vg gan vss sky130_fd_pr__res_high_po w=0.35 l=20 $ same as xrgap
+xrgap vgf gap vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 19 kohm, 2 MHz corner with the coupling
+xrgan vgf gan vss sky130_fd_pr__res_high_po w=0.35 l=20 $ same as xrgap
 
 * switching pair B, 1.16x core A
 xm1b tb_p gbp sb vss sky130_fd_pr__nfet_01v8 w=348 l=0.15 nf=70 ad=50.46 as=51.91 pd=368.2 ps=378.7 $ equal current density to core A
@@ -28,16 +31,16 @@ xm2b tb_n gbn sb vss sky130_fd_pr__nfet_01v8 w=348 l=0.15 nf=70 ad=50.46 as=51.9
 xrgb sb vss vss sky130_fd_pr__res_high_po w=46 l=0.5 $ R_G
 xcgb1 tb_n gbp sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5 $ 4.6 pF
 xcgb2 tb_p gbn sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5 $ same as xcgb1
-xrgbp vg gbp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ same as xrgap
-xrgbn vg gbn vss sky130_fd_pr__res_high_po w=0.35 l=20 $ same as xrgap
+xrgbp vgf gbp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ same as xrgap
+xrgbn vgf gbn vss sky130_fd_pr__res_high_po w=0.35 l=20 $ same as xrgap
 
 * varactor bias, one level a core
 * The regulator sources 20 uA into each of vba and vbb. Refer each bias to its own centre tap,
 * so a step of the tap at start-up moves the bias with it.
 xroa vba ct_a vss sky130_fd_pr__res_high_po w=0.35 l=49 $ 0.9 V above the tap, puts v_centre mid-window
 xrob vbb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=49 $ same as xroa
-xcoa vba ct_a sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, filters the mirror noise
-xcob vbb ct_b sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF
+xcoa vba ct_a sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF, 0.4 MHz corner for the current's ripple, 0.4 us to settle
+xcob vbb ct_b sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF
 
 * varactors on core A
 * The coupling MIMs are 17x the varactor maximum, so vtune reaches the varactor with at least

@@ -19,7 +19,10 @@ xmpvb vbb bp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8
 
 * reference, the bias current into a resistor
 xrref vref vss vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 10 kohm, Vct 0.2 V at 20 uA
-xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, 8 MHz corner
+xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
+* Filter the reference, because the bias current carries the supply ripple and Vct follows it.
+xrfr vref vfilt vss sky130_fd_pr__res_high_po w=0.35 l=95 $ 100 kohm, no DC current
+xcfr vfilt vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, 0.8 MHz corner, 0.2 us to settle at enable
 
 * sense the mean of the two taps
 xrsa ct_a sense vss sky130_fd_pr__res_high_po w=0.35 l=2 $ 2 kohm
@@ -28,7 +31,7 @@ xrsb ct_b sense vss sky130_fd_pr__res_high_po w=0.35 l=2 $ 2 kohm
 * error amplifier
 * A PMOS pair, because both inputs sit near 0.2 V.
 xmi1 d1 sense tail vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 uA a side
-xmi2 gp vref tail vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as xmi1
+xmi2 gp vfilt tail vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as xmi1
 xml1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, L 1 for gain
 xml2 gp d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xml1
 xmgoff gp en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the pass devices off when disabled
