@@ -28,8 +28,8 @@ STEP = 6.25e-12
 REST_STOP = 12e-9
 REST_START = 8e-9
 SWITCH_AT = 4e-9
-SWITCH_STOP = 26e-9
-SWITCH_START = 20e-9
+SWITCH_STOP = 40e-9
+SWITCH_START = 32e-9
 RAMP_LOW = 0.35
 RAMP_HIGH = 1.35
 RAMP_SETTLE = 11e-9
@@ -681,39 +681,45 @@ def supply_spur(setup, band, vtune):
 
 
 def switch_resistance(header, netlist, folder, common_v):
-    """On-resistance of S1 (mode 1) and S2 (mode 0) at the tank's common-mode voltage."""
-    lines = [
-        "coupling switch resistance",
-        f".include {header}",
-        f".include {netlist}",
-        "vdd vdda 0 {vdd}",
-        f"vap a_p 0 {common_v + 0.005:.4f}",
-        f"vbp b_p 0 {common_v - 0.005:.4f}",
-        f"van a_n 0 {common_v + 0.005:.4f}",
-        f"vbn b_n 0 {common_v - 0.005:.4f}",
-        "vmode mode 0 {vdd}",
-        "vb0 bank0 0 0",
-        "vb1 bank1 0 0",
-        "vb2 bank2 0 0",
-        "xbank a_p a_n b_p b_n mode bank0 bank1 bank2 vdda 0 osc_bank",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let s1 = 0.01/(-i(vap))",
-        "print s1 > ron_s1.txt",
-        "alter vmode dc = 0",
-        "op",
-        "let s2 = 0.01/(-i(vap))",
-        "print s2 > ron_s2.txt",
-        ".endc",
-        ".end",
-    ]
-    place = run(folder, "ron", "\n".join(lines) + "\n")
-    text = (place / "ron_s1.txt").read_text() + (place / "ron_s2.txt").read_text()
-    found = dict(re.findall(r"(s[12])\s*=\s*([-+0-9.eE]+)", text))
-    if "s1" not in found or "s2" not in found:
-        raise BenchError("switch resistance run returned no result")
-    return float(found["s1"]), float(found["s2"])
+    """On-resistance of S1 (mode 1) and S2 (mode 0) at the tank's common-mode voltage.
+
+    Each deck ramps its sources up from zero and reads the current after 50 ns, because at ff
+    the bank alone reached no operating point without gmin or source stepping.
+    """
+    def ramp(level):
+        return f"pwl(0 0 1n {level})"
+
+    values = {}
+    for mode, switch in ((1, "s1"), (0, "s2")):
+        vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        lines = [
+            f"coupling switch resistance, {switch}",
+            f".include {header}",
+            f".include {netlist}",
+            f"vdd vdda 0 {ramp(vdd)}",
+            f"vap a_p 0 {ramp(common_v + 0.005)}",
+            f"vbp b_p 0 {ramp(common_v - 0.005)}",
+            f"van a_n 0 {ramp(common_v + 0.005)}",
+            f"vbn b_n 0 {ramp(common_v - 0.005)}",
+            f"vmode mode 0 {ramp(vdd * mode)}",
+            "vb0 bank0 0 0",
+            "vb1 bank1 0 0",
+            "vb2 bank2 0 0",
+            "xbank a_p a_n b_p b_n mode bank0 bank1 bank2 vdda 0 osc_bank",
+            ".control",
+            "set num_threads=1",
+            "tran 10p 50n 0 10p uic",
+            f"let {switch} = 0.01/(-i(vap)[length(i(vap)) - 1])",
+            f"print {switch} > ron.txt",
+            ".endc",
+            ".end",
+        ]
+        place = run(folder, f"ron_{switch}", "\n".join(lines) + "\n")
+        found = re.findall(rf"{switch}\s*=\s*([-+0-9.eE]+)", (place / "ron.txt").read_text())
+        if not found:
+            raise BenchError(f"switch resistance run of {switch} returned no result")
+        values[switch] = float(found[0])
+    return values["s1"], values["s2"]
 
 
 # plot
@@ -802,8 +808,7 @@ def main():
         spur, _ = supply_spur(setup, target, summary[target]["v_centre_v"])
         progress(f"vtune load in band {target}")
         cvtune = vtune_load(header, netlist, folder, target, summary[target]["v_centre_v"])
-        common_v = float(np.mean([static[0.85]["vct_v"]]))
-        ron_s1, ron_s2 = switch_resistance(header, netlist, folder, common_v)
+        ron_s1, ron_s2 = switch_resistance(header, netlist, folder, static[0.85]["vct_v"])
     except (BenchError, ValueError) as error:
         print(f"osc bench failed: {error}", file=sys.stderr)
         return 1
