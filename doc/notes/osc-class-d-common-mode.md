@@ -21,7 +21,7 @@ The differential swing at the taps stays below about 1.5·Vct. A half sine of π
 
 ## Consequence
 
-The bench prints `osc.tap_low_v`, the lowest tap voltage over every run, next to `osc.triode_share_min`. The triode share counts the time in which a drain is within 0.1 V of its source. With the taps' sine dipping to 0.06 V this is about 0.35 of each cycle at tt, so that figure can be met without the inverse class-D waveform, and it should be read together with `tap_low_v`.
+The bench prints `osc.tap_low_v`, the lowest tap voltage over every run, next to `osc.triode_share_min`. The triode share counts the time in which a drain is within 0.1 V of its source. With the taps' sine dipping to 0.04 to 0.07 V this is 0.34 of the worst cycle at tt, 0.27 at ss and 0.34 at ff (mode 0, band 0), against the row's 0.35. That figure could be met without the inverse class-D waveform, so it should be read together with `tap_low_v` (0.046, 0.069 and 0.036 V).
 
 ## Not tried
 
