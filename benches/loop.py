@@ -73,16 +73,16 @@ ikick 0 xpll.xosc.a_p pwl(0 0 0.2n 0 0.25n 5m 0.3n 0)
 .option method=trap klu bypass=1 noopiter
 .control
 set num_threads=1
-save v(ref_in) v(div) v(vtune) v(clk_p) v(clk_n) i(vsensea) i(vsensed) v(xpll.pump) v(xpll.xlpf.zero)
+save v(ref_in) v(div) v(vtune) v(clk_p) v(clk_n) i(vsensea) i(vsensed) v(xpll.pump) v(xpll.xlpf.zero) v(xpll.xcp.outf)
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
-wrdata {name}.txt v(ref_in) v(div) v(vtune) v(clk_p) v(clk_n) i(vsensea) i(vsensed) v(xpll.pump) v(xpll.xlpf.zero)
+wrdata {name}.txt v(ref_in) v(div) v(vtune) v(clk_p) v(clk_n) i(vsensea) i(vsensed) v(xpll.pump) v(xpll.xlpf.zero) v(xpll.xcp.outf)
 .endc
 .end
 """
 
 
 def read_loop(folder, name):
-    waves = measure.read_wrdata(folder / f"{name}.txt", ["ref", "div", "vtune", "clk_p", "clk_n", "ia", "id", "pump", "zero"])
+    waves = measure.read_wrdata(folder / f"{name}.txt", ["ref", "div", "vtune", "clk_p", "clk_n", "ia", "id", "pump", "zero", "sense"])
     return waves
 
 
@@ -165,8 +165,8 @@ def analyse_loop(folder, vdd, row, start, cpu):
     lock_error = measure.lock_error(errors, SETTLED_CYCLES)
 
     # start the model from the filter voltages and error that the transistors show at the starting edge
-    nodes = [float(np.interp(times[0], waves["time"], waves[name])) for name in ("pump", "zero", "vtune")]
-    vtune_start = nodes[-1]
+    nodes = [float(np.interp(times[0], waves["time"], waves[name])) for name in ("pump", "zero", "vtune", "sense")]
+    vtune_start = nodes[2]
     params = linear.LoopParameters(**row["params"])
     curve = measured_curve(row)
     model = timestep.simulate(params, vtune_start, float(errors[0]), duration=float(times[-1] - times[0]) + period,

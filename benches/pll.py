@@ -157,29 +157,34 @@ wrdata filter_out.txt v(vtune)
 
 
 def fit_filter(data_in, data_out):
-    """Filter values from AC data (frequency, real, imaginary) at the pump node and at vtune."""
+    """Filter values from AC data (frequency, real, imaginary) at the pump node and at vtune.
+
+    Besides R1, C1, C2, R3 and C3 the fit holds the low-pass through which the pump's servo
+    senses its output (rs in series with cs to ground), because it loads the pump node.
+    """
     if data_in.ndim != 2 or data_in.shape[0] < 20 or data_in.shape[1] < 3 or data_out.shape != data_in.shape:
         raise BenchError("filter run wrote no usable data")
     frequency = data_in[:, 0]
     impedance = data_in[:, 1] + 1j * data_in[:, 2]
     transfer = (data_out[:, 1] + 1j * data_out[:, 2]) / impedance
-    nominal = np.array([6.2e3, 56e-12, 1.0e-12, 1.0e3, 0.2e-12])
+    nominal = np.array([6.2e3, 56e-12, 1.0e-12, 1.0e3, 0.2e-12, 200e3, 2e-12])
 
     def residual(logs):
         values = nominal * np.exp(logs)
-        params = linear.LoopParameters(icp=1.0, kvco=1.0, r1=values[0], c1=values[1], c2=values[2], r3=values[3], c3=values[4])
+        params = linear.LoopParameters(icp=1.0, kvco=1.0, r1=values[0], c1=values[1], c2=values[2], r3=values[3],
+                                       c3=values[4], rs=values[5], cs=values[6])
         s = linear.laplace(frequency)
         z_model = linear.impedance(params, s)
         h_model = linear.vtune_transfer(params, s)
         return np.concatenate([np.log(np.abs(z_model / impedance)), np.angle(z_model / impedance),
                                np.log(np.abs(h_model / transfer)), np.angle(h_model / transfer)])
 
-    fit = optimize.least_squares(residual, np.zeros(5), method="lm")
+    fit = optimize.least_squares(residual, np.zeros(nominal.size), method="lm")
     worst = float(np.max(np.abs(fit.fun)))
     if not np.isfinite(worst) or worst > 0.02:
         raise BenchError(f"filter fit misses the simulated response by {100 * worst:.1f}%")
-    r1, c1, c2, r3, c3 = nominal * np.exp(fit.x)
-    return {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3": c3}
+    r1, c1, c2, r3, c3, rs, cs = nominal * np.exp(fit.x)
+    return {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3": c3, "rs": rs, "cs": cs}
 
 
 # band search and lock point

@@ -19,21 +19,25 @@ class LoopParameters:
     r3: float = 0.0
     c3: float = 0.0
     cvt: float = 0.0
+    rs: float = 0.0
+    cs: float = 0.0
     n: int = 32
     fref: float = 100e6
     sampling_delay: bool = True
 
     def __post_init__(self):
-        for name in ("icp", "kvco", "r1", "c1", "c2", "r3", "c3", "cvt", "n", "fref"):
+        for name in ("icp", "kvco", "r1", "c1", "c2", "r3", "c3", "cvt", "rs", "cs", "n", "fref"):
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError(f"{name} must be a finite number, got {value!r}")
         for name in ("icp", "r1", "c1", "n", "fref"):
             if getattr(self, name) <= 0:
                 raise ValueError(f"{name} must be positive, got {getattr(self, name)}")
-        for name in ("c2", "r3", "c3", "cvt"):
+        for name in ("c2", "r3", "c3", "cvt", "rs", "cs"):
             if getattr(self, name) < 0:
                 raise ValueError(f"{name} must not be negative, got {getattr(self, name)}")
+        if self.cs > 0 and self.rs <= 0:
+            raise ValueError("a sense branch needs its series resistance rs")
         if self.kvco == 0:
             raise ValueError("kvco must not be zero")
 
@@ -65,7 +69,8 @@ def impedance(params, s):
     series = s * params.c1 / (1 + s * params.r1 * params.c1)
     shunt = s * params.c2
     output = s * c3 / (1 + s * params.r3 * c3)
-    return 1 / (series + shunt + output)
+    sense = s * params.cs / (1 + s * params.rs * params.cs)
+    return 1 / (series + shunt + output + sense)
 
 
 def vtune_transfer(params, s):
@@ -153,6 +158,8 @@ def pade_delay(delay, order):
 
 def _error_polynomials(params, pade_order):
     """Numerator and denominator of E(s) for a unit phase step, in powers of s Tref."""
+    if params.cs > 0:
+        raise ValueError("the closed-form step response has no sense branch; use the time-stepped model")
     P = np.polynomial.Polynomial
     t = params.tref
     c1, c2, c3 = params.c1 / t, params.c2 / t, params.c3_total / t

@@ -91,16 +91,24 @@ class LoopFilter:
         if pump_capacitance <= 0:
             raise ValueError("the time-stepped model needs capacitance at the pump node (C2, or C3 with R3 = 0)")
 
-        # nodes: pump, C1, vtune
+        # nodes: pump, C1, vtune, and the pump's sense branch where it has one
         g1 = 1.0 / params.r1
         if three_nodes:
             g3 = 1.0 / params.r3
-            capacitance = np.array([pump_capacitance, params.c1, params.c3_total])
-            conductance = np.array([[g1 + g3, -g1, -g3], [-g1, g1, 0.0], [-g3, 0.0, g3]])
+            capacitance = [pump_capacitance, params.c1, params.c3_total]
+            conductance = [[g1 + g3, -g1, -g3], [-g1, g1, 0.0], [-g3, 0.0, g3]]
         else:
-            capacitance = np.array([pump_capacitance, params.c1])
-            conductance = np.array([[g1, -g1], [-g1, g1]])
-        output = capacitance.size - 1
+            capacitance = [pump_capacitance, params.c1]
+            conductance = [[g1, -g1], [-g1, g1]]
+        output = len(capacitance) - 1
+        self.sensed = params.cs > 0
+        if self.sensed:
+            gs = 1.0 / params.rs
+            conductance = [row + [0.0] for row in conductance] + [[0.0] * len(capacitance) + [gs]]
+            conductance[0][0] += gs
+            conductance[0][-1] = conductance[-1][0] = -gs
+            capacitance.append(params.cs)
+        capacitance, conductance = np.array(capacitance), np.array(conductance)
 
         # symmetric form gives real modes, one of them the charge-holding zero mode
         scale = 1.0 / np.sqrt(capacitance)
@@ -117,13 +125,14 @@ class LoopFilter:
         return self.from_nodes @ np.full(self.from_nodes.shape[1], float(voltage))
 
     def modes_from(self, voltages):
-        """Modal state from the voltages of the pump node, C1 and vtune, in that order."""
+        """Modal state from the voltages of the pump node, C1 and vtune, and the sense node if any."""
         voltages = measure._vector(voltages, "voltages", 2)
+        expected = 4 if self.sensed else 3
+        if voltages.size != expected:
+            raise ValueError(f"expected {expected} node voltages, got {voltages.size}")
         count = self.from_nodes.shape[1]
-        if voltages.size != 3:
-            raise ValueError(f"expected the pump, C1 and vtune voltages, got {voltages.size} values")
-        if count == 2:
-            voltages = voltages[:2]
+        if count == 2 + self.sensed:
+            voltages = np.delete(voltages, 2)
         return self.from_nodes @ voltages
 
     def advance(self, state, current, duration):

@@ -108,7 +108,7 @@ def ac_data(values, frequency=np.logspace(5, 9, 81)):
 
 
 def test_filter_fit_recovers_values():
-    values = {"r1": 7.1e3, "c1": 50e-12, "c2": 1.4e-12, "r3": 1.2e3, "c3": 0.25e-12}
+    values = {"r1": 7.1e3, "c1": 50e-12, "c2": 1.4e-12, "r3": 1.2e3, "c3": 0.25e-12, "rs": 180e3, "cs": 2.2e-12}
     fitted = pll.fit_filter(*ac_data(values))
     for name, value in values.items():
         print(f"{name} {fitted[name]:.4g} against {value:.4g}")
@@ -116,7 +116,7 @@ def test_filter_fit_recovers_values():
 
 
 def test_filter_fit_rejects_bad_data():
-    values = {"r1": 6.2e3, "c1": 56e-12, "c2": 1.0e-12, "r3": 1e3, "c3": 0.2e-12}
+    values = {"r1": 6.2e3, "c1": 56e-12, "c2": 1.0e-12, "r3": 1e3, "c3": 0.2e-12, "rs": 200e3, "cs": 2e-12}
     data_in, data_out = ac_data(values)
     with pytest.raises(pll.BenchError):
         pll.fit_filter(data_in[:5], data_out[:5])

@@ -271,3 +271,20 @@ def test_filter_starts_from_node_voltages():
     assert loop_filter.vtune(later) == pytest.approx(0.70 + (0.1 * 1.5 + 0.06 * 1.1) / 58.6, abs=1e-4)
     with pytest.raises(ValueError):
         loop_filter.modes_from([0.7, 0.7])
+
+
+# check the pump's sense branch holds its own charge
+def test_filter_with_sense_branch():
+    params = loop.LoopParameters(icp=500e-6, kvco=170e6, r1=6.2e3, c1=56e-12, c2=1.5e-12, r3=1e3, c3=1.1e-12,
+                                 rs=200e3, cs=2e-12)
+    loop_filter = timestep.LoopFilter(params)
+    state = loop_filter.modes_from([0.80, 0.70, 0.76, 0.90])
+    assert loop_filter.vtune(state) == pytest.approx(0.76, abs=1e-9)
+    later = loop_filter.advance(state, 0.0, 20e-6)
+    mean = (0.80 * 1.5 + 0.70 * 56 + 0.76 * 1.1 + 0.90 * 2) / 60.6
+    print("settled vtune with the sense branch", loop_filter.vtune(later), "against", mean)
+    assert loop_filter.vtune(later) == pytest.approx(mean, abs=1e-6)
+    with pytest.raises(ValueError):
+        loop_filter.modes_from([0.7, 0.7, 0.7])
+    with pytest.raises(ValueError):
+        loop.LoopParameters(icp=1e-3, kvco=1e8, r1=6e3, c1=5e-11, cs=2e-12)
