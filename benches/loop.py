@@ -2,7 +2,9 @@
 # Transistor loop run and its comparison with the model
 
 import math
+import re
 import resource
+from pathlib import Path
 
 import numpy as np
 
@@ -14,6 +16,11 @@ SETTLE_TIME = 40e-9
 MIN_LOOP_TIME = 0.4e-6
 MAX_LOOP_TIME = 1.2e-6
 SETTLE_MARGIN = 1.25
+
+# Reach the operating point by a settling transient from the supplies. Gmin stepping found a
+# state with the bias block not started at tt, and the varactor's cosh overflowed on its way.
+OPTRAN_STEP = 5e-9
+OPTRAN_TIME = 3e-6
 
 # Keep the hold release off the reference's falling edge. With both breakpoints at one instant
 # the tt run stopped there on a varactor's cosh overflow and a time step too small.
@@ -70,9 +77,10 @@ xload 0 vserial clk_p clk_n serializer_load
 .ic v(xpll.xpfd.up_q)=0 v(xpll.xpfd.dn_q)=0
 ikick 0 xpll.xosc.a_p pwl(0 0 0.2n 0 0.25n 5m 0.3n 0)
 
-.option method=trap klu bypass=1 noopiter
+.option method=trap klu bypass=1
 .control
 set num_threads=1
+optran 0 0 0 {OPTRAN_STEP:.3g} {OPTRAN_TIME:.3g} 0
 save v(ref_in) v(div) v(vtune) v(clk_p) v(clk_n) i(vsensea) i(vsensed) v(xpll.pump) v(xpll.xlpf.zero) v(xpll.xcp.outf)
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
 wrdata {name}.txt v(ref_in) v(div) v(vtune) v(clk_p) v(clk_n) i(vsensea) i(vsensed) v(xpll.pump) v(xpll.xlpf.zero) v(xpll.xcp.outf)
@@ -84,6 +92,15 @@ wrdata {name}.txt v(ref_in) v(div) v(vtune) v(clk_p) v(clk_n) i(vsensea) i(vsens
 def read_loop(folder, name):
     waves = measure.read_wrdata(folder / f"{name}.txt", ["ref", "div", "vtune", "clk_p", "clk_n", "ia", "id", "pump", "zero", "sense"])
     return waves
+
+
+def check_operating_point(log):
+    """Fail unless the run reached its operating point by the settling transient alone."""
+    text = Path(log).read_text(errors="replace")
+    if re.search(r"gmin stepping|source stepping", text, re.IGNORECASE):
+        raise BenchError(f"{Path(log).name}: the operating point needed gmin or source stepping")
+    if "Transient op finished successfully" not in text:
+        raise BenchError(f"{Path(log).name}: no operating point from the settling transient")
 
 
 def children_cpu():
@@ -135,8 +152,8 @@ def loop_bench(header, netlist, folder, vdd, rows):
     probe_stop = SETTLE_TIME + 2 * period
     probe_delay = RESET_RELEASE + period / 2
     before = children_cpu()
-    run_ngspice(folder, "loop_probe",
-                loop_deck(header, netlist, vdd, row, probe_delay, probe_stop, probe_stop, "loop_probe"))
+    check_operating_point(run_ngspice(folder, "loop_probe", loop_deck(header, netlist, vdd, row, probe_delay,
+                                                                      probe_stop, probe_stop, "loop_probe")))
     waves = read_loop(folder, "loop_probe")
     edges = measure.crossings(waves["time"], waves["div"], vdd / 2, "rise")
     start, first, release = start_edges(edges[edges > RESET_RELEASE], period, SETTLE_TIME, PHASE_STEP)
@@ -147,7 +164,8 @@ def loop_bench(header, netlist, folder, vdd, rows):
     say(f"model settles to 20 ps in {settled * 1e6:.3f} us, transistor run {length * 1e6:.3f} us after the start")
 
     say("running the closed loop on transistors")
-    run_ngspice(folder, "loop", loop_deck(header, netlist, vdd, row, first, release, start + length, "loop"))
+    check_operating_point(run_ngspice(folder, "loop", loop_deck(header, netlist, vdd, row, first, release,
+                                                                start + length, "loop")))
     cpu = children_cpu() - before
     analyse_loop(folder, vdd, row, start, cpu)
 

@@ -108,3 +108,119 @@ arithmetic only.
        pairs. The varactors stay on the outer ends.
      - Own row series_resonance_taps: the ``osc`` bench prints the tap-to-tank swing ratio, 0.76 at tt, which
        would read 1 with the pairs on the outer ends.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed as it landed. Its netlists and notes were read, the oscillator, pump and
+detector were run at tt, ss and ff, and band 8's tuning curve was measured at ten vtune points at tt. The
+changed parts of the plan were then read once more. The table keeps each finding with what was done about it.
+Figures in the last column name the run that gave them, and the README's results table gives every row's
+figures from the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - PMOS current sources fed the centre taps, so the tank ran current-limited. At tt, band 15, vtune 0.4 V the
+       centre tap sat at 0.76 V and each inner tap swung 0.40 to 1.12 V as a sine, never reaching ground.
+     - blocks the oscillator's technique
+     - The core is voltage-fed by a new leaf block, ``osc_reg`` (error amplifier, a PMOS pass device per core,
+       10 pF at each centre tap), at a Vct of about 0.2 V. Not yet fixed: the taps still swing as a sine about
+       Vct, from about 0.04 to 0.36 V, and do not rest at ground for half the cycle. The first attempt and its
+       cause (the taps' common mode is held by the inner segments' 126 pH and by the pair itself) are in the
+       design notes, and the row stays pending.
+     - ``osc`` bench own rows switching_class (least share of a period in deep triode, at least 0.35) and the
+       printed ``vct_v`` and ``tap_low_v``, at every corner.
+   * - R2
+     - A voltage feed at 0.35 to 0.5 V would draw 15 mA (27 mW) at 0.35 V, a long NMOS at Vgs = Vct has no
+       gain to start, and a closed S1 saw 2.07 V gate to channel at ff.
+     - blocks power, start-up and device_stress
+     - Vct about 0.2 V. The pairs' gates are AC-coupled to the opposite taps and biased from a threshold
+       replica 0.1 V up. Every band starts from rest at every corner, and stress is taken over every terminal
+       pair of every 1.8 V device in both states of each switch.
+     - ``osc`` bench rows range, overlap, device_stress and mode_errors at every corner; power in the ``loop``
+       bench.
+   * - R3
+     - Kvco was a three-point chord. Band 8 at tt had local slopes of 60 to 172 MHz/V against a chord of 120,
+       and the tt lock transient matched the model only with Icp times 1.5.
+     - blocks bandwidth_max, phase_margin, model_agreement
+     - Every band is measured at ten vtune points in one ramped run, and the model takes Kvco as the local
+       slope of the measured curve at the lock vtune of the band in use. I0 was moved to about 350 uA.
+     - pytest on an S-shaped curve whose chord and local slope differ by 40%; bandwidth rows at every corner;
+       the loop-gain ratio row.
+   * - R4
+     - The oscillator bench fed the core from ideal sources and loaded its tap with estimates, the vtune load
+       was taken in mode 0 and bank 0 at rest, Icp was interpolated from three codes, C2 left out the pump's
+       output node, and the model chose the trim code.
+     - degrades bandwidth, margin and agreement
+     - The oscillator bench is fed by the bias block and loaded by the divider and the output buffer. The model
+       bench measures the vtune load in the band in use while it oscillates at its lock vtune, Icp of the code
+       in use at that vtune, the preset level, and the filter with the pump's output node (including the
+       servo's sense branch). The trim code comes from the logic's reset table in ``rtl/fogel_pkg.sv``.
+     - ``model`` bench figures at every corner; tests of the table's parser and generator.
+   * - R5
+     - step_error_pct scored a gain error of 1.25 at 11.5%.
+     - blocks the check of the bandwidth rows
+     - The loop bench fits the ratio of loop gains that brings the model onto the transistor trajectory.
+     - Own row loop_gain_ratio, 0.9 to 1.1, at every corner; pytest recovering 1.25 and 0.8 from model runs.
+   * - R6
+     - At ff the transistor error fell from 497 to 240 ps in the first reference cycle, so the comparison
+       started before the oscillator and divider had settled.
+     - blocks model_agreement at ff
+     - A probe run settles the oscillator and divider for 40 ns with the pump on hold. The closed-loop run
+       applies the phase error at the first divided edge after that, and the model starts from the pump node,
+       C1, vtune and the servo's sense node as the transistors show them at that edge.
+     - ``loop`` bench at every corner.
+   * - R7
+     - The serializer load was placed twice, and power counted its inverters.
+     - degrades power, duty and CPU
+     - One instance, at the bench's top level, on a supply of its own outside the IP's power.
+     - ``loop`` bench power and duty cycle.
+   * - R8
+     - No amplifier matched UP to DN. The static offset was 15 ps at ss and 0.85 V and 50 ps at 1.3 V.
+     - blocks lock_corners, risks spur
+     - A replica stack of one sixteenth of both pump paths, and a servo amplifier with NMOS and PMOS input
+       pairs that sets the DN mirror so that the replica sits at the output's filtered level. The dump
+       follower is kept.
+     - ``pump`` bench own row pump_static_offset (at most 5 ps at 0.4, 0.85 and 1.3 V), with the spur rows.
+   * - R9
+     - Nine edits to the bench code behind binding rows left every test passing.
+     - blocks the test requirement
+     - Tests with known answers on synthetic waveforms and logs, in both orders and with garbled input.
+     - pytest: each of the nine edits now fails at least one test.
+   * - R10
+     - A band that started in the wrong mode was only printed.
+     - risks range_low
+     - The mode check counts such bands.
+     - Own row mode_errors, at most 0, at every corner.
+   * - R11
+     - The loop deck reached its operating point only by gmin stepping, where the varactor model can overflow.
+     - risks every loop row
+     - The oscillator bench's decks start from a generated start state and fail on gmin or source stepping.
+       Not yet done for the loop deck, whose KLU solver takes no node set. The cause and the trials are in the
+       design notes, and the item stays pending.
+     - ``osc`` bench at every corner.
+   * - R12
+     - The beta multiplier gave 12.7 uA at ss, -40 C, 1.71 V and 35.5 uA at ff, 125 C, 1.71 V.
+     - risks every biased block at the crossings
+     - Not taken yet. The crossing runs come with the corners' work and stand on the pending list.
+     - Crossing runs, pending.
+   * - R13
+     - The loop took 42 CPU minutes a corner, and CI 65 minutes on 8 cores.
+     - risks CI on two cores
+     - The duplicate load was removed, the step is 0.3 ns, and the run after the starting edge is sized from
+       the model's settling time.
+     - The ``loop`` bench prints ``cpu_s``; the README gives every bench's CPU time.
+   * - R14
+     - The pump's charge for short errors was never measured, and at ss the gain was 1.2 to 1.6 for 0.1 ns.
+     - degrades the model's loop gain and the spur
+     - The pump bench measures the charge for errors of 20 ps and 0.1 ns of both signs, with the filter as the
+       load, relative to the static offset.
+     - ``pump`` bench own rows pump_gain_up and pump_gain_down, 0.8 to 1.25, at every corner.

@@ -128,3 +128,21 @@ def test_filter_fit_rejects_bad_data():
     wrong[:, 2] = -wrong[:, 2]
     with pytest.raises(pll.BenchError):
         pll.fit_filter(wrong, data_out)
+
+
+# check the loop run's operating point is judged from its log
+def test_loop_operating_point_check(tmp_path):
+    from benches import loop as loop_bench
+    good = tmp_path / "good.log"
+    good.write_text("Note: Transient op started\nNote: Transient op finished successfully\n")
+    loop_bench.check_operating_point(good)
+    for name, text in (("gmin.log", "Note: Starting dynamic gmin stepping\nNote: Transient op finished successfully\n"),
+                       ("source.log", "Note: Starting source stepping\nNote: Transient op finished successfully\n"),
+                       ("none.log", "Note: Transient op started\n"),
+                       ("empty.log", "")):
+        path = tmp_path / name
+        path.write_text(text)
+        with pytest.raises(pll.BenchError):
+            loop_bench.check_operating_point(path)
+    with pytest.raises(OSError):
+        loop_bench.check_operating_point(tmp_path / "missing.log")
