@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/fogel.toml
 CORNERS := tt ss ff
 
-.PHONY: all loop test pytest signoff osc model pfd-window tables plots dev-headers clean
+.PHONY: all loop test pytest signoff osc model pump pfd-window tables plots trim-table start-state dev-headers clean
 
 all: test
 
@@ -30,7 +30,7 @@ signoff: $(VENV)/ready
 	signoff run $(CONFIG)
 
 # Single benches while designing
-osc model: $(VENV)/ready
+osc model pump: $(VENV)/ready
 	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
 
 # Lock window of the detector at every corner
@@ -43,6 +43,19 @@ plots: $(VENV)/ready
 	cp build/signoff/fogel.sim.osc/spec/osc/tt/osc_tuning.png doc/plots/
 	signoff sim $(CONFIG) loop --corner tt
 	cp build/signoff/fogel.sim.loop/spec/loop/tt/loop_lock.png doc/plots/loop_lock_tt.png
+
+# Generated files, from the header and netlist of a model bench run at tt
+# The run's own verdict is ignored here, because rows that are still pending fail it; each
+# generator fails by itself when the run left no header or netlist.
+TT_RUN := build/signoff/fogel.sim.model/spec/model/tt
+
+trim-table: $(VENV)/ready
+	-signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) benches/trim_table.py --run $(TT_RUN)
+
+start-state: $(VENV)/ready
+	-signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) benches/start_state.py --run $(TT_RUN)
 
 # Model headers for the development decks
 dev-headers:
