@@ -203,10 +203,12 @@ figures from the sign-off run.
    * - R11
      - The loop deck reached its operating point only by gmin stepping, where the varactor model can overflow.
      - risks every loop row
-     - The oscillator bench's decks start from a generated start state and fail on gmin or source stepping.
-       Not yet done for the loop deck, whose KLU solver takes no node set. The cause and the trials are in the
-       design notes, and the item stays pending.
-     - ``osc`` bench at every corner.
+     - The loop deck reaches its operating point by a 3 us settling transient from the supplies (ngspice's
+       ``optran``, with the direct iteration and both kinds of stepping turned off), and the bench fails when a
+       log shows gmin or source stepping or no finished settling transient. Gmin stepping had found a state
+       with the bias block not started at tt. The oscillator bench's decks start from a generated start state
+       (``benches/start_state.py``) and fail on stepping the same way.
+     - ``loop`` and ``osc`` benches at every corner; pytest on the log check.
    * - R12
      - The beta multiplier gave 12.7 uA at ss, -40 C, 1.71 V and 35.5 uA at ff, 125 C, 1.71 V.
      - risks every biased block at the crossings
