@@ -1,0 +1,74 @@
+# Oscillator variant runner tests
+
+import numpy as np
+import pytest
+
+from benches.dev import osc_variant
+
+F0 = 3.2e9
+
+
+def taps(cycles=8, points=4000, vct=0.2):
+    """Ideal inverse class-D taps: half sines of peak pi*Vct, each resting at 0 V for half a period."""
+    t = np.linspace(0.0, cycles / F0, points)
+    wave = np.pi * vct * np.sin(2 * np.pi * F0 * t)
+    return t, np.maximum(wave, 0.0), np.maximum(-wave, 0.0)
+
+
+# common mode of the taps
+
+def test_common_mode_of_half_sines():
+    t, positive, negative = taps()
+    ptp = osc_variant.common_mode_ptp(t, positive, negative, 0.0)
+    print(f"common mode {ptp:.4f} V")
+    assert ptp == pytest.approx(np.pi * 0.2 / 2, rel=0.01)
+
+
+def test_common_mode_of_sines_is_flat():
+    t = np.linspace(0.0, 8 / F0, 4000)
+    wave = 0.15 * np.sin(2 * np.pi * F0 * t)
+    assert osc_variant.common_mode_ptp(t, 0.2 + wave, 0.2 - wave, 0.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_common_mode_starts_at_start():
+    t, positive, negative = taps()
+    positive[t < 2 / F0] += 1.0
+    assert osc_variant.common_mode_ptp(t, positive, negative, 2.5 / F0) == pytest.approx(np.pi * 0.1, rel=0.01)
+
+
+def test_common_mode_rejects_bad_input():
+    t, positive, negative = taps()
+    with pytest.raises(ValueError):
+        osc_variant.common_mode_ptp(t, positive[:-1], negative, 0.0)
+    positive[10] = np.nan
+    with pytest.raises(ValueError):
+        osc_variant.common_mode_ptp(t, positive, negative, 0.0)
+    with pytest.raises(ValueError):
+        osc_variant.common_mode_ptp(t, negative, negative, 2 * t[-1])
+
+
+# impedance table
+
+LOG = """Index   frequency       ztap            zct
+0	1.0000000000e+09	7.2323223041e+00	7.5601203092e+00
+1	2.0000000000e+09	3.9030131942e+00	4.7694435194e+00
+"""
+
+
+def test_impedance_table_reads_columns():
+    table = osc_variant.read_impedance(LOG, 2)
+    print(table)
+    assert table[0, 0] == 1e9 and table[1, 0] == 2e9
+    assert table[0, 1] == pytest.approx(7.232, abs=1e-3)
+    assert table[1, 2] == pytest.approx(4.769, abs=1e-3)
+
+
+def test_impedance_table_rejects_missing_and_garbled_rows():
+    with pytest.raises(ValueError):
+        osc_variant.read_impedance(LOG, 3)
+    with pytest.raises(ValueError):
+        osc_variant.read_impedance(LOG.replace("3.9030131942e+00", "nan"), 2)
+    with pytest.raises(ValueError):
+        osc_variant.read_impedance(LOG.replace("3.9030131942e+00", "3.9O3e+00"), 2)
+    with pytest.raises(ValueError):
+        osc_variant.read_impedance("", 12)
