@@ -72,3 +72,15 @@ def test_impedance_table_rejects_missing_and_garbled_rows():
         osc_variant.read_impedance(LOG.replace("3.9030131942e+00", "3.9O3e+00"), 2)
     with pytest.raises(ValueError):
         osc_variant.read_impedance("", 12)
+
+
+# deck edits
+
+def test_edit_replaces_one_line_and_fails_without_it():
+    deck = "title\nikick 0 x1.a_p pwl(0 0 0.2n 0 0.25n 5m 0.3n 0)\n.end\n"
+    edited = osc_variant.edit(deck, osc_variant.KICK, "iacp 0 x1.ta_p dc 0 ac 0.5")
+    assert "ikick" not in edited and "iacp" in edited
+    with pytest.raises(SystemExit):
+        osc_variant.edit(edited, osc_variant.KICK, "x")
+    with pytest.raises(SystemExit):
+        osc_variant.edit(deck + deck, osc_variant.KICK, "x")

@@ -17,6 +17,7 @@ CELLS = ("coil_a", "coil_b", "osc_core", "osc_reg", "osc_bank", "osc_tap", "bias
          "serializer_load")
 VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 TAPS = ("x1.ta_p", "x1.ta_n", "x1.tb_p", "x1.tb_n")
+KICK = "ikick 0 x1.a_p pwl(0 0 0.2n 0 0.25n 5m 0.3n 0)"
 AC_LINE = re.compile(r"^\s*\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
@@ -49,6 +50,13 @@ def read_impedance(log, count):
     if not np.all(np.isfinite(table)) or np.any(table[:, 0] <= 0):
         raise ValueError("AC table holds a bad value")
     return table
+
+
+def edit(text, old, new):
+    """Replace one line of the bench's deck, and fail when the bench no longer has it."""
+    if text.count(old) != 1:
+        raise SystemExit(f"osc_variant: the bench's deck has no single {old!r}")
+    return text.replace(old, new)
 
 
 def netlist(folder, overrides):
@@ -90,11 +98,10 @@ def main():
     # impedance with 0.5 A into each tap, so that volts read as ohms
     if args.ac:
         text = setup.deck(f"common mode {args.name}", args.band, f"{args.vtune:.4f}", 1e-9)
-        text = text.replace("ikick 0 x1.a_p pwl(0 0 0.2n 0 0.25n 5m 0.3n 0)",
-                            "iacp 0 x1.ta_p dc 0 ac 0.5\niacn 0 x1.ta_n dc 0 ac 0.5")
-        text = re.sub(r"^tran .*$", "ac lin 12 1e9 12e9", text, flags=re.MULTILINE)
-        text = re.sub(r"^wrdata .*$", "let ztap = abs(v(x1.ta_p))\nlet zct = abs(v(x1.ct_a))\nprint ztap zct", text,
-                      flags=re.MULTILINE)
+        text = edit(text, KICK, "iacp 0 x1.ta_p dc 0 ac 0.5\niacn 0 x1.ta_n dc 0 ac 0.5")
+        text = edit(text, re.search(r"^tran .*$", text, flags=re.MULTILINE).group(0), "ac lin 12 1e9 12e9")
+        text = edit(text, re.search(r"^wrdata .*$", text, flags=re.MULTILINE).group(0),
+                    "let ztap = abs(v(x1.ta_p))\nlet zct = abs(v(x1.ct_a))\nprint ztap zct")
         place = osc.run(folder, "ac", text)
         for frequency, tap, centre in read_impedance((place / "deck.log").read_text(errors="replace"), 12):
             print(f"{frequency / 1e9:5.1f} GHz: taps {tap:7.2f} ohm, centre tap {centre:7.2f} ohm")
@@ -102,7 +109,7 @@ def main():
 
     # transient from rest, figures over the last 4 ns
     text = setup.deck(f"variant {args.name}", args.band, f"{args.vtune:.4f}", args.stop)
-    text = text.replace("0.25n 5m 0.3n 0)", f"0.25n {args.kick:g} 0.3n 0)")
+    text = edit(text, KICK, KICK.replace("5m", f"{args.kick:g}"))
     try:
         place = osc.run(folder, "run", text)
     except osc.BenchError as error:
