@@ -33,8 +33,8 @@ xrsdb vsd vss vss sky130_fd_pr__res_high_po w=0.35 l=10.5 $ 10 kohm, vsd 0.15 V 
 xcsd vsd vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, keeps vsd within 30 mV through the step
 
 * fixed tank capacitance
-xcfa a_p a_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 0.61 pF, sets the top band
-xcfb b_p b_n sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ 0.71 pF, 1.16x core A
+xcfa a_p a_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 0.05 pF, room for the tap capacitors
+xcfb b_p b_n sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ about 0.06 pF
 
 * coupling capacitors between like nodes
 xccp a_p b_p sky130_fd_pr__cap_mim_m3_1 w=10.22 l=10.22 $ Cc 210 fF, S1 adds its own off capacitance

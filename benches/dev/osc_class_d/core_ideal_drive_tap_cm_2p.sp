@@ -58,8 +58,8 @@ bgan gan vss v=max(0, min(1.8, 0.6 + 4*(v(ta_p)-v(ta_n))))
 bgbp gbp vss v=max(0, min(1.8, 0.6 + 4*(v(tb_n)-v(tb_p))))
 bgbn gbn vss v=max(0, min(1.8, 0.6 + 4*(v(tb_p)-v(tb_n))))
 * common-mode capacitors at the taps
-xctap ta_p vss sky130_fd_pr__cap_mim_m3_1 w=30.9 l=30.9
-xctan ta_n vss sky130_fd_pr__cap_mim_m3_1 w=30.9 l=30.9
-xctbp tb_p vss sky130_fd_pr__cap_mim_m3_1 w=33.2 l=33.2
-xctbn tb_n vss sky130_fd_pr__cap_mim_m3_1 w=33.2 l=33.2
+xctap ta_p vss sky130_fd_pr__cap_mim_m3_1 w=30.9 l=30.9 $ 2 pF, tunes the taps' common mode toward 2 f0
+xctan ta_n vss sky130_fd_pr__cap_mim_m3_1 w=30.9 l=30.9 $ 2 pF, tunes the taps' common mode toward 2 f0
+xctbp tb_p vss sky130_fd_pr__cap_mim_m3_1 w=33.2 l=33.2 $ 2.3 pF, 1.16x core A
+xctbn tb_n vss sky130_fd_pr__cap_mim_m3_1 w=33.2 l=33.2 $ 2.3 pF, 1.16x core A
 .ends osc_core

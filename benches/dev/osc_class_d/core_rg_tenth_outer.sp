@@ -20,7 +20,7 @@ xcvf vgf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, 0.8 MHz corner
 * The gates are AC-coupled to the opposite taps, because at Vgs = Vct a pair has no gain to start.
 xm1a ta_p gap sa vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328 $ 0.1 V across at 4 mA needs 25 ohm, L 0.3 gave too little drive at Vct 0.2 V
 xm2a ta_n gan sa vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328 $ same as xm1a
-xrga sa vss vss sky130_fd_pr__res_high_po w=400 l=0.5 $ R_G
+xrga sa vss vss sky130_fd_pr__res_high_po w=400 l=0.5 $ R_G, a tenth of the cell's
 xcga1 a_n gap sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, 0.8 of the tap swing reaches the gate
 xcga2 a_p gan sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ same as xcga1
 xrgap vgf gap vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 19 kohm, 2 MHz corner with the coupling
@@ -29,7 +29,7 @@ xrgan vgf gan vss sky130_fd_pr__res_high_po w=0.35 l=20 $ same as xrgap
 * switching pair B, 1.16x core A
 xm1b tb_p gbp sb vss sky130_fd_pr__nfet_01v8 w=348 l=0.15 nf=70 ad=50.46 as=51.91 pd=368.2 ps=378.7 $ equal current density to core A
 xm2b tb_n gbn sb vss sky130_fd_pr__nfet_01v8 w=348 l=0.15 nf=70 ad=50.46 as=51.91 pd=368.2 ps=378.7 $ same as xm1b
-xrgb sb vss vss sky130_fd_pr__res_high_po w=460 l=0.5 $ R_G
+xrgb sb vss vss sky130_fd_pr__res_high_po w=460 l=0.5 $ R_G, a tenth of the cell's
 xcgb1 b_n gbp sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5 $ 4.6 pF
 xcgb2 b_p gbn sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5 $ same as xcgb1
 xrgbp vgf gbp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ same as xrgap

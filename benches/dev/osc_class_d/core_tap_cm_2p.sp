@@ -61,8 +61,8 @@ xrbn vbb gb_n vss sky130_fd_pr__res_high_po w=0.35 l=10.5
 xvbp gb_p vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=121 $ 1.16x core A
 xvbn gb_n vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=121
 * common-mode capacitors at the taps
-xctap ta_p vss sky130_fd_pr__cap_mim_m3_1 w=30.9 l=30.9
-xctan ta_n vss sky130_fd_pr__cap_mim_m3_1 w=30.9 l=30.9
-xctbp tb_p vss sky130_fd_pr__cap_mim_m3_1 w=33.2 l=33.2
-xctbn tb_n vss sky130_fd_pr__cap_mim_m3_1 w=33.2 l=33.2
+xctap ta_p vss sky130_fd_pr__cap_mim_m3_1 w=30.9 l=30.9 $ 2 pF, tunes the taps' common mode toward 2 f0
+xctan ta_n vss sky130_fd_pr__cap_mim_m3_1 w=30.9 l=30.9 $ 2 pF, tunes the taps' common mode toward 2 f0
+xctbp tb_p vss sky130_fd_pr__cap_mim_m3_1 w=33.2 l=33.2 $ 2.3 pF, 1.16x core A
+xctbn tb_n vss sky130_fd_pr__cap_mim_m3_1 w=33.2 l=33.2 $ 2.3 pF, 1.16x core A
 .ends osc_core

@@ -47,6 +47,6 @@ xcga gp vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, sets the dominant po
 
 * tap decoupling
 * The taps carry the cores' second-harmonic current, far above the loop's bandwidth.
-xcda ct_a vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 10 pF, 2.5 ohm at 6.4 GHz
-xcdb ct_b vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ same as xcda
+xcda ct_a vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, frees the centre tap at 2 f0
+xcdb ct_b vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, frees the centre tap at 2 f0
 .ends osc_reg

@@ -19,7 +19,7 @@ xmpva vba bp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8
 xmpvb vbb bp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA to core B's varactor bias
 
 * reference, the bias current into a resistor
-xrref vref vss vss sky130_fd_pr__res_high_po w=0.35 l=6 $ 10 kohm, Vct 0.2 V at 20 uA
+xrref vref vss vss sky130_fd_pr__res_high_po w=0.35 l=6 $ 6 kohm, Vct 0.13 V at 20 uA
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
 * Filter the reference, because the bias current carries the supply ripple and Vct follows it.
 xrfr vref vfilt vss sky130_fd_pr__res_high_po w=0.35 l=95 $ 100 kohm, no DC current
