@@ -19,8 +19,9 @@ SETTLE_MARGIN = 1.25
 
 # Reach the operating point by a settling transient from the supplies. Gmin stepping found a
 # state with the bias block not started at tt, and the varactor's cosh overflowed on its way.
-OPTRAN_STEP = 5e-9
-OPTRAN_TIME = 3e-6
+# The pairs' gate bias filter (100 kohm into about 19 pF) needs about 10 us of it.
+OPTRAN_STEP = 20e-9
+OPTRAN_TIME = 12e-6
 
 # Keep the hold release off the reference's falling edge. With both breakpoints at one instant
 # the tt run stopped there on a varactor's cosh overflow and a time step too small.

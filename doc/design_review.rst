@@ -206,7 +206,8 @@ figures from the sign-off run.
      - The loop deck reaches its operating point by a 3 us settling transient from the supplies (ngspice's
        ``optran``, with the direct iteration and both kinds of stepping turned off), and the bench fails when a
        log shows gmin or source stepping or no finished settling transient. Gmin stepping had found a state
-       with the bias block not started at tt. The oscillator bench's decks start from a generated start state
+       with the bias block not started at tt. At ff the settling transient itself stops on the varactor's
+       overflow, so the loop deck there is still open and stands on the pending list. The oscillator bench's decks start from a generated start state
        (``benches/start_state.py``) and fail on stepping the same way.
      - ``loop`` and ``osc`` benches at every corner; pytest on the log check.
    * - R12

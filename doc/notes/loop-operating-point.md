@@ -16,3 +16,13 @@ taps at 0.212 V, the reference at 0.214 V and the bias gate lines at the oscilla
 still at rest, in 69 s of CPU. A 200 ns settling transient was too short, because the regulator's reference
 filter and the bias start-up take a few hundred nanoseconds. The bench fails when a log shows gmin or source
 stepping, or no finished settling transient.
+
+At ff the same settling transient stops on the varactor's cosh overflow at its first 20 ns step. Runs with 2,
+5 and 10 ns steps, and one with a 2 us supply ramp, had not finished after several minutes each and were stopped.
+The loop deck at ff is therefore still without an operating point, and stands on the pending list.
+
+The 3 us settling transient was first too short at tt as well. The pairs' gate bias is filtered by 100 kohm into
+about 19 pF (its own 2 pF and the four coupling capacitors behind their 19 kohm resistors), a 2 us time constant,
+so after 3 us the gates stood at 0.57 V instead of 0.79 V and the oscillator did not start from its kick. The
+settling transient now runs 12 us in 20 ns steps. The same filter means the oscillator needs about 10 us after
+enable, which the pending list records.
