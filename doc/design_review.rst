@@ -163,7 +163,9 @@ figures from the sign-off run.
      - The oscillator bench is fed by the bias block and loaded by the divider and the output buffer. The model
        bench measures the vtune load in the band in use while it oscillates at its lock vtune, Icp of the code
        in use at that vtune, the preset level, and the filter with the pump's output node (including the
-       servo's sense branch). The trim code comes from the logic's reset table in ``rtl/fogel_pkg.sv``.
+       servo's sense branch). The trim code comes from the logic's reset table in ``rtl/fogel_pkg.sv``. Not
+       yet fixed: the loop's oscillator still runs about 0.3% faster than the bench's curve at tt, so the loop
+       rows stay pending.
      - ``model`` bench figures at every corner; tests of the table's parser and generator.
    * - R5
      - step_error_pct scored a gain error of 1.25 at 11.5%.
