@@ -10,7 +10,7 @@ needs, but they do not yet switch in inverse class-D (see the results).
 
 ```
 ref_in ─▶ PFD ─▶ charge pump ─▶ 3rd-order filter ─▶ vtune ─▶ oscillator (core A ⟷ S1, S2, Cc ⟷ core B, bank)
- 50 Ω      ▲          ▲ trim[3:0], preset, hold  ▲ replica servo               │ centre-tap regulator
+ 50 Ω      ▲          ▲ trim[3:0], preset, hold, replica servo                 │ centre-tap regulator
            │                                                                  │ core A tap buffer
            └── ÷16 TSPC ◀── CML→CMOS ◀── CML ÷2 ◀─────────────────────────────┤
                                                                               └─▶ CML→CMOS buffer ─▶ clk_p, clk_n
