@@ -32,8 +32,8 @@ xrsdb vsd vss vss sky130_fd_pr__res_high_po w=0.35 l=10.5 $ 10 kohm, vsd 0.15 V 
 xcsd vsd vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, keeps vsd within 30 mV through the step
 
 * fixed tank capacitance
-xcfa a_p a_n sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46 $ 0.61 pF, sets the top band
-xcfb b_p b_n sky130_fd_pr__cap_mim_m3_1 w=18.88 l=18.88 $ 0.71 pF, 1.16x core A
+xcfa a_p a_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 0.17 pF, sets the top band with the core's tap capacitors
+xcfb b_p b_n sky130_fd_pr__cap_mim_m3_1 w=9.73 l=9.73 $ 0.2 pF, 1.16x core A
 
 * coupling capacitors between like nodes
 xccp a_p b_p sky130_fd_pr__cap_mim_m3_1 w=10.22 l=10.22 $ Cc 210 fF, S1 adds its own off capacitance

@@ -8,7 +8,7 @@ xmein en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 * gate bias, a threshold replica plus a resistor drop
 xmen ibias en vg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable switch, a few mV at 20 uA
 xmoff vg en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the pair gates off when disabled
-xrvg vg dg vss sky130_fd_pr__res_high_po w=0.35 l=5 $ 5 kohm, 0.1 V above the replica
+xrvg vg dg vss sky130_fd_pr__res_high_po w=0.35 l=6.5 $ 6.5 kohm, 0.13 V above the replica
 xmnd dg dg vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ pair's channel length at 2 uA/um, near threshold
 xcvg vg vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
 * Filter the gate bias, because the bias current carries the supply ripple.
@@ -16,23 +16,33 @@ xrvf vg vgf vss sky130_fd_pr__res_high_po w=0.35 l=95 $ 100 kohm, no DC current
 xcvf vgf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, 0.8 MHz corner
 
 * switching pair A
-* The gates are AC-coupled to the opposite taps, because at Vgs = Vct a pair has no gain to start.
+* The gates are AC-coupled to the opposite outer ends, because at Vgs = Vct a pair has no gain to start,
+* and the ends swing 1/0.75 times the taps, which lets the pair switch rather than transconduct.
 xm1a ta_p gap sa vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328 $ 0.1 V across at 4 mA needs 25 ohm, L 0.3 gave too little drive at Vct 0.2 V
 xm2a ta_n gan sa vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328 $ same as xm1a
-xrga sa vss vss sky130_fd_pr__res_high_po w=40 l=0.5 $ R_G
-xcga1 ta_n gap sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, 0.8 of the tap swing reaches the gate
-xcga2 ta_p gan sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ same as xcga1
+xrga sa vss vss sky130_fd_pr__res_high_po w=400 l=0.5 $ R_G, a few mV at the pair's current, so the gates keep their drive
+xcga1 a_n gap sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, 0.9 of the end's swing reaches the gate
+xcga2 a_p gan sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ same as xcga1
 xrgap vgf gap vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 19 kohm, 2 MHz corner with the coupling
 xrgan vgf gan vss sky130_fd_pr__res_high_po w=0.35 l=20 $ same as xrgap
 
 * switching pair B, 1.16x core A
 xm1b tb_p gbp sb vss sky130_fd_pr__nfet_01v8 w=348 l=0.15 nf=70 ad=50.46 as=51.91 pd=368.2 ps=378.7 $ equal current density to core A
 xm2b tb_n gbn sb vss sky130_fd_pr__nfet_01v8 w=348 l=0.15 nf=70 ad=50.46 as=51.91 pd=368.2 ps=378.7 $ same as xm1b
-xrgb sb vss vss sky130_fd_pr__res_high_po w=46 l=0.5 $ R_G
-xcgb1 tb_n gbp sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5 $ 4.6 pF
-xcgb2 tb_p gbn sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5 $ same as xcgb1
+xrgb sb vss vss sky130_fd_pr__res_high_po w=460 l=0.5 $ R_G, 1.16x core A
+xcgb1 b_n gbp sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5 $ 4.6 pF
+xcgb2 b_p gbn sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5 $ same as xcgb1
 xrgbp vgf gbp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ same as xrgap
 xrgbn vgf gbn vss sky130_fd_pr__res_high_po w=0.35 l=20 $ same as xrgap
+
+* common-mode capacitors at the taps
+* With the 40 pF at each centre tap, these tune the coil's 126 pH of common-mode inductance to
+* about 2 f0, so the taps' mean can carry the second harmonic of the switching waveform. Their
+* differential load is taken out of the fixed tank capacitance in the bank.
+xctap ta_p vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF
+xctan ta_n vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ same as xctap
+xctbp tb_p vss sky130_fd_pr__cap_mim_m3_1 w=26.92 l=26.92 $ 1.5 pF, 1.16x core A
+xctbn tb_n vss sky130_fd_pr__cap_mim_m3_1 w=26.92 l=26.92 $ same as xctbp
 
 * varactor bias, one level a core
 * The regulator sources 20 uA into each of vba and vbb. Refer each bias to its own centre tap,

@@ -11,14 +11,14 @@ xmnd bn bn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 
 xmnm bp bn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 40 uA
 xmpd bp bp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 5 uA/um
 xmpr vref bp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA into the reference resistor
-xmpt tail bp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 40 uA amplifier tail
+xmpt tail bp vdda vdda sky130_fd_pr__pfet_01v8 w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ 240 uA amplifier tail, settles Vct within 12 ns of the cores' start
 * Take the varactor biases from this mirror, whose long channels hold them against a supply ripple.
 * A short-channel copy in the core moved them by 7 mV for 10 mV of supply, a -25 dBc spur at tt.
 xmpva vba bp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA to core A's varactor bias
 xmpvb vbb bp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA to core B's varactor bias
 
 * reference, the bias current into a resistor
-xrref vref vss vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 10 kohm, Vct 0.2 V at 20 uA
+xrref vref vss vss sky130_fd_pr__res_high_po w=0.35 l=8.5 $ 8.5 kohm, Vct 0.17 V at 20 uA and 0.21 V at ss, where R is high
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
 * Filter the reference, because the bias current carries the supply ripple and Vct follows it.
 xrfr vref vfilt vss sky130_fd_pr__res_high_po w=0.35 l=95 $ 100 kohm, no DC current
@@ -30,10 +30,10 @@ xrsb ct_b sense vss sky130_fd_pr__res_high_po w=0.35 l=2 $ 2 kohm
 
 * error amplifier
 * A PMOS pair, because both inputs sit near 0.2 V.
-xmi1 d1 sense tail vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 uA a side
-xmi2 gp vfilt tail vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as xmi1
-xml1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, L 1 for gain
-xml2 gp d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xml1
+xmi1 d1 sense tail vdda sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ 120 uA a side
+xmi2 gp vfilt tail vdda sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ same as xmi1
+xml1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ mirror load, L 1 for gain
+xml2 gp d1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ same as xml1
 xmgoff gp en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the pass devices off when disabled
 xmloff d1 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror off when disabled
 
@@ -46,6 +46,6 @@ xcga gp vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, sets the dominant po
 
 * tap decoupling
 * The taps carry the cores' second-harmonic current, far above the loop's bandwidth.
-xcda ct_a vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, 2.5 ohm at 6.4 GHz
-xcdb ct_b vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ same as xcda
+xcda ct_a vss sky130_fd_pr__cap_mim_m3_1 w=140 l=140 $ 40 pF, in series resonance with the coil's common mode at 2.8 GHz, well below 2 f0
+xcdb ct_b vss sky130_fd_pr__cap_mim_m3_1 w=140 l=140 $ same as xcda
 .ends osc_reg
