@@ -15,6 +15,24 @@ xcvg vg vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
 xrvf vg vgf vss sky130_fd_pr__res_high_po w=0.35 l=95 $ 100 kohm, no DC current
 xcvf vgf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, 0.8 MHz corner
 
+* fast settle after enable
+* The filter alone takes about 10 us to charge the coupling capacitors. For about 0.5 us after en
+* rises, a copy of the bias branch at 20 times its current drives the filtered node. Outside that
+* window the copy is unpowered and cut off from vgf, so it adds no noise in operation.
+xrdl en dly vss sky130_fd_pr__res_high_po w=0.35 l=190 $ 200 kohm
+xcdl dly vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, 0.8 us time constant
+xmlbp late_b dly vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1, a few uA through the slow edge
+xmlbn late_b dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmlbp
+xmlp late late_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
+xmln late late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, no load
+xmfe fe en_b vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ supply switch, on while enabled
+xmfl fr late fe vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ supply switch, on until late
+xrff fr vfast vss sky130_fd_pr__res_high_po w=1 l=2 $ 1.1 kohm, about 20 x 20 uA at tt
+xrfd vfast dfast vss sky130_fd_pr__res_high_po w=7 l=6.5 $ 20 x xrvg
+xmfd dfast dfast vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 $ 20 x xmnd
+xmfs1 vfast en fx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch into vgf, on while enabled
+xmfs2 fx late_b vgf vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch into vgf, on until late
+
 * switching pair A
 * The gates are AC-coupled to the opposite outer ends, because at Vgs = Vct a pair has no gain to start,
 * and the ends swing 1/0.75 times the taps, which lets the pair switch rather than transconduct.

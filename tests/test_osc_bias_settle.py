@@ -1,0 +1,68 @@
+# Gate bias settling script tests
+
+import numpy as np
+import pytest
+
+from benches.dev import osc_bias_settle as settle
+
+TAU = 2e-6
+
+
+def ramp(points=3001, stop=6e-6, final=0.8):
+    """A level that starts at 0 V at enable and settles exponentially to final."""
+    t = np.linspace(0.0, stop, points)
+    level = np.where(t < settle.ENABLE_AT, 0.0, final * (1 - np.exp(-(t - settle.ENABLE_AT) / TAU)))
+    return t, level, np.full_like(t, final)
+
+
+def test_errors_follow_the_exponential():
+    t, level, reference = ramp()
+    errors = settle.settle_errors(t, level, reference, (1e-6, 2e-6))
+    print(f"errors {errors}")
+    assert errors == pytest.approx([-0.8 * np.exp(-0.5), -0.8 * np.exp(-1.0)], rel=1e-3)
+
+
+def test_errors_carry_their_sign():
+    t, level, reference = ramp()
+    above = settle.settle_errors(t, 1.6 - level, reference, (1e-6,))[0]
+    below = settle.settle_errors(t, level, reference, (1e-6,))[0]
+    assert above > 0 > below
+    assert above == pytest.approx(-below, rel=1e-3)
+
+
+def test_errors_count_from_enable():
+    t, level, reference = ramp()
+    early = settle.settle_errors(t, level, reference, (0.5e-6,))[0]
+    late = settle.settle_errors(t, level, reference, (0.5e-6,), enable_at=0.0)[0]
+    assert late < early < 0
+
+
+def test_errors_reject_bad_input():
+    t, level, reference = ramp()
+    with pytest.raises(ValueError):
+        settle.settle_errors(t, level[:-1], reference, (1e-6,))
+    with pytest.raises(ValueError):
+        settle.settle_errors(t, level, reference, (10e-6,))
+    with pytest.raises(ValueError):
+        settle.settle_errors(t, level, reference, ())
+    level[5] = np.nan
+    with pytest.raises(ValueError):
+        settle.settle_errors(t, level, reference, (1e-6,))
+
+
+def test_read_settle_fails_on_missing_or_garbled(tmp_path):
+    with pytest.raises(ValueError):
+        settle.read_settle(tmp_path / "settle.txt")
+    (tmp_path / "settle.txt").write_text("0 0.1 0 0.2\nnot a number\n")
+    with pytest.raises(ValueError):
+        settle.read_settle(tmp_path / "settle.txt")
+    (tmp_path / "settle.txt").write_text("\n".join("0 1 0 2 0 3 0 4" for _ in range(3)))
+    with pytest.raises(ValueError):
+        settle.read_settle(tmp_path / "settle.txt")
+
+
+def test_read_settle_reads_columns(tmp_path):
+    rows = [f"{k * 1e-9} 0.8 {k * 1e-9} 0.7 {k * 1e-9} 0.6 {k * 1e-9} 0.5" for k in range(20)]
+    (tmp_path / "settle.txt").write_text("\n".join(rows))
+    data = settle.read_settle(tmp_path / "settle.txt")
+    assert data["vg"][0] == 0.8 and data["vgf"][0] == 0.7 and data["gap"][0] == 0.6 and data["gbp"][0] == 0.5
