@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/fogel.toml
 CORNERS := tt ss ff
 
-.PHONY: all loop test pytest signoff osc model pump pfd-window tables plots trim-table start-state dev-headers clean
+.PHONY: all loop test pytest signoff osc model pump pfd-window tables plots trim-table start-state dev-headers lint logic clean
 
 all: test
 
@@ -56,6 +56,18 @@ trim-table: $(VENV)/ready
 start-state: $(VENV)/ready
 	-signoff sim $(CONFIG) model --corner tt
 	$(PYTHON) benches/start_state.py --run $(TT_RUN)
+
+# Logic lint in Verilator and generic synthesis in Yosys
+RTL := $(shell cat rtl/files.f)
+
+lint:
+	verilator --lint-only -Wall -f rtl/files.f --top-module fogel_logic
+	mkdir -p build && cd build && TMPDIR=/tmp yosys -q -l yosys.log -p "read_slang $(addprefix ../,$(RTL)) --top fogel_logic; synth -top fogel_logic; tee -o yosys_stat.txt stat"
+	grep -E "cells$$" build/yosys_stat.txt | head -1
+
+# Self-checking logic bench and reset test
+logic: $(VENV)/ready
+	signoff sim $(CONFIG) logic --corner tt
 
 # Model headers for the development decks
 dev-headers:
