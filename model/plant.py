@@ -1,0 +1,330 @@
+# Loop plant around the control logic
+
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from model import measure, timestep
+from model.loop import LoopParameters
+
+BANDS = 16
+TRIM_STEPS = 16
+LOCK_WINDOW = 0.5e-9
+
+
+class PlantError(ValueError):
+    pass
+
+
+class MissingCurve(PlantError):
+    """The loop closed on a band whose tuning curve was not given."""
+
+    def __init__(self, band):
+        super().__init__(f"band {band} has no tuning curve")
+        self.band = band
+
+
+@dataclass(frozen=True)
+class Ladder:
+    """Bands of the oscillator: each band's frequency at the preset vtune, and tuning curves.
+
+    A band with its own curve uses it as it is. Any other band uses the shared curve scaled
+    through its own frequency at the preset vtune, or fails when there is none.
+    """
+
+    preset: float
+    centres: tuple
+    curves: dict = field(default_factory=dict)
+    shared: tuple = None
+
+    def __post_init__(self):
+        preset = measure._scalar(self.preset, "preset")
+        centres = measure._vector(self.centres, "centres", BANDS)
+        if centres.size != BANDS:
+            raise PlantError(f"a ladder needs {BANDS} band frequencies, got {centres.size}")
+        if np.any(centres <= 0):
+            raise PlantError("band frequencies must be positive")
+        object.__setattr__(self, "preset", preset)
+        object.__setattr__(self, "centres", tuple(float(value) for value in centres))
+        built = {}
+        for band, points in self.curves.items():
+            if not 0 <= int(band) < BANDS:
+                raise PlantError(f"curve for band {band}, outside 0 to {BANDS - 1}")
+            built[int(band)] = _curve(points, f"band {band}")
+        object.__setattr__(self, "_built", built)
+        if self.shared is not None:
+            shape = _curve(self.shared, "shared curve")
+            object.__setattr__(self, "_shape", (shape, float(shape(preset))))
+
+    def curve(self, band):
+        """Frequency in Hz of one band as a callable of vtune."""
+        if band in self._built:
+            return self._built[band]
+        if self.shared is None:
+            raise MissingCurve(band)
+        shape, at_preset = self._shape
+        scale = self.centres[band] / at_preset
+
+        def scaled(vtune):
+            return scale * shape(vtune)
+        return scaled
+
+
+def _curve(points, name):
+    try:
+        vtune, frequency = points
+        return timestep.oscillator_curve(vtune, frequency)
+    except (TypeError, ValueError) as problem:
+        raise PlantError(f"{name}: {problem}") from None
+
+
+@dataclass(frozen=True)
+class Pump:
+    """Pump current Icp = I0 (1 + code/16), its polarity, and the output's headroom."""
+
+    unit: float
+    polarity: float = 1.0
+    low: float = 0.1
+    high: float = 1.7
+
+    def __post_init__(self):
+        if not measure._scalar(self.unit, "unit") > 0:
+            raise PlantError("the pump's unit current must be positive")
+        if self.polarity not in (1.0, -1.0):
+            raise PlantError("the pump's polarity must be +1 or -1")
+        if not self.low < self.high:
+            raise PlantError("the pump's headroom window is empty")
+
+    def current(self, code):
+        return self.unit * (1 + code / TRIM_STEPS)
+
+
+@dataclass
+class Controls:
+    """Outputs of the logic that the analog blocks obey."""
+
+    bias_en: bool = False
+    osc_en: bool = False
+    band: int = 0
+    trim: int = 0
+    preset: bool = True
+    hold: bool = False
+
+
+class Plant:
+    """Filter, oscillator, divider and detector, advanced from event to event.
+
+    Times are in seconds from the plant's start. The caller gives the reference edges and the
+    logic's controls, and the plant returns each divided edge. `early` follows the detector's
+    lock window: UP, delayed by the window, is sampled when DN rises, and DN, delayed by the
+    same window, when UP rises.
+    """
+
+    def __init__(self, ladder, params, pump, window=LOCK_WINDOW, start_phase=0.0):
+        if not isinstance(params, LoopParameters):
+            raise PlantError("params must be LoopParameters")
+        window = measure._scalar(window, "window")
+        if window <= 0:
+            raise PlantError("the lock window must be positive")
+        start_phase = measure._scalar(start_phase, "start_phase")
+        if not 0 <= start_phase < 1:
+            raise PlantError("start_phase is a fraction of a divided period, from 0 to 1")
+        self.ladder = ladder
+        self.params = params
+        self.pump = pump
+        self.window = window
+        self.n = params.n
+        self.filter = timestep.LoopFilter(params)
+        self.preset_state = self.filter.modes(ladder.preset)
+        self.state = self.preset_state.copy()
+        self.controls = Controls()
+        self.time = 0.0
+        self.start_phase = start_phase
+        self.open_frequency = None
+        self._oscillators = {}
+        self._preset_frequency = {}
+
+        # divider: oscillator cycles left to the next divided edge
+        self.running = False
+        self.left = 0.0
+
+        # detector
+        self.up = self.down = False
+        self.up_time = self.down_time = 0.0
+        self.sample_up = self.sample_down = False
+        self.last_error = None
+        self.divided_edges = 0
+
+    # controls
+
+    def set_controls(self, controls):
+        """Apply the logic's outputs from now on."""
+        running = controls.bias_en and controls.osc_en
+        if running and not self.running:
+            self.left = self.n * (1.0 - self.start_phase)
+        self.running = running
+        self.controls = controls
+        if self._preset():
+            self.state = self.preset_state.copy()
+
+    def open_loop(self, error, phase, reference):
+        """Run the oscillator at N times the reference times (1 + error), whatever vtune does.
+
+        The next divided edge falls phase divided periods after now.
+        """
+        self.open_frequency = self.n * reference * (1 + measure._scalar(error, "error"))
+        self.left = self.n * (1.0 - measure._scalar(phase, "phase"))
+
+    def _preset(self):
+        return self.controls.preset or not self.controls.bias_en
+
+    @property
+    def vtune(self):
+        return self.filter.vtune(self.state)
+
+    @property
+    def early(self):
+        return self.sample_up or self.sample_down
+
+    def frequency(self):
+        """Oscillator frequency in Hz now."""
+        if not self.running:
+            return 0.0
+        if self.open_frequency is not None:
+            return self.open_frequency
+
+        # while preset, each band runs at its own fixed frequency
+        if self._preset():
+            band = self.controls.band
+            if band not in self._preset_frequency:
+                self._preset_frequency[band] = float(self._oscillator().frequency(self.ladder.preset))
+            return self._preset_frequency[band]
+        return float(self._oscillator().frequency(self.vtune))
+
+    def _oscillator(self):
+        band = self.controls.band
+        if band not in self._oscillators:
+            self._oscillators[band] = timestep.Oscillator(self.ladder.curve(band), self.filter)
+        return self._oscillators[band]
+
+    # pump
+
+    def _current(self):
+        """Pump current into the filter, zero on hold, preset or past the output's headroom."""
+        if self.controls.hold or self._preset():
+            return 0.0
+        current = self.pump.polarity * self.pump.current(self.controls.trim) * (self.up - self.down)
+        node = float(self.filter.to_nodes[0] @ self.state)
+        if (current > 0 and node >= self.pump.high) or (current < 0 and node <= self.pump.low):
+            return 0.0
+        return current
+
+    # time
+
+    def advance(self, limit):
+        """Advance to the next divided edge, if it comes by limit, and return its time, or to limit."""
+        limit = float(limit)
+        if limit < self.time:
+            raise PlantError(f"cannot step back from {self.time:.6g} s to {limit:.6g} s")
+        span = limit - self.time
+        current = self._current()
+
+        if not self.running:
+            self._move(current, span)
+            return None
+
+        # constant frequency while preset or open loop
+        if self._preset() or self.open_frequency is not None:
+            rate = self.frequency()
+            if self.left <= rate * span:
+                step = self.left / rate
+                self._move(current, step)
+                return self._divided_edge()
+            self.left -= rate * span
+            self._move(current, span)
+            return None
+
+        oscillator = self._oscillator()
+        gained = oscillator.phase_advance(self.state, current, span)
+        if gained < self.left:
+            self.left -= gained
+            self._move(current, span)
+            return None
+        step = oscillator.time_to(self.state, current, self.left, span)
+        self._move(current, step)
+        return self._divided_edge()
+
+    def _move(self, current, span):
+        if span > 0:
+            if self._preset():
+                self.state = self.preset_state.copy()
+            else:
+                self.state = self.filter.advance(self.state, current, span)
+            self.time += span
+
+    def _divided_edge(self):
+        """DN rises: sample UP for the lock window, then reset both if UP is set."""
+        self.left = float(self.n)
+        self.divided_edges += 1
+        if not self.down:
+            self.sample_up = self.up and self.time - self.up_time > self.window
+            self.down, self.down_time = True, self.time
+        self._pair()
+        return self.time
+
+    def reference_edge(self):
+        """UP rises now: sample DN for the lock window, then reset both if DN is set."""
+        if not self.up:
+            self.sample_down = self.down and self.time - self.down_time > self.window
+            self.up, self.up_time = True, self.time
+        self._pair()
+
+    def _pair(self):
+        if self.up and self.down:
+            self.last_error = self.down_time - self.up_time
+            self.up = self.down = False
+
+
+def _table(data, key, where):
+    if key not in data:
+        raise PlantError(f"{where} has no {key}")
+    return data[key]
+
+
+def _number(data, key, where):
+    value = _table(data, key, where)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise PlantError(f"{where}: {key} must be a number, got {value!r}")
+    return float(value)
+
+
+def read_plant(path):
+    """Ladder, loop parameters, pump and lock window from a plant file."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlantError(f"plant file {path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as problem:
+        raise PlantError(f"{path.name}: {problem}") from None
+    where = path.name
+
+    oscillator = _table(data, "oscillator", where)
+    centres = [value * 1e9 for value in _table(oscillator, "centres_ghz", where)]
+    curve = _table(oscillator, "curve", where)
+    shared = (_table(curve, "vtune_v", where), [value * 1e9 for value in _table(curve, "f_ghz", where)])
+    try:
+        ladder = Ladder(preset=_number(oscillator, "preset_v", where), centres=centres, shared=shared)
+    except ValueError as problem:
+        raise PlantError(f"{where}: {problem}") from None
+
+    loop = _table(data, "loop", where)
+    values = {name: _number(loop, name, where) for name in ("r1", "c1", "c2", "r3", "c3", "cvt")}
+    pump = Pump(unit=_number(loop, "pump_unit", where), polarity=math.copysign(1.0, _number(loop, "kvco", where)))
+    params = LoopParameters(icp=pump.current(8), kvco=_number(loop, "kvco", where), n=int(_number(loop, "n", where)),
+                            **values)
+    window = _number(data.get("detector", {}), "window", where) if "detector" in data else LOCK_WINDOW
+    return ladder, params, pump, window

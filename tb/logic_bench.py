@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+# Logic bench and reset test
+
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = [ROOT / line for line in (ROOT / "rtl" / "files.f").read_text().split()]
+TIMESCALE = ("1ns", "1ps")
+
+
+def say(text):
+    print(f"[logic] {text}", flush=True)
+
+
+def figure(name, value):
+    print(f"{name} = {value}", flush=True)
+
+
+def reset_test(folder):
+    """Unknown output bits after reset, from the plain Icarus test."""
+    binary = folder / "reset_tb.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, RTL), str(ROOT / "tb" / "fogel_reset_tb.sv")],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise RuntimeError(f"reset test does not build: {build.stderr.strip()[:400]}")
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder)
+    (folder / "reset_tb.log").write_text(run.stdout + run.stderr)
+    found = re.findall(r"^reset_unknowns = (\d+)$", run.stdout, re.M)
+    if run.returncode != 0 or len(found) != 1:
+        raise RuntimeError("reset test printed no count of unknown bits")
+    for line in run.stdout.splitlines():
+        if line.startswith("unknown") or line.startswith("reset test"):
+            say(line)
+    return int(found[0])
+
+
+def cocotb_bench(folder):
+    """Results of every case of the loop bench, from the cocotb run."""
+    from cocotb_tools.runner import get_runner
+
+    results = folder / "logic_results.json"
+    results.unlink(missing_ok=True)
+    runner = get_runner("icarus")
+    runner.build(sources=[*RTL, ROOT / "tb" / "fogel_logic_tb.sv"], hdl_toplevel="fogel_logic_tb",
+                 build_dir=folder / "sim_build", timescale=TIMESCALE, always=True)
+    environment = {"LOGIC_RESULTS": str(results)}
+
+    # the runner hands its own path to the simulator's Python
+    for place in (str(ROOT), str(ROOT / "tb")):
+        if place not in sys.path:
+            sys.path.insert(0, place)
+    for name in ("LOGIC_CASES", "LOGIC_ONLY", "LOGIC_PLANT"):
+        if name in os.environ:
+            environment[name] = os.environ[name]
+    runner.test(test_module="logic_tb", hdl_toplevel="fogel_logic_tb", build_dir=folder / "sim_build",
+                test_dir=folder, extra_env=environment, seed=1, timescale=TIMESCALE)
+    if not results.is_file():
+        raise RuntimeError("the cocotb run wrote no results")
+    return json.loads(results.read_text())
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        say("reset test in Icarus")
+        unknowns = reset_test(folder)
+        say("loop bench in cocotb around the plant")
+        results = cocotb_bench(folder)
+    except (RuntimeError, OSError, ValueError) as problem:
+        print(f"logic bench failed: {problem}", file=sys.stderr)
+        return 1
+    if not results:
+        print("logic bench failed: no case ran", file=sys.stderr)
+        return 1
+
+    for result in results:
+        if result["failures"]:
+            missed = [item["check"] for item in result["checks"] if not item["passed"]]
+            say(f"miss: {result['case']} at phase {result['phase']:g}: {', '.join(missed)}")
+    monitor = [result for result in results if result["kind"] == "monitor"]
+    figure("failures", sum(result["failures"] for result in results))
+    figure("cases", len(results))
+    figure("monitor_missed", sum(1 for result in monitor if result["flagged_expected"] and not result["monitor_ok"]))
+    figure("monitor_false", sum(1 for result in monitor if not result["flagged_expected"] and not result["monitor_ok"]))
+    figure("outside_flagged", sum(1 for result in results if result.get("outside_flagged")))
+    figure("reset_unknowns", unknowns)
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    figure("cpu_s", round(sum(item.ru_utime + item.ru_stime for item in usage), 1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,405 @@
+# Self-checking logic bench
+
+import json
+import math
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Timer
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tb"))
+
+from harness import Harness, Reference, settle_time  # noqa: E402
+from model import plant as plant_model, trim  # noqa: E402
+
+SEARCH_WINDOW = 256
+KEEP_MAX = 257
+CAL_MISS = 4
+MONITOR_WINDOW = 1024
+TOLERANCE = 6
+START_CYCLES = 64 + 16
+SEARCH_CYCLES = START_CYCLES + 5 * (8 + SEARCH_WINDOW) + 8
+LOCK_CYCLES = 1500
+CTRL_RESET = 0x11
+MANUAL = 0x13
+
+
+def say(text):
+    print(text, flush=True)
+
+
+class Checks:
+    """Named checks of one run."""
+
+    def __init__(self, name):
+        self.name = name
+        self.items = []
+
+    def check(self, label, passed, detail=""):
+        passed = bool(passed)
+        self.items.append({"check": label, "passed": passed, "detail": detail})
+        say(f"  {'pass' if passed else 'FAIL'}: {label}{' (' + detail + ')' if detail else ''}")
+        return passed
+
+    @property
+    def failures(self):
+        return sum(not item["passed"] for item in self.items)
+
+
+# setup
+
+def load_plant():
+    return plant_model.read_plant(os.environ.get("LOGIC_PLANT", ROOT / "tests" / "cases" / "logic_plant.toml"))
+
+
+def band_counts(ladder, n, reference):
+    """Ideal search count of every band at a reference frequency."""
+    return [SEARCH_WINDOW * centre / (n * reference) for centre in ladder.centres]
+
+
+def ideal_search(ladder, n, reference, measured):
+    """Trial codes and the result that the keep rule gives on the measured counts."""
+    code = 0
+    trials = []
+    for step, bit in enumerate((8, 4, 2, 1)):
+        trial = code | bit
+        trials.append(trial)
+        if measured[step] <= KEEP_MAX:
+            code = trial
+    if code == 0:
+        trials.append(0)
+    return trials, code
+
+
+def own_step(code):
+    for step, bit in ((3, 1), (2, 2), (1, 4), (0, 8)):
+        if code & bit:
+            return step
+    return 4
+
+
+async def start(dut, case, phase, reference=None):
+    """Fresh plant and harness with the logic held in reset, then released."""
+    ladder, params, pump, window = load_plant()
+    plant = plant_model.Plant(ladder, params, pump, window=window, start_phase=phase)
+    await Timer(1, unit="ns")
+    dut.rst_n.value = 0
+    dut.early.value = 0
+    dut.reg_we.value = 0
+    dut.reg_addr.value = 0
+    dut.reg_wdata.value = 0
+    await Timer(1, unit="ns")
+    if reference is None:
+        reference = Reference(case["reference_mhz"] * 1e6)
+    harness = Harness(dut, plant, reference, log=say)
+    await harness.access([("read", 0)] * 2 + [("reset", 1)])
+    return harness, ladder, params
+
+
+def read_counts(dut):
+    word = int(dut.counts.value)
+    return [word >> (9 * step) & 0x1FF for step in range(5)]
+
+
+# scenarios
+
+async def search_case(dut, case, phase, checks):
+    reference = case["reference_mhz"] * 1e6
+    harness, ladder, params = await start(dut, case, phase)
+    await harness.run_cycles(SEARCH_CYCLES + 20, until=lambda h: h.searches and not h.state["busy"])
+    await harness.run_cycles(2)
+    band = harness.state["band"]
+    measured = read_counts(dut)
+    ideal = band_counts(ladder, params.n, reference)
+    trials, code = ideal_search(ladder, params.n, reference, measured)
+    say(f"  counts {measured[:len(trials)]} for trials {trials}, band {band}")
+
+    # every count against its trial's ideal count
+    for step, trial in enumerate(trials):
+        checks.check(f"count of trial {trial:04b}", abs(measured[step] - ideal[trial]) < 1.0,
+                     f"{measured[step]} against {ideal[trial]:.2f}")
+    checks.check("band follows the keep rule on the counts", band == code, f"band {band}, rule {code}")
+
+    # the chosen code's own count decides the calibration error
+    own = measured[own_step(band)]
+    status = (await harness.access([("read", 1)]))[0]
+    error = bool(status >> 3 & 1)
+    checks.check("calibration done", status >> 2 & 1, f"STATUS 0x{status:02x}")
+    checks.check("calibration error from the chosen code's own count", error == (abs(own - 256) >= CAL_MISS),
+                 f"own count {own}, error {int(error)}")
+    checks.check("calibration error as expected", error == case["calibration_error"],
+                 f"expected {int(case['calibration_error'])}")
+    if not case["calibration_error"]:
+        step = ladder.centres[min(band + 1, 15)] / ladder.centres[min(band + 1, 15) - 1] - 1
+        offset = ladder.centres[band] / (params.n * reference) - 1
+        checks.check("chosen band within 0.8 of a step of the target", abs(offset) <= 0.8 * step,
+                     f"{100 * offset:+.2f}% against a step of {100 * step:.2f}%")
+
+    # lock, or none where no band reaches the target
+    locked = await harness.run_cycles(LOCK_CYCLES, until=lambda h: h.state["lock"])
+    if case["calibration_error"]:
+        checks.check("no lock without a band", not harness.lock_times)
+    else:
+        checks.check("lock declared", locked, f"at {harness.time * 1e6:.2f} us" if locked else "")
+        error = harness.plant.last_error
+        checks.check("phase error inside the window at lock", error is not None and abs(error) < 0.5e-9,
+                     f"{error * 1e12:.1f} ps" if error is not None else "no pair")
+    return harness
+
+
+async def monitor_case(dut, case, phase, checks):
+    error = case["error_percent"] / 100
+    harness, ladder, params = await start(dut, case, phase)
+    harness.plant.open_loop(error, phase, case["reference_mhz"] * 1e6)
+    await harness.access([("write", 0, MANUAL), ("write", 2, case["band"])])
+    windows = case.get("windows", 3)
+    await harness.run_cycles(START_CYCLES + (windows + 1) * MONITOR_WINDOW,
+                             until=lambda h: len([w for w in h.windows if w[1]]) >= windows)
+    valid = [window for window in harness.windows if window[1]]
+    expected = MONITOR_WINDOW * (1 + error)
+    checks.check(f"{windows} monitor windows", len(valid) >= windows, f"{len(valid)} seen")
+    for time, _, flag, count in valid:
+        checks.check(f"count at {time * 1e6:.1f} us", abs(count - expected) <= 1.0, f"{count} against {expected:.2f}")
+        checks.check(f"flag at {time * 1e6:.1f} us", flag == case["flagged"], f"flag {int(flag)}")
+    low, high = await harness.access([("read", 4), ("read", 5)])
+    checks.check("MONITOR registers read the last count", valid and (high << 8 | low) == valid[-1][3],
+                 f"0x{high:02x}{low:02x}")
+    harness.monitor_result = valid and all(window[2] == case["flagged"] for window in valid) and len(valid) >= windows
+    return harness
+
+
+async def lock_first(harness, checks):
+    await harness.run_cycles(SEARCH_CYCLES + LOCK_CYCLES, until=lambda h: h.state["lock"])
+    return checks.check("lock declared before the event", harness.state["lock"],
+                        f"at {harness.time * 1e6:.2f} us")
+
+
+async def dropout_case(dut, case, phase, checks):
+    start_time = case["at_us"] * 1e-6
+    length = case["length_us"] * 1e-6
+    reference = Reference(case["reference_mhz"] * 1e6, dropouts=[(start_time, length, case["resume_phase"])])
+    harness, _, _ = await start(dut, case, phase, reference)
+    if not await lock_first(harness, checks):
+        return harness
+    await harness.run_until(start_time)
+    windows = len(harness.windows)
+    back = start_time + length + case["resume_phase"] / reference.frequency
+    await harness.run_until(back + 5e-6)
+    await harness.run_cycles(2 * MONITOR_WINDOW, until=lambda h: len(h.windows) >= windows + 2)
+
+    raised = [time for time in harness.hold_times if start_time <= time <= back]
+    checks.check("hold raised in the dropout", raised, f"at {raised[0] * 1e6:.2f} us" if raised else "")
+    relocked = [time for time in harness.lock_times if time > back]
+    lost = [time for time in harness.unlock_times if time >= start_time]
+    if case.get("loses_lock", True):
+        checks.check("lock lost after the dropout", lost)
+        checks.check("lock returns within 5 us", relocked and relocked[0] - back <= 5e-6,
+                     f"{(relocked[0] - back) * 1e6:.2f} us" if relocked else "never")
+    checks.check("locked at the end", harness.state["lock"])
+    checks.check("no new search", harness.searches == 1, f"{harness.searches} searches")
+    after = [window for window in harness.windows[windows:]]
+    checks.check("no monitor flag after the dropout", after and not any(window[2] for window in after),
+                 f"{len(after)} windows")
+    status = (await harness.access([("read", 1)]))[0]
+    if case.get("loses_lock", True):
+        checks.check("loss of lock is sticky", status >> 1 & 1, f"STATUS 0x{status:02x}")
+        status = (await harness.access([("write", 0, CTRL_RESET | 0x08), ("read", 1)]))[0]
+        checks.check("a CTRL write clears loss of lock", not status >> 1 & 1, f"STATUS 0x{status:02x}")
+    return harness
+
+
+async def step_case(dut, case, phase, checks):
+    at = case["at_us"] * 1e-6
+    frequency = case["reference_mhz"] * 1e6
+    reference = Reference(frequency, steps=[(at, frequency * (1 + case["step_percent"] / 100))])
+    harness, _, _ = await start(dut, case, phase, reference)
+    if not await lock_first(harness, checks):
+        return harness
+    await harness.run_until(at)
+    windows = len(harness.windows)
+    await harness.run_until(at + 2e-6)
+    await harness.run_cycles(2 * MONITOR_WINDOW, until=lambda h: len(h.windows) >= windows + 2)
+    settled = settle_time(harness.errors, 20e-12, after=at)
+    checks.check("phase error under 20 ps after the step", math.isfinite(settled),
+                 f"{(settled - at) * 1e6:.2f} us after the step" if math.isfinite(settled) else "never")
+    checks.check("locked at the end", harness.state["lock"])
+    checks.check("no new search", harness.searches == 1, f"{harness.searches} searches")
+    after = harness.windows[windows:]
+    checks.check("no monitor flag after the step", after and not any(window[2] for window in after),
+                 f"{len(after)} windows")
+    return harness
+
+
+async def slip_case(dut, case, phase, checks):
+    harness, _, _ = await start(dut, case, phase)
+    await harness.access([("write", 0, MANUAL), ("write", 2, case["band"])])
+    cycles = case["cycles"]
+    await harness.run_cycles(cycles)
+    slipped = harness.plant.divided_edges - (harness.cycles - START_CYCLES)
+    checks.check("the divided clock slips cycles", slipped >= 2, f"{slipped} divided edges more than reference edges")
+    checks.check("never declared locked", not harness.lock_times,
+                 f"lock at {harness.lock_times[0] * 1e6:.2f} us" if harness.lock_times else "")
+    return harness
+
+
+async def reset_case(dut, case, phase, checks):
+    harness, ladder, params = await start(dut, case, phase)
+    await harness.run_until(case["at_us"] * 1e-6)
+    checks.check("search running at the reset", harness.state["busy"])
+    await harness.access([("reset", 0), ("read", 0)])
+    state = harness.state
+    table = trim.read_table(ROOT / "rtl" / "fogel_pkg.sv")
+    checks.check("outputs at reset values", not state["bias_en"] and not state["osc_en"] and state["preset"]
+                 and not state["lock"] and state["band"] == 0 and state["trim"] == table[0] and not state["busy"],
+                 str({key: state[key] for key in ("bias_en", "osc_en", "preset", "lock", "band", "trim", "busy")}))
+    await harness.access([("read", 0)] * 3 + [("reset", 1)])
+    searches = harness.searches
+    await harness.run_cycles(SEARCH_CYCLES + LOCK_CYCLES, until=lambda h: h.state["lock"])
+    measured = read_counts(dut)
+    _, code = ideal_search(ladder, params.n, case["reference_mhz"] * 1e6, measured)
+    checks.check("a new search after the reset", harness.searches == searches + 1, f"{harness.searches} in all")
+    checks.check("band follows the keep rule", harness.state["band"] == code, f"band {harness.state['band']}")
+    checks.check("lock after the reset", harness.state["lock"])
+    return harness
+
+
+async def register_case(dut, case, phase, checks):
+    harness, _, _ = await start(dut, case, phase)
+    if not await lock_first(harness, checks):
+        return harness
+    await harness.run_cycles(2 * MONITOR_WINDOW, until=lambda h: any(window[1] for window in h.windows))
+    band = harness.state["band"]
+    table = trim.read_table(ROOT / "rtl" / "fogel_pkg.sv")
+
+    # reset values and status
+    values = await harness.access([("read", address) for address in range(16)])
+    checks.check("CTRL", values[0] == CTRL_RESET, f"0x{values[0]:02x}")
+    checks.check("STATUS: lock and calibration done", values[1] == 0x05, f"0x{values[1]:02x}")
+    checks.check("BAND", values[2] == band, f"{values[2]} against {band}")
+    checks.check("TRIM", values[3] == table[band], f"{values[3]} against {table[band]}")
+    count = values[5] << 8 | values[4]
+    checks.check("MONITOR", abs(count - MONITOR_WINDOW) <= 1, f"{count}")
+    checks.check("TOLERANCE", values[6] == TOLERANCE, f"{values[6]}")
+    checks.check("unused address reads 0", values[7] == 0, f"0x{values[7]:02x}")
+    for index in range(8):
+        expected = table[2 * index + 1] << 4 | table[2 * index]
+        checks.check(f"TRIM TABLE 0x{8 + index:x}", values[8 + index] == expected, f"0x{values[8 + index]:02x}")
+
+    # writes
+    values = await harness.access([("write", 6, 9), ("read", 6), ("write", 6, TOLERANCE)])
+    checks.check("TOLERANCE write", values == [9], str(values))
+    address, shift = 8 + band // 2, 4 * (band % 2)
+    original = table[band - band % 2] | table[band - band % 2 + 1] << 4
+    changed = original & ~(0xF << shift) | ((table[band] + 5) % 16) << shift
+    values = await harness.access([("write", address, changed), ("read", 0), ("read", 3)])
+    checks.check("TRIM follows a table write", values[1] == (table[band] + 5) % 16, str(values))
+    checks.check("plant sees the new trim", harness.plant.controls.trim == (table[band] + 5) % 16)
+    values = await harness.access([("write", address, original), ("read", 0), ("read", 3)])
+    checks.check("TRIM restored", values[1] == table[band], str(values))
+
+    # a write starts a search
+    searches = harness.searches
+    await harness.access([("write", 0, CTRL_RESET | 0x04), ("read", 0)])
+    await harness.run_cycles(SEARCH_CYCLES + LOCK_CYCLES, until=lambda h: not h.state["busy"] and h.state["lock"])
+    checks.check("CTRL write starts a search", harness.searches == searches + 1, f"{harness.searches} in all")
+    checks.check("same band and lock after it", harness.state["band"] == band and harness.state["lock"],
+                 f"band {harness.state['band']}")
+    return harness
+
+
+async def torn_read_case(dut, case, phase, checks):
+    error = case["error_percent"] / 100
+    harness, _, _ = await start(dut, case, phase)
+    harness.plant.open_loop(error, phase, case["reference_mhz"] * 1e6)
+    await harness.access([("write", 0, MANUAL), ("write", 2, case["band"])])
+    await harness.run_cycles(START_CYCLES + 2 * MONITOR_WINDOW, until=lambda h: any(w[1] for w in h.windows))
+
+    # read the low byte on the window's last edge and the high byte after it
+    for attempt in range(case.get("attempts", 6)):
+        await harness.run_cycles(MONITOR_WINDOW + 2, until=lambda h: h.state["last"])
+        before = harness.state["count"]
+        low, high = await harness.access([("read", 4), ("read", 5)])
+        after = harness.state["count"]
+        value = high << 8 | low
+        say(f"  window end: {before} then {after}, read {value}")
+        if before >> 8 != after >> 8:
+            checks.check("read across a window end that changes the high byte", True, f"{before} to {after}")
+            checks.check("two-byte read gives the count before the window end", value == before, f"{value}")
+            return harness
+    checks.check("read across a window end that changes the high byte", False, "no such window end seen")
+    return harness
+
+
+SCENARIOS = {
+    "search": search_case, "monitor": monitor_case, "dropout": dropout_case, "step": step_case,
+    "slip": slip_case, "reset": reset_case, "registers": register_case, "torn_read": torn_read_case,
+}
+
+
+def load_cases():
+    folder = Path(os.environ.get("LOGIC_CASES", ROOT / "tests" / "cases" / "logic"))
+    files = sorted(folder.glob("*.toml"))
+    if not files:
+        raise FileNotFoundError(f"no cases in {folder}")
+    only = os.environ.get("LOGIC_ONLY")
+    cases = []
+    for path in files:
+        if only and only not in path.stem:
+            continue
+        case = tomllib.loads(path.read_text())
+        if case.get("kind") not in SCENARIOS:
+            raise ValueError(f"{path.name}: unknown kind {case.get('kind')!r}")
+        for key in ("reference_mhz", "start_phases"):
+            if key not in case:
+                raise ValueError(f"{path.name}: missing {key}")
+        case["name"] = path.stem
+        cases.append(case)
+    return cases
+
+
+@cocotb.test()
+async def logic_bench(dut):
+    if os.environ.get("LOGIC_PROFILE"):
+        import cProfile
+        profile = cProfile.Profile()
+        profile.enable()
+        await run_cases(dut)
+        profile.disable()
+        profile.dump_stats(os.environ["LOGIC_PROFILE"])
+    else:
+        await run_cases(dut)
+
+
+async def run_cases(dut):
+    dut.ref_strobe.value = 0
+    dut.div_strobe.value = 0
+    results = []
+    for case in load_cases():
+        for phase in case["start_phases"]:
+            name = f"{case['name']} at phase {phase:g}"
+            say(f"case {name}: {case['kind']}, reference {case['reference_mhz']:g} MHz")
+            checks = Checks(name)
+            harness = None
+            try:
+                harness = await SCENARIOS[case["kind"]](dut, case, phase, checks)
+            except Exception as problem:  # a case that cannot run counts as a failure
+                checks.check("case ran to its end", False, f"{type(problem).__name__}: {problem}")
+            result = {"case": case["name"], "phase": phase, "kind": case["kind"], "failures": checks.failures,
+                      "checks": checks.items}
+            if case["kind"] == "monitor":
+                result["flagged_expected"] = case["flagged"]
+                result["monitor_ok"] = bool(harness is not None and getattr(harness, "monitor_result", False)
+                                            and checks.failures == 0)
+            if case["kind"] == "search" and case["calibration_error"]:
+                result["outside_flagged"] = checks.failures == 0
+            if harness is not None:
+                result["cycles"] = harness.cycles
+            results.append(result)
+            say(f"case {name}: {checks.failures} failed of {len(checks.items)}")
+
+    Path(os.environ.get("LOGIC_RESULTS", "logic_results.json")).write_text(json.dumps(results, indent=1))

@@ -1,0 +1,4 @@
+# Every register after lock, writes to TOLERANCE and the trim table, and a search started by CTRL
+kind = "registers"
+reference_mhz = 100.0
+start_phases = [0.1]

@@ -1,0 +1,5 @@
+# Reset asserted during the third trial of the search
+kind = "reset"
+reference_mhz = 100.0
+start_phases = [0.4]
+at_us = 7.0

@@ -1,0 +1,5 @@
+# Between the middle and the high end
+kind = "search"
+reference_mhz = 101.2
+start_phases = [0.0, 0.6]
+calibration_error = false

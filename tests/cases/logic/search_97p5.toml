@@ -1,0 +1,5 @@
+# Lowest reference of the range
+kind = "search"
+reference_mhz = 97.5
+start_phases = [0.0, 0.6]
+calibration_error = false

@@ -1,0 +1,5 @@
+# Between the low end and the middle
+kind = "search"
+reference_mhz = 98.7
+start_phases = [0.0, 0.6]
+calibration_error = false
