@@ -42,7 +42,7 @@ class Ladder:
 
     def __post_init__(self):
         preset = measure._scalar(self.preset, "preset")
-        centres = measure._vector(self.centres, "centres", BANDS)
+        centres = measure._vector(self.centres, "centres")
         if centres.size != BANDS:
             raise PlantError(f"a ladder needs {BANDS} band frequencies, got {centres.size}")
         if np.any(centres <= 0):
@@ -118,7 +118,8 @@ class Plant:
     """Filter, oscillator, divider and detector, advanced from event to event.
 
     Times are in seconds from the plant's start. The caller gives the reference edges and the
-    logic's controls, and the plant returns each divided edge. `early` follows the detector's
+    logic's controls, and the plant returns each divided edge. `pairs` holds the reference edge
+    and phase error of every pair of edges that reset the detector. `early` follows the detector's
     lock window: UP, delayed by the window, is sampled when DN rises, and DN, delayed by the
     same window, when UP rises.
     """
@@ -156,6 +157,7 @@ class Plant:
         self.up_time = self.down_time = 0.0
         self.sample_up = self.sample_down = False
         self.last_error = None
+        self.pairs = []
         self.divided_edges = 0
 
     # controls
@@ -285,6 +287,7 @@ class Plant:
     def _pair(self):
         if self.up and self.down:
             self.last_error = self.down_time - self.up_time
+            self.pairs.append((self.up_time, self.last_error))
             self.up = self.down = False
 
 

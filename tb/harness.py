@@ -20,7 +20,7 @@ class Reference:
         self.frequency = float(frequency)
         self.steps = sorted((float(time), float(value)) for time, value in steps)
         self.dropouts = sorted((float(start), float(length), float(phase)) for start, length, phase in dropouts)
-        self.last = 0.0
+        self.last = None
 
     def frequency_at(self, time):
         value = self.frequency
@@ -31,8 +31,8 @@ class Reference:
 
     def next_edge(self):
         """Time of the edge after the last one returned, the first at 0."""
-        if self.last == 0.0 and not hasattr(self, "_started"):
-            self._started = True
+        if self.last is None:
+            self.last = 0.0
             return 0.0
         edge = self.last + 1.0 / self.frequency_at(self.last)
         for start, length, phase in self.dropouts:
@@ -85,7 +85,6 @@ class Harness:
         self.hold_times = []
         self.windows = []
         self.last_reference = 0.0
-        self.errors = []
 
     @property
     def time(self):
@@ -116,7 +115,6 @@ class Harness:
             self.plant.reference_edge()
             self.next_reference = self.reference.next_edge()
             self.cycles += 1
-            self.errors.append((self.time, self.plant.last_error))
             self.last_reference = self.time
             if self.port_queue or self.pending_read:
                 self.port_time = self.time + PORT_DELAY
@@ -207,7 +205,7 @@ class Harness:
 
 
 def settle_time(errors, threshold, after=0.0):
-    """First time after which every paired phase error stays below threshold."""
+    """First time after which every paired phase error stays below threshold, from (time, error) pairs."""
     last_bad = None
     seen = False
     for time, error in errors:

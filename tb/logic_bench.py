@@ -31,12 +31,19 @@ def reset_test(folder):
         raise RuntimeError(f"reset test does not build: {build.stderr.strip()[:400]}")
     run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder)
     (folder / "reset_tb.log").write_text(run.stdout + run.stderr)
-    found = re.findall(r"^reset_unknowns = (\d+)$", run.stdout, re.M)
-    if run.returncode != 0 or len(found) != 1:
-        raise RuntimeError("reset test printed no count of unknown bits")
+    if run.returncode != 0:
+        raise RuntimeError(f"reset test stopped with exit code {run.returncode}")
     for line in run.stdout.splitlines():
         if line.startswith("unknown") or line.startswith("reset test"):
             say(line)
+    return reset_count(run.stdout)
+
+
+def reset_count(text):
+    """The one count of unknown bits that the reset test prints."""
+    found = re.findall(r"^reset_unknowns = (\d+)$", text, re.M)
+    if len(found) != 1:
+        raise RuntimeError(f"reset test printed {len(found)} counts of unknown bits, expected one")
     return int(found[0])
 
 
@@ -65,6 +72,26 @@ def cocotb_bench(folder):
     return json.loads(results.read_text())
 
 
+def figures(results):
+    """Bench figures from the results of every run."""
+    if not results:
+        raise ValueError("no case ran")
+    failures = 0
+    for result in results:
+        counted = sum(not item["passed"] for item in result["checks"])
+        if not result["checks"] or counted != result["failures"]:
+            raise ValueError(f"{result['case']}: failure count does not match its checks")
+        failures += counted
+    monitor = [result for result in results if result["kind"] == "monitor"]
+    return {
+        "failures": failures,
+        "cases": len(results),
+        "monitor_missed": sum(1 for result in monitor if result["flagged_expected"] and not result["monitor_ok"]),
+        "monitor_false": sum(1 for result in monitor if not result["flagged_expected"] and not result["monitor_ok"]),
+        "outside_flagged": sum(1 for result in results if result.get("outside_flagged") is True),
+    }
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -84,12 +111,13 @@ def main():
         if result["failures"]:
             missed = [item["check"] for item in result["checks"] if not item["passed"]]
             say(f"miss: {result['case']} at phase {result['phase']:g}: {', '.join(missed)}")
-    monitor = [result for result in results if result["kind"] == "monitor"]
-    figure("failures", sum(result["failures"] for result in results))
-    figure("cases", len(results))
-    figure("monitor_missed", sum(1 for result in monitor if result["flagged_expected"] and not result["monitor_ok"]))
-    figure("monitor_false", sum(1 for result in monitor if not result["flagged_expected"] and not result["monitor_ok"]))
-    figure("outside_flagged", sum(1 for result in results if result.get("outside_flagged")))
+    try:
+        values = figures(results)
+    except (KeyError, TypeError, ValueError) as problem:
+        print(f"logic bench failed: unusable results: {problem}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        figure(name, value)
     figure("reset_unknowns", unknowns)
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     figure("cpu_s", round(sum(item.ru_utime + item.ru_stime for item in usage), 1))

@@ -62,7 +62,7 @@ def band_counts(ladder, n, reference):
     return [SEARCH_WINDOW * centre / (n * reference) for centre in ladder.centres]
 
 
-def ideal_search(ladder, n, reference, measured):
+def ideal_search(measured):
     """Trial codes and the result that the keep rule gives on the measured counts."""
     code = 0
     trials = []
@@ -116,7 +116,7 @@ async def search_case(dut, case, phase, checks):
     band = harness.state["band"]
     measured = read_counts(dut)
     ideal = band_counts(ladder, params.n, reference)
-    trials, code = ideal_search(ladder, params.n, reference, measured)
+    trials, code = ideal_search(measured)
     say(f"  counts {measured[:len(trials)]} for trials {trials}, band {band}")
 
     # every count against its trial's ideal count
@@ -154,7 +154,7 @@ async def search_case(dut, case, phase, checks):
 
 async def monitor_case(dut, case, phase, checks):
     error = case["error_percent"] / 100
-    harness, ladder, params = await start(dut, case, phase)
+    harness, _, _ = await start(dut, case, phase)
     harness.plant.open_loop(error, phase, case["reference_mhz"] * 1e6)
     await harness.access([("write", 0, MANUAL), ("write", 2, case["band"])])
     windows = case.get("windows", 3)
@@ -224,7 +224,7 @@ async def step_case(dut, case, phase, checks):
     windows = len(harness.windows)
     await harness.run_until(at + 2e-6)
     await harness.run_cycles(2 * MONITOR_WINDOW, until=lambda h: len(h.windows) >= windows + 2)
-    settled = settle_time(harness.errors, 20e-12, after=at)
+    settled = settle_time(harness.plant.pairs, 20e-12, after=at)
     checks.check("phase error under 20 ps after the step", math.isfinite(settled),
                  f"{(settled - at) * 1e6:.2f} us after the step" if math.isfinite(settled) else "never")
     checks.check("locked at the end", harness.state["lock"])
@@ -248,7 +248,7 @@ async def slip_case(dut, case, phase, checks):
 
 
 async def reset_case(dut, case, phase, checks):
-    harness, ladder, params = await start(dut, case, phase)
+    harness, _, _ = await start(dut, case, phase)
     await harness.run_until(case["at_us"] * 1e-6)
     checks.check("search running at the reset", harness.state["busy"])
     await harness.access([("reset", 0), ("read", 0)])
@@ -261,7 +261,7 @@ async def reset_case(dut, case, phase, checks):
     searches = harness.searches
     await harness.run_cycles(SEARCH_CYCLES + LOCK_CYCLES, until=lambda h: h.state["lock"])
     measured = read_counts(dut)
-    _, code = ideal_search(ladder, params.n, case["reference_mhz"] * 1e6, measured)
+    _, code = ideal_search(measured)
     checks.check("a new search after the reset", harness.searches == searches + 1, f"{harness.searches} in all")
     checks.check("band follows the keep rule", harness.state["band"] == code, f"band {harness.state['band']}")
     checks.check("lock after the reset", harness.state["lock"])
