@@ -1,36 +1,156 @@
 # Control logic
 
-The control logic is synthesisable SystemVerilog, clocked by the buffered reference. It sequences start-up, runs
-the band search, loads the per-band pump trim, detects lock and its loss, runs the frequency monitor and serves
-the register port. It is not built yet, and every part of it stands in the pending list. This page holds the
-rules that the logic must keep, so that the logic and its bench are written against them.
+The control logic is synthesisable SystemVerilog in `rtl/`, with `fogel_logic` at the top and one module a file.
+It runs on the buffered reference (`ref_clk`), except for a free-running Gray counter and the dropout watchdog,
+which run on the divided clock (`div_clk`, about 100 MHz and up to 119 MHz in the top band at ff). It sequences
+start-up, runs the band search, loads the per-band pump trim, detects lock and its loss, runs the frequency monitor
+and serves the register port. Its constants are in `rtl/fogel_logic_pkg.sv`. The trim table's reset values are in
+`rtl/fogel_pkg.sv`, which `benches/trim_table.py` writes.
 
-## Band search and calibration error
+## Ports
 
-The search counts divided-clock edges over 256 reference cycles for each trial code. A free-running Gray counter
-in the divided-clock domain is sampled through two flip-flops at the start and the end of each window, so each
-count keeps a quantization of one count at any phase. Every trial's count is kept, and the chosen code is judged
-by its own count.
-
-One band step is about 3.2 counts in 256. A correct search can still end with a count that misses the target by
-up to 3 counts, because the chosen band can lie up to 0.8 of a step from the target and each end of the window
-adds one count. The calibration error is therefore set only when the chosen code's count misses the target by
-4 counts or more. A target outside every band lies more than 1.5 steps (4.8 counts) from the nearest centre and
-still reads at least 4.
-
-The logic bench must include targets placed so that a correct search ends 3 counts away from the target, at
-several clock phases, and must find the error clear there.
-
-## Monitor count
-
-The monitor counts divided-clock edges over 1024 reference cycles, which reads 1024 in lock with a quantization
-of one count. The count is 11 bits wide and is read through two registers.
-
-| Address | Register | Read |
+| Port | Direction | Meaning |
 |---|---|---|
-| 0x4 | MONITOR_LOW | bits 7 to 0 of the last complete count. Reading it copies bits 10 to 8 of the same count into a holding register |
-| 0x5 | MONITOR_HIGH | bits 10 to 8 from the holding register |
+| `ref_clk` | in | buffered reference |
+| `div_clk` | in | divided clock |
+| `rst_n` | in | reset, asserted asynchronously, released on each clock through its own synchronizer |
+| `early` | in | the detector's lock-window flag, synchronized inside |
+| `reg_addr[3:0]`, `reg_wdata[7:0]`, `reg_we` | in | register port, sampled on the rising edge of `ref_clk` |
+| `reg_rdata[7:0]` | out | read data, registered, valid one reference cycle after `reg_addr` |
+| `bias_en`, `osc_en` | out | bias and oscillator enables |
+| `mode`, `bank[2:0]` | out | band code, frequency rising with {mode, bank} |
+| `trim[3:0]` | out | pump trim of the band in use |
+| `preset` | out | holds vtune at the preset level (v_centre) |
+| `hold` | out | holds vtune through a reference dropout, from the divided-clock domain |
+| `lock` | out | lock detector |
 
-Read 0x4 first and then 0x5. Without the holding register a window that ends between the two reads can turn a
-healthy count of 1023 or 1024 into 1279 or 768. The logic bench must end a window between the two reads and check
-that the result is one count of the two.
+## Registers
+
+| Address | Register | Access | Fields |
+|---|---|---|---|
+| 0x0 | CTRL | read, write | bit 0 enable (1 at reset), bit 1 manual band, bit 2 start search (write 1, reads 0), bit 3 clear loss of lock (write 1, reads 0), bit 4 monitor enable (1 at reset) |
+| 0x1 | STATUS | read | bit 0 lock, bit 1 loss of lock (sticky), bit 2 calibration done, bit 3 calibration error, bit 4 monitor flag, bit 5 search busy |
+| 0x2 | BAND | read, write | bits 3 to 0 {mode, bank}: reads the band in use, writes the manual band |
+| 0x3 | TRIM | read | pump trim code in use |
+| 0x4 | MONITOR low | read | bits 7 to 0 of the last valid monitor count |
+| 0x5 | MONITOR high | read | bits 10 to 8 of that count, from a holding register |
+| 0x6 | TOLERANCE | read, write | monitor flag threshold in counts, 6 at reset |
+| 0x8 to 0xF | TRIM TABLE | read, write | two bands a byte, address 0x8 + k holding band 2k in bits 3 to 0 and band 2k + 1 in bits 7 to 4 |
+
+Read 0x4 first and then 0x5. The cycle in which `reg_addr` is 0x4 also copies bits 10 to 8 of the same count into
+the holding register, so a window that ends between the two reads cannot turn a count of 1023 or 1024 into 768 or
+1279. The trim output follows the table entry of the band in use one cycle after any change, so a table write
+takes effect at once.
+
+## From power-up to lock
+
+| Step | Length | Outputs |
+|---|---|---|
+| reset, or CTRL enable cleared | while it lasts | everything off, `preset` asserted, band 0000 |
+| bias enable | 64 reference cycles | `bias_en` |
+| oscillator enable | 16 cycles | `bias_en`, `osc_en` |
+| band search | 4 trials of 8 guard cycles and a 256-cycle count, a fifth for 0000 | `preset` asserted, trial codes |
+| trim load | 1 cycle | trim of the chosen band |
+| loop closed | until the next search | `preset` released, lock detector and monitor window restarted |
+
+With manual band set, the search is skipped and the band comes from BAND. At 100 MHz the search ends about
+11.4 µs after reset and the loop locks in another 1 to 2 µs.
+
+### Band search
+
+Each trial counts divided-clock edges over 256 reference cycles, which is 256 at the target. A band step is
+about 1.25%, or 3.2 counts, so the count is compared with 257.6, half a step above the target, and the integer rule
+is that a trial bit is kept when its count is 257 or less. The search therefore ends on the highest band whose
+count is at most 257, which is the band whose centre lies nearest the target.
+
+Every trial's count is kept. The chosen code was counted at the step that set its lowest one bit, so that count
+decides the calibration error, and code 0000 is counted a fifth time. A correct search can end up to 3 counts from
+the target, because the chosen band can lie up to 0.8 of a step away and each end of the window adds up to one
+count. The calibration error is therefore set when the chosen code's count misses 256 by 4 counts or more. A
+target outside every band lies more than 1.5 steps from the nearest centre and misses by at least 4.
+
+### Lock, loss of lock and relock
+
+In the closed loop, lock is declared after 64 consecutive reference cycles without `early`, and lost after 4
+consecutive cycles with it. A loss sets the sticky loss-of-lock bit, which a CTRL write with bit 3 set clears. A
+loss never starts a search by itself. The sequencer waits up to 2000 reference cycles for lock to return, then
+starts a search only if the monitor's last valid window is flagged, and otherwise waits again. A CTRL write with
+bit 2 set starts a search from the closed loop at any time.
+
+### Dropout watchdog
+
+A flip-flop toggles on every falling reference edge, and the divided-clock domain samples it through two
+flip-flops. `hold` is raised when two divided cycles pass without a change, and released two to three divided
+cycles after the references return. The toggle uses the falling edge because in lock the rising edges of both
+clocks coincide, so the divided clock then samples it half a period from its change. Note that the pump runs for
+the two divided cycles before `hold` rises, which moves vtune enough that lock can be lost after a 2 µs dropout
+even when the reference resumes on its old edge grid. The loop relocks in about 1 µs without a search.
+
+### Frequency monitor
+
+The monitor counts divided-clock edges over 1024 reference cycles and flags a count more than TOLERANCE away from
+1024. A 1% error reads at least 9 counts away (1013 to 1014 or 1034 to 1035) and a 0.25% error at most 3 counts
+away, so the default of 6 separates them at every phase. A window in which `hold` was raised is discarded and leaves the last count and flag in place,
+because a dropout adds about 200 counts. The window restarts when the loop closes, so its first valid count comes
+1024 cycles after that, well inside the 2000-cycle relock wait.
+
+## Clock-domain crossing
+
+Only these signals cross between the clocks:
+
+| Signal | From | To | Synchronizer |
+|---|---|---|---|
+| Gray count, 12 bits | `div_clk` | `ref_clk` | two flip-flops on every bit, then Gray to binary |
+| `hold` | `div_clk` | `ref_clk` (monitor) | two flip-flops |
+| reference toggle | falling `ref_clk` | `div_clk` (watchdog) | two flip-flops |
+| `early` | detector flip-flops | `ref_clk` | two flip-flops |
+| `rst_n` | pad | each clock | asserted at once, released through two flip-flops of that clock |
+
+The Gray counter is registered as Gray code, so exactly one bit changes on each divided edge and a sample taken
+while it changes reads the old or the new count. The reference domain samples it every cycle and takes the
+difference of the samples at the start and the end of each window, so the synchronizer's delay cancels and each
+count keeps a quantization of one. A synchronized copy of the divided clock itself would be sampled below its own
+rate and would count a few edges instead of 256.
+
+A timing flow must time the Gray bits, not ignore them. Declare `ref_clk` and `div_clk` asynchronous to each
+other, both at 8 ns, and constrain each path from the Gray register (`counter.gray`) to the first sampling stage
+(`sampler.sync.stage`) with a maximum delay of one 8 ns period, with clock latency ignored (`set_max_delay
+-ignore_clock_latency` in OpenSTA). That bounds the skew between the bits to less than one divided period, which
+is what keeps a sample to one count of error. A wholesale false path between the clocks would let the bits
+arrive in different cycles, and a sample could then read a count that never existed. The single-bit crossings
+(`hold`, the reference toggle and `early`) take the same 8 ns limit into their first stage. Recovery and removal
+are checked on the synchronized resets as on any other flip-flop.
+
+## Logic bench
+
+`make lint` runs Verilator's lint (`--lint-only -Wall`) and a generic Yosys synthesis through `read_slang`, and
+prints the cell count. `make logic` runs the sign-off bench `logic`, which runs `tb/logic_bench.py`: a reset test
+in plain Icarus SystemVerilog (`tb/fogel_reset_tb.sv`) and a self-checking cocotb bench on Icarus
+(`tb/logic_tb.py`) that closes the logic's loops around the plant in `model/plant.py`. The plant advances the
+filter, oscillator phase, divider and detector from event to event with the time-stepped model's classes, reads
+the logic's band, trim, preset, hold and enables after every clock edge, and returns the divided edges and the
+lock-window flag `early` (set when the two edges of a detector cycle are more than 0.5 ns apart, seen from both
+sides). The bench's plant is the synthetic ladder in `tests/cases/logic_plant.toml`: 16 bands from 2.87 to
+3.52 GHz, an S-shaped curve with 170 MHz/V at the preset level, and the loop filter near the model bench's tt
+figures. Icarus prints "sorry: constant selects in always_* processes" for a few `always_comb` blocks, which only
+widens their sensitivity.
+
+Each file in `tests/cases/logic/` is one case, run once for each of its start phases (the divided clock's first
+edge as a fraction of its period):
+
+| Kind | Cases | Checked |
+|---|---|---|
+| search | 97.5, 98.7, 99.3 (boundary), 100, 101.2 and 102.5 MHz | every trial's count within one of its band's ideal count, the band from the keep rule, the chosen band within 0.8 of a step of the target, calibration error clear, lock |
+| search, outside | 86 and 115 MHz | calibration error set from the chosen code's own count (0000 with its fifth count at 86 MHz), never locked |
+| monitor | +1%, -1%, +0.25%, -0.25%, four phases each, oscillator open loop | three windows each, every count within one of 1024 (1 + error), flagged at 1% and never at 0.25%, the MONITOR registers |
+| dropout | 2 µs at 100 MHz resuming half a period late, and at 101.2 MHz resuming on the old grid | `hold` raised, lock lost and back within 5 µs, no new search, no monitor flag, the sticky bit and its clearing |
+| step | +0.5% at 100 MHz | phase error under 20 ps again, lock, no new search, no monitor flag |
+| slip | bands 10 and 11 held manually at 100 MHz | the divided clock slips cycles and lock is never declared |
+| reset | reset in the third trial | outputs at their reset values at once, a new search, the same band and lock |
+| registers | every address after lock | reset values, STATUS, TRIM from the table, writes to TOLERANCE and the table, a search started from CTRL |
+| torn read | open loop 0.05% slow, counts alternating between 1023 and 1024 | a window end between the two reads that changes the high byte, and the read giving the count before it |
+
+The bench prints `failures` (failed checks over all runs), `monitor_missed` (1% runs with a window left unflagged),
+`monitor_false` (0.25% runs with any window flagged), `outside_flagged` (outside runs that end with the error
+set), `reset_unknowns` (unknown output bits in the reset test over 603 samples of 24 bits) and its CPU time. A case
+that cannot run counts as a failed check.
