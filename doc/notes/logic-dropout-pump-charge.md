@@ -1,7 +1,7 @@
 # Pump charge before hold in a reference dropout
 
 The logic bench's dropout case at 101.2 MHz resumes the reference on its old edge grid after 2 us, so a loop held
-perfectly would keep lock. It lost lock 0.6 us after the references returned and declared it again 0.96 us later,
+perfectly would keep lock. It lost lock 0.06 us after the references returned and declared it again 0.96 us later,
 with no new search. The first divided edge of the dropout sets DN, which stays set with no reference edge to reset
 it, and the watchdog raises `hold` only after two divided cycles without a reference edge. For those 20 to 30 ns
 the pump sinks its full current. In the plant the pump node falls to its 0.1 V headroom floor within about 2 ns,
