@@ -15,7 +15,7 @@ from scipy import optimize
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import divider, osc, pump  # noqa: E402
+from benches import divider, lock_times, osc, pump  # noqa: E402
 from model import loop as linear, measure, timestep, trim  # noqa: E402
 
 N = 32
@@ -300,6 +300,8 @@ def model_bench(header, netlist, folder, vdd):
         figure(f"trim_{label}", row["trim"])
         figure(f"kvco_{label}_mhz_v", row["kvco"] / 1e6)
         figure(f"icp_{label}_ua", row["icp"] * 1e6)
+
+    lock_times.lock_bench(header, netlist, folder, rows, centres, preset, measured)
 
     (folder / "model.json").write_text(json.dumps({"rows": rows, "centres": centres, "preset": preset,
                                                     "table": list(table)}, indent=1, default=float))

@@ -1,5 +1,6 @@
 # Loop plant around the control logic
 
+import json
 import math
 import tomllib
 from dataclasses import dataclass, field
@@ -146,7 +147,6 @@ class Plant:
         self.start_phase = start_phase
         self.open_frequency = None
         self._oscillators = {}
-        self._preset_frequency = {}
 
         # divider: oscillator cycles left to the next divided edge
         self.running = False
@@ -198,12 +198,9 @@ class Plant:
         if self.open_frequency is not None:
             return self.open_frequency
 
-        # while preset, each band runs at its own fixed frequency
+        # while preset, each band runs at its own frequency at the preset vtune
         if self._preset():
-            band = self.controls.band
-            if band not in self._preset_frequency:
-                self._preset_frequency[band] = float(self._oscillator().frequency(self.ladder.preset))
-            return self._preset_frequency[band]
+            return self.ladder.centres[self.controls.band]
         return float(self._oscillator().frequency(self.vtune))
 
     def _oscillator(self):
@@ -305,29 +302,54 @@ def _number(data, key, where):
 
 
 def read_plant(path):
-    """Ladder, loop parameters, pump and lock window from a plant file."""
+    """Ladder, loop parameters, pump and lock window from a plant file, TOML or JSON."""
     path = Path(path)
     if not path.is_file():
         raise PlantError(f"plant file {path} does not exist")
     try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as problem:
+        if path.suffix == ".json":
+            data = json.loads(path.read_text())
+        else:
+            data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, json.JSONDecodeError) as problem:
         raise PlantError(f"{path.name}: {problem}") from None
-    where = path.name
+    return plant_from(data, path.name)
 
+
+def plant_from(data, where):
+    """Ladder, loop parameters, pump and lock window from the tables of a plant file."""
+    if not isinstance(data, dict):
+        raise PlantError(f"{where} holds no tables")
     oscillator = _table(data, "oscillator", where)
     centres = [value * 1e9 for value in _table(oscillator, "centres_ghz", where)]
-    curve = _table(oscillator, "curve", where)
-    shared = (_table(curve, "vtune_v", where), [value * 1e9 for value in _table(curve, "f_ghz", where)])
+    shared = None
+    if "curve" in oscillator:
+        curve = oscillator["curve"]
+        shared = (_table(curve, "vtune_v", where), [value * 1e9 for value in _table(curve, "f_ghz", where)])
+    curves = {}
+    for band, curve in oscillator.get("curves", {}).items():
+        if not str(band).isdigit():
+            raise PlantError(f"{where}: curve for band {band!r}")
+        curves[int(band)] = (_table(curve, "vtune_v", where), [value * 1e9 for value in _table(curve, "f_ghz", where)])
+    if shared is None and not curves:
+        raise PlantError(f"{where} has no tuning curve")
     try:
-        ladder = Ladder(preset=_number(oscillator, "preset_v", where), centres=centres, shared=shared)
-    except ValueError as problem:
+        ladder = Ladder(preset=_number(oscillator, "preset_v", where), centres=centres, curves=curves, shared=shared)
+    except (TypeError, ValueError) as problem:
         raise PlantError(f"{where}: {problem}") from None
 
     loop = _table(data, "loop", where)
     values = {name: _number(loop, name, where) for name in ("r1", "c1", "c2", "r3", "c3", "cvt")}
-    pump = Pump(unit=_number(loop, "pump_unit", where), polarity=math.copysign(1.0, _number(loop, "kvco", where)))
-    params = LoopParameters(icp=pump.current(8), kvco=_number(loop, "kvco", where), n=int(_number(loop, "n", where)),
-                            **values)
-    window = _number(data.get("detector", {}), "window", where) if "detector" in data else LOCK_WINDOW
+    for name in ("rs", "cs"):
+        if name in loop:
+            values[name] = _number(loop, name, where)
+    kvco = _number(loop, "kvco", where)
+    if kvco == 0:
+        raise PlantError(f"{where}: kvco must not be zero")
+    pump = Pump(unit=_number(loop, "pump_unit", where), polarity=math.copysign(1.0, kvco))
+    try:
+        params = LoopParameters(icp=pump.current(8), kvco=kvco, n=int(_number(loop, "n", where)), **values)
+    except ValueError as problem:
+        raise PlantError(f"{where}: {problem}") from None
+    window = _number(data["detector"], "window", where) if "detector" in data else LOCK_WINDOW
     return ladder, params, pump, window

@@ -47,26 +47,30 @@ def reset_count(text):
     return int(found[0])
 
 
-def cocotb_bench(folder):
-    """Results of every case of the loop bench, from the cocotb run."""
+def run_cocotb(folder, testcase, environment):
+    """Build the bench top in Icarus and run one cocotb test of tb/logic_tb.py in folder."""
     from cocotb_tools.runner import get_runner
-
-    results = folder / "logic_results.json"
-    results.unlink(missing_ok=True)
-    runner = get_runner("icarus")
-    runner.build(sources=[*RTL, ROOT / "tb" / "fogel_logic_tb.sv"], hdl_toplevel="fogel_logic_tb",
-                 build_dir=folder / "sim_build", timescale=TIMESCALE, always=True)
-    environment = {"LOGIC_RESULTS": str(results)}
 
     # the runner hands its own path to the simulator's Python
     for place in (str(ROOT), str(ROOT / "tb")):
         if place not in sys.path:
             sys.path.insert(0, place)
+    runner = get_runner("icarus")
+    runner.build(sources=[*RTL, ROOT / "tb" / "fogel_logic_tb.sv"], hdl_toplevel="fogel_logic_tb",
+                 build_dir=folder / "sim_build", timescale=TIMESCALE, always=True)
+    runner.test(test_module="logic_tb", hdl_toplevel="fogel_logic_tb", testcase=testcase,
+                build_dir=folder / "sim_build", test_dir=folder, extra_env=environment, seed=1, timescale=TIMESCALE)
+
+
+def cocotb_bench(folder):
+    """Results of every case of the loop bench, from the cocotb run."""
+    results = folder / "logic_results.json"
+    results.unlink(missing_ok=True)
+    environment = {"LOGIC_RESULTS": str(results)}
     for name in ("LOGIC_CASES", "LOGIC_ONLY", "LOGIC_PLANT"):
         if name in os.environ:
             environment[name] = os.environ[name]
-    runner.test(test_module="logic_tb", hdl_toplevel="fogel_logic_tb", build_dir=folder / "sim_build",
-                test_dir=folder, extra_env=environment, seed=1, timescale=TIMESCALE)
+    run_cocotb(folder, "logic_bench", environment)
     if not results.is_file():
         raise RuntimeError("the cocotb run wrote no results")
     return json.loads(results.read_text())

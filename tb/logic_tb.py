@@ -403,3 +403,83 @@ async def run_cases(dut):
             say(f"case {name}: {checks.failures} failed of {len(checks.items)}")
 
     Path(os.environ.get("LOGIC_RESULTS", "logic_results.json")).write_text(json.dumps(results, indent=1))
+
+
+# cold lock and relock around a corner's measured plant
+
+class Quiet:
+    """True once the phase error has stayed under the threshold for a span after lock."""
+
+    def __init__(self, threshold, span):
+        self.threshold = threshold
+        self.span = span
+
+    def __call__(self, harness):
+        pairs = harness.plant.pairs
+        if not harness.state["lock"] or not pairs:
+            return False
+        now = pairs[-1][0]
+        for time, error in reversed(pairs):
+            if abs(error) >= self.threshold:
+                return False
+            if now - time >= self.span:
+                return True
+        return False
+
+
+def segment(pairs, start, stop):
+    return [(time, error) for time, error in pairs if start <= time < stop]
+
+
+@cocotb.test()
+async def model_lock(dut):
+    """Cold lock, then a 0.5% reference step, then a 2 us dropout, with the phase error's settling times."""
+    output = Path(os.environ["LOGIC_RESULTS"])
+    frequency = float(os.environ.get("LOGIC_REFERENCE", "100e6"))
+    threshold, quiet_span = 20e-12, 2e-6
+    dut.ref_strobe.value = 0
+    dut.div_strobe.value = 0
+    reference = Reference(frequency)
+    result = {"reference_hz": frequency}
+    try:
+        harness, _, _ = await start(dut, {}, 0.5, reference)
+        quiet = Quiet(threshold, quiet_span)
+
+        # cold lock from reset
+        say(f"cold lock at {frequency / 1e6:g} MHz")
+        await harness.run_cycles(SEARCH_CYCLES + 4000, until=quiet)
+        result["band"] = harness.state["band"]
+        result["searches_cold"] = harness.searches
+        end = harness.time
+        result["cold_lock_s"] = settle_time(segment(harness.plant.pairs, 0.0, end), threshold)
+        result["cold_run_s"] = end
+        say(f"  band {result['band']}, under 20 ps from {result['cold_lock_s'] * 1e6:.2f} us")
+
+        # reference step inside the band
+        step_at = end + 0.3e-6
+        reference.steps.append((step_at, frequency * 1.005))
+        await harness.run_until(step_at)
+        await harness.run_cycles(2000, until=lambda h: h.time > step_at + 0.1e-6 and quiet(h))
+        end = harness.time
+        result["relock_step_s"] = settle_time(segment(harness.plant.pairs, step_at, end), threshold, after=step_at) - step_at
+        result["step_run_s"] = end - step_at
+        say(f"  0.5% step: under 20 ps {result['relock_step_s'] * 1e6:.2f} us after it")
+
+        # dropout resuming half a period late
+        drop_at = end + 0.3e-6
+        length = 2e-6
+        reference.dropouts.append((drop_at, length, 0.5))
+        back = drop_at + length + 0.5 / reference.frequency_at(drop_at + length)
+        await harness.run_until(back)
+        await harness.run_cycles(3000, until=lambda h: h.time > back + 0.1e-6 and quiet(h))
+        end = harness.time
+        result["relock_dropout_s"] = settle_time(segment(harness.plant.pairs, back, end), threshold, after=back) - back
+        result["dropout_run_s"] = end - back
+        result["hold_raised"] = any(drop_at <= time <= back for time in harness.hold_times)
+        result["searches_after"] = harness.searches - result["searches_cold"]
+        say(f"  2 us dropout: under 20 ps {result['relock_dropout_s'] * 1e6:.2f} us after the references return, "
+            f"{result['searches_after']} new searches")
+    except plant_model.MissingCurve as missing:
+        say(f"  the loop closed on band {missing.band}, which has no tuning curve")
+        result["missing_band"] = missing.band
+    output.write_text(json.dumps(result, indent=1, default=float))

@@ -1,5 +1,6 @@
 # Loop plant tests
 
+import json
 import math
 from pathlib import Path
 
@@ -190,3 +191,24 @@ def test_stepping_back_fails():
     with pytest.raises(plant.PlantError, match="step back"):
         model.advance(model.time - 1e-9)
     assert math.isfinite(model.vtune)
+
+
+def test_preset_needs_no_curve_but_the_closed_loop_does(tmp_path):
+    data = {"oscillator": {"preset_v": 0.85, "centres_ghz": [c / 1e9 for c in CENTRES],
+                           "curves": {"8": {"vtune_v": VTUNE, "f_ghz": [f / 1e9 for f in STRAIGHT]}}},
+            "loop": {"pump_unit": 400e-6, "kvco": 170e6, "n": 32, **FILTER}}
+    path = tmp_path / "plant.json"
+    path.write_text(json.dumps(data))
+    ladder, params, pump, _ = plant.read_plant(path)
+    model = plant.Plant(ladder, params, pump)
+    edges, _ = run(model, 11, preset=True, cycles=20)
+    assert float(np.mean(np.diff(edges))) == pytest.approx(N / CENTRES[11], rel=1e-9)
+    with pytest.raises(plant.MissingCurve):
+        run(model, 11, preset=False, cycles=2)
+
+
+def test_plant_without_any_curve_fails():
+    data = {"oscillator": {"preset_v": 0.85, "centres_ghz": [c / 1e9 for c in CENTRES]},
+            "loop": {"pump_unit": 400e-6, "kvco": 170e6, "n": 32, **FILTER}}
+    with pytest.raises(plant.PlantError, match="no tuning curve"):
+        plant.plant_from(data, "corner")
