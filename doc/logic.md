@@ -154,3 +154,20 @@ The bench prints `failures` (failed checks over all runs), `monitor_missed` (1% 
 `monitor_false` (0.25% runs with any window flagged), `outside_flagged` (outside runs that end with the error
 set), `reset_unknowns` (unknown output bits in the reset test over 603 samples of 24 bits) and its CPU time. A case
 that cannot run counts as a failed check.
+
+## Cold lock and relock in the model bench
+
+The `model` bench runs the same logic and harness at every corner around a plant built from that corner's own
+measurements (`benches/lock_times.py`, test `model_lock` of `tb/logic_tb.py`): the 16 band frequencies at the
+measured preset level, the measured tuning curves, and the 100 MHz row's filter fit, vtune load, Kvco sign and
+pump current, with Icp = I0 (1 + code/16) scaled from the measured code. The search sees each band at its preset
+frequency. When the logic closes the loop on a band whose curve the bench has not measured, the plant stops and
+the bench measures that band's curve and runs again. The lock window is taken at its designed 0.5 ns and the
+pump's output headroom at 0.1 to 1.7 V, neither of which the bench measures.
+
+One run at 100 MHz starts from reset and waits until the phase error has stayed under 20 ps for 2 µs. It then
+steps the reference by +0.5%, waits again, and removes the reference for 2 µs, resuming half a period late. The
+bench prints `cold_lock_us` (reset release to the last error of 20 ps or more before the quiet spell),
+`relock_step_us` (from the step), `relock_dropout_us` (from the references' return), `relock_searches` (searches
+started after the first) and `lock_band`. A run whose error never settles prints its own length as the figure, a
+lower bound, and says so.
