@@ -109,9 +109,29 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def measured_curve(row):
-    """Tuning curve of the band in use, through the points that the model bench measured."""
-    return timestep.oscillator_curve(row["curve_vtune"], row["curve_f"])
+def measured_curve(row, offset=0.0):
+    """Tuning curve of the band in use, through the points that the model bench measured, moved by offset in Hz."""
+    return timestep.oscillator_curve(row["curve_vtune"], np.asarray(row["curve_f"], dtype=float) + offset)
+
+
+def probe_offset(waves, curve, start, stop):
+    """Frequency of the loop's own oscillator over a held window, its mean vtune, and its offset from curve.
+
+    The oscillator bench reads its curve from a vtune ramp in the first tens of nanoseconds after a
+    start, and the loop's oscillator has run for longer with its real vtune node, so the two differ
+    by a few tenths of a percent. The loop's model takes the curve moved onto this measured point.
+    """
+    window = (waves["time"] >= start) & (waves["time"] <= stop)
+    if np.count_nonzero(window) < 10:
+        raise BenchError(f"no samples between {start * 1e9:.1f} and {stop * 1e9:.1f} ns in the probe run")
+    frequency = measure.frequency(waves["time"][window], waves["clk_p"][window] - waves["clk_n"][window])
+    vtune = float(np.mean(waves["vtune"][window]))
+    return frequency, vtune, frequency - float(curve(vtune))
+
+
+def filter_nodes(waves, at):
+    """Pump node, C1, vtune and the servo's sense node at one instant."""
+    return [float(np.interp(at, waves["time"], waves[name])) for name in ("pump", "zero", "vtune", "sense")]
 
 
 def start_edges(divided_edges, period, settle, step):
@@ -129,12 +149,11 @@ def start_edges(divided_edges, period, settle, step):
     return start, first, start - HOLD_LEAD * period
 
 
-def run_length(row, error, settle_threshold=20e-12):
+def run_length(row, error, curve, nodes, settle_threshold=20e-12):
     """Transistor run after the start edge: the model's settling time and the cycles that judge lock."""
     params = linear.LoopParameters(**row["params"])
-    curve = measured_curve(row)
     period = 1 / row["fref"]
-    model = timestep.simulate(params, row["vtune"], error, duration=MAX_LOOP_TIME, curve=curve)
+    model = timestep.simulate(params, nodes[2], error, duration=MAX_LOOP_TIME, curve=curve, nodes=nodes)
     try:
         settled = timestep.settle_time(np.asarray(model.times), np.asarray(model.errors), settle_threshold)
     except ValueError:
@@ -161,17 +180,24 @@ def loop_bench(header, netlist, folder, vdd, rows):
     say(f"starting edge at {start * 1e9:.3f} ns, first reference edge at {first * 1e9:.3f} ns, "
         f"hold released at {release * 1e9:.3f} ns")
 
-    length, settled = run_length(row, PHASE_STEP)
+    # move the bench's curve onto the loop oscillator's own frequency, read while the pump holds
+    frequency, held_vtune, offset = probe_offset(waves, measured_curve(row), SETTLE_TIME / 2, probe_stop)
+    curve = measured_curve(row, offset)
+    say(f"loop oscillator at {frequency / 1e9:.5f} GHz with vtune held at {held_vtune:.4f} V, "
+        f"{100 * offset / frequency:+.3f}% from the oscillator bench's curve")
+    figure("probe_offset_pct", 100 * offset / frequency)
+
+    length, settled = run_length(row, PHASE_STEP, curve, filter_nodes(waves, probe_stop))
     say(f"model settles to 20 ps in {settled * 1e6:.3f} us, transistor run {length * 1e6:.3f} us after the start")
 
     say("running the closed loop on transistors")
     check_operating_point(run_ngspice(folder, "loop", loop_deck(header, netlist, vdd, row, first, release,
                                                                 start + length, "loop")))
     cpu = children_cpu() - before
-    analyse_loop(folder, vdd, row, start, cpu)
+    analyse_loop(folder, vdd, row, start, cpu, curve)
 
 
-def analyse_loop(folder, vdd, row, start, cpu):
+def analyse_loop(folder, vdd, row, start, cpu, curve):
     """Lock error, agreement with the model, power and duty cycle of a finished loop run."""
     period = 1 / row["fref"]
     waves = read_loop(folder, "loop")
@@ -184,10 +210,9 @@ def analyse_loop(folder, vdd, row, start, cpu):
     lock_error = measure.lock_error(errors, SETTLED_CYCLES)
 
     # start the model from the filter voltages and error that the transistors show at the starting edge
-    nodes = [float(np.interp(times[0], waves["time"], waves[name])) for name in ("pump", "zero", "vtune", "sense")]
+    nodes = filter_nodes(waves, times[0])
     vtune_start = nodes[2]
     params = linear.LoopParameters(**row["params"])
-    curve = measured_curve(row)
     model = timestep.simulate(params, vtune_start, float(errors[0]), duration=float(times[-1] - times[0]) + period,
                               curve=curve, nodes=nodes)
     model_times = np.asarray(model.times) + times[0]

@@ -146,3 +146,25 @@ def test_loop_operating_point_check(tmp_path):
             loop_bench.check_operating_point(path)
     with pytest.raises(OSError):
         loop_bench.check_operating_point(tmp_path / "missing.log")
+
+
+# check the loop oscillator's offset from the bench's curve, read while the pump holds
+def test_loop_probe_offset():
+    from benches import loop as loop_bench
+    from model import timestep
+    time = np.arange(0, 60e-9, 2e-12)
+    curve = timestep.oscillator_curve([0.4, 0.85, 1.3], [3.10e9, 3.19e9, 3.28e9])
+    for frequency, vtune in ((3.2030e9, 0.8305), (3.1800e9, 0.9000)):
+        waves = {"time": time, "clk_p": np.sin(2 * np.pi * frequency * time), "clk_n": -np.sin(2 * np.pi * frequency * time),
+                 "vtune": np.full(time.size, vtune)}
+        measured, held, offset = loop_bench.probe_offset(waves, curve, 20e-9, 60e-9)
+        print(f"{frequency / 1e9:.4f} GHz at {vtune} V: offset {offset / 1e6:.3f} MHz")
+        assert measured == pytest.approx(frequency, rel=1e-6)
+        assert held == pytest.approx(vtune)
+        assert offset == pytest.approx(frequency - float(curve(vtune)), abs=5e3)
+    moved = loop_bench.measured_curve({"curve_vtune": [0.4, 0.85, 1.3], "curve_f": [3.10e9, 3.19e9, 3.28e9]}, 4e6)
+    assert float(moved(0.85)) == pytest.approx(3.194e9)
+
+    # a window with no samples fails
+    with pytest.raises(pll.BenchError):
+        loop_bench.probe_offset(waves, curve, 70e-9, 80e-9)
