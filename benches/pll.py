@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import divider, lock_times, osc, pump  # noqa: E402
-from model import loop as linear, measure, timestep, trim  # noqa: E402
+from model import loop as linear, measure, search, timestep, trim  # noqa: E402
 
 N = 32
 REFERENCES = (97.5e6, 100e6, 102.5e6)
@@ -190,14 +190,8 @@ def fit_filter(data_in, data_out):
 # band search and lock point
 
 def search_band(centres, target):
-    """Binary search over the 4-bit code, each count compared with the target shifted by half a band step."""
-    step = float(np.median(np.diff(sorted(centres.values()))))
-    code = 0
-    for bit in (8, 4, 2, 1):
-        trial = code | bit
-        if centres[trial] <= target + step / 2:
-            code = trial
-    return code
+    """Band that the logic's search picks for a target frequency, from each band's frequency at the preset vtune."""
+    return search.search_code(centres.__getitem__, target / N, N)[0]
 
 
 def tuning_curve(entry):

@@ -558,22 +558,15 @@ def spur_dbc(amplitudes, kvco, fref):
 
 # band search and Kvco on the transistor oscillator
 
-BAND_STEP = 0.0125
 KVCO_GUESS = 170e6
 KVCO_SPAN = 0.1
 VTUNE_WINDOW = (0.4, 1.3)
 
 
-def search_band(frequency_of, target, step=BAND_STEP):
-    """Binary search of the band code, each trial compared with the target shifted by half a band step."""
-    code = 0
-    tried = {}
-    for bit in (8, 4, 2, 1):
-        trial = code | bit
-        tried[trial] = frequency_of(trial)
-        if tried[trial] <= target * (1 + step / 2):
-            code = trial
-    return code, tried
+def search_band(frequency_of, target):
+    """Band that the logic's search picks for a target frequency, and the frequency of every trial."""
+    from model import search
+    return search.search_code(frequency_of, target / N, N)
 
 
 def slope_pair(frequency_at, target, start_v, start_f, guess=KVCO_GUESS, span=KVCO_SPAN, window=VTUNE_WINDOW):

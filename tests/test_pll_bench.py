@@ -19,10 +19,15 @@ def test_search_picks_nearest_centre():
         assert pll.search_band(centres, centres[code] - 5e6) == code
 
 
-def test_search_rounds_at_half_step():
+def test_search_keeps_a_band_up_to_257_counts():
     centres = ladder()
-    assert pll.search_band(centres, centres[7] + 0.6 * 40e6) == 8
-    assert pll.search_band(centres, centres[7] + 0.4 * 40e6) == 7
+    target = 3.2e9
+
+    # band 8 reads 257 counts just below 1 + 2/256 of the target, 258 above it
+    centres[8] = target * (1 + 1.99 / 256)
+    assert pll.search_band(centres, target) == 8
+    centres[8] = target * (1 + 2.01 / 256)
+    assert pll.search_band(centres, target) == 7
 
 
 def test_search_clamps_outside_ladder():

@@ -135,16 +135,18 @@ def test_search_ends_on_the_nearest_band():
     centres = ladder()
     for code in range(16):
         for shift in (-12e6, 12e6):
-            found, tried = pump.search_band(centres.get, centres[code] + shift, step=40e6 / 3.2e9)
+            found, tried = pump.search_band(centres.get, centres[code] + shift)
             assert found == code
             assert len(tried) == 4
 
 
-def test_search_rounds_at_half_a_step():
+def test_search_follows_the_logic_count():
     centres = ladder()
-    step = 40e6 / 3.2e9
-    assert pump.search_band(centres.get, centres[7] + 0.6 * 40e6, step=step)[0] == 8
-    assert pump.search_band(centres.get, centres[7] + 0.4 * 40e6, step=step)[0] == 7
+    target = 3.2e9
+    centres[8] = target * (1 + 1.99 / 256)
+    assert pump.search_band(centres.get, target)[0] == 8
+    centres[8] = target * (1 + 2.01 / 256)
+    assert pump.search_band(centres.get, target)[0] == 7
 
 
 def test_lock_point_and_local_slope():
