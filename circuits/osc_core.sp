@@ -65,8 +65,8 @@ xctbn tb_n vss sky130_fd_pr__cap_mim_m3_1 w=26.92 l=26.92 $ same as xctbp
 * varactor bias, one level a core
 * The regulator sources 20 uA into each of vba and vbb. Refer each bias to its own centre tap,
 * so a step of the tap at start-up moves the bias with it.
-xroa vba ct_a vss sky130_fd_pr__res_high_po w=0.35 l=49 $ 0.9 V above the tap, puts v_centre mid-window
-xrob vbb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=49 $ same as xroa
+xroa vba ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ 0.81 V above the tap, puts v_centre mid-window with the switching cores
+xrob vbb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ same as xroa
 xcoa vba ct_a sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF, 0.4 MHz corner for the current's ripple, 0.4 us to settle
 xcob vbb ct_b sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF
 
