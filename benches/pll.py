@@ -81,18 +81,27 @@ def run_ngspice(folder, name, text):
 
 # pump and filter
 
+BIAS_BLOCK = """ven en 0 {vdd}
+xbias vdda 0 en 0 0 0 0 0 0 ib 0 bias"""
+
+
 def pump_filter_deck(header, netlist, title, code, preset, body):
-    """Pump and filter as the pll level joins them, with idle detector inputs and static controls."""
+    """Pump and filter as the pll level joins them, with idle detector inputs and static controls.
+
+    With preset asserted the pump's bias comes from the bias block, as in the pll level, because
+    the preset level carries a copy of that current and the block's current moves with the corner.
+    """
     controls = [f"vtrim{bit} trim{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}" for bit in range(4)]
     controls.append(f"vpreset preset 0 {{{'vdd' if preset else 0}}}")
     lines = "\n".join(controls)
+    bias = BIAS_BLOCK if preset else "ibias vdda ib 20u"
     return f"""* {title}
 .include {header}
 .include {netlist}
 
 * supply, bias and idle detector
 vsupply vdda 0 {{vdd}}
-ibias vdda ib 20u
+{bias}
 vup up 0 0
 vupb upb 0 {{vdd}}
 vdn dn 0 0

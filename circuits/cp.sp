@@ -180,12 +180,29 @@ xmdb7 gd_d db2 vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16
 xmdb8 gd_d db2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as mda8
 
 * preset out to v_centre
-* The divider is switched off outside preset to save 0.5 mW.
-xrpt vdda vc vss sky130_fd_pr__res_high_po w=1.41 l=12.67  $ 3.2 kohm, 0.47 vdda from 1.5 kohm with the bottom
-xrpb vc vf vss sky130_fd_pr__res_high_po w=1.41 l=10.98  $ 2.8 kohm
+* v_centre is the varactor bias (bias current through res_high_po) less the varactor's own
+* offset, which the kit moves by 0.11 V with the process. The level is therefore 0.3 vdda plus a
+* copy of the bias current through the divider's 2 kohm, both set so that it sits on v_centre at
+* tt, ss and ff. Everything is switched off outside preset to save 0.7 mW.
+xmpm pdn ibias vss vss sky130_fd_pr__nfet_01v8 l=1 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ copy of mbias, 20 uA
+xmps pd preset pdn vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drain-side switch, leaves the copy's Vgs alone
+xmpd pd pd vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 5 uA/um and L 1 as in the regulator's varactor-bias mirror
+xmpoff pd preset vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the mirror off outside preset
+xmpo vc pd vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=37.6 nf=4 ad=5.452 as=8.178 pd=38.76 ps=58.14  $ 9.4 x mpd, 188 uA sets the bias-current share
+xrpt1 vdda vc vss sky130_fd_pr__res_high_po w=0.35 l=19.6  $ 20 kohm unit, same width as the varactor bias resistors
+xrpt2 vdda vc vss sky130_fd_pr__res_high_po w=0.35 l=19.6  $ same unit
+xrpt3 vdda vc vss sky130_fd_pr__res_high_po w=0.35 l=19.6  $ same unit
+xrpb1 vc vf vss sky130_fd_pr__res_high_po w=0.35 l=19.6  $ same unit, 7 below 3 above give 0.3 vdda
+xrpb2 vc vf vss sky130_fd_pr__res_high_po w=0.35 l=19.6  $ same unit
+xrpb3 vc vf vss sky130_fd_pr__res_high_po w=0.35 l=19.6  $ same unit
+xrpb4 vc vf vss sky130_fd_pr__res_high_po w=0.35 l=19.6  $ same unit
+xrpb5 vc vf vss sky130_fd_pr__res_high_po w=0.35 l=19.6  $ same unit
+xrpb6 vc vf vss sky130_fd_pr__res_high_po w=0.35 l=19.6  $ same unit
+xrpb7 vc vf vss sky130_fd_pr__res_high_po w=0.35 l=19.6  $ same unit
 xmpf vf preset vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ foot, so the divider draws current only in preset
 xmprn out preset vc vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 200 ohm, small next to R1
 xmprp out presetb vc vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ about 200 ohm, small next to R1
+cw_vc vc vss 3f  $ wire 30 um across the resistor bank
 
 * add wire loads
 cw_out out vss 10f  $ wire 100 um
