@@ -146,3 +146,37 @@ def test_loop_operating_point_check(tmp_path):
             loop_bench.check_operating_point(path)
     with pytest.raises(OSError):
         loop_bench.check_operating_point(tmp_path / "missing.log")
+
+
+# check the preset run takes the pump's bias from the bias block
+def test_preset_deck_feeds_the_pump_from_the_bias_block():
+    preset = pll.pump_filter_deck("h.spice", "n.spice", "preset", 8, True, "")
+    idle = pll.pump_filter_deck("h.spice", "n.spice", "filter", 8, False, "")
+    bias_lines = [line.split() for line in preset.splitlines() if line.startswith("xbias ")]
+    assert len(bias_lines) == 1 and bias_lines[0][-1] == "bias"
+    ports = next(line.split()[2:] for line in (pll.ROOT / "circuits/bias.sp").read_text().splitlines()
+                 if line.startswith(".subckt bias "))
+    assert len(bias_lines[0]) == len(ports) + 2
+    assert bias_lines[0][1 + ports.index("ib_cp")] == "ib"
+    assert "ibias vdda ib 20u" not in preset
+    assert "ven en 0 {vdd}" in preset
+    assert "vpreset preset 0 {vdd}" in preset
+    assert "ibias vdda ib 20u" in idle
+    assert "xbias" not in idle
+    assert "vpreset preset 0 {0}" in idle
+
+
+def test_preset_level_read_from_the_log(tmp_path, monkeypatch):
+    def fake(text):
+        def run(folder, name, deck):
+            log = tmp_path / f"{name}.log"
+            log.write_text(text)
+            return log
+        return run
+
+    monkeypatch.setattr(pll, "run_ngspice", fake("Note: op\npreset_v = 9.475e-01\n"))
+    assert pll.measure_preset("h", "n", tmp_path, 8) == pytest.approx(0.9475)
+    for text in ("Note: op\n", "preset_v = garbled\n", "preset_v = 0.9\npreset_v = 0.8\n", "preset_v = 1.5\n"):
+        monkeypatch.setattr(pll, "run_ngspice", fake(text))
+        with pytest.raises(pll.BenchError):
+            pll.measure_preset("h", "n", tmp_path, 8)

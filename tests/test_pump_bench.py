@@ -230,3 +230,27 @@ def test_deck_measures_each_cycle_across_its_reference_edge():
     late = [line for line in text.splitlines() if line.startswith("+ ") and "{vdd}" in line]
     rise = float(late[measured[1][1]].split()[1].rstrip("n"))
     assert rise == pytest.approx(pump.START_NS + measured[1][1] * pump.PERIOD_NS + 0.1)
+
+
+# check the preset run feeds the pump from the bias block and reads one level
+def test_preset_run_uses_the_bias_block(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* netlist\n")
+    decks = []
+
+    def fake(text):
+        def run(folder, name, deck):
+            decks.append(deck)
+            return text
+        return run
+
+    monkeypatch.setattr(pump, "_run_log", fake("Note: op\npreset 0.8926\n"))
+    assert pump.preset_vtune(header, netlist, tmp_path / "run") == pytest.approx(0.8926)
+    lines = decks[0].splitlines()
+    assert any(line.startswith("xbias ") and line.split()[10] == "ib" for line in lines)
+    assert not any(line.startswith("ibias ") for line in lines)
+    for text in ("Note: op\n", "preset\n", "preset 0.9\npreset 0.8\n", "preset 1.7\n"):
+        monkeypatch.setattr(pump, "_run_log", fake(text))
+        with pytest.raises((RuntimeError, ValueError)):
+            pump.preset_vtune(header, netlist, tmp_path / "run")
