@@ -10,6 +10,8 @@ CORNERS = {
     "tt": ("tt", "nom", "nom", "typical", "typical", 1.8, 27),
     "ss": ("ss", "high", "high", "high", "high", 1.71, 125),
     "ff": ("ff", "low", "low", "low", "low", 1.89, -40),
+    "ss_cold": ("ss", "high", "high", "high", "high", 1.71, -40),
+    "ff_hot": ("ff", "low", "low", "low", "low", 1.71, 125),
 }
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
