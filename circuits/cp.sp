@@ -183,7 +183,7 @@ xmdb8 gd_d db2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 p
 * v_centre is the varactor bias (bias current through res_high_po) less the varactor's own
 * offset, which the kit moves by 0.11 V with the process. The level is therefore 0.3 vdda plus a
 * copy of the bias current through the divider's 2 kohm, both set so that it sits on v_centre at
-* tt, ss and ff. Everything is switched off outside preset to save 0.7 mW.
+* tt, ss and ff. Everything is switched off outside preset to save 0.6 mW.
 xmpm pdn ibias vss vss sky130_fd_pr__nfet_01v8 l=1 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ copy of mbias, 20 uA
 xmps pd preset pdn vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drain-side switch, leaves the copy's Vgs alone
 xmpd pd pd vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 5 uA/um and L 1 as in the regulator's varactor-bias mirror
