@@ -58,7 +58,7 @@ def operating_point(setup):
     lines = [line for line in text.splitlines() if not line.startswith(("tran ", "wrdata ", "let stress", "print stress"))]
     at = lines.index("set num_threads=1") + 1
     lines[at:at] = ["op"] + [f'echo "{name} = $&v(x1.{name})"' for name in LEVELS[:4]] + [
-        "let i_bias = -i(vprobe)", 'echo "i_bias = $&i_bias"']
+        "let i_bias = i(vprobe)", 'echo "i_bias = $&i_bias"']
     place = osc.run(setup.folder, "operating_point", "\n".join(lines) + "\n")
     return read_levels((place / "deck.log").read_text(errors="replace"))
 
