@@ -6,7 +6,7 @@ During the band search the pump's preset switch holds vtune at a level that shou
 
 ## Cause
 
-The varactor bias vba is the bias block's current (through the regulator's mirror) in 10 kohm and 49 kohm of res_high_po (w = 0.35 um), the first setting the centre tap and the second sitting between the tap and vba. v_centre lies below vba by the varactor's own offset. In the kit's model the varactor's capacitance depends only on its terminal voltage less two fitted levels (`cnwvc_vt1` and `cnwvc_vt2`), which the ss and ff corners move by +0.112 V and -0.112 V and which carry no temperature term. The levels below come from `benches/dev/preset_tracking.py CORNER` (band 8, bench deck, operating point at vtune 0.85 V, tuning curve from the bench's ramp):
+The varactor bias vba is the bias block's current (through the regulator's mirror) in 10 kohm and 49 kohm of res_high_po (w = 0.35 um), the first setting the centre tap and the second sitting between the tap and vba. v_centre lies below vba by the varactor's own offset. In the kit's model the varactor's capacitance depends only on its terminal voltage less two fitted levels (`cnwvc_vt1` and `cnwvc_vt2`), which the ss and ff corners move by +0.112 V and -0.112 V and which carry no temperature term. The levels below come from `benches/dev/preset_tracking.py CORNER` (band 8, bench deck, operating point at vtune 0.85 V, tuning curve from the bench's ramp). The old preset is the model bench's figure in that sign-off run:
 
 | Corner | Bias current | Centre tap | vba | v_centre | vba - v_centre | Old preset |
 |---|---|---|---|---|---|---|
@@ -14,9 +14,9 @@ The varactor bias vba is the bias block's current (through the regulator's mirro
 | ss, 125 C, 1.71 V | 21.16 uA | 0.249 V | 1.340 V | 0.949 V | 0.391 V | 0.806 V |
 | ff, -40 C, 1.89 V | 20.16 uA | 0.179 V | 0.998 V | 0.860 V | 0.138 V | 0.888 V |
 
-The varactor offset grows by about 0.13 V at ss and shrinks by about 0.12 V at ff, which is the model's shift plus a little from the tank's swing. vba moves the same way, by +0.19 V and -0.16 V, because res_high_po is 17% higher at ss (high resistor corner at 125 C) and 14% lower at ff. The two nearly cancel, so v_centre moves by only +55 mV and -32 mV. A divider of vdda moves by -5% at ss and +5% at ff, against v_centre.
+The varactor offset grows by about 0.13 V at ss and shrinks by about 0.12 V at ff, which is the model's shift plus a little from the tank's swing. vba moves the same way, by +0.19 V and -0.16 V, because a 49 um res_high_po resistor is 17% higher at ss (high resistor corner at 125 C) and 14% lower at ff. The two nearly cancel, so v_centre moves by only +56 mV and -33 mV. A divider of vdda moves by -5% at ss and +5% at ff, against v_centre.
 
-The bias current itself holds within 5% at these three corners only because their process and temperature pull against each other. It is a beta multiplier's current, which roughly triples from ss at -40 C to ff at 125 C.
+The bias current itself holds within 5% at these three corners only because their process and temperature pull against each other. It is a beta multiplier's current, which nearly triples from ss at -40 C to ff at 125 C.
 
 ## Fix
 
@@ -40,4 +40,4 @@ With the level on v_centre the search at ss picks bands 10, 12 and 15 for 97.5, 
 
 ## Crossing corners
 
-At ss at -40 C and at ff at 125 C, both at 1.71 V (headers from `make dev-headers`), the bias current is 12.68 uA and 35.53 uA, so vba is 0.771 V and 1.435 V. Band 8's tuning curve is then flat above 0.7 V in the first case and still rising at 1.3 V in the second, so the varactor's centre lies outside the vtune window and band 8 covers only 37 MHz and 65 MHz inside it. Taking v_centre as the middle of what the window holds (0.495 V and 1.132 V), the new level is 247 mV above it at ss at -40 C and 58 mV below it at ff at 125 C, against 309 mV above and 324 mV below for the old divider (0.804 V and 0.808 V). A preset level cannot fix these corners. The varactor bias would first have to stop following the beta multiplier's current over temperature while still following the varactor's process shift. That has not been done.
+At ss at -40 C and at ff at 125 C, both at 1.71 V (headers from `make dev-headers`), the bias current is 12.68 uA and 35.53 uA, so vba is 0.771 V and 1.435 V. Band 8's tuning curve is then flat above 0.7 V in the first case and still rising at 1.3 V in the second, so the varactor's centre lies outside the vtune window and band 8 covers only 37 MHz and 65 MHz inside it. Taking v_centre as the middle of what the window holds (0.495 V and 1.132 V), the new level is 247 mV above it at ss at -40 C and 58 mV below it at ff at 125 C, against 309 mV above and 324 mV below for the old divider (0.804 V and 0.808 V at an operating point of the old pump with the bias block). A preset level cannot fix these corners. The varactor bias would first have to stop following the beta multiplier's current over temperature while still following the varactor's process shift. That has not been done.
