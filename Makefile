@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/fogel.toml
 CORNERS := tt ss ff
 
-.PHONY: all loop test pytest signoff osc model pump pfd-window tables plots trim-table start-state dev-headers clean
+.PHONY: all loop test pytest signoff osc model pump pfd-window tables plots noise-plot trim-table start-state dev-headers clean
 
 all: test
 
@@ -43,6 +43,14 @@ plots: $(VENV)/ready
 	cp build/signoff/fogel.sim.osc/spec/osc/tt/osc_tuning.png doc/plots/
 	signoff sim $(CONFIG) loop --corner tt
 	cp build/signoff/fogel.sim.loop/spec/loop/tt/loop_lock.png doc/plots/loop_lock_tt.png
+
+# Phase noise by source at ss, from the model bench
+# The run's verdict is ignored because pending rows fail it; the copy fails when the bench wrote no plot.
+SS_RUN := build/signoff/fogel.sim.model/spec/model/ss
+
+noise-plot: $(VENV)/ready
+	-signoff sim $(CONFIG) model --corner ss
+	cp $(SS_RUN)/phase_noise.png doc/plots/phase_noise_ss.png
 
 # Generated files, from the header and netlist of a model bench run at tt
 # The run's own verdict is ignored here, because rows that are still pending fail it; each

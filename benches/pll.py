@@ -15,7 +15,7 @@ from scipy import optimize
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import divider, osc, pump  # noqa: E402
+from benches import divider, noise as noise_bench, osc, pump  # noqa: E402
 from model import loop as linear, measure, timestep, trim  # noqa: E402
 
 N = 32
@@ -303,6 +303,8 @@ def model_bench(header, netlist, folder, vdd):
 
     (folder / "model.json").write_text(json.dumps({"rows": rows, "centres": centres, "preset": preset,
                                                     "table": list(table)}, indent=1, default=float))
+
+    noise_bench.model_jitter(header, netlist, folder, vdd, rows, figure)
     return rows
 
 

@@ -252,3 +252,36 @@ def peaking_db(params):
     refined = optimize.minimize_scalar(lambda f: -_closed_loop_db(params, f), bounds=(grid[index - 1], grid[index + 1]),
                                        method="bounded", options={"xatol": grid[index] * 1e-9})
     return float(max(-refined.fun, values[index]))
+
+
+def branch_admittances(params, s):
+    """Admittances of the filter's branches at the pump node: R1-C1, C2, R3-C3 and the sense branch."""
+    s = np.asarray(s, dtype=complex)
+    c3 = params.c3_total
+    return {
+        "r1": s * params.c1 / (1 + s * params.r1 * params.c1),
+        "c2": s * params.c2,
+        "r3": s * c3 / (1 + s * params.r3 * c3),
+        "rs": s * params.cs / (1 + s * params.rs * params.cs),
+    }
+
+
+def resistor_to_vtune(params, s, name):
+    """Transfer to vtune from a noise voltage in series with filter resistor r1, r3 or rs, pump output open."""
+    s = np.asarray(s, dtype=complex)
+    branches = branch_admittances(params, s)
+    if name not in ("r1", "r3", "rs"):
+        raise ValueError(f"no filter resistor named {name!r}")
+    z = impedance(params, s)
+    h3 = vtune_transfer(params, s)
+
+    # a source in R1 or in the sense branch drives the pump node through Z; one in R3 sits past it
+    if name == "r3":
+        return (1 - branches["r3"] * z) * h3
+    return z * branches[name] * h3
+
+
+def vtune_to_output(params, s):
+    """Output phase in rad per volt of noise at vtune, inside the closed loop."""
+    s = np.asarray(s, dtype=complex)
+    return 2 * np.pi * abs(params.kvco) / s * error_transfer(params, s)
