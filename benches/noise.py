@@ -27,6 +27,12 @@ KICK_START = 10e-9
 SETTLE_CYCLES = 3.5
 ISF_HARMONICS = 3
 
+# Oscillator sources in the estimate: the four switching devices with their gate resistors, as
+# cyclostationary sources at 16 instants of the cycle; the coils, the bank and the varactor
+# networks as thermal noise across each core at the carrier; and the varactors' bias resistors
+# as noise that tunes the varactors directly. The regulator, R_G, the gate-bias filter and the
+# tap buffers are left out.
+
 # switching devices as (instance, drain, gate, source, gate resistor, coupling capacitor, ISF site, half-cycle shift)
 SWITCHING_DEVICES = (
     ("xm1a", "x1.ta_p", "x1.xcore.gap", "x1.xcore.sa", "xrgap", "xcga1", "tap_a", 0),
@@ -36,6 +42,12 @@ SWITCHING_DEVICES = (
 )
 GATE_NODES = ("x1.xcore.gap", "x1.xcore.gan", "x1.xcore.gbp", "x1.xcore.gbn")
 BIAS_INSTANTS = 16
+
+# varactor network of each core in osc_core: bias level, centre tap, varactor gates, tank nodes, instances
+VARACTOR_NETWORKS = (
+    ("a", "vba", "ct_a", "ga_p", "ga_n", "a_p", "a_n", ("xroa", "xcoa", "xrap", "xran", "xcap", "xcan", "xvap", "xvan")),
+    ("b", "vbb", "ct_b", "gb_p", "gb_n", "b_p", "b_n", ("xrob", "xcob", "xrbp", "xrbn", "xcbp", "xcbn", "xvbp", "xvbn")),
+)
 
 # pump and detector
 PUMP_NOISE_SWEEP = "dec 10 1k 1g"
@@ -385,24 +397,32 @@ def switching_noise(header, netlist, folder, isf, carrier, grid):
     return result
 
 
-def tank_noise(header, netlist, folder, band, centre_taps, carrier, vdd):
-    """Thermal noise current across each core's outer ends from the coils and the bank, at the carrier.
+def tank_noise(header, netlist, folder, band, centre_taps, vtune, carrier, vdd):
+    """Thermal noise current across each core's outer ends from the coils, the bank and the varactor networks.
 
     Each core is probed in a copy of its own, with the centre taps held at their running level,
     so that only one probe drives each copy.
     """
+    cells = subcircuits(Path(netlist).read_text(errors="replace"))
+    if "osc_core" not in cells:
+        raise BenchError("osc_core not found in the netlist")
     mode, bank = band >> 3, band & 7
-    lines = ["coils and bank, noise across each core", f".include {header}", f".include {netlist}", "",
-             f"vsupply vdda 0 {vdd:.4f}", f"vmode mode 0 {vdd * mode:.4f}"]
+    lines = ["coils, bank and varactors, noise across each core", f".include {header}", f".include {netlist}", "",
+             f"vsupply vdda 0 {vdd:.4f}", f"vmode mode 0 {vdd * mode:.4f}", f"vtune vtune 0 {vtune:.4f}"]
     lines += [f"vbank{k} bank{k} 0 {vdd * ((bank >> k) & 1):.4f}" for k in range(3)]
     for copy in ("a", "b"):
         lines += [
-            f"xcoila_{copy} a_p_{copy} a_n_{copy} ta_p_{copy} ta_n_{copy} cta_{copy} coil_a",
-            f"xcoilb_{copy} b_p_{copy} b_n_{copy} tb_p_{copy} tb_n_{copy} ctb_{copy} coil_b",
+            f"xcoila_{copy} a_p_{copy} a_n_{copy} ta_p_{copy} ta_n_{copy} ct_a_{copy} coil_a",
+            f"xcoilb_{copy} b_p_{copy} b_n_{copy} tb_p_{copy} tb_n_{copy} ct_b_{copy} coil_b",
             f"xbank_{copy} a_p_{copy} a_n_{copy} b_p_{copy} b_n_{copy} mode bank0 bank1 bank2 vdda 0 osc_bank",
-            f"vcta_{copy} cta_{copy} 0 {centre_taps[0]:.4f}",
-            f"vctb_{copy} ctb_{copy} 0 {centre_taps[1]:.4f}",
+            f"vcta_{copy} ct_a_{copy} 0 {centre_taps[0]:.4f}",
+            f"vctb_{copy} ct_b_{copy} 0 {centre_taps[1]:.4f}",
         ]
+        for core, bias, tap, gate_p, gate_n, tank_p, tank_n, instances in VARACTOR_NETWORKS:
+            nets = {name: f"{name}_{copy}" for name in (bias, tap, gate_p, gate_n, tank_p, tank_n)}
+            nets.update({"vtune": "vtune", "vss": "0", "#suffix": copy})
+            lines.append(f"ibias_{core}_{copy} vdda {bias}_{copy} 20u")
+            lines += [device_line(cells["osc_core"], name, nets) for name in instances]
     lines += ["ip_a a_n_a a_p_a dc 0 ac 1", "ip_b b_n_b b_p_b dc 0 ac 1", "",
               ".control", "set num_threads=1", "op",
               f"noise v(a_p_a, a_n_a) ip_a lin 3 {0.99 * carrier:.6g} {1.01 * carrier:.6g}",
@@ -439,11 +459,7 @@ def varactor_bias_noise(header, netlist, folder, centre_taps, vtune, grid):
         raise BenchError("the four varactors of osc_core were not found with their sizes")
     lines = ["varactor bias network of the oscillator", f".include {header}", f".include {netlist}", "",
              "vsupply vdda 0 {vdd}", f"vtune vtune 0 dc {vtune:.4f} ac 1"]
-    plan = (("a", "vba", "ct_a", "ga_p", "ga_n", "a_p", "a_n",
-             ("xroa", "xcoa", "xrap", "xran", "xcap", "xcan", "xvap", "xvan")),
-            ("b", "vbb", "ct_b", "gb_p", "gb_n", "b_p", "b_n",
-             ("xrob", "xcob", "xrbp", "xrbn", "xcbp", "xcbn", "xvbp", "xvbn")))
-    for (copy, bias, tap, gate_p, gate_n, tank_p, tank_n, instances), level in zip(plan, centre_taps):
+    for (copy, bias, tap, gate_p, gate_n, tank_p, tank_n, instances), level in zip(VARACTOR_NETWORKS, centre_taps):
         nets = {bias: bias, tap: tap, gate_p: gate_p, gate_n: gate_n, tank_p: tap, tank_n: tap, "vtune": "vtune",
                 "vss": "0", "#suffix": "n"}
         lines += [f"vtap_{copy} {tap} 0 {level:.4f}", f"ibias_{copy} vdda {bias} 20u"]
@@ -712,7 +728,7 @@ def stage_jitter(frequency, current_psd, output_psd, current, swing):
 
     The node's capacitance comes from its impedance at EDGE_CAPACITANCE_HZ, the time to reach
     mid-swing from C swing / 2 I, and the noise current integrated over that time gives
-    sigma_t^2 = S_i T / (2 I^2) (McNeill, Jitter in ring oscillators, section 3).
+    sigma_t^2 = S_i T / (2 I^2) (McNeill, Jitter in ring oscillators).
     """
     if not current > 0 or not swing > 0:
         raise ValueError("current and swing must be positive")
@@ -770,8 +786,8 @@ def jitter_estimate(header, netlist, folder, vdd, row):
 
     say("noise: switching devices at 16 instants of the cycle")
     devices = switching_noise(header, netlist, folder, isf, carrier, grid)
-    tank = tank_noise(header, netlist, folder, row["band"], isf["centre_taps"], carrier, vdd)
-    say(f"noise: coils and bank {np.sqrt(tank['a']) * 1e12:.2f} and {np.sqrt(tank['b']) * 1e12:.2f} pA/rtHz "
+    tank = tank_noise(header, netlist, folder, row["band"], isf["centre_taps"], row["vtune"], carrier, vdd)
+    say(f"noise: coils, bank and varactors {np.sqrt(tank['a']) * 1e12:.2f} and {np.sqrt(tank['b']) * 1e12:.2f} pA/rtHz "
         "across cores A and B")
     oscillator = oscillator_sources(isf, devices, tank, grid)
     varactors = varactor_bias_noise(header, netlist, folder, isf["centre_taps"], row["vtune"], grid)
@@ -855,6 +871,12 @@ def model_jitter(header, netlist, folder, vdd, rows, figure, reference=100e6):
     say(f"noise: free-running oscillator {at_1mhz:.1f} dBc/Hz at 1 MHz")
     plot(budget, Path(folder) / "phase_noise.png",
          f"Phase noise by source at {corner}, band {row['band']}, estimate from .noise and the ISF")
+
+    for name, psd in details["oscillator"].items():
+        say(f"noise: {name} free-running {float(noise.ssb_dbc(log_interp(1e6, budget.frequency, psd))):.1f} dBc/Hz "
+            "at 1 MHz")
+    for name in budget.output:
+        say(f"noise: {name} {budget.jitter(name) * 1e15:.1f} fs at the output")
 
     figure("jitter_ps", budget.jitter() * 1e12)
     for block, name in (("reference", "reference"), ("pump", "pump"), ("filter", "filter"), ("divider", "divider"),

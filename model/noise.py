@@ -77,7 +77,7 @@ def isf_phase_psd(frequency, sensitivity, white, slow=None):
     noise). The white part folds onto the carrier through the ISF's rms value and gives 1/f^2;
     the slow part is weighted by the mean of sensitivity times its amplitude and keeps its own
     slope, so flicker gives 1/f^3 (Hajimiri and Lee, A general theory of phase noise in
-    electrical oscillators, sections III and IV).
+    electrical oscillators).
     """
     frequency = _spectrum(frequency, "frequency")
     sensitivity = np.asarray(sensitivity, dtype=float)

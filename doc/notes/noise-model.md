@@ -1,0 +1,62 @@
+# Noise model and jitter estimate
+
+The random jitter that the `model` bench prints (`jitter_ps`) is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so every source is measured as a density from `.noise` at a fixed bias point, or as a sensitivity from a transient, and the model combines them. No noisy transient is run. The figure is the output's phase noise integrated from 10 kHz to 50 MHz, in ps rms at N times the reference.
+
+The estimate is made at the lock point of the 100 MHz reference: the band that the search picks there, its lock vtune, the trim code of the logic's table for that band, and the loop parameters that the bench fits at that point. Every measurement runs through the corner's model header and netlist, in the same bench run.
+
+## Sources and their transfers
+
+Each source is referred to the output phase through the loop's own transfer functions in `model/loop.py`, with H = G/(1 + G).
+
+| Block | Source | Measured as | Transfer to the output |
+|---|---|---|---|
+| reference buffer | the detector's input buffer (clkbuf_2) with the 50 ohm source | edge jitter of its two stages | N H |
+| PFD and pump | the detector's UP drivers (clkinv_1, clkinv_4) | edge jitter of the two stages | N H |
+| PFD and pump | the pump with UP and DN on, at the lock vtune | output noise current from `.noise`, weighted by the on-time per cycle | (2 pi / Icp) N H |
+| filter | R1 and R3 | 4kTR with the fitted values | the filter's own transfer to vtune, 2 pi Kvco / s, 1 - H |
+| divider | the converter, four TSPC stages and the detector's input buffer | edge jitter of each stage, added as powers | N H |
+| oscillator | switching devices, coils, bank and varactor networks | impulse sensitivity and `.noise` at 16 instants of the cycle | 1 - H |
+| oscillator | the varactors' bias resistors | noise at the varactor terminals from `.noise` | 2 pi Kvco / s, 1 - H |
+| output buffer | the output converter (cml2cmos) into the serializer's load | edge jitter of its three stages | none, it is outside the loop |
+
+The output buffer is driven from the oscillator's tap buffer, not from inside the loop, so its noise reaches the clock unshaped. The loop cannot correct it.
+
+## Oscillator
+
+The oscillator runs once at the lock vtune in the chosen band, with 40 charge kicks of 20 fC, eight cycles apart. Ten kicks go to each of four sites: across each core's outer ends (tank A, tank B) and from each core's first inner tap to its pair's source (tap A, tap B). The phase shift of each kick is read from core A's rising zero crossings, from two line fits of one common period, 3.5 cycles or more after the kick and before the next. The shift per charge at each site is fitted with a Fourier series up to the third harmonic. The tank sites use odd harmonics only, because a differential kick half a cycle later is the same kick reversed.
+
+The switching devices are biased at 16 instants of the last cycle before the kicks, each device as its own copy with its gate resistor and coupling capacitor and with its drain held through a noiseless coil. Each copy gives its drain's noise current density from `.noise`. The white part (at the carrier) folds onto the carrier through the product of the ISF and the noise at each instant, which gives the 1/f² region. The part above the white level at offset frequencies (flicker and the gate resistor's baseband noise) is weighted by the cycle's mean of the ISF times its amplitude, which gives the 1/f³ region. This is the formulation of Hajimiri and Lee in A general theory of phase noise in electrical oscillators. The second device of each core uses the ISF of the first half a cycle later.
+
+The coils, the bank in its band's state and both varactor networks are probed across each core's outer ends at the carrier with the centre taps held at their running level. That noise current is white and stationary and uses the tank site's ISF.
+
+The varactors' bias resistors (10 kohm at each varactor gate, and the core's bias resistor with its 8 pF filter) are run in a deck of their own with the tank nodes on their centre taps. Each varactor is given a share of Kvco in proportion to its size, the two varactors of a core add coherently for the part that the core's bias level carries, and the result is handled as noise at vtune.
+
+## Edge jitter of CMOS stages
+
+Each switching node of the reference, detector, divider and output paths is held at mid-supply through a noiseless 1 H coil, with the inputs of its stage at the levels that they have during the edge that the detector (rising) or the serializer uses, and loaded by its next stage. `.noise` gives the node's noise current density and impedance, and the operating point gives the driver's current I. The node's capacitance C comes from its impedance at 50 GHz. The node reaches mid-swing in T = C vdd / 2I, and the noise current integrated over that time gives an rms edge jitter of sqrt(S_i T / 2) / I (McNeill, Jitter in ring oscillators), with S_i read at 1/(2 pi T). The stages of a path add as powers. A path's edges at the reference rate are a white phase noise of 2 (2 pi f sigma)² / f.
+
+## Pump
+
+The pump's noise comes from `.noise` with UP and DN both on, its output held at the lock vtune through a 1 MH coil. In lock, both sides conduct for the detector's reset pulse each cycle, which a short transient of the detector and pump measures (`pump_on_ps`). A white source switched with a duty d keeps d of its density, and a slow one keeps d². The part of the density above its white level (from 50 MHz to 1 GHz) is treated as slow. The pump's off state is taken as silent.
+
+## What is left out
+
+- The bias block, whose noise reaches every block, and the detector's flip-flops (their clock-to-output paths). The buffers before and the drivers after them are included.
+- The CML stages: the oscillator's tap buffers and the CML divide-by-2. Their nodes are resistively loaded and switch in about 20 ps.
+- The regulator, R_G and the gate-bias filter of the oscillator, and the correlation between the cores through the regulator.
+- Flicker noise of the edge paths, which the integrating-node estimate does not carry.
+- The reference source itself, which is ideal apart from its 50 ohm resistance.
+- The pump's noise in its off state, and the detector's reset path, which is common to UP and DN.
+
+## Bench figures
+
+| Figure | Meaning |
+|---|---|
+| `jitter_ps` | total rms jitter, 10 kHz to 50 MHz, at the 100 MHz lock point |
+| `jitter_reference_ps`, `jitter_pump_ps`, `jitter_filter_ps`, `jitter_divider_ps`, `jitter_osc_ps`, `jitter_output_ps` | each block's share, as in the table above |
+| `osc_pn_1mhz_dbc` | the free-running oscillator's phase noise at 1 MHz, L(f) |
+| `pump_on_ps` | time per cycle in which UP and DN are both on in lock |
+| `noise_cpu_s` | CPU time of the noise measurements |
+| `model_cpu_s` | CPU time of every simulation that the bench had run by then |
+
+The plot `phase_noise.png` in the bench's folder shows L(f) at the output by block. `make noise-plot` runs the bench at ss and copies it to `doc/plots/phase_noise_ss.png`.
