@@ -814,8 +814,12 @@ def jitter_estimate(header, netlist, folder, vdd, row):
         noise.Source("divider", "reference", np.full(grid.size, noise.edge_phase_psd(edges["divider"], params.fref)), "divider"),
         noise.Source("output buffer", "output", np.full(grid.size, noise.edge_phase_psd(edges["output"], carrier)), "output"),
     ]
-    for name in ("r1", "r3", "rs"):
+    for name in ("r1", "r3"):
         sources.append(noise.Source(f"filter {name}", name, np.full(grid.size, noise.thermal_voltage_psd(getattr(params, name), kelvin)), "filter"))
+
+    # The servo's sense branch is the pump's own and loads the pump node whether the pump is on or not.
+    sense = np.full(grid.size, noise.thermal_voltage_psd(params.rs, kelvin))
+    sources.append(noise.Source("pump sense branch", "rs", sense, "pump"))
     for name, psd in oscillator.items():
         sources.append(noise.Source(name, "oscillator", psd, "oscillator"))
     sources.append(noise.Source("osc_varactor_bias", "vtune", varactors, "oscillator"))
