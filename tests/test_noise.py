@@ -258,3 +258,14 @@ def test_opened_cell_exposes_internal_nets():
     assert line == "x3_k out mid vdda vdda pfet w=2"
     with pytest.raises(bench.BenchError):
         bench.device_line(cells["inv2"], "x3", {"y": "out", "#suffix": "k"})
+
+
+def test_kick_pulses_carry_their_charge_into_the_first_node():
+    plan = bench.kick_plan(312.5e-12, per_site=1)
+    lines = bench.kick_lines(plan, charge=20e-15, width=10e-12)
+    words = lines[0].split()
+    assert words[1:3] == ["x1.a_n", "x1.a_p"]
+    points = [float(value) for value in " ".join(words[3:]).strip("pwl()").split()]
+    times, currents = points[0::2], points[1::2]
+    assert np.trapezoid(currents, times) == pytest.approx(20e-15, rel=1e-6)
+    assert [site for site, _ in plan] == list(bench.KICK_SITES)
