@@ -768,11 +768,24 @@ def temperature():
         raise BenchError("SIGNOFF_TEMP is unset or not a number") from None
 
 
+def zero_branch_first(params):
+    """Loop parameters with R1-C1 as the series branch of larger capacitance.
+
+    The filter fit sees two series RC branches on the pump node, R1-C1 and the servo's sense
+    branch, and the impedance does not tell them apart, so a fit can return them swapped.
+    """
+    if params.cs <= params.c1:
+        return params
+    values = dict(params.__dict__)
+    values.update(r1=params.rs, c1=params.cs, rs=params.r1, cs=params.c1)
+    return linear.LoopParameters(**values)
+
+
 def jitter_estimate(header, netlist, folder, vdd, row):
     """Phase noise of every source at one lock point, referred to the output and integrated."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    params = linear.LoopParameters(**row["params"])
+    params = zero_branch_first(linear.LoopParameters(**row["params"]))
     carrier = params.n * params.fref
     grid = noise.offset_grid()
     kelvin = temperature()
@@ -816,10 +829,6 @@ def jitter_estimate(header, netlist, folder, vdd, row):
     ]
     for name in ("r1", "r3"):
         sources.append(noise.Source(f"filter {name}", name, np.full(grid.size, noise.thermal_voltage_psd(getattr(params, name), kelvin)), "filter"))
-
-    # The servo's sense branch is the pump's own and loads the pump node whether the pump is on or not.
-    sense = np.full(grid.size, noise.thermal_voltage_psd(params.rs, kelvin))
-    sources.append(noise.Source("pump sense branch", "rs", sense, "pump"))
     for name, psd in oscillator.items():
         sources.append(noise.Source(name, "oscillator", psd, "oscillator"))
     sources.append(noise.Source("osc_varactor_bias", "vtune", varactors, "oscillator"))

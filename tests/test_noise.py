@@ -269,3 +269,13 @@ def test_kick_pulses_carry_their_charge_into_the_first_node():
     times, currents = points[0::2], points[1::2]
     assert np.trapezoid(currents, times) == pytest.approx(20e-15, rel=1e-6)
     assert [site for site, _ in plan] == list(bench.KICK_SITES)
+
+
+def test_swapped_filter_fit_is_put_back_with_r1_on_the_large_capacitor():
+    fitted = loop.LoopParameters(icp=400e-6, kvco=200e6, r1=35e3, c1=2e-12, c2=1.5e-12, r3=1e3, c3=0.2e-12,
+                                 rs=6.2e3, cs=56e-12)
+    fixed = bench.zero_branch_first(fitted)
+    assert (fixed.r1, fixed.c1, fixed.rs, fixed.cs) == (6.2e3, 56e-12, 35e3, 2e-12)
+    s = loop.laplace(np.array([1e5, 1e7]))
+    assert np.allclose(loop.impedance(fixed, s), loop.impedance(fitted, s), rtol=1e-12)
+    assert bench.zero_branch_first(fixed) is fixed

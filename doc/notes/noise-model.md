@@ -13,7 +13,6 @@ Each source is referred to the output phase through the loop's own transfer func
 | reference buffer | the detector's input buffer (clkbuf_2) with the 50 ohm source | edge jitter of its two stages | N H |
 | PFD and pump | the detector's UP drivers (clkinv_1, clkinv_4) | edge jitter of the two stages | N H |
 | PFD and pump | the pump with UP and DN on, at the lock vtune | output noise current from `.noise`, weighted by the on-time per cycle | (2 pi / Icp) N H |
-| PFD and pump | the servo's sense resistor on the pump node | 4kTR with the value fitted with the filter | the filter's transfer to vtune, 2 pi Kvco / s, 1 - H |
 | filter | R1 and R3 | 4kTR with the fitted values | the filter's own transfer to vtune, 2 pi Kvco / s, 1 - H |
 | divider | the converter, four TSPC stages and the detector's input buffer | edge jitter of each stage, added as powers | N H |
 | oscillator | switching devices, coils, bank and varactor networks | impulse sensitivity and `.noise` at 16 instants of the cycle | 1 - H |
@@ -38,7 +37,9 @@ Each switching node of the reference, detector, divider and output paths is held
 
 ## Pump
 
-The pump's noise comes from `.noise` with UP and DN both on, its output held at the lock vtune through a 1 MH coil. In lock, both sides conduct for the detector's reset pulse each cycle, which a short transient of the detector and pump measures (`pump_on_ps`). A white source switched with a duty d keeps d of its density, and a slow one keeps d². The part of the density above its white level (from 50 MHz to 1 GHz) is treated as slow. The pump's off state is taken as silent, except for the sense branch through which the servo watches the pump node. That branch stays connected, so its resistor's thermal noise is counted at all times, through its own path to vtune, and its share in the on-state density is counted a second time, which is negligible at a duty of a few percent.
+The pump's noise comes from `.noise` with UP and DN both on, its output held at the lock vtune through a 1 MH coil. In lock, both sides conduct for the detector's reset pulse each cycle, which a short transient of the detector and pump measures (`pump_on_ps`). A white source switched with a duty d keeps d of its density, and a slow one keeps d². The part of the density above its white level (from 50 MHz to 1 GHz) is treated as slow. The pump's off state is taken as silent. The servo's sense branch (about 200 kohm into 2 pF) stays on the pump node all the time, but its noise is counted only inside the on-state density. Above its 400 kHz corner its current noise into the pump node is about 0.3 pA/rtHz, about 1% of the on-state pump's weighted power.
+
+The filter fit sees R1-C1 and the sense branch as two series RC branches on the pump node, which the impedance alone does not tell apart, and at tt it returns them swapped. The estimate takes the branch with the larger capacitance as R1-C1 before it counts R1's noise.
 
 ## What is left out
 
