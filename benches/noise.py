@@ -626,13 +626,13 @@ def edge_stages():
             for stage in stages[-2:]:
                 stage.source = source
 
-    # detector drivers into the pump's UP switch
+    # detector drivers into the pump's switches; the DN drivers copy the UP drivers, so one copy counts twice
     inverter_ports = dict(buffer_ports, a="{tag}_a", y="{tag}_y")
-    stages.append(Stage("detector", "UP driver, first inverter", "sky130_fd_sc_hd__clkinv_1", inverter_ports, "y",
-                        levels={"a": "vdda"},
-                        loads=["{tag}_y 0 0 vdda vdda {tag}_next sky130_fd_sc_hd__clkinv_4"]))
-    stages.append(Stage("detector", "UP driver, second inverter", "sky130_fd_sc_hd__clkinv_4", inverter_ports, "y",
-                        levels={"a": "0"},
+    stages.append(Stage("detector", "UP and DN drivers, first inverter", "sky130_fd_sc_hd__clkinv_1",
+                        inverter_ports, "y", levels={"a": "vdda"},
+                        loads=["{tag}_y 0 0 vdda vdda {tag}_next sky130_fd_sc_hd__clkinv_4"], count=2))
+    stages.append(Stage("detector", "UP and DN drivers, second inverter", "sky130_fd_sc_hd__clkinv_4",
+                        inverter_ports, "y", levels={"a": "0"}, count=2,
                         loads=["{tag}_y 0 0 vdda vdda {tag}_late sky130_fd_sc_hd__dlygate4sd3_1",
                                "{tag}_y vdda 0 0 vdda vdda {tag}_q sky130_fd_sc_hd__dfxtp_1"]))
 

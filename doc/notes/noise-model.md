@@ -11,7 +11,7 @@ Each source is referred to the output phase through the loop's own transfer func
 | Block | Source | Measured as | Transfer to the output |
 |---|---|---|---|
 | reference buffer | the detector's input buffer (clkbuf_2) with the 50 ohm source | edge jitter of its two stages | N H |
-| PFD and pump | the detector's UP drivers (clkinv_1, clkinv_4) | edge jitter of the two stages | N H |
+| PFD and pump | the detector's UP and DN drivers (clkinv_1, clkinv_4) | edge jitter of the two stages, once for each side | N H |
 | PFD and pump | the pump with UP and DN on, at the lock vtune | output noise current from `.noise`, weighted by the on-time per cycle | (2 pi / Icp) N H |
 | filter | R1 and R3 | 4kTR with the fitted values | the filter's own transfer to vtune, 2 pi Kvco / s, 1 - H |
 | divider | the converter, four TSPC stages and the detector's input buffer | edge jitter of each stage, added as powers | N H |
