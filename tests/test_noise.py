@@ -279,3 +279,29 @@ def test_swapped_filter_fit_is_put_back_with_r1_on_the_large_capacitor():
     s = loop.laplace(np.array([1e5, 1e7]))
     assert np.allclose(loop.impedance(fixed, s), loop.impedance(fitted, s), rtol=1e-12)
     assert bench.zero_branch_first(fixed) is fixed
+
+
+def fake_ngspice(log_text, code=0):
+    """Stand-in for ngspice that writes log_text to the run's log."""
+    def fake(command, cwd, env, stdout, stderr):
+        stdout.write(log_text)
+
+        class Done:
+            returncode = code
+        return Done()
+    return fake
+
+
+def test_runner_fails_on_an_aborted_analysis(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench.subprocess, "run", fake_ngspice(
+        "Warning: Noise input source vtune has no AC value\nnoise simulation(s) aborted\n"))
+    with pytest.raises(bench.BenchError):
+        bench.run(tmp_path, "deck", "* deck\n.end\n")
+
+
+def test_runner_fails_on_exit_code_and_passes_a_clean_log(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench.subprocess, "run", fake_ngspice("Note: Dynamic gmin stepping completed\n", 1))
+    with pytest.raises(bench.BenchError):
+        bench.run(tmp_path, "deck", "* deck\n.end\n")
+    monkeypatch.setattr(bench.subprocess, "run", fake_ngspice("Note: Dynamic gmin stepping completed\n"))
+    assert bench.run(tmp_path, "deck", "* deck\n.end\n") == tmp_path / "deck"
