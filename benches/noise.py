@@ -846,7 +846,7 @@ def plot(budget, path, title):
     figure, axes = plt.subplots(figsize=(7, 4.8))
     for index, (block, names) in enumerate(budget.blocks.items()):
         psd = np.sum([budget.output[name] for name in names], axis=0)
-        axes.semilogx(budget.frequency, noise.ssb_dbc(psd), label=f"{block}, {budget.jitter(block) * 1e15:.0f} fs",
+        axes.semilogx(budget.frequency, noise.ssb_dbc(psd), label=f"{block}, {budget.jitter(block=block) * 1e15:.0f} fs",
                       color=f"C{index}")
     axes.semilogx(budget.frequency, noise.ssb_dbc(budget.total), "k", linewidth=2,
                   label=f"total, {budget.jitter() * 1e15:.0f} fs")
@@ -889,12 +889,12 @@ def model_jitter(header, netlist, folder, vdd, rows, figure, reference=100e6):
         say(f"noise: {name} free-running {float(noise.ssb_dbc(log_interp(1e6, budget.frequency, psd))):.1f} dBc/Hz "
             "at 1 MHz")
     for name in budget.output:
-        say(f"noise: {name} {budget.jitter(name) * 1e15:.1f} fs at the output")
+        say(f"noise: {name} {budget.jitter(source=name) * 1e15:.1f} fs at the output")
 
     figure("jitter_ps", budget.jitter() * 1e12)
     for block, name in (("reference", "reference"), ("pump", "pump"), ("filter", "filter"), ("divider", "divider"),
                         ("oscillator", "osc"), ("output", "output")):
-        figure(f"jitter_{name}_ps", budget.jitter(block) * 1e12)
+        figure(f"jitter_{name}_ps", budget.jitter(block=block) * 1e12)
     figure("osc_pn_1mhz_dbc", at_1mhz)
     figure("pump_on_ps", details["duty"] / row["fref"] * 1e12)
     figure("noise_cpu_s", children_cpu() - start)

@@ -154,16 +154,16 @@ class Budget:
     def total(self):
         return np.sum(list(self.output.values()), axis=0)
 
-    def jitter(self, name=None, band=JITTER_BAND):
-        """rms jitter in s of one source, one block (by its name) or the total."""
-        if name is None:
-            psd = self.total
-        elif name in self.output:
-            psd = self.output[name]
-        elif name in self.blocks:
-            psd = np.sum([self.output[source] for source in self.blocks[name]], axis=0)
+    def jitter(self, source=None, block=None, band=JITTER_BAND):
+        """rms jitter in s of one source, of one block's sources, or of all of them."""
+        if source is not None and block is not None:
+            raise ValueError("give a source or a block, not both")
+        if source is not None:
+            psd = self.output[source]
+        elif block is not None:
+            psd = np.sum([self.output[name] for name in self.blocks[block]], axis=0)
         else:
-            raise KeyError(name)
+            psd = self.total
         return rms_jitter(self.frequency, psd, self.carrier, band)
 
 

@@ -46,7 +46,7 @@ def test_doubled_source_raises_jitter_by_root_two():
     psd = 1e-10 / grid ** 2 + 1e-16
     one = noise.output_budget(PARAMS, grid, [noise.Source("osc", "oscillator", psd)], CARRIER)
     two = noise.output_budget(PARAMS, grid, [noise.Source("osc", "oscillator", 2 * psd)], CARRIER)
-    assert two.jitter("osc") / one.jitter("osc") == pytest.approx(math.sqrt(2), rel=1e-6)
+    assert two.jitter(source="osc") / one.jitter(source="osc") == pytest.approx(math.sqrt(2), rel=1e-6)
 
 
 def test_budget_adds_sources_as_powers():
@@ -54,9 +54,20 @@ def test_budget_adds_sources_as_powers():
     sources = [noise.Source("a", "output", np.full(grid.size, 1e-16), "x"),
                noise.Source("b", "output", np.full(grid.size, 3e-16), "x")]
     budget = noise.output_budget(PARAMS, grid, sources, CARRIER)
-    assert budget.jitter() == pytest.approx(math.hypot(budget.jitter("a"), budget.jitter("b")), rel=1e-6)
-    assert budget.jitter("x") == pytest.approx(budget.jitter(), rel=1e-9)
-    assert budget.jitter("b") / budget.jitter("a") == pytest.approx(math.sqrt(3), rel=1e-6)
+    a, b = budget.jitter(source="a"), budget.jitter(source="b")
+    assert budget.jitter() == pytest.approx(math.hypot(a, b), rel=1e-6)
+    assert budget.jitter(block="x") == pytest.approx(budget.jitter(), rel=1e-9)
+    assert b / a == pytest.approx(math.sqrt(3), rel=1e-6)
+
+
+def test_block_sharing_a_source_name_takes_all_its_sources():
+    grid = noise.offset_grid()
+    sources = [noise.Source("pump", "output", np.full(grid.size, 1e-16), "pump"),
+               noise.Source("detector", "output", np.full(grid.size, 1e-16), "pump")]
+    budget = noise.output_budget(PARAMS, grid, sources, CARRIER)
+    assert budget.jitter(block="pump") == pytest.approx(math.sqrt(2) * budget.jitter(source="pump"), rel=1e-6)
+    with pytest.raises(ValueError):
+        budget.jitter(source="pump", block="pump")
 
 
 # transfers through the loop
