@@ -46,6 +46,8 @@ The filter fit sees R1-C1 and the sense branch as two series RC branches on the 
 - The bias block, whose noise reaches every block, and the detector's flip-flops (their clock-to-output paths). The buffers before and the drivers after them are included.
 - The CML stages: the oscillator's tap buffers and the CML divide-by-2. Their nodes are resistively loaded and switch in about 20 ps.
 - The regulator, R_G and the gate-bias filter of the oscillator, and the correlation between the cores through the regulator.
+- The swing's effect on the bank switches and the varactors, which are probed at the centre taps' DC level only.
+- The other two references. The estimate is made at the 100 MHz lock point alone, although the loop's bandwidth is least at 97.5 MHz at ss.
 - Flicker noise of the edge paths, which the integrating-node estimate does not carry.
 - The reference source itself, which is ideal apart from its 50 ohm resistance.
 - The pump's noise in its off state, and the detector's reset path, which is common to UP and DN.
