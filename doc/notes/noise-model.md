@@ -64,3 +64,29 @@ The filter fit sees R1-C1 and the sense branch as two series RC branches on the 
 | `model_cpu_s` | CPU time of every simulation that the bench had run by then |
 
 The plot `phase_noise.png` in the bench's folder shows L(f) at the output by block. `make noise-plot` runs the bench at ss and copies it to `doc/plots/phase_noise_ss.png`.
+
+## Results
+
+These come from `signoff sim signoff/fogel.toml model --corner tt` (and `ss`, `ff`), run one at a time on the schematics. The jitter rows are judged at ss, where the estimate is 0.31 ps against the specification's 1.5 ps and the stretch goal's 1.2 ps.
+
+| Share of the jitter (fs rms) | tt | ss | ff |
+|---|---|---|---|
+| reference buffer | 14 | 20 | 9 |
+| PFD and pump | 200 | 224 | 150 |
+| filter | 94 | 93 | 75 |
+| divider | 59 | 60 | 83 |
+| oscillator | 128 | 181 | 108 |
+| output buffer | 12 | 16 | 10 |
+| total (`jitter_ps`) | 263 | 310 | 217 |
+
+| Other figure | tt | ss | ff |
+|---|---|---|---|
+| band, lock vtune (V) | 9, 0.851 | 13, 0.806 | 3, 0.972 |
+| free-running oscillator at 1 MHz (dBc/Hz) | -113.6 | -112.9 | -115.0 |
+| on-time of UP and DN in lock (ps) | 274 | 373 | 207 |
+| CPU time of the noise measurements (s) | 115 | 134 | 151 |
+| CPU time of the whole model bench (s) | 682 | 653 | 736 |
+
+The pump dominates at every corner, through its flicker noise below about 300 kHz. The oscillator's share is split about evenly between the switching devices and the tank's losses. The CPU times were taken while other jobs shared the machine. Before the noise measurements were added the bench took 470 CPU seconds at tt.
+
+![Phase noise by source at ss](../plots/phase_noise_ss.png)
