@@ -67,7 +67,7 @@ The plot `phase_noise.png` in the bench's folder shows L(f) at the output by blo
 
 ## Results
 
-These come from `signoff sim signoff/fogel.toml model --corner tt` (and `ss`, `ff`), run one at a time on the schematics. The jitter rows are judged at ss, where the estimate is 0.31 ps against the specification's 1.5 ps and the stretch goal's 1.2 ps.
+These come from `signoff sim signoff/fogel.toml model --corner tt` (and `ss`, `ff`), run one at a time on the schematics, before main's cold-lock code was merged in. The jitter rows are judged at ss, where the estimate is 0.31 ps against the specification's 1.5 ps and the stretch goal's 1.2 ps.
 
 | Share of the jitter (fs rms) | tt | ss | ff |
 |---|---|---|---|
@@ -87,6 +87,6 @@ These come from `signoff sim signoff/fogel.toml model --corner tt` (and `ss`, `f
 | CPU time of the noise measurements (s) | 115 | 134 | 151 |
 | CPU time of the whole model bench (s) | 682 | 653 | 736 |
 
-The pump dominates at every corner, through its flicker noise below about 300 kHz. The oscillator's share is split about evenly between the switching devices and the tank's losses. The CPU times were taken while other jobs shared the machine. Before the noise measurements were added the bench took 470 CPU seconds at tt.
+The pump dominates at every corner. Its on-state noise, about 15 pA/rtHz white with flicker below, reaches the output multiplied by N inside the loop's bandwidth. The oscillator's share is split about evenly between the switching devices and the tank's losses. The CPU times were taken while other jobs shared the machine. Before the noise measurements were added the bench took 470 CPU seconds at tt.
 
 ![Phase noise by source at ss](../plots/phase_noise_ss.png)
