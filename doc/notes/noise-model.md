@@ -67,7 +67,7 @@ The plot `phase_noise.png` in the bench's folder shows L(f) at the output by blo
 
 ## Results
 
-These come from `signoff sim signoff/fogel.toml model --corner tt` (and `ss`, `ff`), run one at a time on the schematics, before main's cold-lock code was merged in. The jitter rows are judged at ss, where the estimate is 0.31 ps against the specification's 1.5 ps and the stretch goal's 1.2 ps.
+These come from `signoff sim signoff/fogel.toml model --corner tt` (and `ss`, `ff`), run one at a time on the schematics. The ss run was repeated after the cold-lock and relock runs joined the bench and gave the same jitter figures, with 675 CPU seconds for the whole bench. The jitter rows are judged at ss, where the estimate is 0.31 ps against the specification's 1.5 ps and the stretch goal's 1.2 ps.
 
 | Share of the jitter (fs rms) | tt | ss | ff |
 |---|---|---|---|
