@@ -184,6 +184,11 @@ def fit_filter(data_in, data_out):
     if not np.isfinite(worst) or worst > 0.02:
         raise BenchError(f"filter fit misses the simulated response by {100 * worst:.1f}%")
     r1, c1, c2, r3, c3, rs, cs = nominal * np.exp(fit.x)
+
+    # The two series RC branches at the pump node give the same impedance either way round, so
+    # name the one with the larger capacitor R1 and C1.
+    if cs > c1:
+        r1, c1, rs, cs = rs, cs, r1, c1
     return {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3": c3, "rs": rs, "cs": cs}
 
 

@@ -120,6 +120,15 @@ def test_filter_fit_recovers_values():
         assert fitted[name] == pytest.approx(value, rel=1e-3)
 
 
+def test_filter_fit_names_the_larger_branch_r1():
+    values = {"r1": 180e3, "c1": 2.2e-12, "c2": 1.4e-12, "r3": 1.2e3, "c3": 0.25e-12, "rs": 7.1e3, "cs": 50e-12}
+    fitted = pll.fit_filter(*ac_data(values))
+    assert fitted["r1"] == pytest.approx(7.1e3, rel=1e-3)
+    assert fitted["c1"] == pytest.approx(50e-12, rel=1e-3)
+    assert fitted["rs"] == pytest.approx(180e3, rel=1e-3)
+    assert fitted["cs"] == pytest.approx(2.2e-12, rel=1e-3)
+
+
 def test_filter_fit_rejects_bad_data():
     values = {"r1": 6.2e3, "c1": 56e-12, "c2": 1.0e-12, "r3": 1e3, "c3": 0.2e-12, "rs": 200e3, "cs": 2e-12}
     data_in, data_out = ac_data(values)
