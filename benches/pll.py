@@ -15,7 +15,7 @@ from scipy import optimize
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import divider, lock_times, osc, pump  # noqa: E402
+from benches import divider, lock_times, noise as noise_bench, osc, pump  # noqa: E402
 from model import loop as linear, measure, search, timestep, trim  # noqa: E402
 
 N = 32
@@ -195,6 +195,11 @@ def fit_filter(data_in, data_out):
     if not np.isfinite(worst) or worst > 0.02:
         raise BenchError(f"filter fit misses the simulated response by {100 * worst:.1f}%")
     r1, c1, c2, r3, c3, rs, cs = nominal * np.exp(fit.x)
+
+    # The two series RC branches at the pump node give the same impedance either way round, so
+    # name the one with the larger capacitor R1 and C1.
+    if cs > c1:
+        r1, c1, rs, cs = rs, cs, r1, c1
     return {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3": c3, "rs": rs, "cs": cs}
 
 
@@ -310,6 +315,8 @@ def model_bench(header, netlist, folder, vdd):
 
     (folder / "model.json").write_text(json.dumps({"rows": rows, "centres": centres, "preset": preset,
                                                     "table": list(table)}, indent=1, default=float))
+
+    noise_bench.model_jitter(header, netlist, folder, vdd, rows, figure)
     return rows
 
 
