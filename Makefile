@@ -52,14 +52,17 @@ noise-plot: $(VENV)/ready
 	-signoff sim $(CONFIG) model --corner ss
 	cp $(SS_RUN)/phase_noise.png doc/plots/phase_noise_ss.png
 
-# Generated files, from the header and netlist of a model bench run at tt
+# Generated files, from the headers and netlist of model bench runs
 # The run's own verdict is ignored here, because rows that are still pending fail it; each
 # generator fails by itself when the run left no header or netlist.
-TT_RUN := build/signoff/fogel.sim.model/spec/model/tt
+MODEL_RUN := build/signoff/fogel.sim.model/spec/model
+comma := ,
+space := $(subst ,, )
+TT_RUN := $(MODEL_RUN)/tt
 
 trim-table: $(VENV)/ready
-	-signoff sim $(CONFIG) model --corner tt
-	$(PYTHON) benches/trim_table.py --run $(TT_RUN)
+	-signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 3
+	$(PYTHON) benches/trim_table.py $(foreach corner,$(CORNERS),--run $(MODEL_RUN)/$(corner))
 
 start-state: $(VENV)/ready
 	-signoff sim $(CONFIG) model --corner tt

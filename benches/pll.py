@@ -27,11 +27,6 @@ TRIM_TABLE = ROOT / "rtl" / "fogel_pkg.sv"
 # points of the curve handed to the loop run, resampled from the measured one
 VTUNE_POINTS = tuple(round(float(v), 4) for v in np.linspace(*VTUNE_WINDOW, CURVE_POINTS))
 
-# Icp times Kvco that gives about the nominal 2.65 MHz at tt
-# The crossover that the model bench measures falls about 15% below Icp R1 Kvco / (2 pi N), because
-# of the filter's C2 with the servo's sense branch and the varactors' load on vtune.
-TARGET_GAIN = 850e-6 * 120e6
-
 # the pll level's estimated wire load on vtune
 VTUNE_WIRE = 15e-15
 

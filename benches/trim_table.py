@@ -2,8 +2,11 @@
 # Pump trim table generator
 
 import argparse
+import math
 import os
 import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,37 +15,57 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import osc, pll, pump  # noqa: E402
-from model import trim  # noqa: E402
+from model import loop as linear, trim  # noqa: E402
 
-TARGET = pll.N * 100e6
 SOURCE = "benches/trim_table.py"
+LIMITS = ROOT / "signoff" / "fogel.limits.toml"
+REFERENCE_GRID = tuple(float(f) for f in np.linspace(97.5e6, 102.5e6, 21))
+CORNERS = ("tt", "ss", "ff")
 
 
 def say(text):
     print(f"trim table: {text}", flush=True)
 
 
-def gain_at_lock(curve, preset, target=TARGET):
-    """Kvco in Hz/V of a band locked at the target, and its own frequency at the preset vtune.
+def bandwidth_window(path=LIMITS):
+    """Least and greatest loop bandwidth in Hz, from the locked rows."""
+    rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
+    try:
+        return rows["bandwidth_min"]["min"] * 1e6, rows["bandwidth_max"]["max"] * 1e6
+    except KeyError as missing:
+        raise ValueError(f"{Path(path).name} has no bandwidth row or bound {missing}") from None
 
-    The search picks a band whose frequency at the preset vtune lies within half a step of the
-    target, so the band locks close to that vtune at whichever corner picks it. There the corner
-    has moved the fixed tank capacitance and not the varactor, and with L fixed Kvco goes as f cubed.
+
+def margin(bandwidth, window):
+    """Log distance of a bandwidth inside the window's nearer edge, negative outside."""
+    low, high = window
+    return min(math.log(bandwidth / low), math.log(high / bandwidth))
+
+
+def choose_code(cases, window):
+    """Code whose worst case over every corner and reference that uses the band lies deepest inside the window.
+
+    cases holds one {code: bandwidth} a corner and reference; a tie goes to the lower code.
     """
-    own = float(curve(preset))
-    slope = float(curve.derivative(preset))
-    return slope * (target / own) ** 3, own
+    if not cases:
+        raise ValueError("no case uses this band")
+    codes = sorted(cases[0])
+    if not codes or any(sorted(case) != codes for case in cases):
+        raise ValueError("every case must give a bandwidth for the same codes")
+    for case in cases:
+        for code, bandwidth in case.items():
+            if not np.isfinite(bandwidth) or bandwidth <= 0:
+                raise ValueError(f"code {code} gives a bandwidth of {bandwidth}")
+    worst = {code: min(margin(case[code], window) for case in cases) for code in codes}
+    return max(codes, key=lambda code: (worst[code], -code))
 
 
-def choose_code(currents, kvco, target_gain=pll.TARGET_GAIN):
-    """Trim code whose Icp times |Kvco| lies nearest the target loop gain, the lower code on a tie."""
-    if not currents:
-        raise ValueError("no pump currents to choose from")
-    gains = {code: currents[code] * abs(kvco) for code in sorted(currents)}
-    for code, gain in gains.items():
-        if not np.isfinite(gain) or gain <= 0:
-            raise ValueError(f"code {code} gives a loop gain of {gain}")
-    return min(gains, key=lambda code: (abs(gains[code] - target_gain), code))
+def fill_unused(chosen, bands=16):
+    """Codes of every band, a band that no case uses taking its nearest used band's (the lower on a tie)."""
+    if not chosen:
+        raise ValueError("no band is used at any corner")
+    return [chosen[band] if band in chosen else chosen[min(chosen, key=lambda used: (abs(used - band), used))]
+            for band in range(bands)]
 
 
 def corner_of(header):
@@ -53,27 +76,60 @@ def corner_of(header):
     return lines[0].lstrip("*").strip()
 
 
+def characterise(corner, header, netlist, folder):
+    """Bandwidth at every code for each reference of the grid, on the band that the search picks there."""
+    folder.mkdir(parents=True, exist_ok=True)
+    say(f"{corner}: measuring the preset level and every band there")
+    preset = pll.measure_preset(header, netlist, folder, 8)
+    ladder = osc.measure_bands(str(header), str(netlist), folder / "bands", bands=range(16), vtunes=[preset],
+                               jobs=1, switch=False)
+    centres = {band: ladder[band]["rest"][preset]["f_hz"] for band in range(16)}
+    picks = [(fref, pll.search_band(centres, pll.N * fref)) for fref in REFERENCE_GRID]
+    bands = sorted({band for _, band in picks})
+    say(f"{corner}: preset {preset:.4f} V, bands picked over the reference range {bands}")
+
+    say(f"{corner}: measuring the tuning curves of those bands and the pump at every code")
+    measured = osc.tuning_curves(header, netlist, folder / "curves", bands, jobs=1)
+    curves = {band: pll.tuning_curve(measured[band]) for band in bands}
+    currents = pump.currents_at(header, netlist, folder / "pump", preset, codes=range(16))
+    icp = {code: float(entry["icp"]) for code, entry in currents.items()}
+
+    # take the filter and the vtune load at the middle reference's lock point
+    middle = dict(picks)[REFERENCE_GRID[len(REFERENCE_GRID) // 2]]
+    vtune, _ = pll.lock_point(curves[middle], pll.N * 100e6)
+    filter_values = pll.measure_filter(header, netlist, folder, vtune, 8)
+    load = float(osc.vtune_load(header, netlist, folder / "load", middle, vtune))
+
+    cases = []
+    for fref, band in picks:
+        vtune, kvco = pll.lock_point(curves[band], pll.N * fref)
+        bandwidths = {code: linear.crossover(linear.LoopParameters(icp=icp[code], kvco=kvco, n=pll.N, fref=fref,
+                                                                   cvt=load, **filter_values))
+                      for code in icp}
+        cases.append({"corner": corner, "fref": fref, "band": band, "vtune": vtune, "kvco": kvco,
+                      "bandwidths": bandwidths})
+    return cases
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Characterise every band at tt and write the pump trim table")
-    parser.add_argument("--run", help="a model bench folder at tt from signoff sim, holding header.spice and cells.spice")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser = argparse.ArgumentParser(description="Characterise the bands at tt, ss and ff and write the pump trim table")
+    parser.add_argument("--run", action="append", required=True,
+                        help="a model bench folder from signoff sim holding header.spice and cells.spice, one a corner")
     parser.add_argument("--folder", default=str(ROOT / "build" / "trim_table"))
     parser.add_argument("--output", default=str(pll.TRIM_TABLE))
     args = parser.parse_args()
-    if args.run:
-        args.header, args.netlist = str(Path(args.run) / "header.spice"), str(Path(args.run) / "cells.spice")
-    if not args.header or not args.netlist:
-        parser.error("give --run, or --header and --netlist")
 
     try:
-        header, netlist = Path(args.header).resolve(), Path(args.netlist).resolve()
-        for path in (header, netlist):
-            if not path.is_file():
-                raise ValueError(f"missing file {path}")
-        corner = corner_of(header)
-        if corner != "tt":
-            raise ValueError(f"the table is characterised at tt, and {header.name} is {corner}")
+        window = bandwidth_window()
+        runs = {}
+        for run in args.run:
+            header, netlist = Path(run, "header.spice").resolve(), Path(run, "cells.spice").resolve()
+            for path in (header, netlist):
+                if not path.is_file():
+                    raise ValueError(f"missing file {path}")
+            runs[corner_of(header)] = (header, netlist)
+        if sorted(runs) != sorted(CORNERS):
+            raise ValueError(f"the table needs one run at each of {', '.join(CORNERS)}, got {', '.join(sorted(runs))}")
         folder = Path(args.folder).resolve()
         folder.mkdir(parents=True, exist_ok=True)
 
@@ -82,26 +138,19 @@ def main():
             (folder / ".spiceinit").write_text(osc.SPICEINIT)
             os.environ["SPICE_USERINIT_DIR"] = str(folder)
 
-        # the trim code does not reach the preset divider
-        say("measuring the preset level")
-        preset = pll.measure_preset(header, netlist, folder, 8)
-        say(f"preset vtune {preset:.4f} V")
+        # characterise the corners side by side, one ngspice run at a time in each
+        with ThreadPoolExecutor(len(CORNERS)) as pool:
+            jobs = {corner: pool.submit(characterise, corner, *runs[corner], folder / corner) for corner in CORNERS}
+            cases = [case for corner in CORNERS for case in jobs[corner].result()]
 
-        say(f"measuring 16 tuning curves at {pll.CURVE_POINTS} or more points")
-        measured = osc.tuning_curves(header, netlist, folder / "curves", range(16), jobs=1)
-
-        say("measuring the pump at every code at the preset vtune")
-        currents = pump.currents_at(header, netlist, folder / "pump", preset, codes=range(16))
-        icp = {code: float(entry["icp"]) for code, entry in currents.items()}
-
-        codes = []
-        for band in range(16):
-            curve = pll.tuning_curve(measured[band])
-            kvco, own = gain_at_lock(curve, preset)
-            code = choose_code(icp, kvco)
-            codes.append(code)
-            say(f"band {band}: {own / 1e9:.4f} GHz at preset, Kvco at lock {kvco / 1e6:.1f} MHz/V, "
-                f"code {code}, Icp Kvco {icp[code] * abs(kvco) / pll.TARGET_GAIN:.3f} of the target")
+        chosen = {}
+        for band in sorted({case["band"] for case in cases}):
+            using = [case for case in cases if case["band"] == band]
+            code = chosen[band] = choose_code([case["bandwidths"] for case in using], window)
+            spread = [case["bandwidths"][code] / 1e6 for case in using]
+            where = ", ".join(sorted({case["corner"] for case in using}))
+            say(f"band {band}: code {code}, {min(spread):.2f} to {max(spread):.2f} MHz over {len(using)} cases at {where}")
+        codes = fill_unused(chosen)
     except (RuntimeError, ValueError, OSError) as problem:
         print(f"trim table failed: {problem}", file=sys.stderr)
         return 1

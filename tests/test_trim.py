@@ -1,10 +1,9 @@
 # Trim table tests
 
-import numpy as np
 import pytest
 
 from benches import pll, trim_table
-from model import timestep, trim
+from model import trim
 
 CODES = (3, 2, 1, 0, 15, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14)
 
@@ -67,34 +66,54 @@ def test_missing_package_or_file_fails(tmp_path):
         trim.package_text(CODES[:-1] + (16,), "x")
 
 
-# check the code choice in both orders and at both signs of Kvco
-def test_choose_code_nearest_gain():
-    currents = {code: 490e-6 * (1 + code / 16) for code in range(16)}
-    target = 740e-6 * 120e6
-    assert trim_table.choose_code(currents, 120e6, target) == 8
-    assert trim_table.choose_code(currents, -120e6, target) == 8
-    assert trim_table.choose_code(currents, 90e6, target) == 15
-    assert trim_table.choose_code(currents, 400e6, target) == 0
-    low = trim_table.choose_code(currents, 140e6, target)
-    assert low == 5
-    reversed_currents = dict(reversed(list(currents.items())))
-    assert trim_table.choose_code(reversed_currents, 140e6, target) == low
+# check the code choice over the cases that use a band, in both orders
+WINDOW = (1.8e6, 3.5e6)
 
 
-def test_choose_code_rejects_missing_currents():
+def cases_for(*scales):
+    """Bandwidth of every code for each case, growing as Icp does, scaled per case."""
+    return [{code: scale * 1.6e6 * (1 + code / 16) for code in range(16)} for scale in scales]
+
+
+def test_choose_code_centres_the_worst_case():
+    # one case alone goes to the code nearest the window's geometric centre, 2.51 MHz
+    assert trim_table.choose_code(cases_for(1.0), WINDOW) == 9
+    # a fast case pulls the code down and a slow one up
+    both = cases_for(1.0, 1.3)
+    chosen = trim_table.choose_code(both, WINDOW)
+    assert chosen < 9
+    assert trim_table.choose_code(list(reversed(both)), WINDOW) == chosen
+    assert trim_table.choose_code(cases_for(0.8), WINDOW) > 9
+    for case in both:
+        assert WINDOW[0] <= case[chosen] <= WINDOW[1]
+
+
+def test_choose_code_keeps_the_worst_case_nearest_when_none_fits():
+    # a spread of 2.5 cannot fit the window's 1.94, so the code balances the two misses
+    chosen = trim_table.choose_code(cases_for(0.7, 1.75), WINDOW)
+    low, high = (case[chosen] for case in cases_for(0.7, 1.75))
+    assert low < WINDOW[0] or high > WINDOW[1]
+    assert abs(trim_table.margin(low, WINDOW) - trim_table.margin(high, WINDOW)) < 0.1
+
+
+def test_choose_code_rejects_bad_cases():
     with pytest.raises(ValueError):
-        trim_table.choose_code({}, 120e6)
+        trim_table.choose_code([], WINDOW)
     with pytest.raises(ValueError):
-        trim_table.choose_code({0: float("nan"), 1: 500e-6}, 120e6)
+        trim_table.choose_code([{0: float("nan"), 1: 2e6}], WINDOW)
+    with pytest.raises(ValueError):
+        trim_table.choose_code([{0: 2e6, 1: 2.1e6}, {0: 2e6}], WINDOW)
 
 
-# check the gain at lock follows f cubed from the band's own frequency
-def test_gain_at_lock_scales_with_frequency_cubed():
-    points = np.linspace(0.4, 1.3, 9)
-    slow = timestep.oscillator_curve(points, 3.02e9 + 101e6 * (points - 0.85))
-    kvco, own = trim_table.gain_at_lock(slow, 0.85, target=3.2e9)
-    print(f"band at {own / 1e9:.3f} GHz: Kvco at lock {kvco / 1e6:.1f} MHz/V")
-    assert own == pytest.approx(3.02e9)
-    assert kvco == pytest.approx(101e6 * (3.2 / 3.02) ** 3, rel=1e-6)
-    fast = timestep.oscillator_curve(points, 3.4e9 + 101e6 * (points - 0.85))
-    assert trim_table.gain_at_lock(fast, 0.85, target=3.2e9)[0] < 101e6
+def test_unused_bands_take_the_nearest_code():
+    assert trim_table.fill_unused({3: 5, 6: 7}, bands=10) == [5, 5, 5, 5, 5, 7, 7, 7, 7, 7]
+    with pytest.raises(ValueError):
+        trim_table.fill_unused({})
+
+
+def test_window_comes_from_the_locked_rows(tmp_path):
+    assert trim_table.bandwidth_window() == (1.8e6, 3.5e6)
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "bandwidth_min"\nfigure = "model.bw_min_mhz"\nmin = 1.8\n')
+    with pytest.raises(ValueError):
+        trim_table.bandwidth_window(limits)
