@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/fogel.toml
 CORNERS := tt ss ff
 
-.PHONY: all loop test pytest signoff osc model pump pfd-window tables plots trim-table start-state dev-headers lint logic clean
+.PHONY: all loop test pytest signoff osc model pump pfd-window tables plots noise-plot trim-table start-state dev-headers lint logic clean
 
 all: test
 
@@ -44,14 +44,25 @@ plots: $(VENV)/ready
 	signoff sim $(CONFIG) loop --corner tt
 	cp build/signoff/fogel.sim.loop/spec/loop/tt/loop_lock.png doc/plots/loop_lock_tt.png
 
-# Generated files, from the header and netlist of a model bench run at tt
+# Phase noise by source at ss, from the model bench
+# The run's verdict is ignored because pending rows fail it; the copy fails when the bench wrote no plot.
+SS_RUN := build/signoff/fogel.sim.model/spec/model/ss
+
+noise-plot: $(VENV)/ready
+	-signoff sim $(CONFIG) model --corner ss
+	cp $(SS_RUN)/phase_noise.png doc/plots/phase_noise_ss.png
+
+# Generated files, from the headers and netlist of model bench runs
 # The run's own verdict is ignored here, because rows that are still pending fail it; each
 # generator fails by itself when the run left no header or netlist.
-TT_RUN := build/signoff/fogel.sim.model/spec/model/tt
+MODEL_RUN := build/signoff/fogel.sim.model/spec/model
+comma := ,
+space := $(subst ,, )
+TT_RUN := $(MODEL_RUN)/tt
 
 trim-table: $(VENV)/ready
-	-signoff sim $(CONFIG) model --corner tt
-	$(PYTHON) benches/trim_table.py --run $(TT_RUN)
+	-signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 3
+	$(PYTHON) benches/trim_table.py $(foreach corner,$(CORNERS),--run $(MODEL_RUN)/$(corner))
 
 start-state: $(VENV)/ready
 	-signoff sim $(CONFIG) model --corner tt

@@ -15,7 +15,7 @@ from scipy import optimize
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import divider, lock_times, osc, pump  # noqa: E402
+from benches import divider, lock_times, noise as noise_bench, osc, pump  # noqa: E402
 from model import loop as linear, measure, search, timestep, trim  # noqa: E402
 
 N = 32
@@ -26,9 +26,6 @@ TRIM_TABLE = ROOT / "rtl" / "fogel_pkg.sv"
 
 # points of the curve handed to the loop run, resampled from the measured one
 VTUNE_POINTS = tuple(round(float(v), 4) for v in np.linspace(*VTUNE_WINDOW, CURVE_POINTS))
-
-# Icp times Kvco that gives the nominal 2.65 MHz with R1 = 6.2 kohm
-TARGET_GAIN = 740e-6 * 120e6
 
 # the pll level's estimated wire load on vtune
 VTUNE_WIRE = 15e-15
@@ -81,18 +78,27 @@ def run_ngspice(folder, name, text):
 
 # pump and filter
 
+BIAS_BLOCK = """ven en 0 {vdd}
+xbias vdda 0 en 0 0 0 0 0 0 ib 0 bias"""
+
+
 def pump_filter_deck(header, netlist, title, code, preset, body):
-    """Pump and filter as the pll level joins them, with idle detector inputs and static controls."""
+    """Pump and filter as the pll level joins them, with idle detector inputs and static controls.
+
+    With preset asserted the pump's bias comes from the bias block, as in the pll level, because
+    the preset level carries a copy of that current and the block's current moves with the corner.
+    """
     controls = [f"vtrim{bit} trim{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}" for bit in range(4)]
     controls.append(f"vpreset preset 0 {{{'vdd' if preset else 0}}}")
     lines = "\n".join(controls)
+    bias = BIAS_BLOCK if preset else "ibias vdda ib 20u"
     return f"""* {title}
 .include {header}
 .include {netlist}
 
 * supply, bias and idle detector
 vsupply vdda 0 {{vdd}}
-ibias vdda ib 20u
+{bias}
 vup up 0 0
 vupb upb 0 {{vdd}}
 vdn dn 0 0
@@ -184,6 +190,11 @@ def fit_filter(data_in, data_out):
     if not np.isfinite(worst) or worst > 0.02:
         raise BenchError(f"filter fit misses the simulated response by {100 * worst:.1f}%")
     r1, c1, c2, r3, c3, rs, cs = nominal * np.exp(fit.x)
+
+    # The two series RC branches at the pump node give the same impedance either way round, so
+    # name the one with the larger capacitor R1 and C1.
+    if cs > c1:
+        r1, c1, rs, cs = rs, cs, r1, c1
     return {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3": c3, "rs": rs, "cs": cs}
 
 
@@ -299,6 +310,8 @@ def model_bench(header, netlist, folder, vdd):
 
     (folder / "model.json").write_text(json.dumps({"rows": rows, "centres": centres, "preset": preset,
                                                     "table": list(table)}, indent=1, default=float))
+
+    noise_bench.model_jitter(header, netlist, folder, vdd, rows, figure)
     return rows
 
 

@@ -120,6 +120,15 @@ def test_filter_fit_recovers_values():
         assert fitted[name] == pytest.approx(value, rel=1e-3)
 
 
+def test_filter_fit_names_the_larger_branch_r1():
+    values = {"r1": 180e3, "c1": 2.2e-12, "c2": 1.4e-12, "r3": 1.2e3, "c3": 0.25e-12, "rs": 7.1e3, "cs": 50e-12}
+    fitted = pll.fit_filter(*ac_data(values))
+    assert fitted["r1"] == pytest.approx(7.1e3, rel=1e-3)
+    assert fitted["c1"] == pytest.approx(50e-12, rel=1e-3)
+    assert fitted["rs"] == pytest.approx(180e3, rel=1e-3)
+    assert fitted["cs"] == pytest.approx(2.2e-12, rel=1e-3)
+
+
 def test_filter_fit_rejects_bad_data():
     values = {"r1": 6.2e3, "c1": 56e-12, "c2": 1.0e-12, "r3": 1e3, "c3": 0.2e-12, "rs": 200e3, "cs": 2e-12}
     data_in, data_out = ac_data(values)
@@ -173,3 +182,37 @@ def test_loop_probe_offset():
     # a window with no samples fails
     with pytest.raises(pll.BenchError):
         loop_bench.probe_offset(waves, curve, 70e-9, 80e-9)
+
+
+# check the preset run takes the pump's bias from the bias block
+def test_preset_deck_feeds_the_pump_from_the_bias_block():
+    preset = pll.pump_filter_deck("h.spice", "n.spice", "preset", 8, True, "")
+    idle = pll.pump_filter_deck("h.spice", "n.spice", "filter", 8, False, "")
+    bias_lines = [line.split() for line in preset.splitlines() if line.startswith("xbias ")]
+    assert len(bias_lines) == 1 and bias_lines[0][-1] == "bias"
+    ports = next(line.split()[2:] for line in (pll.ROOT / "circuits/bias.sp").read_text().splitlines()
+                 if line.startswith(".subckt bias "))
+    assert len(bias_lines[0]) == len(ports) + 2
+    assert bias_lines[0][1 + ports.index("ib_cp")] == "ib"
+    assert "ibias vdda ib 20u" not in preset
+    assert "ven en 0 {vdd}" in preset
+    assert "vpreset preset 0 {vdd}" in preset
+    assert "ibias vdda ib 20u" in idle
+    assert "xbias" not in idle
+    assert "vpreset preset 0 {0}" in idle
+
+
+def test_preset_level_read_from_the_log(tmp_path, monkeypatch):
+    def fake(text):
+        def run(folder, name, deck):
+            log = tmp_path / f"{name}.log"
+            log.write_text(text)
+            return log
+        return run
+
+    monkeypatch.setattr(pll, "run_ngspice", fake("Note: op\npreset_v = 9.475e-01\n"))
+    assert pll.measure_preset("h", "n", tmp_path, 8) == pytest.approx(0.9475)
+    for text in ("Note: op\n", "preset_v = garbled\n", "preset_v = 0.9\npreset_v = 0.8\n", "preset_v = 1.5\n"):
+        monkeypatch.setattr(pll, "run_ngspice", fake(text))
+        with pytest.raises(pll.BenchError):
+            pll.measure_preset("h", "n", tmp_path, 8)
