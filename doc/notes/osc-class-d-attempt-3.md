@@ -87,20 +87,20 @@ The start state and the trim table were made again from the model bench at tt (`
 
 | Row | Limit | tt | ss | ff | tt, ss, ff before this attempt |
 |---|---|---|---|---|---|
-| switching_class | at least 0.35 | 0.407 | SS_SHARE | FF_SHARE | 0.340, 0.269, 0.342 |
-| tap_low_v (printed) | | 0.009 V | SS_LOW | FF_LOW | 0.046, 0.069, 0.036 V |
-| range_low | at most 3.12 GHz | 2.914 | SS_FMIN | FF_FMIN | 2.908, 2.793, 3.039 |
-| range_high | at least 3.28 GHz | 3.474 | SS_FMAX | FF_FMAX | 3.487, 3.349, 3.644 |
-| band_overlap | at least 1 code | 2.48 | SS_OVL | FF_OVL | 2.02, 1.30, 2.82 |
-| device_stress | at most 1.95 V | 1.870 | SS_VPK | FF_VPK | 1.816, 1.716, 1.900 |
-| mode_errors | 0 | 0 | SS_ME | FF_ME | 0, 0, 0 |
-| series_resonance_taps | at most 0.9 | 0.766 | SS_TSR | FF_TSR | 0.760, 0.760, 0.761 |
-| core_phase (stretch) | at most 10 deg | 0.69 | SS_CP | FF_CP | 0.64, 1.10, 0.42 |
-| supply_spur (stretch) | at most -50 dBc | -39.6 | SS_SPUR | FF_SPUR | -36.9, -39.2, -26.5 |
-| vct_v (printed) | | 0.178 V | SS_VCT | FF_VCT | |
-| core_power_mw (printed) | | 14.4 | SS_PWR | FF_PWR | |
+| switching_class | at least 0.35 | 0.407 | 0.377 | 0.425 | 0.340, 0.269, 0.342 |
+| tap_low_v (printed) | | 0.009 V | 0.019 V | 0.007 V | 0.046, 0.069, 0.036 V |
+| range_low | at most 3.12 GHz | 2.914 | 2.802 | 3.027 | 2.908, 2.793, 3.039 |
+| range_high | at least 3.28 GHz | 3.474 | 3.346 | 3.608 | 3.487, 3.349, 3.644 |
+| band_overlap | at least 1 code | 2.48 | 1.57 | 3.34 | 2.02, 1.30, 2.82 |
+| device_stress | at most 1.95 V | 1.870 | 1.773 | 1.948 | 1.816, 1.716, 1.900 |
+| mode_errors | 0 | 0 | 0 | 0 | 0, 0, 0 |
+| series_resonance_taps | at most 0.9 | 0.766 | 0.767 | 0.765 | 0.760, 0.760, 0.761 |
+| core_phase (stretch) | at most 10 deg | 0.69 | 1.17 | 0.47 | 0.64, 1.10, 0.42 |
+| supply_spur (stretch) | at most -50 dBc | -39.6 | -38.5 | -47.9 | -36.9, -39.2, -26.5 |
+| vct_v (printed) | | 0.178 V | 0.222 V | 0.152 V | |
+| core_power_mw (printed) | | 14.4 | 20.6 | 12.1 | |
 
-Every oscillator row holds at every corner. The ff stress is the closest. In the run before the varactor bias change it was S1's gate (mode_on at 1.89 V) against b_n in the mode-switch run of band 7, with b_n dipping to about -57 mV. The outer ends of an inverse class-D core dip below ground by design (about -0.52·Vct for ideal half sines), and here they reach about -0.3·Vct. The oscillator's own share of the power rises by about 6 mW at tt (16.1 against 10.2 mW in the dev runs at band 8). The IP's power row was not rerun, because it comes from the loop bench, which was not run.
+Every oscillator row holds at every corner. The ff stress is the closest, with 2 mV of margin. It is S1's gate (mode_on at 1.89 V) against a_n in the mode-switch run of band 7, with a_n dipping to about -58 mV. The supply spur stays a miss at every corner, 2.7 dB better than before at tt, 0.7 dB better at ss and 21 dB better at ff, and no cause of the change was isolated. The outer ends of an inverse class-D core dip below ground by design (about -0.52·Vct for ideal half sines), and here they reach about -0.3·Vct. The oscillator's own share of the power rises by about 6 mW at tt (16.1 against 10.2 mW in the dev runs at band 8). The IP's power row was not rerun, because it comes from the loop bench, which was not run.
 
 ## Tuning
 
@@ -117,7 +117,7 @@ The first bench runs of the new cores found the bands' centres moved up the vtun
 | relock_dropout | at most 5 us | 1.75 |
 | relock_searches | 0 | 0 |
 
-That run used the trim table of the run before it (codes 3 and 4). The table made from this run holds code 2 for bands 0 to 13 and 3 for bands 14 and 15, and is the one committed. The model bench was not run again with it, so its bandwidth at tt is not measured. The pump currents of codes 2 and 3 at tt were 397 and 423 uA in these runs, so the bandwidth is expected about 6% lower, near 2.2 MHz.
+That run used the trim table of the run before it (codes 3 and 4), made from tt alone. The same generator made code 2 for bands 0 to 13 and 3 for bands 14 and 15 from this run. The main line's generator has since changed to choose each band's code over the three corners and the references that use it, and its table, made for the cells before this attempt, is the one in the tree after the merge. The table must be made again for these cells with `make trim-table`, which runs the model bench at all three corners, and that was not done, so the model rows with the merged table are not measured.
 
 ## Gate bias after enable
 
