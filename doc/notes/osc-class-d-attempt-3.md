@@ -100,7 +100,7 @@ The start state and the trim table were made again from the model bench at tt (`
 | vct_v (printed) | | 0.178 V | 0.222 V | 0.152 V | |
 | core_power_mw (printed) | | 14.4 | 20.6 | 12.1 | |
 
-Every oscillator row holds at every corner. The ff stress is the closest, with 2 mV of margin. It is S1's gate (mode_on at 1.89 V) against a_n in the mode-switch run of band 7, with a_n dipping to about -58 mV. The supply spur stays a miss at every corner, 2.7 dB better than before at tt, 0.7 dB better at ss and 21 dB better at ff, and no cause of the change was isolated. The outer ends of an inverse class-D core dip below ground by design (about -0.52·Vct for ideal half sines), and here they reach about -0.3·Vct. The oscillator's own share of the power rises by about 6 mW at tt (16.1 against 10.2 mW in the dev runs at band 8). The IP's power row was not rerun, because it comes from the loop bench, which was not run.
+Every oscillator row holds at every corner. The ff stress is the closest, with 2 mV of margin. It is S1's gate (mode_on at 1.89 V) against a_n in the mode-switch run of band 7, with a_n dipping to about -58 mV. The supply spur stays a miss at every corner, 2.7 dB better than before at tt, 0.7 dB worse at ss and 21 dB better at ff, and no cause of the change was isolated. The outer ends of an inverse class-D core dip below ground by design (about -0.52·Vct for ideal half sines), and here they reach about -0.3·Vct. The oscillator's own share of the power rises by about 6 mW at tt (16.1 against 10.2 mW in the dev runs at band 8). The IP's power row was not rerun, because it comes from the loop bench, which was not run.
 
 ## Tuning
 
