@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/fogel.toml
 CORNERS := tt ss ff
 
-.PHONY: all loop test pytest signoff osc model pump pfd-window tables plots trim-table start-state dev-headers clean
+.PHONY: all loop test pytest signoff osc model pump pfd-window tables plots trim-table start-state dev-headers crossings clean
 
 all: test
 
@@ -65,3 +65,7 @@ include make/tables.mk
 
 clean:
 	rm -rf build
+
+# Shortest bench of each block at the crossings of the ranges, outside CI
+crossings: $(VENV)/ready
+	$(PYTHON) benches/crossings.py run
