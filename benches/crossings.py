@@ -54,6 +54,14 @@ def osc_ends():
     say(f"bands {END_BANDS} at {END_VTUNES} V from rest")
     results = osc.measure_bands(header, netlist, folder, bands=END_BANDS, vtunes=END_VTUNES, jobs=2, switch=False)
     runs = [results[band]["rest"][vtune] for band in END_BANDS for vtune in END_VTUNES]
+    for name, value in end_figures(runs).items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def end_figures(runs):
+    """Worst figures over the band-end runs, named as the osc bench names them."""
+    if not runs:
+        raise CrossingError("no band-end run")
     figures = {
         "fmin_ghz": min(run["f_hz"] for run in runs) / 1e9,
         "fmax_ghz": max(run["f_hz"] for run in runs) / 1e9,
@@ -66,7 +74,7 @@ def osc_ends():
     for name, value in figures.items():
         if not math.isfinite(value):
             raise CrossingError(f"figure {name} is not a number")
-        print(f"{name} = {value:.6g}", flush=True)
+    return figures
 
 
 def corner_start_state(header, netlist, folder):
