@@ -17,17 +17,15 @@ if str(ROOT) not in sys.path:
 CONFIG = "benches/crossings.toml"
 ROW_FILES = ("signoff/fogel.limits.toml", "signoff/fogel.toml")
 CORNERS = ("ss_cold", "ff_hot_low", "tt_rc_high", "tt_rc_low")
-BENCHES = ("bias", "pfd", "divider", "osc_ends", "pump")
+BENCHES = ("bias", "pfd", "divider", "osc_ends", "pump_crossing")
 END_BANDS = (0, 15)
 END_VTUNES = (0.4, 1.3)
 
 # rows that each crossing bench answers, as (row, figure the bench prints)
 OSC_END_FIGURES = ("fmin_ghz", "fmax_ghz", "vpeak_v", "triode_share_min", "tap_swing_ratio", "core_phase_deg")
+ANSWERS = {"osc_ends": "osc", "pump_crossing": "pump"}
 DERIVED = {"divider_margin": ("divider", "div_margin_pct")}
-NOT_RUN = {
-    "osc_ends": ("band_overlap", "mode_errors", "supply_spur"),
-    "pump": ("spur_mismatch",),
-}
+NOT_RUN = {"pump_crossing": ("spur_mismatch",)}
 
 
 class CrossingError(RuntimeError):
@@ -56,6 +54,16 @@ def osc_ends():
     runs = [results[band]["rest"][vtune] for band in END_BANDS for vtune in END_VTUNES]
     for name, value in end_figures(runs).items():
         print(f"{name} = {value:.6g}", flush=True)
+
+
+def pump_bench():
+    """The pump bench, its oscillator runs started from this corner's own operating point."""
+    from benches import osc, pump
+    header, netlist, folder = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    if not header or not netlist or not folder:
+        raise CrossingError("SIGNOFF_HEADER, SIGNOFF_NETLIST or SIGNOFF_DIR is unset")
+    osc.NODESET = corner_start_state(str(Path(header).resolve()), str(Path(netlist).resolve()), Path(folder).resolve())
+    pump.pump_bench()
 
 
 def end_figures(runs):
@@ -116,6 +124,8 @@ def parse_figures(text, bench, corner):
     prefix = f"{bench} {corner}:"
     for line in text.splitlines():
         if line.startswith(prefix):
+            if line[len(prefix):].strip().startswith("the command of bench"):
+                raise CrossingError(line[len(prefix):].strip())
             figures = {}
             for item in line[len(prefix):].split(","):
                 name, separator, value = item.strip().partition("=")
@@ -145,12 +155,11 @@ def judge(value, low=None, high=None):
 
 def bench_rows(rows, bench):
     """(row, figure) pairs that a crossing bench answers."""
+    source = ANSWERS.get(bench, bench)
+    pairs = [(row, row["figure"].split(".", 1)[1]) for row in rows.values()
+             if row["figure"].startswith(f"{source}.") and row["name"] not in NOT_RUN.get(bench, ())]
     if bench == "osc_ends":
-        pairs = [(row, row["figure"].split(".", 1)[1]) for row in rows.values()
-                 if row["figure"].startswith("osc.") and row["figure"].split(".", 1)[1] in OSC_END_FIGURES]
-    else:
-        pairs = [(row, row["figure"].split(".", 1)[1]) for row in rows.values()
-                 if row["figure"].startswith(f"{bench}.") and row["name"] not in NOT_RUN.get(bench, ())]
+        pairs = [(row, figure) for row, figure in pairs if figure in OSC_END_FIGURES]
     pairs += [(rows[name], figure) for name, (source, figure) in DERIVED.items() if source == bench]
     return pairs
 
@@ -213,7 +222,7 @@ def table(results, rows):
 
 def main():
     parser = argparse.ArgumentParser(description="shortest benches at the crossings of the ranges")
-    parser.add_argument("action", choices=["run", "osc-ends"])
+    parser.add_argument("action", choices=["run", "osc-ends", "pump"])
     parser.add_argument("--corners", nargs="+", default=CORNERS)
     parser.add_argument("--benches", nargs="+", default=BENCHES)
     parser.add_argument("--folder", default="build/crossings")
@@ -221,6 +230,9 @@ def main():
     try:
         if arguments.action == "osc-ends":
             osc_ends()
+            return 0
+        if arguments.action == "pump":
+            pump_bench()
             return 0
 
         # run every bench at every crossing, the oscillator ends before the divider's margin
@@ -236,7 +248,8 @@ def main():
                 except CrossingError as error:
                     say(f"{bench} at {corner} did not run: {error}")
                     failures.append((bench, corner))
-                    figures = None
+                    results[(bench, corner)] = None
+                    continue
                 if bench == "divider" and figures is not None:
                     ends = results.get(("osc_ends", corner))
                     figures["div_margin_pct"] = divider_margin(figures.get("div_fmax_ghz"),

@@ -44,6 +44,7 @@ def test_summary_of_another_corner_is_not_taken():
     "pfd ss_cold: the command of bench pfd exited with 1\n",
     "bias ss_cold: bias_ib_min_ua=seventeen\n",
     "bias ss_cold: bias_ib_min_ua\n",
+    "bias ss_cold: the command of bench bias exited with 1: ngspice failed\n",
 ])
 def test_missing_or_garbled_summary_fails(text):
     with pytest.raises(crossings.CrossingError):
@@ -84,7 +85,7 @@ def test_band_ends_answer_the_oscillator_rows_they_run():
 
 
 def test_pump_leaves_the_mismatch_row_out_and_divider_takes_the_margin():
-    assert [row["name"] for row, _ in crossings.bench_rows(ROWS, "pump")] == ["spur"]
+    assert [row["name"] for row, _ in crossings.bench_rows(ROWS, "pump_crossing")] == ["spur"]
     assert [(row["name"], figure) for row, figure in crossings.bench_rows(ROWS, "divider")] == \
         [("divider_margin", "div_margin_pct")]
 
@@ -119,7 +120,7 @@ def test_end_figures_refuse_nothing_or_nan():
 # table
 def test_table_counts_unmeasured_rows_and_marks_stretch():
     results = {("osc_ends", "ss_cold"): {"fmin_ghz": 2.80, "fmax_ghz": None, "core_phase_deg": 0.6},
-               ("pump", "ss_cold"): None}
+               ("pump_crossing", "ss_cold"): None}
     text, unmeasured = crossings.table(results, ROWS)
     assert unmeasured == 2
     assert "| range_low | fmin_ghz = 2.8 | at most 3.12 GHz | pass |" in text
