@@ -108,9 +108,9 @@ These figures come from the schematics with the bandgap bias (see the design not
 
 The bias holds its three rows at every crossing (17.1 to 23.1 uA). The beta multiplier it replaces gave 12.7 uA at ss_cold and 35.5 uA at ff_hot_low.
 
-The oscillator does not sustain oscillation at ff_hot_low. Band 0 at vtune 0.4 V swings 0.074 V after 12 ns from rest, band 0 at 1.3 V runs with a triode share of 0, and the pump bench's search stops at band 4, whose core swings 0.084 V at the preset level. The core's gate overdrive is the bias current across 5 kohm of res_high_po, and Vct is the bias current across 10 kohm. With the beta multiplier both rose with temperature as the inverse of the mobility (35.5 uA at ff_hot_low), which held the pairs' gm. With the bandgap current they stay flat, so the pairs lose gm when hot. The same loss shows at the ss sign-off corner, where band 0 at 0.4 V swings only 0.15 V with a triode share of 0 (`signoff sim benches/crossings.toml osc_ends --corner ss`, 2.800 to 3.360 GHz, Vct 0.204 V). The oscillator's gate bias needs a term of its own that tracks the mobility, for example a triode MOS in place of the overdrive resistor, or a constant-gm output of the bias block for the oscillator alone. This is open and listed. With the beta multiplier put back, the same band-end run had instead stopped at ss_cold (band 0 at 0.4 V swung 0.083 V, the bias giving 12.7 uA).
+The oscillator does not sustain oscillation at ff_hot_low. Band 0 at vtune 0.4 V swings 0.074 V after 12 ns from rest, band 0 at 1.3 V runs with a triode share of 0, and the pump bench's search stops at band 4, whose core swings 0.084 V at the preset level. The core's gate overdrive is the bias current across 5 kohm of res_high_po, and Vct is the bias current across 10 kohm. With the beta multiplier both rose with temperature as the inverse of the mobility (35.5 uA at ff_hot_low), which held the pairs' gm. With the bandgap current they stay flat, so the pairs lose gm when hot. The same loss shows at the ss sign-off corner. There band 0 at 0.4 V swings only 0.15 V with a triode share of 0 (`signoff sim benches/crossings.toml osc_ends --corner ss`, Vct 0.204 V), and the whole oscillator bench at ss (`signoff sim signoff/fogel.toml osc --corner ss`) still meets every row it met before, but its switching class falls from 0.269 to 0 (band 0's ramp run) and its supply spur from -39.2 to -28.5 dBc (a stretch row). A run of the band ends at ff_hot_low with the beta multiplier put back oscillated in both bands (3.027 to 3.549 GHz, triode share 0.292, Vct 0.327 V). The oscillator's gate bias needs a term of its own that tracks the mobility, for example a triode MOS in place of the overdrive resistor, or a constant-gm output of the bias block for the oscillator alone. This is open and listed. With the beta multiplier put back, the same band-end run had instead stopped at ss_cold (band 0 at 0.4 V swung 0.083 V, the bias giving 12.7 uA).
 
-The divider chain does not divide by 32 at ff_hot_low at 2.5 GHz, the lower end of its search, with its ideal 20 uA bias, so no highest frequency was found. The CML stage's outputs cross at intervals of 0.36 to 0.45 ns there instead of 0.8 ns.
+The divider chain does not divide by 32 at ff_hot_low at 2.5 GHz, the lower end of its search, with its ideal 20 uA bias, so no highest frequency was found. The CML stage's outputs cross at intervals of 0.36 to 0.45 ns there instead of 0.8 ns. A dev run of the divider bench's own simulation and check, at fixed frequencies with the header of that crossing, divides by 32 at 2.8, 3.0, 3.2, 3.4, 3.6 and 4.0 GHz, which covers the band ends that the oscillator reached with the beta multiplier. The chain's lowest working frequency has risen above 2.5 GHz there, and the search needs a lower end that passes.
 
 The detector's dead zone at ff_hot_low is -5.99 ps against the plus and minus 5 ps row, so the outputs show about 26 ps for a 20 ps error. It holds at the other three crossings (-3.7 to -4.9 ps).
 
