@@ -54,6 +54,29 @@ The sign-off corners, by `signoff sim signoff/fogel.toml bias --corner tt` (and 
 
 Power at tt rises from 365 to 425 uW, because the bandgap core and its amplifier carry 80 uA where the beta multiplier carried 40 uA.
 
+## Receiving blocks
+
+The pump and oscillator benches were run again with the new bias, by `signoff sim signoff/fogel.toml pump --corner tt` and `signoff sim signoff/fogel.toml osc --corner tt` (and `--corner ss` for the oscillator). The earlier figures are those of the datasheet's last sign-off run.
+
+| Figure | tt before | tt now | ss before | ss now |
+|---|---|---|---|---|
+| osc.fmin_ghz | 2.908 | 2.909 | 2.793 | 2.800 |
+| osc.fmax_ghz | 3.487 | 3.489 | 3.349 | 3.359 |
+| osc.overlap_codes | 2.02 | 2.02 | 1.30 | 1.27 |
+| osc.vpeak_v | 1.816 | 1.807 | 1.716 | 1.716 |
+| osc.triode_share_min | 0.340 | 0.339 | 0.269 | 0 |
+| osc.tap_swing_ratio | 0.760 | 0.760 | 0.760 | 0.760 |
+| osc.mode_errors | 0 | 0 | 0 | 0 |
+| osc.supply_spur_dbc | -36.9 | -35.8 | -39.2 | -28.5 |
+| osc.core_phase_deg | 0.64 | 0.64 | 1.10 | 1.08 |
+| pump.spur_dbc | -60.6 | -60.7 | | |
+| pump.spur_dbc, worst of 6 samples | -60.0 | -59.6 | | |
+| pump.static_offset_ps | 7.2 | 7.2 | | |
+| pump.gain_p100ps | 0.990 | 0.997 | | |
+| pump.gain_m100ps | 0.877 | 0.877 | | |
+
+At tt nothing moved beyond a few tenths of a percent. At ss the oscillator's switching class fell to 0 in band 0 and its supply spur rose by 10.7 dB. The core's gate overdrive and Vct are the bias current across res_high_po, and the beta multiplier raised that current with temperature as the inverse of the mobility (21.1 uA at ss, 35.5 uA at ff, 125 C, 1.71 V), which held the pairs' gm when hot. The flat current does not, and at ff, 125 C, 1.71 V the oscillator no longer starts in band 0 (see the design note on the crossings of the ranges). The oscillator's gate bias needs a term of its own that tracks the mobility. The model and loop benches were not run with the new bias.
+
 ## Start time measure
 
 The bench used to time the start to a fixed 18 uA, 90% of the old nominal. With high R the settled current is now 17.2 uA at tt, so that level is never reached although the bias starts. The bench now measures inside its control block and times the start to 90% of the run's own settled current (`bias_start_us` and `bias_enable_us`), because a batch-mode measure cannot take another measure's result as its level. The row's limit (2 us) is unchanged.
