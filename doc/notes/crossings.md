@@ -23,7 +23,7 @@ The oscillator runs of `osc_ends` and `pump_crossing` start from an operating po
 
 ## Results
 
-These figures come from the schematics with the bandgap bias (see the design note on the bias current over the whole range). The bias, detector, divider and band-end rows come from one run of `make crossings`. The pump rows at tt_rc_high and tt_rc_low come from that same run, when the target still ran the sign-off pump bench (`pump`, with the tt start state). The pump stopped at ss_cold on gmin stepping in its band search, so `pump_crossing` was added and run at ss_cold and ff_hot_low by `build/venv/bin/python benches/crossings.py run --corners ss_cold ff_hot_low --benches pump_crossing`. The divider's 7.99 GHz at tt_rc_high and tt_rc_low is the search ceiling, so those margins are lower bounds.
+These figures come from the schematics with the bandgap bias (see the design note on the bias current over the whole range). The bias, detector, divider and band-end rows come from one run of `make crossings`. The pump rows at tt_rc_high and tt_rc_low come from that same run, when the target still ran the sign-off pump bench (`pump`, with the tt start state). The pump stopped at ss_cold on an ngspice error in the first oscillator run of its band search, started from the tt start state, so `pump_crossing` was added and run at ss_cold and ff_hot_low by `build/venv/bin/python benches/crossings.py run --corners ss_cold ff_hot_low --benches pump_crossing`. The divider's 7.99 GHz at tt_rc_high and tt_rc_low is the search ceiling, so those margins are lower bounds.
 
 | Block | Crossing | Row | Figure | Limit | Result | Command |
 |---|---|---|---|---|---|---|
