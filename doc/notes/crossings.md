@@ -23,7 +23,7 @@ The oscillator runs of `osc_ends` and `pump_crossing` start from an operating po
 
 ## Results
 
-These figures come from the schematics with the bandgap bias (see the design note on the bias current over the whole range). The bias, detector, divider and band-end rows come from one run of `make crossings`. The pump rows at tt_rc_high and tt_rc_low come from that same run, when the target still ran the sign-off pump bench (`pump`, with the tt start state). The pump stopped at ss_cold on an ngspice error in the first oscillator run of its band search, started from the tt start state, so `pump_crossing` was added and run at ss_cold and ff_hot_low by `build/venv/bin/python benches/crossings.py run --corners ss_cold ff_hot_low --benches pump_crossing`. The divider's 7.99 GHz at tt_rc_high and tt_rc_low is the search ceiling, so those margins are lower bounds.
+These figures come from the schematics with the bandgap bias (see the design note on the bias current over the whole range). The bias, detector, divider and band-end rows come from one run of `make crossings`. That run still used the sign-off pump bench, which starts from the tt start state and stopped at ss_cold on an ngspice error in the first oscillator run of its band search. `pump_crossing` replaced it, and its rows come from `build/venv/bin/python benches/crossings.py run --corners ss_cold ff_hot_low --benches pump_crossing` and the same command at tt_rc_high and tt_rc_low, which is the pump part of `make crossings`. At tt_rc_high and tt_rc_low the sign-off pump bench had given the same offsets and spurs within 0.01 dB, and a charge gain at -0.1 ns of 0.841 at tt_rc_high. The divider's 7.99 GHz at tt_rc_high and tt_rc_low is the search ceiling, so those margins are lower bounds.
 
 | Block | Crossing | Row | Figure | Limit | Result | Command |
 |---|---|---|---|---|---|---|
@@ -95,14 +95,14 @@ These figures come from the schematics with the bandgap bias (see the design not
 | pump_crossing | ff_hot_low | pump_static_offset | static_offset_ps = none | at most 5 ps | not measured | `signoff sim benches/crossings.toml pump_crossing --corner ff_hot_low` |
 | pump_crossing | ff_hot_low | pump_gain_up | gain_p100ps = none | at least 0.8 and at most 1.25 | not measured | `signoff sim benches/crossings.toml pump_crossing --corner ff_hot_low` |
 | pump_crossing | ff_hot_low | pump_gain_down | gain_m100ps = none | at least 0.8 and at most 1.25 | not measured | `signoff sim benches/crossings.toml pump_crossing --corner ff_hot_low` |
-| pump | tt_rc_high | spur | spur_dbc = -59.5 | at most -42 dBc | pass | `signoff sim benches/crossings.toml pump --corner tt_rc_high` |
-| pump | tt_rc_high | pump_static_offset | static_offset_ps = 13.59 | at most 5 ps | miss | `signoff sim benches/crossings.toml pump --corner tt_rc_high` |
-| pump | tt_rc_high | pump_gain_up | gain_p100ps = 0.9872 | at least 0.8 and at most 1.25 | pass | `signoff sim benches/crossings.toml pump --corner tt_rc_high` |
-| pump | tt_rc_high | pump_gain_down | gain_m100ps = 0.8407 | at least 0.8 and at most 1.25 | pass | `signoff sim benches/crossings.toml pump --corner tt_rc_high` |
-| pump | tt_rc_low | spur | spur_dbc = -57.64 | at most -42 dBc | pass | `signoff sim benches/crossings.toml pump --corner tt_rc_low` |
-| pump | tt_rc_low | pump_static_offset | static_offset_ps = 10.84 | at most 5 ps | miss | `signoff sim benches/crossings.toml pump --corner tt_rc_low` |
-| pump | tt_rc_low | pump_gain_up | gain_p100ps = 1.005 | at least 0.8 and at most 1.25 | pass | `signoff sim benches/crossings.toml pump --corner tt_rc_low` |
-| pump | tt_rc_low | pump_gain_down | gain_m100ps = 0.9392 | at least 0.8 and at most 1.25 | pass | `signoff sim benches/crossings.toml pump --corner tt_rc_low` |
+| pump_crossing | tt_rc_high | spur | spur_dbc = -59.49 | at most -42 dBc | pass | `signoff sim benches/crossings.toml pump_crossing --corner tt_rc_high` |
+| pump_crossing | tt_rc_high | pump_static_offset | static_offset_ps = 13.59 | at most 5 ps | miss | `signoff sim benches/crossings.toml pump_crossing --corner tt_rc_high` |
+| pump_crossing | tt_rc_high | pump_gain_up | gain_p100ps = 0.9872 | at least 0.8 and at most 1.25 | pass | `signoff sim benches/crossings.toml pump_crossing --corner tt_rc_high` |
+| pump_crossing | tt_rc_high | pump_gain_down | gain_m100ps = 0.8475 | at least 0.8 and at most 1.25 | pass | `signoff sim benches/crossings.toml pump_crossing --corner tt_rc_high` |
+| pump_crossing | tt_rc_low | spur | spur_dbc = -57.64 | at most -42 dBc | pass | `signoff sim benches/crossings.toml pump_crossing --corner tt_rc_low` |
+| pump_crossing | tt_rc_low | pump_static_offset | static_offset_ps = 10.84 | at most 5 ps | miss | `signoff sim benches/crossings.toml pump_crossing --corner tt_rc_low` |
+| pump_crossing | tt_rc_low | pump_gain_up | gain_p100ps = 1.005 | at least 0.8 and at most 1.25 | pass | `signoff sim benches/crossings.toml pump_crossing --corner tt_rc_low` |
+| pump_crossing | tt_rc_low | pump_gain_down | gain_m100ps = 0.9392 | at least 0.8 and at most 1.25 | pass | `signoff sim benches/crossings.toml pump_crossing --corner tt_rc_low` |
 
 ## Misses
 
