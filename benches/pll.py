@@ -27,8 +27,10 @@ TRIM_TABLE = ROOT / "rtl" / "fogel_pkg.sv"
 # points of the curve handed to the loop run, resampled from the measured one
 VTUNE_POINTS = tuple(round(float(v), 4) for v in np.linspace(*VTUNE_WINDOW, CURVE_POINTS))
 
-# Icp times Kvco that gives the nominal 2.65 MHz with R1 = 6.2 kohm
-TARGET_GAIN = 740e-6 * 120e6
+# Icp times Kvco that gives about the nominal 2.65 MHz at tt
+# The crossover that the model bench measures falls about 15% below Icp R1 Kvco / (2 pi N), because
+# of the filter's C2 with the servo's sense branch and the varactors' load on vtune.
+TARGET_GAIN = 850e-6 * 120e6
 
 # the pll level's estimated wire load on vtune
 VTUNE_WIRE = 15e-15
@@ -81,18 +83,27 @@ def run_ngspice(folder, name, text):
 
 # pump and filter
 
+BIAS_BLOCK = """ven en 0 {vdd}
+xbias vdda 0 en 0 0 0 0 0 0 ib 0 bias"""
+
+
 def pump_filter_deck(header, netlist, title, code, preset, body):
-    """Pump and filter as the pll level joins them, with idle detector inputs and static controls."""
+    """Pump and filter as the pll level joins them, with idle detector inputs and static controls.
+
+    With preset asserted the pump's bias comes from the bias block, as in the pll level, because
+    the preset level carries a copy of that current and the block's current moves with the corner.
+    """
     controls = [f"vtrim{bit} trim{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}" for bit in range(4)]
     controls.append(f"vpreset preset 0 {{{'vdd' if preset else 0}}}")
     lines = "\n".join(controls)
+    bias = BIAS_BLOCK if preset else "ibias vdda ib 20u"
     return f"""* {title}
 .include {header}
 .include {netlist}
 
 * supply, bias and idle detector
 vsupply vdda 0 {{vdd}}
-ibias vdda ib 20u
+{bias}
 vup up 0 0
 vupb upb 0 {{vdd}}
 vdn dn 0 0
