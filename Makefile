@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/fogel.toml
 CORNERS := tt ss ff
 
-.PHONY: all loop test pytest signoff osc model pump pfd-window tables plots noise-plot trim-table start-state dev-headers lint logic clean
+.PHONY: all loop test pytest signoff osc model pump pfd-window tables plots noise-plot trim-table start-state dev-headers lint logic crossings clean
 
 all: test
 
@@ -88,3 +88,7 @@ include make/tables.mk
 
 clean:
 	rm -rf build
+
+# Shortest bench of each block at the crossings of the ranges, outside CI
+crossings: $(VENV)/ready
+	$(PYTHON) benches/crossings.py run
