@@ -132,10 +132,11 @@ figures from the sign-off run.
        centre tap sat at 0.76 V and each inner tap swung 0.40 to 1.12 V as a sine, never reaching ground.
      - blocks the oscillator's technique
      - The core is voltage-fed by a new leaf block, ``osc_reg`` (error amplifier, a PMOS pass device per core,
-       10 pF at each centre tap), at a Vct of about 0.2 V. Not yet fixed: the taps still swing as a sine about
-       Vct, from about 0.04 to 0.36 V, and do not rest at ground for half the cycle. The first attempt and its
-       cause (the taps' common mode is held by the inner segments' 126 pH and by the pair itself) are in the
-       design notes, and the row stays pending.
+       40 pF at each centre tap), at a Vct of about 0.175 V. The pairs' gates are coupled from the opposite
+       outer ends, R_G is a tenth of its first value, and MIM from each tap to ground tunes the taps' common
+       mode near 2 f0. The taps rest within 7 to 20 mV of ground for about 40% of each cycle at every corner
+       and peak at about 2.2 Vct, short of the ideal pi Vct, because the coils' common-mode branch has a Q of
+       about 7 at 2 f0. Three attempts are recorded in the design notes.
      - ``osc`` bench own rows switching_class (least share of a period in deep triode, at least 0.35) and the
        printed ``vct_v`` and ``tap_low_v``, at every corner.
    * - R2
@@ -163,9 +164,10 @@ figures from the sign-off run.
      - The oscillator bench is fed by the bias block and loaded by the divider and the output buffer. The model
        bench measures the vtune load in the band in use while it oscillates at its lock vtune, Icp of the code
        in use at that vtune, the preset level, and the filter with the pump's output node (including the
-       servo's sense branch). The trim code comes from the logic's reset table in ``rtl/fogel_pkg.sv``. Not
-       yet fixed: the loop's oscillator still runs about 0.3% faster than the bench's curve at tt, so the loop
-       rows stay pending.
+       servo's sense branch). The trim code comes from the logic's reset table in ``rtl/fogel_pkg.sv``, chosen
+       over the corners and references that use each band. The loop's oscillator ran 0.24% faster than the
+       bench's curve at tt, from the bench's vtune ramp and the trapezoidal rule's step-dependent frequency, so
+       the loop bench reads its own oscillator's frequency while the pump holds and moves the curve onto it.
      - ``model`` bench figures at every corner; tests of the table's parser and generator.
    * - R5
      - step_error_pct scored a gain error of 1.25 at 11.5%.
@@ -215,8 +217,11 @@ figures from the sign-off run.
    * - R12
      - The beta multiplier gave 12.7 uA at ss, -40 C, 1.71 V and 35.5 uA at ff, 125 C, 1.71 V.
      - risks every biased block at the crossings
-     - Not taken yet. The crossing runs come with the corners' work and stand on the pending list.
-     - Crossing runs, pending.
+     - Not mended. A bandgap current across res_high_po held 16.7 to 23.4 uA over the whole range, but it is
+       not the beta multiplier that the block list names, and it stopped the oscillator at ff, 125 C, 1.71 V
+       and cut its switching share at ss, so it was not taken. The biased blocks have not yet been shown
+       working over the beta multiplier's spread, and the case stands on the pending list.
+     - ``make crossings`` (shortest bench of each block at the four crossings, outside CI), pending.
    * - R13
      - The loop took 42 CPU minutes a corner, and CI 65 minutes on 8 cores.
      - risks CI on two cores
