@@ -620,6 +620,9 @@ GAIN_NAMES = {20.0: "gain_p20ps", -20.0: "gain_m20ps", 100.0: "gain_p100ps", -10
 
 TRIM_TABLE = ROOT / "rtl" / "fogel_pkg.sv"
 
+# parallel ngspice runs, as in the oscillator bench
+JOBS = max(1, int(os.environ.get("FOGEL_JOBS", "2")))
+
 
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -657,7 +660,7 @@ def pump_bench():
 
     # measure the DC currents and the replica match
     say("UP and DN currents over vtune")
-    table = measure_pump(header, netlist, folder / "currents", jobs=2, codes=(0, 8, 15), volts=MISMATCH_VOLTS)
+    table = measure_pump(header, netlist, folder / "currents", jobs=JOBS, codes=(0, 8, 15), volts=MISMATCH_VOLTS)
     for code in sorted(table):
         for volts in MISMATCH_VOLTS:
             say(f"code {code:2d} vtune {volts:.3f} V  up {table[code]['up'][volts] * 1e6:7.2f} uA"
@@ -704,7 +707,7 @@ def pump_bench():
             + f", offset {offset:+.2f} ps")
         return volts, offset
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
         offsets = dict(pool.map(sweep, OFFSET_VOLTS))
 
     # measure gain and ripple about the offset at lock

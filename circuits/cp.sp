@@ -49,7 +49,7 @@ xmwt3 pcx trim3 sdt3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32
 xmp2 p2z pcy vdda vdda sky130_fd_pr__pfet_01v8_lvt l=1 w=80 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16  $ 0.5 uA/um at code 15, L 1 keeps it saturated with 0.17 V at ss
 xmp2s p2s vss p2z vdda sky130_fd_pr__pfet_01v8 l=0.15 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 1/16 of msuo
 xmp2c pcy pcx p2s vdda sky130_fd_pr__pfet_01v8_lvt l=0.5 w=60 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16  $ 1/16 of mpco, 0.8 uA/um
-xrp pcy pcx vss sky130_fd_pr__res_high_po w=1.41 l=12  $ 3.0 kohm, 0.14 V of cascode margin at code 8
+xrp pcy pcx vss sky130_fd_pr__res_high_po w=1.41 l=21  $ 5.3 kohm, keeps the up source off its knee when upz dips at a pulse
 xmp3 p3z pcy vdda vdda sky130_fd_pr__pfet_01v8_lvt l=1 w=80 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16  $ 1:1 copy of mp2 for the down side
 xmp3s p3s vss p3z vdda sky130_fd_pr__pfet_01v8 l=0.15 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ copy of mp2s
 xmp3c cx pcx p3s vdda sky130_fd_pr__pfet_01v8_lvt l=0.5 w=60 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16  $ copy of mp2c
@@ -109,7 +109,7 @@ xmsuo uco gu_o upz vdda sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=16 ad=5.8 as=6.52
 xmsud ucd gu_d upz vdda sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22  $ matches msuo
 xmpco out pcx uco vdda sky130_fd_pr__pfet_01v8_lvt l=0.5 w=960 nf=32 ad=139.2 as=147.9 pd=969.28 ps=1029.86  $ 0.55 uA/um at code 8, 30 um fingers as in the replicas
 xmpcd dump pcx ucd vdda sky130_fd_pr__pfet_01v8_lvt l=0.5 w=960 nf=32 ad=139.2 as=147.9 pd=969.28 ps=1029.86  $ matches mpco
-xcuco uco vss sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2  $ 0.46 pF, matches the drift charge of dco so the two tails cancel between pulses
+xcuco uco vss sky130_fd_pr__cap_mim_m3_1 w=15.9 l=15.9  $ 0.5 pF, balances the up pulse's refill charge against the down pulse's
 xmsdo dco gd_o dnz vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22  $ 25 ohm with Vgs 1.5 V, 1 um fingers as in the replica switches
 xmsdd dcd gd_d dnz vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22  $ matches msdo
 xmnco out cx dco vss sky130_fd_pr__nfet_01v8 l=0.5 w=480 nf=16 ad=69.6 as=78.3 pd=484.64 ps=545.22  $ 1.1 uA/um at code 8, 30 um fingers as in the replicas
@@ -150,7 +150,7 @@ xmua4 ua2 ua1 uan vdda sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 p
 xmua5 ua2 ua1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ W 2 stage into 55 fF
 xmua6 ua2 park vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ park pull-down
 xmua7 gu_o ua2 vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16  $ W 12 into the 70 fF switch gate
-xmua8 gu_o ua2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ W 2, turns the out switch on late to cancel the refill of uco from the dump share
+xmua8 gu_o ua2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ W 3, turns the out switch on late to cancel the refill of uco from the dump share
 xmub1 ub1 upb vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ W 1 inverter, 5 fF at the port
 xmub2 ub1 upb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ W 1 inverter, 5 fF at the port
 xmub3 ub2 ub1 vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W 2 stage into 55 fF
