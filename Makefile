@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/fogel.toml
 CORNERS := tt ss ff
 
-.PHONY: all loop test pytest signoff osc model pump pfd-window tables plots trim-table start-state dev-headers clean
+.PHONY: all loop test pytest signoff osc model pump pfd-window tables plots noise-plot trim-table start-state dev-headers lint logic clean
 
 all: test
 
@@ -44,6 +44,14 @@ plots: $(VENV)/ready
 	signoff sim $(CONFIG) loop --corner tt
 	cp build/signoff/fogel.sim.loop/spec/loop/tt/loop_lock.png doc/plots/loop_lock_tt.png
 
+# Phase noise by source at ss, from the model bench
+# The run's verdict is ignored because pending rows fail it; the copy fails when the bench wrote no plot.
+SS_RUN := build/signoff/fogel.sim.model/spec/model/ss
+
+noise-plot: $(VENV)/ready
+	-signoff sim $(CONFIG) model --corner ss
+	cp $(SS_RUN)/phase_noise.png doc/plots/phase_noise_ss.png
+
 # Generated files, from the header and netlist of a model bench run at tt
 # The run's own verdict is ignored here, because rows that are still pending fail it; each
 # generator fails by itself when the run left no header or netlist.
@@ -56,6 +64,18 @@ trim-table: $(VENV)/ready
 start-state: $(VENV)/ready
 	-signoff sim $(CONFIG) model --corner tt
 	$(PYTHON) benches/start_state.py --run $(TT_RUN)
+
+# Logic lint in Verilator and generic synthesis in Yosys
+RTL := $(shell cat rtl/files.f)
+
+lint:
+	verilator --lint-only -Wall -f rtl/files.f --top-module fogel_logic
+	mkdir -p build && cd build && TMPDIR=/tmp yosys -q -l yosys.log -p "read_slang $(addprefix ../,$(RTL)) --top fogel_logic; synth -top fogel_logic; tee -o yosys_stat.txt stat"
+	grep -E "cells$$" build/yosys_stat.txt | head -1
+
+# Self-checking logic bench and reset test
+logic: $(VENV)/ready
+	signoff sim $(CONFIG) logic --corner tt
 
 # Model headers for the development decks
 dev-headers:
