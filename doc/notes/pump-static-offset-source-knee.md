@@ -22,7 +22,7 @@ Each term was measured at tt and code 2 in the bench's charge deck at zero error
 | Servo residual, rep against outf | +22 mV | -22 mV | DC mismatch of 0.3%, about 0.3 fC over the overlap, of the opposite sign to the offset |
 | Charge through the UP out cascode per cycle | 134.7 fC | 134.3 fC | |
 | Charge through the DN out cascode per cycle | 137.0 fC | 130.9 fC | |
-| Current into the servo's sense filter | 0.8 fC | 0.9 fC | a constant 2 ps, from the 200 kohm and 2 pF still settling in the bench |
+| Current into the servo's sense filter | 0.8 fC | 0.9 fC | a nearly constant 2 ps, whose cause was not traced |
 
 About 85 fC of each side's charge flows between pulses as the tail of its cascode source node, so the offset is the small difference of two large charges. To split UP from DN, the pump was driven alone with 300 ps pulses and 80 ps edges, out held by a source (tt, code 2). Superposition held within 0.35 fC at tt and ff, and within 1.9 fC at ss.
 
@@ -37,19 +37,20 @@ The extra charge of both sides also scales with the corner (at 0.85 V, UP 30.3 a
 
 ## Attempts
 
-The figures below are the net charge per cycle at zero error, in fC, at 0.4, 0.85 and 1.3 V (positive is UP excess, and at tt 1 fC is about 2.5 ps). "Ideal drive" is the single-pulse deck above with both pulses together. "Bench deck" is the bench's own charge deck with the detector and filter.
+The figures below are the net charge per cycle at zero error, in fC, at 0.4, 0.85 and 1.3 V (positive is UP excess, and at tt 1 fC is about 2.5 ps). "Ideal drive" is the single-pulse deck above with both pulses together. "Bench deck" is the bench's own charge deck with the detector and filter, at code 2 with the development headers (`benches/dev/headers.py`). The ideal-drive deck and the probed copies of the bench deck were development decks and are not kept in the repository. Only the fitted version was run through `signoff sim`.
 
 | Version | Deck | tt | ss | ff |
 |---|---|---|---|---|
 | As found (rp 3.0 kohm, uco MIM 0.46 pF, mua8 W 2) | bench deck | -2.86, +0.17, +2.64 | -3.57, , -1.29 | -3.62, , +1.50 |
 | 1. Out-side cascodes and replicas at half width, uco MIM 0.23 pF | bench deck | +10.77, , +15.93 | | |
-| rp 4.5, 6.0, 7.5, 9.0 kohm alone (UP minus DN, 0.4 and 1.3 V) | ideal drive | -3.30 and -0.91 at 6 kohm, -4.48 and -4.03 at 9 kohm | -11.3, -10.7, -19.9 at 9 kohm | |
+| rp 6.0, 7.5 and 9.0 kohm alone (UP minus DN at tt, 0.4 and 1.3 V) | ideal drive | -3.30 and -0.91, -3.93 and -2.68, -4.48 and -4.03 | -11.3, -10.7, -19.9 at 9 kohm | |
 | 2. rp 5.3 kohm, mua8 W 3, uco MIM 0.49 pF | bench deck | -0.59, +1.74, +2.89 | -2.46, -1.09, -3.07 | -0.72, +1.56, +2.82 |
 | 2, with mua8 W 4 | bench deck | , +4.33, | , +1.43, | |
 | 2, with 2 pF on cx and on pcx | ideal drive | -5.36, -2.44, -1.16 | -6.87, -5.12, -7.63 | -9.13, -6.74, -4.62 |
 | 3. PMOS cascodes at L 1, rp 6.8 kohm, mua8 W 3, uco MIM 0.49 pF | ideal drive | +27.2, +28.5, +29.1 | +21.8, +22.4, +21.3 | +27.3, +28.5, +29.4 |
+| 3, with 0.43 pF on dco | ideal drive | +6.85, +8.92, +10.20 | +2.38, +4.32, +3.92 | +5.10, +6.91, +8.66 |
 | 3, without the uco MIM, mua8 W 2 | ideal drive | +3.23, +5.01, +6.36 | -1.09, -0.16, -0.73 | |
-| 3, NMOS cascodes at L 1 as well, rc 6.8 kohm, no MIM | ideal drive | -10.8, -8.3, -8.2 | -12.2, -9.9, -12.5 | -15.5, -13.6, -11.7 |
+| 3, NMOS cascodes at L 1 as well, rc 6.7 kohm, no MIM, mua8 W 2 | ideal drive | -10.8, -8.3, -8.2 | -12.2, -9.9, -12.5 | -15.5, -13.6, -11.7 |
 
 Halving the cascodes shortened the tails but lengthened the pulses, and left the 5 fC spread as it was. A larger margin resistor rp flattens tt and ff because the UP source leaves its knee, but at ss it takes the room that uco needs at 1.3 V. Longer PMOS cascodes cut their drain dependence and gave the flattest curves (1.0 to 2.1 fC from end to end), but with 20 to 28 fC of UP excess that no uniform element removes: a MIM on dco to match it steepened the curves again. The size of mua8 moves tt and ss together in the bench deck, so it cannot move the ss centre against tt.
 
@@ -57,7 +58,7 @@ Attempt 2 is fitted, with the uco MIM at 0.5 pF (15.9 um). The margin resistor a
 
 ## Results
 
-`signoff sim signoff/fogel.toml pump --corner CORNER --samples 0`, run one corner at a time with `-j 1` and `FOGEL_JOBS=1`:
+`signoff sim signoff/fogel.toml pump --corner CORNER --samples 0`, run one corner at a time with `-j 1` and `FOGEL_JOBS=1`, before the bench took its band search from the model (bands 9, 13 and 4 at tt, ss and ff). The offsets at 0.4, 0.85 and 1.3 V do not depend on the band.
 
 | Corner | 0.4 V | 0.85 V | 1.3 V | At lock | Gain +0.1 ns | Gain -0.1 ns | Spur | Icp at lock | Mismatch | Power |
 |---|---|---|---|---|---|---|---|---|---|---|
