@@ -68,6 +68,8 @@ Attempt 2 is fitted, with the uco MIM at 0.5 pF (15.9 um). The margin resistor a
 
 The worst offset over the three corners falls from 9.78 ps (ss) to 8.94 ps (tt), but tt and ff are worse than before (7.23 and 6.16 ps), because the uco MIM that centres ss pushes tt and ff towards UP excess at 1.3 V. With the MIM at 0.49 pF, the bench deck gave 8.20 ps at tt, 9.62 ps at ss and 6.33 ps at ff. Icp at lock moved from 401.3 to 395.0 uA at tt, and the trim table was not regenerated.
 
+With mismatch (`signoff sim signoff/fogel.toml pump --corner tt --samples 6 -j 1`, run with `FOGEL_JOBS=1` after the bench took its band search from the model), the first four samples gave a reference spur of -65.4, -68.1, -59.6 and -60.5 dBc against -42 dBc, a static offset of 15.9, 16.4, 12.4 and 9.4 ps, and a worst UP and DN mismatch of 0.93, 1.17, 2.55 and 1.69%. The last two samples had not finished when this note was written.
+
 ## Open
 
 The row is still missed. Of the two remaining parts, the spread across vtune (3.5 fC at tt and ff, 2 fC at ss) comes from the UP source's knee and the uco drift room, and the corner-to-corner shift of the centre (ss needs about 3 fC more UP charge than tt) from the balance of the two pulses' refill charges, which grow from 13 fC at ff to 44 fC at ss. Both come from the steering switches sitting below cascodes whose source nodes drift between pulses. A pump whose out cascodes stay on between pulses, or whose refill charge is a small fraction of the pulse, would remove both. Neither was tried.
