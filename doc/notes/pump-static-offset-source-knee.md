@@ -68,7 +68,7 @@ Attempt 2 is fitted, with the uco MIM at 0.5 pF (15.9 um). The margin resistor a
 
 The worst offset over the three corners falls from 9.78 ps (ss) to 8.94 ps (tt), but tt and ff are worse than before (7.23 and 6.16 ps), because the uco MIM that centres ss pushes tt and ff towards UP excess at 1.3 V. With the MIM at 0.49 pF, the bench deck gave 8.20 ps at tt, 9.62 ps at ss and 6.33 ps at ff. Icp at lock moved from 401.3 to 395.0 uA at tt, and the trim table was not regenerated.
 
-With mismatch (`signoff sim signoff/fogel.toml pump --corner tt --samples 6 -j 1`, run with `FOGEL_JOBS=1` after the bench took its band search from the model), the first four samples gave a reference spur of -65.4, -68.1, -59.6 and -60.5 dBc against -42 dBc, a static offset of 15.9, 16.4, 12.4 and 9.4 ps, and a worst UP and DN mismatch of 0.93, 1.17, 2.55 and 1.69%. The last two samples had not finished when this note was written.
+With mismatch (`signoff sim signoff/fogel.toml pump --corner tt --samples 6 -j 1`, run with `FOGEL_JOBS=1` after the bench took its band search from the model), the six samples gave a reference spur of -68.1 to -59.6 dBc against -42 dBc, a static offset of 7.7 to 24.1 ps, and a worst UP and DN mismatch of 0.93 to 3.80%.
 
 ## Open
 
