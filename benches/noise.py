@@ -182,6 +182,14 @@ def device_line(cell, instance, nets):
     raise BenchError(f"{instance} not found in {cell['name']}")
 
 
+def element_nets_of(cell, instance):
+    """Nets of one element of a subcircuit, in lower case."""
+    for words in cell["lines"]:
+        if words[0].lower() == instance.lower():
+            return [words[index].lower() for index in element_nets(words)]
+    raise BenchError(f"{instance} not found in {cell['name']}")
+
+
 def opened(cell):
     """Copy of a subcircuit with its internal nets added to its ports, and the list of those nets."""
     internal = []
@@ -359,7 +367,7 @@ def switching_noise_deck(header, netlist, isf):
             gate_net = {"xm1a": "gap", "xm2a": "gan", "xm1b": "gbp", "xm2b": "gbn"}[name]
             drain_net = {"xm1a": "ta_p", "xm2a": "ta_n", "xm1b": "tb_p", "xm2b": "tb_n"}[name]
             source_net = {"a": "sa", "b": "sb"}[name[-1]]
-            opposite = {"xm1a": "ta_n", "xm2a": "ta_p", "xm1b": "tb_n", "xm2b": "tb_p"}[name]
+            driven = {net: "0" for net in element_nets_of(core, coupling) if net != gate_net}
             lines += [
                 f"* {name} at instant {instant}",
                 f"vd_{tag} dd_{tag} 0 {volts['d']:.5f}",
@@ -369,7 +377,7 @@ def switching_noise_deck(header, netlist, isf):
                 f"vg_{tag} {b} 0 {volts['g']:.5f}",
                 device_line(core, name, {drain_net: d, gate_net: g, source_net: s, "vss": "0", "#suffix": tag}),
                 device_line(core, resistor, {"vgf": b, gate_net: g, "vss": "0", "#suffix": tag}),
-                device_line(core, coupling, {opposite: "0", gate_net: g, "#suffix": tag}),
+                device_line(core, coupling, {**driven, gate_net: g, "#suffix": tag}),
             ]
             analyses.append((tag, d))
     lines += ["", ".control", "set num_threads=1", "op"]

@@ -44,10 +44,15 @@ def oscillator_curve(vtune_points, freq_points):
     slope = inside.derivative()
     low, high = vtune_points[0], vtune_points[-1]
 
-    # refuse a curve that turns over between the points
+    # Take a monotone cubic where the spline overshoots a flat end of monotone points, and refuse
+    # points that turn over.
     check = slope(np.linspace(low, high, 64 * vtune_points.size))
     if not (np.all(check > 0) or np.all(check < 0)):
-        raise ValueError("the tuning curve is not monotone between its points")
+        steps = np.diff(freq_points)
+        if not (np.all(steps > 0) or np.all(steps < 0)):
+            raise ValueError("the tuning curve is not monotone between its points")
+        inside = interpolate.PchipInterpolator(vtune_points, freq_points)
+        slope = inside.derivative()
     low_slope, high_slope = float(slope(low)), float(slope(high))
 
     def curve(vtune):

@@ -257,6 +257,17 @@ def test_curve_refuses_a_turn_over():
         timestep.oscillator_curve(points, 3.2e9 + 40e6 * np.sin(4 * points))
 
 
+def test_curve_with_a_flat_end_stays_monotone():
+    # the last points of a varactor's S-curve barely move, which a spline overshoots
+    points = np.linspace(0.4, 1.3, 10)
+    freqs = np.array([3.0746, 3.0798, 3.0901, 3.1077, 3.1315, 3.1564, 3.1763, 3.1872, 3.1911, 3.1912]) * 1e9
+    curve = timestep.oscillator_curve(points, freqs)
+    fine = np.linspace(0.4, 1.3, 901)
+    assert np.all(np.diff(curve(fine)) > 0)
+    assert np.all(curve.derivative(fine) > -1.0)
+    assert float(curve(points[4])) == pytest.approx(freqs[4])
+
+
 # check a start from unequal filter voltages
 def test_filter_starts_from_node_voltages():
     params = loop.LoopParameters(icp=500e-6, kvco=170e6, r1=6.2e3, c1=56e-12, c2=1.5e-12, r3=1e3, c3=1.1e-12)
