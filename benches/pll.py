@@ -233,7 +233,7 @@ def lock_point(curve, target):
 
 # model bench
 
-def model_bench(header, netlist, folder, vdd):
+def model_bench(header, netlist, folder, vdd, timing_and_noise=True):
     say("reading the trim table of the logic")
     try:
         table = trim.read_table(TRIM_TABLE)
@@ -306,12 +306,15 @@ def model_bench(header, netlist, folder, vdd):
         figure(f"kvco_{label}_mhz_v", row["kvco"] / 1e6)
         figure(f"icp_{label}_ua", row["icp"] * 1e6)
 
-    lock_times.lock_bench(header, netlist, folder, rows, centres, preset, measured)
+    # The loop bench leaves out the model's own lock times and noise, whose rows it does not hold.
+    if timing_and_noise:
+        lock_times.lock_bench(header, netlist, folder, rows, centres, preset, measured)
 
     (folder / "model.json").write_text(json.dumps({"rows": rows, "centres": centres, "preset": preset,
                                                     "table": list(table)}, indent=1, default=float))
 
-    noise_bench.model_jitter(header, netlist, folder, vdd, rows, figure)
+    if timing_and_noise:
+        noise_bench.model_jitter(header, netlist, folder, vdd, rows, figure)
     return rows
 
 
@@ -321,7 +324,7 @@ def main():
         return 2
     try:
         header, netlist, folder, vdd = environment()
-        rows = model_bench(header, netlist, folder, vdd)
+        rows = model_bench(header, netlist, folder, vdd, timing_and_noise=sys.argv[1] == "model")
         if sys.argv[1] == "loop":
             from benches import loop
             loop.loop_bench(header, netlist, folder, vdd, rows)
