@@ -5,8 +5,8 @@ give the transmit clock of a 6.4 Gb/s half-rate serializer, and it carries its o
 self-test. Its oscillator is a dual-core, series-resonance-assisted LC oscillator with two asymmetric cores (coils
 of about 2.0 and 1.72 nH) that are capacitively coupled. Switch S1 selects the even mode, switch S2 and the
 coupling capacitor give the odd mode, and a 3-bit MIM bank trims within each mode, so 16 bands cover 3.12 to
-3.28 GHz at every corner. The cores are voltage-fed from their own regulator, which the inverse class-D technique
-needs, but they do not yet switch in inverse class-D (see the results).
+3.28 GHz at every corner. The cores are voltage-fed from their own regulator and switch in inverse class-D: each
+inner tap rests within a few tens of millivolts of ground for about 40% of the cycle.
 
 ```
 ref_in ─▶ PFD ─▶ charge pump ─▶ 3rd-order filter ─▶ vtune ─▶ oscillator (core A ⟷ S1, S2, Cc ⟷ core B, bank)
@@ -15,6 +15,7 @@ ref_in ─▶ PFD ─▶ charge pump ─▶ 3rd-order filter ─▶ vtune ─▶
            └── ÷16 TSPC ◀── CML→CMOS ◀── CML ÷2 ◀─────────────────────────────┤
                                                                               └─▶ CML→CMOS buffer ─▶ clk_p, clk_n
 beta-multiplier bias with start-up ─▶ every analog block
+rst_n, register port ─▶ logic (sequencer, band search, pump trim, lock detector, watchdog, monitor, registers)
 ```
 
 ## Results
@@ -112,16 +113,23 @@ outer ends.
 
 The oscillator's switching pairs sit on the coils' inner taps and the tank capacitance on the outer ends, so the
 devices' capacitance, which moves with the supply, loads a higher-order resonance rather than the fundamental.
-A regulator (`osc_reg`) holds both centre taps at about 0.2 V, with 10 pF at each tap for the second-harmonic
-current. The pairs' gates are AC-coupled to the opposite taps and biased from a threshold replica. Ground-isolating
-resistors and long channels hold down flicker upconversion. Core A feeds a CML tap buffer, and a dummy on core B
+A regulator (`osc_reg`) holds both centre taps at about 0.175 V, with 40 pF at each tap for the second-harmonic
+current. The pairs' gates are AC-coupled from the opposite outer ends and biased from a threshold replica, and
+MIM capacitors from each tap to ground tune the taps' common mode near twice the carrier, so that the free tap
+can rise as the on device holds the other at ground. The taps peak at about 2.2 times Vct rather than the ideal
+pi times Vct, because the coils' common-mode branch has a Q of about 7 at 2 f0. Ground-isolating resistors and
+long channels hold down flicker upconversion. Core A feeds a CML tap buffer, and a dummy on core B
 keeps the loads equal. A CML divide-by-2, a CML-to-CMOS converter and four TSPC stages divide by 32, and a second
 converter drives the serializer's input load (per side, the inputs of two sky130_fd_sc_hd__clkinv_8 and 30 fF of
 wire), which every bench feeds from a supply of its own, outside the IP's power.
 
-The band is chosen by a binary search over {mode, bank} that counts the divided clock. The control logic that runs
-it is not built yet, and the rules that it must keep are written down in the Control logic page of the
-documentation.
+The logic in `rtl/` runs in the reference domain. After reset it enables the bias and the oscillator, presets
+vtune to the bands' centre, and searches {mode, bank} by counting divided-clock edges over 256 reference cycles
+with a Gray counter in the divided-clock domain. It then loads the band's pump trim, closes the loop and waits for
+lock, which it declares after 64 cycles without the detector's `early` flag. A watchdog on the divided clock
+holds the pump through a reference dropout, and a monitor counts the divided clock over 1024 reference cycles and
+flags an error of more than 6 counts. The Control logic page of the documentation (`doc/logic.md`) gives the
+registers, the start-up sequence and the clock-domain crossing.
 
 ## The model and where its parameters come from
 
@@ -134,12 +142,17 @@ The `model` bench measures every parameter at the corner it judges, where the lo
 | vtune load | the chosen band, oscillating at its lock vtune |
 | Icp | the trim code that the logic's table holds for the band, at the lock vtune |
 | filter | an AC run of the pump and the filter together, fitted with R1, C1, C2, R3, C3 and the servo's sense branch |
-| preset | the pump's preset level into the filter |
+| preset | the pump's preset level into the filter, which tracks the bands' centre over the corners |
+| cold lock and relock | the logic itself in Icarus, through cocotb, around a loop plant fed by the measurements above |
+| jitter | `.noise` of each block at its bias points and the oscillator's impulse sensitivity from 40 charge kicks, through the loop's transfer functions from 10 kHz to 50 MHz |
 
-Bandwidth is the open-loop unity-gain crossover, with its phase margin. The bench also prints the closed-loop
+The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise
+analysis and its devices are silent in transient. The design note on the noise model says what it includes and
+leaves out. Bandwidth is the open-loop unity-gain crossover, with its phase margin. The bench also prints the closed-loop
 -3 dB bandwidth and its peaking. The `loop` bench settles the oscillator and divider for 40 ns with the pump on
-hold, applies a 0.3 ns phase error at the next divided edge, and starts the model from the filter's node voltages
-that the transistors show there. It fits the ratio of loop gains that brings the model onto the transistor
+hold, reads the loop oscillator's own frequency there and moves the oscillator bench's curve onto it, applies a
+0.3 ns phase error at the next divided edge, and starts the model from the filter's node voltages that the
+transistors show there. It fits the ratio of loop gains that brings the model onto the transistor
 trajectory (row loop_gain_ratio, 0.9 to 1.1).
 
 ## Getting started
@@ -167,7 +180,10 @@ Other targets run one part while you work:
 | `make pfd-window` | the detector's lock window with errors of plus and minus 0.3 and 0.7 ns at every corner |
 | `make tables` | gm/ID and inverter-delay tables swept from the kit's devices into `build/tables` |
 | `make plots` | the tuning-curve and lock-transient plots in `doc/plots` |
-| `make trim-table` | the logic's trim table `rtl/fogel_pkg.sv`, characterised at tt by `benches/trim_table.py` |
+| `make trim-table` | the logic's trim table `rtl/fogel_pkg.sv`, chosen by `benches/trim_table.py` over every corner and reference that uses each band |
+| `make logic`, `make lint` | the logic's cocotb bench and reset test in Icarus, and its lint in Verilator and Yosys |
+| `make noise-plot` | the phase noise by source at ss in `doc/plots` |
+| `make crossings` | the shortest bench of each block at ss cold, ff hot at 1.71 V and tt with high and low R and C, outside CI |
 | `make start-state` | the oscillator bench's start state `benches/osc_nodeset.sp`, from its tt operating point |
 
 Run `make trim-table` and `make start-state` again after a change to the oscillator, the bank or the pump. The
@@ -186,7 +202,8 @@ used for the class-D trials in the design notes.
 | `circuits/` | one leaf block a file, and the levels above them in `circuits/top/` |
 | `benches/` | ngspice decks and bench scripts, and the development decks in `benches/dev/` |
 | `model/` | the phase-domain model and the measurement code |
-| `rtl/` | the logic's package, which holds the pump trim table |
+| `rtl/` | the control logic, and its package with the pump trim table |
+| `tb/` | the logic's cocotb bench and its reset test |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `doc/` | design review, design notes and plots |
-| `tests/` | pytest tests |
+| `tests/` | pytest tests, and the logic bench's cases in `tests/cases/` |
