@@ -20,84 +20,92 @@ rst_n, register port ─▶ logic (sequencer, band search, pump trim, lock detec
 
 ## Results
 
-All figures below come from one sign-off run, `make test` in a fresh clone with an empty HOME on 2026-12-21
-(commit 523b10b), whose report is `build/signoff/fogel/report.json`. "Schematic" means a transistor-level bench on
-the hand-written schematics with junction areas and estimated wire loads. "Model" means the phase-domain model,
-fed by block simulations of those schematics made at the same corner in the same bench run. No layout has been
-drawn or extracted yet.
+All figures below come from one sign-off run, `make test` in a fresh clone with `../shared` beside it and an
+empty HOME on 2026-12-21 (commit c7d9d71), whose report is `build/signoff/fogel/report.json`. "Schematic" means a
+transistor-level bench on the hand-written schematics with junction areas and estimated wire loads. "Model" means
+the phase-domain model, fed by block simulations of those schematics made at the same corner in the same bench
+run. No layout has been drawn or extracted yet.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest frequency (range_low) | at most 3.12 GHz | 2.908 | 2.793 | 3.039 | schematic, `osc` |
-| Highest frequency (range_high) | at least 3.28 GHz | 3.487 | 3.349 | 3.644 | schematic, `osc` |
-| Band overlap (band_overlap) | at least 1 code | 2.02 | 1.30 | 2.82 | schematic, `osc` |
-| Device stress (device_stress) | at most 1.95 V | 1.816 | 1.716 | 1.900 | schematic, `osc` |
-| Switching class (own row switching_class) | at least 0.35 of a period | **0.340** | **0.269** | **0.342** | schematic, `osc` |
+| Lowest frequency (range_low) | at most 3.12 GHz | 2.914 | 2.802 | 3.027 | schematic, `osc` |
+| Highest frequency (range_high) | at least 3.28 GHz | 3.474 | 3.346 | 3.608 | schematic, `osc` |
+| Band overlap (band_overlap) | at least 1 code | 2.48 | 1.56 | 3.34 | schematic, `osc` |
+| Device stress (device_stress) | at most 1.95 V | 1.871 | 1.773 | 1.948 | schematic, `osc` |
+| Switching class (own row switching_class) | at least 0.35 of a period | 0.407 | 0.377 | 0.425 | schematic, `osc` |
 | Mode errors (own row mode_errors) | at most 0 bands | 0 | 0 | 0 | schematic, `osc` |
-| Tap-to-tank swing (own row series_resonance_taps) | at most 0.9 | 0.760 | 0.760 | 0.761 | schematic, `osc` |
-| Least bandwidth after trim (bandwidth_min) | at least 1.8 MHz | 2.20 | **0.86** | 2.55 | model, `model` |
-| Greatest bandwidth after trim (bandwidth_max) | at most 3.5 MHz | 2.49 | 1.71 | 2.91 | model, `model` |
-| Phase margin (phase_margin) | at least 55 deg | 58.9 | 57.2 | 57.6 | model, `model` |
-| Divider margin (divider_margin) | at least 10 % | 127 | 129 | 117 | schematic divider, `model` |
-| Reference spur (spur) | at most -42 dBc | -60.6 | -60.2 | -56.3 | schematic, `pump` |
-| Static offset of detector and pump (own row pump_static_offset) | at most 5 ps | **7.2** | **9.8** | **6.2** | schematic, `pump` |
-| Charge gain at +0.1 ns (own row pump_gain_up) | 0.8 to 1.25 | 0.990 | 0.959 | 0.949 | schematic, `pump` |
-| Charge gain at -0.1 ns (own row pump_gain_down) | 0.8 to 1.25 | 0.877 | 0.873 | 0.911 | schematic, `pump` |
-| Lock error, last 20 cycles (lock_typical, lock_corners) | at most 20 ps | **52.2** | **138.9** | no operating point | schematic, `loop` |
-| Model against transistors (model_agreement) | at most 20 % of the step | **52.4** | **76.6** | no operating point | schematic and model, `loop` |
-| Loop-gain ratio (own row loop_gain_ratio) | 0.9 to 1.1 | **1.89** | **0.42** | no operating point | schematic and model, `loop` |
-| Power of the locked loop (power) | at most 36 mW at tt | 20.8 |  |  | schematic, `loop` |
-| Output duty cycle (duty_cycle, stretch) | 47 to 53 % | 49.97 | 49.95 | no operating point | schematic, `loop` |
-| Supply spur, 20 mVpp at 5 MHz (supply_spur, stretch) | at most -50 dBc | **-36.9** | **-39.2** | **-26.5** | schematic, `osc` |
-| Inter-core phase (core_phase, stretch) | at most 10 deg | 0.64 | 1.10 | 0.42 | schematic, `osc` |
-| Reference spur over 6 mismatch samples at tt (spur_mismatch) | at most -42 dBc | -60.0, worst sample | | | schematic, `pump` |
-| Random jitter (jitter) | at most 1.5 ps at ss | not estimated yet | | | pending |
-| Cold lock and relock (cold_lock, relock_step, relock_dropout, relock_searches) | 20 us, 2 us, 5 us, 0 | not run yet | | | pending |
-| Logic and flow rows | | not built yet | | | pending |
+| Tap-to-tank swing (own row series_resonance_taps) | at most 0.9 | 0.766 | 0.767 | 0.765 | schematic, `osc` |
+| Least bandwidth after trim (bandwidth_min) | at least 1.8 MHz | 2.09 | 2.14 | 2.51 | model, `model` |
+| Greatest bandwidth after trim (bandwidth_max) | at most 3.5 MHz | 3.01 | 2.50 | 3.04 | model, `model` |
+| Phase margin (phase_margin) | at least 55 deg | 58.9 | 59.4 | 58.0 | model, `model` |
+| Divider margin (divider_margin) | at least 10 % | 128 | 129 | 119 | schematic divider, `model` |
+| Random jitter, 10 kHz to 50 MHz (jitter) | at most 1.5 ps at ss | 0.55 | **7.44** | 0.23 | estimate, `model` |
+| Cold lock (cold_lock) | at most 20 us | 12.6 | 13.6 | 12.1 | model with the logic, `model` |
+| Relock after a 0.5% step (relock_step) | at most 2 us | 0.87 | 1.17 | 0.61 | model with the logic, `model` |
+| Relock after a 2 us dropout (relock_dropout) | at most 5 us | 1.32 | 1.39 | 1.12 | model with the logic, `model` |
+| Searches started by step and dropout (relock_searches) | 0 | 0 | 0 | 0 | model with the logic, `model` |
+| Reference spur (spur) | at most -42 dBc | -62.4 | -54.9 | -55.7 | schematic, `pump` |
+| Static offset of detector and pump (own row pump_static_offset) | at most 5 ps | **7.9** | **6.8** | **8.2** | schematic, `pump` |
+| Charge gain at +0.1 ns (own row pump_gain_up) | 0.8 to 1.25 | 1.004 | 1.033 | 0.944 | schematic, `pump` |
+| Charge gain at -0.1 ns (own row pump_gain_down) | 0.8 to 1.25 | 0.875 | 0.886 | 0.904 | schematic, `pump` |
+| Reference spur over 6 mismatch samples at tt (spur_mismatch) | at most -42 dBc | -63.0, worst sample | | | schematic, `pump` |
+| Lock error, last 20 cycles (lock_typical, lock_corners) | at most 20 ps | not finished | **no figure** | **no operating point** | schematic, `loop` |
+| Model against transistors (model_agreement) | at most 20 % of the step | not finished | **no figure** | **no operating point** | schematic and model, `loop` |
+| Loop-gain ratio (own row loop_gain_ratio) | 0.9 to 1.1 | not finished | **no figure** | **no operating point** | schematic and model, `loop` |
+| Power of the locked loop (power) | at most 36 mW at tt | not finished |  |  | schematic, `loop` |
+| Supply spur, 20 mVpp at 5 MHz (supply_spur, stretch) | at most -50 dBc | **-36.5** | **-38.5** | **-47.9** | schematic, `osc` |
+| Inter-core phase (core_phase, stretch) | at most 10 deg | 0.69 | 1.17 | 0.47 | schematic, `osc` |
+| Logic bench failures, monitor rows, outside band, reset unknowns | 0, 0, 0, at least 1, 0 | 0, 0, 0, 4, 0 | | | RTL in Icarus around the model, `logic` |
+| Flow rows | | not run yet | | | pending |
 
 Figures in bold miss their limit. Every one of them stands on the pending list `signoff/pending` with its reason,
-together with every part that is not built yet. Stretch rows are printed and gate nothing.
-
-The own rows of the detector and the bias hold at every corner: the detector's lock window (`early` clear at plus
-and minus 0.3 ns and set at plus and minus 0.7 ns) and its dead zone, and the bias start-up and current.
+together with every part that is not built yet. Stretch rows are printed and gate nothing. The own rows of the
+detector and the bias hold at every corner: the detector's lock window and dead zone, and the bias start-up and
+current.
 
 What the table shows, in short:
 
-- The oscillator is voltage-fed from its regulator at about 0.2 V and covers the range with 1.3 codes of overlap
-  or more at every corner, within the stress limit. Its inner taps still swing as a sine about the regulated
-  level (lowest 0.046, 0.069 and 0.036 V at tt, ss and ff) instead of resting at ground for half the cycle, so
-  the switching-class row misses and the core is not yet inverse class-D. Two attempts are recorded in the
-  design notes. The supply-spur stretch row also misses, because the ripple reaches the core through the bias.
-- The model now takes Kvco as the local slope at the lock vtune. At ss the search locks band 11 at 0.71 V for
-  97.5 MHz, where Kvco is 75 MHz/V against 209 to 262 MHz/V at tt and ff, so the least bandwidth at ss is
-  0.86 MHz. One trim table cannot span that spread.
-- The servo pump meets the spur rows with a wide margin and holds its charge gain near 1, but its static offset
-  is 6 to 10 ps against the 5 ps own row.
-- The transistor loop missed its lock rows at tt and ss. The loop's oscillator runs about 0.3% faster than the
-  oscillator bench's tuning curve, and the loop deck's settling transient ignores the `.ic` on the filter, so
-  each run starts with a frequency error that the model does not have. At ff the loop deck reaches no operating
-  point. The lock row at tt was met by the first loop, with the current-fed oscillator and the unservoed pump.
-  The design note on the loop with the new blocks gives the figures and the next steps.
+- The cores switch in inverse class-D at every corner, after the third recorded attempt: the pairs' gates are
+  coupled from the outer ends, R_G is small, and tap capacitors tune the common mode near 2 f0. Range, overlap
+  and stress hold, with 2 mV of stress margin at ff.
+- The preset level now tracks the bands' centre over the corners, and the trim table is chosen over every corner
+  and reference that uses each band, so every bandwidth lies inside 1.8 to 3.5 MHz.
+- The logic's search, pump trim, lock detector, watchdog, monitor and registers are built, and its bench passes
+  every check. Cold lock and relock, with the logic itself in the loop, meet their rows at every corner.
+- The jitter estimate at ss is wrong rather than high: the impulse sensitivity read at core A's tap there is about
+  a hundred times the other sites', because the kick runs drift in frequency after their start. The design note
+  on the impulse sensitivity of the third class-D core gives the figures.
+- The pump's static offset is 7 to 8 ps against the 5 ps own row. Three attempts after the replica servo are
+  recorded in the design note on the pump's source knee, and none was taken.
+- The transistor loop's oscillator ran 0.80% (tt) and 0.64% (ss) above the oscillator bench's curve while the
+  pump held, so each run had to acquire that frequency error as well as the 0.3 ns phase error. At ss the model,
+  moved onto the measured frequency, did not settle to 20 ps within the 1.2 us that the bench allows, and the
+  bench stopped without a figure. At ff the loop deck reaches no operating point (the varactor model's cosh
+  overflow in the settling transient). The design note on the loop oscillator's offset gives the causes found so
+  far: the bench's vtune ramp, the trapezoidal rule's step-dependent frequency and a drift after the start.
 
-All of these stand on the pending list with their reasons. The benches print their own CPU time (`cpu_s`) in the same run:
+The benches print their own CPU time in the same run:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `osc` | 19.4 min | 19.0 min | 20.1 min |
-| `pump` | 5.0 min (six mismatch samples 4.8 to 5.4 min each) | 4.6 min | 5.2 min |
-| `loop`, transistor runs with their 12 us settling transients | 16.2 min | 20.0 min | stopped at the operating point |
+| `osc` | 24.2 min | 23.1 min | 24.4 min |
+| `model` (with lock times and noise) | 13.2 min | 12.3 min | 13.3 min |
+| `pump` | 6.5 min (six mismatch samples 4.8 to 6.3 min each) | 5.9 min | 6.8 min |
+| `loop`, transistor runs | not finished | stopped before its transistor run | stopped at the operating point |
+| `logic` | 0.7 min, once | | |
 
-The `model` bench, and the same measurements that the `loop` bench repeats before its transistor runs, do not
-print their CPU time yet. The whole `make test` took 45 minutes of wall time on 8 cores, of which the sign-off
-run's spec check took 43.8 minutes. The figures above add to about 150 CPU minutes without the model
-measurements, so on a 2-core machine the run would come close to CI's 120 minutes, which the pending list
-records.
+The tt transistor loop of this run (1.2 us after the start edge) had not finished when these pages were
+written, so its lock, agreement, gain-ratio and power figures and the run's wall time and verdict are not given
+here. The benches that had finished took 45 minutes of wall time on 8 cores.
 
 ![Tuning curves at tt](doc/plots/osc_tuning.png)
 
 ![Lock transient at tt](doc/plots/loop_lock_tt.png)
 
-Both plots come from the same sign-off run (`make plots` makes them again from `signoff sim` runs at tt).
+![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
+
+The plots come from the same sign-off run (`make plots` and `make noise-plot` make them again from `signoff sim`
+runs). Note that the phase-noise plot at ss shows the faulty oscillator share described above.
 
 ## How it works
 
