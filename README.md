@@ -49,10 +49,10 @@ run. No layout has been drawn or extracted yet.
 | Charge gain at +0.1 ns (own row pump_gain_up) | 0.8 to 1.25 | 1.004 | 1.033 | 0.944 | schematic, `pump` |
 | Charge gain at -0.1 ns (own row pump_gain_down) | 0.8 to 1.25 | 0.875 | 0.886 | 0.904 | schematic, `pump` |
 | Reference spur over 6 mismatch samples at tt (spur_mismatch) | at most -42 dBc | -63.0, worst sample | | | schematic, `pump` |
-| Lock error, last 20 cycles (lock_typical, lock_corners) | at most 20 ps | not finished | **no figure** | **no operating point** | schematic, `loop` |
-| Model against transistors (model_agreement) | at most 20 % of the step | not finished | **no figure** | **no operating point** | schematic and model, `loop` |
-| Loop-gain ratio (own row loop_gain_ratio) | 0.9 to 1.1 | not finished | **no figure** | **no operating point** | schematic and model, `loop` |
-| Power of the locked loop (power) | at most 36 mW at tt | not finished |  |  | schematic, `loop` |
+| Lock error, last 20 cycles (lock_typical, lock_corners) | at most 20 ps | 19.8 | **no figure** | **no operating point** | schematic, `loop` |
+| Model against transistors (model_agreement) | at most 20 % of the step | **23.1** | **no figure** | **no operating point** | schematic and model, `loop` |
+| Loop-gain ratio (own row loop_gain_ratio) | 0.9 to 1.1 | **1.155** | **no figure** | **no operating point** | schematic and model, `loop` |
+| Power of the locked loop (power) | at most 36 mW at tt | 28.5 |  |  | schematic, `loop` |
 | Supply spur, 20 mVpp at 5 MHz (supply_spur, stretch) | at most -50 dBc | **-36.5** | **-38.5** | **-47.9** | schematic, `osc` |
 | Inter-core phase (core_phase, stretch) | at most 10 deg | 0.69 | 1.17 | 0.47 | schematic, `osc` |
 | Logic bench failures, monitor rows, outside band, reset unknowns | 0, 0, 0, at least 1, 0 | 0, 0, 0, 4, 0 | | | RTL in Icarus around the model, `logic` |
@@ -91,12 +91,11 @@ The benches print their own CPU time in the same run:
 | `osc` | 24.2 min | 23.1 min | 24.4 min |
 | `model` (with lock times and noise) | 13.2 min | 12.3 min | 13.3 min |
 | `pump` | 6.5 min (six mismatch samples 4.8 to 6.3 min each) | 5.9 min | 6.8 min |
-| `loop`, transistor runs | not finished | stopped before its transistor run | stopped at the operating point |
+| `loop`, transistor runs | 35.2 min | stopped before its transistor run | stopped at the operating point |
 | `logic` | 0.7 min, once | | |
 
-The tt transistor loop of this run (1.2 us after the start edge) had not finished when these pages were
-written, so its lock, agreement, gain-ratio and power figures and the run's wall time and verdict are not given
-here. The benches that had finished took 45 minutes of wall time on 8 cores.
+The run ended SIGNOFF OPEN after about 68 minutes of wall time on 8 cores. The tt transistor loop locked to
+19.8 ps over its last 20 cycles, which meets lock_typical again.
 
 ![Tuning curves at tt](doc/plots/osc_tuning.png)
 
