@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 import resource
 import sys
 from pathlib import Path
@@ -11,7 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT / "tb") not in sys.path:
     sys.path.insert(0, str(ROOT / "tb"))
 
-from benches import osc  # noqa: E402
+from benches import osc, report  # noqa: E402
+from benches.report import BenchError, figure  # noqa: E402
 
 REFERENCE = 100e6
 ATTEMPTS = 3
@@ -20,18 +20,12 @@ ATTEMPTS = 3
 LOCK_WINDOW = 0.5e-9
 
 
-class LockError(RuntimeError):
+class LockError(BenchError):
     pass
 
 
 def say(text):
-    print(f"[{os.environ.get('SIGNOFF_CORNER', '?')}] lock: {text}", flush=True)
-
-
-def figure(name, value):
-    if not math.isfinite(value):
-        raise LockError(f"figure {name} is not a number")
-    print(f"{name} = {value:.6g}", flush=True)
+    report.say(text, "lock")
 
 
 def plant_data(centres, preset, curves, row):

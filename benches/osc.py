@@ -17,7 +17,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model.measure import crossings, frequency, phase_difference_deg, read_wrdata  # noqa: E402
+from model.measure import crossings, phase_difference_deg, read_wrdata  # noqa: E402
 
 LEVEL = "circuits/top/oscillator.sp"
 LOADS = ("circuits/top/divider.sp", "circuits/top/outbuf.sp")

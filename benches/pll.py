@@ -2,7 +2,6 @@
 # Model and loop benches
 
 import json
-import math
 import os
 import re
 import subprocess
@@ -16,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import divider, lock_times, noise as noise_bench, osc, pump  # noqa: E402
-from model import loop as linear, measure, search, timestep, trim  # noqa: E402
+from model import loop as linear, search, timestep, trim  # noqa: E402
 
 N = 32
 REFERENCES = (97.5e6, 100e6, 102.5e6)
@@ -33,18 +32,7 @@ VTUNE_WIRE = 15e-15
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix", re.I | re.M)
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def say(text):
-    print(f"[{os.environ.get('SIGNOFF_CORNER', '?')}] {text}", flush=True)
-
-
-def figure(name, value):
-    if not math.isfinite(value):
-        raise BenchError(f"figure {name} is not a number")
-    print(f"{name} = {value:.6g}", flush=True)
+from benches.report import BenchError, figure, say  # noqa: E402
 
 
 def environment():

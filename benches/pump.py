@@ -625,13 +625,13 @@ def cpu_seconds():
 
 
 def say(text):
-    print(f"[{os.environ.get('SIGNOFF_CORNER', '?')}] pump: {text}", flush=True)
+    from benches import report
+    report.say(text, "pump")
 
 
 def figure(name, value):
-    if not math.isfinite(value):
-        raise RuntimeError(f"figure {name} is not a number")
-    print(f"{name} = {value:.6g}", flush=True)
+    from benches import report
+    report.figure(name, value)
 
 
 def volt_name(volts):
