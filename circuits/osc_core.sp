@@ -1,5 +1,5 @@
 * osc_core switching pairs and varactors
-.subckt osc_core vdda vss a_p a_n b_p b_n ta_p ta_n tb_p tb_n ct_a ct_b vtune en ibias vba vbb
+.subckt osc_core vdda vss a_p a_n b_p b_n ta_p ta_n tb_p tb_n ct_a ct_b vtune en ibias vba vbb vbp
 
 * enable inverter
 xmeip en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
@@ -17,21 +17,63 @@ xcvf vgf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, 0.8 MHz corner
 
 * fast settle after enable
 * The filter alone takes about 10 us to charge the coupling capacitors. For about 0.5 us after en
-* rises, a copy of the bias branch at 20 times its current drives the filtered node. Outside that
-* window the copy is unpowered and cut off from vgf, so it adds no noise in operation.
+* rises, a copy of the bias branch at 20 times its current drives the filtered node and, past the
+* gate resistors, the pairs' gates. The copy is 20 units of the branch fed by 20 units of the
+* regulator's 20 uA mirror, so it sits at the branch's level at every corner. Outside the window
+* the copy is cut off from its current and from vgf, so it adds no noise in operation.
 xrdl en dly vss sky130_fd_pr__res_high_po w=0.35 l=190 $ 200 kohm
 xcdl dly vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, 0.8 us time constant
 xmlbp late_b dly vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1, a few uA through the slow edge
 xmlbn late_b dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmlbp
 xmlp late late_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
 xmln late late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, no load
-xmfe fe en_b vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ supply switch, on while enabled
-xmfl fr late fe vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ supply switch, on until late
-xrff fr vfast vss sky130_fd_pr__res_high_po w=1 l=2 $ 1.1 kohm, about 20 x 20 uA at tt
-xrfd vfast dfast vss sky130_fd_pr__res_high_po w=7 l=6.5 $ 20 x xrvg
+* The output switches open on win, an inverter after late, and the copies' currents stop on
+* late2, one more inverter on. late_b falls too slowly to drive either, and a copy left connected
+* without its current pulls the node it drives down through its own resistors.
+xmwn win late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, no load
+xmwp win late vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
+xmcn late2 win vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, no load
+xmcp late2 win vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
+xmfc fc vbp vdda vdda sky130_fd_pr__pfet_01v8 w=84 l=1 nf=21 ad=12.18 as=12.76 pd=96.16 ps=100.7 $ 21 units of the regulator's 20 uA mirror, one more than the branch because the copy read 9 to 13 mV low with 20
+xmfl fc late2 vfast vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ drain switch, on until late, a few mV at 400 uA
+xrfd1 vfast dfast vss sky130_fd_pr__res_high_po w=0.35 l=6.5 $ copy unit of xrvg
+xrfd2 vfast dfast vss sky130_fd_pr__res_high_po w=0.35 l=6.5 $ copy unit of xrvg
+xrfd3 vfast dfast vss sky130_fd_pr__res_high_po w=0.35 l=6.5 $ copy unit of xrvg
+xrfd4 vfast dfast vss sky130_fd_pr__res_high_po w=0.35 l=6.5 $ copy unit of xrvg
+xrfd5 vfast dfast vss sky130_fd_pr__res_high_po w=0.35 l=6.5 $ copy unit of xrvg
+xrfd6 vfast dfast vss sky130_fd_pr__res_high_po w=0.35 l=6.5 $ copy unit of xrvg
+xrfd7 vfast dfast vss sky130_fd_pr__res_high_po w=0.35 l=6.5 $ copy unit of xrvg
+xrfd8 vfast dfast vss sky130_fd_pr__res_high_po w=0.35 l=6.5 $ copy unit of xrvg
+xrfd9 vfast dfast vss sky130_fd_pr__res_high_po w=0.35 l=6.5 $ copy unit of xrvg
+xrfd10 vfast dfast vss sky130_fd_pr__res_high_po w=0.35 l=6.5 $ copy unit of xrvg
+xrfd11 vfast dfast vss sky130_fd_pr__res_high_po w=0.35 l=6.5 $ copy unit of xrvg
+xrfd12 vfast dfast vss sky130_fd_pr__res_high_po w=0.35 l=6.5 $ copy unit of xrvg
+xrfd13 vfast dfast vss sky130_fd_pr__res_high_po w=0.35 l=6.5 $ copy unit of xrvg
+xrfd14 vfast dfast vss sky130_fd_pr__res_high_po w=0.35 l=6.5 $ copy unit of xrvg
+xrfd15 vfast dfast vss sky130_fd_pr__res_high_po w=0.35 l=6.5 $ copy unit of xrvg
+xrfd16 vfast dfast vss sky130_fd_pr__res_high_po w=0.35 l=6.5 $ copy unit of xrvg
+xrfd17 vfast dfast vss sky130_fd_pr__res_high_po w=0.35 l=6.5 $ copy unit of xrvg
+xrfd18 vfast dfast vss sky130_fd_pr__res_high_po w=0.35 l=6.5 $ copy unit of xrvg
+xrfd19 vfast dfast vss sky130_fd_pr__res_high_po w=0.35 l=6.5 $ copy unit of xrvg
+xrfd20 vfast dfast vss sky130_fd_pr__res_high_po w=0.35 l=6.5 $ copy unit of xrvg
 xmfd dfast dfast vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 $ 20 x xmnd
-xmfs1 vfast en fx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch into vgf, on while enabled
-xmfs2 fx late_b vgf vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch into vgf, on until late
+xmfs1 vfast en fx vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ switch into vgf, on while enabled, 0.1 kohm
+xmfs2 fx win vgf vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ switch into vgf, on until late, 0.1 kohm
+
+* short window
+* The gate resistors charge the coupling capacitors with an 85 ns time constant, and the varactors'
+* resistors theirs with 57 ns, so both are bypassed for the first 80 ns or so. A switch on a node
+* that swings rectifies and pulls its mean off the bias, so these open before the swing grows.
+xrel en edly vss sky130_fd_pr__res_high_po w=0.35 l=190 $ 200 kohm
+xcel edly vss sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5 $ 1.3 pF, 0.26 us time constant
+xmebp early_b edly vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmlbp
+xmebn early_b edly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmlbp
+xmep early early_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
+xmen2 early early_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, no load
+xmgap vgf early_b gap vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.5 kohm on, 2 fF on the gate
+xmgan vgf early_b gan vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xmgap
+xmgbp vgf early_b gbp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xmgap
+xmgbn vgf early_b gbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xmgap
 
 * switching pair A
 * The gates are AC-coupled to the opposite outer ends, because at Vgs = Vct a pair has no gain to start,
@@ -77,6 +119,9 @@ xcap a_p ga_p sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ 5.4 pF
 xcan a_n ga_n sky130_fd_pr__cap_mim_m3_1 w=52 l=52
 xrap vba ga_p vss sky130_fd_pr__res_high_po w=0.35 l=10.5 $ 10 kohm, 45x the tank resistance
 xran vba ga_n vss sky130_fd_pr__res_high_po w=0.35 l=10.5
+* Bypass the varactors' resistors in the short window.
+xmsap vba early ga_p vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 3 kohm on, 1 fF on the tank
+xmsan vba early ga_n vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xmsap
 xvap ga_p vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=104 $ 320 fF maximum, L 0.25 for Q 8 to 20
 xvan ga_n vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=104
 
@@ -85,6 +130,8 @@ xcbp b_p gb_p sky130_fd_pr__cap_mim_m3_1 w=56 l=56 $ 6.3 pF, 1.16x core A
 xcbn b_n gb_n sky130_fd_pr__cap_mim_m3_1 w=56 l=56
 xrbp vbb gb_p vss sky130_fd_pr__res_high_po w=0.35 l=10.5
 xrbn vbb gb_n vss sky130_fd_pr__res_high_po w=0.35 l=10.5
+xmsbp vbb early gb_p vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xmsap
+xmsbn vbb early gb_n vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xmsap
 xvbp gb_p vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=121 $ 1.16x core A
 xvbn gb_n vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=121
 .ends osc_core

@@ -1,5 +1,5 @@
 * osc_reg centre tap regulator
-.subckt osc_reg vdda vss ct_a ct_b en ibias vba vbb
+.subckt osc_reg vdda vss ct_a ct_b en ibias vba vbb bp
 
 * enable inverter
 xmeip en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
@@ -23,6 +23,114 @@ xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
 * Filter the reference, because the bias current carries the supply ripple and Vct follows it.
 xrfr vref vfilt vss sky130_fd_pr__res_high_po w=0.35 l=95 $ 100 kohm, no DC current
 xcfr vfilt vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, 0.8 MHz corner, 0.2 us to settle at enable
+
+* fast settle after enable
+* The reference filter and the varactor biases take 0.2 to 1 us to charge from their 20 uA.
+* For about 0.5 us after en rises, copies built from the same unit mirror and resistor drive
+* them. A copy of N units sits at exactly the level of its one-unit original, so the switches
+* carry no current once settled, and a corner moves both alike.
+xrdl en dly vss sky130_fd_pr__res_high_po w=0.35 l=190 $ 200 kohm
+xcdl dly vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, same window as the core's
+xmlbp late_b dly vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1, a few uA through the slow edge
+xmlbn late_b dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmlbp
+xmlp late late_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
+xmln late late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, no load
+* The output switches open on win, an inverter after late, and the copies' currents stop on
+* late2, one more inverter on. late_b falls too slowly to drive either, and a copy left connected
+* without its current pulls the node it drives down through its own resistors.
+xmwn win late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, no load
+xmwp win late vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
+xmcn late2 win vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, no load
+xmcp late2 win vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
+
+* reference copy, four units
+xmprc cref bp vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.9 pd=17.16 ps=21.45 $ 4 x xmpr
+xmprs cref late2 fref vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain switch, a few mV at 80 uA
+xrrf1 fref vss vss sky130_fd_pr__res_high_po w=0.35 l=8.5 $ copy unit of xrref
+xrrf2 fref vss vss sky130_fd_pr__res_high_po w=0.35 l=8.5 $ copy unit of xrref
+xrrf3 fref vss vss sky130_fd_pr__res_high_po w=0.35 l=8.5 $ copy unit of xrref
+xrrf4 fref vss vss sky130_fd_pr__res_high_po w=0.35 l=8.5 $ copy unit of xrref
+xmsr1 fref win vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ no current once settled
+xmsr2 fref win vfilt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypasses xrfr in the window
+
+* varactor bias copies, 32 units a core
+xmvac cva bp vdda vdda sky130_fd_pr__pfet_01v8 w=128 l=1 nf=32 ad=18.56 as=19.14 pd=146.56 ps=151.14 $ 32 x xmpva
+xmvas cva late2 fva vdda sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=24.65 pd=162.6 ps=172.9 $ drain switch, 40 mV at 640 uA, so the copy's Vds is within 0.1 V of xmpva's
+xrva1 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva2 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva3 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva4 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva5 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva6 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva7 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva8 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva9 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva10 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva11 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva12 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva13 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva14 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva15 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva16 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva17 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva18 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva19 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva20 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva21 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva22 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva23 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva24 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva25 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva26 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva27 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva28 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva29 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva30 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva31 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva32 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xmvan fva win vba vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ transmission gate, the NMOS carries the start
+xmvap fva late vba vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=62.16 $ and the PMOS the last 0.4 V
+xmvbc cvb bp vdda vdda sky130_fd_pr__pfet_01v8 w=128 l=1 nf=32 ad=18.56 as=19.14 pd=146.56 ps=151.14 $ 32 x xmpvb
+xmvbs cvb late2 fvb vdda sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=24.65 pd=162.6 ps=172.9 $ same as xmvas
+xrvb1 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb2 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb3 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb4 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb5 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb6 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb7 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb8 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb9 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb10 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb11 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb12 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb13 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb14 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb15 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb16 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb17 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb18 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb19 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb20 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb21 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb22 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb23 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb24 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb25 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb26 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb27 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb28 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb29 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb30 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb31 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb32 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xmvbn fvb win vbb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as xmvan
+xmvbp fvb late vbb vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=62.16 $ same as xmvap
+
+* Sink more than the copies' current from each centre tap in the window. The pass devices only
+* source, so until the pairs' gates have their bias the copies would otherwise lift the taps.
+xmska ct_a late_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1.7 mA at Vct, well above the copy
+xmskb ct_b late_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xmska
 
 * sense the mean of the two taps
 xrsa ct_a sense vss sky130_fd_pr__res_high_po w=0.35 l=2 $ 2 kohm

@@ -66,3 +66,49 @@ def test_read_settle_reads_columns(tmp_path):
     (tmp_path / "settle.txt").write_text("\n".join(rows))
     data = settle.read_settle(tmp_path / "settle.txt")
     assert data["vg"][0] == 0.8 and data["vgf"][0] == 0.7 and data["gap"][0] == 0.6 and data["gbp"][0] == 0.5
+
+
+def edges_at(frequency, start=0.0, stop=400e-9):
+    return np.arange(start, stop, 1 / frequency)
+
+
+def test_frequency_after_reads_each_window():
+    slow = edges_at(3.0e9, 0.0, 200e-9)
+    fast = slow[-1] + np.arange(1, 600) / 3.2e9
+    edges = np.concatenate([slow, fast])
+    values = settle.frequency_after(edges, (150e-9, 350e-9), enable_at=10e-9)
+    print(f"frequencies {values}")
+    assert values[0] == pytest.approx(3.0e9, rel=1e-9)
+    assert values[1] == pytest.approx(3.2e9, rel=1e-9)
+
+
+def test_frequency_after_counts_from_enable():
+    edges = np.concatenate([edges_at(3.0e9, 0.0, 100e-9), 100e-9 + np.arange(1, 1000) / 3.3e9])
+    early = settle.frequency_after(edges, (100e-9,), enable_at=0.0)[0]
+    late = settle.frequency_after(edges, (100e-9,), enable_at=50e-9)[0]
+    assert early == pytest.approx(3.0e9, rel=1e-9)
+    assert late == pytest.approx(3.3e9, rel=1e-9)
+
+
+def test_frequency_after_rejects_bad_edges():
+    with pytest.raises(ValueError):
+        settle.frequency_after(edges_at(3e9, 0.0, 100e-9), (300e-9,), enable_at=0.0)
+    with pytest.raises(ValueError):
+        settle.frequency_after(edges_at(3e9)[::-1], (100e-9,), enable_at=0.0)
+    with pytest.raises(ValueError):
+        settle.frequency_after([1e-9, float("nan"), 3e-9], (2e-9,), enable_at=0.0)
+
+
+def test_settled_by_finds_the_last_miss():
+    times = np.array([80e-9, 160e-9, 240e-9, 320e-9])
+    assert settle.settled_by(times, [2e-3, -1e-3, 4e-4, -3e-4], 5e-4) == pytest.approx(240e-9)
+    assert settle.settled_by(times, [-2e-3, 1e-3, -4e-4, 3e-4], 5e-4) == pytest.approx(240e-9)
+    assert settle.settled_by(times, [1e-4, 1e-4, 1e-4, 1e-4], 5e-4) == pytest.approx(80e-9)
+    assert settle.settled_by(times, [1e-4, 1e-4, 1e-4, 6e-4], 5e-4) is None
+
+
+def test_settled_by_rejects_bad_input():
+    with pytest.raises(ValueError):
+        settle.settled_by([1e-9, 2e-9], [1e-4], 5e-4)
+    with pytest.raises(ValueError):
+        settle.settled_by([], [], 5e-4)
