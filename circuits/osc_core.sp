@@ -20,22 +20,19 @@ xcvf vgf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, 0.8 MHz corner
 * rises, a copy of the bias branch at 20 times its current drives the filtered node and, past the
 * gate resistors, the pairs' gates. The copy is 20 units of the branch fed by 20 units of the
 * regulator's 20 uA mirror, so it sits at the branch's level at every corner. Outside the window
-* the copy is cut off from its current and from vgf, so it adds no noise in operation.
+* the copy has no current and is cut off from vgf, so it adds no noise in operation.
 xrdl en dly vss sky130_fd_pr__res_high_po w=0.35 l=190 $ 200 kohm
-xcdl dly vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, 0.8 us time constant
+xcdl dly vss sky130_fd_pr__cap_mim_m3_1 w=42.7 l=42.7 $ 3.6 pF, 0.72 us time constant, 10% under the regulator's
 xmlbp late_b dly vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1, a few uA through the slow edge
 xmlbn late_b dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmlbp
 xmlp late late_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
 xmln late late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, no load
-* The output switches open on win, an inverter after late, and the copies' currents stop on
-* late2, one more inverter on. late_b falls too slowly to drive either, and a copy left connected
-* without its current pulls the node it drives down through its own resistors.
+* The switch into vgf opens on win, a sharp inverter after late. This window is set 10% shorter
+* than the regulator's, because the regulator stops the copy's current when its own window ends,
+* and a copy still connected without its current would pull vgf down through its resistors.
 xmwn win late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, no load
 xmwp win late vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
-xmcn late2 win vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, no load
-xmcp late2 win vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
-xmfc fc vbp vdda vdda sky130_fd_pr__pfet_01v8 w=84 l=1 nf=21 ad=12.18 as=12.76 pd=96.16 ps=100.7 $ 21 units of the regulator's 20 uA mirror, one more than the branch because the copy read 9 to 13 mV low with 20
-xmfl fc late2 vfast vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ drain switch, on until late, a few mV at 400 uA
+xmfc vfast vbp vdda vdda sky130_fd_pr__pfet_01v8 w=84 l=1 nf=21 ad=12.18 as=12.76 pd=96.16 ps=100.7 $ 21 units of the regulator's 20 uA mirror, one more than the branch because the copy read 9 to 13 mV low with 20
 xrfd1 vfast dfast vss sky130_fd_pr__res_high_po w=0.35 l=6.5 $ copy unit of xrvg
 xrfd2 vfast dfast vss sky130_fd_pr__res_high_po w=0.35 l=6.5 $ copy unit of xrvg
 xrfd3 vfast dfast vss sky130_fd_pr__res_high_po w=0.35 l=6.5 $ copy unit of xrvg
@@ -62,7 +59,7 @@ xmfs2 fx win vgf vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=2
 
 * short window
 * The gate resistors charge the coupling capacitors with an 85 ns time constant, and the varactors'
-* resistors theirs with 57 ns, so both are bypassed for the first 80 ns or so. A switch on a node
+* resistors theirs with 57 ns, so both are bypassed for the first 0.15 us or so. A switch on a node
 * that swings rectifies and pulls its mean off the bias, so these open before the swing grows.
 xrel en edly vss sky130_fd_pr__res_high_po w=0.35 l=190 $ 200 kohm
 xcel edly vss sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5 $ 1.3 pF, 0.26 us time constant

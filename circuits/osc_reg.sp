@@ -1,5 +1,5 @@
 * osc_reg centre tap regulator
-.subckt osc_reg vdda vss ct_a ct_b en ibias vba vbb bp
+.subckt osc_reg vdda vss ct_a ct_b en ibias vba vbb bpc
 
 * enable inverter
 xmeip en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
@@ -30,22 +30,26 @@ xcfr vfilt vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, 0.8 MHz corner, 0.2 
 * them. A copy of N units sits at exactly the level of its one-unit original, so the switches
 * carry no current once settled, and a corner moves both alike.
 xrdl en dly vss sky130_fd_pr__res_high_po w=0.35 l=190 $ 200 kohm
-xcdl dly vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, same window as the core's
+xcdl dly vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, 10% longer than the core's window
 xmlbp late_b dly vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1, a few uA through the slow edge
 xmlbn late_b dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmlbp
 xmlp late late_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
 xmln late late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, no load
-* The output switches open on win, an inverter after late, and the copies' currents stop on
-* late2, one more inverter on. late_b falls too slowly to drive either, and a copy left connected
-* without its current pulls the node it drives down through its own resistors.
+* The copies' gates sit on bpc, a switched copy of bp. At the end of the window bpc is cut from
+* bp first, the output switches open next, and bpc is pulled up last. Stopping the copies at
+* their drains instead dumped their channel charge into bp and dipped every mirror current, which
+* took 11 mV off vfilt and 36 mV off vba. late_b falls too slowly to drive any of these.
 xmwn win late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, no load
 xmwp win late vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
 xmcn late2 win vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, no load
 xmcp late2 win vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
+xmdn win2 late2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, no load
+xmdp win2 late2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
+xmbs bpc late bp vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ about 0.2 kohm, 1 ns with the copies' gates
+xmbu bpc win2 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the copies off outside the window
 
 * reference copy, four units
-xmprc cref bp vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.9 pd=17.16 ps=21.45 $ 4 x xmpr
-xmprs cref late2 fref vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain switch, a few mV at 80 uA
+xmprc fref bpc vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.9 pd=17.16 ps=21.45 $ 4 x xmpr
 xrrf1 fref vss vss sky130_fd_pr__res_high_po w=0.35 l=8.5 $ copy unit of xrref
 xrrf2 fref vss vss sky130_fd_pr__res_high_po w=0.35 l=8.5 $ copy unit of xrref
 xrrf3 fref vss vss sky130_fd_pr__res_high_po w=0.35 l=8.5 $ copy unit of xrref
@@ -54,8 +58,7 @@ xmsr1 fref win vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 xmsr2 fref win vfilt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypasses xrfr in the window
 
 * varactor bias copies, 32 units a core
-xmvac cva bp vdda vdda sky130_fd_pr__pfet_01v8 w=128 l=1 nf=32 ad=18.56 as=19.14 pd=146.56 ps=151.14 $ 32 x xmpva
-xmvas cva late2 fva vdda sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=24.65 pd=162.6 ps=172.9 $ drain switch, 40 mV at 640 uA, so the copy's Vds is within 0.1 V of xmpva's
+xmvac fva bpc vdda vdda sky130_fd_pr__pfet_01v8 w=128 l=1 nf=32 ad=18.56 as=19.14 pd=146.56 ps=151.14 $ 32 x xmpva
 xrva1 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
 xrva2 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
 xrva3 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
@@ -90,8 +93,7 @@ xrva31 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
 xrva32 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
 xmvan fva win vba vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ transmission gate, the NMOS carries the start
 xmvap fva late vba vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=62.16 $ and the PMOS the last 0.4 V
-xmvbc cvb bp vdda vdda sky130_fd_pr__pfet_01v8 w=128 l=1 nf=32 ad=18.56 as=19.14 pd=146.56 ps=151.14 $ 32 x xmpvb
-xmvbs cvb late2 fvb vdda sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=24.65 pd=162.6 ps=172.9 $ same as xmvas
+xmvbc fvb bpc vdda vdda sky130_fd_pr__pfet_01v8 w=128 l=1 nf=32 ad=18.56 as=19.14 pd=146.56 ps=151.14 $ 32 x xmpvb
 xrvb1 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
 xrvb2 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
 xrvb3 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob

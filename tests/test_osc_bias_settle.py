@@ -112,3 +112,28 @@ def test_settled_by_rejects_bad_input():
         settle.settled_by([1e-9, 2e-9], [1e-4], 5e-4)
     with pytest.raises(ValueError):
         settle.settled_by([], [], 5e-4)
+
+
+def test_window_mean_of_a_sine_is_its_offset():
+    t = np.linspace(0.0, 100e-9, 20001)
+    level = 0.8 + 0.3 * np.sin(2 * np.pi * 3.2e9 * t)
+    mean = settle.window_mean(t, level, 80e-9, window=10e-9)
+    print(f"mean {mean}")
+    assert mean == pytest.approx(0.8, abs=2e-3)
+
+
+def test_window_mean_reads_the_window_before_stop():
+    t = np.linspace(0.0, 100e-9, 1001)
+    level = np.where(t < 50e-9, 0.2, 0.9)
+    assert settle.window_mean(t, level, 45e-9, window=10e-9) == pytest.approx(0.2)
+    assert settle.window_mean(t, level, 70e-9, window=10e-9) == pytest.approx(0.9)
+
+
+def test_window_mean_rejects_bad_input():
+    t = np.linspace(0.0, 100e-9, 1001)
+    with pytest.raises(ValueError):
+        settle.window_mean(t, np.ones(1000), 50e-9)
+    with pytest.raises(ValueError):
+        settle.window_mean(t, np.ones(1001), 5e-9, window=10e-9)
+    with pytest.raises(ValueError):
+        settle.window_mean(t, np.ones(1001), 150e-9)

@@ -23,7 +23,8 @@ VCT = 0.175
 VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 OSC_ENABLE_AT = 10e-9
 KICKS = (20e-9, 40e-9, 60e-9, 80e-9, 100e-9)
-OSC_TIMES = (80e-9, 120e-9, 160e-9, 240e-9, 320e-9, 400e-9, 600e-9, 800e-9, 1000e-9, 1400e-9)
+OSC_TIMES = (80e-9, 120e-9, 160e-9, 200e-9, 240e-9, 280e-9, 320e-9, 360e-9, 400e-9, 480e-9, 560e-9, 640e-9, 800e-9,
+             1000e-9, 1400e-9)
 FREQUENCY_WINDOW = 10e-9
 SEARCH_AT = 160e-9
 SEARCH_TOLERANCE = 5e-4
@@ -101,6 +102,22 @@ def frequency_after(edges, times, enable_at, window=FREQUENCY_WINDOW):
     return np.array(values)
 
 
+def window_mean(t, level, stop, window=FREQUENCY_WINDOW):
+    """Time-weighted mean of a level over the window that ends at stop."""
+    t = osc._finite(t, "t")
+    level = osc._finite(level, "level")
+    if t.size != level.size:
+        raise ValueError("t and level must have equal lengths")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("t must increase")
+    if stop - window < t[0] or stop > t[-1]:
+        raise ValueError("the window must lie inside the waveform")
+    inside = (t > stop - window) & (t < stop)
+    span = np.concatenate([[stop - window], t[inside], [stop]])
+    values = np.interp(span, t, level)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(span)) / window)
+
+
 def settled_by(times, errors, tolerance):
     """First time after which every error stays within tolerance, or None when the last one misses."""
     times = osc._finite(times, "times", 1)
@@ -151,7 +168,7 @@ def oscillating(args, corner):
     frequencies = frequency_after(edges, times, OSC_ENABLE_AT)
     errors = frequencies / final - 1
     for time, frequency, error in zip(times, frequencies, errors):
-        levels = ", ".join(f"{node.split('.')[-1]} {np.interp(OSC_ENABLE_AT + time, t, data[node]):.3f}"
+        levels = ", ".join(f"{node.split('.')[-1]} {window_mean(t, data[node], OSC_ENABLE_AT + time):.3f}"
                            for node in OSC_NODES)
         print(f"{time * 1e9:4.0f} ns after enable: f {frequency / 1e9:.4f} GHz, error {error * 100:+.3f} %, {levels}",
               flush=True)

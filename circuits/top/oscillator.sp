@@ -3,8 +3,8 @@
 
 xcoila a_p a_n ta_p ta_n ct_a coil_a
 xcoilb b_p b_n tb_p tb_n ct_b coil_b
-xcore vdda vss a_p a_n b_p b_n ta_p ta_n tb_p tb_n ct_a ct_b vtune en ib_osc vba vbb bp osc_core
-xreg vdda vss ct_a ct_b en ib_reg vba vbb bp osc_reg
+xcore vdda vss a_p a_n b_p b_n ta_p ta_n tb_p tb_n ct_a ct_b vtune en ib_osc vba vbb bpc osc_core
+xreg vdda vss ct_a ct_b en ib_reg vba vbb bpc osc_reg
 xbank a_p a_n b_p b_n mode bank0 bank1 bank2 vdda vss osc_bank
 xtapa vdda vss a_p a_n out_p out_n ib_tapa osc_tap
 xtapb vdda vss b_p b_n dum_p dum_n ib_tapb osc_tap
@@ -14,7 +14,7 @@ cwap a_p vss 15f $ wire 150 um, coil to bank
 cwan a_n vss 15f $ wire 150 um
 cwbp b_p vss 15f $ wire 150 um
 cwbn b_n vss 15f $ wire 150 um
-cwbias bp vss 10f $ wire 100 um, regulator's mirror line to the core
+cwbias bpc vss 10f $ wire 100 um, regulator's copy bias line to the core
 cwtap ta_p vss 5f $ wire 50 um, tap to pair
 cwtan ta_n vss 5f $ wire 50 um
 cwtbp tb_p vss 5f $ wire 50 um

@@ -131,3 +131,5 @@ The pairs' gate bias passes through 100 kohm into about 19 pF (2 pF at vgf and t
 | with the fast settle, ff | +33 mV | +24 mV | +14 mV | +2 mV |
 
 The commands were `python3 benches/dev/osc_bias_settle.py fast`, and for the filter alone `git show d4c0ea9:circuits/osc_core.sp > build/dev/core_filter_only.sp` followed by `python3 benches/dev/osc_bias_settle.py filter_only --cell build/dev/core_filter_only.sp` (the cell just before the fast settle). The copy's current comes from a resistor, so it follows vdda and the resistor corner, which leaves the ss error at about 60 mV until the filter takes over. Two development runs at tt in band 8, with the bias resistor 0.2 kohm (4 mV) apart, moved the frequency by about -160 MHz/V of gate bias, so 60 mV is about 10 MHz, or 0.3%. A copy fed from a mirror of the bias current was tried and settled worse, because its own reference is the bias branch that is still charging. The window itself was not checked in a start-up of the whole loop.
+
+This copy has since been replaced by copies made of unit devices, and the regulator's reference and the varactor biases got fast settles of their own. Runs of the whole oscillator after enable showed that the gate bias was not the largest error (see Oscillator settling after enable).

@@ -1,0 +1,53 @@
+# Oscillator settling after enable
+
+The start-up sequencer gives the oscillator 16 reference cycles (160 ns) after its enable before the band search counts. Every slow level in the oscillator therefore has to reach its final value within that time, or the search counts a moving frequency. The target is a frequency within 0.05% of its final value at 160 ns, which is about 1.6 MHz, 10 mV of pair gate bias or about 5 mV of varactor bias.
+
+The oscillator benches start with en high at DC, so none of them saw this. The runs below enable the whole oscillator with the bias block already on, which is how the sequencer drives it.
+
+## How the runs were made
+
+`benches/dev/osc_bias_settle.py --oscillating` builds the oscillator bench's own deck (bias block, oscillator, divider and output buffer as loads) in band 8 at vtune 0.85 V, holds the oscillator's en low at DC and raises it 10 ns into the run. The start state is `benches/dev/osc_disabled_nodeset.sp`, the operating point with the oscillator disabled, because without it the varactors threw the out-of-range error that starts gmin stepping. Five 250 fC kicks into a_p, 20 to 100 ns after enable, stand in for the noise that starts the oscillation. The final frequency comes from a run of the same cells from rest with en high at DC, measured 8 to 12 ns into it as the bench does, and each error is the mean frequency of the output over the 10 ns before the listed time against it. Run `python3 benches/dev/headers.py` first. A run of 400 ns takes about 5 CPU minutes.
+
+```
+python3 benches/dev/osc_bias_settle.py base --oscillating --corner tt --stop 1.4e-6
+python3 benches/dev/osc_bias_settle.py NAME --oscillating --corner ss --stop 400e-9
+```
+
+## The cells as they were
+
+The run of the cells before this change at tt (`base`, 1.4 us) did not oscillate until about 370 ns after enable, and the frequency then read 1.2 to 1.5% high up to the end of the run:
+
+| After enable | 160 ns | 400 ns | 600 ns | 1 us | 1.4 us |
+|---|---|---|---|---|---|
+| frequency error | no oscillation | +1.22% | +1.47% | +1.50% | +1.21% |
+| vgf against vg (0.818 V) | -39 mV | -59 mV | -35 mV | -16 mV | -9 mV |
+| vfilt (0.184 V at rest) | 0.079 V | 0.133 V | 0.163 V | 0.181 V | 0.184 V |
+| vba (1.027 V at rest) | 0.48 V | 0.46 V | 0.60 V | 0.76 V | 0.87 V |
+
+Five levels were slow, not one:
+
+- The regulator's reference is filtered by 100 kohm and 2 pF, so Vct followed it with a 0.2 us time constant.
+- Each varactor bias is 20 uA into 44 kohm, and the node carries 8 pF plus the two coupling MIMs (5.4 pF each) behind their 10 kohm resistors. That is 0.8 us, and it was the largest error.
+- While the pair gates were still below threshold, the 40 uA of varactor bias current had nowhere to go but the centre taps, and the regulator's pass devices can only source, so the taps rose to 0.37 V. Their fall later pulled the gates down through the coupling capacitors.
+- The gates charge through 19 kohm into the 4 pF coupling capacitors, 85 ns on top of the filter.
+- The fast-settle copy of the gate bias sat off the branch's level. Its current came from vdda through 1.1 kohm, and its 20-times resistor (w = 7 um) does not scale like 20 units of w = 0.35 um, because the head resistance and the width bias of res_high_po do not scale with width. It read -19, -68 and +33 mV at tt, ss and ff against an ideal 20 uA in the core-alone runs, and -39 mV at tt from the bias block.
+
+The oscillating steady state does not move the gate level. With the oscillation running, the mean of a pair gate equals vgf within 1 mV (0.808 V against 0.808 V at 1.3 us in the `base` run), because nothing but the gate resistors reaches the gate at DC. The 68 mV at ss was the copy itself.
+
+## What changed
+
+The fast settle now uses copies made of the same unit devices as the branch they copy, so a copy of N units sits at the original's level at every corner and its output switch carries no current once settled.
+
+| Cell | Change | Reason |
+|---|---|---|
+| `osc_reg` | 4-unit copy of the reference (mirror finger and 8.5 kohm unit) switched onto vref and vfilt in the window | Vct settles in about 60 ns instead of 0.2 us |
+| `osc_reg` | 32-unit copy of each varactor bias (mirror finger and 44 kohm unit to the tap) with a transmission gate onto vba and vbb | the bias charges with about 27 ns instead of 0.8 us |
+| `osc_reg` | 1.7 mA sink from each centre tap in the window | the regulator sources the difference, so the copies' current cannot lift the taps |
+| `osc_reg` | copies' gates on a switched line (bpc) that is cut from bp, then pulled up, at the end of the window | stopping the copies at their drains dumped their channel charge into bp |
+| `osc_core` | gate bias copy of 20 branch units fed by 21 units of the regulator's mirror over bpc, in place of the copy fed from vdda | corner-independent level; one unit more because 20 read 9 to 13 mV low |
+| `osc_core` | gate and varactor resistors bypassed for about 0.15 us after enable | 85 ns and 57 ns time constants; a bypass that stays on while the node swings rectifies |
+| `osc_core`, `osc_reg` | new port on each (vbp, bpc) and the line in the oscillator level | the core's copy needs the regulator's mirror |
+
+The windows are set by 200 kohm into 3.6 pF (core) and 4 pF (regulator), so the core's switch into vgf opens before the regulator stops the copy's current. The short window is 200 kohm into 1.3 pF. At DC every window is closed and every copy is off, so a bench that starts with en high sees the cells as before, apart from the off switches' capacitance on the gates and on the varactor nodes. That moved band 8 at tt from 3.1843 to 3.1824 GHz (-0.06%).
+
+## Results
