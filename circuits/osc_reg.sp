@@ -35,8 +35,8 @@ xmlbp late_b dly vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=
 xmlbn late_b dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmlbp
 xmlp late late_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
 xmln late late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, no load
-* The copies' gates sit on bpc, a switched copy of bp. At the end of the window bpc is cut from
-* bp first, the output switches open next, and bpc is pulled up last. Stopping the copies at
+* The copies' gates sit on bpc, a switched copy of bp. At the end of the window the output
+* switches open and bpc is cut from bp, and then bpc is pulled up. Stopping the copies at
 * their drains instead dumped their channel charge into bp and dipped every mirror current, which
 * took 11 mV off vfilt and 36 mV off vba. late_b falls too slowly to drive any of these.
 xmwn win late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, no load
@@ -45,7 +45,7 @@ xmcn late2 win vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 xmcp late2 win vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
 xmdn win2 late2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, no load
 xmdp win2 late2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
-xmbs bpc late bp vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ about 0.2 kohm, 1 ns with the copies' gates
+xmbs bpc win bp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ NMOS, bp sits 1.2 to 1.3 V below vdda
 xmbu bpc win2 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the copies off outside the window
 
 * reference copy, four units

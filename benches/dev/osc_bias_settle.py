@@ -30,7 +30,8 @@ SEARCH_AT = 160e-9
 SEARCH_TOLERANCE = 5e-4
 DISABLED_NODESET = ROOT / "benches/dev/osc_disabled_nodeset.sp"
 OSC_NODES = ("x1.xcore.vg", "x1.xcore.vgf", "x1.xcore.vfast", "x1.xcore.gap", "x1.ct_a", "x1.vba", "x1.xreg.vfilt",
-             "x1.xreg.fva", "x1.xcore.ga_p", "x1.xcore.early", "x1.xreg.late")
+             "x1.xreg.fva", "x1.xcore.ga_p", "x1.xcore.early", "x1.xreg.late", "x1.xreg.bp", "x1.bpc", "x1.xreg.bn",
+             "x1.xreg.win2", "x1.xreg.vref")
 
 # The tank nodes sit at Vct and the bias currents come from ideal sources, the regulator's 20 uA
 # mirror as a diode fed 40 uA, because only the gate bias network is under test.

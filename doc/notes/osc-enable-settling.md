@@ -50,4 +50,31 @@ The fast settle now uses copies made of the same unit devices as the branch they
 
 The windows are set by 200 kohm into 3.6 pF (core) and 4 pF (regulator), so the core's switch into vgf opens before the regulator stops the copy's current. The short window is 200 kohm into 1.3 pF. At DC every window is closed and every copy is off, so a bench that starts with en high sees the cells as before, apart from the off switches' capacitance on the gates and on the varactor nodes. That moved band 8 at tt from 3.1843 to 3.1824 GHz (-0.06%).
 
+## Failures on the way
+
+- The operating point with the oscillator disabled needed gmin stepping, because the varactors threw "out of range for cosh". The disabled start state in `benches/dev/osc_disabled_nodeset.sp` fixed it.
+- The first copies (16 units) lifted the centre taps to 0.64 V, because their current had nowhere to go until the pairs' gates were biased. The sink in the window fixed it.
+- A transmission gate of a small NMOS and PMOS near 1 V left vba 72 mV under its copy, and a PMOS alone could not pass the first 0.5 V after enable. The varactor copies now drive through a 40 um PMOS and an 8 um NMOS. Both are still weak at ss, where vba sits near 1.2 V with 1.71 V of supply.
+- Bypass switches left on while the oscillation grew rectified the swing of the node they bypass, and the vba copy drooped with the current they drew. They now open after about 0.15 us.
+- Stopping the copies at their drains at the end of the window dumped their channel charge into bp. Every mirror current dipped, vfilt fell by 11 mV and vba by 36 mV, and the frequency then settled again from +0.2%. The copies now sit on their own gate line.
+- The first switch between bp and that line was a PMOS, which never turned on, because bp sits 1.2 to 1.3 V below vdda and the PMOS threshold is near 1 V. It is an NMOS now.
+
 ## Results
+
+### Oscillator bench at ss
+
+The oscillator bench was run once at ss on the cells of commit 177b771 (`FOGEL_JOBS=1 signoff sim signoff/fogel.toml osc --corner ss -j 1 --out build/signoff/osc_ss`, 1425 CPU seconds). Those cells stopped the copies at their drains, and the change after them only moved the copies' gates to bpc, which is at vdda at DC in both. Neither adds to the tank or the gates, so the rows should hold for the final cells, which were not run on the bench.
+
+| Row | Limit | Before | After |
+|---|---|---|---|
+| range_low | at most 3.12 GHz | 2.802 | 2.801 |
+| range_high | at least 3.28 GHz | 3.346 | 3.344 |
+| band_overlap | at least 1 code | 1.56 | 1.56 |
+| device_stress | at most 1.95 V | 1.773 | 1.773 |
+| switching_class | at least 0.35 | 0.377 | 0.377 |
+| supply_spur (stretch) | at most -50 dBc | -38.5 | -38.7 |
+| core_phase (stretch) | at most 10 deg | 1.17 | 1.17 |
+| series_resonance_taps | at most 0.9 | 0.767 | 0.767 |
+| mode_errors | 0 | 0 | 0 |
+
+The band edges moved down by about 0.06%, which is the off switches' capacitance, and the supply spur stays a miss.
