@@ -78,3 +78,27 @@ The oscillator bench was run once at ss on the cells of commit 177b771 (`FOGEL_J
 | mode_errors | 0 | 0 | 0 |
 
 The band edges moved down by about 0.06%, which is the off switches' capacitance, and the supply spur stays a miss.
+
+Runs of the final cells (`python3 benches/dev/osc_bias_settle.py v9 --oscillating --corner ss --stop 640e-9`, and the same with `tt` and `ff`). Each figure is the frequency error against the run from rest, with the window means of vgf against vg and of vba at the same time:
+
+| After enable | 120 ns | 160 ns | 200 ns | 240 ns | 320 ns | 400 ns | 480 ns | 560 ns | 640 ns |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, frequency error | +1.83% | +1.24% | +0.73% | +0.53% | +0.27% | +0.16% | +0.11% | +0.09% | +0.07% |
+| ss, vgf against vg | -23 mV | -17 mV | +14 mV | +10 mV | +7 mV | +5 mV | +3 mV | +15 mV | +13 mV |
+| ss, vba | 1.049 V | 1.120 V | 1.185 V | 1.213 V | 1.225 V | 1.231 V | 1.231 V | 1.229 V | 1.230 V |
+
+At ss the oscillation starts about 100 ns after enable, and the regulator's reference and the gate bias are within a few mV by 160 ns. The frequency is still 1.2% high at 160 ns, because vba is 110 mV short of its level and the varactor gates, which lag vba through their 10 kohm once the short window ends, are further off. From 400 ns on vba has settled, and the rest of the drift follows the pair gates' mean, which sits 10 to 20 mV above vgf while the oscillation's amplitude settles and relaxes through the 19 kohm gate resistors. The regulator's window ends at about 0.55 us at ss and now moves vfilt by 1 mV and vba by 2 mV. The frequency does not reach 0.05% inside the 640 ns run; extrapolating the last three points gives about 0.8 us.
+
+| After enable | 120 ns | 160 ns | 200 ns | 240 ns | 320 ns | 400 ns | 480 ns | 560 ns | 640 ns |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, frequency error | +1.49% | +1.20% | +0.93% | +0.67% | +0.31% | +0.13% | +0.09% | +0.07% | +0.06% |
+| tt, vgf against vg | -7 mV | +10 mV | +6 mV | +5 mV | +3 mV | +12 mV | +9 mV | +9 mV | +10 mV |
+| tt, vba | 0.918 V | 0.965 V | 0.989 V | 1.001 V | 1.021 V | 1.027 V | 1.021 V | 1.023 V | 1.025 V |
+
+At tt the picture is the same, shifted by about 40 ns. The windows end near 0.4 us, where vgf takes up the gates' offset (+12 mV) and vba dips by 6 mV. That offset then relaxes through the 2 us gate filter.
+
+## What the circuit reaches
+
+The target is missed at every corner that was run. At 160 ns the frequency reads +1.2% at tt and ss, against 1.5% high and no oscillation at all before 370 ns with the cells as they were. The error falls below 0.1% at about 0.45 us at tt and 0.5 us at ss, and it is still +0.06% and +0.07% at 640 ns. The rest of it is set by two slow things that the window cannot reach without loading the tank: the varactor gates, which charge through their 10 kohm from vba, and the pair gates' mean, which settles with the oscillation's amplitude through 19 kohm. Bypassing either for longer loaded the nodes and rectified their swing.
+
+The start-up sequencer would need about 0.8 us before the search, about 80 reference cycles. A value of 128 cycles (1.28 us) adds 1.12 us to a cold lock, which moves the model's 12.1 to 13.6 us to about 13.2 to 14.7 us against the 20 us row. The sequencer was not changed.
