@@ -49,7 +49,8 @@ def osc_ends():
     # ss, -40 C. The runs below still fail on any stepping.
     osc.NODESET = corner_start_state(header, netlist, folder)
     say(f"bands {END_BANDS} at {END_VTUNES} V from rest")
-    results = osc.measure_bands(header, netlist, folder, bands=END_BANDS, vtunes=END_VTUNES, jobs=2, switch=False)
+    results = osc.measure_bands(header, netlist, folder, bands=END_BANDS, vtunes=END_VTUNES, jobs=jobs_setting(),
+                                switch=False)
     runs = [results[band]["rest"][vtune] for band in END_BANDS for vtune in END_VTUNES]
     for name, value in end_figures(runs).items():
         print(f"{name} = {value:.6g}", flush=True)
@@ -63,6 +64,18 @@ def pump_bench():
         raise CrossingError("SIGNOFF_HEADER, SIGNOFF_NETLIST or SIGNOFF_DIR is unset")
     osc.NODESET = corner_start_state(str(Path(header).resolve()), str(Path(netlist).resolve()), Path(folder).resolve())
     pump.pump_bench()
+
+
+def jobs_setting():
+    """Parallel ngspice runs from FOGEL_JOBS, 2 when unset."""
+    text = os.environ.get("FOGEL_JOBS", "2")
+    try:
+        jobs = int(text)
+    except ValueError:
+        raise CrossingError(f"FOGEL_JOBS is '{text}', not a count") from None
+    if jobs < 1:
+        raise CrossingError(f"FOGEL_JOBS is {jobs}, at least 1 is needed")
+    return jobs
 
 
 def end_figures(runs):
@@ -185,11 +198,12 @@ def command(bench, corner):
     return ["signoff", "sim", CONFIG, bench, "--corner", corner]
 
 
-def run_bench(bench, corner, folder):
+def run_bench(bench, corner, folder, jobs=2):
     """Run one bench at one crossing, keep its log, and return its figures."""
     log = folder / f"{bench}_{corner}.log"
-    say(f"running {' '.join(command(bench, corner))}")
-    result = subprocess.run(command(bench, corner), cwd=ROOT, capture_output=True, text=True)
+    say(f"running {' '.join(command(bench, corner))} with {jobs} jobs")
+    env = dict(os.environ, FOGEL_JOBS=str(jobs))
+    result = subprocess.run(command(bench, corner), cwd=ROOT, capture_output=True, text=True, env=env)
     log.write_text(result.stdout + result.stderr)
 
     # keep the run's own log, because the next run of the same bench empties its folder
@@ -225,6 +239,7 @@ def main():
     parser.add_argument("--corners", nargs="+", default=CORNERS)
     parser.add_argument("--benches", nargs="+", default=BENCHES)
     parser.add_argument("--folder", default="build/crossings")
+    parser.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs of one bench")
     arguments = parser.parse_args()
     try:
         if arguments.action == "osc-ends":
@@ -243,7 +258,7 @@ def main():
         for corner in arguments.corners:
             for bench in order:
                 try:
-                    figures = run_bench(bench, corner, folder)
+                    figures = run_bench(bench, corner, folder, max(1, arguments.jobs))
                 except CrossingError as error:
                     say(f"{bench} at {corner} did not run: {error}")
                     failures.append((bench, corner))

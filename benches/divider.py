@@ -199,7 +199,7 @@ def main():
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/divider"))
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("FOGEL_JOBS", "2")))
     parser.add_argument("--steps", type=int, default=6)
     parser.add_argument("--power-ghz", type=float, default=None)
     arguments = parser.parse_args()

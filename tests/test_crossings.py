@@ -137,3 +137,18 @@ def test_bias_spread_reads_measures_and_failures():
     assert figures["bias_ib_max_ua"] == 23.4
     assert figures["bias_start_us"] is None
     assert figures["bias_off_na"] is None
+
+
+# jobs setting
+def test_jobs_setting_reads_the_environment(monkeypatch):
+    monkeypatch.delenv("FOGEL_JOBS", raising=False)
+    assert crossings.jobs_setting() == 2
+    monkeypatch.setenv("FOGEL_JOBS", "1")
+    assert crossings.jobs_setting() == 1
+
+
+@pytest.mark.parametrize("text", ["two", "", "0", "-1"])
+def test_jobs_setting_refuses_a_bad_count(monkeypatch, text):
+    monkeypatch.setenv("FOGEL_JOBS", text)
+    with pytest.raises(crossings.CrossingError):
+        crossings.jobs_setting()
