@@ -19,103 +19,101 @@ The sign-off corners pair slow devices with the hot end and fast devices with th
 
 The oscillator runs of `osc_ends` and `pump_crossing` start from an operating point taken at their own crossing, because the oscillator bench's tt start state needed gmin stepping at ss, -40 C. Their decks must still converge without stepping, as in the oscillator bench.
 
-`benches/crossings.py` judges each figure against the row of the same figure in the locked limits and the project's own rows, writes the table to `build/crossings/crossings.md` and keeps each run's log there. It exits non-zero when a run gives no figures or a row is not measured, and a miss is recorded without stopping the run. The oscillator rows that need every band (band_overlap, mode_errors, supply_spur) and the mismatch row of the pump are not run here.
+`benches/crossings.py` judges each figure against the row of the same figure in the locked limits and the project's own rows, writes the table to `build/crossings/crossings.md` and keeps each run's log there. The `--jobs` setting (2 unless given) is passed to every bench as `FOGEL_JOBS` and sets how many ngspice runs a bench starts at once. The setting does not change a figure, with one exception: the divider's search splits its bracket into jobs + 1 parts, so its highest frequency moves by up to one step of the search. It exits non-zero when a run gives no figures or a row is not measured, and a miss is recorded without stopping the run. The oscillator rows that need every band (band_overlap, mode_errors, supply_spur) and the mismatch row of the pump are not run here.
 
 ## Results
 
-These figures come from the schematics with the bandgap bias that was tried and not taken (see the design note on the bias current over the whole range), and with the oscillator as it stood before the third inverse class-D attempt. They are not the landed design's figures, and `make crossings` has not been run on the landed design yet. The bias, detector, divider and band-end rows come from one run of `make crossings`. That run still used the sign-off pump bench, which starts from the tt start state and stopped at ss_cold on an ngspice error in the first oscillator run of its band search. `pump_crossing` replaced it, and its rows come from `build/venv/bin/python benches/crossings.py run --corners ss_cold ff_hot_low --benches pump_crossing` and the same command at tt_rc_high and tt_rc_low, which is the pump part of `make crossings`. At tt_rc_high and tt_rc_low the sign-off pump bench had given the same offsets and spurs within 0.01 dB, and a charge gain at -0.1 ns of 0.841 at tt_rc_high. The divider's 7.99 GHz at tt_rc_high and tt_rc_low is the search ceiling, so those margins are lower bounds.
+The earlier record in this note was of the bandgap bias that was tried and not taken and of the oscillator before its third inverse class-D attempt. It is replaced by the figures below, which come from the landed design of that time (the first beta multiplier in the bias and the third class-D core). The run was `make crossings` done one crossing at a time, by `build/venv/bin/python benches/crossings.py run --corners CROSSING --jobs 1 --folder build/crossings/CROSSING` for each of the four crossings. Each row gives the `signoff sim` command that the script ran for it. The divider's 7.914 GHz at tt_rc_high and tt_rc_low is the top step of its search, so those margins are lower bounds.
 
 | Block | Crossing | Row | Figure | Limit | Result | Command |
 |---|---|---|---|---|---|---|
-| bias | ss_cold | bias_start | bias_start_us = 0.9393 | at most 2 us | pass | `signoff sim benches/crossings.toml bias --corner ss_cold` |
-| bias | ss_cold | bias_current_low | bias_ib_min_ua = 17.08 | at least 15 uA | pass | `signoff sim benches/crossings.toml bias --corner ss_cold` |
-| bias | ss_cold | bias_current_high | bias_ib_max_ua = 17.15 | at most 25 uA | pass | `signoff sim benches/crossings.toml bias --corner ss_cold` |
-| bias | ff_hot_low | bias_start | bias_start_us = 0.7886 | at most 2 us | pass | `signoff sim benches/crossings.toml bias --corner ff_hot_low` |
-| bias | ff_hot_low | bias_current_low | bias_ib_min_ua = 22.67 | at least 15 uA | pass | `signoff sim benches/crossings.toml bias --corner ff_hot_low` |
-| bias | ff_hot_low | bias_current_high | bias_ib_max_ua = 22.8 | at most 25 uA | pass | `signoff sim benches/crossings.toml bias --corner ff_hot_low` |
-| bias | tt_rc_high | bias_start | bias_start_us = 0.8283 | at most 2 us | pass | `signoff sim benches/crossings.toml bias --corner tt_rc_high` |
-| bias | tt_rc_high | bias_current_low | bias_ib_min_ua = 17.23 | at least 15 uA | pass | `signoff sim benches/crossings.toml bias --corner tt_rc_high` |
-| bias | tt_rc_high | bias_current_high | bias_ib_max_ua = 17.3 | at most 25 uA | pass | `signoff sim benches/crossings.toml bias --corner tt_rc_high` |
-| bias | tt_rc_low | bias_start | bias_start_us = 0.845 | at most 2 us | pass | `signoff sim benches/crossings.toml bias --corner tt_rc_low` |
-| bias | tt_rc_low | bias_current_low | bias_ib_min_ua = 22.99 | at least 15 uA | pass | `signoff sim benches/crossings.toml bias --corner tt_rc_low` |
-| bias | tt_rc_low | bias_current_high | bias_ib_max_ua = 23.1 | at most 25 uA | pass | `signoff sim benches/crossings.toml bias --corner tt_rc_low` |
+| bias | ss_cold | bias_start | bias_start_us = none | at most 2 us | not measured | `signoff sim benches/crossings.toml bias --corner ss_cold` |
+| bias | ss_cold | bias_current_low | bias_ib_min_ua = 12.65 | at least 15 uA | miss | `signoff sim benches/crossings.toml bias --corner ss_cold` |
+| bias | ss_cold | bias_current_high | bias_ib_max_ua = 12.69 | at most 25 uA | pass | `signoff sim benches/crossings.toml bias --corner ss_cold` |
 | pfd | ss_cold | pfd_window_lead_wide | early_lead_0p7 = 1 | at least 0.5 | pass | `signoff sim benches/crossings.toml pfd --corner ss_cold` |
 | pfd | ss_cold | pfd_window_lag_wide | early_lag_0p7 = 1 | at least 0.5 | pass | `signoff sim benches/crossings.toml pfd --corner ss_cold` |
 | pfd | ss_cold | pfd_window_lead_narrow | early_lead_0p3 = 1.865e-09 | at most 0.5 | pass | `signoff sim benches/crossings.toml pfd --corner ss_cold` |
 | pfd | ss_cold | pfd_window_lag_narrow | early_lag_0p3 = 1.865e-09 | at most 0.5 | pass | `signoff sim benches/crossings.toml pfd --corner ss_cold` |
 | pfd | ss_cold | pfd_dead_zone | dead_zone_ps = -3.715 | at least -5 and at most 5 ps | pass | `signoff sim benches/crossings.toml pfd --corner ss_cold` |
+| divider | ss_cold | divider_margin | div_margin_pct = 66.94 | at least 10 % | pass | `signoff sim benches/crossings.toml divider --corner ss_cold` |
+| osc_ends | ss_cold | range_low | fmin_ghz = 2.836 | at most 3.12 GHz | pass | `signoff sim benches/crossings.toml osc_ends --corner ss_cold` |
+| osc_ends | ss_cold | range_high | fmax_ghz = 3.351 | at least 3.28 GHz | pass | `signoff sim benches/crossings.toml osc_ends --corner ss_cold` |
+| osc_ends | ss_cold | device_stress | vpeak_v = 1.741 | at most 1.95 V | pass | `signoff sim benches/crossings.toml osc_ends --corner ss_cold` |
+| osc_ends | ss_cold | core_phase | core_phase_deg = 0.6337 | at most 10 deg | pass, stretch | `signoff sim benches/crossings.toml osc_ends --corner ss_cold` |
+| osc_ends | ss_cold | series_resonance_taps | tap_swing_ratio = 0.7676 | at most 0.9 | pass | `signoff sim benches/crossings.toml osc_ends --corner ss_cold` |
+| osc_ends | ss_cold | switching_class | triode_share_min = 0.4729 | at least 0.35 | pass | `signoff sim benches/crossings.toml osc_ends --corner ss_cold` |
+| pump_crossing | ss_cold | spur | spur_dbc = -134.2 | at most -42 dBc | pass | `signoff sim benches/crossings.toml pump_crossing --corner ss_cold` |
+| pump_crossing | ss_cold | pump_static_offset | static_offset_ps = 15.05 | at most 5 ps | miss | `signoff sim benches/crossings.toml pump_crossing --corner ss_cold` |
+| pump_crossing | ss_cold | pump_gain_up | gain_p100ps = 0.9741 | at least 0.8 and at most 1.25 | pass | `signoff sim benches/crossings.toml pump_crossing --corner ss_cold` |
+| pump_crossing | ss_cold | pump_gain_down | gain_m100ps = 0.8227 | at least 0.8 and at most 1.25 | pass | `signoff sim benches/crossings.toml pump_crossing --corner ss_cold` |
+| bias | ff_hot_low | bias_start | bias_start_us = 0.7824 | at most 2 us | pass | `signoff sim benches/crossings.toml bias --corner ff_hot_low` |
+| bias | ff_hot_low | bias_current_low | bias_ib_min_ua = 35.28 | at least 15 uA | pass | `signoff sim benches/crossings.toml bias --corner ff_hot_low` |
+| bias | ff_hot_low | bias_current_high | bias_ib_max_ua = 35.6 | at most 25 uA | miss | `signoff sim benches/crossings.toml bias --corner ff_hot_low` |
 | pfd | ff_hot_low | pfd_window_lead_wide | early_lead_0p7 = 1 | at least 0.5 | pass | `signoff sim benches/crossings.toml pfd --corner ff_hot_low` |
 | pfd | ff_hot_low | pfd_window_lag_wide | early_lag_0p7 = 1 | at least 0.5 | pass | `signoff sim benches/crossings.toml pfd --corner ff_hot_low` |
 | pfd | ff_hot_low | pfd_window_lead_narrow | early_lead_0p3 = 6.308e-07 | at most 0.5 | pass | `signoff sim benches/crossings.toml pfd --corner ff_hot_low` |
 | pfd | ff_hot_low | pfd_window_lag_narrow | early_lag_0p3 = 6.308e-07 | at most 0.5 | pass | `signoff sim benches/crossings.toml pfd --corner ff_hot_low` |
 | pfd | ff_hot_low | pfd_dead_zone | dead_zone_ps = -5.988 | at least -5 and at most 5 ps | miss | `signoff sim benches/crossings.toml pfd --corner ff_hot_low` |
+| divider | ff_hot_low | divider_margin | div_margin_pct = none | at least 10 % | not measured | `signoff sim benches/crossings.toml divider --corner ff_hot_low` |
+| osc_ends | ff_hot_low | range_low | fmin_ghz = 3.003 | at most 3.12 GHz | pass | `signoff sim benches/crossings.toml osc_ends --corner ff_hot_low` |
+| osc_ends | ff_hot_low | range_high | fmax_ghz = 3.494 | at least 3.28 GHz | pass | `signoff sim benches/crossings.toml osc_ends --corner ff_hot_low` |
+| osc_ends | ff_hot_low | device_stress | vpeak_v = 1.738 | at most 1.95 V | pass | `signoff sim benches/crossings.toml osc_ends --corner ff_hot_low` |
+| osc_ends | ff_hot_low | core_phase | core_phase_deg = 0.7343 | at most 10 deg | pass, stretch | `signoff sim benches/crossings.toml osc_ends --corner ff_hot_low` |
+| osc_ends | ff_hot_low | series_resonance_taps | tap_swing_ratio = 0.7655 | at most 0.9 | pass | `signoff sim benches/crossings.toml osc_ends --corner ff_hot_low` |
+| osc_ends | ff_hot_low | switching_class | triode_share_min = 0.3874 | at least 0.35 | pass | `signoff sim benches/crossings.toml osc_ends --corner ff_hot_low` |
+| pump_crossing | ff_hot_low | spur | spur_dbc = -45.88 | at most -42 dBc | pass | `signoff sim benches/crossings.toml pump_crossing --corner ff_hot_low` |
+| pump_crossing | ff_hot_low | pump_static_offset | static_offset_ps = 90.26 | at most 5 ps | miss | `signoff sim benches/crossings.toml pump_crossing --corner ff_hot_low` |
+| pump_crossing | ff_hot_low | pump_gain_up | gain_p100ps = 1.04 | at least 0.8 and at most 1.25 | pass | `signoff sim benches/crossings.toml pump_crossing --corner ff_hot_low` |
+| pump_crossing | ff_hot_low | pump_gain_down | gain_m100ps = 0.7992 | at least 0.8 and at most 1.25 | miss | `signoff sim benches/crossings.toml pump_crossing --corner ff_hot_low` |
+| bias | tt_rc_high | bias_start | bias_start_us = none | at most 2 us | not measured | `signoff sim benches/crossings.toml bias --corner tt_rc_high` |
+| bias | tt_rc_high | bias_current_low | bias_ib_min_ua = 15.74 | at least 15 uA | pass | `signoff sim benches/crossings.toml bias --corner tt_rc_high` |
+| bias | tt_rc_high | bias_current_high | bias_ib_max_ua = 15.8 | at most 25 uA | pass | `signoff sim benches/crossings.toml bias --corner tt_rc_high` |
 | pfd | tt_rc_high | pfd_window_lead_wide | early_lead_0p7 = 1 | at least 0.5 | pass | `signoff sim benches/crossings.toml pfd --corner tt_rc_high` |
 | pfd | tt_rc_high | pfd_window_lag_wide | early_lag_0p7 = 1 | at least 0.5 | pass | `signoff sim benches/crossings.toml pfd --corner tt_rc_high` |
 | pfd | tt_rc_high | pfd_window_lead_narrow | early_lead_0p3 = 2.596e-09 | at most 0.5 | pass | `signoff sim benches/crossings.toml pfd --corner tt_rc_high` |
 | pfd | tt_rc_high | pfd_window_lag_narrow | early_lag_0p3 = 2.596e-09 | at most 0.5 | pass | `signoff sim benches/crossings.toml pfd --corner tt_rc_high` |
 | pfd | tt_rc_high | pfd_dead_zone | dead_zone_ps = -4.851 | at least -5 and at most 5 ps | pass | `signoff sim benches/crossings.toml pfd --corner tt_rc_high` |
+| divider | tt_rc_high | divider_margin | div_margin_pct = 135.5 | at least 10 % | pass | `signoff sim benches/crossings.toml divider --corner tt_rc_high` |
+| osc_ends | tt_rc_high | range_low | fmin_ghz = 2.794 | at most 3.12 GHz | pass | `signoff sim benches/crossings.toml osc_ends --corner tt_rc_high` |
+| osc_ends | tt_rc_high | range_high | fmax_ghz = 3.361 | at least 3.28 GHz | pass | `signoff sim benches/crossings.toml osc_ends --corner tt_rc_high` |
+| osc_ends | tt_rc_high | device_stress | vpeak_v = 1.851 | at most 1.95 V | pass | `signoff sim benches/crossings.toml osc_ends --corner tt_rc_high` |
+| osc_ends | tt_rc_high | core_phase | core_phase_deg = 0.7009 | at most 10 deg | pass, stretch | `signoff sim benches/crossings.toml osc_ends --corner tt_rc_high` |
+| osc_ends | tt_rc_high | series_resonance_taps | tap_swing_ratio = 0.7671 | at most 0.9 | pass | `signoff sim benches/crossings.toml osc_ends --corner tt_rc_high` |
+| osc_ends | tt_rc_high | switching_class | triode_share_min = 0.4008 | at least 0.35 | pass | `signoff sim benches/crossings.toml osc_ends --corner tt_rc_high` |
+| pump_crossing | tt_rc_high | spur | spur_dbc = -58.46 | at most -42 dBc | pass | `signoff sim benches/crossings.toml pump_crossing --corner tt_rc_high` |
+| pump_crossing | tt_rc_high | pump_static_offset | static_offset_ps = 11.19 | at most 5 ps | miss | `signoff sim benches/crossings.toml pump_crossing --corner tt_rc_high` |
+| pump_crossing | tt_rc_high | pump_gain_up | gain_p100ps = 1.025 | at least 0.8 and at most 1.25 | pass | `signoff sim benches/crossings.toml pump_crossing --corner tt_rc_high` |
+| pump_crossing | tt_rc_high | pump_gain_down | gain_m100ps = 0.8787 | at least 0.8 and at most 1.25 | pass | `signoff sim benches/crossings.toml pump_crossing --corner tt_rc_high` |
+| bias | tt_rc_low | bias_start | bias_start_us = 0.8149 | at most 2 us | pass | `signoff sim benches/crossings.toml bias --corner tt_rc_low` |
+| bias | tt_rc_low | bias_current_low | bias_ib_min_ua = 27.68 | at least 15 uA | pass | `signoff sim benches/crossings.toml bias --corner tt_rc_low` |
+| bias | tt_rc_low | bias_current_high | bias_ib_max_ua = 27.82 | at most 25 uA | miss | `signoff sim benches/crossings.toml bias --corner tt_rc_low` |
 | pfd | tt_rc_low | pfd_window_lead_wide | early_lead_0p7 = 1 | at least 0.5 | pass | `signoff sim benches/crossings.toml pfd --corner tt_rc_low` |
 | pfd | tt_rc_low | pfd_window_lag_wide | early_lag_0p7 = 1 | at least 0.5 | pass | `signoff sim benches/crossings.toml pfd --corner tt_rc_low` |
 | pfd | tt_rc_low | pfd_window_lead_narrow | early_lead_0p3 = 2.596e-09 | at most 0.5 | pass | `signoff sim benches/crossings.toml pfd --corner tt_rc_low` |
 | pfd | tt_rc_low | pfd_window_lag_narrow | early_lag_0p3 = 2.596e-09 | at most 0.5 | pass | `signoff sim benches/crossings.toml pfd --corner tt_rc_low` |
 | pfd | tt_rc_low | pfd_dead_zone | dead_zone_ps = -4.851 | at least -5 and at most 5 ps | pass | `signoff sim benches/crossings.toml pfd --corner tt_rc_low` |
-| divider | ss_cold | divider_margin | div_margin_pct = 67.7 | at least 10 % | pass | `signoff sim benches/crossings.toml divider --corner ss_cold` |
-| divider | ff_hot_low | divider_margin | div_margin_pct = none | at least 10 % | not measured | `signoff sim benches/crossings.toml divider --corner ff_hot_low` |
-| divider | tt_rc_high | divider_margin | div_margin_pct = 137.7 | at least 10 % | pass | `signoff sim benches/crossings.toml divider --corner tt_rc_high` |
-| divider | tt_rc_low | divider_margin | div_margin_pct = 120.6 | at least 10 % | pass | `signoff sim benches/crossings.toml divider --corner tt_rc_low` |
-| osc_ends | ss_cold | range_low | fmin_ghz = 2.804 | at most 3.12 GHz | pass | `signoff sim benches/crossings.toml osc_ends --corner ss_cold` |
-| osc_ends | ss_cold | range_high | fmax_ghz = 3.362 | at least 3.28 GHz | pass | `signoff sim benches/crossings.toml osc_ends --corner ss_cold` |
-| osc_ends | ss_cold | device_stress | vpeak_v = 1.712 | at most 1.95 V | pass | `signoff sim benches/crossings.toml osc_ends --corner ss_cold` |
-| osc_ends | ss_cold | core_phase | core_phase_deg = 0.5971 | at most 10 deg | pass, stretch | `signoff sim benches/crossings.toml osc_ends --corner ss_cold` |
-| osc_ends | ss_cold | series_resonance_taps | tap_swing_ratio = 0.7603 | at most 0.9 | pass | `signoff sim benches/crossings.toml osc_ends --corner ss_cold` |
-| osc_ends | ss_cold | switching_class | triode_share_min = 0.3347 | at least 0.35 | miss | `signoff sim benches/crossings.toml osc_ends --corner ss_cold` |
-| osc_ends | ff_hot_low | range_low | fmin_ghz = none | at most 3.12 GHz | not measured | `signoff sim benches/crossings.toml osc_ends --corner ff_hot_low` |
-| osc_ends | ff_hot_low | range_high | fmax_ghz = none | at least 3.28 GHz | not measured | `signoff sim benches/crossings.toml osc_ends --corner ff_hot_low` |
-| osc_ends | ff_hot_low | device_stress | vpeak_v = none | at most 1.95 V | not measured | `signoff sim benches/crossings.toml osc_ends --corner ff_hot_low` |
-| osc_ends | ff_hot_low | core_phase | core_phase_deg = none | at most 10 deg | not measured | `signoff sim benches/crossings.toml osc_ends --corner ff_hot_low` |
-| osc_ends | ff_hot_low | series_resonance_taps | tap_swing_ratio = none | at most 0.9 | not measured | `signoff sim benches/crossings.toml osc_ends --corner ff_hot_low` |
-| osc_ends | ff_hot_low | switching_class | triode_share_min = none | at least 0.35 | not measured | `signoff sim benches/crossings.toml osc_ends --corner ff_hot_low` |
-| osc_ends | tt_rc_high | range_low | fmin_ghz = 2.787 | at most 3.12 GHz | pass | `signoff sim benches/crossings.toml osc_ends --corner tt_rc_high` |
-| osc_ends | tt_rc_high | range_high | fmax_ghz = 3.363 | at least 3.28 GHz | pass | `signoff sim benches/crossings.toml osc_ends --corner tt_rc_high` |
-| osc_ends | tt_rc_high | device_stress | vpeak_v = 1.802 | at most 1.95 V | pass | `signoff sim benches/crossings.toml osc_ends --corner tt_rc_high` |
-| osc_ends | tt_rc_high | core_phase | core_phase_deg = 0.6507 | at most 10 deg | pass, stretch | `signoff sim benches/crossings.toml osc_ends --corner tt_rc_high` |
-| osc_ends | tt_rc_high | series_resonance_taps | tap_swing_ratio = 0.7597 | at most 0.9 | pass | `signoff sim benches/crossings.toml osc_ends --corner tt_rc_high` |
-| osc_ends | tt_rc_high | switching_class | triode_share_min = 0.2827 | at least 0.35 | miss | `signoff sim benches/crossings.toml osc_ends --corner tt_rc_high` |
-| osc_ends | tt_rc_low | range_low | fmin_ghz = 3.041 | at most 3.12 GHz | pass | `signoff sim benches/crossings.toml osc_ends --corner tt_rc_low` |
-| osc_ends | tt_rc_low | range_high | fmax_ghz = 3.623 | at least 3.28 GHz | pass | `signoff sim benches/crossings.toml osc_ends --corner tt_rc_low` |
-| osc_ends | tt_rc_low | device_stress | vpeak_v = 1.819 | at most 1.95 V | pass | `signoff sim benches/crossings.toml osc_ends --corner tt_rc_low` |
-| osc_ends | tt_rc_low | core_phase | core_phase_deg = 0.5678 | at most 10 deg | pass, stretch | `signoff sim benches/crossings.toml osc_ends --corner tt_rc_low` |
-| osc_ends | tt_rc_low | series_resonance_taps | tap_swing_ratio = 0.7593 | at most 0.9 | pass | `signoff sim benches/crossings.toml osc_ends --corner tt_rc_low` |
-| osc_ends | tt_rc_low | switching_class | triode_share_min = 0.3632 | at least 0.35 | pass | `signoff sim benches/crossings.toml osc_ends --corner tt_rc_low` |
-| pump_crossing | ss_cold | spur | spur_dbc = -69.03 | at most -42 dBc | pass | `signoff sim benches/crossings.toml pump_crossing --corner ss_cold` |
-| pump_crossing | ss_cold | pump_static_offset | static_offset_ps = 13.6 | at most 5 ps | miss | `signoff sim benches/crossings.toml pump_crossing --corner ss_cold` |
-| pump_crossing | ss_cold | pump_gain_up | gain_p100ps = 0.9413 | at least 0.8 and at most 1.25 | pass | `signoff sim benches/crossings.toml pump_crossing --corner ss_cold` |
-| pump_crossing | ss_cold | pump_gain_down | gain_m100ps = 0.7971 | at least 0.8 and at most 1.25 | miss | `signoff sim benches/crossings.toml pump_crossing --corner ss_cold` |
-| pump_crossing | ff_hot_low | spur | spur_dbc = none | at most -42 dBc | not measured | `signoff sim benches/crossings.toml pump_crossing --corner ff_hot_low` |
-| pump_crossing | ff_hot_low | pump_static_offset | static_offset_ps = none | at most 5 ps | not measured | `signoff sim benches/crossings.toml pump_crossing --corner ff_hot_low` |
-| pump_crossing | ff_hot_low | pump_gain_up | gain_p100ps = none | at least 0.8 and at most 1.25 | not measured | `signoff sim benches/crossings.toml pump_crossing --corner ff_hot_low` |
-| pump_crossing | ff_hot_low | pump_gain_down | gain_m100ps = none | at least 0.8 and at most 1.25 | not measured | `signoff sim benches/crossings.toml pump_crossing --corner ff_hot_low` |
-| pump_crossing | tt_rc_high | spur | spur_dbc = -59.49 | at most -42 dBc | pass | `signoff sim benches/crossings.toml pump_crossing --corner tt_rc_high` |
-| pump_crossing | tt_rc_high | pump_static_offset | static_offset_ps = 13.59 | at most 5 ps | miss | `signoff sim benches/crossings.toml pump_crossing --corner tt_rc_high` |
-| pump_crossing | tt_rc_high | pump_gain_up | gain_p100ps = 0.9872 | at least 0.8 and at most 1.25 | pass | `signoff sim benches/crossings.toml pump_crossing --corner tt_rc_high` |
-| pump_crossing | tt_rc_high | pump_gain_down | gain_m100ps = 0.8475 | at least 0.8 and at most 1.25 | pass | `signoff sim benches/crossings.toml pump_crossing --corner tt_rc_high` |
-| pump_crossing | tt_rc_low | spur | spur_dbc = -57.64 | at most -42 dBc | pass | `signoff sim benches/crossings.toml pump_crossing --corner tt_rc_low` |
-| pump_crossing | tt_rc_low | pump_static_offset | static_offset_ps = 10.84 | at most 5 ps | miss | `signoff sim benches/crossings.toml pump_crossing --corner tt_rc_low` |
+| divider | tt_rc_low | divider_margin | div_margin_pct = 121.1 | at least 10 % | pass | `signoff sim benches/crossings.toml divider --corner tt_rc_low` |
+| osc_ends | tt_rc_low | range_low | fmin_ghz = 3.047 | at most 3.12 GHz | pass | `signoff sim benches/crossings.toml osc_ends --corner tt_rc_low` |
+| osc_ends | tt_rc_low | range_high | fmax_ghz = 3.579 | at least 3.28 GHz | pass | `signoff sim benches/crossings.toml osc_ends --corner tt_rc_low` |
+| osc_ends | tt_rc_low | device_stress | vpeak_v = 1.889 | at most 1.95 V | pass | `signoff sim benches/crossings.toml osc_ends --corner tt_rc_low` |
+| osc_ends | tt_rc_low | core_phase | core_phase_deg = 0.6084 | at most 10 deg | pass, stretch | `signoff sim benches/crossings.toml osc_ends --corner tt_rc_low` |
+| osc_ends | tt_rc_low | series_resonance_taps | tap_swing_ratio = 0.7657 | at most 0.9 | pass | `signoff sim benches/crossings.toml osc_ends --corner tt_rc_low` |
+| osc_ends | tt_rc_low | switching_class | triode_share_min = 0.4329 | at least 0.35 | pass | `signoff sim benches/crossings.toml osc_ends --corner tt_rc_low` |
+| pump_crossing | tt_rc_low | spur | spur_dbc = -58.4 | at most -42 dBc | pass | `signoff sim benches/crossings.toml pump_crossing --corner tt_rc_low` |
+| pump_crossing | tt_rc_low | pump_static_offset | static_offset_ps = 14.47 | at most 5 ps | miss | `signoff sim benches/crossings.toml pump_crossing --corner tt_rc_low` |
 | pump_crossing | tt_rc_low | pump_gain_up | gain_p100ps = 1.005 | at least 0.8 and at most 1.25 | pass | `signoff sim benches/crossings.toml pump_crossing --corner tt_rc_low` |
-| pump_crossing | tt_rc_low | pump_gain_down | gain_m100ps = 0.9392 | at least 0.8 and at most 1.25 | pass | `signoff sim benches/crossings.toml pump_crossing --corner tt_rc_low` |
+| pump_crossing | tt_rc_low | pump_gain_down | gain_m100ps = 0.9175 | at least 0.8 and at most 1.25 | pass | `signoff sim benches/crossings.toml pump_crossing --corner tt_rc_low` |
 
 ## Misses
 
-The bias holds its three rows at every crossing (17.1 to 23.1 uA). The beta multiplier it replaces gave 12.7 uA at ss_cold and 35.5 uA at ff_hot_low.
+The bias misses at both crossings where the temperature and the passives push the same way: 12.65 uA at ss_cold and 35.61 uA at ff_hot_low against the rows of 15 and 25 uA. Its start time reads none at ss_cold and tt_rc_high, because the bench timed the start to a fixed 18 uA, which a settled current of 12.7 or 15.8 uA never reaches. The bias starts there (in 19 and 17 ns after enable).
 
-The oscillator does not sustain oscillation at ff_hot_low. Band 0 at vtune 0.4 V swings 0.074 V after 12 ns from rest, band 0 at 1.3 V runs with a triode share of 0, and the pump bench's search stops at band 4, whose core swings 0.084 V at the preset level. The core's gate overdrive is the bias current across 5 kohm of res_high_po, and Vct is the bias current across 10 kohm. With the beta multiplier both rose with temperature as the inverse of the mobility (35.5 uA at ff_hot_low), which held the pairs' gm. With the bandgap current they stay flat, so the pairs lose gm when hot. The same loss shows at the ss sign-off corner. There band 0 at 0.4 V swings only 0.15 V with a triode share of 0 (`signoff sim benches/crossings.toml osc_ends --corner ss`, Vct 0.204 V), and the whole oscillator bench at ss (`signoff sim signoff/fogel.toml osc --corner ss`) still meets every row it met before, but its switching class falls from 0.269 to 0 (band 0's ramp run) and its supply spur from -39.2 to -28.5 dBc (a stretch row). A run of the band ends at ff_hot_low with the beta multiplier put back oscillated in both bands (3.027 to 3.549 GHz, triode share 0.292, Vct 0.327 V). The oscillator's gate bias needs a term of its own that tracks the mobility, for example a triode MOS in place of the overdrive resistor, or a constant-gm output of the bias block for the oscillator alone. This is open and listed. With the beta multiplier put back, the same band-end run had instead stopped at ss_cold (band 0 at 0.4 V swung 0.083 V, the bias giving 12.7 uA).
+The spur row at ss_cold passes only on a Kvco that cannot be trusted. The varactors hardly tune at that crossing. Band 0 moves 26 MHz/V and band 15 moves 46 MHz/V across the window, where tt_rc_high gives 83 and 131 MHz/V. In the pump bench band 11 moved 1.3 MHz between 0.70 and 0.80 V, which is close to the resolution of a frequency run, and the curvature step of the lock-point search then turned the local slope into -0.05 MHz/V, so the spur reads -134.2 dBc. The pump bench with the mended bias gives 78.7 MHz/V and -69.8 dBc at the same crossing (see below).
 
-The divider chain does not divide by 32 at ff_hot_low at 2.5 GHz, the lower end of its search, with its ideal 20 uA bias, so no highest frequency was found. The CML stage's outputs cross at intervals of 0.36 to 0.45 ns there instead of 0.8 ns. A dev run of the divider bench's own simulation and check, at fixed frequencies with the header of that crossing, divides by 32 at 2.8, 3.0, 3.2, 3.4, 3.6 and 4.0 GHz, which covers the band ends that the oscillator reached with the beta multiplier. The chain's lowest working frequency has risen above 2.5 GHz there, and the search needs a lower end that passes.
+The pump's static offset misses at every crossing (15.0 ps at ss_cold, 90.3 ps at ff_hot_low, 11.2 ps at tt_rc_high and 14.5 ps at tt_rc_low, against 5 ps), as it does at the sign-off corners. At ff_hot_low the charge gain for a -0.1 ns error is 0.799 against 0.8, and the spur of -45.9 dBc keeps 3.9 dB from its row. The pump bench's currents do not come from the bias block, so these figures do not move with it.
 
-The detector's dead zone at ff_hot_low is -5.99 ps against the plus and minus 5 ps row, so the outputs show about 26 ps for a 20 ps error. It holds at the other three crossings (-3.7 to -4.9 ps).
+The detector's dead zone at ff_hot_low is -5.99 ps against the plus and minus 5 ps row. It holds at the other three crossings (-3.7 to -4.9 ps).
 
-The pump's static offset misses at every crossing where it ran (13.6 ps at ss_cold and tt_rc_high, 10.8 ps at tt_rc_low, against 5 ps), as it does at the sign-off corners. At ss_cold the charge gain for a -0.1 ns error is 0.797 against 0.8.
+The divider chain does not divide by 32 at ff_hot_low at 2.5 GHz, the lower end of its search, so no highest frequency was found and the margin row is not measured. The bench feeds the chain from an ideal 20 uA, so this does not depend on the bias block. An earlier development run of the bench's simulation at fixed frequencies with the header of that crossing divided by 32 from 2.8 to 4.0 GHz, which covers the band ends there (3.003 to 3.494 GHz). The search needs a lower end that passes, and this is open.
 
-The switching-class row misses at ss_cold (0.335) and tt_rc_high (0.283), as it does at every sign-off corner. At tt_rc_low it is 0.363.
-
-None of these was mended here other than the bias.
+The oscillator's band ends pass every row at every crossing. The switching class, which had missed at ss_cold and tt_rc_high with the earlier core, is 0.387 to 0.473.
