@@ -1,5 +1,7 @@
 # Bias start-up released before the amplifier could act
 
+This note describes the bandgap bias, which was built on a branch and not taken (see the design note on the bias current over the whole range). The landed bias is a beta multiplier.
+
 The first cut of the bandgap bias sensed the start on the amplifier's tail gate (ngate), as the beta multiplier had. Two faults showed in operating-point runs of the bias with one diode load (dev deck, tt, ss and ff headers at -40, 27 and 125 C).
 
 At tt, -40 C the sense node sat at 0.64 V, because a 0.5/4 sense device could not hold it against the 1 uA pull-up. The kick device then conducted and added its own current to the mirror gate, so the cold current read 24.0 uA where the core alone gave 21.1 uA, and the temperature fit was wrong.
