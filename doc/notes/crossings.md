@@ -106,7 +106,7 @@ The earlier record in this note was of the bandgap bias that was tried and not t
 
 ## Misses
 
-The bias misses at both crossings where the temperature and the passives push the same way: 12.65 uA at ss_cold and 35.61 uA at ff_hot_low against the rows of 15 and 25 uA. Its start time reads none at ss_cold and tt_rc_high, because the bench timed the start to a fixed 18 uA, which a settled current of 12.7 or 15.8 uA never reaches. The bias starts there (in 19 and 17 ns after enable).
+The bias misses at three crossings: 12.65 uA at ss_cold and 35.61 uA at ff_hot_low, where the temperature and the passives push the same way, and 27.82 uA at tt_rc_low, where low R alone raises a current that goes as 1/R^2 by 38%, against the rows of 15 and 25 uA. Its start time reads none at ss_cold and tt_rc_high, because the bench timed the start to a fixed 18 uA, which a settled current of 12.7 or 15.8 uA never reaches. The bias starts there (in 19 and 17 ns after enable).
 
 The spur row at ss_cold passes only on a Kvco that cannot be trusted. The varactors hardly tune at that crossing. Band 0 moves 26 MHz/V and band 15 moves 46 MHz/V across the window, where tt_rc_high gives 83 and 131 MHz/V. In the pump bench band 11 moved 1.3 MHz between 0.70 and 0.80 V, which is close to the resolution of a frequency run, and the curvature step of the lock-point search then turned the local slope into -0.05 MHz/V, so the spur reads -134.2 dBc. The pump bench with the mended bias gives 78.7 MHz/V and -69.8 dBc at the same crossing (see below).
 
