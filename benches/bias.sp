@@ -29,21 +29,57 @@ xload_reg load_reg load_reg vss vss sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16
 
 * Use gear, because trap rings on the output current after enable drops and reads hundreds of nA of false off current.
 .option method=gear
-.tran 1n 8u 0 5n
 
-* measure the settled currents
-.meas tran bias_ib_ua avg par('i(vsense_div) * 1e6') from=3.5u to=4u
-.meas tran bias_ib_min_ua avg par('min(min(min(i(vsense_osc), i(vsense_tapa)), min(i(vsense_tapb), i(vsense_div))), min(min(i(vsense_c2c), i(vsense_out)), min(i(vsense_cp), i(vsense_reg)))) * 1e6') from=3.5u to=4u
-.meas tran bias_ib_max_ua avg par('max(max(max(i(vsense_osc), i(vsense_tapa)), max(i(vsense_tapb), i(vsense_div))), max(max(i(vsense_c2c), i(vsense_out)), max(i(vsense_cp), i(vsense_reg)))) * 1e6') from=3.5u to=4u
-.meas tran bias_load_low_v avg v(load_osc) from=3.5u to=4u
-.meas tran bias_load_high_v avg v(load_cp) from=3.5u to=4u
-.meas tran bias_power_uw avg par('-i(vsupply) * v(vdda) * 1e6') from=3.5u to=4u
+* Measure inside the control block, because the start is timed to 90% of each run's own settled current
+* and a batch-mode measure cannot take another measure's result as its level.
+.control
+set num_threads=1
+tran 1n 8u 0 5n
 
-* time the start from the ramp and from enable
-* The start is timed to 18 uA, 90% of the nominal output, because the settled value is not known within the run.
-.meas tran bias_start_us find par('time * 1e6') when par('i(vsense_div) * 1e6')=18 rise=1 from=0 to=4u
-.meas tran bias_enable_us find par('(time - 6e-6) * 1e6') when par('i(vsense_div) * 1e6')=18 rise=1 td=6u
+* measure the settled currents, least and greatest over the outputs
+let least = 1
+let greatest = 0
+foreach output osc tapa tapb div c2c out cp reg
+  meas tran settled_$output avg i(vsense_$output) from=3.5u to=4u
+  if settled_$output < least
+    let least = settled_$output
+  end
+  if settled_$output > greatest
+    let greatest = settled_$output
+  end
+end
+let bias_ib_ua = settled_div * 1e6
+let bias_ib_min_ua = least * 1e6
+let bias_ib_max_ua = greatest * 1e6
+
+* read the load levels and the power
+meas tran load_low avg v(load_osc) from=3.5u to=4u
+meas tran load_high avg v(load_cp) from=3.5u to=4u
+let bias_load_low_v = load_low
+let bias_load_high_v = load_high
+let supply_power = -i(vsupply) * v(vdda)
+meas tran supply_power_w avg supply_power from=3.5u to=4u
+let bias_power_uw = supply_power_w * 1e6
+
+* time the start from the ramp and from enable, to 90% of the settled current
+let level = 0.9 * settled_div
+meas tran start_s when i(vsense_div)=$&level rise=1 from=0 to=4u
+meas tran enable_s when i(vsense_div)=$&level rise=1 td=6u
+let bias_start_us = start_s * 1e6
+let bias_enable_us = (enable_s - 6e-6) * 1e6
 
 * measure the current with enable low
-.meas tran bias_off_na max par('i(vsense_div) * 1e9') from=5.5u to=6u
+meas tran off_a max i(vsense_div) from=5.5u to=6u
+let bias_off_na = off_a * 1e9
+
+echo "bias_ib_ua = $&bias_ib_ua"
+echo "bias_ib_min_ua = $&bias_ib_min_ua"
+echo "bias_ib_max_ua = $&bias_ib_max_ua"
+echo "bias_load_low_v = $&bias_load_low_v"
+echo "bias_load_high_v = $&bias_load_high_v"
+echo "bias_power_uw = $&bias_power_uw"
+echo "bias_start_us = $&bias_start_us"
+echo "bias_enable_us = $&bias_enable_us"
+echo "bias_off_na = $&bias_off_na"
+.endc
 .end

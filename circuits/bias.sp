@@ -6,11 +6,14 @@ xeninvp en_b en vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.2
 xeninvn en_b en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, no load
 
 * set the current
-xcoren1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 6.7, L 2 to hold the ratio
-xcoren2 pgate ngate source vss sky130_fd_pr__nfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ K = 4 units of xcoren1, gm/ID 13
-xcorer source vss vss sky130_fd_pr__res_high_po w=1.41 l=24 $ 5.9 kOhm sets 20 uA at tt
-xcorep1 ngate pgate vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ Vov 0.22 V, leaves 0.8 V for outputs
-xcorep2 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ Vov 0.22 V, leaves 0.8 V for outputs
+* Run the PMOS pair near weak inversion with n diffusion in its source, so the current goes nearly as 1/R rather
+* than 1/(mu R^2). n diffusion has the kit's narrowest resistance corner (10%) and a tc1 of 1.42e-3 /K, which holds
+* the current where the temperature and passive corners cross.
+xcoren1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror, L 2 to hold the ratio
+xcoren2 pgate ngate vss vss sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror, L 2 to hold the ratio
+xcorep1 ngate pgate psource vdda sky130_fd_pr__pfet_01v8 l=2 w=800 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18 $ K = 4 units of xcorep2, 64 mV across xcorer
+xcorer vdda psource vss sky130_fd_pr__res_generic_nd w=2 l=53.4 $ 3.2 kOhm sets 20 uA at tt
+xcorep2 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=200 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 $ gm/ID 16, Vdsat 0.085 V
 
 * force off when disabled
 xoffp pgate en vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, no speed need
@@ -27,13 +30,13 @@ xstarten kick en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29
 cwire_pgate pgate vdda 10f $ wire 100 um
 
 * copy to the blocks
-xoutosc ib_osc pgate vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of xcorep2, 0.4% spread over 0.58 to 0.93 V loads
-xouttapa ib_tapa pgate vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of xcorep2, 0.4% spread over 0.58 to 0.93 V loads
-xouttapb ib_tapb pgate vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of xcorep2, 0.4% spread over 0.58 to 0.93 V loads
-xoutdiv ib_div pgate vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of xcorep2, 0.4% spread over 0.58 to 0.93 V loads
-xoutc2c ib_c2c pgate vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of xcorep2, 0.4% spread over 0.58 to 0.93 V loads
-xoutout ib_out pgate vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of xcorep2, 0.4% spread over 0.58 to 0.93 V loads
-xoutcp ib_cp pgate vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of xcorep2, 0.4% spread over 0.58 to 0.93 V loads
-xoutreg ib_reg pgate vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of xcorep2, oscillator regulator
+xoutosc ib_osc pgate vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=200 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 $ copy of xcorep2, 0.5% spread over 0.58 to 0.93 V loads
+xouttapa ib_tapa pgate vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=200 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 $ copy of xcorep2, 0.5% spread over 0.58 to 0.93 V loads
+xouttapb ib_tapb pgate vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=200 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 $ copy of xcorep2, 0.5% spread over 0.58 to 0.93 V loads
+xoutdiv ib_div pgate vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=200 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 $ copy of xcorep2, 0.5% spread over 0.58 to 0.93 V loads
+xoutc2c ib_c2c pgate vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=200 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 $ copy of xcorep2, 0.5% spread over 0.58 to 0.93 V loads
+xoutout ib_out pgate vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=200 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 $ copy of xcorep2, 0.5% spread over 0.58 to 0.93 V loads
+xoutcp ib_cp pgate vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=200 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 $ copy of xcorep2, 0.5% spread over 0.58 to 0.93 V loads
+xoutreg ib_reg pgate vdda vdda sky130_fd_pr__pfet_01v8 l=2 w=200 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 $ copy of xcorep2, oscillator regulator
 
 .ends bias

@@ -5,8 +5,8 @@ multiplier with start-up that the specification names among the blocks. The band
 corners that it was meant to leave alone. At ss the oscillator's switching class fell from 0.269 to 0 in band 0,
 and at ff, 125 C, 1.71 V the oscillator no longer started in band 0, because its gate overdrive and Vct are the
 bias current across res_high_po and the beta multiplier's rising current when hot had held the pairs' gm there.
-The spread of the beta multiplier (12.7 to 35.5 uA at the crossings) therefore stays open, and every biased block
-has not yet been shown working over it.
+The spread of the beta multiplier (12.7 to 35.5 uA at the crossings) was later mended inside the beta multiplier
+itself, as the design note on the bias current at the crossings of the ranges describes.
 
 The beta multiplier gave a current that goes as the inverse of the NMOS mobility and of the resistance squared. At the three sign-off corners those terms cancelled, but the crossings did not: 12.7 uA at ss, -40 C, 1.71 V with high R, and 35.5 uA at ff, 125 C, 1.71 V with low R, against the bias bench's own rows of 15 and 25 uA. The resistor corner alone moves a 1/R² current by -22% and +38% (15.8 and 27.8 uA at tt with high and low R and C), so no choice of sizes could bring that topology inside the rows.
 

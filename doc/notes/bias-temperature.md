@@ -12,6 +12,6 @@ The bias is a constant-gm beta multiplier, so its current goes as the inverse of
 
 The bias starts at both crossings, and enable brings it up in 18 ns (ss, -40 C) and 17 ns (ff, 125 C). At ss and -40 C the output never reaches 18 uA, so `bias_start_us` fails there by design of the measure.
 
-This is open. If a receiving block needs a current that holds over temperature rather than a constant gm, a Vgs/R branch with a negative temperature coefficient can be summed into the mirrors, at the cost of a wider spread at the sign-off corners. The blocks that mirror `ibias` into a bias that must be flat (the oscillator's supply device, the CML tails) should be checked against 12.7 and 35.5 uA before that choice is made.
+The multiplier's resistor was later moved into the PMOS side and made n diffusion, with the PMOS pair near weak inversion, which holds 15.8 to 23.7 uA at the crossings. The design note on the bias current at the crossings of the ranges gives the figures.
 
 A bandgap current across res_high_po, which held 16.7 to 23.4 uA over every process corner, passive corner, temperature and supply, was tried in its place and not taken. The design note on the bias current over the whole range gives the figures and the reasons.

@@ -117,3 +117,48 @@ The detector's dead zone at ff_hot_low is -5.99 ps against the plus and minus 5 
 The divider chain does not divide by 32 at ff_hot_low at 2.5 GHz, the lower end of its search, so no highest frequency was found and the margin row is not measured. The bench feeds the chain from an ideal 20 uA, so this does not depend on the bias block. An earlier development run of the bench's simulation at fixed frequencies with the header of that crossing divided by 32 from 2.8 to 4.0 GHz, which covers the band ends there (3.003 to 3.494 GHz). The search needs a lower end that passes, and this is open.
 
 The oscillator's band ends pass every row at every crossing. The switching class, which had missed at ss_cold and tt_rc_high with the earlier core, is 0.387 to 0.473.
+
+## With the mended bias
+
+The bias was then mended inside the beta multiplier (see the design note on the bias current at the crossings of the ranges), and the bias bench now times its start to 90% of each run's own settled current. The rows below come from `build/venv/bin/python benches/crossings.py run --corners ss_cold ff_hot_low tt_rc_high tt_rc_low --benches bias --jobs 1 --folder build/crossings_bias/bias` and `build/venv/bin/python benches/crossings.py run --corners ss_cold ff_hot_low --benches osc_ends pump_crossing --jobs 2 --folder build/crossings_bias/blocks`. The detector and the divider do not take the bias block's current in their benches, and they were not run again. The oscillator and pump rows at tt_rc_high and tt_rc_low were not run again either.
+
+| Block | Crossing | Row | Figure | Limit | Result | Command |
+|---|---|---|---|---|---|---|
+| bias | ss_cold | bias_start | bias_start_us = 0.9583 | at most 2 us | pass | `signoff sim benches/crossings.toml bias --corner ss_cold` |
+| bias | ss_cold | bias_current_low | bias_ib_min_ua = 15.85 | at least 15 uA | pass | `signoff sim benches/crossings.toml bias --corner ss_cold` |
+| bias | ss_cold | bias_current_high | bias_ib_max_ua = 15.92 | at most 25 uA | pass | `signoff sim benches/crossings.toml bias --corner ss_cold` |
+| bias | ff_hot_low | bias_start | bias_start_us = 1.114 | at most 2 us | pass | `signoff sim benches/crossings.toml bias --corner ff_hot_low` |
+| bias | ff_hot_low | bias_current_low | bias_ib_min_ua = 23.56 | at least 15 uA | pass | `signoff sim benches/crossings.toml bias --corner ff_hot_low` |
+| bias | ff_hot_low | bias_current_high | bias_ib_max_ua = 23.71 | at most 25 uA | pass | `signoff sim benches/crossings.toml bias --corner ff_hot_low` |
+| bias | tt_rc_high | bias_start | bias_start_us = 0.8978 | at most 2 us | pass | `signoff sim benches/crossings.toml bias --corner tt_rc_high` |
+| bias | tt_rc_high | bias_current_low | bias_ib_min_ua = 18.19 | at least 15 uA | pass | `signoff sim benches/crossings.toml bias --corner tt_rc_high` |
+| bias | tt_rc_high | bias_current_high | bias_ib_max_ua = 18.28 | at most 25 uA | pass | `signoff sim benches/crossings.toml bias --corner tt_rc_high` |
+| bias | tt_rc_low | bias_start | bias_start_us = 0.901 | at most 2 us | pass | `signoff sim benches/crossings.toml bias --corner tt_rc_low` |
+| bias | tt_rc_low | bias_current_low | bias_ib_min_ua = 22.48 | at least 15 uA | pass | `signoff sim benches/crossings.toml bias --corner tt_rc_low` |
+| bias | tt_rc_low | bias_current_high | bias_ib_max_ua = 22.6 | at most 25 uA | pass | `signoff sim benches/crossings.toml bias --corner tt_rc_low` |
+| osc_ends | ss_cold | range_low | fmin_ghz = 2.818 | at most 3.12 GHz | pass | `signoff sim benches/crossings.toml osc_ends --corner ss_cold` |
+| osc_ends | ss_cold | range_high | fmax_ghz = 3.36 | at least 3.28 GHz | pass | `signoff sim benches/crossings.toml osc_ends --corner ss_cold` |
+| osc_ends | ss_cold | device_stress | vpeak_v = 1.753 | at most 1.95 V | pass | `signoff sim benches/crossings.toml osc_ends --corner ss_cold` |
+| osc_ends | ss_cold | core_phase | core_phase_deg = 0.6422 | at most 10 deg | pass, stretch | `signoff sim benches/crossings.toml osc_ends --corner ss_cold` |
+| osc_ends | ss_cold | series_resonance_taps | tap_swing_ratio = 0.7665 | at most 0.9 | pass | `signoff sim benches/crossings.toml osc_ends --corner ss_cold` |
+| osc_ends | ss_cold | switching_class | triode_share_min = 0.4268 | at least 0.35 | pass | `signoff sim benches/crossings.toml osc_ends --corner ss_cold` |
+| osc_ends | ff_hot_low | range_low | fmin_ghz = 3.019 | at most 3.12 GHz | pass | `signoff sim benches/crossings.toml osc_ends --corner ff_hot_low` |
+| osc_ends | ff_hot_low | range_high | fmax_ghz = 3.593 | at least 3.28 GHz | pass | `signoff sim benches/crossings.toml osc_ends --corner ff_hot_low` |
+| osc_ends | ff_hot_low | device_stress | vpeak_v = 1.764 | at most 1.95 V | pass | `signoff sim benches/crossings.toml osc_ends --corner ff_hot_low` |
+| osc_ends | ff_hot_low | core_phase | core_phase_deg = 0.7915 | at most 10 deg | pass, stretch | `signoff sim benches/crossings.toml osc_ends --corner ff_hot_low` |
+| osc_ends | ff_hot_low | series_resonance_taps | tap_swing_ratio = 0.7652 | at most 0.9 | pass | `signoff sim benches/crossings.toml osc_ends --corner ff_hot_low` |
+| osc_ends | ff_hot_low | switching_class | triode_share_min = 0.3514 | at least 0.35 | pass | `signoff sim benches/crossings.toml osc_ends --corner ff_hot_low` |
+| pump_crossing | ss_cold | spur | spur_dbc = -69.84 | at most -42 dBc | pass | `signoff sim benches/crossings.toml pump_crossing --corner ss_cold` |
+| pump_crossing | ss_cold | pump_static_offset | static_offset_ps = 15.05 | at most 5 ps | miss | `signoff sim benches/crossings.toml pump_crossing --corner ss_cold` |
+| pump_crossing | ss_cold | pump_gain_up | gain_p100ps = 0.955 | at least 0.8 and at most 1.25 | pass | `signoff sim benches/crossings.toml pump_crossing --corner ss_cold` |
+| pump_crossing | ss_cold | pump_gain_down | gain_m100ps = 0.8218 | at least 0.8 and at most 1.25 | pass | `signoff sim benches/crossings.toml pump_crossing --corner ss_cold` |
+| pump_crossing | ff_hot_low | spur | spur_dbc = -43.48 | at most -42 dBc | pass | `signoff sim benches/crossings.toml pump_crossing --corner ff_hot_low` |
+| pump_crossing | ff_hot_low | pump_static_offset | static_offset_ps = 90.26 | at most 5 ps | miss | `signoff sim benches/crossings.toml pump_crossing --corner ff_hot_low` |
+| pump_crossing | ff_hot_low | pump_gain_up | gain_p100ps = 1.027 | at least 0.8 and at most 1.25 | pass | `signoff sim benches/crossings.toml pump_crossing --corner ff_hot_low` |
+| pump_crossing | ff_hot_low | pump_gain_down | gain_m100ps = 0.7771 | at least 0.8 and at most 1.25 | miss | `signoff sim benches/crossings.toml pump_crossing --corner ff_hot_low` |
+
+The bias holds its rows at every crossing (15.85 to 23.71 uA) and starts in 0.90 to 1.11 us.
+
+The oscillator's band ends still pass every row. At ff_hot_low the switching class falls from 0.387 to 0.351, which leaves 0.001 to the 0.35 row. The only change there is the bias current, 23.7 uA where it was 35.5 uA. At ss_cold the current rises from 12.7 to 15.9 uA and the varactors tune again (band 0 moves 55 MHz/V and band 15 moves 90 MHz/V), so the pump bench reads a Kvco of 78.4 MHz/V at lock and a spur of -69.8 dBc.
+
+The pump's static offset (15.0 and 90.3 ps) is the same as with the first multiplier, because the pump bench feeds the pump from an ideal 20 uA. The preset level is set from a copy of the bias current, so it moves with it (from 1.075 to 0.900 V at ff_hot_low and from 0.742 to 0.801 V at ss_cold). At ff_hot_low the search then picks band 6 where it had picked band 7, the lock vtune falls from 1.089 to 0.863 V, the charge gain for a -0.1 ns error falls from 0.799 to 0.777 against 0.8, and the spur rises from -45.9 to -43.5 dBc against -42 dBc.
