@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/fogel.toml
 CORNERS := tt ss ff
 
-.PHONY: all loop test pytest signoff osc model pump pfd-window tables plots noise-plot trim-table start-state dev-headers lint logic crossings clean
+.PHONY: all loop test pytest signoff osc model pump pfd-window tables plots noise-plot trim-table start-state loop-seed dev-headers lint logic crossings clean
 
 all: test
 
@@ -67,6 +67,10 @@ trim-table: $(VENV)/ready
 start-state: $(VENV)/ready
 	-signoff sim $(CONFIG) model --corner tt
 	$(PYTHON) benches/start_state.py --run $(TT_RUN)
+
+loop-seed: $(VENV)/ready
+	-signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) benches/loop_seed.py --run $(TT_RUN)
 
 # Logic lint in Verilator and generic synthesis in Yosys
 RTL := $(shell cat rtl/files.f)

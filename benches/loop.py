@@ -8,20 +8,24 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.pll import N, ROOT, BenchError, figure, run_ngspice, say
+from benches.pll import N, ROOT, BenchError, figure, lock_point, run_ngspice, say
 from model import agreement, loop as linear, measure, timestep
 
 PHASE_STEP = 0.3e-9
 SETTLE_TIME = 40e-9
+PROBE_TIME = 100e-9
+PROBES = 3
+PROBE_TOLERANCE = 2e-4
 MIN_LOOP_TIME = 0.4e-6
 MAX_LOOP_TIME = 1.2e-6
 SETTLE_MARGIN = 1.25
 
-# Reach the operating point by a settling transient from the supplies. Gmin stepping found a
-# state with the bias block not started at tt, and the varactor's cosh overflowed on its way.
-# The pairs' gate bias filter (100 kohm into about 19 pF) needs about 10 us of it.
-OPTRAN_STEP = 20e-9
-OPTRAN_TIME = 12e-6
+# Rest state of the corner, from the seed's pinned operating point and a transient in Gear
+# steps that damp the tank, so the oscillator stays at rest while the bias nodes settle. The
+# settling transient of ngspice overflowed a varactor's cosh at ff on its first step.
+SEED = ROOT / "benches/loop_seed.sp"
+REST_STEP = 20e-9
+REST_TIME = 4e-6
 
 # Keep the hold release off the reference's falling edge. With both breakpoints at one instant
 # the tt run stopped there on a varactor's cosh overflow and a time step too small.
@@ -29,22 +33,82 @@ HOLD_LEAD = 0.3
 STEPS_PER_CYCLE = 50
 SETTLED_CYCLES = 20
 RESET_RELEASE = 8e-9
+MEAN_WINDOW = 4e-9
+
+# Leave out of the start state the nodes that a source drives, the varactors' charge nodes, which
+# KLU takes no .ic on, and the coils' inner nodes. A pin on both ends of a coil turns a microvolt
+# between them into amperes through the coil at the operating point.
+UNPINNED = re.compile(r"cg_int|\.xcoil[ab]\.|#|^i\(")
+DRIVEN = {"0", "vdd", "vdda", "vddd", "vserial", "refsource", "en", "mode", "bank0", "bank1", "bank2",
+          "trim0", "trim1", "trim2", "trim3", "preset", "hold", "rst"}
+FILTER_NODES = ("vtune", "xpll.pump", "xpll.xlpf.zero", "xpll.xlpf.xr1.rb", "xpll.xlpf.xr3.rb", "xpll.xcp.outf")
+CLEARED = {"xpll.xpfd.up_q": 0.0, "xpll.xpfd.dn_q": 0.0}
+
+# Bias nodes slower than the run, each with the fast node that it settles against. Once the
+# tank swings, the gates' and varactors' nonlinear charge pulls these off their rest levels, and
+# they take up to 2 us to return.
+CORE = "xpll.xosc.xcore."
+SLOW_NODES = {CORE + "vgf": CORE + "vg"}
+SLOW_NODES.update({CORE + gate: CORE + "vg" for gate in ("gap", "gan", "gbp", "gbn")})
+SLOW_NODES.update({"xpll.xosc.vba": "xpll.xosc.ct_a", CORE + "ga_p": "xpll.xosc.ct_a", CORE + "ga_n": "xpll.xosc.ct_a"})
+SLOW_NODES.update({"xpll.xosc.vbb": "xpll.xosc.ct_b", CORE + "gb_p": "xpll.xosc.ct_b", CORE + "gb_n": "xpll.xosc.ct_b"})
+SLOW_NODES["xpll.xosc.xreg.vfilt"] = "xpll.xosc.xreg.vref"
+TANK = ("xpll.xosc.a_p", "xpll.xosc.a_n")
+
+LOOP_VECTORS = ["ref", "div", "vtune", "clk_p", "clk_n", "ia", "id", "pump", "zero", "sense"]
+LOOP_NODES = ["v(ref_in)", "v(div)", "v(vtune)", "v(clk_p)", "v(clk_n)", "i(vsensea)", "i(vsensed)", "v(xpll.pump)",
+              "v(xpll.xlpf.zero)", "v(xpll.xcp.outf)"]
 LEVELS = ["circuits/top/oscillator.sp", "circuits/top/divider.sp", "circuits/top/outbuf.sp", "circuits/top/pll.sp"]
 
 
-def loop_deck(header, netlist, vdd, row, reference_delay, hold_release, stop, name):
+def controls(row):
     band = row["band"]
     mode, bank = band >> 3, band & 7
     trim = row["trim"]
+    levels = {"en": 1, "mode": mode, "bank0": bank & 1, "bank1": bank >> 1 & 1, "bank2": bank >> 2 & 1,
+              "trim0": trim & 1, "trim1": trim >> 1 & 1, "trim2": trim >> 2 & 1, "trim3": trim >> 3 & 1,
+              "preset": 0}
+    return "\n".join(f"v{node} {node} 0 {{{'vdd' if level else 0}}}" for node, level in levels.items())
+
+
+def loop_deck(header, netlist, row, state, stop, name, reference_delay=None, hold_release=None, vectors=()):
+    """The whole loop from a start state, or at rest from it when no reference delay is given.
+
+    The rest run keeps the divider in reset, the pump on hold and the reference low, and takes Gear
+    steps of REST_STEP. Every other run kicks the tank, releases the divider at RESET_RELEASE and
+    runs at STEPS_PER_CYCLE points an oscillator cycle.
+    """
+    rest = reference_delay is None
     period = 1 / row["fref"]
     step = 1 / (N * row["fref"]) / STEPS_PER_CYCLE
-    controls = {"en": 1, "mode": mode, "bank0": bank & 1, "bank1": bank >> 1 & 1, "bank2": bank >> 2 & 1,
-                "trim0": trim & 1, "trim1": trim >> 1 & 1, "trim2": trim >> 2 & 1, "trim3": trim >> 3 & 1,
-                "preset": 0}
-    sources = "\n".join(f"v{node} {node} 0 {{{'vdd' if level else 0}}}" for node, level in controls.items())
     levels = "\n".join(f".include {ROOT / level}" for level in LEVELS)
-    vtune = row["vtune"]
-    return f"""* FOGEL closed loop, band {band}, trim {trim}
+    if rest:
+        timing = f"""* divider in reset, pump on hold, reference low
+vrst rst 0 {{vdd}}
+vhold hold 0 {{vdd}}
+vref refsource 0 0"""
+        analysis = f"""set filetype=ascii
+tran {REST_STEP:.3g} {REST_TIME:.3g} {REST_TIME - 3 * REST_STEP:.3g} {REST_STEP:.3g}
+write {name}.raw"""
+        method = "gear"
+        kick = ""
+    else:
+        release = hold_release if hold_release is not None else stop
+        timing = f"""* divider reset, released once the oscillator has started
+vrst rst 0 pwl(0 {{vdd}} {RESET_RELEASE:.4e} {{vdd}} {RESET_RELEASE + 100e-12:.4e} 0)
+
+* pump on hold while the oscillator and divider settle
+vhold hold 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 100e-12:.6e} 0)
+
+* reference through 50 ohm with 100 ps edges
+vref refsource 0 pulse(0 {{vdd}} {reference_delay:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})"""
+        names = " ".join(LOOP_NODES + [f"v({node})" for node in vectors])
+        analysis = f"""save {names}
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
+wrdata {name}.txt {names}"""
+        method = "trap"
+        kick = "\n* kick the tank\nikick 0 xpll.xosc.a_p pwl(0 0 0.2n 0 0.25n 5m 0.3n 0)\n"
+    return f"""* FOGEL closed loop, band {row['band']}, trim {row['trim']}
 .include {header}
 .include {netlist}
 {levels}
@@ -55,16 +119,9 @@ vsensea vdd vdda 0
 vsensed vdd vddd 0
 
 * static codes from the model's search
-{sources}
+{controls(row)}
 
-* divider reset, released once the oscillator has settled
-vrst rst 0 pwl(0 {{vdd}} {RESET_RELEASE:.4e} {{vdd}} {RESET_RELEASE + 100e-12:.4e} 0)
-
-* pump on hold while the oscillator and divider settle
-vhold hold 0 pwl(0 {{vdd}} {hold_release:.6e} {{vdd}} {hold_release + 100e-12:.6e} 0)
-
-* reference through 50 ohm with 100 ps edges
-vref refsource 0 pulse(0 {{vdd}} {reference_delay:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})
+{timing}
 rref refsource ref_in 50
 
 xpll vdda vddd 0 ref_in en mode bank0 bank1 bank2 trim0 trim1 trim2 trim3 preset hold rst clk_p clk_n vtune div up dn early pll
@@ -72,36 +129,108 @@ xpll vdda vddd 0 ref_in en mode bank0 bank1 bank2 trim0 trim1 trim2 trim3 preset
 * serializer's clock inverters, on a supply of their own outside the IP's power
 vserial vserial 0 {{vdd}}
 xload 0 vserial clk_p clk_n serializer_load
+{kick}
+* start state, every node pinned for the operating point
+.include {state}
 
-* start at the lock vtune with the detector cleared, and kick the tank
-.ic v(vtune)={vtune:.4f} v(xpll.pump)={vtune:.4f} v(xpll.xlpf.zero)={vtune:.4f}
-.ic v(xpll.xpfd.up_q)=0 v(xpll.xpfd.dn_q)=0
-ikick 0 xpll.xosc.a_p pwl(0 0 0.2n 0 0.25n 5m 0.3n 0)
-
-.option method=trap klu bypass=1
+.option method={method} klu bypass=1
 .control
 set num_threads=1
-optran 0 0 0 {OPTRAN_STEP:.3g} {OPTRAN_TIME:.3g} 0
-save v(ref_in) v(div) v(vtune) v(clk_p) v(clk_n) i(vsensea) i(vsensed) v(xpll.pump) v(xpll.xlpf.zero) v(xpll.xcp.outf)
-tran {step:.4e} {stop:.4e} 0 {step:.4e}
-wrdata {name}.txt v(ref_in) v(div) v(vtune) v(clk_p) v(clk_n) i(vsensea) i(vsensed) v(xpll.pump) v(xpll.xlpf.zero) v(xpll.xcp.outf)
+{analysis}
 .endc
 .end
 """
 
 
-def read_loop(folder, name):
-    waves = measure.read_wrdata(folder / f"{name}.txt", ["ref", "div", "vtune", "clk_p", "clk_n", "ia", "id", "pump", "zero", "sense"])
-    return waves
+def read_nodes(path):
+    """Node voltages at the last point of an ASCII raw file, leaving out driven and internal nodes."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing raw file {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        start = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise BenchError(f"{path.name} is no ASCII raw file") from None
+    names = [line.split()[1].lower() for line in lines[first:first + count]]
+    fields = " ".join(lines[start:]).split()
+    if count < 2 or len(fields) < count + 1 or len(fields) % (count + 1):
+        raise BenchError(f"{path.name}: {len(fields)} values do not fill points of {count} variables")
+    last = fields[-count:]
+    nodes = {}
+    for name, text in zip(names, last):
+        name = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if name in DRIVEN or UNPINNED.search(name) or name == "time":
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise BenchError(f"{path.name}: unreadable value for {name}: {text!r}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{path.name}: {name} is not finite")
+        nodes[name] = value
+    missing = [node for node in FILTER_NODES + tuple(SLOW_NODES) if node not in nodes]
+    if missing:
+        raise BenchError(f"{path.name} lacks {', '.join(missing[:4])}")
+    return nodes
+
+
+def state_text(nodes, title, per_line=6):
+    names = sorted(nodes)
+    lines = [f"* {title}"]
+    for start in range(0, len(names), per_line):
+        lines.append(".ic " + " ".join(f"v({name})={nodes[name]:.9g}" for name in names[start:start + per_line]))
+    return "\n".join(lines) + "\n"
+
+
+def start_state(rest, vtune, shifts):
+    """Rest state with the filter at vtune, the detector cleared and the slow nodes moved by shifts."""
+    state = dict(rest)
+    for node in FILTER_NODES:
+        state[node] = vtune
+    for node, shift in shifts.items():
+        state[node] = rest[node] + shift
+    state.update(CLEARED)
+    return state
+
+
+def cycle_mean(time, value, tank, window):
+    """Mean of value over the whole tank cycles that end the last window of the run."""
+    rises = measure.crossings(time, tank, 0.0, "rise")
+    rises = rises[rises >= time[-1] - window]
+    if rises.size < 3:
+        raise BenchError(f"fewer than two tank cycles in the last {window * 1e9:.1f} ns")
+    grid = np.linspace(rises[0], rises[-1], 40 * (rises.size - 1) + 1)
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (rises[-1] - rises[0]))
+
+
+def slow_shifts(waves, rest, window=MEAN_WINDOW):
+    """Move of each slow node that puts it at its settled level against its fast reference.
+
+    A slow node settles where it keeps its rest offset from its reference, because no DC current
+    flows through its resistor once settled. Both means are taken over whole tank cycles.
+    """
+    tank = waves[TANK[0]] - waves[TANK[1]]
+    shifts = {}
+    for node, reference in SLOW_NODES.items():
+        settled = cycle_mean(waves["time"], waves[reference], tank, window) + rest[node] - rest[reference]
+        shifts[node] = settled - cycle_mean(waves["time"], waves[node], tank, window)
+    return shifts
+
+
+def read_loop(folder, name, vectors=()):
+    return measure.read_wrdata(folder / f"{name}.txt", LOOP_VECTORS + list(vectors))
 
 
 def check_operating_point(log):
-    """Fail unless the run reached its operating point by the settling transient alone."""
+    """Fail unless the run's operating point came from its pinned start state alone."""
     text = Path(log).read_text(errors="replace")
     if re.search(r"gmin stepping|source stepping", text, re.IGNORECASE):
         raise BenchError(f"{Path(log).name}: the operating point needed gmin or source stepping")
-    if "Transient op finished successfully" not in text:
-        raise BenchError(f"{Path(log).name}: no operating point from the settling transient")
+    if "Initial Transient Solution" not in text:
+        raise BenchError(f"{Path(log).name}: no operating point from the start state")
 
 
 def children_cpu():
@@ -164,37 +293,128 @@ def run_length(row, error, curve, nodes, settle_threshold=20e-12):
     return min(max(length, MIN_LOOP_TIME), MAX_LOOP_TIME), settled
 
 
-def loop_bench(header, netlist, folder, vdd, rows):
+def frequency_drift(waves, curve, start, stop, window=10e-9):
+    """Slopes in Hz/s of the held oscillator's frequency and of its offset from curve at the held vtune.
+
+    The second leaves out the frequency that vtune's own settling on the filter moves, so it is the
+    drift of the oscillator's bias alone.
+    """
+    edges = np.arange(start, stop - window / 2, window)
+    if edges.size < 3:
+        raise BenchError(f"fewer than three {window * 1e9:.0f} ns windows between {start * 1e9:.1f} and "
+                         f"{stop * 1e9:.1f} ns")
+    centres, frequencies, offsets = [], [], []
+    for left in edges:
+        inside = (waves["time"] >= left) & (waves["time"] <= left + window)
+        if np.count_nonzero(inside) < 10:
+            raise BenchError(f"no samples from {left * 1e9:.1f} ns in the held run")
+        frequency = measure.frequency(waves["time"][inside], waves["clk_p"][inside] - waves["clk_n"][inside])
+        centres.append(left + window / 2)
+        frequencies.append(frequency)
+        offsets.append(frequency - float(curve(np.mean(waves["vtune"][inside]))))
+    return float(np.polyfit(centres, frequencies, 1)[0]), float(np.polyfit(centres, offsets, 1)[0])
+
+
+def read_state(path):
+    """Node voltages of a start-state file of .ic lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing start state {path}")
+    found = re.findall(r"v\(([\w.]+)\)=(\S+)", path.read_text())
+    try:
+        nodes = {name.lower(): float(value) for name, value in found if not UNPINNED.search(name.lower())}
+    except ValueError:
+        raise BenchError(f"{path.name}: unreadable start state") from None
+    missing = [node for node in FILTER_NODES + tuple(SLOW_NODES) if node not in nodes]
+    if missing:
+        raise BenchError(f"{path.name} lacks {', '.join(missing[:4])}")
+    return nodes
+
+
+def write_state(folder, name, nodes, title):
+    path = folder / f"{name}_state.sp"
+    path.write_text(state_text(nodes, title))
+    return path
+
+
+def held_run(header, netlist, folder, row, state, name, stop, vectors=()):
+    """Run the loop with the pump on hold throughout, and read its waves."""
+    period = 1 / row["fref"]
+    deck = loop_deck(header, netlist, row, state, stop, name, reference_delay=RESET_RELEASE + period / 2,
+                     vectors=vectors)
+    check_operating_point(run_ngspice(folder, name, deck))
+    return read_loop(folder, name, vectors)
+
+
+def loop_bench(header, netlist, folder, vdd, rows, closed=True):
     row = next(row for row in rows if row["fref"] == 100e6)
     period = 1 / row["fref"]
-
-    say("settling the oscillator and divider with the pump on hold")
-    probe_stop = SETTLE_TIME + 2 * period
-    probe_delay = RESET_RELEASE + period / 2
+    target = N * row["fref"]
     before = children_cpu()
-    check_operating_point(run_ngspice(folder, "loop_probe", loop_deck(header, netlist, vdd, row, probe_delay,
-                                                                      probe_stop, probe_stop, "loop_probe")))
-    waves = read_loop(folder, "loop_probe")
+
+    say(f"settling the loop at rest from the seed, with vtune at the model's {row['vtune']:.4f} V")
+    seed = start_state(read_state(SEED), row["vtune"], {})
+    state = write_state(folder, "loop_rest", seed, "seed with the filter at the model's lock vtune")
+    check_operating_point(run_ngspice(folder, "loop_rest", loop_deck(header, netlist, row, state, REST_TIME, "loop_rest")))
+    rest = read_nodes(folder / "loop_rest.raw")
+
+    # start the oscillator and read how far its start-up moves the slow bias nodes
+    say("starting the oscillator with the pump on hold")
+    vectors = list(TANK) + sorted(set(SLOW_NODES) | set(SLOW_NODES.values()))
+    state = write_state(folder, "loop_start", start_state(rest, row["vtune"], {}), "rest state")
+    waves = held_run(header, netlist, folder, row, state, "loop_start", SETTLE_TIME, vectors)
+    shifts = slow_shifts(waves, rest)
+    say("slow nodes moved by " + ", ".join(f"{node.split('.')[-1]} {shift * 1e3:+.1f} mV"
+                                            for node, shift in shifts.items()))
+    frequency, held_vtune, offset = probe_offset(waves, measured_curve(row), SETTLE_TIME / 2, SETTLE_TIME)
+    vtune = lock_vtune(row, offset, target)
+    say(f"oscillator at {frequency / 1e9:.5f} GHz with vtune {held_vtune:.4f} V, "
+        f"{100 * offset / frequency:+.3f}% from the bench's curve, so vtune {vtune:.4f} V for {target / 1e9:.3f} GHz")
+
+    # probe from the settled start, and move vtune until the held oscillator runs at the target
+    for attempt in range(1, PROBES + 1):
+        say(f"probe {attempt}: the held loop from the settled start with vtune at {vtune:.4f} V")
+        name = f"loop_probe{attempt}"
+        probe_state = write_state(folder, name, start_state(rest, vtune, shifts),
+                                  "rest state with the slow nodes at their oscillating levels")
+        waves = held_run(header, netlist, folder, row, probe_state, name, PROBE_TIME, vectors)
+        frequency, held_vtune, offset = probe_offset(waves, measured_curve(row), SETTLE_TIME / 2,
+                                                     SETTLE_TIME + 2 * period)
+        error = frequency / target - 1
+        say(f"probe {attempt}: {frequency / 1e9:.5f} GHz with vtune held at {held_vtune:.4f} V, "
+            f"{100 * error:+.4f}% from the target")
+        if abs(error) <= PROBE_TOLERANCE:
+            break
+        if attempt < PROBES:
+            vtune -= (frequency - target) / float(measured_curve(row).derivative(held_vtune))
+    curve = measured_curve(row, offset)
+    drift, own_drift = frequency_drift(waves, curve, SETTLE_TIME / 2, PROBE_TIME)
+    say(f"held frequency drifts {drift / 1e12:+.2f} MHz/us, {own_drift / 1e12:+.2f} MHz/us of it "
+        f"apart from vtune")
+    figure("probe_offset_pct", 100 * offset / frequency)
+    figure("start_error_pct", 100 * error)
+    figure("probe_drift_mhz_us", own_drift / 1e12)
+
     edges = measure.crossings(waves["time"], waves["div"], vdd / 2, "rise")
     start, first, release = start_edges(edges[edges > RESET_RELEASE], period, SETTLE_TIME, PHASE_STEP)
     say(f"starting edge at {start * 1e9:.3f} ns, first reference edge at {first * 1e9:.3f} ns, "
         f"hold released at {release * 1e9:.3f} ns")
 
-    # move the bench's curve onto the loop oscillator's own frequency, read while the pump holds
-    frequency, held_vtune, offset = probe_offset(waves, measured_curve(row), SETTLE_TIME / 2, probe_stop)
-    curve = measured_curve(row, offset)
-    say(f"loop oscillator at {frequency / 1e9:.5f} GHz with vtune held at {held_vtune:.4f} V, "
-        f"{100 * offset / frequency:+.3f}% from the oscillator bench's curve")
-    figure("probe_offset_pct", 100 * offset / frequency)
-
-    length, settled = run_length(row, PHASE_STEP, curve, filter_nodes(waves, probe_stop))
+    length, settled = run_length(row, PHASE_STEP, curve, filter_nodes(waves, start))
     say(f"model settles to 20 ps in {settled * 1e6:.3f} us, transistor run {length * 1e6:.3f} us after the start")
+    if not closed:
+        return
 
     say("running the closed loop on transistors")
-    check_operating_point(run_ngspice(folder, "loop", loop_deck(header, netlist, vdd, row, first, release,
-                                                                start + length, "loop")))
+    check_operating_point(run_ngspice(folder, "loop", loop_deck(header, netlist, row, probe_state, start + length, "loop",
+                                                                reference_delay=first, hold_release=release)))
     cpu = children_cpu() - before
     analyse_loop(folder, vdd, row, start, cpu, curve)
+
+
+def lock_vtune(row, offset, target):
+    """Vtune at which the bench's curve, moved by offset, gives the target."""
+    return lock_point(measured_curve(row, offset), target)[0]
 
 
 def analyse_loop(folder, vdd, row, start, cpu, curve):

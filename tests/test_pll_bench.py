@@ -148,11 +148,11 @@ def test_filter_fit_rejects_bad_data():
 def test_loop_operating_point_check(tmp_path):
     from benches import loop as loop_bench
     good = tmp_path / "good.log"
-    good.write_text("Note: Transient op started\nNote: Transient op finished successfully\n")
+    good.write_text("Using KLU as Direct Linear Solver\n\nInitial Transient Solution\n--------------------------\n")
     loop_bench.check_operating_point(good)
-    for name, text in (("gmin.log", "Note: Starting dynamic gmin stepping\nNote: Transient op finished successfully\n"),
-                       ("source.log", "Note: Starting source stepping\nNote: Transient op finished successfully\n"),
-                       ("none.log", "Note: Transient op started\n"),
+    for name, text in (("gmin.log", "Note: Starting dynamic gmin stepping\nInitial Transient Solution\n"),
+                       ("source.log", "Note: Starting source stepping\nInitial Transient Solution\n"),
+                       ("none.log", "Using KLU as Direct Linear Solver\n"),
                        ("empty.log", "")):
         path = tmp_path / name
         path.write_text(text)
@@ -160,6 +160,130 @@ def test_loop_operating_point_check(tmp_path):
             loop_bench.check_operating_point(path)
     with pytest.raises(OSError):
         loop_bench.check_operating_point(tmp_path / "missing.log")
+
+
+def write_raw(path, names, points):
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {len(points)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for number, point in enumerate(points):
+        lines.append(f" {number}\t{point[0]:.9e}")
+        lines += [f"\t{value:.9e}" for value in point[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def rest_names():
+    from benches import loop as loop_bench
+    return sorted(set(loop_bench.FILTER_NODES) | set(loop_bench.SLOW_NODES) | set(loop_bench.SLOW_NODES.values()))
+
+
+# check the rest state is read from the last point of the raw file, without driven or internal nodes
+def test_loop_rest_nodes(tmp_path):
+    from benches import loop as loop_bench
+    nodes = rest_names()
+    names = ["time", "v(vdda)", "en", "xpll.xosc.xcoila.xop", "l.xpll.xosc.xcoila.lop#branch",
+             "xpll.xosc.xcore.xvap.cg_int1", "i(vsupply)"] + nodes
+    first = [0.0] + [1.8, 1.8, 0.2, 1e-3, 0.0, -1e-2] + [0.1] * len(nodes)
+    last = [4e-6] + [1.8, 1.8, 0.2, 1e-3, 0.0, -1e-2] + [0.5 + 0.01 * index for index in range(len(nodes))]
+    write_raw(tmp_path / "rest.raw", names, [first, last])
+    read = loop_bench.read_nodes(tmp_path / "rest.raw")
+    print(f"{len(read)} nodes read")
+    assert sorted(read) == nodes
+    for index, node in enumerate(nodes):
+        assert read[node] == pytest.approx(0.5 + 0.01 * index)
+
+    # a garbled value, a missing slow node, a cut file and a missing file fail
+    write_raw(tmp_path / "nan.raw", names, [first, last[:-1] + [float("nan")]])
+    keep = [index for index, name in enumerate(names) if name != "vtune"]
+    write_raw(tmp_path / "short.raw", [names[index] for index in keep], [[first[index] for index in keep],
+                                                                          [last[index] for index in keep]])
+    cut = tmp_path / "cut.raw"
+    cut.write_text((tmp_path / "rest.raw").read_text().rsplit("\n", 4)[0])
+    for name in ("nan.raw", "short.raw", "cut.raw", "missing.raw"):
+        with pytest.raises(pll.BenchError):
+            loop_bench.read_nodes(tmp_path / name)
+
+
+# check the start state: filter at the chosen vtune, slow nodes moved, detector cleared, and back from its file
+def test_loop_start_state(tmp_path):
+    from benches import loop as loop_bench
+    rest = {node: 0.4 for node in rest_names()}
+    rest["xpll.xpfd.up_q"] = 1.8
+    shifts = {"xpll.xosc.xcore.vgf": -0.025, "xpll.xosc.vba": 0.003}
+    state = loop_bench.start_state(rest, 0.87, shifts)
+    assert all(state[node] == 0.87 for node in loop_bench.FILTER_NODES)
+    assert state["xpll.xosc.xcore.vgf"] == pytest.approx(0.375)
+    assert state["xpll.xosc.vba"] == pytest.approx(0.403)
+    assert state["xpll.xosc.xcore.vg"] == pytest.approx(0.4)
+    assert state["xpll.xpfd.up_q"] == 0.0
+    assert rest["xpll.xosc.xcore.vgf"] == 0.4
+
+    path = tmp_path / "state.sp"
+    path.write_text(loop_bench.state_text(state, "test state"))
+    assert path.read_text().startswith("* test state\n.ic v(")
+    assert loop_bench.read_state(path) == pytest.approx(state)
+
+    # a state without the filter nodes, or with a garbled value, fails
+    path.write_text(".ic v(xpll.xosc.xcore.vgf)=0.8\n")
+    with pytest.raises(pll.BenchError):
+        loop_bench.read_state(path)
+    path.write_text(loop_bench.state_text(state, "test state").replace("=0.87", "=0.8.7", 1))
+    with pytest.raises(pll.BenchError):
+        loop_bench.read_state(path)
+    with pytest.raises(pll.BenchError):
+        loop_bench.read_state(tmp_path / "missing.sp")
+
+
+# check the slow nodes' settled levels are read from whole-cycle means against their references
+def test_loop_slow_shifts():
+    from benches import loop as loop_bench
+    time = np.arange(0, 40e-9, 1e-12)
+    tank = np.sin(2 * np.pi * 3.2e9 * time)
+    rest = {node: 0.3 for node in rest_names()}
+    rest["xpll.xosc.xcore.vgf"] = 0.302
+    waves = {"time": time, loop_bench.TANK[0]: tank, loop_bench.TANK[1]: -tank}
+    for node in rest_names():
+        waves[node] = np.full(time.size, 0.3) + 0.2 * tank
+
+    # a wide swing over 4 ns, about 12.8 cycles, still averages to the level
+    assert loop_bench.cycle_mean(time, waves["vtune"], tank, 4e-9) == pytest.approx(0.3, abs=2e-4)
+    assert loop_bench.cycle_mean(time, 0.1 + 0.0 * tank, tank, 4e-9) == pytest.approx(0.1)
+
+    # vgf 25 mV above, then 10 mV below, the level it keeps against vg at rest
+    for moved in (0.025, -0.010):
+        waves["xpll.xosc.xcore.vgf"] = np.full(time.size, 0.302 + moved) + 0.2 * tank
+        shifts = loop_bench.slow_shifts(waves, rest)
+        print(f"vgf moved {moved * 1e3:+.0f} mV: shift {shifts['xpll.xosc.xcore.vgf'] * 1e3:+.2f} mV")
+        assert shifts["xpll.xosc.xcore.vgf"] == pytest.approx(-moved, abs=3e-4)
+        assert shifts["xpll.xosc.vba"] == pytest.approx(0.0, abs=3e-4)
+
+    # a run shorter than two tank cycles fails
+    with pytest.raises(pll.BenchError):
+        loop_bench.cycle_mean(time[:300], waves["vtune"][:300], tank[:300], 4e-9)
+
+
+# check the held oscillator's drift, with and without the part that vtune moves
+def test_loop_frequency_drift():
+    from benches import loop as loop_bench
+    from model import timestep
+    time = np.arange(0, 100e-9, 2e-12)
+    curve = timestep.oscillator_curve([0.4, 0.85, 1.3], [3.10e9, 3.20e9, 3.30e9])
+    slope = 0.2e9 / 0.9
+    for drift, vtune_rate in ((5e12, 0.0), (-12e12, 0.0), (5e12, -0.1e6)):
+        vtune = 0.85 + vtune_rate * time
+        frequency = 3.2e9 + drift * time + slope * vtune_rate * time
+        phase = 2 * np.pi * np.cumsum(frequency) * (time[1] - time[0])
+        waves = {"time": time, "clk_p": np.sin(phase), "clk_n": -np.sin(phase), "vtune": vtune}
+        total, own = loop_bench.frequency_drift(waves, curve, 20e-9, 100e-9)
+        print(f"drift {drift / 1e12:+.0f} MHz/us, vtune {vtune_rate / 1e6:+.2f} V/us: "
+              f"total {total / 1e12:+.2f}, own {own / 1e12:+.2f} MHz/us")
+        assert own == pytest.approx(drift, rel=0.05)
+        assert total == pytest.approx(drift + slope * vtune_rate, rel=0.05)
+
+    # a window too short for three frequency readings fails
+    with pytest.raises(pll.BenchError):
+        loop_bench.frequency_drift(waves, curve, 20e-9, 45e-9)
 
 
 # check the loop oscillator's offset from the bench's curve, read while the pump holds
