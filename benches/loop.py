@@ -388,7 +388,7 @@ def loop_bench(header, netlist, folder, vdd, rows, closed=True):
         if attempt < PROBES:
             vtune -= (frequency - target) / float(measured_curve(row).derivative(held_vtune))
     curve = measured_curve(row, offset)
-    drift, own_drift = frequency_drift(waves, curve, SETTLE_TIME / 2, PROBE_TIME)
+    drift, own_drift = frequency_drift(waves, curve, SETTLE_TIME, PROBE_TIME)
     say(f"held frequency drifts {drift / 1e12:+.2f} MHz/us, {own_drift / 1e12:+.2f} MHz/us of it "
         f"apart from vtune")
     figure("probe_offset_pct", 100 * offset / frequency)

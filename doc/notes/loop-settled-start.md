@@ -1,0 +1,54 @@
+# Settled start of the transistor loop run
+
+The loop bench starts its transistor runs from a start state that pins every node for the operating
+point, rather than from ngspice's settling transient. Four runs come before the closed loop, all of the
+whole loop deck with the pump on hold:
+
+| Run | Start | Length | What it gives |
+|---|---|---|---|
+| `loop_rest` | `benches/loop_seed.sp`, filter at the model's lock vtune | 4 us in Gear steps of 20 ns | the corner's rest state |
+| `loop_start` | rest state, kicked tank | 40 ns | how far the start-up moves the slow bias nodes, and the frequency offset |
+| `loop_probe1` to `loop_probe3` | rest state, slow nodes moved, filter at the vtune for N times the reference | 100 ns each | frequency at the start, drift, starting edge |
+| `loop` | the last probe's start state | the model's settling time and 22 cycles | the closed loop |
+
+The seed is the loop's operating point at tt, found once by ngspice's settling transient with
+`make loop-seed`. Because every node is pinned, the operating point at each corner converges by direct
+iteration, and the bench still fails on any gmin or source stepping. Gear damps the tank, so the rest
+run settles the bias nodes without starting the oscillator.
+
+## Failures met on the way
+
+At ff the settling transient stopped on a varactor's cosh overflow at its first step, as before.
+
+KLU refused the first start state ("KLU mode cannot create a new element ... for .ic"). The varactor
+model turns its charge into a behavioural source on an internal node (`cg_int1`), which has no diagonal
+element, so that node is left out of the state.
+
+The first start state from the ff rest run stopped at 4 fs with the same cosh overflow and a time step too
+small at a varactor's inner node, while the tt seed started at ff without trouble. The rest run ends in a
+transient, so the two ends of each coil segment differ by microvolts, and a pin on both ends turns that
+into amperes through the coil at the operating point. The coils' inner nodes are now left out of the
+state, so the operating point sets them through the coils.
+
+## Slow bias nodes
+
+Once the tank swings, the pairs' gate capacitance is nonlinear, and the charge that their mean needs is
+drawn through the gate resistors from the filtered gate bias (vgf, 100 kohm into about 19 pF). The
+`loop_start` runs measured vgf 4.7 mV above its rest level against the replica at tt and 25.5 mV above it
+at ss, 40 ns after the kick, with the gates following it. That level then decays in about 2 us, which is
+the drift that the loop tracked before. The varactor bias (vba, vbb) and the regulator's filtered reference
+moved by less than 1.5 mV.
+
+Each slow node settles where it keeps its rest offset from a fast reference node (vgf and the pair
+gates against vg, the varactor bias and gates against their centre tap, vfilt against vref), because no
+DC current flows through its resistor once settled. The bench reads both means over whole tank cycles at
+the end of `loop_start`, and the probes start with each slow node moved by the difference. In the tt probe
+vgf then stays within 0.6 mV of vg from 25 ns on.
+
+## Frequency at the start
+
+The held oscillator runs 0.80% (tt), 0.65% (ss) and 0.63% (ff) above the oscillator bench's curve at the
+model's lock vtune. The bench moves vtune by the curve's local slope until a probe finds the oscillator
+within 0.02% of N times the reference, in at most three probes. The start-up of the tank pushes vtune about
+7 to 10 mV above its pinned value, and it settles back towards C1 over some 50 ns, which the model sees
+through the filter voltages read at the starting edge.
