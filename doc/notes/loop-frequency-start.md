@@ -26,3 +26,6 @@ acquisition, and the gain-ratio fit has nothing to match.
 The next steps are to find the 0.3% (run the oscillator bench with the dividers running, and read the loop's own
 oscillator frequency during the held probe run), to start the model from the frequency that the probe run
 measures, and to bring the filter to the lock point before the phase step, for example with the pump's preset.
+
+Both steps are now in the bench (see Settled start of the transistor loop run). The filter starts from
+pinned voltages, and vtune is moved until the held oscillator runs within 0.02% of N times the reference.

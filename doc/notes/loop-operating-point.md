@@ -26,3 +26,7 @@ about 19 pF (its own 2 pF and the four coupling capacitors behind their 19 kohm 
 so after 3 us the gates stood at 0.57 V instead of 0.79 V and the oscillator did not start from its kick. The
 settling transient now runs 12 us in 20 ns steps. The same filter means the oscillator needs about 10 us after
 enable, which the pending list records.
+
+The loop deck no longer uses the settling transient. Every run starts from a pinned start state whose
+operating point converges by direct iteration at tt, ss and ff, as described in Settled start of the
+transistor loop run. The settling transient now serves only `make loop-seed`, at tt.
