@@ -346,7 +346,7 @@ def held_run(header, netlist, folder, row, state, name, stop, vectors=()):
     return read_loop(folder, name, vectors)
 
 
-def loop_bench(header, netlist, folder, vdd, rows, closed=True):
+def loop_bench(header, netlist, folder, vdd, rows, closed=True, settle_slow_nodes=True):
     row = next(row for row in rows if row["fref"] == 100e6)
     period = 1 / row["fref"]
     target = N * row["fref"]
@@ -366,6 +366,8 @@ def loop_bench(header, netlist, folder, vdd, rows, closed=True):
     shifts = slow_shifts(waves, rest)
     say("slow nodes moved by " + ", ".join(f"{node.split('.')[-1]} {shift * 1e3:+.1f} mV"
                                             for node, shift in shifts.items()))
+    if not settle_slow_nodes:
+        shifts = {node: 0.0 for node in shifts}
     frequency, held_vtune, offset = probe_offset(waves, measured_curve(row), SETTLE_TIME / 2, SETTLE_TIME)
     vtune = lock_vtune(row, offset, target)
     say(f"oscillator at {frequency / 1e9:.5f} GHz with vtune {held_vtune:.4f} V, "

@@ -21,6 +21,8 @@ def main():
     parser.add_argument("run", help="run folder of one corner holding header.spice, cells.spice and model.json")
     parser.add_argument("folder", help="new folder for the decks and waves")
     parser.add_argument("--closed", action="store_true", help="also run the closed loop, not only the held runs")
+    parser.add_argument("--rest-slow-nodes", action="store_true", help="start the probes with the slow bias nodes "
+                                                                           "at their rest levels")
     args = parser.parse_args()
 
     run, folder = Path(args.run).resolve(), Path(args.folder).resolve()
@@ -36,7 +38,8 @@ def main():
     rows = json.loads((run / "model.json").read_text())["rows"]
 
     try:
-        loop.loop_bench(run / "header.spice", run / "cells.spice", folder, vdd, rows, closed=args.closed)
+        loop.loop_bench(run / "header.spice", run / "cells.spice", folder, vdd, rows, closed=args.closed,
+                        settle_slow_nodes=not args.rest_slow_nodes)
     except (RuntimeError, ValueError, OSError) as problem:
         print(f"loop stages failed: {problem}", file=sys.stderr)
         return 1
