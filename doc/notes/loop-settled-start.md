@@ -42,8 +42,28 @@ moved by less than 1.5 mV.
 Each slow node settles where it keeps its rest offset from a fast reference node (vgf and the pair
 gates against vg, the varactor bias and gates against their centre tap, vfilt against vref), because no
 DC current flows through its resistor once settled. The bench reads both means over whole tank cycles at
-the end of `loop_start`, and the probes start with each slow node moved by the difference. In the tt probe
-vgf then stays within 0.6 mV of vg from 25 ns on.
+the end of `loop_start`, and the probes start with each slow node moved by the difference.
+
+The table compares held runs from the rest state with held runs from the settled start, both at the vtune
+that the settled start's probes chose. Means are over whole tank cycles, and the drift is the slope of the
+frequency over 10 ns windows from 40 to 100 ns, in total and apart from what vtune's own settling moves
+through the bench's curve.
+
+| Corner | Start | vgf above vg at 45 ns | Frequency at 45 ns | Drift, total | Drift, apart from vtune |
+|---|---|---|---|---|---|
+| tt | rest | 4.5 mV | 3.20007 GHz | -11.8 MHz/us | -4.5 MHz/us |
+| tt | settled | -0.1 mV | 3.19978 GHz | -8.0 MHz/us | -2.9 MHz/us |
+| ss | rest | 21.9 mV | 3.19705 GHz | -10.5 MHz/us | -2.8 MHz/us |
+| ss | settled | -0.2 mV | 3.20003 GHz | -18.2 MHz/us | -2.7 MHz/us |
+
+The settled start removes the gate-bias offset, which at ss held the oscillator 0.09% low, and which would
+have decayed over about 2 us inside the loop run (about 1.7 MHz/us at ss, from the -160 MHz/V of gate bias
+measured in the oscillator's class-D notes). A 100 ns held run is too short to resolve that slope against
+the rest, which comes from vtune settling after the start-up and moves the frequency by 10 to 20 MHz/us in
+the first 100 ns. The model starts from the pump node, C1 and vtune read at the starting edge, so it
+carries that settling too. The rest rows were run from copies of the accepted probe's deck with the slow
+nodes at their rest levels (`benches/dev/loop_stages.py RUN FOLDER --rest-slow-nodes` runs the same start
+through the bench's own probes).
 
 ## Frequency at the start
 
