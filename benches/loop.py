@@ -35,6 +35,10 @@ SETTLED_CYCLES = 20
 RESET_RELEASE = 8e-9
 MEAN_WINDOW = 4e-9
 
+# Average the filter's nodes over eight oscillator cycles before the starting edge, all of them
+# after the hold release.
+NODE_SPAN = 8
+
 # Leave out of the start state the nodes that a source drives, the varactors' charge nodes, which
 # KLU takes no .ic on, and the coils' inner nodes. A pin on both ends of a coil turns a microvolt
 # between them into amperes through the coil at the operating point.
@@ -254,13 +258,28 @@ def probe_offset(waves, curve, start, stop):
     if np.count_nonzero(window) < 10:
         raise BenchError(f"no samples between {start * 1e9:.1f} and {stop * 1e9:.1f} ns in the probe run")
     frequency = measure.frequency(waves["time"][window], waves["clk_p"][window] - waves["clk_n"][window])
-    vtune = float(np.mean(waves["vtune"][window]))
+    vtune = window_mean(waves["time"], waves["vtune"], start, stop)
     return frequency, vtune, frequency - float(curve(vtune))
 
 
-def filter_nodes(waves, at):
-    """Pump node, C1, vtune and the servo's sense node at one instant."""
-    return [float(np.interp(at, waves["time"], waves[name])) for name in ("pump", "zero", "vtune", "sense")]
+def window_mean(time, value, start, stop):
+    """Time-weighted mean of value from start to stop, which the samples must cover to within a tenth."""
+    covered = min(stop, time[-1]) - max(start, time[0])
+    if not stop > start or covered < 0.9 * (stop - start):
+        raise BenchError(f"no samples to average from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    start, stop = max(start, time[0]), min(stop, time[-1])
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
+def filter_nodes(waves, at, span):
+    """Pump node, C1, vtune and the servo's sense node, each averaged over the span before at.
+
+    Vtune carries some 50 mV of the tank's ripple through the varactors, so a single sample of it
+    can put the model's start several megahertz off.
+    """
+    return [window_mean(waves["time"], waves[name], at - span, at) for name in ("pump", "zero", "vtune", "sense")]
 
 
 def start_edges(divided_edges, period, settle, step):
@@ -311,7 +330,7 @@ def frequency_drift(waves, curve, start, stop, window=10e-9):
         frequency = measure.frequency(waves["time"][inside], waves["clk_p"][inside] - waves["clk_n"][inside])
         centres.append(left + window / 2)
         frequencies.append(frequency)
-        offsets.append(frequency - float(curve(np.mean(waves["vtune"][inside]))))
+        offsets.append(frequency - float(curve(window_mean(waves["time"], waves["vtune"], left, left + window))))
     return float(np.polyfit(centres, frequencies, 1)[0]), float(np.polyfit(centres, offsets, 1)[0])
 
 
@@ -402,7 +421,7 @@ def loop_bench(header, netlist, folder, vdd, rows, closed=True, settle_slow_node
     say(f"starting edge at {start * 1e9:.3f} ns, first reference edge at {first * 1e9:.3f} ns, "
         f"hold released at {release * 1e9:.3f} ns")
 
-    length, settled = run_length(row, PHASE_STEP, curve, filter_nodes(waves, start))
+    length, settled = run_length(row, PHASE_STEP, curve, filter_nodes(waves, start, NODE_SPAN / target))
     say(f"model settles to 20 ps in {settled * 1e6:.3f} us, transistor run {length * 1e6:.3f} us after the start")
     if not closed:
         return
@@ -432,7 +451,7 @@ def analyse_loop(folder, vdd, row, start, cpu, curve):
     lock_error = measure.lock_error(errors, SETTLED_CYCLES)
 
     # start the model from the filter voltages and error that the transistors show at the starting edge
-    nodes = filter_nodes(waves, times[0])
+    nodes = filter_nodes(waves, times[0], NODE_SPAN / (N * row["fref"]))
     vtune_start = nodes[2]
     params = linear.LoopParameters(**row["params"])
     model = timestep.simulate(params, vtune_start, float(errors[0]), duration=float(times[-1] - times[0]) + period,

@@ -263,6 +263,26 @@ def test_loop_slow_shifts():
         loop_bench.cycle_mean(time[:300], waves["vtune"][:300], tank[:300], 4e-9)
 
 
+# check the filter's nodes are averaged through vtune's ripple before the starting edge
+def test_loop_filter_nodes():
+    from benches import loop as loop_bench
+    time = np.arange(0, 60e-9, 1e-12)
+    span = 8 / 3.2e9
+    for level, ramp in ((0.83, 0.0), (0.67, 2e6)):
+        waves = {"time": time, "pump": np.full(time.size, 0.9), "zero": np.full(time.size, 0.8),
+                 "vtune": level + 0.05 * np.sin(2 * np.pi * 6.4e9 * time + 1.0),
+                 "sense": level + ramp * (time - 48e-9)}
+        pump, zero, vtune, sense = loop_bench.filter_nodes(waves, 48.3e-9, span)
+        print(f"vtune {level} V under 50 mV of ripple: {vtune:.4f} V, sense {sense:.4f} V")
+        assert (pump, zero) == pytest.approx((0.9, 0.8))
+        assert vtune == pytest.approx(level, abs=1e-3)
+        assert sense == pytest.approx(level + ramp * (48.3e-9 - span / 2 - 48e-9), abs=1e-5)
+
+    # a window before the first sample fails
+    with pytest.raises(pll.BenchError):
+        loop_bench.filter_nodes(waves, 1e-9, span)
+
+
 # check the held oscillator's drift, with and without the part that vtune moves
 def test_loop_frequency_drift():
     from benches import loop as loop_bench
