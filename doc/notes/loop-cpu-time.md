@@ -21,3 +21,7 @@ cost is set by the device count, so the run takes longer than its 12-minute budg
 
 In the sign-off run of 2026-12-20 in a fresh clone, the `loop` bench's transistor run took 2549, 2381 and 2536 s
 of CPU at tt, ss and ff (about 13 ms a point), and the bench's time-out was raised to 100 minutes to hold it.
+
+With the settled start (see Settled start of the transistor loop run), the runs of the `loop` bench from
+the rest run on took 1439, 1137 and 1309 s of CPU at tt, ss and ff, for 0.870, 0.532 and 0.720 us of closed
+loop after about 10 minutes of rest, start and probe runs.

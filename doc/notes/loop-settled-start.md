@@ -72,3 +72,40 @@ model's lock vtune. The bench moves vtune by the curve's local slope until a pro
 within 0.02% of N times the reference, in at most three probes. The start-up of the tank pushes vtune about
 7 to 10 mV above its pinned value, and it settles back towards C1 over some 50 ns, which the model sees
 through the filter voltages read at the starting edge.
+
+## Loop runs
+
+Each column is one run of `signoff sim signoff/fogel.toml loop --corner X -j 1` on commit b05373b, on the
+schematic. The CPU time counts every transistor run of the bench from the rest run on, and leaves out the
+model's block measurements.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| band, trim | | 9, 4 | 12, 12 | 4, 0 |
+| probe_offset_pct | | 0.753 | 0.853 | 0.716 |
+| vtune of the last probe | | 0.680 V | 0.832 V | 0.774 V |
+| start_error_pct | | +0.015 | -0.001 | +0.018 |
+| probe_drift_mhz_us | | -3.44 | -2.42 | -1.95 |
+| model's settling to 20 ps | | 0.52 us | 0.25 us | 0.40 us |
+| transistor run after the start | | 0.870 us | 0.532 us | 0.720 us |
+| lock_error_ps | at most 20 | 13.8 | 31.4 | 4.3 |
+| step_error_pct | at most 20 | 21.1 | 20.6 | 29.4 |
+| gain_ratio | 0.9 to 1.1 | 0.929 | 0.901 | 0.729 |
+| power_mw | at most 36 at tt | 27.8 | 29.2 | 25.7 |
+| duty_pct | 47 to 53 | 49.97 | 49.97 | 49.98 |
+| cpu_s | | 1439 | 1137 | 1309 |
+
+Every corner now reaches its operating point and runs to its end. No corner needs more than 30 CPU
+minutes, so the two shorter runs that the specification allows in place of a long one are not built.
+
+At ss the error settles to a flat -30 ps from about 0.35 us on and stays there to the end of the run, so a
+longer run would not bring it under 20 ps. It looks like a static phase offset of the detector and pump in
+the loop at 125 C, three times the pump bench's own static offset at ss. The cause was not looked for.
+
+At every corner the loop locks at a vtune 0.08 to 0.16 V below the model's lock point, because the model
+bench places the lock on the oscillator bench's curve. At tt the curve's slope there is 164 MHz/V against
+the 217 MHz/V that the model bench uses for its bandwidth rows. The comparison in this bench uses the curve
+moved onto the probe's measurement, so the model sees the slope at the loop's own vtune. The step error
+misses by 1.1% at tt and 0.6% at ss, and at ff the transistors settle with 0.73 of the model's loop gain.
+No cause of the ff gain was isolated. Over pairs of probes at two vtunes the held oscillator's slope was
+within 4% of the curve's at ss and ff.
