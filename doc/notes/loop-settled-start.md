@@ -107,5 +107,6 @@ bench places the lock on the oscillator bench's curve. At tt the curve's slope t
 the 217 MHz/V that the model bench uses for its bandwidth rows. The comparison in this bench uses the curve
 moved onto the probe's measurement, so the model sees the slope at the loop's own vtune. The step error
 misses by 1.1% at tt and 0.6% at ss, and at ff the transistors settle with 0.73 of the model's loop gain.
-No cause of the ff gain was isolated. Over pairs of probes at two vtunes the held oscillator's slope was
-within 4% of the curve's at ss and ff.
+No cause of the ff gain was isolated. Between the first and the last probe, the held oscillator's slope
+was 0.95 (ss, over 46 mV), 0.97 (ff, over 10 mV) and 1.27 (tt, over 8 mV) times the curve's, so the
+moved curve does not explain it at ff.
