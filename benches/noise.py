@@ -23,9 +23,26 @@ KICKS_PER_SITE = 10
 KICK_SPACING = 8
 KICK_CHARGE = 20e-15
 KICK_WIDTH = 10e-12
-KICK_START = 10e-9
 SETTLE_CYCLES = 3.5
 ISF_HARMONICS = 3
+
+# Kicks begin once the regulator has settled (about 12 ns after the start from rest), because
+# the period still falls by 0.1% over the 6 ns before that, faster than the drift fit follows.
+KICK_START = 18e-9
+EMPTY_EVERY = 8
+
+# One knot of the drift spline at every slot: in the ss run the empty slots read 3% of the
+# kicked steps with it, and 8% with a knot at every fourth slot.
+DRIFT_KNOT_SLOTS = 1
+
+# limits of the extraction
+EDGE_SPREAD = 0.25          # an interval this far off the median is a missing or an extra crossing
+MIN_STEP_RAD = 1e-4         # kicks that move the phase less than this did not reach the tank
+MAX_RESIDUAL_SHARE = 0.1    # phase about the drift fit, against the kicked steps' rms
+MAX_EMPTY_SHARE = 0.2       # step read at an empty slot against the kicked steps' rms; as an error of every step it adds 4% to the power
+MAX_SCATTER_SHARE = 0.3     # a site's kicks about its fitted curve, against the curve's rms
+MAX_MEAN_SHARE = 0.7        # a site's mean sensitivity against its rms; 1 is a constant
+FLOOR_FACTOR = 3            # below this many times the fit's noise a site's shape is not judged
 
 # Oscillator sources in the estimate: the four switching devices with their gate resistors, as
 # cyclostationary sources at 16 instants of the cycle; the coils, the bank and the varactor
@@ -206,66 +223,109 @@ def opened(cell):
 
 # oscillator: impulse sensitivity
 
-def kick_plan(period, sites=tuple(KICK_SITES), per_site=KICKS_PER_SITE, spacing=KICK_SPACING, start=KICK_START):
-    """(site, start time) of every kick, sites interleaved, phases spread over the cycle."""
+def kick_plan(period, sites=tuple(KICK_SITES), per_site=KICKS_PER_SITE, spacing=KICK_SPACING, start=KICK_START,
+              empty_every=EMPTY_EVERY):
+    """(site, start time, sign) of every slot, sites interleaved, phases spread over the cycle.
+
+    Each site's kicks alternate in sign, and an empty slot (site None, sign 0) follows every
+    empty_every kicks.
+    """
     plan = []
+    slot = 0
     for index in range(per_site * len(sites)):
         site = sites[index % len(sites)]
         step = index // len(sites)
         fraction = (step + 0.5 * (index % 2)) / per_site
-        plan.append((site, start + index * spacing * period + fraction * period))
+        plan.append((site, start + slot * spacing * period + fraction * period, 1 if step % 2 == 0 else -1))
+        slot += 1
+        if empty_every and (index + 1) % empty_every == 0:
+            plan.append((None, start + slot * spacing * period + fraction * period, 0))
+            slot += 1
     return plan
 
 
 def kick_lines(plan, charge=KICK_CHARGE, width=KICK_WIDTH):
-    """Triangular current pulses of the given charge, into the site's first node from its second."""
-    peak = 2 * charge / width
+    """Triangular current pulses of the slot's signed charge, into the site's first node from its second."""
     lines = []
-    for index, (site, time) in enumerate(plan):
+    for index, (site, time, sign) in enumerate(plan):
+        if site is None:
+            continue
         into, out_of = KICK_SITES[site]
+        peak = sign * 2 * charge / width
         lines.append(f"iisf{index} {out_of} {into} pwl(0 0 {time:.6e} 0 {time + width / 2:.6e} {peak:.6g} "
                      f"{time + width:.6e} 0)")
     return lines
 
 
-def phase_steps(edges, kick_times, period, width=KICK_WIDTH, settle=SETTLE_CYCLES):
-    """Phase of each kick in its cycle (rad from the rising edge) and the phase shift it caused (rad).
+def drift_basis(index, first, last, knots):
+    """Cubic spline in the edge count with free ends, one column per term, each scaled to at most 1."""
+    x = (np.asarray(index, dtype=float) - first) / (last - first)
+    columns = [np.ones_like(x), x, x ** 2, x ** 3] + [np.clip(x - knot, 0, None) ** 3 for knot in knots]
+    return np.column_stack(columns)
 
-    The edges on either side of a kick, once settled, are fitted by two lines of one common
-    period; the jump between them is the shift, positive when the edges come earlier.
+
+def phase_steps(edges, kick_times, period, width=KICK_WIDTH, settle=SETTLE_CYCLES, spacing=KICK_SPACING,
+                knot_slots=DRIFT_KNOT_SLOTS):
+    """Phase of each slot in its cycle (rad from the rising edge), the phase shift there (rad) and the fit's residual (rad rms).
+
+    Every settled edge from one slot spacing before the first slot is fitted at once by the
+    oscillator's own drift, a cubic spline in the edge count, and by one step at each slot. The
+    cycles are counted by edge, so no period needs to be known, and a shift is positive when
+    the edges come earlier.
     """
     edges = np.asarray(edges, dtype=float)
-    kick_times = np.asarray(kick_times, dtype=float)
+    centres = np.asarray(kick_times, dtype=float) + width / 2
     if edges.ndim != 1 or edges.size < 8 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
         raise ValueError("edges must be a rising list of eight or more times")
-    if kick_times.size == 0 or np.any(np.diff(kick_times) <= 0):
+    if centres.size == 0 or not np.all(np.isfinite(centres)) or np.any(np.diff(centres) <= 0):
         raise ValueError("kick times must rise")
-    bounds = np.concatenate([[edges[0] - period], kick_times, [edges[-1] + period]])
-    phases, shifts = [], []
-    for index, kick in enumerate(kick_times):
-        centre = kick + width / 2
-        before = edges[(edges > bounds[index] + settle * period) & (edges < kick - 0.2 * period)]
-        after = edges[(edges > kick + settle * period) & (edges < bounds[index + 2] - 0.2 * period)]
-        if before.size < 2 or after.size < 2:
-            raise ValueError(f"too few settled edges around the kick at {kick * 1e9:.3f} ns")
+    intervals = np.diff(edges)
+    cycle = float(np.median(intervals))
+    if abs(cycle / period - 1) > 0.1:
+        raise ValueError(f"the edges run at {cycle * 1e12:.2f} ps, not near the {period * 1e12:.2f} ps expected")
 
-        # fit both windows with one period and two intercepts, counting cycles from the kick
-        count_before = np.round((before - centre) / period)
-        count_after = np.round((after - centre) / period)
-        basis = np.zeros((before.size + after.size, 3))
-        basis[:, 0] = np.concatenate([count_before, count_after])
-        basis[: before.size, 1] = 1
-        basis[before.size:, 2] = 1
-        (fitted_period, start_before, start_after), *_ = np.linalg.lstsq(
-            basis, np.concatenate([before, after]), rcond=None)
-        shift = start_after - start_before
-        while shift > fitted_period / 2:
-            shift -= fitted_period
-        while shift < -fitted_period / 2:
-            shift += fitted_period
-        shifts.append(-2 * np.pi * shift / fitted_period)
-        phases.append(2 * np.pi * ((centre - start_before) / fitted_period % 1.0))
-    return np.array(phases), np.array(shifts)
+    # A missing or an extra crossing would shift the count of every later cycle.
+    odd = np.flatnonzero(np.abs(intervals / cycle - 1) > EDGE_SPREAD)
+    if odd.size:
+        raise ValueError(f"{odd.size} edge intervals differ from the median by over {EDGE_SPREAD:.0%}, "
+                         f"first at {edges[odd[0]] * 1e9:.3f} ns")
+
+    # settled edges from one slot spacing before the first slot
+    begin = centres[0] - (spacing - settle) * cycle
+    if edges[0] > begin or edges[-1] < centres[-1] + settle * cycle:
+        raise ValueError("the edges do not cover the slots with a settled window on each side")
+    used = edges >= begin
+    for centre in centres:
+        used &= ~((edges > centre - 0.2 * cycle) & (edges < centre + settle * cycle))
+    after = np.searchsorted(edges, centres)
+    counts = np.diff(np.searchsorted(edges[used], np.concatenate([[begin], centres, [np.inf]])))
+    if np.any(counts < 2):
+        raise ValueError(f"too few settled edges around the slot at {centres[np.argmax(counts < 2) - 1] * 1e9:.3f} ns"
+                         if np.argmax(counts < 2) else "too few settled edges before the first slot")
+
+    # drift and steps in one least-squares fit
+    index = np.arange(edges.size)
+    first, last = float(np.flatnonzero(edges >= begin)[0]), float(edges.size - 1)
+    spacing_edges = knot_slots * spacing
+    knots = [(knot - first) / (last - first) for knot in np.arange(first + spacing_edges, last - spacing_edges / 2,
+                                                                    spacing_edges)]
+    drift = drift_basis(index, first, last, knots)
+    steps = (index[:, None] >= after[None, :]).astype(float)
+    basis = np.hstack([drift, steps])
+    (solution, *_) = np.linalg.lstsq(basis[used], edges[used], rcond=None)
+    residual = edges[used] - basis[used] @ solution
+    smooth = drift @ solution[: drift.shape[1]]
+    jumps = solution[drift.shape[1]:]
+
+    # each slot's phase against the edge before it, drift and earlier steps included
+    local = smooth[after] - smooth[after - 1]
+    previous = smooth[after - 1] + np.concatenate([[0.0], np.cumsum(jumps)[:-1]])
+    phases = 2 * np.pi * (centres - previous) / local
+    if np.any(phases < -0.1) or np.any(phases > 2 * np.pi + 0.1):
+        raise ValueError("a slot's phase falls outside its cycle, so the edges were miscounted")
+    phases = np.mod(phases, 2 * np.pi)
+    shifts = -2 * np.pi * jumps / local
+    return phases, shifts, float(2 * np.pi * np.sqrt(np.mean(residual ** 2)) / cycle)
 
 
 def fourier_fit(phases, values, harmonics=ISF_HARMONICS, odd=False):
@@ -291,18 +351,71 @@ def fourier_fit(phases, values, harmonics=ISF_HARMONICS, odd=False):
     return lambda x: basis(np.atleast_1d(x)) @ coefficients
 
 
-def isf_curves(phases, shifts, sites, charge=KICK_CHARGE):
-    """ISF (rad/C) of each site as a callable of the phase, tank sites odd about half a cycle."""
-    curves = {}
+def isf_curves(phases, shifts, sites, signs, charge=KICK_CHARGE):
+    """ISF (rad/C) of each site as a callable of the phase, and each site's scatter about it (rad/C rms).
+
+    The tank sites are odd about half a cycle, because a differential kick half a cycle later
+    is the same kick reversed.
+    """
+    curves, scatter = {}, {}
+    sites = np.asarray(sites, dtype=object)
     for site in sorted(set(sites)):
-        chosen = np.asarray(sites) == site
-        x, p = np.asarray(phases)[chosen], np.asarray(shifts)[chosen] / charge
+        chosen = sites == site
+        x = np.asarray(phases, dtype=float)[chosen]
+        p = np.asarray(shifts, dtype=float)[chosen] / (np.asarray(signs, dtype=float)[chosen] * charge)
         if site.startswith("tank"):
-            # a differential kick half a cycle later is the same kick reversed
-            curves[site] = fourier_fit(np.concatenate([x, x + np.pi]), np.concatenate([p, -p]), odd=True)
+            x, p = np.concatenate([x, x + np.pi]), np.concatenate([p, -p])
+            curves[site] = fourier_fit(x, p, odd=True)
         else:
             curves[site] = fourier_fit(x, p)
-    return curves
+        scatter[site] = float(np.sqrt(np.mean((p - curves[site](x)) ** 2)))
+    return curves, scatter
+
+
+def read_isf(edges, plan, period, charge=KICK_CHARGE):
+    """ISF of every site from the edges of one kicked run, and the figures that vouch for it.
+
+    Fails when the run cannot give a sensitivity: an oscillator whose own phase the drift fit
+    does not follow, a step read where no kick was, a site whose kicks of either sign disagree,
+    or a site whose sensitivity is mostly one constant.
+    """
+    phases, shifts, residual = phase_steps(edges, [time for _, time, _ in plan], period)
+    kicked = np.array([site is not None for site, _, _ in plan])
+    if not kicked.any():
+        raise ValueError("the plan holds no kick")
+    typical = float(np.sqrt(np.mean(shifts[kicked] ** 2)))
+    empty = np.abs(shifts[~kicked])
+    largest_empty = float(empty.max()) if empty.size else 0.0
+    figures = {"residual": residual, "typical": typical, "empty": largest_empty}
+    if typical < MIN_STEP_RAD:
+        raise ValueError(f"the kicks move the phase by {typical * 1e3:.4f} mrad rms, so they did not reach the tank")
+
+    # The steps of the kicks must stand well clear of what the oscillator does unkicked.
+    if residual > MAX_RESIDUAL_SHARE * typical:
+        raise ValueError(f"the phase of the run strays {residual * 1e3:.3f} mrad rms from its drift fit, against "
+                         f"steps of {typical * 1e3:.3f} mrad rms, so it is not steady enough to read")
+    if largest_empty > MAX_EMPTY_SHARE * typical:
+        raise ValueError(f"an empty slot reads a step of {largest_empty * 1e3:.3f} mrad against kicked steps of "
+                         f"{typical * 1e3:.3f} mrad rms, so the drift reads as steps")
+
+    sites = [site for site, _, _ in plan if site is not None]
+    signs = [sign for site, _, sign in plan if site is not None]
+    curves, scatter = isf_curves(phases[kicked], shifts[kicked], sites, signs, charge)
+    figures["scatter"] = scatter
+    floor = max(residual, largest_empty) / charge
+    grid = np.linspace(0, 2 * np.pi, 64, endpoint=False)
+    for site, curve in curves.items():
+        values = curve(grid)
+        rms, mean = float(np.sqrt(np.mean(values ** 2))), float(np.mean(values))
+
+        # A site at the fit's own noise floor has no shape to judge and adds nothing.
+        if scatter[site] > max(MAX_SCATTER_SHARE * rms, FLOOR_FACTOR * floor):
+            raise ValueError(f"the kicks at {site} of either sign disagree: {scatter[site] * 1e-12:.3g} rad/pC rms "
+                             f"about a curve of {rms * 1e-12:.3g} rad/pC rms")
+        if abs(mean) > MAX_MEAN_SHARE * rms and rms > FLOOR_FACTOR * floor:
+            raise ValueError(f"the sensitivity at {site} is mostly one constant ({mean * 1e-12:.3g} rad/pC mean, "
+                             f"{rms * 1e-12:.3g} rad/pC rms), which no node of a tank gives")
+    return curves, phases, shifts, figures
 
 
 def oscillator_isf(header, netlist, folder, band, vtune, frequency):
@@ -319,18 +432,20 @@ def oscillator_isf(header, netlist, folder, band, vtune, frequency):
     text = text.replace(marker, "* charge kicks\n" + "\n".join(kick_lines(plan)) + "\n" + marker, 1)
     try:
         place = osc.run(folder, "isf", text)
-    except osc.BenchError as problem:
-        raise BenchError(str(problem)) from None
-    data = setup.wave(place, GATE_NODES)
+        data = setup.wave(place, GATE_NODES)
+    except (osc.BenchError, ValueError) as problem:
+        raise BenchError(f"impulse sensitivity: {problem}") from None
     t = data["time"]
     edges = crossings(t, data["x1.a_p"] - data["x1.a_n"], 0.0, "rise")
     edges = edges[edges > osc.REST_START]
     try:
-        phases, shifts = phase_steps(edges, [time for _, time in plan], period)
+        curves, phases, shifts, figures = read_isf(edges, plan, period)
     except ValueError as problem:
         raise BenchError(f"impulse sensitivity: {problem}") from None
-    sites = [site for site, _ in plan]
-    curves = isf_curves(phases, shifts, sites)
+    kicked = np.array([site is not None for site, _, _ in plan])
+    sites = [site for site, _, _ in plan if site is not None]
+    figures["empty_steps"] = shifts[~kicked]
+    phases, shifts = phases[kicked], shifts[kicked]
 
     # bias waveforms over the last whole cycle before the first kick
     first = plan[0][1]
@@ -342,7 +457,7 @@ def oscillator_isf(header, netlist, folder, band, vtune, frequency):
     waves = {name: np.interp(instants, t, data[name]) for name in
              {"x1.ta_p", "x1.ta_n", "x1.tb_p", "x1.tb_n", "x1.xcore.sa", "x1.xcore.sb", *GATE_NODES}}
     centre_taps = (float(np.mean(data["x1.ct_a"][t > osc.REST_START])), float(np.mean(data["x1.ct_b"][t > osc.REST_START])))
-    return {"phases": phases, "shifts": shifts, "sites": sites, "curves": curves, "instants": instants,
+    return {"phases": phases, "shifts": shifts, "sites": sites, "curves": curves, "figures": figures, "instants": instants,
             "bias_phases": 2 * np.pi * np.arange(BIAS_INSTANTS) / BIAS_INSTANTS, "waves": waves,
             "centre_taps": centre_taps, "period": cycle}
 
@@ -800,10 +915,14 @@ def jitter_estimate(header, netlist, folder, vdd, row):
 
     say(f"noise: oscillator impulse sensitivity, band {row['band']} at {row['vtune']:.3f} V")
     isf = oscillator_isf(header, netlist, folder, row["band"], row["vtune"], carrier)
+    checks = isf["figures"]
+    say(f"noise: ISF steps {checks['typical'] * 1e3:.3f} mrad rms, drift fit residual {checks['residual'] * 1e3:.4f} mrad "
+        f"rms, empty slots " + " ".join(f"{step * 1e3:+.4f}" for step in checks["empty_steps"]) + " mrad")
     for site, curve in isf["curves"].items():
         values = curve(np.linspace(0, 2 * np.pi, 64, endpoint=False))
         say(f"noise: ISF {site} rms {np.sqrt(np.mean(values ** 2)) * 1e-12:.3g} rad/pC, "
-            f"mean {np.mean(values) * 1e-12:.3g} rad/pC")
+            f"mean {np.mean(values) * 1e-12:.3g} rad/pC, kicks about the curve {checks['scatter'][site] * 1e-12:.3g} "
+            "rad/pC rms")
 
     say("noise: switching devices at 16 instants of the cycle")
     devices = switching_noise(header, netlist, folder, isf, carrier, grid)

@@ -5,8 +5,9 @@ import math
 import numpy as np
 import pytest
 
-from benches import noise as bench
+from benches import noise as bench, osc
 from model import loop, noise
+from model.measure import read_wrdata
 
 PARAMS = loop.LoopParameters(icp=740e-6, kvco=120e6, r1=6.2e3, c1=56e-12, c2=1.0e-12, r3=1.0e3, c3=0.2e-12,
                              cvt=0.8e-12)
@@ -185,58 +186,178 @@ def test_print_values_need_every_name(tmp_path):
 
 
 # impulse sensitivity from kicks
-def synthetic_edges(kicks, period=312.5e-12, cycles=400, ringing=0.3):
-    """Rising edges of an ideal oscillator shifted by each kick (centre time, phase shift in rad).
+PERIOD = 312.5e-12
+CHARGE = 20e-15
 
-    Each shift settles over two cycles with an overshoot, as an amplitude disturbance would.
+
+def tank_isf(x):
+    return 1e11 * (np.sin(x) + 0.2 * np.sin(3 * x + 0.4))
+
+
+def tap_isf(x):
+    return 6e10 * (0.3 + np.cos(x) - 0.25 * np.sin(2 * x))
+
+
+def synthetic_edges(plan, isf, period=PERIOD, cycles=480, drift=None, ringing=0.3, start=0.4e-9):
+    """Rising edges of an oscillator whose period drifts, each slot of the plan shifting the later edges.
+
+    drift gives the period's fractional change at each cycle count, and a kick's shift settles
+    over two cycles with an overshoot, as an amplitude disturbance would. Each kick's phase is
+    taken against the edge before it, as the extraction takes it.
     """
-    base = 0.4e-9 + period * np.arange(cycles)
-    edges = base.copy()
-    for centre, shift in kicks:
-        later = base > centre
-        after = (base[later] - centre) / period
-        edges[later] -= shift / (2 * np.pi) * period * (1 + ringing * np.exp(-after) * np.cos(2 * after))
-    return edges, base[0]
-
-
-def test_isf_extraction_recovers_a_known_isf():
-    say("ISF of a synthetic oscillator")
-    period = 312.5e-12
-    charge = 20e-15
-
-    def tank(x):
-        return 1e11 * (np.sin(x) + 0.2 * np.sin(3 * x + 0.4))
-
-    def tap(x):
-        return 6e10 * (0.3 + np.cos(x) - 0.25 * np.sin(2 * x))
-
-    known = {"tank_x": tank, "tap": tap}
-    plan = bench.kick_plan(period, sites=("tank_x", "tap"), start=2e-9)
-    first_edge = 0.4e-9
-    kicks = []
-    for site, time in plan:
+    count = np.arange(cycles - 1)
+    change = np.zeros(count.size) if drift is None else drift(count)
+    edges = start + np.concatenate([[0.0], np.cumsum(period * (1 + change))])
+    for site, time, sign in plan:
+        if site is None or site not in isf:
+            continue
         centre = time + bench.KICK_WIDTH / 2
-        kicks.append((centre, known[site](2 * np.pi * ((centre - first_edge) / period % 1.0)) * charge))
-    edges, _ = synthetic_edges(kicks, period)
-    phases, shifts = bench.phase_steps(edges, [time for _, time in plan], period)
-    assert phases.size == len(plan)
+        after = np.searchsorted(edges, centre)
+        local = edges[after] - edges[after - 1]
+        phase = 2 * np.pi * (centre - edges[after - 1]) / local
+        shift = isf[site](phase) * sign * CHARGE
+        later = (edges[after:] - centre) / local
+        edges[after:] -= shift / (2 * np.pi) * local * (1 + ringing * np.exp(-later) * np.cos(2 * later))
+    return edges
 
-    curves = bench.isf_curves(phases, shifts, [site for site, _ in plan], charge)
+
+def settling_drift(count):
+    # the period falls 0.4% with a time constant of 60 cycles and then creeps up 0.1% over the run
+    return 0.004 * np.exp(-count / 60) + 2e-6 * count
+
+
+def synthetic_plan(start=6e-9):
+    return bench.kick_plan(PERIOD, sites=("tank_x", "tap"), start=start)
+
+
+def test_isf_extraction_recovers_a_known_isf_through_a_drift():
+    say("ISF of a synthetic oscillator whose period drifts and runs 0.2% off the nominal")
+    plan = synthetic_plan()
+    known = {"tank_x": tank_isf, "tap": tap_isf}
+    edges = synthetic_edges(plan, known, drift=settling_drift)
+    curves, phases, shifts, figures = bench.read_isf(edges, plan, PERIOD * 1.002, CHARGE)
+    say(f"residual {figures['residual'] * 1e3:.4f} mrad, empty slots {figures['empty'] * 1e3:.4f} mrad")
+
     grid = np.linspace(0, 2 * np.pi, 13)
-    assert np.allclose(curves["tank_x"](grid), tank(grid), atol=0.02 * 1e11)
-    assert np.allclose(curves["tap"](grid), tap(grid), atol=0.02 * 6e10)
+    assert np.allclose(curves["tank_x"](grid), tank_isf(grid), atol=0.02 * 1e11)
+    assert np.allclose(curves["tap"](grid), tap_isf(grid), atol=0.02 * 6e10)
+    assert figures["empty"] < 0.01 * figures["typical"]
 
-    # an edge that comes earlier is a positive shift
-    assert np.allclose(shifts, [shift for _, shift in kicks], atol=0.01 * 1e11 * charge)
+    # an edge that comes earlier is a positive shift, whatever the kick's sign
+    kicked = [(site, sign) for site, _, sign in plan if site is not None]
+    expected = [known[site](phase) * sign * CHARGE for (site, sign), phase in
+                zip(kicked, phases[[site is not None for site, _, _ in plan]])]
+    assert np.allclose(shifts[[site is not None for site, _, _ in plan]], expected, atol=0.01 * 1e11 * CHARGE)
+    assert any(value > 0 for value in expected) and any(value < 0 for value in expected)
 
 
-def test_isf_extraction_fails_without_settled_edges():
-    period = 312.5e-12
-    edges = 1e-9 + period * np.arange(20)
+def test_drift_alone_reads_no_steps_and_fails():
+    say("drift without kicks")
+    plan = synthetic_plan()
+    edges = synthetic_edges(plan, {}, drift=settling_drift)
+    phases, shifts, residual = bench.phase_steps(edges, [time for _, time, _ in plan], PERIOD)
+    assert np.max(np.abs(shifts)) < 1e-5
+    with pytest.raises(ValueError, match="did not reach"):
+        bench.read_isf(edges, plan, PERIOD, CHARGE)
+
+
+def test_steep_drift_reads_no_steps():
+    # One common period fitted across the windows on either side of a slot reads up to 20 mrad
+    # here, ten times a kick's step.
+    say("steep drift without kicks")
+    plan = synthetic_plan(start=3e-9)
+    edges = synthetic_edges(plan, {}, drift=lambda count: 0.01 * np.exp(-count / 40))
+    phases, shifts, residual = bench.phase_steps(edges, [time for _, time, _ in plan], PERIOD)
+    assert np.max(np.abs(shifts)) < 2e-4
+
+
+def test_phase_jump_at_an_empty_slot_fails():
+    say("a phase jump where no kick was")
+    plan = synthetic_plan()
+    edges = synthetic_edges(plan, {"tank_x": tank_isf, "tap": tap_isf}, drift=settling_drift)
+    empty = next(time for site, time, _ in plan if site is None)
+    edges[edges > empty + 1e-12] -= 0.05 * PERIOD
+    with pytest.raises(ValueError, match="empty slot"):
+        bench.read_isf(edges, plan, PERIOD, CHARGE)
+
+
+def test_drift_the_fit_cannot_follow_fails():
+    say("a drift with a kink every few cycles")
+    plan = synthetic_plan()
+    edges = synthetic_edges(plan, {"tank_x": tank_isf, "tap": tap_isf},
+                            drift=lambda count: 0.003 * np.sign(np.sin(2 * np.pi * count / 11)))
+    with pytest.raises(ValueError, match="steady|empty slot"):
+        bench.read_isf(edges, plan, PERIOD, CHARGE)
+
+
+def test_steps_that_ignore_the_kick_sign_fail():
+    say("a site whose steps keep their sign when the kick reverses")
+    plan = synthetic_plan()
+    known = {"tank_x": tank_isf, "tap": tap_isf}
+    edges = synthetic_edges([(site, time, 1 if site == "tap" else sign) for site, time, sign in plan], known)
+    with pytest.raises(ValueError, match="tap of either sign disagree"):
+        bench.read_isf(edges, plan, PERIOD, CHARGE)
+    curves, *_ = bench.read_isf(synthetic_edges(plan, known), plan, PERIOD, CHARGE)
+    assert set(curves) == {"tank_x", "tap"}
+
+
+def test_constant_sensitivity_fails():
+    say("a site whose sensitivity is one constant")
+    plan = synthetic_plan()
+    edges = synthetic_edges(plan, {"tank_x": tank_isf, "tap": lambda x: 6e10 + 0 * x})
+    with pytest.raises(ValueError, match="one constant"):
+        bench.read_isf(edges, plan, PERIOD, CHARGE)
+
+
+def test_isf_extraction_fails_on_garbled_edges():
+    say("missing, extra and garbled edges")
+    plan = synthetic_plan()
+    edges = synthetic_edges(plan, {"tank_x": tank_isf, "tap": tap_isf})
+    kicks = [time for _, time, _ in plan]
+    middle = edges.size // 2
+    for bad in (np.delete(edges, middle), np.insert(edges, middle, edges[middle] - 0.3 * PERIOD)):
+        with pytest.raises(ValueError, match="edge intervals"):
+            bench.phase_steps(bad, kicks, PERIOD)
+    garbled = edges.copy()
+    garbled[middle] = np.nan
+    with pytest.raises(ValueError, match="rising"):
+        bench.phase_steps(garbled, kicks, PERIOD)
+    with pytest.raises(ValueError, match="rising"):
+        bench.phase_steps(edges[::-1], kicks, PERIOD)
+    with pytest.raises(ValueError, match="cover"):
+        bench.phase_steps(edges[edges < kicks[-1] + 2 * PERIOD], kicks, PERIOD)
+    with pytest.raises(ValueError, match="not near"):
+        bench.phase_steps(edges, kicks, 2 * PERIOD)
     with pytest.raises(ValueError):
-        bench.phase_steps(edges, [1.5e-9, 1.9e-9], period)
-    with pytest.raises(ValueError):
-        bench.phase_steps(edges[:5], [1.5e-9], period)
+        bench.phase_steps(edges[:5], kicks[:1], PERIOD)
+
+
+class FakeSetup:
+    def __init__(self, header, netlist, folder):
+        self.folder = folder
+
+    def deck(self, title, band, vtune, stop, **options):
+        return f"{title}\n.option method=trap\n.end\n"
+
+    def wave(self, place, extra=()):
+        return read_wrdata(place / "wave.txt", osc.wave_names(["vdd_tapa"], extra))
+
+
+@pytest.mark.parametrize("record", [None, "1e-9 0.1 0.2\n", "1e-9 abc\n"])
+def test_missing_or_garbled_kick_record_fails(tmp_path, monkeypatch, record):
+    say(f"kick run whose record is {'missing' if record is None else 'garbled'}")
+
+    def fake_run(folder, name, text):
+        place = tmp_path / name
+        place.mkdir(exist_ok=True)
+        if record is not None:
+            (place / "wave.txt").write_text(record)
+        return place
+
+    monkeypatch.setattr(osc, "Setup", FakeSetup)
+    monkeypatch.setattr(osc, "run", fake_run)
+    with pytest.raises(bench.BenchError, match="impulse sensitivity"):
+        bench.oscillator_isf("header", "netlist", tmp_path, 8, 0.85, 3.2e9)
 
 
 # edge jitter of an integrating node
@@ -271,15 +392,30 @@ def test_opened_cell_exposes_internal_nets():
         bench.device_line(cells["inv2"], "x3", {"y": "out", "#suffix": "k"})
 
 
+def kick_charge(line):
+    points = [float(value) for value in " ".join(line.split()[3:]).strip("pwl()").split()]
+    return np.trapezoid(points[1::2], points[0::2])
+
+
 def test_kick_pulses_carry_their_charge_into_the_first_node():
     plan = bench.kick_plan(312.5e-12, per_site=1)
     lines = bench.kick_lines(plan, charge=20e-15, width=10e-12)
-    words = lines[0].split()
-    assert words[1:3] == ["x1.a_n", "x1.a_p"]
-    points = [float(value) for value in " ".join(words[3:]).strip("pwl()").split()]
-    times, currents = points[0::2], points[1::2]
-    assert np.trapezoid(currents, times) == pytest.approx(20e-15, rel=1e-6)
-    assert [site for site, _ in plan] == list(bench.KICK_SITES)
+    assert lines[0].split()[1:3] == ["x1.a_n", "x1.a_p"]
+    assert kick_charge(lines[0]) == pytest.approx(20e-15, rel=1e-6)
+    assert [site for site, _, _ in plan] == list(bench.KICK_SITES)
+
+
+def test_kicks_alternate_in_sign_with_an_empty_slot_every_eight():
+    plan = bench.kick_plan(312.5e-12)
+    assert len(plan) == 45
+    assert [index for index, (site, _, _) in enumerate(plan) if site is None] == [8, 17, 26, 35, 44]
+    signs = [sign for site, _, sign in plan if site == "tap_a"]
+    assert signs == [1, -1] * 5
+    lines = bench.kick_lines(plan, charge=20e-15, width=10e-12)
+    assert len(lines) == 40
+    charges = [kick_charge(line) for line in lines]
+    assert charges[:8] == pytest.approx([20e-15] * 4 + [-20e-15] * 4, rel=1e-6)
+    assert np.all(np.diff([time for _, time, _ in plan]) > 7 * 312.5e-12)
 
 
 def test_swapped_filter_fit_is_put_back_with_r1_on_the_large_capacitor():
