@@ -31,18 +31,19 @@ ISF_HARMONICS = 3
 KICK_START = 18e-9
 EMPTY_EVERY = 8
 
-# One knot of the drift spline at every slot: in the ss run the empty slots read 3% of the
-# kicked steps with it, and 8% with a knot at every fourth slot.
+# Put a knot of the drift spline at every slot. With a drift that settles over 60 cycles the
+# steps then come out within 1%, against 4% with a knot at every fourth slot.
 DRIFT_KNOT_SLOTS = 1
 
 # limits of the extraction
 EDGE_SPREAD = 0.25          # an interval this far off the median is a missing or an extra crossing
 MIN_STEP_RAD = 1e-4         # kicks that move the phase less than this did not reach the tank
 MAX_RESIDUAL_SHARE = 0.1    # phase about the drift fit, against the kicked steps' rms
-MAX_EMPTY_SHARE = 0.2       # step read at an empty slot against the kicked steps' rms; as an error of every step it adds 4% to the power
-MAX_SCATTER_SHARE = 0.3     # a site's kicks about its fitted curve, against the curve's rms
+MAX_EMPTY_SHARE = 0.2       # an empty slot's step off their mean, against the kicked steps' rms; 4% of the power
+MAX_COMMON_SHARE = 0.2      # a step shared by a site's kicks of either sign, less the empty pulses', against the site's rms step
+MAX_SCATTER_SHARE = 0.3     # a site's kicks about its fitted curve, against the curve's rms; 9% of the power
 MAX_MEAN_SHARE = 0.7        # a site's mean sensitivity against its rms; 1 is a constant
-FLOOR_FACTOR = 3            # below this many times the fit's noise a site's shape is not judged
+FLOOR_FACTOR = 3            # a site below this many times the fit's noise is not judged
 
 # Oscillator sources in the estimate: the four switching devices with their gate resistors, as
 # cyclostationary sources at 16 instants of the cycle; the coils, the bank and the varactor
@@ -245,15 +246,17 @@ def kick_plan(period, sites=tuple(KICK_SITES), per_site=KICKS_PER_SITE, spacing=
 
 
 def kick_lines(plan, charge=KICK_CHARGE, width=KICK_WIDTH):
-    """Triangular current pulses of the slot's signed charge, into the site's first node from its second."""
+    """Triangular current pulses of the slot's signed charge, into the site's first node from its second.
+
+    An empty slot gets a pulse of no charge across the first site, because the time steps that
+    ngspice cuts at a pulse's corners move the phase by themselves.
+    """
     lines = []
     for index, (site, time, sign) in enumerate(plan):
-        if site is None:
-            continue
-        into, out_of = KICK_SITES[site]
+        into, out_of = KICK_SITES[site or next(iter(KICK_SITES))]
         peak = sign * 2 * charge / width
-        lines.append(f"iisf{index} {out_of} {into} pwl(0 0 {time:.6e} 0 {time + width / 2:.6e} {peak:.6g} "
-                     f"{time + width:.6e} 0)")
+        lines.append(f"iisf{index} {out_of} {into} pwl(0 0 {time:.9e} 0 {time + width / 2:.9e} {peak:.6g} "
+                     f"{time + width:.9e} 0)")
     return lines
 
 
@@ -299,9 +302,11 @@ def phase_steps(edges, kick_times, period, width=KICK_WIDTH, settle=SETTLE_CYCLE
         used &= ~((edges > centre - 0.2 * cycle) & (edges < centre + settle * cycle))
     after = np.searchsorted(edges, centres)
     counts = np.diff(np.searchsorted(edges[used], np.concatenate([[begin], centres, [np.inf]])))
-    if np.any(counts < 2):
-        raise ValueError(f"too few settled edges around the slot at {centres[np.argmax(counts < 2) - 1] * 1e9:.3f} ns"
-                         if np.argmax(counts < 2) else "too few settled edges before the first slot")
+    short = np.flatnonzero(counts < 2)
+    if short.size and short[0] == 0:
+        raise ValueError("too few settled edges before the first slot")
+    if short.size:
+        raise ValueError(f"too few settled edges after the slot at {centres[short[0] - 1] * 1e9:.3f} ns")
 
     # drift and steps in one least-squares fit
     index = np.arange(edges.size)
@@ -328,14 +333,20 @@ def phase_steps(edges, kick_times, period, width=KICK_WIDTH, settle=SETTLE_CYCLE
     return phases, shifts, float(2 * np.pi * np.sqrt(np.mean(residual ** 2)) / cycle)
 
 
-def fourier_fit(phases, values, harmonics=ISF_HARMONICS, odd=False):
-    """Least-squares Fourier series of values(phase); odd keeps odd harmonics and no mean."""
+def fourier_fit(phases, values, harmonics=ISF_HARMONICS, odd=False, extra=None):
+    """Least-squares Fourier series of values(phase); odd keeps odd harmonics and no mean.
+
+    extra adds columns that are fitted beside the series but left out of the curve. Returns the
+    curve as a callable, the extra columns' coefficients and the rms residual.
+    """
     phases = np.asarray(phases, dtype=float)
     values = np.asarray(values, dtype=float)
+    extra = np.zeros((phases.size, 0)) if extra is None else np.asarray(extra, dtype=float).reshape(phases.size, -1)
     orders = [h for h in range(harmonics + 1) if not odd or h % 2 == 1]
     columns = 2 * len(orders) - (1 if 0 in orders else 0)
-    if phases.size < columns + 1 or phases.shape != values.shape or not np.all(np.isfinite(values)):
-        raise ValueError(f"{phases.size} points cannot fit {columns} Fourier terms")
+    if (phases.size < columns + extra.shape[1] + 1 or phases.shape != values.shape
+            or not np.all(np.isfinite(values))):
+        raise ValueError(f"{phases.size} points cannot fit {columns + extra.shape[1]} terms")
 
     def basis(x):
         x = np.asarray(x, dtype=float)
@@ -347,46 +358,55 @@ def fourier_fit(phases, values, harmonics=ISF_HARMONICS, odd=False):
                 parts += [np.cos(h * x), np.sin(h * x)]
         return np.column_stack(parts)
 
-    coefficients, *_ = np.linalg.lstsq(basis(phases), values, rcond=1e-9)
-    return lambda x: basis(np.atleast_1d(x)) @ coefficients
+    full = np.hstack([basis(phases), extra])
+    coefficients, *_ = np.linalg.lstsq(full, values, rcond=1e-9)
+    residual = float(np.sqrt(np.mean((values - full @ coefficients) ** 2)))
+    series = coefficients[:columns]
+    return (lambda x: basis(np.atleast_1d(x)) @ series), coefficients[columns:], residual
 
 
 def isf_curves(phases, shifts, sites, signs, charge=KICK_CHARGE):
-    """ISF (rad/C) of each site as a callable of the phase, and each site's scatter about it (rad/C rms).
+    """ISF (rad/C) of each site as a callable of the phase, with each site's figures of agreement.
 
-    The tank sites are odd about half a cycle, because a differential kick half a cycle later
-    is the same kick reversed.
+    Each site's shifts per charge are fitted with the sign of each kick as one more column, so
+    that a shift common to kicks of either sign (a drift's, or an even-order response) comes out
+    as a step (rad) of its own and stays out of the curve. The scatter (rad/C rms) is what the
+    fit leaves. The tank sites are odd about half a cycle, because a differential kick half a
+    cycle later is the same kick reversed.
     """
-    curves, scatter = {}, {}
+    curves, common, scatter = {}, {}, {}
     sites = np.asarray(sites, dtype=object)
     for site in sorted(set(sites)):
         chosen = sites == site
         x = np.asarray(phases, dtype=float)[chosen]
-        p = np.asarray(shifts, dtype=float)[chosen] / (np.asarray(signs, dtype=float)[chosen] * charge)
+        sign = np.asarray(signs, dtype=float)[chosen]
+        p = np.asarray(shifts, dtype=float)[chosen] / (sign * charge)
         if site.startswith("tank"):
-            x, p = np.concatenate([x, x + np.pi]), np.concatenate([p, -p])
-            curves[site] = fourier_fit(x, p, odd=True)
+            curves[site], (offset,), scatter[site] = fourier_fit(
+                np.concatenate([x, x + np.pi]), np.concatenate([p, -p]), odd=True, extra=np.concatenate([sign, -sign]))
         else:
-            curves[site] = fourier_fit(x, p)
-        scatter[site] = float(np.sqrt(np.mean((p - curves[site](x)) ** 2)))
-    return curves, scatter
+            curves[site], (offset,), scatter[site] = fourier_fit(x, p, extra=sign)
+        common[site] = float(offset * charge)
+    return curves, common, scatter
 
 
 def read_isf(edges, plan, period, charge=KICK_CHARGE):
     """ISF of every site from the edges of one kicked run, and the figures that vouch for it.
 
     Fails when the run cannot give a sensitivity: an oscillator whose own phase the drift fit
-    does not follow, a step read where no kick was, a site whose kicks of either sign disagree,
-    or a site whose sensitivity is mostly one constant.
+    does not follow, a step read where no kick was, a site whose kicks of either sign share a step,
+    a site whose curve misses much of its kicks, or a site whose sensitivity is mostly one constant.
     """
     phases, shifts, residual = phase_steps(edges, [time for _, time, _ in plan], period)
     kicked = np.array([site is not None for site, _, _ in plan])
     if not kicked.any():
         raise ValueError("the plan holds no kick")
+    if kicked.all():
+        raise ValueError("the plan holds no empty slot")
     typical = float(np.sqrt(np.mean(shifts[kicked] ** 2)))
-    empty = np.abs(shifts[~kicked])
-    largest_empty = float(empty.max()) if empty.size else 0.0
-    figures = {"residual": residual, "typical": typical, "empty": largest_empty}
+    pulse = float(np.mean(shifts[~kicked]))
+    largest_empty = float(np.max(np.abs(shifts[~kicked] - pulse)))
+    figures = {"residual": residual, "typical": typical, "empty": largest_empty, "pulse": pulse}
     if typical < MIN_STEP_RAD:
         raise ValueError(f"the kicks move the phase by {typical * 1e3:.4f} mrad rms, so they did not reach the tank")
 
@@ -395,26 +415,33 @@ def read_isf(edges, plan, period, charge=KICK_CHARGE):
         raise ValueError(f"the phase of the run strays {residual * 1e3:.3f} mrad rms from its drift fit, against "
                          f"steps of {typical * 1e3:.3f} mrad rms, so it is not steady enough to read")
     if largest_empty > MAX_EMPTY_SHARE * typical:
-        raise ValueError(f"an empty slot reads a step of {largest_empty * 1e3:.3f} mrad against kicked steps of "
-                         f"{typical * 1e3:.3f} mrad rms, so the drift reads as steps")
+        raise ValueError(f"an empty slot reads a step {largest_empty * 1e3:.3f} mrad off the empty slots' mean "
+                         f"against kicked steps of {typical * 1e3:.3f} mrad rms, so the drift reads as steps")
 
     sites = [site for site, _, _ in plan if site is not None]
     signs = [sign for site, _, sign in plan if site is not None]
-    curves, scatter = isf_curves(phases[kicked], shifts[kicked], sites, signs, charge)
-    figures["scatter"] = scatter
-    floor = max(residual, largest_empty) / charge
+    curves, common, scatter = isf_curves(phases[kicked], shifts[kicked], sites, signs, charge)
+    figures["common"], figures["scatter"] = common, scatter
+    floor = max(residual, largest_empty)
     grid = np.linspace(0, 2 * np.pi, 64, endpoint=False)
     for site, curve in curves.items():
         values = curve(grid)
         rms, mean = float(np.sqrt(np.mean(values ** 2))), float(np.mean(values))
+        step = rms * charge
 
         # A site at the fit's own noise floor has no shape to judge and adds nothing.
-        if scatter[site] > max(MAX_SCATTER_SHARE * rms, FLOOR_FACTOR * floor):
-            raise ValueError(f"the kicks at {site} of either sign disagree: {scatter[site] * 1e-12:.3g} rad/pC rms "
-                             f"about a curve of {rms * 1e-12:.3g} rad/pC rms")
-        if abs(mean) > MAX_MEAN_SHARE * rms and rms > FLOOR_FACTOR * floor:
+        if step < FLOOR_FACTOR * floor:
+            continue
+        if abs(common[site] - pulse) > MAX_COMMON_SHARE * step:
+            raise ValueError(f"the kicks at {site} of either sign disagree: they share a step of "
+                             f"{common[site] * 1e3:.3f} mrad, where the empty pulses read {pulse * 1e3:.3f} mrad, "
+                             f"against {step * 1e3:.3f} mrad rms of their own")
+        if scatter[site] > MAX_SCATTER_SHARE * rms:
+            raise ValueError(f"the kicks at {site} scatter {scatter[site] * 1e-12:.3g} rad/pC rms about a curve of "
+                             f"{rms * 1e-12:.3g} rad/pC rms")
+        if abs(mean) > MAX_MEAN_SHARE * rms:
             raise ValueError(f"the sensitivity at {site} is mostly one constant ({mean * 1e-12:.3g} rad/pC mean, "
-                             f"{rms * 1e-12:.3g} rad/pC rms), which no node of a tank gives")
+                             f"{rms * 1e-12:.3g} rad/pC rms), which a node swinging about its level does not give")
     return curves, phases, shifts, figures
 
 
@@ -922,7 +949,7 @@ def jitter_estimate(header, netlist, folder, vdd, row):
         values = curve(np.linspace(0, 2 * np.pi, 64, endpoint=False))
         say(f"noise: ISF {site} rms {np.sqrt(np.mean(values ** 2)) * 1e-12:.3g} rad/pC, "
             f"mean {np.mean(values) * 1e-12:.3g} rad/pC, kicks about the curve {checks['scatter'][site] * 1e-12:.3g} "
-            "rad/pC rms")
+            f"rad/pC rms, step common to either sign {checks['common'][site] * 1e3:+.4f} mrad")
 
     say("noise: switching devices at 16 instants of the cycle")
     devices = switching_noise(header, netlist, folder, isf, carrier, grid)

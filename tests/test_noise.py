@@ -198,24 +198,26 @@ def tap_isf(x):
     return 6e10 * (0.3 + np.cos(x) - 0.25 * np.sin(2 * x))
 
 
-def synthetic_edges(plan, isf, period=PERIOD, cycles=480, drift=None, ringing=0.3, start=0.4e-9):
+def synthetic_edges(plan, isf, period=PERIOD, cycles=480, drift=None, ringing=0.3, start=0.4e-9, common=None):
     """Rising edges of an oscillator whose period drifts, each slot of the plan shifting the later edges.
 
     drift gives the period's fractional change at each cycle count, and a kick's shift settles
     over two cycles with an overshoot, as an amplitude disturbance would. Each kick's phase is
-    taken against the edge before it, as the extraction takes it.
+    taken against the edge before it, as the extraction takes it. common maps a site (None for
+    the empty slots) to a shift in rad that its slots add whatever their sign.
     """
+    common = common or {}
     count = np.arange(cycles - 1)
     change = np.zeros(count.size) if drift is None else drift(count)
     edges = start + np.concatenate([[0.0], np.cumsum(period * (1 + change))])
     for site, time, sign in plan:
-        if site is None or site not in isf:
+        if site not in isf and site not in common:
             continue
         centre = time + bench.KICK_WIDTH / 2
         after = np.searchsorted(edges, centre)
         local = edges[after] - edges[after - 1]
         phase = 2 * np.pi * (centre - edges[after - 1]) / local
-        shift = isf[site](phase) * sign * CHARGE
+        shift = (isf[site](phase) * sign * CHARGE if site in isf else 0.0) + common.get(site, 0.0)
         later = (edges[after:] - centre) / local
         edges[after:] -= shift / (2 * np.pi) * local * (1 + ringing * np.exp(-later) * np.cos(2 * later))
     return edges
@@ -271,12 +273,13 @@ def test_steep_drift_reads_no_steps():
     assert np.max(np.abs(shifts)) < 2e-4
 
 
-def test_phase_jump_at_an_empty_slot_fails():
-    say("a phase jump where no kick was")
+@pytest.mark.parametrize("which, jump", [(0, 0.01), (-1, -0.01)])
+def test_phase_jump_at_an_empty_slot_fails(which, jump):
+    say(f"a phase jump of {jump:+.2f} cycle where no kick was")
     plan = synthetic_plan()
     edges = synthetic_edges(plan, {"tank_x": tank_isf, "tap": tap_isf}, drift=settling_drift)
-    empty = next(time for site, time, _ in plan if site is None)
-    edges[edges > empty + 1e-12] -= 0.05 * PERIOD
+    empty = [time for site, time, _ in plan if site is None][which]
+    edges[edges > empty + 1e-12] -= jump * PERIOD
     with pytest.raises(ValueError, match="empty slot"):
         bench.read_isf(edges, plan, PERIOD, CHARGE)
 
@@ -295,10 +298,33 @@ def test_steps_that_ignore_the_kick_sign_fail():
     plan = synthetic_plan()
     known = {"tank_x": tank_isf, "tap": tap_isf}
     edges = synthetic_edges([(site, time, 1 if site == "tap" else sign) for site, time, sign in plan], known)
-    with pytest.raises(ValueError, match="tap of either sign disagree"):
+    with pytest.raises(ValueError, match="kicks at tap "):
         bench.read_isf(edges, plan, PERIOD, CHARGE)
     curves, *_ = bench.read_isf(synthetic_edges(plan, known), plan, PERIOD, CHARGE)
     assert set(curves) == {"tank_x", "tap"}
+
+
+def test_step_of_every_pulse_stays_out_of_the_isf():
+    # ngspice's cut time steps at each pulse's corners advance the phase whatever the charge
+    say("a step of 0.6 mrad at every slot, empty ones included")
+    plan = synthetic_plan()
+    edges = synthetic_edges(plan, {"tank_x": tank_isf, "tap": tap_isf}, drift=settling_drift,
+                            common={"tank_x": 6e-4, "tap": 6e-4, None: 6e-4})
+    curves, phases, shifts, figures = bench.read_isf(edges, plan, PERIOD, CHARGE)
+    grid = np.linspace(0, 2 * np.pi, 13)
+    assert np.allclose(curves["tank_x"](grid), tank_isf(grid), atol=0.02 * 1e11)
+    assert np.allclose(curves["tap"](grid), tap_isf(grid), atol=0.02 * 6e10)
+    assert figures["pulse"] == pytest.approx(6e-4, rel=0.02)
+    assert figures["common"]["tap"] == pytest.approx(6e-4, rel=0.05)
+
+
+@pytest.mark.parametrize("site, step", [("tap", 8e-4), ("tap", -8e-4), ("tank_x", 1e-3)])
+def test_step_shared_by_one_site_alone_fails(site, step):
+    say(f"a step of {step * 1e3:+.1f} mrad at every {site} kick and at no empty slot")
+    plan = synthetic_plan()
+    edges = synthetic_edges(plan, {"tank_x": tank_isf, "tap": tap_isf}, common={site: step})
+    with pytest.raises(ValueError, match=f"kicks at {site} of either sign disagree"):
+        bench.read_isf(edges, plan, PERIOD, CHARGE)
 
 
 def test_constant_sensitivity_fails():
@@ -412,9 +438,10 @@ def test_kicks_alternate_in_sign_with_an_empty_slot_every_eight():
     signs = [sign for site, _, sign in plan if site == "tap_a"]
     assert signs == [1, -1] * 5
     lines = bench.kick_lines(plan, charge=20e-15, width=10e-12)
-    assert len(lines) == 40
+    assert len(lines) == 45
     charges = [kick_charge(line) for line in lines]
-    assert charges[:8] == pytest.approx([20e-15] * 4 + [-20e-15] * 4, rel=1e-6)
+    assert charges[:9] == pytest.approx([20e-15] * 4 + [-20e-15] * 4 + [0], rel=1e-6, abs=1e-21)
+    assert lines[8].split()[1:3] == ["x1.a_n", "x1.a_p"]
     assert np.all(np.diff([time for _, time, _ in plan]) > 7 * 312.5e-12)
 
 

@@ -35,6 +35,7 @@ def main():
     print(f"band {row['band']} at {row['vtune']:.4f} V, carrier {carrier / 1e9:.3f} GHz", flush=True)
 
     print(f"vdd {found.group(1)} V", flush=True)
+    noise.MAX_COMMON_SHARE = float(os.environ.get('ISF_COMMON', noise.MAX_COMMON_SHARE))
     isf = noise.oscillator_isf(run / "header.spice", run / "cells.spice", Path(args.out), row["band"], row["vtune"],
                                carrier)
     for site, phase, shift in zip(isf["sites"], isf["phases"], isf["shifts"]):
@@ -45,7 +46,7 @@ def main():
     for site, curve in isf["curves"].items():
         values = curve(np.linspace(0, 2 * np.pi, 64, endpoint=False))
         print(f"{site}: rms {np.sqrt(np.mean(values ** 2)) * 1e-12:.3g} rad/pC, mean {np.mean(values) * 1e-12:.3g} rad/pC, "
-              f"scatter {checks['scatter'][site] * 1e-12:.3g} rad/pC", flush=True)
+              f"scatter {checks['scatter'][site] * 1e-12:.3g} rad/pC, common step {checks['common'][site] * 1e3:+.4f} mrad", flush=True)
 
 
 if __name__ == "__main__":
