@@ -23,20 +23,23 @@ The output buffer is driven from the oscillator's tap buffer, not from inside th
 
 ## Oscillator
 
-The oscillator runs once at the lock vtune in the chosen band, with 40 charge kicks of 20 fC in slots eight cycles apart from 18 ns on, when the regulator has settled. Ten kicks go to each of four sites: across each core's outer ends (tank A, tank B) and from each core's first inner tap to its pair's source (tap A, tap B). The kicks of a site alternate in sign, and every ninth slot is left empty. The phase is read from core A's rising zero crossings, counted by edge. Every edge outside the 0.2 cycle before and the 3.5 cycles after each slot is fitted at once by the oscillator's own drift, a cubic spline in the edge count with a knot at every slot, and by one step at each slot. Each step gives that kick's phase shift, and its phase in the cycle is taken against the fitted edge before it. The shift per charge at each site is fitted with a Fourier series up to the third harmonic. The tank sites use odd harmonics only, because a differential kick half a cycle later is the same kick reversed.
+The oscillator runs once at the lock vtune in the chosen band, with 40 charge kicks of 20 fC in slots eight cycles apart from 18 ns on, when the regulator has settled. Ten kicks go to each of four sites: across each core's outer ends (tank A, tank B) and from each core's first inner tap to its pair's source (tap A, tap B). The kicks of a site alternate in sign, and every ninth slot carries a pulse of no charge. The phase is read from core A's rising zero crossings, counted by edge. Every edge outside the 0.2 cycle before and the 3.5 cycles after each slot is fitted at once by the oscillator's own drift, a cubic spline in the edge count with a knot at every slot, and by one step at each slot. Each step gives that slot's phase shift, and its phase in the cycle is taken against the fitted edge before it.
 
-The bench stops rather than pass on a sensitivity that the run cannot give. The limits are these:
+The shift per charge at each site is fitted with a Fourier series up to the third harmonic, with the kick's sign as one more column. The tank sites use odd harmonics only, because a differential kick half a cycle later is the same kick reversed. The sign column takes up a step common to kicks of either sign, which a drift or an even-order response would give, and keeps it out of the curve. A pulse advances the phase by itself, because ngspice cuts its time step at the pulse's corners and the trapezoidal rule runs the tank slow only while the step is long. The pulses of no charge measure that step (about 0.6 mrad at ss, against kicks of 6.5 mrad rms).
+
+The bench stops rather than pass on a sensitivity that the run cannot give:
 
 | Check | Fails when |
 |---|---|
 | edge count | an interval between edges is more than 25% off the median (a missing or an extra crossing) |
 | kicks reach the tank | the kicked steps are under 0.1 mrad rms |
 | phase follows the drift fit | the fit's residual exceeds 0.1 of the kicked steps' rms |
-| empty slots | a step read at an empty slot exceeds 0.2 of the kicked steps' rms |
-| kicks of either sign agree | a site's shifts per charge scatter about its curve by more than 0.3 of the curve's rms |
+| empty slots | a pulse of no charge reads a step more than 0.2 of the kicked steps' rms off the pulses' mean |
+| kicks of either sign agree | a site's common step differs from the pulses' mean by more than 0.2 of the site's rms step |
+| curve holds the kicks | a site's kicks scatter about its curve by more than 0.3 of the curve's rms |
 | sensitivity is not a constant | a tap site's mean exceeds 0.7 of its rms |
 
-The last two are not judged at a site whose figure is under three times the larger of the residual and the largest empty step, because such a site has no shape to judge and adds nothing. A drift changes the phase whatever the kick's sign, so it would show as a disagreement between kicks of either sign, and as steps at the empty slots.
+The last three are not judged at a site whose rms step is under three times the larger of the residual and the pulses' spread, because such a site has no shape to judge and adds nothing.
 
 The switching devices are biased at 16 instants of the last cycle before the kicks, each device as its own copy with its gate resistor and coupling capacitor and with its drain held through a noiseless coil. Each copy gives its drain's noise current density from `.noise`. The white part (at the carrier) folds onto the carrier through the product of the ISF and the noise at each instant, which gives the 1/f² region. The part above the white level at offset frequencies (flicker and the gate resistor's baseband noise) is weighted by the cycle's mean of the ISF times its amplitude, which gives the 1/f³ region. This is the formulation of Hajimiri and Lee in A general theory of phase noise in electrical oscillators. The second device of each core uses the ISF of the first half a cycle later.
 
