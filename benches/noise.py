@@ -226,22 +226,27 @@ def opened(cell):
 
 def kick_plan(period, sites=tuple(KICK_SITES), per_site=KICKS_PER_SITE, spacing=KICK_SPACING, start=KICK_START,
               empty_every=EMPTY_EVERY):
-    """(site, start time, sign) of every slot, sites interleaved, phases spread over the cycle.
+    """(site, start time, sign) of every slot, one site after another, phases spread over the cycle.
 
     Each site's kicks alternate in sign, and an empty slot (site None, sign 0) follows every
     empty_every kicks.
+
+    A site's kicks follow each other, because the oscillator runs up to 0.3% off the nominal
+    period and that error moves each kick's phase by spacing times as much. Between kicks
+    of one site it stays a small part of the step of 1/per_site cycle, so the phases stay spread
+    and the alternating sign stays apart from the harmonics that the fit keeps. With the sites
+    interleaved at ff the phases of one site fell on five values, each with one sign.
     """
     plan = []
     slot = 0
-    for index in range(per_site * len(sites)):
-        site = sites[index % len(sites)]
-        step = index // len(sites)
-        fraction = (step + 0.5 * (index % 2)) / per_site
-        plan.append((site, start + slot * spacing * period + fraction * period, 1 if step % 2 == 0 else -1))
-        slot += 1
-        if empty_every and (index + 1) % empty_every == 0:
-            plan.append((None, start + slot * spacing * period + fraction * period, 0))
+    for number, site in enumerate(sites):
+        for step in range(per_site):
+            fraction = (step + 0.5 * (number % 2)) / per_site
+            plan.append((site, start + slot * spacing * period + fraction * period, 1 if step % 2 == 0 else -1))
             slot += 1
+            if empty_every and (number * per_site + step + 1) % empty_every == 0:
+                plan.append((None, start + slot * spacing * period + fraction * period, 0))
+                slot += 1
     return plan
 
 

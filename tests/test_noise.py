@@ -189,13 +189,17 @@ def test_print_values_need_every_name(tmp_path):
 PERIOD = 312.5e-12
 CHARGE = 20e-15
 
+# sensitivities about those of the cores at ss (rad/C)
+TANK = 6e11
+TAP = 2.5e11
+
 
 def tank_isf(x):
-    return 1e11 * (np.sin(x) + 0.2 * np.sin(3 * x + 0.4))
+    return TANK * (np.sin(x) + 0.2 * np.sin(3 * x + 0.4))
 
 
 def tap_isf(x):
-    return 6e10 * (0.3 + np.cos(x) - 0.25 * np.sin(2 * x))
+    return TAP * (0.3 + np.cos(x) - 0.25 * np.sin(2 * x))
 
 
 def synthetic_edges(plan, isf, period=PERIOD, cycles=480, drift=None, ringing=0.3, start=0.4e-9, common=None):
@@ -241,16 +245,37 @@ def test_isf_extraction_recovers_a_known_isf_through_a_drift():
     say(f"residual {figures['residual'] * 1e3:.4f} mrad, empty slots {figures['empty'] * 1e3:.4f} mrad")
 
     grid = np.linspace(0, 2 * np.pi, 13)
-    assert np.allclose(curves["tank_x"](grid), tank_isf(grid), atol=0.02 * 1e11)
-    assert np.allclose(curves["tap"](grid), tap_isf(grid), atol=0.02 * 6e10)
+    assert np.allclose(curves["tank_x"](grid), tank_isf(grid), atol=0.02 * TANK)
+    assert np.allclose(curves["tap"](grid), tap_isf(grid), atol=0.02 * TAP)
     assert figures["empty"] < 0.01 * figures["typical"]
 
     # an edge that comes earlier is a positive shift, whatever the kick's sign
     kicked = [(site, sign) for site, _, sign in plan if site is not None]
     expected = [known[site](phase) * sign * CHARGE for (site, sign), phase in
                 zip(kicked, phases[[site is not None for site, _, _ in plan]])]
-    assert np.allclose(shifts[[site is not None for site, _, _ in plan]], expected, atol=0.01 * 1e11 * CHARGE)
+    assert np.allclose(shifts[[site is not None for site, _, _ in plan]], expected, atol=0.01 * TANK * CHARGE)
     assert any(value > 0 for value in expected) and any(value < 0 for value in expected)
+
+
+# The oscillator runs 0.1% to 0.2% fast against the plan at ss and ff, because the lock vtune
+# comes from a tuning curve taken with a ramp.
+@pytest.mark.parametrize("offset", [0.003, 0.001])
+def test_isf_extraction_holds_with_the_plan_off_the_oscillator_period(offset):
+    say(f"four sites kicked on a plan whose period is {offset:+.1%} off the oscillator's")
+    known = {"tank_a": tank_isf, "tap_a": tap_isf, "tank_b": lambda x: 0.8 * tank_isf(x + 0.3),
+             "tap_b": lambda x: 1.2 * tap_isf(x - 0.2)}
+    plan = bench.kick_plan(PERIOD * (1 + offset), sites=tuple(known), start=6e-9)
+    pulse = dict.fromkeys([*known, None], 6e-4)
+    edges = synthetic_edges(plan, known, cycles=460, drift=settling_drift, common=pulse)
+
+    # add 1 fs rms of noise to the edges, about what the drift fit leaves in the ss run
+    edges += np.random.default_rng(7).normal(0.0, 1e-15, edges.size)
+    curves, phases, shifts, figures = bench.read_isf(edges, plan, PERIOD, CHARGE)
+    grid = np.linspace(0, 2 * np.pi, 13)
+    for site, isf in known.items():
+        peak = np.max(np.abs(isf(np.linspace(0, 2 * np.pi, 200))))
+        assert np.allclose(curves[site](grid), isf(grid), atol=0.03 * peak), site
+        assert abs(figures["common"][site] - 6e-4) < 0.03 * peak * CHARGE
 
 
 def test_drift_alone_reads_no_steps_and_fails():
@@ -312,13 +337,13 @@ def test_step_of_every_pulse_stays_out_of_the_isf():
                             common={"tank_x": 6e-4, "tap": 6e-4, None: 6e-4})
     curves, phases, shifts, figures = bench.read_isf(edges, plan, PERIOD, CHARGE)
     grid = np.linspace(0, 2 * np.pi, 13)
-    assert np.allclose(curves["tank_x"](grid), tank_isf(grid), atol=0.02 * 1e11)
-    assert np.allclose(curves["tap"](grid), tap_isf(grid), atol=0.02 * 6e10)
+    assert np.allclose(curves["tank_x"](grid), tank_isf(grid), atol=0.02 * TANK)
+    assert np.allclose(curves["tap"](grid), tap_isf(grid), atol=0.02 * TAP)
     assert figures["pulse"] == pytest.approx(6e-4, rel=0.02)
     assert figures["common"]["tap"] == pytest.approx(6e-4, rel=0.05)
 
 
-@pytest.mark.parametrize("site, step", [("tap", 8e-4), ("tap", -8e-4), ("tank_x", 1e-3)])
+@pytest.mark.parametrize("site, step", [("tap", 1.5e-3), ("tap", -1.5e-3), ("tank_x", 2.5e-3)])
 def test_step_shared_by_one_site_alone_fails(site, step):
     say(f"a step of {step * 1e3:+.1f} mrad at every {site} kick and at no empty slot")
     plan = synthetic_plan()
@@ -330,7 +355,7 @@ def test_step_shared_by_one_site_alone_fails(site, step):
 def test_constant_sensitivity_fails():
     say("a site whose sensitivity is one constant")
     plan = synthetic_plan()
-    edges = synthetic_edges(plan, {"tank_x": tank_isf, "tap": lambda x: 6e10 + 0 * x})
+    edges = synthetic_edges(plan, {"tank_x": tank_isf, "tap": lambda x: TAP + 0 * x})
     with pytest.raises(ValueError, match="one constant"):
         bench.read_isf(edges, plan, PERIOD, CHARGE)
 
@@ -440,8 +465,9 @@ def test_kicks_alternate_in_sign_with_an_empty_slot_every_eight():
     lines = bench.kick_lines(plan, charge=20e-15, width=10e-12)
     assert len(lines) == 45
     charges = [kick_charge(line) for line in lines]
-    assert charges[:9] == pytest.approx([20e-15] * 4 + [-20e-15] * 4 + [0], rel=1e-6, abs=1e-21)
+    assert charges[:9] == pytest.approx([20e-15, -20e-15] * 4 + [0], rel=1e-6, abs=1e-21)
     assert lines[8].split()[1:3] == ["x1.a_n", "x1.a_p"]
+    assert [site for site, _, _ in plan[:10]] == ["tank_a"] * 8 + [None, "tank_a"]
     assert np.all(np.diff([time for _, time, _ in plan]) > 7 * 312.5e-12)
 
 

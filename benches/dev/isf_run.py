@@ -22,7 +22,7 @@ def main():
     parser.add_argument("--reference", type=float, default=100e6)
     args = parser.parse_args()
 
-    run = Path(args.run)
+    run = Path(args.run).resolve()
     rows = json.loads((run / "model.json").read_text())["rows"]
     row = next(row for row in rows if abs(row["fref"] - args.reference) < 1.0)
     carrier = row["params"]["n"] * row["params"]["fref"]
