@@ -8,9 +8,12 @@ core B's tap site 0.19 rad/pC. At tt the same run read 6.0 rad/pC rms at core B'
 A's, and gave 0.55 ps.
 
 A tap kick that moves the phase by 10 rad/pC on average would be a kick of 20 fC turning the phase by 0.2 rad at
-every phase of the cycle, which no small charge into a node clamped at ground for 40% of the cycle can do. The kick
-runs read each phase step against an unkicked run, and the new core's frequency drifts after its start (the
-design note on the loop oscillator's offset gives +1.2 MHz in 250 ns at 6.25 ps steps for the earlier core). A
-kick that changes the drift, or a drift that the two runs do not share, reads as a phase step of one sign. The
-extraction does not yet check that the unkicked run's phase is steady, nor that a site's mean sensitivity is
-small against its rms, so it passed this figure on. The jitter row stands on the pending list with this cause.
+every phase of the cycle, which no small charge into a node clamped at ground for 40% of the cycle can do. The
+figure did not come from the core. One kick of the forty was read across a miscounted cycle, and a drift of the
+oscillator's frequency was suspected first but was not the cause (see Phase steps read across a miscounted cycle).
+
+With the extraction fixed, the same ss lock point (band 12 at 0.991 V) reads 0.42 and 0.43 rad/pC rms at the
+tank sites and 0.157 and 0.173 rad/pC at the taps, with means of -0.017 and -0.031 rad/pC. At tt (band 9 at
+0.801 V) the tank sites read 0.52 rad/pC and the taps 0.22 and 0.21 rad/pC. The model bench's estimate is
+0.314 ps at ss and 0.275 ps at tt. The oscillator's share at ss is 149 fs, against 181 fs for the core before
+this attempt read with the earlier extraction (see Noise model and jitter estimate, section Results).

@@ -17,9 +17,10 @@ Two more faults of the extraction showed up on the way.
 - All settled edges are fitted at once by a cubic spline in the edge count (a knot at every slot) for the oscillator's own drift, and by one step at each slot. The phase of a kick is taken against the fitted edge before it.
 - The kicks start at 18 ns, once the regulator has settled.
 - The kicks of each site alternate in sign, and every ninth slot carries a pulse of no charge. Each site is fitted with the kick's sign as one more column, so a step common to kicks of either sign stays out of the curve.
+- A site's ten kicks follow each other in consecutive slots. With the sites interleaved, a site's kicks were 32 cycles apart, and at ff, where the oscillator ran 0.2% off the nominal period, its phases fell on five values, each kicked with one sign. The sign column then stood in for the third harmonic, and the check of the common step stopped the bench (tank A's kicks shared 27.5 mrad against 23.3 mrad rms of their own).
 - The run fails when the phase strays from the drift fit, when the empty slots' steps spread, when a site's common step differs from the empty pulses' step, when a site's kicks scatter about its curve, or when a tap site's sensitivity is mostly a constant. The limits are listed in Noise model and jitter estimate, section Oscillator.
 
-The tests build synthetic edge lists with a known sensitivity, a drift that settles by 0.4% over 60 cycles and a nominal period 0.2% off, and recover the sensitivity within 2% of its peak. Drift alone reads no step above 0.02 mrad and fails as a run whose kicks did not reach the tank. A phase jump at an empty slot, a drift with kinks, a site whose steps ignore the kick's sign, a step shared by one site's kicks alone, a constant sensitivity, and missing, extra, unordered or garbled edges and records each fail.
+The tests build synthetic edge lists with a known sensitivity and a drift that settles by 0.4% over 60 cycles, and recover the sensitivity within 2% of its peak. With four sites, a plan 0.1% or 0.3% off the oscillator's period, a step of 0.6 mrad at every pulse and 1 fs of noise on the edges, every site comes out within 3% (the interleaved plan misses by more at 0.3%). With the plan 0.2% the other way a site's phases bunch into 0.84 cycle, and the tap sites come out only within about 6.5% of their peak. Drift alone reads no step above 0.02 mrad and fails as a run whose kicks did not reach the tank. A phase jump at an empty slot, a drift with kinks, a site whose steps ignore the kick's sign, a step shared by one site's kicks alone, a constant sensitivity, and missing, extra, unordered or garbled edges and records each fail.
 
 ## Result
 

@@ -23,9 +23,9 @@ The output buffer is driven from the oscillator's tap buffer, not from inside th
 
 ## Oscillator
 
-The oscillator runs once at the lock vtune in the chosen band, with 40 charge kicks of 20 fC in slots eight cycles apart from 18 ns on, when the regulator has settled. Ten kicks go to each of four sites: across each core's outer ends (tank A, tank B) and from each core's first inner tap to its pair's source (tap A, tap B). The kicks of a site alternate in sign, and every ninth slot carries a pulse of no charge. The phase is read from core A's rising zero crossings, counted by edge. Every edge outside the 0.2 cycle before and the 3.5 cycles after each slot is fitted at once by the oscillator's own drift, a cubic spline in the edge count with a knot at every slot, and by one step at each slot. Each step gives that slot's phase shift, and its phase in the cycle is taken against the fitted edge before it.
+The oscillator runs once at the lock vtune in the chosen band, with 40 charge kicks of 20 fC in slots eight cycles apart from 18 ns on, when the regulator has settled. Ten kicks go to each of four sites in turn: across each core's outer ends (tank A, tank B) and from each core's first inner tap to its pair's source (tap A, tap B). A site's kicks follow each other a tenth of a cycle apart and alternate in sign, and every ninth slot carries a pulse of no charge. The oscillator runs up to 0.2% off the nominal period, which moves a kick's phase by 0.016 cycle from one slot to the next, so a site's phases stay spread. The phase is read from core A's rising zero crossings, counted by edge. Every edge outside the 0.2 cycle before and the 3.5 cycles after each slot is fitted at once by the oscillator's own drift, a cubic spline in the edge count with a knot at every slot, and by one step at each slot. Each step gives that slot's phase shift, and its phase in the cycle is taken against the fitted edge before it.
 
-The shift per charge at each site is fitted with a Fourier series up to the third harmonic, with the kick's sign as one more column. The tank sites use odd harmonics only, because a differential kick half a cycle later is the same kick reversed. The sign column takes up a step common to kicks of either sign, which a drift or an even-order response would give, and keeps it out of the curve. A pulse advances the phase by itself, because ngspice cuts its time step at the pulse's corners and the trapezoidal rule runs the tank slow only while the step is long. The pulses of no charge measure that step (about 0.6 mrad at ss, against kicks of 6.5 mrad rms).
+The shift per charge at each site is fitted with a Fourier series up to the third harmonic, with the kick's sign as one more column. The tank sites use odd harmonics only, because a differential kick half a cycle later is the same kick reversed. The sign column takes up a step common to kicks of either sign, which a drift or an even-order response would give, and keeps it out of the curve. A pulse advances the phase by itself, because ngspice cuts its time step at the pulse's corners and the trapezoidal rule runs the tank slow only while the step is long. The pulses of no charge are meant to measure that step, but they reproduce it only in part (0.3 to 1.0 mrad at ss, 0 to 1.2 mrad at ff, against 0.6 to 1.0 mrad common to the kicks), because a pulse of no charge does not make ngspice shorten its steps after the corners.
 
 The bench stops rather than pass on a sensitivity that the run cannot give:
 
