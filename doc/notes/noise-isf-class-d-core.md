@@ -12,8 +12,8 @@ every phase of the cycle, which no small charge into a node clamped at ground fo
 figure did not come from the core. One kick of the forty was read across a miscounted cycle, and a drift of the
 oscillator's frequency was suspected first but was not the cause (see Phase steps read across a miscounted cycle).
 
-With the extraction fixed, the same ss lock point (band 12 at 0.991 V) reads 0.42 and 0.43 rad/pC rms at the
-tank sites and 0.157 and 0.173 rad/pC at the taps, with means of -0.017 and -0.031 rad/pC. At tt (band 9 at
-0.801 V) the tank sites read 0.52 rad/pC and the taps 0.22 and 0.21 rad/pC. The model bench's estimate is
-0.314 ps at ss and 0.275 ps at tt. The oscillator's share at ss is 149 fs, against 181 fs for the core before
-this attempt read with the earlier extraction (see Noise model and jitter estimate, section Results).
+With the extraction fixed, the same ss lock point (band 12 at 0.991 V) reads 0.445 and 0.448 rad/pC rms at the
+tank sites and 0.185 and 0.182 rad/pC at the taps, with means of -0.014 and -0.012 rad/pC. At tt (band 9 at
+0.801 V) the tank sites read 0.52 and 0.53 rad/pC and the taps 0.22 and 0.21 rad/pC. The model bench's estimate
+is 0.303 ps at ss, 0.253 ps at tt and 0.241 ps at ff, with the oscillator's share at 122, 114 and 134 fs (see
+Noise model and jitter estimate, section Results).

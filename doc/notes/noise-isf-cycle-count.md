@@ -24,13 +24,15 @@ The tests build synthetic edge lists with a known sensitivity and a drift that s
 
 ## Result
 
-The ss kick transient alone (`python3 benches/dev/isf_run.py build/signoff/fogel.sim.model/spec/model/ss /tmp/isf_ss` after a model bench run) now reads:
+The model bench at ss (`make noise-plot`, which runs `signoff sim signoff/fogel.toml model --corner ss`) now reads, at the same lock point (band 12 at 0.991 V):
 
-| Site | rms (rad/pC) | mean (rad/pC) | scatter about the curve | step common to either sign (mrad) |
+| Site | rms (rad/pC) | mean (rad/pC) | scatter about the curve (of rms) | step common to either sign (mrad) |
 |---|---|---|---|---|
-| tank A | 0.423 | 0 | 0.09 of rms | +0.74 |
-| tank B | 0.426 | 0 | 0.06 of rms | +0.59 |
-| tap A | 0.157 | -0.017 | 0.09 of rms | +0.95 |
-| tap B | 0.173 | -0.031 | 0.09 of rms | +0.35 |
+| tank A | 0.445 | 0 | 0.03 | +0.31 |
+| tank B | 0.448 | 0 | 0.03 | +0.43 |
+| tap A | 0.185 | -0.014 | 0.05 | +0.44 |
+| tap B | 0.182 | -0.012 | 0.06 | +0.66 |
 
-The pulses of no charge read +0.60 mrad on average, spread by 0.30 mrad, against kicked steps of 6.55 mrad rms, and the fit's residual is 0.02 mrad rms. The transient takes 92 CPU seconds, against 77 s before, because of the later start and the five added slots.
+The kicked steps are 6.92 mrad rms, the drift fit leaves 0.044 mrad rms, and the pulses of no charge read -0.04 to +1.48 mrad (mean 0.61 mrad). The pulses of no charge reproduce the kicks' common step only in part, so the check compares each site's common step with their mean and not with zero. The kick transient alone takes about 92 CPU seconds, against 77 s before, because of the later start and the five added slots.
+
+The taps' mean sensitivity, which sets the switching devices' flicker upconversion, is small against the extraction's own error. A run with the sites interleaved read -0.017 and -0.031 rad/pC at tap A and tap B, and the free-running oscillator at 1 MHz moved from -110.4 to -113.7 dBc/Hz between the two runs, while the oscillator's share of the jitter moved from 149 to 122 fs. The jitter figures are given in Noise model and jitter estimate, section Results.
