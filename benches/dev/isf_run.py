@@ -24,20 +24,27 @@ def main():
 
     run = Path(args.run).resolve()
     rows = json.loads((run / "model.json").read_text())["rows"]
-    row = next(row for row in rows if abs(row["fref"] - args.reference) < 1.0)
+    row = next((row for row in rows if abs(row["fref"] - args.reference) < 1.0), None)
+    if row is None:
+        print(f"{run / 'model.json'} holds no lock point at {args.reference / 1e6:g} MHz", file=sys.stderr)
+        return 1
     carrier = row["params"]["n"] * row["params"]["fref"]
+
     # take the supply from the corner's header, as the bench's start state does
     found = re.search(r"^\.param vdd=(\S+)", (run / "header.spice").read_text(), re.MULTILINE)
     if not found:
         print(f"{run / 'header.spice'} sets no vdd", file=sys.stderr)
         return 1
     os.environ["SIGNOFF_VDD"] = found.group(1)
-    print(f"band {row['band']} at {row['vtune']:.4f} V, carrier {carrier / 1e9:.3f} GHz", flush=True)
+    print(f"band {row['band']} at {row['vtune']:.4f} V, carrier {carrier / 1e9:.3f} GHz, vdd {found.group(1)} V",
+          flush=True)
 
-    print(f"vdd {found.group(1)} V", flush=True)
-    noise.MAX_COMMON_SHARE = float(os.environ.get('ISF_COMMON', noise.MAX_COMMON_SHARE))
-    isf = noise.oscillator_isf(run / "header.spice", run / "cells.spice", Path(args.out), row["band"], row["vtune"],
-                               carrier)
+    try:
+        isf = noise.oscillator_isf(run / "header.spice", run / "cells.spice", Path(args.out).resolve(), row["band"],
+                                   row["vtune"], carrier)
+    except noise.BenchError as problem:
+        print(problem, file=sys.stderr)
+        return 1
     for site, phase, shift in zip(isf["sites"], isf["phases"], isf["shifts"]):
         print(f"{site:7s} phase {phase:6.3f} rad  shift {shift * 1e3:8.3f} mrad", flush=True)
     checks = isf["figures"]

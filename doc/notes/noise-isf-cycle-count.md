@@ -9,7 +9,7 @@ The extraction numbered each edge by rounding its distance from the kick to whol
 Two more faults of the extraction showed up on the way.
 
 - The period falls by 0.1% in the first 6 ns after the start from rest (312.43 ps at 8 ns, 312.13 ps at 14 ns) while the regulator settles, and the first kicks came at 10 ns. One common period fitted across the windows on either side of a kick takes a drift's curvature as a step. A synthetic oscillator whose period settles by 1% over 40 cycles reads up to 20 mrad that way, ten times a kick's step.
-- Every kick pulse advances the phase by itself. Pulses of no charge read +0.30 to +0.86 mrad at ss, against 6.5 mrad rms for the kicks. ngspice cuts its time step at each corner of a pulse, and the trapezoidal rule runs the tank slow by (2 pi f h)²/12 (0.13% at 6.25 ps) only while the step is long. With every kick of one sign this added about 0.03 rad/pC to the mean of each site's sensitivity, which is the figure that sets the upconversion of flicker noise.
+- Every kick pulse advances the phase by itself. Pulses of no charge read +0.30 to +0.86 mrad at ss, against 6.5 mrad rms for the kicks. The likely cause is the time step, which ngspice cuts at a pulse's corners, while the trapezoidal rule runs the tank slow by (2 pi f h)²/12 (0.13% at 6.25 ps) only while the step is long. With every kick of one sign this added about 0.03 rad/pC to the mean of each site's sensitivity, which is the figure that sets the upconversion of flicker noise.
 
 ## Fix
 
@@ -20,7 +20,7 @@ Two more faults of the extraction showed up on the way.
 - A site's ten kicks follow each other in consecutive slots. With the sites interleaved, a site's kicks were 32 cycles apart, and at ff, where the oscillator ran 0.2% off the nominal period, its phases fell on five values, each kicked with one sign. The sign column then stood in for the third harmonic, and the check of the common step stopped the bench (tank A's kicks shared 27.5 mrad against 23.3 mrad rms of their own).
 - The run fails when the phase strays from the drift fit, when the empty slots' steps spread, when a site's common step differs from the empty pulses' step, when a site's kicks scatter about its curve, or when a tap site's sensitivity is mostly a constant. The limits are listed in Noise model and jitter estimate, section Oscillator.
 
-The tests build synthetic edge lists with a known sensitivity and a drift that settles by 0.4% over 60 cycles, and recover the sensitivity within 2% of its peak. With four sites, a plan 0.1% or 0.3% off the oscillator's period, a step of 0.6 mrad at every pulse and 1 fs of noise on the edges, every site comes out within 3% (the interleaved plan misses by more at 0.3%). With the plan 0.2% the other way a site's phases bunch into 0.84 cycle, and the tap sites come out only within about 6.5% of their peak. Drift alone reads no step above 0.02 mrad and fails as a run whose kicks did not reach the tank. A phase jump at an empty slot, a drift with kinks, a site whose steps ignore the kick's sign, a step shared by one site's kicks alone, a constant sensitivity, and missing, extra, unordered or garbled edges and records each fail.
+The tests build synthetic edge lists with a known sensitivity and a drift that settles by 0.4% over 60 cycles, and recover the sensitivity within 2% of its peak. With four sites, a plan 0.1% or 0.3% off the oscillator's period, a step of 0.6 mrad at every pulse and 1 fs of noise on the edges, every site comes out within 3% (the interleaved plan misses by more at 0.3%). With the plan 0.2% the other way a site's phases bunch into 0.84 cycle, and the tap sites come out only within about 6.5% of their peak. Drift alone reads no step above 0.01 mrad and fails as a run whose kicks did not reach the tank. A phase jump at an empty slot, a drift with kinks, a site whose steps ignore the kick's sign, a step shared by one site's kicks alone, a constant sensitivity, and missing, extra, unordered or garbled edges and records each fail.
 
 ## Result
 

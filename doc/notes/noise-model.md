@@ -25,7 +25,7 @@ The output buffer is driven from the oscillator's tap buffer, not from inside th
 
 The oscillator runs once at the lock vtune in the chosen band, with 40 charge kicks of 20 fC in slots eight cycles apart from 18 ns on, when the regulator has settled. Ten kicks go to each of four sites in turn: across each core's outer ends (tank A, tank B) and from each core's first inner tap to its pair's source (tap A, tap B). A site's kicks follow each other a tenth of a cycle apart and alternate in sign, and every ninth slot carries a pulse of no charge. The oscillator runs up to 0.2% off the nominal period, which moves a kick's phase by 0.016 cycle from one slot to the next, so a site's phases stay spread. The phase is read from core A's rising zero crossings, counted by edge. Every edge outside the 0.2 cycle before and the 3.5 cycles after each slot is fitted at once by the oscillator's own drift, a cubic spline in the edge count with a knot at every slot, and by one step at each slot. Each step gives that slot's phase shift, and its phase in the cycle is taken against the fitted edge before it.
 
-The shift per charge at each site is fitted with a Fourier series up to the third harmonic, with the kick's sign as one more column. The tank sites use odd harmonics only, because a differential kick half a cycle later is the same kick reversed. The sign column takes up a step common to kicks of either sign, which a drift or an even-order response would give, and keeps it out of the curve. A pulse advances the phase by itself, because ngspice cuts its time step at the pulse's corners and the trapezoidal rule runs the tank slow only while the step is long. The pulses of no charge are meant to measure that step, but they reproduce it only in part (-0.04 to 1.48 mrad at ss and -0.07 to 1.22 mrad at ff, against 0.3 to 0.7 mrad common to the kicks), because a pulse of no charge does not make ngspice shorten its steps after the corners.
+The shift per charge at each site is fitted with a Fourier series up to the third harmonic, with the kick's sign as one more column. The tank sites use odd harmonics only, because a differential kick half a cycle later is the same kick reversed. The sign column takes up a step common to kicks of either sign, which a drift or an even-order response would give, and keeps it out of the curve. A pulse advances the phase by itself, probably because ngspice cuts its time step at the pulse's corners and the trapezoidal rule runs the tank slow only while the step is long. The pulses of no charge are meant to measure that step, but they reproduce it only in part (-0.04 to 1.48 mrad at ss and -0.07 to 1.22 mrad at ff, against 0.3 to 0.7 mrad common to the kicks), probably because a pulse of no charge does not make ngspice shorten its steps after the corners as a kick does.
 
 The bench stops rather than pass on a sensitivity that the run cannot give:
 
@@ -106,6 +106,6 @@ These come from `signoff sim signoff/fogel.toml model --corner tt` (and `ff`, wi
 | CPU time of the noise measurements (s) | 106 | 109 | 103 |
 | CPU time of the whole model bench (s) | 717 | 607 | 637 |
 
-The pump dominates at every corner. Its on-state noise, about 16 to 18 pA/rtHz white with flicker below, reaches the output multiplied by N inside the loop's bandwidth. The oscillator's share is split about evenly between the switching devices and the tank's losses. The taps' mean sensitivity, which sets the switching devices' flicker upconversion, is small against the extraction's own error, so the free-running figure at 1 MHz is uncertain by a few dB (see Phase steps read across a miscounted cycle). The CPU times were taken while other jobs shared the machine. With the core before the third attempt the estimate was 0.26, 0.31 and 0.22 ps at tt, ss and ff.
+The pump dominates at every corner. Its on-state noise, 15 to 18 pA/rtHz white with flicker below, reaches the output multiplied by N inside the loop's bandwidth. The oscillator's share is split about evenly between the switching devices and the tank's losses. The taps' mean sensitivity, which sets the switching devices' flicker upconversion, is small against the extraction's own error, so the free-running figure at 1 MHz is uncertain by a few dB (see Phase steps read across a miscounted cycle). The CPU times were taken while other jobs shared the machine. With the core before the third attempt the estimate was 0.26, 0.31 and 0.22 ps at tt, ss and ff.
 
 ![Phase noise by source at ss](../plots/phase_noise_ss.png)
