@@ -76,7 +76,7 @@ The whole oscillator bench was run with the new bias by `signoff sim signoff/fog
 
 The supply spur is a stretch row and misses in every column. It moves by several dB with the bias, and the cause was not looked into.
 
-The oscillator bench's start state (`benches/osc_nodeset.sp`) still names two nodes of the first multiplier (`xbias.source` and `xbias.xcorer.rb`), which ngspice ignores with a warning, and its `xbias.pgate` level is 0.53 V where the new bias settles at 0.73 V. Every run above converged without stepping. `make start-state` writes the file again.
+The oscillator bench's start state (`benches/osc_nodeset.sp`) still names two nodes of the first multiplier (`xbias.source` and `xbias.xcorer.rb`), which ngspice ignores with a warning, and its `xbias.pgate` level is 0.53 V where the new bias settles at 0.73 V. Every run above converged without stepping. `make start-state` writes the file again. The loop's start seed (`benches/loop_seed.sp`) holds the same two nodes and the same 0.53 V, and `make loop-seed` must write it again before the loop bench is run with this bias.
 
 ## What was not run
 
