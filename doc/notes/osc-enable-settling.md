@@ -40,8 +40,8 @@ The fast settle now uses copies made of the same unit devices as the branch they
 
 | Cell | Change | Reason |
 |---|---|---|
-| `osc_reg` | 4-unit copy of the reference (mirror finger and 8.5 kohm unit) switched onto vref and vfilt in the window | Vct settles in about 60 ns instead of 0.2 us |
-| `osc_reg` | 32-unit copy of each varactor bias (mirror finger and 44 kohm unit to the tap) with a transmission gate onto vba and vbb | the bias charges with about 27 ns instead of 0.8 us |
+| `osc_reg` | 4-unit copy of the reference (mirror finger and 8.5 kohm unit) switched onto vref and vfilt in the window | vfilt settles in about 0.1 us instead of about 1 us |
+| `osc_reg` | 32-unit copy of each varactor bias (mirror finger and 44 kohm unit to the tap) with a transmission gate onto vba and vbb | a 27 ns time constant instead of 0.8 us; vba is within 5 mV by about 0.35 us |
 | `osc_reg` | 1.7 mA sink from each centre tap in the window | the regulator sources the difference, so the copies' current cannot lift the taps |
 | `osc_reg` | copies' gates on a switched line (bpc) that is cut from bp, then pulled up, at the end of the window | stopping the copies at their drains dumped their channel charge into bp |
 | `osc_core` | gate bias copy of 20 branch units fed by 21 units of the regulator's mirror over bpc, in place of the copy fed from vdda | corner-independent level; one unit more because 20 read 9 to 13 mV low |
