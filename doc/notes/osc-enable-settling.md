@@ -97,8 +97,17 @@ At ss the oscillation starts about 100 ns after enable, and the regulator's refe
 
 At tt the picture is the same, shifted by about 40 ns. The windows end near 0.4 us, where vgf takes up the gates' offset (+12 mV) and vba dips by 6 mV. That offset then relaxes through the 2 us gate filter.
 
+The run at ff (`python3 benches/dev/osc_bias_settle.py v9 --oscillating --corner ff --stop 480e-9`) failed the tool's check, because the operating point with the oscillator disabled needed source stepping at ff with the start state taken at tt. Read from its waveform anyway, and so only an indication, it gives:
+
+| After enable | 120 ns | 160 ns | 200 ns | 240 ns | 320 ns | 400 ns | 480 ns |
+|---|---|---|---|---|---|---|---|
+| ff, frequency error | +1.22% | +0.85% | +0.52% | +0.31% | +0.13% | +0.09% | +0.06% |
+| ff, vgf against vg | +8 mV | +4 mV | +3 mV | +3 mV | +7 mV | +6 mV | +8 mV |
+
+A start state of its own for ff is needed before that corner counts.
+
 ## What the circuit reaches
 
-The target is missed at every corner that was run. At 160 ns the frequency reads +1.2% at tt and ss, against 1.5% high and no oscillation at all before 370 ns with the cells as they were. The error falls below 0.1% at about 0.45 us at tt and 0.5 us at ss, and it is still +0.06% and +0.07% at 640 ns. The rest of it is set by two slow things that the window cannot reach without loading the tank: the varactor gates, which charge through their 10 kohm from vba, and the pair gates' mean, which settles with the oscillation's amplitude through 19 kohm. Bypassing either for longer loaded the nodes and rectified their swing.
+The target is missed at every corner. At 160 ns the frequency reads +1.2% at tt and ss and about +0.85% at ff, against 1.5% high and no oscillation at all before 370 ns with the cells as they were. The error falls below 0.1% at about 0.45 us at tt and 0.5 us at ss, and it is still +0.06% and +0.07% at 640 ns. The rest of it is set by two slow things that the window cannot reach without loading the tank: the varactor gates, which charge through their 10 kohm from vba, and the pair gates' mean, which settles with the oscillation's amplitude through 19 kohm. Bypassing either for longer loaded the nodes and rectified their swing.
 
 The start-up sequencer would need about 0.8 us before the search, about 80 reference cycles. A value of 128 cycles (1.28 us) adds 1.12 us to a cold lock, which moves the model's 12.1 to 13.6 us to about 13.2 to 14.7 us against the 20 us row. The sequencer was not changed.
