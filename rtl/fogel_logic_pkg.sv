@@ -3,7 +3,7 @@ package fogel_logic_pkg;
 
   // start-up sequence, in reference cycles
   localparam int BIAS_CYCLES = 64;
-  localparam int OSC_CYCLES = 16;
+  localparam int OSC_CYCLES = 128;
   localparam int GUARD_CYCLES = 8;
   localparam int RELOCK_WAIT = 2000;
 

@@ -48,13 +48,13 @@ takes effect at once.
 |---|---|---|
 | reset, or CTRL enable cleared | while it lasts | everything off, `preset` asserted, band 0000 |
 | bias enable | 64 reference cycles | `bias_en` |
-| oscillator enable | 16 cycles | `bias_en`, `osc_en` |
+| oscillator enable | 128 cycles | `bias_en`, `osc_en` |
 | band search | 4 trials of 8 guard cycles and a 256-cycle count, a fifth for 0000 | `preset` asserted, trial codes |
 | trim load | 1 cycle | trim of the chosen band |
 | loop closed | until the next search | `preset` released, lock detector and monitor window restarted |
 
-With manual band set, the search is skipped and the band comes from BAND. At 100 MHz the search ends about
-11.4 µs after reset and the loop locks in another 1 to 2 µs.
+The oscillator step lasts 128 cycles because the oscillator's bias filters need about 0.8 µs after enable to bring its frequency within 0.1% of its final value (the design note on the oscillator's settling after enable). With manual band set, the search is skipped and the band comes from BAND. At 100 MHz the search ends about
+12.5 µs after reset and the loop locks in another 1 to 2 µs.
 
 ### Band search
 
