@@ -178,10 +178,14 @@ figures from the sign-off run.
      - At ff the transistor error fell from 497 to 240 ps in the first reference cycle, so the comparison
        started before the oscillator and divider had settled.
      - blocks model_agreement at ff
-     - A probe run settles the oscillator and divider for 40 ns with the pump on hold. The closed-loop run
-       applies the phase error at the first divided edge after that, and the model starts from the pump node,
-       C1, vtune and the servo's sense node as the transistors show them at that edge.
-     - ``loop`` bench at every corner.
+     - With the pump on hold, a rest run settles the bias nodes, a start run measures how far the
+       oscillator's start-up pulls the slow bias nodes, and up to three probes move vtune until the held
+       oscillator runs within 0.02% of N times the reference, with those slow nodes at their oscillating
+       levels. The closed-loop run applies the phase error at a divided edge of the last probe's state, and the
+       model starts from the pump node, C1, vtune and the servo's sense node averaged over eight oscillator
+       cycles at that edge.
+     - ``loop`` bench at every corner (``loop.start_error_pct``, ``loop.probe_drift_mhz_us``); pytest on
+       the start state and the node averaging.
    * - R7
      - The serializer load was placed twice, and power counted its inverters.
      - degrades power, duty and CPU
@@ -207,26 +211,29 @@ figures from the sign-off run.
    * - R11
      - The loop deck reached its operating point only by gmin stepping, where the varactor model can overflow.
      - risks every loop row
-     - The loop deck reaches its operating point by a 3 us settling transient from the supplies (ngspice's
-       ``optran``, with the direct iteration and both kinds of stepping turned off), and the bench fails when a
-       log shows gmin or source stepping or no finished settling transient. Gmin stepping had found a state
-       with the bias block not started at tt. At ff the settling transient itself stops on the varactor's
-       overflow, so the loop deck there is still open and stands on the pending list. The oscillator bench's decks start from a generated start state
+     - The loop deck pins every node from a seed (the loop's operating point at tt, found once by ngspice's
+       settling transient and written by ``make loop-seed``), so the operating point converges by direct
+       iteration at every corner, and a 4 us rest run in Gear steps settles the corner's bias nodes without
+       starting the oscillator. The bench fails when a log shows gmin or source stepping, any ngspice error or
+       no operating point. The oscillator bench's decks start from a generated start state
        (``benches/start_state.py``) and fail on stepping the same way.
-     - ``loop`` and ``osc`` benches at every corner; pytest on the log check.
+     - ``loop`` and ``osc`` benches at every corner; pytest on the log check and the start state.
    * - R12
      - The beta multiplier gave 12.7 uA at ss, -40 C, 1.71 V and 35.5 uA at ff, 125 C, 1.71 V.
      - risks every biased block at the crossings
-     - Not mended. A bandgap current across res_high_po held 16.7 to 23.4 uA over the whole range, but it is
-       not the beta multiplier that the block list names, and it stopped the oscillator at ff, 125 C, 1.71 V
-       and cut its switching share at ss, so it was not taken. The biased blocks have not yet been shown
-       working over the beta multiplier's spread, and the case stands on the pending list.
-     - ``make crossings`` (shortest bench of each block at the four crossings, outside CI), pending.
+     - The multiplier's resistor is now n diffusion in the source of a wide PMOS pair near weak inversion, so
+       the current goes nearly as 1/R rather than 1/(mu R^2). The bias bench reads 15.8 to 23.7 uA at every
+       sign-off corner and crossing, with tt unchanged at 20.1 uA. A bandgap current that was tried first
+       is recorded and was not taken.
+     - ``bias`` bench rows at every corner; ``make crossings`` (shortest bench of each block at the four
+       crossings, outside CI), whose misses stand on the pending list.
    * - R13
      - The loop took 42 CPU minutes a corner, and CI 65 minutes on 8 cores.
      - risks CI on two cores
-     - The duplicate load was removed, the step is 0.3 ns, and the run after the starting edge is sized from
-       the model's settling time.
+     - The duplicate load was removed, the model's lock-time and noise runs left out of the loop bench, the
+       slow bias nodes started at their oscillating levels, the run started without a frequency error, and
+       its length sized from the model's settling time. No corner needs more than 30 CPU minutes, so the
+       specification's two shorter runs are not used.
      - The ``loop`` bench prints ``cpu_s``; the README gives every bench's CPU time.
    * - R14
      - The pump's charge for short errors was never measured, and at ss the gain was 1.2 to 1.6 for 0.1 ns.
