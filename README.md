@@ -21,40 +21,42 @@ rst_n, register port ─▶ logic (sequencer, band search, pump trim, lock detec
 ## Results
 
 All figures below come from one sign-off run, `make test` in a fresh clone with `../shared` beside it and an
-empty HOME on 2026-12-21 (commit c7d9d71), whose report is `build/signoff/fogel/report.json`. "Schematic" means a
+empty HOME on 2026-12-21 (commit ee7a3f6), whose report is `build/signoff/fogel/report.json`. "Schematic" means a
 transistor-level bench on the hand-written schematics with junction areas and estimated wire loads. "Model" means
 the phase-domain model, fed by block simulations of those schematics made at the same corner in the same bench
 run. No layout has been drawn or extracted yet.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest frequency (range_low) | at most 3.12 GHz | 2.914 | 2.802 | 3.027 | schematic, `osc` |
-| Highest frequency (range_high) | at least 3.28 GHz | 3.474 | 3.346 | 3.608 | schematic, `osc` |
-| Band overlap (band_overlap) | at least 1 code | 2.48 | 1.56 | 3.34 | schematic, `osc` |
-| Device stress (device_stress) | at most 1.95 V | 1.871 | 1.773 | 1.948 | schematic, `osc` |
-| Switching class (own row switching_class) | at least 0.35 of a period | 0.407 | 0.377 | 0.425 | schematic, `osc` |
+| Lowest frequency (range_low) | at most 3.12 GHz | 2.912 | 2.801 | 3.025 | schematic, `osc` |
+| Highest frequency (range_high) | at least 3.28 GHz | 3.472 | 3.349 | 3.606 | schematic, `osc` |
+| Band overlap (band_overlap) | at least 1 code | 2.48 | 1.55 | 3.22 | schematic, `osc` |
+| Device stress (device_stress) | at most 1.95 V | 1.871 | 1.772 | 1.944 | schematic, `osc` |
+| Switching class (own row switching_class) | at least 0.35 of a period | 0.405 | 0.370 | 0.427 | schematic, `osc` |
 | Mode errors (own row mode_errors) | at most 0 bands | 0 | 0 | 0 | schematic, `osc` |
-| Tap-to-tank swing (own row series_resonance_taps) | at most 0.9 | 0.766 | 0.767 | 0.765 | schematic, `osc` |
-| Least bandwidth after trim (bandwidth_min) | at least 1.8 MHz | 2.09 | 2.14 | 2.51 | model, `model` |
-| Greatest bandwidth after trim (bandwidth_max) | at most 3.5 MHz | 3.01 | 2.50 | 3.04 | model, `model` |
-| Phase margin (phase_margin) | at least 55 deg | 58.9 | 59.4 | 58.0 | model, `model` |
+| Tap-to-tank swing (own row series_resonance_taps) | at most 0.9 | 0.766 | 0.767 | 0.764 | schematic, `osc` |
+| Least bandwidth after trim (bandwidth_min) | at least 1.8 MHz | 2.10 | 2.22 | 2.51 | model, `model` |
+| Greatest bandwidth after trim (bandwidth_max) | at most 3.5 MHz | 2.99 | 2.53 | 3.06 | model, `model` |
+| Phase margin (phase_margin) | at least 55 deg | 58.9 | 59.6 | 57.9 | model, `model` |
 | Divider margin (divider_margin) | at least 10 % | 128 | 129 | 119 | schematic divider, `model` |
-| Random jitter, 10 kHz to 50 MHz (jitter) | at most 1.5 ps at ss | 0.55 | **7.44** | 0.23 | estimate, `model` |
-| Cold lock (cold_lock) | at most 20 us | 12.6 | 13.6 | 12.1 | model with the logic, `model` |
-| Relock after a 0.5% step (relock_step) | at most 2 us | 0.87 | 1.17 | 0.61 | model with the logic, `model` |
-| Relock after a 2 us dropout (relock_dropout) | at most 5 us | 1.32 | 1.39 | 1.12 | model with the logic, `model` |
+| Random jitter, 10 kHz to 50 MHz (jitter) | at most 1.5 ps at ss | 0.253 | 0.306 | 0.237 | estimate, `model` |
+| Cold lock (cold_lock) | at most 20 us | 14.0 | 13.2 | 13.9 | model with the logic, `model` |
+| Relock after a 0.5% step (relock_step) | at most 2 us | 0.85 | 1.17 | 0.60 | model with the logic, `model` |
+| Relock after a 2 us dropout (relock_dropout) | at most 5 us | 1.07 | 1.32 | 0.94 | model with the logic, `model` |
 | Searches started by step and dropout (relock_searches) | 0 | 0 | 0 | 0 | model with the logic, `model` |
-| Reference spur (spur) | at most -42 dBc | -62.4 | -54.9 | -55.7 | schematic, `pump` |
+| Reference spur (spur) | at most -42 dBc | -62.3 | -54.4 | -55.7 | schematic, `pump` |
 | Static offset of detector and pump (own row pump_static_offset) | at most 5 ps | **7.9** | **6.8** | **8.2** | schematic, `pump` |
-| Charge gain at +0.1 ns (own row pump_gain_up) | 0.8 to 1.25 | 1.004 | 1.033 | 0.944 | schematic, `pump` |
-| Charge gain at -0.1 ns (own row pump_gain_down) | 0.8 to 1.25 | 0.875 | 0.886 | 0.904 | schematic, `pump` |
-| Reference spur over 6 mismatch samples at tt (spur_mismatch) | at most -42 dBc | -63.0, worst sample | | | schematic, `pump` |
-| Lock error, last 20 cycles (lock_typical, lock_corners) | at most 20 ps | 19.8 | **no figure** | **no operating point** | schematic, `loop` |
-| Model against transistors (model_agreement) | at most 20 % of the step | **23.1** | **no figure** | **no operating point** | schematic and model, `loop` |
-| Loop-gain ratio (own row loop_gain_ratio) | 0.9 to 1.1 | **1.155** | **no figure** | **no operating point** | schematic and model, `loop` |
-| Power of the locked loop (power) | at most 36 mW at tt | 28.5 |  |  | schematic, `loop` |
-| Supply spur, 20 mVpp at 5 MHz (supply_spur, stretch) | at most -50 dBc | **-36.5** | **-38.5** | **-47.9** | schematic, `osc` |
+| Charge gain at +0.1 ns (own row pump_gain_up) | 0.8 to 1.25 | 1.004 | 1.040 | 0.964 | schematic, `pump` |
+| Charge gain at -0.1 ns (own row pump_gain_down) | 0.8 to 1.25 | 0.877 | 0.873 | 0.900 | schematic, `pump` |
+| Reference spur over 6 mismatch samples at tt (spur_mismatch) | at most -42 dBc | -62.0, worst of 6 samples (sample 3 from a later run, see below) | | | schematic, `pump` |
+| Lock error, last 20 cycles (lock_typical, lock_corners) | at most 20 ps | 3.7 | **37.1** | 5.3 | schematic, `loop` |
+| Model against transistors (model_agreement) | at most 20 % of the step | **21.7** | **20.9** | **30.4** | schematic and model, `loop` |
+| Loop-gain ratio (own row loop_gain_ratio) | 0.9 to 1.1 | 0.954 | **0.830** | **0.714** | schematic and model, `loop` |
+| Power of the locked loop (power) | at most 36 mW at tt | 28.1 | 27.8 | 25.0 | schematic, `loop` |
+| Loop oscillator above the oscillator bench's curve (loop.probe_offset_pct) | figure only | +0.77% | +0.69% | +0.64% | schematic, `loop` |
+| Supply spur, 20 mVpp at 5 MHz (supply_spur, stretch) | at most -50 dBc | **-37.4** | **-38.9** | **-40.2** | schematic, `osc` |
 | Inter-core phase (core_phase, stretch) | at most 10 deg | 0.69 | 1.17 | 0.47 | schematic, `osc` |
+| Bias current, least and greatest (own rows bias_current_low, bias_current_high) | 15 to 25 uA | 20.10, 20.21 | 19.89, 20.01 | 19.33, 19.42 | schematic, `bias` |
 | Logic bench failures, monitor rows, outside band, reset unknowns | 0, 0, 0, at least 1, 0 | 0, 0, 0, 4, 0 | | | RTL in Icarus around the model, `logic` |
 | Flow rows | | not run yet | | | pending |
 
@@ -67,35 +69,45 @@ What the table shows, in short:
 
 - The cores switch in inverse class-D at every corner, after the third recorded attempt: the pairs' gates are
   coupled from the outer ends, R_G is small, and tap capacitors tune the common mode near 2 f0. Range, overlap
-  and stress hold, with 2 mV of stress margin at ff.
-- The preset level now tracks the bands' centre over the corners, and the trim table is chosen over every corner
-  and reference that uses each band, so every bandwidth lies inside 1.8 to 3.5 MHz.
+  and stress hold, with 6 mV of stress margin at ff.
+- The oscillator now settles after enable through copies of its slow bias nodes' drivers, and the sequencer
+  waits 128 reference cycles before the search, which adds about 1.1 us to a cold lock.
+- The bias holds 15.8 to 23.7 uA at every corner and at the four crossings of the ranges, because the beta
+  multiplier's resistor is now n diffusion in the source of a PMOS pair near weak inversion.
+- The preset level tracks the bands' centre over the corners, and the trim table is chosen over every corner and
+  reference that uses each band, so every bandwidth lies inside 1.8 to 3.5 MHz.
 - The logic's search, pump trim, lock detector, watchdog, monitor and registers are built, and its bench passes
   every check. Cold lock and relock, with the logic itself in the loop, meet their rows at every corner.
-- The jitter estimate at ss is wrong rather than high: the impulse sensitivity read at core A's tap there is about
-  a hundred times the other sites', because the kick runs drift in frequency after their start. The design note
-  on the impulse sensitivity of the third class-D core gives the figures.
+- The jitter estimate is 0.25 to 0.31 ps, dominated by the detector and pump. An earlier figure of 7.4 ps at ss
+  came from one kick of the impulse-sensitivity run read across a miscounted cycle.
 - The pump's static offset is 7 to 8 ps against the 5 ps own row. Three attempts after the replica servo are
   recorded in the design note on the pump's source knee, and none was taken.
-- The transistor loop's oscillator ran 0.80% (tt) and 0.64% (ss) above the oscillator bench's curve while the
-  pump held, so each run had to acquire that frequency error as well as the 0.3 ns phase error. At ss the model,
-  moved onto the measured frequency, did not settle to 20 ps within the 1.2 us that the bench allows, and the
-  bench stopped without a figure. At ff the loop deck reaches no operating point (the varactor model's cosh
-  overflow in the settling transient). The design note on the loop oscillator's offset gives the causes found so
-  far: the bench's vtune ramp, the trapezoidal rule's step-dependent frequency and a drift after the start.
+- The transistor loop runs at every corner. Its deck starts from a seed operating point (`make loop-seed`)
+  that converges directly at every corner, the slow bias nodes start at their oscillating levels, and up to three
+  probes hold vtune where the oscillator runs within 0.02% of 3.2 GHz before the phase error is applied. It locks
+  to 3.7 ps at tt and 5.3 ps at ff, but settles near -37 ps at ss, and the loop-gain ratio misses at ss and ff.
+  The loop's oscillator runs 0.64 to 0.77% above the oscillator bench's curve, so the model bench reads Kvco at a
+  vtune 0.08 to 0.16 V above the one where the loop locks. The pending list gives the causes found so far.
 
 The benches print their own CPU time in the same run:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `osc` | 24.2 min | 23.1 min | 24.4 min |
-| `model` (with lock times and noise) | 13.2 min | 12.3 min | 13.3 min |
-| `pump` | 6.5 min (six mismatch samples 4.8 to 6.3 min each) | 5.9 min | 6.8 min |
-| `loop`, transistor runs | 35.2 min | stopped before its transistor run | stopped at the operating point |
-| `logic` | 0.7 min, once | | |
+| `osc` | 36.1 min | 34.7 min | 36.3 min |
+| `model` (with lock times and noise) | 19.5 min | 18.7 min | 19.3 min |
+| `pump` | 7.0 min (five mismatch samples 6.5 to 8.0 min each) | 6.4 min | 8.3 min |
+| `loop`, transistor runs | 33.0 min | 30.6 min | 31.9 min |
+| `logic` | 0.9 min, once | | |
 
-The run ended SIGNOFF OPEN after about 68 minutes of wall time on 8 cores. The tt transistor loop locked to
-19.8 ps over its last 20 cycles, which meets lock_typical again.
+The run took about 73 minutes of wall time for its checks on 8 cores and ended SIGNOFF FAIL, not OPEN,
+because mismatch sample 3 of the pump bench gave no figure: one oscillator deck of its band search needed gmin
+stepping for its operating point. The oscillator decks now allow more Newton iterations, and a later run of the
+pump bench alone (`signoff sim signoff/fogel.toml pump --corner tt --samples 3`, the same draws) gave sample 3 a
+spur of -62.0 dBc and a static offset of 11.5 ps; the whole sign-off run has not been repeated with that change
+(the design note on the operating point of a mismatch sample). The oscillator and model benches took 24 and 13 CPU minutes a corner in the run of
+c7d9d71. Since then the oscillator has gained its settling copies, and in this run the benches of all corners
+ran side by side with the pump's mismatch samples, more processes than the 8 cores; which share of the rise each
+of these accounts for was not measured.
 
 ![Tuning curves at tt](doc/plots/osc_tuning.png)
 
@@ -104,7 +116,7 @@ The run ended SIGNOFF OPEN after about 68 minutes of wall time on 8 cores. The t
 ![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
 The plots come from the same sign-off run (`make plots` and `make noise-plot` make them again from `signoff sim`
-runs). Note that the phase-noise plot at ss shows the faulty oscillator share described above.
+runs).
 
 ## How it works
 
@@ -124,7 +136,9 @@ A regulator (`osc_reg`) holds both centre taps at about 0.175 V, with 40 pF at e
 current. The pairs' gates are AC-coupled from the opposite outer ends and biased from a threshold replica, and
 MIM capacitors from each tap to ground tune the taps' common mode near twice the carrier, so that the free tap
 can rise as the on device holds the other at ground. The taps peak at about 2.2 times Vct rather than the ideal
-pi times Vct, because the coils' common-mode branch has a Q of about 7 at 2 f0. Ground-isolating resistors and
+pi times Vct, because the coils' common-mode branch has a Q of about 7 at 2 f0. For about 0.5 us after enable, copies built
+from the same unit devices drive the regulator's reference, the varactor biases and the gate bias to their
+levels, so the frequency is within 0.1% about 0.5 us after enable. Ground-isolating resistors and
 long channels hold down flicker upconversion. Core A feeds a CML tap buffer, and a dummy on core B
 keeps the loads equal. A CML divide-by-2, a CML-to-CMOS converter and four TSPC stages divide by 32, and a second
 converter drives the serializer's input load (per side, the inputs of two sky130_fd_sc_hd__clkinv_8 and 30 fF of
@@ -156,10 +170,13 @@ The `model` bench measures every parameter at the corner it judges, where the lo
 The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise
 analysis and its devices are silent in transient. The design note on the noise model says what it includes and
 leaves out. Bandwidth is the open-loop unity-gain crossover, with its phase margin. The bench also prints the closed-loop
--3 dB bandwidth and its peaking. The `loop` bench settles the oscillator and divider for 40 ns with the pump on
-hold, reads the loop oscillator's own frequency there and moves the oscillator bench's curve onto it, applies a
-0.3 ns phase error at the next divided edge, and starts the model from the filter's node voltages that the
-transistors show there. It fits the ratio of loop gains that brings the model onto the transistor
+-3 dB bandwidth and its peaking. The `loop` bench starts the whole transistor deck from a seed operating point, settles its bias nodes at rest
+with the pump on hold, and measures how far the oscillator's start pulls its slow bias nodes. Up to three held
+probes then start with those nodes at their oscillating levels and move vtune until the oscillator runs within
+0.02% of N times the reference, and the bench moves the oscillator bench's curve onto that point. The closed
+loop starts from the last probe's state with a 0.3 ns phase error at a divided edge, and the model starts from
+the filter's node voltages that the transistors show there, averaged over eight oscillator cycles. The bench fits
+the ratio of loop gains that brings the model onto the transistor
 trajectory (row loop_gain_ratio, 0.9 to 1.1).
 
 ## Getting started
@@ -192,9 +209,10 @@ Other targets run one part while you work:
 | `make noise-plot` | the phase noise by source at ss in `doc/plots` |
 | `make crossings` | the shortest bench of each block at ss cold, ff hot at 1.71 V and tt with high and low R and C, outside CI |
 | `make start-state` | the oscillator bench's start state `benches/osc_nodeset.sp`, from its tt operating point |
+| `make loop-seed` | the loop deck's seed operating point `benches/loop_seed.sp`, from the loop's tt operating point |
 
-Run `make trim-table` and `make start-state` again after a change to the oscillator, the bank or the pump. The
-oscillator bench fails when one of its decks needs gmin or source stepping, which is what a stale start state
+Run `make trim-table`, `make start-state` and `make loop-seed` again after a change to the oscillator, the bank,
+the bias or the pump. The oscillator bench fails when one of its decks needs gmin or source stepping, which is what a stale start state
 shows.
 
 The development decks in `benches/dev/` close the loop on behavioural blocks and swap transistor blocks in one at
