@@ -32,3 +32,27 @@ bias and its 2 us filter are still moving when the loop closes, where the produc
 after enable. The drift rate also moves with the time step, so part of it is numerical. Changing the gate filter
 from 100 to 10 kohm or the varactor bias capacitor from 8 to 0.8 pF left the drift as it was. The drift stays the
 open cause of the tt lock row.
+
+## The filter's impedance at vtune
+
+With the third class-D core the loop's oscillator ran 0.64 to 0.77% above the bench's curve (sign-off run of
+ee7a3f6), and the cause is the impedance that vtune sees. The oscillator bench holds vtune with an ideal source.
+In the loop, vtune is the filter's output, where R3 (1 kohm) and C3 (0.2 pF) with 15 fF of wire are all that
+hold it at the carrier's harmonics. The varactors' nonlinear charge drives a current at twice the carrier into
+vtune, which then carries about 90 mV peak to peak, and that raises the frequency. Copies of the oscillator
+bench's static deck for band 9 at tt (from the sign-off run's `osc/tt/band09_v0.85` folder, run by hand with the
+sign-off's `.spiceinit`, 6.25 ps steps) gave:
+
+| vtune | Drive | Frequency |
+|---|---|---|
+| 0.85 V | ideal source | 3.2128 GHz, steady from 15 to 150 ns |
+| 0.85 V | ideal source, 3.125 ps steps | 3.2165 GHz |
+| 0.6863 V | ideal source | 3.1777 GHz |
+| 0.6863 V mean | source through an ideal 1 kohm into 0.215 pF | 3.1993 GHz, vtune ripple 92 mV peak to peak |
+| 0.6863 V | the loop, pump on hold | 3.1999 GHz |
+
+The deck with the filter's R3 and C3 reproduces the loop's frequency within 0.02%, so the oscillator bench's
+curve is not the one the loop sees, and the model bench's lock vtune and Kvco are read on the wrong curve. The
+oscillator bench must drive vtune through the filter's own output, and the vtune node needs a look as a design
+question, because a ripple of that size at twice the carrier also bears on the oscillator's noise and on how the
+tuning curve moves with the filter. Neither has been done yet.
