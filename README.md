@@ -87,7 +87,10 @@ What the table shows, in short:
   probes hold vtune where the oscillator runs within 0.02% of 3.2 GHz before the phase error is applied. It locks
   to 3.7 ps at tt and 5.3 ps at ff, but settles near -37 ps at ss, and the loop-gain ratio misses at ss and ff.
   The loop's oscillator runs 0.64 to 0.77% above the oscillator bench's curve, so the model bench reads Kvco at a
-  vtune 0.08 to 0.16 V above the one where the loop locks. The pending list gives the causes found so far.
+  vtune 0.08 to 0.16 V above the one where the loop locks. The cause is that the oscillator bench holds vtune
+  with an ideal source, while in the loop the filter's small C3 leaves about 90 mV of the varactors' ripple at
+  twice the carrier on vtune (the design note on the loop oscillator's offset). The pending list gives this and
+  the other causes found so far.
 
 The benches print their own CPU time in the same run:
 
