@@ -111,3 +111,5 @@ A start state of its own for ff is needed before that corner counts.
 The target is missed at every corner. At 160 ns the frequency reads +1.2% at tt and ss and about +0.85% at ff, against 1.5% high and no oscillation at all before 370 ns with the cells as they were. The error falls below 0.1% at about 0.45 us at tt and 0.5 us at ss, and it is still +0.06% and +0.07% at 640 ns. The rest of it is set by two slow things that the window cannot reach without loading the tank: the varactor gates, which charge through their 10 kohm from vba, and the pair gates' mean, which settles with the oscillation's amplitude through 19 kohm. Bypassing either for longer loaded the nodes and rectified their swing.
 
 The start-up sequencer needs about 0.8 us before the search, about 80 reference cycles, so its oscillator step now lasts 128 cycles (1.28 us, `OSC_CYCLES` in the logic's package) instead of 16. That adds 1.12 us to a cold lock against the 20 us row.
+
+The first logic bench run with the longer step failed 8 checks in the two cases with a target below every band. The bench allowed the sequencer 64 + 16 cycles before the search, so its run ended before the fifth count of code 0000. The bench's allowance is now 64 + 128 cycles, and `make logic` passes every check (42 runs, outside_flagged 4).
