@@ -81,10 +81,10 @@ def test_trajectory_difference_of_a_gain_error():
 # lock error
 def test_lock_error_takes_last_cycles_in_both_orders():
     errors = np.array([500, 200, -80, 30, -12, 7, -4]) * 1e-12
-    assert measure.lock_error(errors, 3) == pytest.approx(12e-12)
-    assert measure.lock_error(errors, 4) == pytest.approx(30e-12)
-    assert measure.lock_error(errors[::-1], 3) == pytest.approx(500e-12)
-    assert measure.lock_error(-errors, 1) == pytest.approx(4e-12)
+    assert measure.lock_error(errors, 3) == pytest.approx(12e-12, abs=1e-16)
+    assert measure.lock_error(errors, 4) == pytest.approx(30e-12, abs=1e-16)
+    assert measure.lock_error(errors[::-1], 3) == pytest.approx(500e-12, abs=1e-16)
+    assert measure.lock_error(-errors, 1) == pytest.approx(4e-12, abs=1e-16)
 
 
 def test_lock_error_rejects_short_or_garbled_input():

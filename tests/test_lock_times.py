@@ -30,8 +30,8 @@ def test_plant_data_reads_back():
     assert pump.polarity == -1.0
     assert ladder.centres[12] == pytest.approx(CENTRES[12], rel=1e-12)
     assert float(ladder.curve(8)(0.85)) == pytest.approx(CENTRES[8], rel=1e-9)
-    assert params.rs == pytest.approx(200e3) and params.cvt == pytest.approx(0.3e-12)
-    assert window == pytest.approx(0.5e-9)
+    assert params.rs == pytest.approx(200e3) and params.cvt == pytest.approx(0.3e-12, abs=1e-18)
+    assert window == pytest.approx(0.5e-9, abs=1e-15)
     with pytest.raises(plant.MissingCurve):
         ladder.curve(9)
 

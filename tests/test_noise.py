@@ -24,7 +24,7 @@ def test_white_phase_noise_gives_its_integral():
     grid = noise.offset_grid()
     level = 1e-13
     expected = math.sqrt(level * (50e6 - 10e3)) / (2 * math.pi * CARRIER)
-    assert noise.rms_jitter(grid, np.full(grid.size, level), CARRIER) == pytest.approx(expected, rel=1e-4)
+    assert noise.rms_jitter(grid, np.full(grid.size, level), CARRIER) / expected == pytest.approx(1, abs=1e-4)
 
 
 def test_falling_phase_noise_integral():
@@ -32,7 +32,7 @@ def test_falling_phase_noise_integral():
     grid = noise.offset_grid()
     a = 1e-2
     expected = math.sqrt(a * (1 / 10e3 - 1 / 50e6)) / (2 * math.pi * CARRIER)
-    assert noise.rms_jitter(grid, a / grid ** 2, CARRIER) == pytest.approx(expected, rel=1e-3)
+    assert noise.rms_jitter(grid, a / grid ** 2, CARRIER) / expected == pytest.approx(1, abs=1e-3)
 
 
 def test_grid_short_of_band_fails():
@@ -56,8 +56,8 @@ def test_budget_adds_sources_as_powers():
                noise.Source("b", "output", np.full(grid.size, 3e-16), "x")]
     budget = noise.output_budget(PARAMS, grid, sources, CARRIER)
     a, b = budget.jitter(source="a"), budget.jitter(source="b")
-    assert budget.jitter() == pytest.approx(math.hypot(a, b), rel=1e-6)
-    assert budget.jitter(block="x") == pytest.approx(budget.jitter(), rel=1e-9)
+    assert budget.jitter() / math.hypot(a, b) == pytest.approx(1, abs=1e-6)
+    assert budget.jitter(block="x") / budget.jitter() == pytest.approx(1, abs=1e-9)
     assert b / a == pytest.approx(math.sqrt(3), rel=1e-6)
 
 
@@ -66,7 +66,7 @@ def test_block_sharing_a_source_name_takes_all_its_sources():
     sources = [noise.Source("pump", "output", np.full(grid.size, 1e-16), "pump"),
                noise.Source("detector", "output", np.full(grid.size, 1e-16), "pump")]
     budget = noise.output_budget(PARAMS, grid, sources, CARRIER)
-    assert budget.jitter(block="pump") == pytest.approx(math.sqrt(2) * budget.jitter(source="pump"), rel=1e-6)
+    assert budget.jitter(block="pump") / budget.jitter(source="pump") == pytest.approx(math.sqrt(2), abs=1e-6)
     with pytest.raises(ValueError):
         budget.jitter(source="pump", block="pump")
 
@@ -114,8 +114,8 @@ def test_switched_pump_keeps_duty_of_white_and_duty_squared_of_slow_noise():
     grid = np.array([1e3, 1e9])
     on = np.array([1e-20, 1e-22])
     seen = noise.switched_current_psd(grid, on, 0.02, white=1e-22)
-    assert seen[1] == pytest.approx(0.02 * 1e-22, rel=1e-9)
-    assert seen[0] == pytest.approx(0.02 ** 2 * 1e-20 + (0.02 - 0.02 ** 2) * 1e-22, rel=1e-9)
+    assert seen[1] / (0.02 * 1e-22) == pytest.approx(1, abs=1e-9)
+    assert seen[0] / (0.02 ** 2 * 1e-20 + (0.02 - 0.02 ** 2) * 1e-22) == pytest.approx(1, abs=1e-9)
     with pytest.raises(ValueError):
         noise.switched_current_psd(grid, on, 0.0)
 
@@ -125,14 +125,14 @@ def test_edge_jitter_in_band_returns_as_its_own_time_share():
     grid = noise.offset_grid()
     psd = np.full(grid.size, noise.edge_phase_psd(sigma, rate))
     # over 0 to rate/2 the phase integrates back to the edge jitter
-    assert math.sqrt(psd[0] * rate / 2) / (2 * math.pi * rate) == pytest.approx(sigma, rel=1e-9)
+    assert math.sqrt(psd[0] * rate / 2) / (2 * math.pi * rate) / sigma == pytest.approx(1, abs=1e-9)
 
 
 def test_isf_with_white_source_gives_one_over_f_squared():
     grid = np.array([1e5, 1e6])
     sensitivity = np.array([1e11, -1e11, 1e11, -1e11])
     psd = noise.isf_phase_psd(grid, sensitivity, np.full(4, 1e-22))
-    assert psd[0] == pytest.approx(1e22 * 1e-22 / (2 * math.pi * 1e5) ** 2, rel=1e-9)
+    assert psd[0] * (2 * math.pi * 1e5) ** 2 == pytest.approx(1e22 * 1e-22, abs=1e-9)
     assert psd[0] / psd[1] == pytest.approx(100, rel=1e-9)
 
 
@@ -141,7 +141,7 @@ def test_isf_mean_upconverts_flicker_to_one_over_f_cubed():
     sensitivity = np.array([2e11, 0.0, 2e11, 0.0])
     slow = np.tile(1e-17 / grid, (4, 1))
     psd = noise.isf_phase_psd(grid, sensitivity, np.zeros(4), slow)
-    assert psd[0] == pytest.approx((1e11 * math.sqrt(1e-22)) ** 2 / (2 * math.pi * 1e5) ** 2, rel=1e-9)
+    assert psd[0] * (2 * math.pi * 1e5) ** 2 == pytest.approx((1e11 * math.sqrt(1e-22)) ** 2, abs=1e-9)
     assert psd[0] / psd[1] == pytest.approx(1000, rel=1e-9)
 
     # a sensitivity with no mean leaves flicker out
@@ -155,8 +155,8 @@ def test_noise_file_is_read(tmp_path):
     path.write_text("".join(f"{f:e} {1e-12:e} {f:e} {2e-9:e}\n" for f in (1e3, 1e4, 1e5)))
     frequency, current, voltage = bench.read_noise(path)
     assert frequency.tolist() == [1e3, 1e4, 1e5]
-    assert current[0] == pytest.approx(1e-24)
-    assert voltage[0] == pytest.approx(4e-18)
+    assert current[0] == pytest.approx(1e-24, abs=1e-30)
+    assert voltage[0] == pytest.approx(4e-18, abs=1e-24)
 
 
 def test_missing_noise_file_fails(tmp_path):
@@ -419,9 +419,9 @@ def test_stage_jitter_of_an_ideal_integrator():
     output = density / (2 * np.pi * frequency * capacitance) ** 2
     sigma, found_c, transition = bench.stage_jitter(frequency, np.full(frequency.size, density), output,
                                                     current, swing)
-    assert found_c == pytest.approx(capacitance, rel=1e-6)
-    assert transition == pytest.approx(capacitance * swing / (2 * current), rel=1e-6)
-    assert sigma == pytest.approx(math.sqrt(density * transition / (2 * current ** 2)), rel=1e-6)
+    assert found_c / capacitance == pytest.approx(1, abs=1e-6)
+    assert transition / (capacitance * swing / (2 * current)) == pytest.approx(1, abs=1e-6)
+    assert sigma / math.sqrt(density * transition / (2 * current ** 2)) == pytest.approx(1, abs=1e-6)
 
     # twice the current halves the time and the jitter falls by 2^1.5
     faster, _, _ = bench.stage_jitter(frequency, np.full(frequency.size, density), output, 2 * current, swing)
@@ -452,7 +452,7 @@ def test_kick_pulses_carry_their_charge_into_the_first_node():
     plan = bench.kick_plan(312.5e-12, per_site=1)
     lines = bench.kick_lines(plan, charge=20e-15, width=10e-12)
     assert lines[0].split()[1:3] == ["x1.a_n", "x1.a_p"]
-    assert kick_charge(lines[0]) == pytest.approx(20e-15, rel=1e-6)
+    assert kick_charge(lines[0]) == pytest.approx(20e-15, rel=1e-6, abs=1e-21)
     assert [site for site, _, _ in plan] == list(bench.KICK_SITES)
 
 

@@ -50,14 +50,14 @@ def test_preset_divides_the_band_frequency(band):
     period = float(np.mean(np.diff(edges)))
     expected = N / CENTRES[band]
     print(f"band {band}: divided period {period * 1e9:.5f} ns against {expected * 1e9:.5f} ns")
-    assert period == pytest.approx(expected, rel=1e-9)
+    assert period == pytest.approx(expected, rel=1e-9, abs=1e-18)
 
 
 def test_start_phase_places_the_first_edge():
     edges, _ = run(make_plant(start_phase=0.25), 8, preset=True, cycles=5)
     expected = 0.75 * N / CENTRES[8]
     print(f"first divided edge {edges[0] * 1e12:.2f} ps, expected {expected * 1e12:.2f} ps")
-    assert edges[0] == pytest.approx(expected, rel=1e-9)
+    assert edges[0] == pytest.approx(expected, rel=1e-9, abs=1e-18)
 
 
 def test_shared_curve_is_scaled_to_each_band():
@@ -148,7 +148,7 @@ def test_case_ladder_reads_with_its_gain():
     print(f"case ladder: Kvco {kvco / 1e6:.1f} MHz/V at the preset vtune, window {window * 1e9:.2f} ns")
     assert kvco == pytest.approx(170e6, rel=0.03)
     assert pump.current(2) == pytest.approx(450e-6, rel=1e-9)
-    assert params.c1 == pytest.approx(56e-12) and params.n == 32
+    assert params.c1 == pytest.approx(56e-12, abs=1e-18) and params.n == 32
     assert all(b > a for a, b in zip(ladder.centres, ladder.centres[1:]))
 
 
@@ -202,7 +202,7 @@ def test_preset_needs_no_curve_but_the_closed_loop_does(tmp_path):
     ladder, params, pump, _ = plant.read_plant(path)
     model = plant.Plant(ladder, params, pump)
     edges, _ = run(model, 11, preset=True, cycles=20)
-    assert float(np.mean(np.diff(edges))) == pytest.approx(N / CENTRES[11], rel=1e-9)
+    assert float(np.mean(np.diff(edges))) == pytest.approx(N / CENTRES[11], rel=1e-9, abs=1e-18)
     with pytest.raises(plant.MissingCurve):
         run(model, 11, preset=False, cycles=2)
 

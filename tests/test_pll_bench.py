@@ -117,16 +117,16 @@ def test_filter_fit_recovers_values():
     fitted = pll.fit_filter(*ac_data(values))
     for name, value in values.items():
         print(f"{name} {fitted[name]:.4g} against {value:.4g}")
-        assert fitted[name] == pytest.approx(value, rel=1e-3)
+        assert fitted[name] / value == pytest.approx(1, abs=1e-3)
 
 
 def test_filter_fit_names_the_larger_branch_r1():
     values = {"r1": 180e3, "c1": 2.2e-12, "c2": 1.4e-12, "r3": 1.2e3, "c3": 0.25e-12, "rs": 7.1e3, "cs": 50e-12}
     fitted = pll.fit_filter(*ac_data(values))
-    assert fitted["r1"] == pytest.approx(7.1e3, rel=1e-3)
-    assert fitted["c1"] == pytest.approx(50e-12, rel=1e-3)
-    assert fitted["rs"] == pytest.approx(180e3, rel=1e-3)
-    assert fitted["cs"] == pytest.approx(2.2e-12, rel=1e-3)
+    assert fitted["r1"] / 7.1e3 == pytest.approx(1, abs=1e-3)
+    assert fitted["c1"] / 50e-12 == pytest.approx(1, abs=1e-3)
+    assert fitted["rs"] / 180e3 == pytest.approx(1, abs=1e-3)
+    assert fitted["cs"] / 2.2e-12 == pytest.approx(1, abs=1e-3)
 
 
 def test_filter_fit_rejects_bad_data():

@@ -80,14 +80,14 @@ def test_small_step_settles():
 def test_lagging_divider_speeds_up_oscillator():
     run = timestep.simulate(PLAN, VTUNE, 0.5e-9, duration=0.2e-6)
     print(f"vtune {run.vtune[:3]}, error {run.errors[:3] * 1e12} ps")
-    assert run.errors[0] == pytest.approx(0.5e-9, rel=1e-3)
+    assert run.errors[0] == pytest.approx(0.5e-9, rel=1e-3, abs=1e-15)
     assert run.vtune[1] > VTUNE
     assert run.errors[1] < run.errors[0]
 
 
 def test_leading_divider_slows_oscillator():
     run = timestep.simulate(PLAN, VTUNE, -0.5e-9, duration=0.2e-6)
-    assert run.errors[0] == pytest.approx(-0.5e-9, rel=1e-3)
+    assert run.errors[0] == pytest.approx(-0.5e-9, rel=1e-3, abs=1e-15)
     assert run.vtune[1] < VTUNE
     assert run.errors[1] > run.errors[0]
 
@@ -129,7 +129,7 @@ def test_pump_mismatch_leaves_static_error():
                             reset_width=reset)
     expected = -reset * (up - down) / down
     print(f"static error {run.errors[-1] * 1e12:.3f} ps against {expected * 1e12:.3f}")
-    assert run.errors[-1] == pytest.approx(expected, rel=1e-3)
+    assert run.errors[-1] == pytest.approx(expected, rel=1e-3, abs=1e-17)
 
 
 def test_watchdog_holds_vtune_through_dropout():
