@@ -1,10 +1,13 @@
 # Bench code behind the binding rows
 
+import re
+
 import numpy as np
 import pytest
 
-from benches import divider, pump
-from model import measure
+from benches import divider, loop as loop_bench, osc, pump
+from benches.report import BenchError
+from model import loop as linear, measure, timestep
 
 INPUT = 4e9
 VDD = 1.8
@@ -128,3 +131,225 @@ def test_icp_at_rejects_points_outside_the_measurement():
         pump.icp_at(8, 1.4, pump_results())
     with pytest.raises(ValueError):
         pump.icp_at(16, 0.85, pump_results())
+
+
+# divider power from a synthetic run
+def powered_divider_waves():
+    """Divider run drawing 5 mA with 2 mA of ripple at fin, and 20 mA while held in reset."""
+    waves = divider_waves()
+    time = waves["time"]
+    drawn = 5e-3 + 2e-3 * np.sin(2 * np.pi * INPUT * time)
+    waves["supply"] = -np.where(time < divider.RESET_RELEASE, 20e-3, drawn)
+    return waves
+
+
+def test_divider_power_of_a_known_current(monkeypatch):
+    waves = powered_divider_waves()
+    monkeypatch.setattr(divider, "simulate", lambda header, netlist, folder, frequency: waves)
+    power = divider.divider_power_mw("header", "netlist", "folder", INPUT / 1e9)
+    print(f"divider power {power:.4f} mW, expected 9 mW")
+    assert power == pytest.approx(5e-3 * VDD * 1e3, abs=0.01)
+
+
+def test_divider_power_fails_on_a_reversed_current_or_a_wrong_ratio(monkeypatch):
+    waves = powered_divider_waves()
+    waves["supply"] = -waves["supply"]
+    monkeypatch.setattr(divider, "simulate", lambda header, netlist, folder, frequency: waves)
+    with pytest.raises(ValueError):
+        divider.divider_power_mw("header", "netlist", "folder", INPUT / 1e9)
+    monkeypatch.setattr(divider, "simulate", lambda header, netlist, folder, frequency: divider_waves(2, 16))
+    with pytest.raises(divider.BenchError):
+        divider.divider_power_mw("header", "netlist", "folder", INPUT / 1e9)
+
+
+# oscillator power from a synthetic static run
+OSC_STOP = osc.SWITCH_STOP
+
+
+def oscillator_currents():
+    """Core current rising from 2 to 6 mA after the start, sampled densely early on, and 20 mA before it."""
+    start = osc.REST_START
+    time = np.concatenate([np.linspace(0.0, start - 10e-12, 50), np.linspace(start, start + 1e-9, 401),
+                           np.linspace(start + 1.5e-9, OSC_STOP, 12)])
+    core = np.where(time < start, 20e-3, 2e-3 + 4e-3 * (time - start) / (OSC_STOP - start))
+    return {"time": time, "i_osc": -core, "i_vdd_tapa": np.full(time.size, -1e-3),
+            "i_vdd_tapb": np.full(time.size, -1.5e-3)}
+
+
+class PowerSetup:
+    folder = "folder"
+    pairs = ()
+    taps = ["vdd_tapa", "vdd_tapb"]
+
+    def __init__(self, data):
+        self.data = data
+
+    def deck(self, title, band, vtune_source, stop, **options):
+        return f"* {title}\n.end\n"
+
+    def wave(self, place, extra=()):
+        return self.data
+
+
+def test_oscillator_static_run_power(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(osc, "run", lambda folder, name, text: "place")
+    monkeypatch.setattr(osc, "settled", lambda t, data, mode, start: {})
+    monkeypatch.setattr(osc, "read_stress", lambda place, pairs: {})
+    monkeypatch.setattr(osc, "stress_peak", lambda values: (1.2, "a_p-a_n"))
+    power = osc.static_run(PowerSetup(oscillator_currents()), 8, 0.85)["power_w"]
+    print("static run power " + ", ".join(f"{name} {value * 1e3:.4f} mW" for name, value in power.items()))
+    assert power["osc"] * 1e3 == pytest.approx(4e-3 * VDD * 1e3, abs=1e-3)
+    assert power["vdd_tapa"] * 1e3 == pytest.approx(1e-3 * VDD * 1e3, abs=1e-3)
+    assert power["vdd_tapb"] * 1e3 == pytest.approx(1.5e-3 * VDD * 1e3, abs=1e-3)
+
+
+# loop figures from a synthetic loop run
+LOOP_FREF = 100e6
+LOOP_PERIOD = 1 / LOOP_FREF
+LOOP_VTUNE = 0.85
+LOOP_START = 100e-9
+LOOP_CYCLES = 80
+LOOP_ROW = {"fref": LOOP_FREF, "params": {"icp": 600e-6, "kvco": 150e6, "r1": 6.2e3, "c1": 56e-12, "c2": 1.0e-12,
+                                          "r3": 1e3, "c3": 0.2e-12, "cvt": 0.3e-12, "rs": 200e3, "cs": 2e-12,
+                                          "n": 32, "fref": LOOP_FREF}}
+LOOP_CURVE = timestep.oscillator_curve(np.linspace(0.4, 1.3, 10),
+                                       32 * LOOP_FREF + 150e6 * (np.linspace(0.4, 1.3, 10) - LOOP_VTUNE))
+SUPPLY_A, SUPPLY_D = 6e-3, 2.5e-3
+CLOCK_PERIOD = 1 / 3.2e9
+CLOCK_DUTY = 0.45
+EDGE = 50e-12
+
+
+def pulses(rises, falls, high, edge=EDGE):
+    """Breakpoints of a signal that ramps up about each rise and down about each fall."""
+    points = [(0.0, 0.0)]
+    for rise, fall in zip(rises, falls):
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, high), (fall - edge / 2, high), (fall + edge / 2, 0.0)]
+    return np.array(points)
+
+
+def model_errors(start):
+    """Phase errors of the model loop started at rest from the error start, one a reference cycle."""
+    params = linear.LoopParameters(**LOOP_ROW["params"])
+    run = timestep.simulate(params, LOOP_VTUNE, start, duration=LOOP_CYCLES * LOOP_PERIOD, curve=LOOP_CURVE,
+                            nodes=[LOOP_VTUNE] * 4)
+    return np.asarray(run.errors)[:LOOP_CYCLES]
+
+
+def write_loop_run(folder, errors, cycles=LOOP_CYCLES):
+    """A loop.txt as the loop run writes it, with the divided edges at errors from the reference edges."""
+    held = 4
+    references = LOOP_START + LOOP_PERIOD * np.arange(-held, cycles)
+    divided = references + np.concatenate([np.full(held, errors[0]), errors[:cycles]])
+    stop = references[-1] + 0.6 * LOOP_PERIOD
+    clocks = np.arange(stop - 60e-9, stop - CLOCK_PERIOD, CLOCK_PERIOD)
+    shapes = {"ref": pulses(references, references + LOOP_PERIOD / 2, 1.8),
+              "div": pulses(divided, divided + LOOP_PERIOD / 4, 1.8),
+              "clk_p": pulses(clocks, clocks + CLOCK_DUTY * CLOCK_PERIOD, 1.8, edge=20e-12)}
+    time = np.unique(np.concatenate([[0.0, stop]] + [shape[:, 0] for shape in shapes.values()]))
+    waves = {name: np.interp(time, shape[:, 0], shape[:, 1]) for name, shape in shapes.items()}
+    waves["clk_n"] = 1.8 - waves["clk_p"]
+    waves.update(vtune=np.full(time.size, LOOP_VTUNE), ia=np.full(time.size, SUPPLY_A),
+                 id=np.full(time.size, SUPPLY_D), pump=np.full(time.size, LOOP_VTUNE),
+                 zero=np.full(time.size, LOOP_VTUNE), sense=np.full(time.size, LOOP_VTUNE))
+    columns = []
+    for name in loop_bench.LOOP_VECTORS:
+        columns += [time, waves[name]]
+    np.savetxt(folder / "loop.txt", np.column_stack(columns), fmt="%.15e")
+
+
+def printed_figures(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
+
+
+def test_loop_figures_of_a_known_run(tmp_path, capsys):
+    # step away from the model by 12 ps at cycle 3, and dip by 7 ps within the last 20 cycles
+    errors = model_errors(loop_bench.PHASE_STEP)
+    errors[3] += 12e-12
+    errors[-5] -= 7e-12
+    write_loop_run(tmp_path, errors)
+
+    # The model's first error falls short of its start by the UP current before the divided edge,
+    # so the comparison's own model run, started from the first measured error, is taken here too.
+    reference = model_errors(errors[0])
+    step = 100 * np.max(np.abs(errors - reference)) / loop_bench.PHASE_STEP
+    lock = np.max(np.abs(errors[-loop_bench.SETTLED_CYCLES:]))
+    print(f"expected lock error {lock * 1e12:.3f} ps, step error {step:.3f}%")
+    assert lock > 6e-12
+    assert step == pytest.approx(4.0, abs=0.1)
+
+    # read the figures from the printed lines
+    loop_bench.analyse_loop(tmp_path, 1.8, LOOP_ROW, LOOP_START, 12.5, LOOP_CURVE)
+    output = capsys.readouterr().out
+    figures = printed_figures(output)
+    with capsys.disabled():
+        print(output)
+    assert figures["lock_error_ps"] == pytest.approx(lock * 1e12, abs=0.01)
+    assert figures["step_error_pct"] == pytest.approx(step, abs=0.01)
+    assert figures["gain_ratio"] == pytest.approx(1.0, abs=0.05)
+    assert figures["power_mw"] == pytest.approx((SUPPLY_A + SUPPLY_D) * 1.8e3, abs=1e-3)
+    assert figures["duty_pct"] == pytest.approx(100 * CLOCK_DUTY, abs=0.05)
+    assert figures["cpu_s"] == pytest.approx(12.5)
+    assert (tmp_path / "trajectory.txt").is_file()
+
+
+def test_loop_figures_fail_on_a_short_missing_or_garbled_run(tmp_path):
+    errors = model_errors(loop_bench.PHASE_STEP)
+    with pytest.raises(ValueError):
+        loop_bench.analyse_loop(tmp_path, 1.8, LOOP_ROW, LOOP_START, 1.0, LOOP_CURVE)
+    write_loop_run(tmp_path, errors, cycles=loop_bench.SETTLED_CYCLES + 5)
+    with pytest.raises(BenchError):
+        loop_bench.analyse_loop(tmp_path, 1.8, LOOP_ROW, LOOP_START, 1.0, LOOP_CURVE)
+    write_loop_run(tmp_path, errors)
+    lines = (tmp_path / "loop.txt").read_text().splitlines()
+    lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
+    (tmp_path / "loop.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        loop_bench.analyse_loop(tmp_path, 1.8, LOOP_ROW, LOOP_START, 1.0, LOOP_CURVE)
+
+
+# oscillator power figures from the bench's own lines
+def fake_ramp(setup, band):
+    """Ramp of a band 100 MHz above the one below it, 150 MHz/V about 0.85 V."""
+    volts = np.array(osc.CURVE_POINTS)
+    freqs = 3.2e9 + 100e6 * (band - 8) + 150e6 * (volts - 0.85)
+    whole = {"triode_share": 0.3, "triode_device": "a", "tap_low_v": 0.4, "vct_v": 0.9, "tap_ratio": 0.6,
+             "phase_deg": 0.5, "vpeak_v": 1.2, "vpeak_pair": "a_p-a_n"}
+    return {"vtune_v": volts.tolist(), "f_hz": freqs.tolist(), "kvco_hz_v": [150e6] * volts.size,
+            "lag_hz": [0.0] * volts.size, "whole": whole}
+
+
+def test_oscillator_bench_prints_the_static_run_power(tmp_path, monkeypatch, capsys):
+    for name in ("header", "netlist"):
+        (tmp_path / name).write_text("* stand-in\n")
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / name))
+    (tmp_path / "run").mkdir()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("FOGEL_JOBS", "1")
+    monkeypatch.setattr("sys.argv", ["osc.py"])
+
+    # stand in for every run, keeping the static runs' power arithmetic
+    data = oscillator_currents()
+    monkeypatch.setattr(osc, "Setup", lambda header, netlist, folder: PowerSetup(data))
+    monkeypatch.setattr(osc, "run", lambda folder, name, text: "place")
+    monkeypatch.setattr(osc, "settled", lambda t, data, mode, start: {
+        "f_hz": 3.2e9, "phase_deg": 0.5, "triode_share": 0.3, "triode_device": "a", "tap_low_v": 0.4,
+        "vct_v": 0.9, "tap_ratio": 0.6})
+    monkeypatch.setattr(osc, "read_stress", lambda place, pairs: {})
+    monkeypatch.setattr(osc, "stress_peak", lambda values: (1.2, "a_p-a_n"))
+    monkeypatch.setattr(osc, "ramp_run", fake_ramp)
+    monkeypatch.setattr(osc, "ramp_frequency", lambda ramp, volts: float(np.interp(volts, ramp["vtune_v"],
+                                                                                    ramp["f_hz"])))
+    monkeypatch.setattr(osc, "supply_spur", lambda setup, band, vtune: (-60.0, None))
+    monkeypatch.setattr(osc, "vtune_load", lambda header, netlist, folder, band, vtune: 300e-15)
+    monkeypatch.setattr(osc, "switch_resistance", lambda header, netlist, folder, common_v: (20.0, 25.0))
+
+    assert osc.main() == 0
+    figures = printed_figures(capsys.readouterr().out)
+    print(", ".join(f"{name} {figures[name]:.4f} mW" for name in ("core_power_mw", "tapa_power_mw", "tapb_power_mw")))
+    assert figures["kvco_band"] == 8
+    assert figures["core_power_mw"] == pytest.approx(4e-3 * VDD * 1e3, abs=1e-3)
+    assert figures["tapa_power_mw"] == pytest.approx(1e-3 * VDD * 1e3, abs=1e-3)
+    assert figures["tapb_power_mw"] == pytest.approx(1.5e-3 * VDD * 1e3, abs=1e-3)
