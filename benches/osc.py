@@ -339,8 +339,12 @@ def _supply(name, node, ripple):
 
 
 def deck(header, netlist, level, taps, title, band, vtune_source, stop, pairs=(), start_mode=None, ripple=False,
-         extra_vectors=()):
-    """One oscillator run, fed by the bias block and loaded by the divider and output buffer."""
+         extra_vectors=(), through_filter=False):
+    """One oscillator run, fed by the bias block and loaded by the divider and output buffer.
+
+    With through_filter the source drives the loop filter's input (node vtune_in) and the
+    oscillator sees the filter's output, with the wire of the PLL level, as in the loop.
+    """
     mode, bank = band >> 3, band & 7
     start_band = band if start_mode is None else (start_mode << 3) | bank
     if start_mode is None or start_mode == mode:
@@ -368,9 +372,16 @@ def deck(header, netlist, level, taps, title, band, vtune_source, stop, pairs=()
         "* controls",
         "ven en 0 {vdd}",
         "vrst rst 0 {vdd}",
-        f"vt vtune 0 {vtune_source}",
         mode_source,
     ]
+    if through_filter:
+        lines += [
+            f"vt vtune_in 0 {vtune_source}",
+            "xfilter vtune_in vtune 0 lpf",
+            "cwire_vtune vtune 0 15f $ 150 um, filter to varactors",
+        ]
+    else:
+        lines.append(f"vt vtune 0 {vtune_source}")
     lines += [f"vb{k} bank{k} 0 {_level((bank >> k) & 1)}" for k in range(3)]
     lines += [
         "",
@@ -400,6 +411,8 @@ def deck(header, netlist, level, taps, title, band, vtune_source, stop, pairs=()
             lines.append(f"let stress{index} = vecmax(abs({_node(a)} - {_node(b)}))")
         lines.append("print " + " ".join(f"stress{index}" for index in range(len(pairs))) + " > stress.txt")
     vectors = [f"v({node})" for node in WAVE_NODES] + [f"i(v{name})" for name in ["osc"] + taps] + list(extra_vectors)
+    if through_filter:
+        vectors.append("v(vtune_in)")
     lines += [
         "wrdata wave.txt " + " ".join(vectors),
         ".endc",
@@ -421,8 +434,9 @@ def _node(name):
     return "0" if name == "0" else f"v({name})"
 
 
-def wave_names(taps, extra=()):
-    return list(WAVE_NODES) + [f"i_{name}" for name in ["osc"] + taps] + list(extra)
+def wave_names(taps, extra=(), through_filter=False):
+    names = list(WAVE_NODES) + [f"i_{name}" for name in ["osc"] + taps] + list(extra)
+    return names + ["vtune_in"] if through_filter else names
 
 
 def run(folder, name, text):
@@ -480,8 +494,8 @@ class Setup:
     def deck(self, title, band, vtune_source, stop, **options):
         return deck(self.header, self.netlist, self.level, self.taps, title, band, vtune_source, stop, **options)
 
-    def wave(self, place, extra=()):
-        return read_wrdata(Path(place) / "wave.txt", wave_names(self.taps, extra))
+    def wave(self, place, extra=(), through_filter=False):
+        return read_wrdata(Path(place) / "wave.txt", wave_names(self.taps, extra, through_filter))
 
 
 def _core_signals(data, mode):
@@ -546,9 +560,9 @@ def static_run(setup, band, vtune, start_mode=None):
     else:
         name, stop, start = f"band{band:02d}_switched", SWITCH_STOP, SWITCH_START
     text = setup.deck(f"oscillator band {band} {name}", band, f"{vtune:.4f}", stop, pairs=setup.pairs,
-                      start_mode=start_mode)
+                      start_mode=start_mode, through_filter=True)
     place = run(setup.folder, name, text)
-    data = setup.wave(place)
+    data = setup.wave(place, through_filter=True)
     try:
         result = settled(data["time"], data, band >> 3, start)
     except (BenchError, ValueError) as error:
@@ -593,14 +607,16 @@ def ramp_run(setup, band):
     source = (f"pwl(0 {RAMP_LOW} {RAMP_SETTLE:.4e} {RAMP_LOW} {turn:.4e} {RAMP_HIGH} {stop:.4e} {RAMP_LOW})")
     name = f"band{band:02d}_ramp"
     place = run(setup.folder, name, setup.deck(f"oscillator band {band} vtune ramp", band, source, stop,
-                                               pairs=setup.pairs))
-    data = setup.wave(place)
+                                               pairs=setup.pairs, through_filter=True))
+    data = setup.wave(place, through_filter=True)
     t = data["time"]
     try:
         rest = settled(t, data, band >> 3, REST_START, RAMP_SETTLE)
         whole = settled(t, data, band >> 3, REST_START)
         core_a, _ = _core_signals(data, band >> 3)
-        middle, freqs, volts = cycle_frequency(t, core_a, data["vtune"], RAMP_SETTLE)
+        # Read vtune at the filter's input, because vtune itself carries the varactors' ripple at
+        # 2 f0, and a sample taken at the same phase every cycle is biased by it.
+        middle, freqs, volts = cycle_frequency(t, core_a, data["vtune_in"], RAMP_SETTLE)
         inside = middle <= stop
         values, slopes, lag = ramp_curve(volts[inside], freqs[inside], middle[inside] < turn, CURVE_POINTS)
     except (BenchError, ValueError) as error:
@@ -641,6 +657,8 @@ def vtune_load(header, netlist, folder, band, vtune):
     setup = Setup(header, netlist, folder)
     stop = LOAD_SETTLE + 1 / LOAD_HZ
     source = f"sin({vtune:.4f} {LOAD_VPK:g} {LOAD_HZ:g} {LOAD_SETTLE:g})"
+
+    # drive vtune directly, because the model adds this load to the filter it fits on its own
     name = f"load_band{band:02d}_v{vtune:.3f}"
     place = run(setup.folder, name, setup.deck(f"vtune load band {band}", band, source, stop,
                                                extra_vectors=["i(vt)"]))

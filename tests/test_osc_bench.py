@@ -245,6 +245,46 @@ def test_band_summary(sign):
     assert summary["kvco_hz_v"] == pytest.approx(sign * 240e6, rel=0.05)
 
 
+# vtune through the loop filter
+
+def deck_lines(**options):
+    text = osc.deck("header.spice", "cells.spice", "level.sp", ["vdd_xtapa", "vdd_xtapb"], "title", 9, "0.7000",
+                    1e-9, **options)
+    return text.splitlines()
+
+
+def test_deck_drives_the_filter_input():
+    lines = deck_lines(through_filter=True)
+    print("\n".join(line for line in lines if "vtune" in line))
+    assert "vt vtune_in 0 0.7000" in lines
+    assert "xfilter vtune_in vtune 0 lpf" in lines
+    assert not any(line.startswith("vt vtune 0") for line in lines)
+    wrdata = next(line for line in lines if line.startswith("wrdata"))
+    assert wrdata.split()[-1] == "v(vtune_in)"
+    assert osc.wave_names(["a"], through_filter=True)[-1] == "vtune_in"
+
+
+def test_deck_holds_vtune_directly_by_default():
+    lines = deck_lines()
+    assert "vt vtune 0 0.7000" in lines
+    assert not any("lpf" in line or "vtune_in" in line for line in lines)
+    assert "vtune_in" not in osc.wave_names(["a"])
+
+
+def test_rippled_vtune_biases_the_cycle_sample():
+    frequency = 3.2e9
+    t = np.linspace(0, 40 / frequency, 40 * 200 + 1)
+    core = np.sin(2 * np.pi * frequency * t)
+    ripple = 0.7 + 0.05 * np.cos(2 * np.pi * 2 * frequency * t)
+    source = np.full_like(t, 0.7)
+    _, freqs, rippled = osc.cycle_frequency(t, core, ripple, 0.0)
+    _, _, clean = osc.cycle_frequency(t, core, source, 0.0)
+    print(f"rippled sample {rippled.mean():.4f} V, filter input {clean.mean():.4f} V")
+    assert np.mean(freqs) == pytest.approx(frequency, rel=1e-4)
+    assert rippled.mean() == pytest.approx(0.75, abs=1e-3)
+    assert clean.mean() == pytest.approx(0.70, abs=1e-9)
+
+
 # missing input
 
 def test_bench_fails_without_environment(monkeypatch):

@@ -113,7 +113,15 @@ def ac_data(values, frequency=np.logspace(5, 9, 81)):
 
 
 def test_filter_fit_recovers_values():
-    values = {"r1": 7.1e3, "c1": 50e-12, "c2": 1.4e-12, "r3": 1.2e3, "c3": 0.25e-12, "rs": 180e3, "cs": 2.2e-12}
+    values = {"r1": 7.1e3, "c1": 50e-12, "c2": 0.8e-12, "r3": 170.0, "c3": 1.15e-12, "rs": 180e3, "cs": 2.2e-12}
+    fitted = pll.fit_filter(*ac_data(values))
+    for name, value in values.items():
+        print(f"{name} {fitted[name]:.4g} against {value:.4g}")
+        assert fitted[name] == pytest.approx(value, rel=1e-3)
+
+
+def test_filter_fit_recovers_the_shunt_at_vtune():
+    values = {"r1": 6.5e3, "c1": 53e-12, "c2": 0.6e-12, "r3": 230.0, "c3": 1.4e-12, "rs": 190e3, "cs": 2.1e-12}
     fitted = pll.fit_filter(*ac_data(values))
     for name, value in values.items():
         print(f"{name} {fitted[name]:.4g} against {value:.4g}")
@@ -121,7 +129,7 @@ def test_filter_fit_recovers_values():
 
 
 def test_filter_fit_names_the_larger_branch_r1():
-    values = {"r1": 180e3, "c1": 2.2e-12, "c2": 1.4e-12, "r3": 1.2e3, "c3": 0.25e-12, "rs": 7.1e3, "cs": 50e-12}
+    values = {"r1": 180e3, "c1": 2.2e-12, "c2": 0.8e-12, "r3": 170.0, "c3": 1.15e-12, "rs": 7.1e3, "cs": 50e-12}
     fitted = pll.fit_filter(*ac_data(values))
     assert fitted["r1"] == pytest.approx(7.1e3, rel=1e-3)
     assert fitted["c1"] == pytest.approx(50e-12, rel=1e-3)
@@ -130,7 +138,7 @@ def test_filter_fit_names_the_larger_branch_r1():
 
 
 def test_filter_fit_rejects_bad_data():
-    values = {"r1": 6.2e3, "c1": 56e-12, "c2": 1.0e-12, "r3": 1e3, "c3": 0.2e-12, "rs": 200e3, "cs": 2e-12}
+    values = {"r1": 6.2e3, "c1": 56e-12, "c2": 0.67e-12, "r3": 200.0, "c3": 1.3e-12, "rs": 200e3, "cs": 2e-12}
     data_in, data_out = ac_data(values)
     with pytest.raises(pll.BenchError):
         pll.fit_filter(data_in[:5], data_out[:5])

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from benches import osc  # noqa: E402
 
 CELLS = ("coil_a", "coil_b", "osc_core", "osc_reg", "osc_bank", "osc_tap", "bias", "div_cml", "cml2cmos", "div_tspc",
-         "serializer_load")
+         "serializer_load", "lpf")
 VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 TAPS = ("x1.ta_p", "x1.ta_n", "x1.tb_p", "x1.tb_n")
 KICK = "ikick 0 x1.a_p pwl(0 0 0.2n 0 0.25n 5m 0.3n 0)"
@@ -83,6 +83,7 @@ def main():
     parser.add_argument("--accept-stepping", action="store_true",
                         help="read a run whose operating point needed gmin or source stepping, with a warning")
     parser.add_argument("--ac", action="store_true", help="common-mode impedance of core A's taps instead")
+    parser.add_argument("--ideal", action="store_true", help="hold vtune with the source instead of the loop filter")
     args = parser.parse_args()
 
     # deck from the bench's own builder
@@ -108,7 +109,8 @@ def main():
         return 0
 
     # transient from rest, figures over the last 4 ns
-    text = setup.deck(f"variant {args.name}", args.band, f"{args.vtune:.4f}", args.stop)
+    through = not args.ideal
+    text = setup.deck(f"variant {args.name}", args.band, f"{args.vtune:.4f}", args.stop, through_filter=through)
     text = edit(text, KICK, KICK.replace("5m", f"{args.kick:g}"))
     try:
         place = osc.run(folder, "run", text)
@@ -117,14 +119,20 @@ def main():
             raise
         print(f"warning: {error}", flush=True)
         place = folder / "run"
-    data = setup.wave(place)
+    data = setup.wave(place, through_filter=through)
     t = data["time"]
     start = args.stop - 4e-9
     result = osc.settled(t, data, args.band >> 3, start)
     window = t >= start
     for node in TAPS + ("x1.ct_a", "x1.xcore.sa"):
         print(f"{node} = {data[node][window].min():.3f} to {data[node][window].max():.3f} V")
-    print(f"f = {result['f_hz'] / 1e9:.3f} GHz")
+    print(f"f = {result['f_hz'] / 1e9:.4f} GHz")
+
+    # show the ripple on vtune with its slow trend taken out
+    vtune = data["vtune"][window]
+    trend = np.polynomial.polynomial.polyval(t[window], np.polynomial.polynomial.polyfit(t[window], vtune, 1))
+    print(f"vtune_mean_v = {np.trapezoid(vtune, t[window]) / (t[window][-1] - t[window][0]):.4f}")
+    print(f"vtune_ripple_mvpp = {1e3 * np.ptp(vtune - trend):.1f}")
     print(f"triode_share = {result['triode_share']:.3f} ({result['triode_device']})")
     print(f"tap_low_v = {result['tap_low_v']:.3f}")
     print(f"tap_common_mode_ptp_v = {common_mode_ptp(t, data['x1.ta_p'], data['x1.ta_n'], start):.3f}")
