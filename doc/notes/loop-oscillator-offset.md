@@ -55,4 +55,11 @@ The deck with the filter's R3 and C3 reproduces the loop's frequency within 0.02
 curve is not the one the loop sees, and the model bench's lock vtune and Kvco are read on the wrong curve. The
 oscillator bench must drive vtune through the filter's own output, and the vtune node needs a look as a design
 question, because a ripple of that size at twice the carrier also bears on the oscillator's noise and on how the
-tuning curve moves with the filter. Neither has been done yet.
+tuning curve moves with the filter.
+
+Both have now been done in part. The filter holds vtune with C3 at 1.3 pF behind R3 at 200 ohm, and C2 is
+0.1 pF, which keeps the model's margin within 0.4 degrees and halves the ripple (44 mVpp, +0.34% against the
+ideal source at tt, against 85 mVpp and +0.64% with the old filter). The oscillator bench's rest and ramp runs
+drive vtune through the filter, so its curve carries the same shift as the loop. The design note on the shunt
+capacitance at vtune gives the runs. The loop bench has not been run with these changes, so
+`loop.probe_offset_pct` is not measured yet.
