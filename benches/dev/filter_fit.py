@@ -16,8 +16,8 @@ CELLS = ("cp", "lpf", "bias")
 NAMES = {"r1": ("R1", 1e3, "kohm"), "c1": ("C1", 1e-12, "pF"), "c2": ("C2", 1e-12, "pF"), "r3": ("R3", 1.0, "ohm"),
          "c3": ("C3", 1e-12, "pF"), "rs": ("Rs", 1e3, "kohm"), "cs": ("Cs", 1e-12, "pF")}
 
-# res and cap factors of the corners, and the oscillator's load at vtune there
-PASSIVES = {"tt": (1.0, 1.0, 0.92e-12), "ss": (1.10, 1.115, 0.83e-12), "ff": (0.91, 0.889, 1.02e-12)}
+# res and cap factors of the corners, from R1 and C1 of this fit at ss and ff, and the oscillator's load at vtune
+PASSIVES = {"tt": (1.0, 1.0, 0.92e-12), "ss": (1.20, 1.124, 0.83e-12), "ff": (0.838, 0.884, 1.02e-12)}
 CROSSOVERS = (2.10e6, 3.06e6)
 ICP = 850e-6
 
