@@ -18,23 +18,25 @@ varactors' 0.8 to 1 pF), so C3 can grow only by what C2 and R3 give up. A C3 of 
 
 ## Margin and crossover
 
-`build/venv/bin/python benches/dev/filter_fit.py --old build/dev/filter/lpf_old.sp` (commit a4d2805, with the old
+`build/venv/bin/python benches/dev/filter_fit.py --old build/dev/filter/lpf_old.sp` (commit 278631e, with the old
 file from `git show 30d5377:circuits/lpf.sp` and the headers from `benches/dev/headers.py`) fits the model bench's
 AC run of the pump into each filter at tt (vtune 0.69 V, trim 4). It then sets the loop gain that puts the old
 filter on 2.10 and 3.06 MHz, the least and greatest crossover of the model rows in the last sign-off run, and
 moves R and C together to their high and low corners with the varactor load of each corner (0.92, 0.83 and
-1.02 pF). The pump's current follows 1/R.
+1.02 pF). The pump's current follows 1/R. The corner factors (R 1.20 and C 1.124 at ss, R 0.838 and C 0.884 at
+ff) are R1 and C1 of the same fit run with `--corner ss` and `--corner ff`.
 
 | Passives, load | Old crossover (MHz) | Old margin (deg) | New crossover (MHz) | New margin (deg) | New peaking (dB) |
 |---|---|---|---|---|---|
 | typical, 0.92 pF | 2.100 | 58.92 | 2.089 | 58.70 | 1.59 |
 | typical, 0.92 pF | 3.060 | 56.51 | 3.038 | 56.30 | 1.36 |
-| high, 0.83 pF | 2.100 | 59.77 | 2.087 | 59.41 | 1.38 |
-| high, 0.83 pF | 3.060 | 56.28 | 3.032 | 55.92 | 1.24 |
-| low, 1.02 pF | 2.100 | 57.43 | 2.091 | 57.33 | 1.86 |
-| low, 1.02 pF | 3.060 | 56.09 | 3.042 | 56.03 | 1.55 |
+| high, 0.83 pF | 2.100 | 59.60 | 2.085 | 59.23 | 1.30 |
+| high, 0.83 pF | 3.060 | 55.45 | 3.030 | 55.09 | 1.23 |
+| low, 1.02 pF | 2.100 | 56.96 | 2.091 | 56.86 | 1.98 |
+| low, 1.02 pF | 3.060 | 56.19 | 3.044 | 56.13 | 1.62 |
 
-The margin falls by at most 0.36 degrees and the crossover by at most 0.9%. The fit of the new filter gave
+The margin falls by at most 0.37 degrees and the crossover by at most 1.0%. The high corner at 3.06 MHz is
+a bound only, because the greatest crossover at ss was 2.53 MHz. The fit of the new filter gave
 R1 6.232 kohm, C1 55.98 pF, C2 0.701 pF, R3 198.6 ohm and C3 1.324 pF (with 15 fF of wire), within its 2% and
 with R1 on the larger branch. Note that the fit can land on wrong values inside 2% when it starts far from
 the filter it sees. With the new starting values, data of the old filter's size in the unit test gave R1
