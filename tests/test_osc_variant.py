@@ -84,3 +84,33 @@ def test_edit_replaces_one_line_and_fails_without_it():
         osc_variant.edit(edited, osc_variant.KICK, "x")
     with pytest.raises(SystemExit):
         osc_variant.edit(deck + deck, osc_variant.KICK, "x")
+
+
+# ripple on vtune
+
+def test_vtune_ripple_of_second_harmonic_on_a_drift():
+    t = np.linspace(0.0, 8 / F0, 4001)
+    vtune = 0.69 + 2e6 * t + 0.02 * np.cos(2 * np.pi * 2 * F0 * t)
+    mean, ripple = osc_variant.vtune_ripple(t, vtune, 0.0)
+    print(f"mean {mean:.5f} V, ripple {ripple * 1e3:.2f} mVpp")
+    assert ripple == pytest.approx(0.04, rel=0.01)
+    assert mean == pytest.approx(0.69 + 2e6 * 4 / F0, abs=1e-5)
+
+
+def test_vtune_ripple_starts_at_start():
+    t = np.linspace(0.0, 8 / F0, 4001)
+    vtune = 0.69 + 0.01 * np.sin(2 * np.pi * 2 * F0 * t)
+    vtune[t < 2 / F0] += 0.5
+
+    # allow 10%, because a linear fit over 11 cycles of a sine takes up some of it as slope
+    assert osc_variant.vtune_ripple(t, vtune, 2.5 / F0)[1] == pytest.approx(0.02, rel=0.1)
+
+
+def test_vtune_ripple_rejects_bad_input():
+    t = np.linspace(0.0, 8 / F0, 100)
+    with pytest.raises(ValueError):
+        osc_variant.vtune_ripple(t, np.full(99, 0.7), 0.0)
+    with pytest.raises(ValueError):
+        osc_variant.vtune_ripple(t, np.full(100, np.nan), 0.0)
+    with pytest.raises(ValueError):
+        osc_variant.vtune_ripple(t, np.full(100, 0.7), 1.0)

@@ -34,6 +34,20 @@ def common_mode_ptp(t, positive, negative, start):
     return float(np.ptp(0.5 * (positive[window] + negative[window])))
 
 
+def vtune_ripple(t, vtune, start):
+    """Time-weighted mean and peak-to-peak ripple of vtune from start, with its linear trend taken out."""
+    t = osc._finite(t, "t")
+    vtune = osc._finite(vtune, "vtune")
+    if t.size != vtune.size:
+        raise ValueError("t and vtune must have equal lengths")
+    window = t >= start
+    if np.count_nonzero(window) < 3:
+        raise ValueError("fewer than three points after start")
+    t, vtune = t[window], vtune[window]
+    trend = np.polynomial.polynomial.polyval(t, np.polynomial.polynomial.polyfit(t, vtune, 1))
+    return float(np.trapezoid(vtune, t) / (t[-1] - t[0])), float(np.ptp(vtune - trend))
+
+
 def read_impedance(log, count):
     """Rows of (frequency, tap impedance, centre tap impedance) from an ngspice print of an AC run."""
     rows = []
@@ -128,11 +142,9 @@ def main():
         print(f"{node} = {data[node][window].min():.3f} to {data[node][window].max():.3f} V")
     print(f"f = {result['f_hz'] / 1e9:.4f} GHz")
 
-    # show the ripple on vtune with its slow trend taken out
-    vtune = data["vtune"][window]
-    trend = np.polynomial.polynomial.polyval(t[window], np.polynomial.polynomial.polyfit(t[window], vtune, 1))
-    print(f"vtune_mean_v = {np.trapezoid(vtune, t[window]) / (t[window][-1] - t[window][0]):.4f}")
-    print(f"vtune_ripple_mvpp = {1e3 * np.ptp(vtune - trend):.1f}")
+    mean, ripple = vtune_ripple(t, data["vtune"], start)
+    print(f"vtune_mean_v = {mean:.4f}")
+    print(f"vtune_ripple_mvpp = {1e3 * ripple:.1f}")
     print(f"triode_share = {result['triode_share']:.3f} ({result['triode_device']})")
     print(f"tap_low_v = {result['tap_low_v']:.3f}")
     print(f"tap_common_mode_ptp_v = {common_mode_ptp(t, data['x1.ta_p'], data['x1.ta_n'], start):.3f}")
