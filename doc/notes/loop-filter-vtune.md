@@ -71,6 +71,16 @@ x axis is read at the filter's input, because a sample of vtune at the same phas
 same point of the ripple. The load run (vtune_load) still drives vtune directly, because the model adds the
 varactors' load to the filter that it fits alone.
 
-These decks started from the committed start state without gmin or source stepping in band 0 at 0.4 V and in
-band 15 at 1.3 V at tt, ss and ff (`osc_variant.py` with `--stop 12e-9`), and in the band 9 runs above. A ramp
-of band 9 at tt through the filter gave 3.1892 GHz at 0.7 V.
+These decks converged from the committed start state without gmin or source stepping in every run made, so
+the start state needs no new write. The runs were the band 9 runs above, the band ends below
+(`osc_variant.py CORNER NAME --band B --vtune V --stop 12e-9`, commit a4d2805), and a ramp of band 9 at each
+corner (`build/venv/bin/python benches/dev/osc_ramp.py CORNER`, commit 73d7984).
+
+| Corner | Band 0 at 0.4 V | Band 15 at 1.3 V | Band 9 ramp at 0.7 V |
+|---|---|---|---|
+| tt | 2.9174 GHz | 3.4760 GHz | 3.1892 GHz |
+| ss | 2.8048 GHz | 3.3539 GHz | 3.0728 GHz |
+| ff | 3.0286 GHz | 3.6094 GHz | 3.3187 GHz |
+
+The band ends still meet the range rows. The supply spur run and the noise bench's impulse sensitivity run
+still hold vtune with the ideal source.
