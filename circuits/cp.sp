@@ -200,9 +200,19 @@ xrpb5 vc vf vss sky130_fd_pr__res_high_po w=0.35 l=19.6  $ same unit
 xrpb6 vc vf vss sky130_fd_pr__res_high_po w=0.35 l=19.6  $ same unit
 xrpb7 vc vf vss sky130_fd_pr__res_high_po w=0.35 l=19.6  $ same unit
 xmpf vf preset vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ foot, so the divider draws current only in preset
-xmprn out preset vc vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 200 ohm, small next to R1
-xmprp out presetb vc vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ about 200 ohm, small next to R1
 cw_vc vc vss 3f  $ wire 30 um across the resistor bank
+
+* pass the level through a T-switch
+* Outside preset vc floats to vdda, so the divider-side gate sits at Vgs = 0 with about 0.9 V across
+* it. The midpoint is parked on dump, which follows out, so that this leakage goes into dump and
+* the out-side gate holds at most about 30 mV (ff, 125 C).
+xmprn2 mid preset vc vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ twice the old single gate, so the pair keeps the preset's settling time
+xmprp2 mid presetb vc vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ twice the old single gate, lvt for the 0.86 to 0.95 V level
+xmprn1 out preset mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ matches mprn2
+xmprp1 out presetb mid vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ matches mprp2
+xmpkn mid presetb dump vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ carries only mprp2's leakage, 6 uA at ff and 125 C
+xmpkp mid preset dump vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ keeps the park on above vtune 1 V, where mpkn fades
+cw_mid mid vss 2f  $ wire 20 um between the two gates
 
 * add wire loads
 cw_out out vss 10f  $ wire 100 um
