@@ -93,10 +93,35 @@ def _run(folder, name, text):
     text = log.read_text(errors="replace")
     if proc.returncode != 0:
         raise RuntimeError(f"ngspice failed on {deck} (exit {proc.returncode})")
-    rows = [line.split() for line in text.splitlines() if line.startswith("result ")]
-    if len(rows) == 0:
-        raise RuntimeError(f"no results in {log}")
-    return rows
+    return text
+
+
+def read_results(text, volts):
+    """Output and supply currents of every state and vtune from the 'result' lines of a log.
+
+    Both are as ngspice gives them, each source's own current, so a positive output current
+    flows from the pump into out.
+    """
+    output = {state: {} for state in STATES}
+    supply = {state: {} for state in STATES}
+    for line in text.splitlines():
+        if not line.startswith("result "):
+            continue
+        words = line.split()
+        try:
+            state, volt, current, drawn = words[1], float(words[2]), float(words[3]), float(words[4])
+        except (IndexError, ValueError):
+            raise RuntimeError(f"garbled result line: {line!r}") from None
+        if len(words) != 5 or state not in STATES or not (math.isfinite(current) and math.isfinite(drawn)):
+            raise RuntimeError(f"garbled result line: {line!r}")
+        if volt in output[state]:
+            raise RuntimeError(f"{state} at {volt} V printed twice")
+        output[state][volt] = current
+        supply[state][volt] = drawn
+    missing = [f"{state} at {volt} V" for state in STATES for volt in volts if volt not in output[state]]
+    if missing:
+        raise RuntimeError("results missing from the log: " + ", ".join(missing))
+    return output, supply
 
 
 def measure_pump(header, netlist, folder, jobs=2, codes=CODES, volts=VOLTS):
@@ -117,15 +142,12 @@ def measure_pump(header, netlist, folder, jobs=2, codes=CODES, volts=VOLTS):
 
     def one(code):
         print(f"pump: code {code} running", flush=True)
-        rows = _run(folder, f"pump_code{code}", _deck(header, netlist, code, volts))
-        expected = len(STATES) * len(volts)
-        if len(rows) != expected:
-            raise RuntimeError(f"code {code}: {len(rows)} results, {expected} expected")
-        table = {state: {} for state in STATES}
-        supply = {state: {} for state in STATES}
-        for _, state, volt, i_out, i_sup in rows:
-            table[state][float(volt)] = float(i_out)
-            supply[state][float(volt)] = -float(i_sup)
+        text = _run(folder, f"pump_code{code}", _deck(header, netlist, code, volts))
+        try:
+            table, drawn = read_results(text, volts)
+        except RuntimeError as problem:
+            raise RuntimeError(f"code {code}: {problem}") from None
+        supply = {state: {v: -current for v, current in drawn[state].items()} for state in STATES}
         # flip the sign of dn, because ngspice gives each source's own current
         result = {
             "up": {v: table["up"][v] for v in table["up"]},
@@ -177,6 +199,22 @@ def icp_at(code, vtune, results=None):
     high = min(c for c in codes if c > code)
     frac = (code - low) / (high - low)
     return at_code(results[low]) + frac * (at_code(results[high]) - at_code(results[low]))
+
+
+def idle_current(results, volts=0.85):
+    """Current in amperes from the idle pump into out at one vtune, signed, of the code where it is largest.
+
+    Positive current flows into vtune. A code without an idle figure at that vtune fails.
+    """
+    if not results:
+        raise ValueError("no pump measurement to read")
+    currents = []
+    for code in sorted(results):
+        value = results[code].get("idle", {}).get(volts)
+        if value is None or not math.isfinite(value):
+            raise ValueError(f"code {code} has no idle current at {volts} V")
+        currents.append(value)
+    return max(currents, key=abs)
 
 
 def mismatch_pct(entry):
@@ -606,6 +644,7 @@ def lock_point(frequency_at, target, start_v, start_f, window=VTUNE_WINDOW, span
 N = 32
 FREF = 100e6
 MISMATCH_VOLTS = (0.4, 0.625, 0.85, 1.075, 1.3)
+IDLE_VOLTS = 0.85
 OFFSET_VOLTS = (0.4, 0.85, 1.3)
 SWEEP_PS = (-25.0, 0.0, 25.0)
 SWEEP_SETTLE = 3
@@ -659,8 +698,11 @@ def pump_bench():
         for volts in MISMATCH_VOLTS:
             say(f"code {code:2d} vtune {volts:.3f} V  up {table[code]['up'][volts] * 1e6:7.2f} uA"
                 f"  dn {table[code]['dn'][volts] * 1e6:7.2f} uA")
+    for code in sorted(table):
+        say(f"code {code:2d} idle current into vtune at {IDLE_VOLTS:.2f} V: {table[code]['idle'][IDLE_VOLTS] * 1e9:+.4f} nA")
+    idle = idle_current(table, IDLE_VOLTS)
     preset = preset_vtune(header, netlist, folder)
-    say(f"preset vtune {preset:.3f} V")
+    say(f"preset vtune {preset:.4f} V")
 
     # search the band as the hardware does
     target = N * FREF
@@ -732,6 +774,9 @@ def pump_bench():
     figure("icp_ua", icp * 1e6)
     figure("icp_ua_code8", icp_at(8, 0.85, table) * 1e6)
     figure("mismatch_pct", max(mismatch_pct(table[c]) for c in table))
+    figure("idle_current_na", idle * 1e9)
+    figure("idle_current_na_magnitude", abs(idle) * 1e9)
+    figure("preset_v", preset)
     figure("cp_power_mw", table[8]["supply"] * vdd * 1e3)
     figure("cpu_s", cpu_seconds())
 

@@ -209,6 +209,60 @@ def test_mismatch_picks_the_worst_in_both_orders():
     assert pump.mismatch_pct(entry) == pytest.approx(100 * 10 / 495)
 
 
+
+# check the idle current into vtune
+def result_log(idle_out):
+    lines = []
+    for state, current in (("up", 4.6e-4), ("dn", -4.5e-4), ("idle", idle_out), ("both", 1e-6)):
+        for volt in (0.4, 0.85):
+            lines.append(f"result {state} {volt} {current} -1.1e-3")
+    return "Note: op\n" + "\n".join(lines) + "\n"
+
+
+def test_results_read_with_their_signs():
+    output, supply = pump.read_results(result_log(-2.33e-9), (0.4, 0.85))
+    assert output["idle"][0.85] == pytest.approx(-2.33e-9, abs=1e-13)
+    assert output["dn"][0.4] == pytest.approx(-4.5e-4)
+    assert supply["idle"][0.85] == pytest.approx(-1.1e-3)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    result_log(1e-9).replace("result idle 0.85 1e-09 -1.1e-3\n", ""),
+    result_log(1e-9).replace("1e-09", "nan"),
+    result_log(1e-9).replace("result idle 0.85 1e-09", "result idle 0.85 oops"),
+    result_log(1e-9).replace("result idle 0.85 1e-09 -1.1e-3", "result idle 0.85 1e-09"),
+    result_log(1e-9) + "result idle 0.85 2e-9 -1.1e-3\n",
+])
+def test_results_refuse_missing_garbled_or_repeated_lines(text):
+    with pytest.raises(RuntimeError):
+        pump.read_results(text, (0.4, 0.85))
+
+
+def test_idle_current_from_a_log_keeps_its_sign():
+    output, _ = pump.read_results(result_log(-2.33e-9), (0.4, 0.85))
+    assert pump.idle_current({8: {"idle": output["idle"]}}) == pytest.approx(-2.33e-9, abs=1e-13)
+    output, _ = pump.read_results(result_log(11.7e-9), (0.4, 0.85))
+    assert pump.idle_current({8: {"idle": output["idle"]}}) == pytest.approx(11.7e-9, abs=1e-13)
+
+
+def test_idle_current_picks_the_largest_in_both_orders():
+    results = {0: {"idle": {0.85: 4e-9}}, 8: {"idle": {0.85: -9e-9}}, 15: {"idle": {0.85: 1e-12}}}
+    assert pump.idle_current(results) == pytest.approx(-9e-9, abs=1e-13)
+    results = {0: {"idle": {0.85: -4e-9}}, 8: {"idle": {0.85: 9e-9}}, 15: {"idle": {0.85: 1e-12}}}
+    assert pump.idle_current(results) == pytest.approx(9e-9, abs=1e-13)
+
+
+def test_idle_current_is_read_at_its_own_vtune():
+    results = {8: {"idle": {0.4: 50e-9, 0.85: 3e-9, 1.3: -70e-9}}}
+    assert pump.idle_current(results, 0.85) == pytest.approx(3e-9, abs=1e-13)
+
+
+@pytest.mark.parametrize("results", [{}, {8: {"idle": {0.4: 1e-9}}}, {8: {"idle": {0.85: math.nan}}}, {8: {}}])
+def test_idle_current_refuses_a_missing_figure(results):
+    with pytest.raises(ValueError):
+        pump.idle_current(results)
+
 # check the cycle plan of the charge decks
 def test_cycle_plan_settles_before_each_measured_cycle():
     plan, measured = pump.cycle_plan([-25.0, 0.0, 25.0], settle=3, lead=20)
