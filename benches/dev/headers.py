@@ -12,6 +12,8 @@ CORNERS = {
     "ff": ("ff", "low", "low", "low", "low", 1.89, -40),
     "ss_cold": ("ss", "high", "high", "high", "high", 1.71, -40),
     "ff_hot": ("ff", "low", "low", "low", "low", 1.71, 125),
+    "tt_rc_high": ("tt", "high", "high", "high", "high", 1.8, 27),
+    "tt_rc_low": ("tt", "low", "low", "low", "low", 1.8, 27),
 }
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
