@@ -161,7 +161,7 @@ def fit_filter(data_in, data_out):
     frequency = data_in[:, 0]
     impedance = data_in[:, 1] + 1j * data_in[:, 2]
     transfer = (data_out[:, 1] + 1j * data_out[:, 2]) / impedance
-    nominal = np.array([6.2e3, 56e-12, 0.67e-12, 200.0, 1.3e-12, 200e3, 2e-12])
+    nominal = np.array([6.2e3, 56e-12, 0.67e-12, 200.0, 1.1e-12, 200e3, 2e-12])
 
     def residual(logs):
         values = nominal * np.exp(logs)

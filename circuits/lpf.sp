@@ -44,5 +44,5 @@ xc2 in vss sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93  $ C2 0.10 pF, a defined flo
 * The varactors draw a current at twice the carrier, and the ripple it leaves on vtune raises the
 * frequency, so the shunt capacitance sits at vtune. R3 is small, so C3 acts with C2 in the loop.
 xr3 in vtune vss sky130_fd_pr__res_high_po w=5.73 l=2.25  $ R3 200 ohm, pole near 360 MHz with C3 and the varactors
-xc3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35  $ C3 1.30 pF, halves the ripple, margin within 0.4 deg of the old filter
+xc3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3  $ C3 1.10 pF, with the varactors' wells (0.2 pF) as much shunt capacitance as 1.3 pF alone
 .ends lpf

@@ -121,6 +121,11 @@ xmsap vba early ga_p vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 xmsan vba early ga_n vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xmsap
 xvap ga_p vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=104 $ 320 fF maximum, L 0.25 for Q 8 to 20
 xvan ga_n vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=104
+* The kit's varactor has no n-well junction, so each group's well is added on vtune. The sign-off
+* library has no substrate to n-well diode, and its substrate to deep n-well junction stands in, with
+* about 1.3 times the n-well's capacitance and more leakage. Well sizes from the layout rules.
+xdwap vss vtune sky130_fd_pr__model__parasitic__diode_ps2dn area=186.1 perim=54.6 $ 8 rows of 13 fingers, 12.99 by 14.33 um
+xdwan vss vtune sky130_fd_pr__model__parasitic__diode_ps2dn area=186.1 perim=54.6 $ same as xdwap
 
 * varactors on core B
 xcbp b_p gb_p sky130_fd_pr__cap_mim_m3_1 w=56 l=56 $ 6.3 pF, 1.16x core A
@@ -131,4 +136,6 @@ xmsbp vbb early gb_p vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 xmsbn vbb early gb_n vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xmsap
 xvbp gb_p vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=121 $ 1.16x core A
 xvbn gb_n vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=121
+xdwbp vss vtune sky130_fd_pr__model__parasitic__diode_ps2dn area=219.3 perim=61.6 $ 11 rows of 11 fingers, 11.15 by 19.67 um
+xdwbn vss vtune sky130_fd_pr__model__parasitic__diode_ps2dn area=219.3 perim=61.6 $ same as xdwbp
 .ends osc_core

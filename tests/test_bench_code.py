@@ -187,7 +187,7 @@ class PowerSetup:
     def deck(self, title, band, vtune_source, stop, **options):
         return f"* {title}\n.end\n"
 
-    def wave(self, place, extra=()):
+    def wave(self, place, extra=(), through_filter=False):
         return self.data
 
 
