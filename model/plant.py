@@ -256,6 +256,14 @@ class Plant:
         self._move(current, step)
         return self._divided_edge()
 
+    def edge_within(self, span):
+        """True when a divided edge comes within span from now, without moving the plant."""
+        if not self.running or span < 0:
+            return False
+        if self._preset() or self.open_frequency is not None:
+            return self.left <= self.frequency() * span
+        return self._oscillator().phase_advance(self.state, self._current(), span) >= self.left
+
     def _move(self, current, span):
         if span > 0:
             if self._preset():

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module fogel_logic_tb (
-  input  logic        ref_strobe,
+  input  logic        ref_in,
   input  logic        div_strobe,
   input  logic        rst_n,
   input  logic        early,
@@ -14,7 +14,7 @@ module fogel_logic_tb (
   output logic [44:0] counts
 );
 
-  logic ref_clk = 1'b0;
+  logic ref_clk;
   logic div_clk = 1'b0;
   logic early_q = 1'b0;
   logic bias_en;
@@ -26,12 +26,10 @@ module fogel_logic_tb (
   logic hold;
   logic lock;
 
-  // Each change of a strobe is one rising edge. The harness paces only the rising edges,
-  // and each clock falls by itself 4 ns later, less than half the shortest period.
-  always @(ref_strobe) begin
-    ref_clk = 1'b1;
-    #4 ref_clk = 1'b0;
-  end
+  // The harness drives both reference edges, so a case sets the duty. Each change of the
+  // divided strobe is one rising edge, and the divided clock falls by itself 4 ns later,
+  // less than half its shortest period.
+  assign ref_clk = ref_in;
 
   always @(div_strobe) begin
     div_clk = 1'b1;

@@ -3,21 +3,39 @@
 import math
 from collections import deque
 
-from cocotb.triggers import ReadOnly, Timer
+from cocotb.triggers import ReadOnly, ReadWrite, Timer
 from cocotb.utils import get_sim_time
 
 from model.plant import Controls
 
 PORT_DELAY = 2e-9
+ORDERS = ("apart", "together", "reference_first", "divided_first")
+
+
+def check_duty(duty):
+    """The reference's high time as a fraction of its period, strictly between 0 and 1."""
+    if isinstance(duty, bool) or not isinstance(duty, (int, float)):
+        raise ValueError(f"the reference duty must be a number, got {duty!r}")
+    if not 0 < duty < 1:
+        raise ValueError(f"the reference duty must lie between 0 and 1, got {duty!r}")
+    return float(duty)
+
+
+def check_order(order):
+    """How the harness delivers a divided edge that falls on the same picosecond as a reference edge."""
+    if order not in ORDERS:
+        raise ValueError(f"unknown order of coincident edges {order!r}, expected one of {', '.join(ORDERS)}")
+    return order
 
 
 class Reference:
-    """Rising reference edges: a frequency, steps of it, and dropouts that resume at a phase."""
+    """Reference edges: a frequency and duty, steps of the frequency, and dropouts that resume at a phase."""
 
-    def __init__(self, frequency, steps=(), dropouts=()):
+    def __init__(self, frequency, duty, steps=(), dropouts=()):
         if not frequency > 0:
             raise ValueError("the reference frequency must be positive")
         self.frequency = float(frequency)
+        self.duty = check_duty(duty)
         self.steps = sorted((float(time), float(value)) for time, value in steps)
         self.dropouts = sorted((float(start), float(length), float(phase)) for start, length, phase in dropouts)
         self.last = None
@@ -29,8 +47,12 @@ class Reference:
                 value = step
         return value
 
+    def high_time(self, edge):
+        """High time of the pulse that rises at edge."""
+        return self.duty / self.frequency_at(edge)
+
     def next_edge(self):
-        """Time of the edge after the last one returned, the first at 0."""
+        """Time of the rising edge after the last one returned, the first at 0."""
         if self.last is None:
             self.last = 0.0
             return 0.0
@@ -52,27 +74,44 @@ def unpack(word):
     }
 
 
+def picoseconds(time):
+    return round(time * 1e12)
+
+
+def check_pulse(rise, fall, next_rise):
+    """Refuse a reference pulse that is not high and then low for at least a picosecond each."""
+    if not picoseconds(rise) < picoseconds(fall) < picoseconds(next_rise):
+        raise ValueError(f"a reference pulse high {(fall - rise) * 1e12:.2f} ps of {(next_rise - rise) * 1e12:.2f} ps "
+                         "is not high and low for a whole picosecond each")
+
+
 class Harness:
     """Drives the logic's clocks from the plant and the reference, and feeds its outputs back.
 
-    The event loop runs in time order: a divided edge from the plant, a reference edge, or a
-    register port event 2 ns after a reference edge. After each clock edge the logic's outputs
-    are read and applied to the plant from that instant.
+    The event loop runs in time order: a divided edge from the plant, a rising or falling
+    reference edge, or a register port event 2 ns after a rising reference edge. After each
+    rising edge the logic's outputs are read and applied to the plant from that instant.
+
+    Edges on the same picosecond are coincident. With order "apart" the later one is moved
+    1 ps on. Otherwise both are delivered in that time step: "together" in one delta cycle,
+    "reference_first" or "divided_first" with the first edge's flip-flops settled before the
+    second edge arrives.
     """
 
-    def __init__(self, dut, plant, reference, log=print):
+    def __init__(self, dut, plant, reference, log=print, order="apart"):
         self.dut = dut
         self.plant = plant
         self.reference = reference
         self.log = log
+        self.order = check_order(order)
         self.origin = get_sim_time(unit="ps")
         self.now = self.origin
         self.next_reference = reference.next_edge()
+        self.next_fall = None
         self.port_time = None
         self.port_queue = deque()
         self.pending_read = False
         self.reads = []
-        self.ref_strobe = int(dut.ref_strobe.value)
         self.div_strobe = int(dut.div_strobe.value)
         self.early = False
         self.state = unpack(0)
@@ -83,8 +122,12 @@ class Harness:
         self.lock_times = []
         self.unlock_times = []
         self.hold_times = []
+        self.hold_releases = []
         self.windows = []
         self.last_reference = 0.0
+        self.deliveries = []
+        self.coincidences = {"rising": 0, "falling": 0}
+        self.samples = {"before": 0, "after": 0, "neither": 0}
 
     @property
     def time(self):
@@ -92,45 +135,114 @@ class Harness:
         return self.plant.time
 
     async def _at(self, time):
-        target = self.origin + round(time * 1e12)
+        target = self.origin + picoseconds(time)
         delay = max(target - self.now, 1)
         await Timer(delay, unit="ps")
         self.now += delay
 
     async def step(self):
-        limit = self.next_reference
-        if self.port_time is not None:
-            limit = min(limit, self.port_time)
+        limit = min(time for time in (self.next_reference, self.next_fall, self.port_time) if time is not None)
         edge = self.plant.advance(limit)
 
-        if edge is not None:
-            await self._at(edge)
-            self.div_strobe ^= 1
-            self.dut.div_strobe.value = self.div_strobe
-            kind = "divided"
-        elif limit == self.next_reference:
-            await self._at(limit)
-            self.ref_strobe ^= 1
-            self.dut.ref_strobe.value = self.ref_strobe
-            self.plant.reference_edge()
-            self.next_reference = self.reference.next_edge()
-            self.cycles += 1
-            self.last_reference = self.time
-            if self.port_queue or self.pending_read:
-                self.port_time = self.time + PORT_DELAY
-            kind = "reference"
-        else:
+        if edge is None and limit not in (self.next_reference, self.next_fall):
             await self._at(limit)
             self._port()
             self.port_time = None
-            kind = "port"
+            self._early()
+            return
 
+        # take the first edge, then the other clock's edge on the same picosecond
+        time = self.time
+        if edge is not None:
+            kinds = ["divided"]
+        else:
+            kinds = ["rising" if limit == self.next_reference else "falling"]
+            self._reference_edge(kinds[0])
+        if self.order != "apart":
+            kinds = self._coincident(kinds, time)
+
+        await self._at(time)
+        sampled = len(kinds) > 1 and "rising" in kinds
+        if sampled:
+            before = int(self.dut.dut.counter.gray.value)
+        delivered = await self._deliver(kinds)
+        self.deliveries.append((time, delivered, self.order == "together"))
+        self._early()
+        if delivered != ("falling",):
+            await ReadOnly()
+            self._follow(int(self.dut.controls.value))
+
+        # note whether the reference domain took the Gray count from before or after the coincident edge
+        if sampled:
+            gray = int(self.dut.dut.counter.gray.value)
+            stage = int(self.dut.dut.sampler.sync.stage.value)
+            if gray != before:
+                self.samples["after" if stage == gray else "before" if stage == before else "neither"] += 1
+
+    def _reference_edge(self, kind):
+        if kind == "falling":
+            self.next_fall = None
+            return
+        self.plant.reference_edge()
+        self.next_fall = self.time + self.reference.high_time(self.time)
+        self.next_reference = self.reference.next_edge()
+        check_pulse(self.time, self.next_fall, self.next_reference)
+        self.cycles += 1
+        self.last_reference = self.time
+        if self.port_queue or self.pending_read:
+            self.port_time = self.time + PORT_DELAY
+
+    def _coincident(self, kinds, time):
+        instant = picoseconds(time)
+        if kinds == ["divided"]:
+            for kind, when in (("rising", self.next_reference), ("falling", self.next_fall)):
+                if when is None or picoseconds(when) != instant:
+                    continue
+                if self.port_time is not None and self.port_time < when:
+                    return kinds
+                if self.plant.advance(when) is not None:
+                    raise RuntimeError("two divided edges inside one picosecond")
+                self._reference_edge(kind)
+                return [kind, "divided"]
+            return kinds
+
+        # look for a divided edge later in the same picosecond
+        limit = (instant + 0.499) * 1e-12
+        for when in (self.port_time, self.next_fall, self.next_reference):
+            if when is not None:
+                limit = min(limit, when)
+        if not self.plant.edge_within(limit - self.time):
+            return kinds
+        edge = self.plant.advance(limit)
+        if edge is None or picoseconds(edge) != instant:
+            raise RuntimeError(f"the plant's divided edge near {instant} ps moved when it was taken")
+        return kinds + ["divided"]
+
+    async def _deliver(self, kinds):
+        """Drive the edges of one instant in the harness's order, and return that order."""
+        if self.order == "divided_first":
+            kinds = sorted(kinds, key=lambda kind: kind != "divided")
+        if len(kinds) > 1:
+            self.coincidences[kinds[0] if kinds[0] != "divided" else kinds[1]] += 1
+        for index, kind in enumerate(kinds):
+
+            # The first ReadWrite applies the queued write and the second comes once the first
+            # edge's flip-flops have updated, so the second edge sees their new values.
+            if index and self.order != "together":
+                await ReadWrite()
+                await ReadWrite()
+
+            if kind == "divided":
+                self.div_strobe ^= 1
+                self.dut.div_strobe.value = self.div_strobe
+            else:
+                self.dut.ref_in.value = int(kind == "rising")
+        return tuple(kinds)
+
+    def _early(self):
         if self.plant.early != self.early:
             self.early = self.plant.early
             self.dut.early.value = int(self.early)
-        if kind != "port":
-            await ReadOnly()
-            self._follow(int(self.dut.controls.value))
 
     def _follow(self, word):
         state = unpack(word)
@@ -143,6 +255,8 @@ class Harness:
             self.log(f"  lock {'declared' if state['lock'] else 'lost'} at {self.time * 1e6:.2f} us, band {state['band']}")
         if state["hold"] and not previous["hold"]:
             self.hold_times.append(self.time)
+        if previous["hold"] and not state["hold"]:
+            self.hold_releases.append(self.time)
         if previous["last"] and not state["last"]:
             self.windows.append((self.time, state["valid"], state["flag"], state["count"]))
         self.state = state

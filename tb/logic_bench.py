@@ -114,7 +114,8 @@ def main():
     for result in results:
         if result["failures"]:
             missed = [item["check"] for item in result["checks"] if not item["passed"]]
-            say(f"miss: {result['case']} at phase {result['phase']:g}: {', '.join(missed)}")
+            order = f", {result['order']}" if result.get("order", "apart") != "apart" else ""
+            say(f"miss: {result['case']} at phase {result['phase']:g}{order}: {', '.join(missed)}")
     try:
         values = figures(results)
     except (KeyError, TypeError, ValueError) as problem:

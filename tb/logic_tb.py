@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tb"))
 
-from harness import Harness, Reference, settle_time  # noqa: E402
+from harness import Harness, Reference, check_duty, check_order, settle_time  # noqa: E402
 from model import plant as plant_model, trim  # noqa: E402
 
 SEARCH_WINDOW = 256
@@ -83,6 +83,39 @@ def own_step(code):
     return 4
 
 
+def reference_of(case, **changes):
+    return Reference(case["reference_mhz"] * 1e6, case["reference_duty"], **changes)
+
+
+def counts_agree(count, expected, case, slack):
+    """A count against its expected value, exactly where the case asks for it."""
+    if case.get("exact_counts", False):
+        return count == expected
+    return abs(count - expected) <= slack
+
+
+def release_edge(deliveries, after):
+    """Time of the divided edge that should release hold after the references return at after.
+
+    The watchdog's synchronizer and its own register release hold on the third divided edge
+    that samples the first falling reference edge. A divided edge on the same instant samples
+    it only when delivered after it, in a later delta cycle.
+    """
+    seen = 0
+    falling = False
+    for time, kinds, together in deliveries:
+        if not falling:
+            if time < after or "falling" not in kinds:
+                continue
+            falling = True
+            seen += "divided" in kinds and not together and kinds.index("divided") > kinds.index("falling")
+        elif "divided" in kinds:
+            seen += 1
+        if seen == 3:
+            return time
+    return None
+
+
 async def start(dut, case, phase, reference=None):
     """Fresh plant and harness with the logic held in reset, then released."""
     ladder, params, pump, window = load_plant()
@@ -95,8 +128,8 @@ async def start(dut, case, phase, reference=None):
     dut.reg_wdata.value = 0
     await Timer(1, unit="ns")
     if reference is None:
-        reference = Reference(case["reference_mhz"] * 1e6)
-    harness = Harness(dut, plant, reference, log=say)
+        reference = reference_of(case)
+    harness = Harness(dut, plant, reference, log=say, order=case.get("order", "apart"))
     await harness.access([("read", 0)] * 2 + [("reset", 1)])
     return harness, ladder, params
 
@@ -111,19 +144,31 @@ def read_counts(dut):
 async def search_case(dut, case, phase, checks):
     reference = case["reference_mhz"] * 1e6
     harness, ladder, params = await start(dut, case, phase)
+    open_error = case.get("open_loop_error_percent")
+    if open_error is not None:
+        harness.plant.open_loop(open_error / 100, phase, reference)
     await harness.run_cycles(SEARCH_CYCLES + 20, until=lambda h: h.searches and not h.state["busy"])
     await harness.run_cycles(2)
     band = harness.state["band"]
     measured = read_counts(dut)
-    ideal = band_counts(ladder, params.n, reference)
+    if open_error is None:
+        ideal = band_counts(ladder, params.n, reference)
+    else:
+        ideal = [SEARCH_WINDOW * (1 + open_error / 100)] * 16
     trials, code = ideal_search(measured)
     say(f"  counts {measured[:len(trials)]} for trials {trials}, band {band}")
 
     # every count against its trial's ideal count
     for step, trial in enumerate(trials):
-        checks.check(f"count of trial {trial:04b}", abs(measured[step] - ideal[trial]) < 1.0,
+        if case.get("exact_counts", False):
+            agrees = measured[step] == ideal[trial]
+        else:
+            agrees = abs(measured[step] - ideal[trial]) < 1.0
+        checks.check(f"count of trial {trial:04b}", agrees,
                      f"{measured[step]} against {ideal[trial]:.2f}")
     checks.check("band follows the keep rule on the counts", band == code, f"band {band}, rule {code}")
+    if "expected_band" in case:
+        checks.check("band as expected", band == case["expected_band"], f"band {band}, expected {case['expected_band']}")
 
     # the chosen code's own count decides the calibration error
     own = measured[own_step(band)]
@@ -134,7 +179,7 @@ async def search_case(dut, case, phase, checks):
                  f"own count {own}, error {int(error)}")
     checks.check("calibration error as expected", error == case["calibration_error"],
                  f"expected {int(case['calibration_error'])}")
-    if not case["calibration_error"]:
+    if not case["calibration_error"] and open_error is None:
         step = ladder.centres[min(band + 1, 15)] / ladder.centres[min(band + 1, 15) - 1] - 1
         offset = ladder.centres[band] / (params.n * reference) - 1
         checks.check("chosen band within 0.8 of a step of the target", abs(offset) <= 0.8 * step,
@@ -164,7 +209,8 @@ async def monitor_case(dut, case, phase, checks):
     expected = MONITOR_WINDOW * (1 + error)
     checks.check(f"{windows} monitor windows", len(valid) >= windows, f"{len(valid)} seen")
     for time, _, flag, count in valid:
-        checks.check(f"count at {time * 1e6:.1f} us", abs(count - expected) <= 1.0, f"{count} against {expected:.2f}")
+        checks.check(f"count at {time * 1e6:.1f} us", counts_agree(count, expected, case, 1.0),
+                     f"{count} against {expected:.2f}")
         checks.check(f"flag at {time * 1e6:.1f} us", flag == case["flagged"], f"flag {int(flag)}")
     low, high = await harness.access([("read", 4), ("read", 5)])
     checks.check("MONITOR registers read the last count", valid and (high << 8 | low) == valid[-1][3],
@@ -182,7 +228,7 @@ async def lock_first(harness, checks):
 async def dropout_case(dut, case, phase, checks):
     start_time = case["at_us"] * 1e-6
     length = case["length_us"] * 1e-6
-    reference = Reference(case["reference_mhz"] * 1e6, dropouts=[(start_time, length, case["resume_phase"])])
+    reference = reference_of(case, dropouts=[(start_time, length, case["resume_phase"])])
     harness, _, _ = await start(dut, case, phase, reference)
     if not await lock_first(harness, checks):
         return harness
@@ -194,6 +240,7 @@ async def dropout_case(dut, case, phase, checks):
 
     raised = [time for time in harness.hold_times if start_time <= time <= back]
     checks.check("hold raised in the dropout", raised, f"at {raised[0] * 1e6:.2f} us" if raised else "")
+    check_release(harness, back, checks)
     relocked = [time for time in harness.lock_times if time > back]
     lost = [time for time in harness.unlock_times if time >= start_time]
     if case.get("loses_lock", True):
@@ -213,10 +260,45 @@ async def dropout_case(dut, case, phase, checks):
     return harness
 
 
+def check_release(harness, back, checks):
+    """Hold released on the third divided edge that sees the first falling reference edge."""
+    expected = release_edge(harness.deliveries, back)
+    released = [time for time in harness.hold_releases if time >= back]
+    passed = expected is not None and released and abs(released[0] - expected) < 1e-12
+    detail = (f"at {(released[0] - back) * 1e9:.3f} ns against {(expected - back) * 1e9:.3f} ns after the return"
+              if expected is not None and released else "no release" if expected is not None else "no edge")
+    return checks.check("hold released on the third divided edge after the falling reference edge", passed, detail)
+
+
+async def watchdog_case(dut, case, phase, checks):
+    start_time = case["at_us"] * 1e-6
+    length = case["length_us"] * 1e-6
+    reference = reference_of(case, dropouts=[(start_time, length, case["resume_phase"])])
+    harness, _, _ = await start(dut, case, phase, reference)
+    harness.plant.open_loop(case["error_percent"] / 100, phase, reference.frequency)
+    await harness.access([("write", 0, MANUAL), ("write", 2, case["band"])])
+    back = start_time + length + case["resume_phase"] / reference.frequency
+    await harness.run_until(back + 1e-6)
+    windows = len(harness.windows)
+    await harness.run_cycles(3 * MONITOR_WINDOW, until=lambda h: len(h.windows) >= windows + 2)
+
+    raised = [time for time in harness.hold_times if start_time <= time <= back]
+    checks.check("hold raised in the dropout", raised, f"at {raised[0] * 1e6:.2f} us" if raised else "")
+    check_release(harness, back, checks)
+    valid = [window for window in harness.windows if window[1]]
+    expected = MONITOR_WINDOW * (1 + case["error_percent"] / 100)
+    for time, _, flag, count in valid:
+        checks.check(f"count at {time * 1e6:.1f} us", counts_agree(count, expected, case, 1.0),
+                     f"{count} against {expected:.2f}")
+        checks.check(f"flag at {time * 1e6:.1f} us", not flag, f"flag {int(flag)}")
+    checks.check("windows after the dropout", any(window[0] > back for window in valid))
+    return harness
+
+
 async def step_case(dut, case, phase, checks):
     at = case["at_us"] * 1e-6
     frequency = case["reference_mhz"] * 1e6
-    reference = Reference(frequency, steps=[(at, frequency * (1 + case["step_percent"] / 100))])
+    reference = reference_of(case, steps=[(at, frequency * (1 + case["step_percent"] / 100))])
     harness, _, _ = await start(dut, case, phase, reference)
     if not await lock_first(harness, checks):
         return harness
@@ -338,6 +420,7 @@ async def torn_read_case(dut, case, phase, checks):
 SCENARIOS = {
     "search": search_case, "monitor": monitor_case, "dropout": dropout_case, "step": step_case,
     "slip": slip_case, "reset": reset_case, "registers": register_case, "torn_read": torn_read_case,
+    "watchdog": watchdog_case,
 }
 
 
@@ -354,9 +437,18 @@ def load_cases():
         case = tomllib.loads(path.read_text())
         if case.get("kind") not in SCENARIOS:
             raise ValueError(f"{path.name}: unknown kind {case.get('kind')!r}")
-        for key in ("reference_mhz", "start_phases"):
+        for key in ("reference_mhz", "reference_duty", "start_phases"):
             if key not in case:
                 raise ValueError(f"{path.name}: missing {key}")
+        try:
+            check_duty(case["reference_duty"])
+            orders = case.setdefault("coincident", ["apart"])
+            if not isinstance(orders, list) or not orders:
+                raise ValueError(f"coincident must be a list of orders, got {orders!r}")
+            for order in orders:
+                check_order(order)
+        except ValueError as problem:
+            raise ValueError(f"{path.name}: {problem}") from None
         case["name"] = path.stem
         cases.append(case)
     return cases
@@ -375,22 +467,45 @@ async def logic_bench(dut):
         await run_cases(dut)
 
 
+def check_coincidences(harness, case, order, checks):
+    """Coincident edges delivered as many as the case needs, and the Gray samples they gave."""
+    if order == "apart":
+        return
+    say(f"  coincident edges: {harness.coincidences['rising']} rising and {harness.coincidences['falling']} falling, "
+        f"Gray count sampled {harness.samples['before']} times before the divided edge and "
+        f"{harness.samples['after']} times after it")
+    for kind in ("rising", "falling"):
+        least = case.get(f"coincident_{kind}_min")
+        if least is not None:
+            checks.check(f"coincident {kind} reference edges delivered", harness.coincidences[kind] >= least,
+                         f"{harness.coincidences[kind]}, at least {least}")
+
+    # A divided edge delivered first is sampled at once, otherwise on the next reference edge.
+    if harness.coincidences["rising"]:
+        side = "after" if order == "divided_first" else "before"
+        total = sum(harness.samples.values())
+        checks.check(f"every coincident Gray sample taken {side} the divided edge",
+                     total and harness.samples[side] == total, str(harness.samples))
+
+
 async def run_cases(dut):
-    dut.ref_strobe.value = 0
+    dut.ref_in.value = 0
     dut.div_strobe.value = 0
     results = []
     for case in load_cases():
-        for phase in case["start_phases"]:
-            name = f"{case['name']} at phase {phase:g}"
-            say(f"case {name}: {case['kind']}, reference {case['reference_mhz']:g} MHz")
+        for phase, order in [(phase, order) for phase in case["start_phases"] for order in case["coincident"]]:
+            name = f"{case['name']} at phase {phase:g}" + (f", {order}" if order != "apart" else "")
+            say(f"case {name}: {case['kind']}, reference {case['reference_mhz']:g} MHz, "
+                f"duty {case['reference_duty']:g}")
             checks = Checks(name)
             harness = None
             try:
-                harness = await SCENARIOS[case["kind"]](dut, case, phase, checks)
+                harness = await SCENARIOS[case["kind"]](dut, {**case, "order": order}, phase, checks)
+                check_coincidences(harness, case, order, checks)
             except Exception as problem:  # a case that cannot run counts as a failure
                 checks.check("case ran to its end", False, f"{type(problem).__name__}: {problem}")
-            result = {"case": case["name"], "phase": phase, "kind": case["kind"], "failures": checks.failures,
-                      "checks": checks.items}
+            result = {"case": case["name"], "phase": phase, "order": order, "kind": case["kind"],
+                      "failures": checks.failures, "checks": checks.items}
             if case["kind"] == "monitor":
                 result["flagged_expected"] = case["flagged"]
                 result["monitor_ok"] = bool(harness is not None and getattr(harness, "monitor_result", False)
@@ -437,9 +552,11 @@ async def model_lock(dut):
     output = Path(os.environ["LOGIC_RESULTS"])
     frequency = float(os.environ.get("LOGIC_REFERENCE", "100e6"))
     threshold, quiet_span = 20e-12, 2e-6
-    dut.ref_strobe.value = 0
+    dut.ref_in.value = 0
     dut.div_strobe.value = 0
-    reference = Reference(frequency)
+
+    # 4 ns high at 100 MHz, as the bench's cases
+    reference = Reference(frequency, 0.4)
     result = {"reference_hz": frequency}
     try:
         harness, _, _ = await start(dut, {}, 0.5, reference)

@@ -22,25 +22,25 @@ def edges(reference, count):
 # reference source
 
 def test_reference_edges_follow_the_frequency():
-    times = edges(harness.Reference(100e6), 4)
+    times = edges(harness.Reference(100e6, 0.4), 4)
     print(f"edges {[round(t * 1e9, 3) for t in times]} ns")
     assert times == pytest.approx([0.0, 10e-9, 20e-9, 30e-9], abs=1e-18)
 
 
 def test_reference_step_changes_the_period():
-    times = edges(harness.Reference(100e6, steps=[(15e-9, 50e6)]), 5)
+    times = edges(harness.Reference(100e6, 0.4, steps=[(15e-9, 50e6)]), 5)
     assert times == pytest.approx([0.0, 10e-9, 20e-9, 40e-9, 60e-9], abs=1e-18)
 
 
 def test_dropout_resumes_at_its_phase():
-    times = edges(harness.Reference(100e6, dropouts=[(25e-9, 2e-6, 0.25)]), 5)
+    times = edges(harness.Reference(100e6, 0.4, dropouts=[(25e-9, 2e-6, 0.25)]), 5)
     print(f"edges {[round(t * 1e9, 3) for t in times]} ns")
     assert times == pytest.approx([0.0, 10e-9, 20e-9, 2025e-9 + 2.5e-9, 2035e-9 + 2.5e-9], abs=1e-15)
 
 
 def test_reference_refuses_no_frequency():
     with pytest.raises(ValueError):
-        harness.Reference(0.0)
+        harness.Reference(0.0, 0.4)
 
 
 # controls vector of the bench top
@@ -130,3 +130,118 @@ def test_reset_count_needs_exactly_one_line():
         logic_bench.reset_count("reset test: 3 samples\n")
     with pytest.raises(RuntimeError):
         logic_bench.reset_count("reset_unknowns = 0\nreset_unknowns = 2\n")
+
+
+# reference duty
+
+def test_high_time_follows_the_duty_and_the_frequency():
+    reference = harness.Reference(100e6, 0.3, steps=[(15e-9, 50e6)])
+    print(f"high {reference.high_time(0.0) * 1e9:.3f} ns, after the step {reference.high_time(20e-9) * 1e9:.3f} ns")
+    assert reference.high_time(0.0) == pytest.approx(3e-9, abs=1e-15)
+    assert reference.high_time(20e-9) == pytest.approx(6e-9, abs=1e-15)
+    assert harness.Reference(100e6, 0.7).high_time(0.0) == pytest.approx(7e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("duty", [0, 1, 0.0, 1.0, -0.3, 1.5, None, True, "0.5", float("nan")])
+def test_garbled_duty_is_refused(duty):
+    with pytest.raises(ValueError):
+        harness.check_duty(duty)
+    with pytest.raises(ValueError):
+        harness.Reference(100e6, duty)
+
+
+def test_reference_needs_a_duty():
+    with pytest.raises(TypeError):
+        harness.Reference(100e6)
+
+
+def test_pulse_needs_a_whole_picosecond_high_and_low():
+    harness.check_pulse(0.0, 3e-9, 10e-9)
+    with pytest.raises(ValueError):
+        harness.check_pulse(0.0, 0.3e-12, 10e-9)
+    with pytest.raises(ValueError):
+        harness.check_pulse(0.0, 10e-9 - 0.2e-12, 10e-9)
+
+
+# case files
+
+GOOD_CASE = 'kind = "registers"\nreference_mhz = 100.0\nreference_duty = 0.3\nstart_phases = [0.1]\n'
+
+
+def cases_from(tmp_path, monkeypatch, text):
+    (tmp_path / "case.toml").write_text(text)
+    monkeypatch.setenv("LOGIC_CASES", str(tmp_path))
+    monkeypatch.delenv("LOGIC_ONLY", raising=False)
+    return logic_tb.load_cases()
+
+
+def test_case_loads_with_its_duty_and_the_default_order(tmp_path, monkeypatch):
+    cases = cases_from(tmp_path, monkeypatch, GOOD_CASE)
+    assert len(cases) == 1 and cases[0]["reference_duty"] == 0.3 and cases[0]["coincident"] == ["apart"]
+    cases = cases_from(tmp_path, monkeypatch, GOOD_CASE + 'coincident = ["reference_first", "divided_first"]\n')
+    assert cases[0]["coincident"] == ["reference_first", "divided_first"]
+
+
+@pytest.mark.parametrize("line", ["reference_duty = 0", "reference_duty = 1", "reference_duty = -0.4",
+                                  'reference_duty = "half"', "reference_duty = true", ""])
+def test_case_with_a_garbled_or_missing_duty_is_refused(tmp_path, monkeypatch, line):
+    text = GOOD_CASE.replace("reference_duty = 0.3\n", line + "\n")
+    with pytest.raises(ValueError, match="reference_duty|duty"):
+        cases_from(tmp_path, monkeypatch, text)
+
+
+@pytest.mark.parametrize("line", ['coincident = ["sideways"]', 'coincident = "together"', "coincident = []"])
+def test_case_with_a_garbled_order_is_refused(tmp_path, monkeypatch, line):
+    with pytest.raises(ValueError, match="coincident|order"):
+        cases_from(tmp_path, monkeypatch, GOOD_CASE + line + "\n")
+
+
+def test_every_order_is_known():
+    for order in ("apart", "together", "reference_first", "divided_first"):
+        assert harness.check_order(order) == order
+    with pytest.raises(ValueError):
+        harness.check_order("Together")
+
+
+# coincident edges
+
+def test_release_edge_is_the_third_divided_edge_after_the_fall():
+    deliveries = [(0.0, ("divided",), False), (2e-9, ("rising",), False), (3e-9, ("divided",), False),
+                  (7e-9, ("falling",), False), (13e-9, ("divided",), False), (23e-9, ("divided",), False),
+                  (33e-9, ("divided",), False), (43e-9, ("divided",), False)]
+    assert logic_tb.release_edge(deliveries, 1e-9) == pytest.approx(33e-9, abs=1e-15)
+    assert logic_tb.release_edge(deliveries[:6], 1e-9) is None
+    assert logic_tb.release_edge(deliveries, 8e-9) is None
+
+
+@pytest.mark.parametrize("kinds, together, expected", [
+    (("falling", "divided"), False, 25e-9),
+    (("divided", "falling"), False, 35e-9),
+    (("falling", "divided"), True, 35e-9),
+])
+def test_coincident_divided_edge_samples_the_fall_only_after_it(kinds, together, expected):
+    deliveries = [(0.0, ("rising",), False), (5e-9, kinds, together)] + \
+        [(5e-9 + 10e-9 * k, ("divided",), False) for k in (1, 2, 3)]
+    release = logic_tb.release_edge(deliveries, 0.0)
+    print(f"{kinds}, together {together}: release at {release * 1e9:.1f} ns")
+    assert release == pytest.approx(expected, abs=1e-15)
+
+
+def test_counts_agree_exactly_only_where_the_case_asks():
+    assert logic_tb.counts_agree(1023, 1024.0, {}, 1.0)
+    assert not logic_tb.counts_agree(1022, 1024.0, {}, 1.0)
+    assert not logic_tb.counts_agree(1023, 1024.0, {"exact_counts": True}, 1.0)
+    assert not logic_tb.counts_agree(1025, 1024.0, {"exact_counts": True}, 1.0)
+    assert logic_tb.counts_agree(1024, 1024.0, {"exact_counts": True}, 1.0)
+
+
+def test_plant_finds_a_divided_edge_without_moving():
+    ladder, params, pump, window = plant.read_plant(ROOT / "tests" / "cases" / "logic_plant.toml")
+    model = plant.Plant(ladder, params, pump, window=window, start_phase=0.0)
+    assert not model.edge_within(1e-6)
+    model.open_loop(0.0, 0.0, 100e6)
+    model.set_controls(plant.Controls(bias_en=True, osc_en=True, band=8, trim=8, preset=False))
+    assert not model.edge_within(9.99e-9)
+    assert model.edge_within(10.01e-9)
+    assert model.time == 0.0 and model.left == 32
+    assert model.advance(10.01e-9) == pytest.approx(10e-9, abs=1e-15)

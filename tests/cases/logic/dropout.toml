@@ -2,6 +2,7 @@
 # return without a new search
 kind = "dropout"
 reference_mhz = 100.0
+reference_duty = 0.4
 start_phases = [0.3]
 at_us = 17.0
 length_us = 2.0

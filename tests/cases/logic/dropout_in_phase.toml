@@ -3,6 +3,7 @@
 # without a new search
 kind = "dropout"
 reference_mhz = 101.2
+reference_duty = 0.4
 start_phases = [0.7]
 at_us = 17.0
 length_us = 2.0

@@ -2,6 +2,7 @@
 # and a window end between the two reads changes the high byte
 kind = "torn_read"
 reference_mhz = 100.0
+reference_duty = 0.4
 start_phases = [0.0]
 band = 8
 error_percent = -0.05

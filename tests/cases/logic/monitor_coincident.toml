@@ -1,0 +1,14 @@
+# Oscillator open loop at exactly 32 times the reference and started in phase, so every divided
+# edge falls on a rising reference edge. Both ends of a window see their coincident edge the same
+# way in each order, so every count must be exactly 1024 and one count off is a failure
+kind = "monitor"
+reference_mhz = 100.0
+reference_duty = 0.4
+start_phases = [0.0]
+coincident = ["together", "reference_first", "divided_first"]
+coincident_rising_min = 3000
+band = 8
+error_percent = 0
+flagged = false
+windows = 3
+exact_counts = true

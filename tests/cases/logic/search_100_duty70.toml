@@ -1,0 +1,6 @@
+# Search and lock at 100 MHz with the reference 7 ns high
+kind = "search"
+reference_mhz = 100.0
+reference_duty = 0.7
+start_phases = [0.0, 0.6]
+calibration_error = false
