@@ -1,6 +1,7 @@
 # Loop harness around the logic
 
 import math
+import random
 from collections import deque
 
 from cocotb.triggers import ReadOnly, ReadWrite, Timer
@@ -9,7 +10,8 @@ from cocotb.utils import get_sim_time
 from model.plant import Controls
 
 PORT_DELAY = 2e-9
-ORDERS = ("apart", "together", "reference_first", "divided_first")
+ORDERS = ("apart", "together", "reference_first", "divided_first", "mixed")
+MIXED_SEED = 1
 
 
 def check_duty(duty):
@@ -95,7 +97,7 @@ class Harness:
     Edges on the same picosecond are coincident. With order "apart" the later one is moved
     1 ps on. Otherwise both are delivered in that time step: "together" in one delta cycle,
     "reference_first" or "divided_first" with the first edge's flip-flops settled before the
-    second edge arrives.
+    second edge arrives, and "mixed" in one of those two orders drawn afresh for each pair.
     """
 
     def __init__(self, dut, plant, reference, log=print, order="apart"):
@@ -104,6 +106,7 @@ class Harness:
         self.reference = reference
         self.log = log
         self.order = check_order(order)
+        self.draw = random.Random(MIXED_SEED)
         self.origin = get_sim_time(unit="ps")
         self.now = self.origin
         self.next_reference = reference.next_edge()
@@ -220,7 +223,10 @@ class Harness:
 
     async def _deliver(self, kinds):
         """Drive the edges of one instant in the harness's order, and return that order."""
-        if self.order == "divided_first":
+        first = self.order
+        if first == "mixed" and len(kinds) > 1:
+            first = self.draw.choice(("reference_first", "divided_first"))
+        if first == "divided_first":
             kinds = sorted(kinds, key=lambda kind: kind != "divided")
         if len(kinds) > 1:
             self.coincidences[kinds[0] if kinds[0] != "divided" else kinds[1]] += 1

@@ -87,9 +87,14 @@ def reference_of(case, **changes):
     return Reference(case["reference_mhz"] * 1e6, case["reference_duty"], **changes)
 
 
+def exact(case):
+    """Counts must be exact where the case asks, except where coincident edges come in mixed order."""
+    return case.get("exact_counts", False) and case.get("order") != "mixed"
+
+
 def counts_agree(count, expected, case, slack):
     """A count against its expected value, exactly where the case asks for it."""
-    if case.get("exact_counts", False):
+    if exact(case):
         return count == expected
     return abs(count - expected) <= slack
 
@@ -160,8 +165,10 @@ async def search_case(dut, case, phase, checks):
 
     # every count against its trial's ideal count
     for step, trial in enumerate(trials):
-        if case.get("exact_counts", False):
+        if exact(case):
             agrees = measured[step] == ideal[trial]
+        elif case.get("order") == "mixed":
+            agrees = abs(measured[step] - ideal[trial]) <= 1.0
         else:
             agrees = abs(measured[step] - ideal[trial]) < 1.0
         checks.check(f"count of trial {trial:04b}", agrees,
@@ -261,13 +268,16 @@ async def dropout_case(dut, case, phase, checks):
 
 
 def check_release(harness, back, checks):
-    """Hold released on the third divided edge that sees the first falling reference edge."""
+    """Hold released on the third divided edge that sees the first falling reference edge, and not raised again."""
     expected = release_edge(harness.deliveries, back)
     released = [time for time in harness.hold_releases if time >= back]
     passed = expected is not None and released and abs(released[0] - expected) < 1e-12
     detail = (f"at {(released[0] - back) * 1e9:.3f} ns against {(expected - back) * 1e9:.3f} ns after the return"
               if expected is not None and released else "no release" if expected is not None else "no edge")
-    return checks.check("hold released on the third divided edge after the falling reference edge", passed, detail)
+    checks.check("hold released on the third divided edge after the falling reference edge", passed, detail)
+    again = [time for time in harness.hold_times if time > back]
+    checks.check("hold not raised again with the references present", not again,
+                 f"{len(again)} times, first at {again[0] * 1e6:.3f} us" if again else "")
 
 
 async def watchdog_case(dut, case, phase, checks):
@@ -481,9 +491,13 @@ def check_coincidences(harness, case, order, checks):
                          f"{harness.coincidences[kind]}, at least {least}")
 
     # A divided edge delivered first is sampled at once, otherwise on the next reference edge.
-    if harness.coincidences["rising"]:
+    total = sum(harness.samples.values())
+    if harness.coincidences["rising"] and order == "mixed":
+        checks.check("coincident Gray samples taken on both sides of the divided edge",
+                     harness.samples["before"] and harness.samples["after"]
+                     and harness.samples["before"] + harness.samples["after"] == total, str(harness.samples))
+    elif harness.coincidences["rising"]:
         side = "after" if order == "divided_first" else "before"
-        total = sum(harness.samples.values())
         checks.check(f"every coincident Gray sample taken {side} the divided edge",
                      total and harness.samples[side] == total, str(harness.samples))
 
