@@ -7,30 +7,42 @@ module fogel_watchdog (
   output logic hold
 );
 
-  logic ref_toggle;
-  logic toggle_sync;
-  logic toggle_seen;
+  logic rise_toggle;
+  logic fall_toggle;
+  logic [1:0] toggle_sync;
+  logic [1:0] toggle_seen;
   logic [1:0] missed;
   logic [1:0] missed_next;
 
-  // Toggle on the falling reference edge. In lock the rising edges of both clocks coincide,
-  // so the divided clock then samples the toggle half a period away from its change.
-  always_ff @(negedge ref_clk or negedge ref_rst_n) begin
+  // Toggle on both reference edges. In lock the rising edges of both clocks coincide, and a
+  // sample taken on a coincident edge can resolve either way on each cycle and so hide a change.
+  // The falling toggle is then clean, and the rising one is clean where a falling edge sits on
+  // the divided edges instead (a 50% reference resuming half a period late after a dropout).
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      ref_toggle <= 1'b0;
+      rise_toggle <= 1'b0;
     end else begin
-      ref_toggle <= !ref_toggle;
+      rise_toggle <= !rise_toggle;
     end
   end
 
-  fogel_sync sync (
+  always_ff @(negedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      fall_toggle <= 1'b0;
+    end else begin
+      fall_toggle <= !fall_toggle;
+    end
+  end
+
+  // two independent single-bit synchronizers
+  fogel_sync #(.WIDTH(2)) sync (
     .clk(div_clk),
     .rst_n(div_rst_n),
-    .in(ref_toggle),
+    .in({rise_toggle, fall_toggle}),
     .out(toggle_sync)
   );
 
-  // count divided cycles without a reference edge
+  // count divided cycles without a change of either toggle
   always_comb begin
     if (toggle_sync != toggle_seen) begin
       missed_next = 2'd0;
@@ -43,7 +55,7 @@ module fogel_watchdog (
 
   always_ff @(posedge div_clk or negedge div_rst_n) begin
     if (!div_rst_n) begin
-      toggle_seen <= 1'b0;
+      toggle_seen <= 2'b00;
       missed <= 2'd0;
       hold <= 1'b0;
     end else begin

@@ -197,7 +197,7 @@ def test_case_with_a_garbled_order_is_refused(tmp_path, monkeypatch, line):
 
 
 def test_every_order_is_known():
-    for order in ("apart", "together", "reference_first", "divided_first"):
+    for order in ("apart", "together", "reference_first", "divided_first", "mixed"):
         assert harness.check_order(order) == order
     with pytest.raises(ValueError):
         harness.check_order("Together")
@@ -205,24 +205,24 @@ def test_every_order_is_known():
 
 # coincident edges
 
-def test_release_edge_is_the_third_divided_edge_after_the_fall():
-    deliveries = [(0.0, ("divided",), False), (2e-9, ("rising",), False), (3e-9, ("divided",), False),
-                  (7e-9, ("falling",), False), (13e-9, ("divided",), False), (23e-9, ("divided",), False),
+def test_release_edge_is_the_third_divided_edge_after_the_return():
+    deliveries = [(0.0, ("divided",), False), (3e-9, ("divided",), False), (7e-9, ("rising",), False),
+                  (12e-9, ("falling",), False), (13e-9, ("divided",), False), (23e-9, ("divided",), False),
                   (33e-9, ("divided",), False), (43e-9, ("divided",), False)]
-    assert logic_tb.release_edge(deliveries, 1e-9) == pytest.approx(33e-9, abs=1e-15)
-    assert logic_tb.release_edge(deliveries[:6], 1e-9) is None
+    assert logic_tb.release_edge(deliveries, 5e-9) == pytest.approx(33e-9, abs=1e-15)
+    assert logic_tb.release_edge(deliveries[:6], 5e-9) is None
     assert logic_tb.release_edge(deliveries, 8e-9) is None
 
 
 @pytest.mark.parametrize("kinds, together, expected", [
-    (("falling", "divided"), False, 25e-9),
-    (("divided", "falling"), False, 35e-9),
-    (("falling", "divided"), True, 35e-9),
+    (("rising", "divided"), False, 25e-9),
+    (("divided", "rising"), False, 35e-9),
+    (("rising", "divided"), True, 35e-9),
 ])
-def test_coincident_divided_edge_samples_the_fall_only_after_it(kinds, together, expected):
-    deliveries = [(0.0, ("rising",), False), (5e-9, kinds, together)] + \
+def test_coincident_divided_edge_samples_the_return_only_after_it(kinds, together, expected):
+    deliveries = [(0.0, ("divided",), False), (5e-9, kinds, together), (8e-9, ("falling",), False)] + \
         [(5e-9 + 10e-9 * k, ("divided",), False) for k in (1, 2, 3)]
-    release = logic_tb.release_edge(deliveries, 0.0)
+    release = logic_tb.release_edge(deliveries, 1e-9)
     print(f"{kinds}, together {together}: release at {release * 1e9:.1f} ns")
     assert release == pytest.approx(expected, abs=1e-15)
 

@@ -1,8 +1,8 @@
 # Open loop at exactly 32 times the reference, 5 ns high, and a 2 us dropout resuming half a period
-# late, so every falling reference edge after it falls on a divided edge. Hold must fall on the
-# third divided edge that samples the first falling edge, which is the coincident one only when
-# it arrives after the fall, and every valid window must count exactly 1024 (1023 to 1025 in mixed
-# order before the dropout)
+# late, so every falling reference edge after it meets a divided edge. Hold must fall 25 ns after
+# the return, on the third divided edge after its first rising edge, in every order, and must not
+# rise again, even in mixed order. Every valid window must count exactly 1024 (1023 to 1025 in
+# mixed order before the dropout, while the rising edges meet the divided edges)
 kind = "watchdog"
 reference_mhz = 100.0
 reference_duty = 0.5

@@ -79,13 +79,16 @@ bit 2 set starts a search from the closed loop at any time.
 
 ### Dropout watchdog
 
-A flip-flop toggles on every falling reference edge, and the divided-clock domain samples it through two
-flip-flops. `hold` is raised when two divided cycles pass without a change. It is released on the third divided
-edge after the first falling reference edge that follows the return, which is two to three divided cycles after
-that falling edge, so the release moves later with the reference's high time. A divided edge on the same instant
-as that falling edge can sample it either way and be the first of the three or not. The toggle uses the falling edge because in lock the rising edges of both
-clocks coincide, so the divided clock then samples it half a period from its change. Note that the pump runs for
-the two divided cycles before `hold` rises, which moves vtune enough that lock can be lost after a 2 µs dropout
+Two flip-flops toggle on the reference, one on every rising edge and one on every falling edge, and the
+divided-clock domain samples each through two flip-flops of its own. `hold` is raised when two divided cycles pass
+without a change of either toggle. It is released on the third divided edge that samples the first rising edge of
+the return, two to three divided cycles after the references return, whatever the reference's high time.
+
+Both edges are needed because a divided edge that coincides with a toggle's change can resolve either way on each
+cycle, and a toggle sampled at its own rate then loses changes. In lock the rising edges of both clocks coincide,
+so the falling toggle carries the activity. When a falling edge sits on the divided edges instead, for example a
+reference 50% high that resumes half a period late after a dropout, the rising toggle does. Note that the pump
+runs for the two divided cycles before `hold` rises, which moves vtune enough that lock can be lost after a 2 µs dropout
 even when the reference resumes on its old edge grid. The loop relocks in about 1 µs without a search.
 
 ### Frequency monitor
@@ -104,7 +107,7 @@ Only these signals cross between the clocks:
 |---|---|---|---|
 | Gray count, 12 bits | `div_clk` | `ref_clk` | two flip-flops on every bit, then Gray to binary |
 | `hold` | `div_clk` | `ref_clk` (monitor) | two flip-flops |
-| reference toggle | falling `ref_clk` | `div_clk` (watchdog) | two flip-flops |
+| reference toggles, one on each edge | rising and falling `ref_clk` | `div_clk` (watchdog) | two flip-flops on each |
 | `early` | detector flip-flops | `ref_clk` | two flip-flops |
 | `rst_n` | pad | each clock | asserted at once, released through two flip-flops of that clock |
 
@@ -120,7 +123,7 @@ other, both at 8 ns, and constrain each path from the Gray register (`counter.gr
 -ignore_clock_latency` in OpenSTA). That bounds the skew between the bits to less than one divided period, which
 is what keeps a sample to one count of error. A wholesale false path between the clocks would let the bits
 arrive in different cycles, and a sample could then read a count that never existed. The single-bit crossings
-(`hold`, the reference toggle and `early`) take the same 8 ns limit into their first stage. Recovery and removal
+(`hold`, the two reference toggles and `early`) take the same 8 ns limit into their first stage. Recovery and removal
 are checked on the synchronized resets as on any other flip-flop.
 
 ## Logic bench
@@ -150,10 +153,12 @@ which the harness delivers them (`coincident`):
 | `together` | both edges in one delta cycle, so every flip-flop samples the other clock's old value |
 | `reference_first` | the reference edge, and the divided edge after the reference flip-flops have updated |
 | `divided_first` | the divided edge, and the reference edge after the divided flip-flops have updated |
+| `mixed` | `reference_first` or `divided_first`, drawn for each pair from a fixed seed |
 
 With `reference_first` or `together` a coincident divided edge is seen by the reference domain's Gray sample on
-the next reference edge, and with `divided_first` at once. The bench checks that every coincident sample was taken
-on the side that the order gives, and prints how many coincident edges each run delivered. A port event that falls
+the next reference edge, and with `divided_first` at once. The `mixed` order stands for a flip-flop that resolves
+a coincident edge differently from cycle to cycle. The bench checks that every coincident sample was taken on the
+side that the order gives (on both sides in `mixed`), and prints how many coincident edges each run delivered. A port event that falls
 on a clock edge's picosecond is still moved 1 ps on.
 
 Each file in `tests/cases/logic/` is one case, run once for each of its start phases (the divided clock's first
@@ -163,12 +168,12 @@ edge as a fraction of its period) and each of its orders:
 |---|---|---|
 | search | 97.5, 98.7, 99.3 (boundary), 100, 101.2 and 102.5 MHz | every trial's count within one of its band's ideal count, the band from the keep rule, the chosen band within 0.8 of a step of the target, calibration error clear, lock |
 | search, duty | 100 MHz at 30% and 70% high | as the other searches |
-| search, coincident | open loop at exactly 32 times 100 MHz, in phase, three orders | every trial counts exactly 256, band 1111, calibration error clear, lock |
+| search, coincident | open loop at exactly 32 times 100 MHz, in phase, four orders | every trial counts exactly 256 (255 to 257 in `mixed`), band 1111, calibration error clear, lock |
 | search, outside | 86 and 115 MHz | calibration error set from the chosen code's own count (0000 with its fifth count at 86 MHz), never locked |
 | monitor | +1%, -1%, +0.25%, -0.25%, four phases each, oscillator open loop | three windows each, every count within one of 1024 (1 + error), flagged at 1% and never at 0.25%, the MONITOR registers |
-| monitor, coincident | open loop at exactly 1024 counts, in phase, three orders | every count exactly 1024, never flagged |
-| dropout | 2 µs at 100 MHz resuming half a period late, and at 101.2 MHz resuming on the old grid, each at 40%, 30% and 70% high, and at 100 MHz and 50% high in the `reference_first` and `divided_first` orders | `hold` raised and released on its edge, lock lost and back within 5 µs, no new search, no monitor flag, the sticky bit and its clearing |
-| watchdog, coincident | open loop at exactly 32 times 100 MHz, 50% high, 2 µs dropout resuming half a period late, three orders | every falling reference edge after the return on a divided edge, `hold` released on its edge, every valid count exactly 1024 and unflagged |
+| monitor, coincident | open loop at exactly 1024 counts, in phase, four orders | every count exactly 1024 (1023 to 1025 in `mixed`), never flagged |
+| dropout | 2 µs at 100 MHz resuming half a period late, and at 101.2 MHz resuming on the old grid, each at 40%, 30% and 70% high, and at 100 MHz and 50% high in the `reference_first`, `divided_first` and `mixed` orders | `hold` raised, released on its edge and not raised again, lock lost and back within 5 µs, no new search, no monitor flag, the sticky bit and its clearing |
+| watchdog, coincident | open loop at exactly 32 times 100 MHz, 50% high, 2 µs dropout resuming half a period late, four orders | every falling reference edge after the return on a divided edge, `hold` released on its edge and not raised again, every valid count exactly 1024 (1023 to 1025 in `mixed` before the dropout) and unflagged |
 | step | +0.5% at 100 MHz | phase error under 20 ps again, lock, no new search, no monitor flag |
 | slip | bands 10 and 11 held manually at 100 MHz | the divided clock slips cycles and lock is never declared |
 | reset | reset in the third trial | outputs at their reset values at once, a new search, the same band and lock |
@@ -176,10 +181,11 @@ edge as a fraction of its period) and each of its orders:
 | torn read | open loop 0.05% slow, counts alternating between 1023 and 1024 | a window end between the two reads that changes the high byte, and the read giving the count before it |
 
 A search, monitor or watchdog case with `exact_counts` requires each count to equal its ideal value. In the
-coincident cases every window starts and ends on a coincident edge that is delivered the same way at both ends, so
-the window holds exactly the divided edges of its reference cycles, and a count one off is a failure. The release
-of `hold` is checked against the third divided edge after the first falling reference edge of the return, with a
-coincident divided edge counted only when it is delivered after the fall.
+coincident cases every window starts and ends on a coincident edge. In a fixed order it is delivered the same way
+at both ends, so the window holds exactly the divided edges of its reference cycles, and a count one off is a
+failure. In `mixed` order the two ends can differ, and a count one off is the quantization of one that the Gray
+sampling allows. The release of `hold` is checked against the third divided edge that samples the first rising
+reference edge of the return, with a coincident divided edge counted only when it is delivered after that edge.
 
 The bench prints `failures` (failed checks over all runs), `monitor_missed` (1% runs with a window left unflagged),
 `monitor_false` (0.25% runs with any window flagged), `outside_flagged` (outside runs that end with the error
