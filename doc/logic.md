@@ -158,8 +158,8 @@ which the harness delivers them (`coincident`):
 With `reference_first` or `together` a coincident divided edge is seen by the reference domain's Gray sample on
 the next reference edge, and with `divided_first` at once. The `mixed` order stands for a flip-flop that resolves
 a coincident edge differently from cycle to cycle. The bench checks that every coincident sample was taken on the
-side that the order gives (on both sides in `mixed`), and prints how many coincident edges each run delivered. A port event that falls
-on a clock edge's picosecond is still moved 1 ps on.
+side that the order gives (on both sides in `mixed`), and prints how many coincident edges each run delivered. A
+port event that falls on a clock edge's picosecond is still moved 1 ps on.
 
 Each file in `tests/cases/logic/` is one case, run once for each of its start phases (the divided clock's first
 edge as a fraction of its period) and each of its orders:
