@@ -84,3 +84,9 @@ corner (`build/venv/bin/python benches/dev/osc_ramp.py CORNER`, commit 73d7984).
 
 The band ends still meet the range rows. The supply spur run and the noise bench's impulse sensitivity run
 still hold vtune with the ideal source.
+
+## Wells on vtune
+
+The varactors' n-wells are now simulated on vtune (the design note on the varactor wells), about 0.2 pF at
+0.69 V, so C3 is 1.10 pF (23.3 um square) to keep about 1.3 pF of shunt capacitance at vtune besides the
+varactors. The model bench's filter fit starts from C3 at 1.1 pF.

@@ -9,8 +9,15 @@ microns and a perimeter in microns:
 
 That model is loaded only by the kit's ngspice library (its parasitics folder, with the corner's junction
 factors in each corner's `nonfet.spice`). The combined library that the sign-off header loads has no such
-model, and a deck on it stops with "can't find model". The diode is therefore not in `osc_core`, because every
-bench would fail, and the wells stay open on the pending list until the header provides the model.
+model, and a deck on it stops with "can't find model".
+
+The wells are therefore simulated with the nearest junction that the combined library holds, its substrate to
+deep n-well diode `sky130_fd_pr__model__parasitic__diode_ps2dn`, which takes the same area and perimeter and
+moves with the process corner. Its area capacitance is 0.85 times the n-well's and its sidewall capacitance
+1.4 times, so the four wells read about 1.3 times the n-well model's capacitance, and its saturation current is
+about 15 times higher. Both errors lie on the side of a heavier and leakier vtune. The diodes sit in
+`osc_core`, one a varactor group, and C3 was cut from 1.30 to 1.10 pF to keep the shunt capacitance at vtune
+that the filter was designed with.
 
 ## Estimated wells
 
@@ -35,3 +42,14 @@ varac.5).
 The 160 fF is about a sixth of the varactors' load at vtune. In the loop model with the fitted filter (the
 design note on the shunt capacitance at vtune) it costs 0.5 to 0.8 degrees of margin, which C3 at about
 1.15 pF gives back once the wells are simulated.
+
+The stand-in gives, on the same four wells at 0.69 V (the deck above with the ps2dn subcircuit and `perim=`,
+run with the development headers of each corner):
+
+| Corner | Capacitance | Leakage |
+|---|---|---|
+| tt | 203 fF | 2.9 pA |
+| ss (125 C) | 245 fF | 12.1 nA |
+| ff | 158 fF | 2.8 pA |
+
+The 12 nA at ss, hot, is about 0.3 ps of static offset with Icp near 450 uA.
