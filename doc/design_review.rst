@@ -241,3 +241,80 @@ figures from the sign-off run.
      - The pump bench measures the charge for errors of 20 ps and 0.1 ns of both signs, with the filter as the
        load, relative to the static offset.
      - ``pump`` bench own rows pump_gain_up and pump_gain_down, 0.8 to 1.25, at every corner.
+
+Review of the loop with its logic, model and corners
+----------------------------------------------------
+
+The landing of the control logic, the full model and the corners was reviewed as it landed. Its netlists and
+notes were read, the idle pump was simulated at the corners and the hot crossing, the pump's charge deck was run
+at ss with and without a current at twice the carrier injected into vtune, one-line edits of the bench and model
+code were run against the tests, the logic bench was run with cases it did not hold, and the loop bench was run
+at other process corners of the kit and other references. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - Outside preset the preset divider floats to vdda, and the lvt PMOS of the preset switch leaked 12 nA into
+       vtune at tt, 182 nA at ss and 4.0 uA at ff, 125 C, 1.71 V, about 90 ps of static offset at the hot
+       crossing.
+     - blocks lock at the hot crossing
+     - The preset switch is a T-switch whose midpoint is parked on ``dump`` outside preset, so the out-side gate
+       holds at most about 30 mV. The idle current is 0.004 nA at tt, -2.3 nA at ss and 0.0005 nA at ff
+       (design note on the preset switch's leakage). The remaining 28 nA at ff, 125 C, 1.71 V comes from the UP
+       steering switch and stands on the pending list under the crossings.
+     - ``pump`` bench own row pump_idle_current, at most 20 nA, at every corner; the pump at the four
+       crossings (crossings note).
+   * - R16
+     - R3 of 1 kohm with C3 of 0.2 pF left about 105 mVpp at twice the carrier on vtune, which ran the loop's
+       oscillator 0.5 to 0.8% above the oscillator bench's curve, where the bench held vtune with an ideal source.
+     - degrades bandwidth_min, model_agreement, spur
+     - C2 0.1 pF at the pump node, R3 200 ohm, C3 1.1 pF at vtune besides the varactors' wells, with the margin
+       within 0.4 degrees of the old filter. The ripple fell to 44 mVpp at tt, not the 10 mVpp estimated,
+       because about 10 pF at vtune would be needed for that and the margin allows about 2.7 pF of shunt
+       capacitance with R1, C1 and Icp as they are. The oscillator bench's rest and ramp runs now drive vtune
+       through the filter, so its curve carries the ripple's shift as the loop does (design note on the shunt
+       capacitance at vtune).
+     - ``loop`` bench own row probe_offset, within 0.2%, at every corner; bandwidth and margin rows.
+   * - R18
+     - ``pytest.approx`` with only ``rel`` keeps an absolute tolerance of 1e-12, so the noise tests passed the
+       jitter integral without its factor f, its band cut to 20 MHz, and a filter fit with C3 anywhere from 0 to
+       1.25 pF.
+     - blocks the jitter row's evidence
+     - Every comparison of values below a picosecond in the tests has an absolute tolerance small against the
+       value, or compares ratios (34 comparisons in six files).
+     - pytest: the two noise edits and the C3 edit each fail a test (design note on the model bench's code
+       tests).
+   * - R19
+     - Setting lock_error or step_error to 0, or halving the power in the loop bench, the divider's power or the
+       oscillator's core power left every test passing.
+     - blocks the evidence of lock, agreement and power
+     - Tests of ``analyse_loop`` on a synthetic loop run with known lock error, step error, power and duty, and
+       of the divider's and the oscillator's power figures where they are made.
+     - pytest: each of the five edits fails a test (design note on the model bench's code tests).
+   * - R21
+     - The kit's varactor has no n-well junction, so the wells of about 450 varactor units on vtune were not
+       simulated.
+     - degrades the vtune load and the hot-corner offset
+     - Each varactor group's well sits on vtune, sized from the layout rules (186 and 219 um2). The sign-off
+       library has no substrate to n-well diode, so its substrate to deep n-well junction stands in, with about
+       1.3 times the capacitance and more leakage (203 fF and 2.9 pA at tt, 245 fF and 12 nA at ss, 125 C). C3
+       was cut to 1.1 pF to keep the shunt capacitance at vtune (design note on the varactor wells).
+     - The model bench's vtune load, measured with the wells in the oscillator; the ``pump`` bench's idle
+       current.
+   * - R22
+     - Every logic bench case drove the reference 4 ns high, and coincident divided and reference edges were
+       forced 1 ps apart.
+     - minor
+     - Every case states its reference duty, and cases at 30% and 70% run a search, a dropout and a dropout in
+       phase. Coincident edges are delivered in the same time step in four orders. A case of coincident falling
+       edges found that the watchdog could raise hold with the reference present, because one toggle sampled at
+       its own rate loses changes. The watchdog now has a toggle on each reference edge, each synchronised apart
+       (design note on the watchdog's coincident fall).
+     - ``logic`` bench, 65 runs, failures 0.
