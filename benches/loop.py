@@ -62,6 +62,8 @@ TANK = ("xpll.xosc.a_p", "xpll.xosc.a_n")
 LOOP_VECTORS = ["ref", "div", "vtune", "clk_p", "clk_n", "ia", "id", "pump", "zero", "sense"]
 LOOP_NODES = ["v(ref_in)", "v(div)", "v(vtune)", "v(clk_p)", "v(clk_n)", "i(vsensea)", "i(vsensed)", "v(xpll.pump)",
               "v(xpll.xlpf.zero)", "v(xpll.xcp.outf)"]
+# Detector and pump input nodes, saved in the closed loop only
+PFD_VECTORS = ["xpll.xpfd.ref_clk", "xpll.xpfd.div_clk", "xpll.xpfd.up_q", "xpll.xpfd.dn_q", "up", "dn", "upb", "dnb"]
 LEVELS = ["circuits/top/oscillator.sp", "circuits/top/divider.sp", "circuits/top/outbuf.sp", "circuits/top/pll.sp"]
 
 
@@ -428,7 +430,8 @@ def loop_bench(header, netlist, folder, vdd, rows, closed=True, settle_slow_node
 
     say("running the closed loop on transistors")
     check_operating_point(run_ngspice(folder, "loop", loop_deck(header, netlist, row, probe_state, start + length, "loop",
-                                                                reference_delay=first, hold_release=release)))
+                                                                reference_delay=first, hold_release=release,
+                                                                vectors=PFD_VECTORS)))
     cpu = children_cpu() - before
     analyse_loop(folder, vdd, row, start, cpu, curve)
 
@@ -441,7 +444,7 @@ def lock_vtune(row, offset, target):
 def analyse_loop(folder, vdd, row, start, cpu, curve):
     """Lock error, agreement with the model, power and duty cycle of a finished loop run."""
     period = 1 / row["fref"]
-    waves = read_loop(folder, "loop")
+    waves = read_loop(folder, "loop", PFD_VECTORS)
 
     times, errors = measure.phase_error_trajectory(waves["time"], waves["ref"], waves["div"], vdd / 2)
     keep = times >= start - period / 4
