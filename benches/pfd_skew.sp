@@ -14,8 +14,10 @@ rref ref_source ref 50
 vclk clk3 vss pulse(0 {vdd} 0.5n 60p 60p 1.19n 2.5n)
 vrst rst vss pwl(0 {vdd} 1n {vdd} 1.1n 0)
 xtspc3 vdda vss clk3 clk4 clk4_b rst div_tspc
-xtspc4 vdda vss clk4 div div_b rst div_tspc
+xtspc4 vdda vss clk4 div_stage div_b rst div_tspc
+xdrive vdda vss div_stage div div_drive
 cwire_clk4 clk4 vss 2.5f
+cwire_div_stage div_stage vss 1f
 cwire_div div vss 10f
 
 * load the outputs like the pump switches

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from benches import osc  # noqa: E402
 
 CELLS = ("coil_a", "coil_b", "osc_core", "osc_reg", "osc_bank", "osc_tap", "bias", "div_cml", "cml2cmos", "div_tspc",
-         "serializer_load")
+         "div_drive", "serializer_load")
 VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 TAPS = ("x1.ta_p", "x1.ta_n", "x1.tb_p", "x1.tb_n")
 KICK = "ikick 0 x1.a_p pwl(0 0 0.2n 0 0.25n 5m 0.3n 0)"

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from benches import osc, pll  # noqa: E402
 
 CELLS = ("coil_a", "coil_b", "osc_core", "osc_reg", "osc_bank", "osc_tap", "bias", "div_cml", "cml2cmos", "div_tspc",
-         "serializer_load", "cp", "lpf")
+         "div_drive", "serializer_load", "cp", "lpf")
 VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89, "ss_cold": 1.71, "ff_hot": 1.71}
 BAND = 8
 VTUNE = 0.85

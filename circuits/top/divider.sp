@@ -17,11 +17,13 @@ cwire_clk1_unused clk1_unused vss 3f $ estimated wire load, 30 um
 xtspc1 vdda vss clk1 clk2 clk2_b rst div_tspc
 xtspc2 vdda vss clk2 clk3 clk3_b rst div_tspc
 xtspc3 vdda vss clk3 clk4 clk4_b rst div_tspc
-xtspc4 vdda vss clk4 div div_b rst div_tspc
+xtspc4 vdda vss clk4 div_stage div_b rst div_tspc
 cwire_clk2 clk2 vss 2.5f $ estimated wire load, 25 um
 cwire_clk3 clk3 vss 2.5f $ estimated wire load, 25 um
 cwire_clk4 clk4 vss 2.5f $ estimated wire load, 25 um
 
-* route to the pfd
+* drive the route to the pfd
+xdrive vdda vss div_stage div div_drive
+cwire_div_stage div_stage vss 1f $ estimated wire load, 10 um, driver beside the last stage
 cwire_div div vss 10f $ estimated wire load, 100 um
 .ends divider
