@@ -469,16 +469,44 @@ def analyse_loop(folder, vdd, row, start, cpu, curve):
     power = measure.average_power(waves["time"][window], current, np.full(current.size, vdd))
     duty = measure.duty_cycle(waves["time"], waves["clk_p"] - waves["clk_n"], 0.0, start=waves["time"][-1] - 50e-9)
 
+    c1_slope, skew, up_width, dn_width = lock_detail(waves, vdd, times[-SETTLED_CYCLES] - period / 2)
+
     np.savetxt(folder / "trajectory.txt", np.column_stack([times, errors]), header="time_s error_s")
     plot_lock(folder / "loop_lock.png", times - times[0], errors, model_times - times[0], np.asarray(model.errors))
     say(f"pump node, C1 and vtune at the start {nodes[0]:.4f}, {nodes[1]:.4f} and {nodes[2]:.4f} V, "
         f"first error {errors[0] * 1e12:.1f} ps, last {errors[-1] * 1e12:.1f} ps")
+    say(f"over the last {SETTLED_CYCLES} cycles: mean error {np.mean(errors[-SETTLED_CYCLES:]) * 1e12:+.2f} ps, "
+        f"UP {up_width * 1e12:.1f} ps and DN {dn_width * 1e12:.1f} ps wide at the pump's inputs")
     figure("lock_error_ps", lock_error * 1e12)
     figure("step_error_pct", step_error)
     figure("gain_ratio", gain_ratio)
     figure("power_mw", power * 1e3)
     figure("duty_pct", duty)
     figure("cpu_s", cpu)
+
+    # C1's drift in lock
+    figure("c1_slope_mv_us", c1_slope * 1e-3)
+
+    # input skew of the detector, positive when the reference path is the slower, so with the
+    # sign of the phase error (divided clock lagging) that it adds to the lock
+    figure("pfd_skew_ps", skew * 1e12)
+
+
+def lock_detail(waves, vdd, start):
+    """C1's slope, the detector's input skew and the mean UP and DN widths, from start to the run's end."""
+    time = waves["time"]
+    keep = time >= start
+    if np.count_nonzero(keep) < 10:
+        raise BenchError(f"no samples after {start * 1e9:.1f} ns in the loop run")
+    waves = {name: values[keep] for name, values in waves.items()}
+    c1_slope = measure.window_slope(waves["time"], waves["zero"], start, time[-1])
+    skew = measure.input_skew(waves["time"], waves["ref"], waves["xpll.xpfd.ref_clk"], waves["div"],
+                              waves["xpll.xpfd.div_clk"], vdd / 2, SETTLED_CYCLES - 1)
+    up = measure.high_widths(waves["time"], waves["up"], vdd / 2)
+    dn = measure.high_widths(waves["time"], waves["dn"], vdd / 2)
+    if min(up.size, dn.size) < SETTLED_CYCLES - 1:
+        raise BenchError(f"{up.size} UP and {dn.size} DN pulses in the last {SETTLED_CYCLES} cycles")
+    return c1_slope, skew, float(up.mean()), float(dn.mean())
 
 
 def plot_lock(path, times, errors, model_times, model_errors):

@@ -262,3 +262,66 @@ def lock_error(errors, cycles):
     if errors.size < cycles:
         raise ValueError(f"errors holds {errors.size} cycles, fewer than the {cycles} asked for")
     return float(np.max(np.abs(errors[-cycles:])))
+
+
+def window_slope(t, v, start, stop, minimum=10):
+    """Least-squares slope of v in units per second over the samples from start to stop."""
+    t, v = _waveform(t, v)
+    start, stop = _scalar(start, "start"), _scalar(stop, "stop")
+    if not stop > start:
+        raise ValueError(f"stop {stop:.4g} s must come after start {start:.4g} s")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < minimum:
+        raise ValueError(f"{np.count_nonzero(inside)} samples from {start:.4g} to {stop:.4g} s, "
+                         f"needs at least {minimum}")
+    times, values = t[inside], v[inside]
+    if times[-1] - times[0] < 0.9 * (stop - start):
+        raise ValueError(f"samples cover {times[-1] - times[0]:.4g} s of the {stop - start:.4g} s asked for")
+    centred = times - times.mean()
+    return float(np.dot(centred, values - values.mean()) / np.dot(centred, centred))
+
+
+def edge_delays(t, source, target, level, cycles):
+    """Delay from each of the last `cycles` rising crossings of source to the next rising crossing of target."""
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 1:
+        raise ValueError(f"cycles must be a positive whole number, got {cycles!r}")
+    starts = crossings(t, source, level, "rise")
+    ends = crossings(t, target, level, "rise")
+
+    # pair every source edge with the first target edge after it, before the next source edge
+    after = np.searchsorted(ends, starts)
+    paired = after < ends.size
+    starts, after = starts[paired], after[paired]
+    delays = ends[after] - starts
+    following = np.append(starts[1:], np.inf)
+    delays = delays[ends[after] < following]
+    if delays.size < cycles:
+        raise ValueError(f"{delays.size} paired rising edges, fewer than the {cycles} asked for")
+    return delays[-cycles:]
+
+
+def input_skew(t, reference, reference_pin, divided, divided_pin, level, cycles):
+    """Mean reference delay to its pin minus mean divided delay to its pin over the last cycles.
+
+    Positive when the reference's path is the slower, which a loop that aligns the pins turns into
+    a divided clock lagging by as much at the reading point.
+    """
+    reference_delays = edge_delays(t, reference, reference_pin, level, cycles)
+    divided_delays = edge_delays(t, divided, divided_pin, level, cycles)
+    return float(reference_delays.mean() - divided_delays.mean())
+
+
+def high_widths(t, v, level):
+    """Width of every whole pulse above level, from its rising to its falling crossing."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    if rises.size == 0:
+        raise ValueError("no rising crossing")
+    falls = falls[falls > rises[0]]
+    count = min(rises.size, falls.size)
+    if count == 0:
+        raise ValueError("no pulse ends after the first rising crossing")
+    rises, falls = rises[:count], falls[:count]
+    if np.any(falls < rises) or np.any(rises[1:] < falls[:-1]):
+        raise ValueError("rising and falling crossings do not alternate")
+    return falls - rises

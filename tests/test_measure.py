@@ -327,3 +327,94 @@ def test_read_wrdata_rejects_missing_file_and_names(tmp_path):
         measure.read_wrdata(path, [])
     with pytest.raises(ValueError):
         measure.read_wrdata(path, ["time"])
+
+
+# slope over a window
+
+def test_window_slope_of_a_ramp_with_ripple():
+    t = np.linspace(0.0, 200e-9, 20001)
+    ripple = 50e-6 * np.sin(2 * np.pi * t / 10e-9)
+    slope = measure.window_slope(t, 0.9 - 3.9e3 * t + ripple, 0.0, 200e-9)
+    print(f"slope {slope:.5g} V/s")
+    assert slope == pytest.approx(-3.9e3, rel=0.01)
+    assert measure.window_slope(t, 0.9 + 3.9e3 * t, 100e-9, 200e-9) == pytest.approx(3.9e3, rel=1e-6)
+
+
+def test_window_slope_reads_only_its_window():
+    t = np.linspace(0.0, 2.0, 2001)
+    v = np.where(t < 1.0, 5.0 * t, 5.0 - 2.0 * (t - 1.0))
+    assert measure.window_slope(t, v, 1.0, 2.0) == pytest.approx(-2.0, rel=1e-9)
+    assert measure.window_slope(t, v, 0.0, 0.9) == pytest.approx(5.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(0.0, 0.005), (0.5, 0.5), (0.9, 0.1), (0.5, 3.0)])
+def test_window_slope_rejects_short_or_uncovered_windows(start, stop):
+    t = np.linspace(0.0, 1.0, 101)
+    with pytest.raises(ValueError):
+        measure.window_slope(t, t, start, stop)
+
+
+def test_window_slope_rejects_garbled_samples():
+    t = np.linspace(0.0, 1.0, 101)
+    v = t.copy()
+    v[50] = np.nan
+    with pytest.raises(ValueError):
+        measure.window_slope(t, v, 0.0, 1.0)
+
+
+# detector input skew
+
+def delayed_clock(t, period, delay, edge):
+    """Clock of 0 to 1 with linear edges of the given 0 to 100% time, rising at delay in every period."""
+    phase = np.mod(t - delay + edge / 2, period)
+    rising = np.clip(phase / edge, 0.0, 1.0)
+    falling = np.clip((phase - period / 2) / edge, 0.0, 1.0)
+    return rising - falling
+
+
+def test_input_skew_with_known_delays():
+    period = 10e-9
+    t = np.arange(0.0, 25 * period, 1e-12)
+    reference = delayed_clock(t, period, 2e-9, 100e-12)
+    reference_pin = delayed_clock(t, period, 2e-9 + 89e-12, 30e-12)
+    divided = delayed_clock(t, period, 2e-9 - 37e-12, 50e-12)
+    divided_pin = delayed_clock(t, period, 2e-9 - 37e-12 + 119e-12, 30e-12)
+    skew = measure.input_skew(t, reference, reference_pin, divided, divided_pin, 0.5, 20)
+    print(f"skew {skew * 1e12:.3f} ps")
+    assert skew == pytest.approx(-30e-12, abs=0.1e-12)
+    swapped = measure.input_skew(t, divided, divided_pin, reference, reference_pin, 0.5, 20)
+    assert swapped == pytest.approx(30e-12, abs=0.1e-12)
+
+
+def test_edge_delays_take_the_last_cycles():
+    period = 10e-9
+    t = np.arange(0.0, 12 * period, 1e-12)
+    source = delayed_clock(t, period, 1e-9, 50e-12)
+    late = np.where(t > 6 * period, 200e-12, 100e-12)
+    target = delayed_clock(t - late, period, 1e-9, 50e-12)
+    delays = measure.edge_delays(t, source, target, 0.5, 4)
+    np.testing.assert_allclose(delays, np.full(4, 200e-12), rtol=0, atol=0.1e-12)
+
+
+def test_edge_delays_need_enough_paired_edges():
+    period = 10e-9
+    t = np.arange(0.0, 5 * period, 1e-12)
+    source = delayed_clock(t, period, 1e-9, 50e-12)
+    with pytest.raises(ValueError):
+        measure.edge_delays(t, source, delayed_clock(t, period, 1.1e-9, 50e-12), 0.5, 10)
+    with pytest.raises(ValueError):
+        measure.edge_delays(t, source, np.zeros(t.size), 0.5, 1)
+    with pytest.raises(ValueError):
+        measure.edge_delays(t, source, source, 0.5, 0)
+
+
+def test_high_widths_of_known_pulses():
+    t = np.arange(0.0, 50e-9, 1e-12)
+    phase = np.mod(t - 1e-9, 10e-9)
+    v = np.where(phase < 420e-12, 1.8, 0.0)
+    widths = measure.high_widths(t, v, 0.9)
+    print(f"widths {widths * 1e12}")
+    assert widths.size == 5
+    np.testing.assert_allclose(widths, 420e-12, rtol=0, atol=2e-12)
+    with pytest.raises(ValueError):
+        measure.high_widths(t, np.zeros(t.size), 0.9)

@@ -283,6 +283,35 @@ def test_loop_filter_nodes():
         loop_bench.filter_nodes(waves, 1e-9, span)
 
 
+# check the lock figures on a synthetic locked loop: C1 falling, reference path 30 ps slower
+def test_loop_lock_detail():
+    from benches import loop as loop_bench
+    period, vdd = 10e-9, 1.8
+    time = np.arange(0, 30 * period, 2e-12)
+
+    def clock(delay, high=period / 2, edge=60e-12):
+        phase = np.mod(time - delay + edge / 2, period)
+        return vdd * (np.clip(phase / edge, 0, 1) - np.clip((phase - high) / edge, 0, 1))
+
+    waves = {"time": time, "zero": 0.93 - 3.9e3 * time,
+             "ref": clock(1e-9, edge=100e-12), "xpll.xpfd.ref_clk": clock(1e-9 + 89e-12, edge=30e-12),
+             "div": clock(1e-9 - 37e-12), "xpll.xpfd.div_clk": clock(1e-9 - 37e-12 + 59e-12, edge=30e-12),
+             "up": clock(1.2e-9, high=300e-12, edge=40e-12), "dn": clock(1.2e-9, high=340e-12, edge=40e-12)}
+    slope, skew, up, dn = loop_bench.lock_detail(waves, vdd, 10 * period)
+    print(f"slope {slope:.4g} V/s, skew {skew * 1e12:.2f} ps, UP {up * 1e12:.1f} ps, DN {dn * 1e12:.1f} ps")
+    assert slope == pytest.approx(-3.9e3, rel=1e-3)
+    assert skew == pytest.approx(30e-12, abs=0.2e-12)
+    assert up == pytest.approx(300e-12, abs=1e-12)
+    assert dn == pytest.approx(340e-12, abs=1e-12)
+
+    # a loop run without the detector's pins fails
+    del waves["xpll.xpfd.div_clk"]
+    with pytest.raises(KeyError):
+        loop_bench.lock_detail(waves, vdd, 10 * period)
+    with pytest.raises(pll.BenchError):
+        loop_bench.lock_detail({"time": time, "zero": waves["zero"]}, vdd, 40 * period)
+
+
 # check the held oscillator's drift, with and without the part that vtune moves
 def test_loop_frequency_drift():
     from benches import loop as loop_bench
