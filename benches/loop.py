@@ -63,7 +63,7 @@ LOOP_VECTORS = ["ref", "div", "vtune", "clk_p", "clk_n", "ia", "id", "pump", "ze
 LOOP_NODES = ["v(ref_in)", "v(div)", "v(vtune)", "v(clk_p)", "v(clk_n)", "i(vsensea)", "i(vsensed)", "v(xpll.pump)",
               "v(xpll.xlpf.zero)", "v(xpll.xcp.outf)"]
 # Detector and pump input nodes, saved in the closed loop only
-PFD_VECTORS = ["xpll.xpfd.ref_clk", "xpll.xpfd.div_clk", "xpll.xpfd.up_q", "xpll.xpfd.dn_q", "up", "dn", "upb", "dnb"]
+PFD_VECTORS = ["xpll.xpfd.ref_clk", "xpll.xpfd.div_clk", "xpll.xpfd.up_q", "xpll.xpfd.dn_q", "up", "dn"]
 LEVELS = ["circuits/top/oscillator.sp", "circuits/top/divider.sp", "circuits/top/outbuf.sp", "circuits/top/pll.sp"]
 
 
