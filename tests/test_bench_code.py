@@ -237,6 +237,11 @@ def model_errors(start):
     return np.asarray(run.errors)[:LOOP_CYCLES]
 
 
+REF_DELAY = 120e-12
+DIV_DELAY = 100e-12
+PULSE_WIDTH = 150e-12
+
+
 def write_loop_run(folder, errors, cycles=LOOP_CYCLES):
     """A loop.txt as the loop run writes it, with the divided edges at errors from the reference edges."""
     held = 4
@@ -246,7 +251,11 @@ def write_loop_run(folder, errors, cycles=LOOP_CYCLES):
     clocks = np.arange(stop - 60e-9, stop - CLOCK_PERIOD, CLOCK_PERIOD)
     shapes = {"ref": pulses(references, references + LOOP_PERIOD / 2, 1.8),
               "div": pulses(divided, divided + LOOP_PERIOD / 4, 1.8),
-              "clk_p": pulses(clocks, clocks + CLOCK_DUTY * CLOCK_PERIOD, 1.8, edge=20e-12)}
+              "clk_p": pulses(clocks, clocks + CLOCK_DUTY * CLOCK_PERIOD, 1.8, edge=20e-12),
+              "xpll.xpfd.ref_clk": pulses(references + REF_DELAY, references + REF_DELAY + LOOP_PERIOD / 2, 1.8),
+              "xpll.xpfd.div_clk": pulses(divided + DIV_DELAY, divided + DIV_DELAY + LOOP_PERIOD / 4, 1.8),
+              "up": pulses(references + REF_DELAY, references + REF_DELAY + PULSE_WIDTH, 1.8, edge=20e-12),
+              "dn": pulses(divided + DIV_DELAY, divided + DIV_DELAY + PULSE_WIDTH, 1.8, edge=20e-12)}
     time = np.unique(np.concatenate([[0.0, stop]] + [shape[:, 0] for shape in shapes.values()]))
     waves = {name: np.interp(time, shape[:, 0], shape[:, 1]) for name, shape in shapes.items()}
     waves["clk_n"] = 1.8 - waves["clk_p"]
@@ -254,7 +263,8 @@ def write_loop_run(folder, errors, cycles=LOOP_CYCLES):
                  id=np.full(time.size, SUPPLY_D), pump=np.full(time.size, LOOP_VTUNE),
                  zero=np.full(time.size, LOOP_VTUNE), sense=np.full(time.size, LOOP_VTUNE))
     columns = []
-    for name in loop_bench.LOOP_VECTORS:
+    waves["xpll.xpfd.up_q"], waves["xpll.xpfd.dn_q"] = waves["up"], waves["dn"]
+    for name in loop_bench.LOOP_VECTORS + loop_bench.PFD_VECTORS:
         columns += [time, waves[name]]
     np.savetxt(folder / "loop.txt", np.column_stack(columns), fmt="%.15e")
 
@@ -291,6 +301,8 @@ def test_loop_figures_of_a_known_run(tmp_path, capsys):
     assert figures["power_mw"] == pytest.approx((SUPPLY_A + SUPPLY_D) * 1.8e3, abs=1e-3)
     assert figures["duty_pct"] == pytest.approx(100 * CLOCK_DUTY, abs=0.05)
     assert figures["cpu_s"] == pytest.approx(12.5)
+    assert figures["pfd_skew_ps"] == pytest.approx((REF_DELAY - DIV_DELAY) * 1e12, abs=0.5)
+    assert figures["c1_slope_mv_us"] == pytest.approx(0.0, abs=1e-6)
     assert (tmp_path / "trajectory.txt").is_file()
 
 
