@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import pump
 from benches.pll import N, ROOT, BenchError, figure, lock_point, run_ngspice, say
 from model import agreement, loop as linear, measure, timestep
 
@@ -62,6 +63,9 @@ TANK = ("xpll.xosc.a_p", "xpll.xosc.a_n")
 LOOP_VECTORS = ["ref", "div", "vtune", "clk_p", "clk_n", "ia", "id", "pump", "zero", "sense"]
 LOOP_NODES = ["v(ref_in)", "v(div)", "v(vtune)", "v(clk_p)", "v(clk_n)", "i(vsensea)", "i(vsensed)", "v(xpll.pump)",
               "v(xpll.xlpf.zero)", "v(xpll.xcp.outf)"]
+# errors beyond and before the static offset at which the pump's charge gains are read, as in its own bench
+CHARGE_ERRORS_PS = (100.0, -100.0)
+
 LEVELS = ["circuits/top/oscillator.sp", "circuits/top/divider.sp", "circuits/top/outbuf.sp", "circuits/top/pll.sp"]
 
 
@@ -426,11 +430,32 @@ def loop_bench(header, netlist, folder, vdd, rows, closed=True, settle_slow_node
     if not closed:
         return
 
+    say(f"measuring the pump's charge gains at vtune {held_vtune:.4f} V and trim {row['trim']}")
+    gains = charge_gains(header, netlist, folder, held_vtune, row["trim"], row["icp"], vdd)
+    say(f"charge gain {gains[0]:.3f} with UP longer and {gains[1]:.3f} with DN longer, "
+        f"static offset {gains[2] * 1e12:+.2f} ps")
+
     say("running the closed loop on transistors")
     check_operating_point(run_ngspice(folder, "loop", loop_deck(header, netlist, row, probe_state, start + length, "loop",
                                                                 reference_delay=first, hold_release=release)))
     cpu = children_cpu() - before
-    analyse_loop(folder, vdd, row, start, cpu, curve)
+    analyse_loop(folder, vdd, row, start, cpu, curve, gains)
+
+
+def charge_gains(header, netlist, folder, vtune, code, icp, vdd):
+    """Charge gains with UP and with DN the longer pulse, over icp, and the static offset in s.
+
+    The pump bench's charge deck runs the detector, pump and filter at vtune, first about zero
+    error for the offset and then 0.1 ns either side of it.
+    """
+    place = pump._prepare(folder / "charges", header, netlist)
+    charges, _ = pump.run_charges(header, netlist, place, vtune, code, pump.SWEEP_PS, "sweep", vdd=vdd,
+                                  settle=pump.SWEEP_SETTLE)
+    offset = pump.zero_charge_offset(charges)
+    errors = [offset] + [offset + error for error in CHARGE_ERRORS_PS]
+    charges, _ = pump.run_charges(header, netlist, place, vtune, code, errors, "gain", vdd=vdd)
+    up, down = (pump.charge_gain(charges, offset, error, icp) for error in CHARGE_ERRORS_PS)
+    return up, down, offset * 1e-12
 
 
 def lock_vtune(row, offset, target):
@@ -438,8 +463,13 @@ def lock_vtune(row, offset, target):
     return lock_point(measured_curve(row, offset), target)[0]
 
 
-def analyse_loop(folder, vdd, row, start, cpu, curve):
-    """Lock error, agreement with the model, power and duty cycle of a finished loop run."""
+def analyse_loop(folder, vdd, row, start, cpu, curve, gains):
+    """Lock error, agreement with the model, power and duty cycle of a finished loop run.
+
+    gains holds the pump's charge gains with UP and with DN the longer pulse and its static
+    offset in s, which the time-stepped model takes.
+    """
+    up_gain, down_gain, pump_offset = gains
     period = 1 / row["fref"]
     waves = read_loop(folder, "loop")
 
@@ -455,11 +485,19 @@ def analyse_loop(folder, vdd, row, start, cpu, curve):
     vtune_start = nodes[2]
     params = linear.LoopParameters(**row["params"])
     model = timestep.simulate(params, vtune_start, float(errors[0]), duration=float(times[-1] - times[0]) + period,
-                              curve=curve, nodes=nodes)
+                              curve=curve, nodes=nodes, up_current=params.icp * up_gain,
+                              down_current=params.icp * down_gain, offset=pump_offset)
     model_times = np.asarray(model.times) + times[0]
     step_error = measure.trajectory_difference(times, errors, model_times, np.asarray(model.errors), PHASE_STEP)
-    gain_ratio, residual = agreement.loop_gain_ratio(params, vtune_start, times, errors, curve=curve, nodes=nodes)
-    say(f"loop-gain ratio of transistors to model {gain_ratio:.3f}, residual {100 * residual:.1f}% of the first error")
+    dc_ratio, dc_residual = agreement.loop_gain_ratio(params, vtune_start, times, errors, curve=curve, nodes=nodes)
+    say(f"loop-gain ratio to the model with the DC Icp {dc_ratio:.3f}, residual {100 * dc_residual:.1f}% "
+        f"of the first error")
+
+    # fit the gain and a static offset to the model with the pump's charge gains
+    fit = agreement.fit_loop_gain(params, vtune_start, times, errors, curve=curve, nodes=nodes,
+                                  up_gain=up_gain, down_gain=down_gain)
+    say(f"loop-gain ratio to the model with the pump's charge gains {fit.ratio:.3f}, fitted offset "
+        f"{fit.offset * 1e12:+.1f} ps, residual {100 * fit.residual:.1f}% of the first error")
 
     window = waves["time"] > waves["time"][-1] - 200e-9
     current = waves["ia"][window] + waves["id"][window]
@@ -472,7 +510,12 @@ def analyse_loop(folder, vdd, row, start, cpu, curve):
         f"first error {errors[0] * 1e12:.1f} ps, last {errors[-1] * 1e12:.1f} ps")
     figure("lock_error_ps", lock_error * 1e12)
     figure("step_error_pct", step_error)
-    figure("gain_ratio", gain_ratio)
+    figure("gain_ratio", fit.ratio)
+    figure("gain_fit_residual_pct", 100 * fit.residual)
+    figure("gain_fit_offset_ps", fit.offset * 1e12)
+    figure("charge_gain_up", up_gain)
+    figure("charge_gain_down", down_gain)
+    figure("charge_offset_ps", pump_offset * 1e12)
     figure("power_mw", power * 1e3)
     figure("duty_pct", duty)
     figure("cpu_s", cpu)

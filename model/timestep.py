@@ -124,6 +124,8 @@ class LoopFilter:
         self.from_nodes = vectors.T * np.sqrt(capacitance)[None, :]
         self.input = vectors[0, :] * scale[0]
         self.vtune_row = self.to_nodes[output, :]
+        self.c1_row = self.to_nodes[1, :]
+        self.sense_row = self.to_nodes[-1, :] if self.sensed else None
 
     def modes(self, voltage):
         """Modal state with every node at voltage."""
@@ -148,6 +150,16 @@ class LoopFilter:
     def vtune(self, state):
         """Voltage at vtune."""
         return float(self.vtune_row @ state)
+
+    def sense_lag(self, state):
+        """Voltage of C1 above the sense node, in V.
+
+        C1 stands for the pump node without the pulses' ripple, which the sense branch is there to
+        keep out of the servo.
+        """
+        if self.sense_row is None:
+            raise ValueError("the filter has no sense branch")
+        return float((self.c1_row - self.sense_row) @ state)
 
     def vtune_along(self, state, current, times):
         """vtune at each time after the state, with a constant pump current."""
@@ -249,10 +261,17 @@ def _evaluate(schedule, times):
 
 
 def simulate(params, vtune, error, reference=None, duration=1.2e-6, curve=None,
-             up_current=None, down_current=None, reset_width=0.0, watchdog=False, nodes=None):
+             up_current=None, down_current=None, reset_width=0.0, watchdog=False, nodes=None, servo_gain=0.0,
+             servo_overlap=0.0, offset=0.0):
     """Run the loop from a phase error (s, positive when divided lags) and return a Trajectory.
 
     The filter starts at rest at vtune, or from nodes, the voltages of the pump node, C1 and vtune.
+    A non-zero servo_gain (A/V) adds that much DN current for each volt by which C1 stands above
+    the sense node, as a pump servo that sees its output through the sense branch.
+    That current flows while DN is on, and for servo_overlap after every reset, the time for which
+    the real pump's DN stays on with UP. The matched currents of that overlap are left out.
+    A static offset (s) is the error at which the detector and pump give no net charge. It moves
+    the pulses' zero, and so every error, by that amount.
     """
     schedule = _schedule(params, reference)
     fref = float(_evaluate(schedule, np.zeros(1))[0])
@@ -262,7 +281,8 @@ def simulate(params, vtune, error, reference=None, duration=1.2e-6, curve=None,
     error = measure._scalar(error, "error")
     vtune = measure._scalar(vtune, "vtune")
     duration = measure._scalar(duration, "duration")
-    if abs(error) >= tref / 2:
+    offset = measure._scalar(offset, "offset")
+    if abs(error) >= tref / 2 or abs(error - offset) >= tref / 2:
         raise ValueError(f"initial error {error:.3g} s must be within half a reference period")
     if duration <= 0:
         raise ValueError("duration must be positive")
@@ -273,29 +293,42 @@ def simulate(params, vtune, error, reference=None, duration=1.2e-6, curve=None,
     reset_width = measure._scalar(reset_width, "reset_width")
     if up_current < 0 or down_current < 0 or reset_width < 0:
         raise ValueError("pump currents and the reset width must not be negative")
+    servo_gain = measure._scalar(servo_gain, "servo_gain")
+    servo_overlap = measure._scalar(servo_overlap, "servo_overlap")
+    if servo_overlap < 0:
+        raise ValueError("the servo's overlap must not be negative")
     polarity = math.copysign(1.0, params.kvco)
 
     loop_filter = LoopFilter(params)
+    if servo_gain and not loop_filter.sensed:
+        raise ValueError("a servo gain needs a filter with a sense branch")
     oscillator = Oscillator(curve, loop_filter)
 
     # run until the divided edge after the last reference edge is in
     stop = duration + 0.75 * tref
     edges = reference_edges(schedule, stop)
 
-    # start with the filter at rest and the divided edge at the error
-    time = min(0.0, error)
+    # start with the filter at rest and the divided edge at the error that the detector sees
+    seen = error - offset
+    time = min(0.0, seen)
     state = loop_filter.modes(vtune) if nodes is None else loop_filter.modes_from(nodes)
-    phase = -(error - time) * float(oscillator.frequency(vtune))
+    phase = -(seen - time) * float(oscillator.frequency(vtune))
     cycle = 0
     target = 0.0
     edge = 0
     up = down = hold = False
     reset_end = None
+    overlap_end = None
     divided_since_reference = 0
     reference_times, reference_vtune, divided_times = [], [], []
 
     while time < stop:
-        current = 0.0 if hold else polarity * (up_current * up - down_current * down)
+        down_now = down_current
+        if down and servo_gain:
+            down_now = max(0.0, down_current + servo_gain * loop_filter.sense_lag(state))
+        current = 0.0 if hold else polarity * (up_current * up - down_now * down)
+        if overlap_end is not None and not hold:
+            current -= polarity * servo_gain * loop_filter.sense_lag(state)
 
         # next scheduled event
         candidates = [time + tref / 2, stop]
@@ -303,6 +336,8 @@ def simulate(params, vtune, error, reference=None, duration=1.2e-6, curve=None,
             candidates.append(edges[edge])
         if reset_end is not None:
             candidates.append(reset_end)
+        if overlap_end is not None:
+            candidates.append(overlap_end)
         next_time = max(min(candidates), time)
         span = next_time - time
 
@@ -334,6 +369,8 @@ def simulate(params, vtune, error, reference=None, duration=1.2e-6, curve=None,
             if reset_end is not None and time >= reset_end:
                 up = down = False
                 reset_end = None
+            if overlap_end is not None and time >= overlap_end:
+                overlap_end = None
 
             # reference edge sets UP
             if edge < edges.size and time >= edges[edge]:
@@ -350,12 +387,14 @@ def simulate(params, vtune, error, reference=None, duration=1.2e-6, curve=None,
                 reset_end = time + reset_width
             else:
                 up = down = False
+            if servo_gain and servo_overlap > 0:
+                overlap_end = time + servo_overlap
 
     times = np.array(reference_times)
     keep = times <= duration
     if not divided_times:
         raise ValueError("the divided clock produced no edge")
-    errors = measure.edge_offsets(times[keep], np.array(divided_times))
+    errors = measure.edge_offsets(times[keep], np.array(divided_times)) + offset
     return Trajectory(times[keep], errors, np.array(reference_vtune)[keep])
 
 

@@ -299,3 +299,53 @@ def test_filter_with_sense_branch():
         loop_filter.modes_from([0.7, 0.7, 0.7])
     with pytest.raises(ValueError):
         loop.LoopParameters(icp=1e-3, kvco=1e8, r1=6e3, c1=5e-11, cs=2e-12)
+
+
+# static offset and servo lag
+
+def test_offset_moves_the_settled_error():
+    for offset in (12e-12, -8e-12):
+        run = timestep.simulate(PLAN, VTUNE, 0.3e-9, duration=2e-6, offset=offset)
+        plain = timestep.simulate(PLAN, VTUNE, 0.3e-9 - offset, duration=2e-6)
+        print(f"offset {offset * 1e12:+.0f} ps: settled at {run.errors[-1] * 1e12:+.3f} ps")
+        assert run.errors[-1] == pytest.approx(offset, abs=0.2e-12)
+        np.testing.assert_allclose(run.errors, plain.errors + offset, rtol=0, atol=1e-15)
+
+
+def test_unequal_pump_gains_change_the_trajectory():
+    # a lagging start runs on UP pulses until it overshoots, so a weak UP slows the first cycles
+    # and a weak DN only the overshoot
+    plain = timestep.simulate(PLAN, VTUNE, 0.3e-9, duration=0.6e-6)
+    weak_up = timestep.simulate(PLAN, VTUNE, 0.3e-9, duration=0.6e-6, up_current=0.5 * PLAN.icp)
+    weak_down = timestep.simulate(PLAN, VTUNE, 0.3e-9, duration=0.6e-6, down_current=0.5 * PLAN.icp)
+    print(f"second error {plain.errors[1] * 1e12:.1f} ps, {weak_up.errors[1] * 1e12:.1f} with weak UP, "
+          f"{weak_down.errors[1] * 1e12:.1f} with weak DN")
+    drop = (weak_up.errors[0] - weak_up.errors[1]) / (plain.errors[0] - plain.errors[1])
+    assert 0.4 < drop < 0.6
+    assert weak_down.errors[1] == pytest.approx(plain.errors[1], abs=1e-15)
+    overshoot = np.argmin(plain.errors)
+    assert plain.errors[overshoot] < 0
+    assert weak_down.errors[overshoot] < plain.errors[overshoot] - 1e-12
+
+
+def test_servo_lag_adds_down_current():
+    params = dataclasses.replace(PLAN, rs=200e3, cs=2e-12)
+    loop_filter = timestep.LoopFilter(params)
+    assert loop_filter.sense_lag(loop_filter.modes_from([0.86, 0.85, 0.85, 0.84])) == pytest.approx(0.01, abs=1e-9)
+
+    # UP pulses lift C1 above the sense node, and the added DN current in every reset slows
+    # the pull-in
+    plain = timestep.simulate(params, VTUNE, 0.3e-9, duration=0.6e-6)
+    moves = []
+    for gain in (38e-6 / 20e-3, 76e-6 / 20e-3):
+        lagging = timestep.simulate(params, VTUNE, 0.3e-9, duration=0.6e-6, servo_gain=gain, servo_overlap=270e-12)
+        difference = lagging.errors[:10] - plain.errors[:10]
+        print(f"servo gain {gain * 1e3:.1f} mA/V: errors move by", np.round(difference * 1e12, 2), "ps")
+        assert np.all(difference[2:] > 0)
+        moves.append(np.max(difference))
+    assert moves[0] > 0.2e-12
+    assert 1.6 < moves[1] / moves[0] < 2.4
+    with pytest.raises(ValueError):
+        timestep.simulate(PLAN, VTUNE, 0.3e-9, duration=0.2e-6, servo_gain=1e-3)
+    with pytest.raises(ValueError):
+        timestep.simulate(params, VTUNE, 0.3e-9, duration=0.2e-6, servo_gain=1e-3, servo_overlap=-1e-12)
