@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from benches import loop  # noqa: E402
+from benches import loop, pump  # noqa: E402
 from benches.pll import N  # noqa: E402
 from model import agreement, measure  # noqa: E402
 from model import loop as linear  # noqa: E402
@@ -83,6 +83,57 @@ def read_trajectory(path):
     return data[:, 0], data[:, 1]
 
 
+def rebuilt_trajectory(waves, probe_waves, period, vdd):
+    """Trajectory as the loop bench takes it, from the starting edge that its last probe run gives."""
+    edges = measure.crossings(probe_waves["time"], probe_waves["div"], vdd / 2, "rise")
+    start = loop.start_edges(edges[edges > loop.RESET_RELEASE], period, loop.SETTLE_TIME, loop.PHASE_STEP)[0]
+    times, errors = measure.phase_error_trajectory(waves["time"], waves["ref"], waves["div"], vdd / 2)
+    keep = times >= start - period / 4
+    return times[keep], errors[keep]
+
+
+def logged_gains(folder, icp):
+    """Charge gains and static offset from the charge runs that a loop run left in folder, or None."""
+    sweep, gain = folder / "sweep.log", folder / "gain.log"
+    if not (sweep.is_file() and gain.is_file()):
+        return None
+    offset = pump.zero_charge_offset(pump.read_charges(sweep.read_text(), pump.SWEEP_PS))
+    errors = [offset] + [offset + error for error in loop.CHARGE_ERRORS_PS]
+    charges = pump.read_charges(gain.read_text(), errors)
+    up, down = (pump.charge_gain(charges, offset, error, icp) for error in loop.CHARGE_ERRORS_PS)
+    return up, down, offset * 1e-12
+
+
+def loop_parts(waves, params, curve, times, errors, vdd):
+    """Charge gain and tuning slope inside the transistor loop, cycle by cycle.
+
+    The filter's charge is the sum of its capacitors' charges, which its resistors only move
+    about, so its change from one mid-cycle to the next is the charge that the pulses of that
+    cycle gave. The oscillator's frequency over each divided period is compared with vtune's mean.
+    """
+    period = 1 / params.fref
+    charge = (params.c2 * waves["pump"] + params.c1 * waves["zero"] + params.c3_total * waves["vtune"]
+              + params.cs * waves["sense"])
+    middles = times + period / 2
+    inside = middles <= waves["time"][-1]
+    held = np.interp(middles[inside], waves["time"], charge)
+    pulses = np.diff(held)
+    widths = errors[inside][1:]
+    slope, intercept = np.polyfit(widths, pulses, 1)
+    gain = slope / params.icp
+
+    divided = measure.crossings(waves["time"], waves["div"], vdd / 2, "rise")
+    divided = divided[divided >= times[0]]
+    frequencies = N / np.diff(divided)
+    vtunes = np.array([loop.window_mean(waves["time"], waves["vtune"], left, right)
+                       for left, right in zip(divided[:-1], divided[1:])])
+    kvco = np.polyfit(vtunes, frequencies, 1)[0]
+    model_kvco = float(np.mean(curve.derivative(vtunes)))
+    return {"charge_gain": float(gain), "charge_offset_ps": float(-intercept / slope * 1e12),
+            "kvco_mhz_v": float(kvco / 1e6), "model_kvco_mhz_v": model_kvco / 1e6,
+            "vtune_range_mv": float(np.ptp(vtunes) * 1e3)}
+
+
 def supply(header):
     values = re.findall(r"^\.param vdd=([-+0-9.eE]+)\s*$", Path(header).read_text(), re.M)
     if len(values) != 1:
@@ -99,8 +150,13 @@ def corner(header):
     return name
 
 
-def refit(run, work, gains=None):
-    """Every variant's fit of a finished loop run, measuring the pump's charge gains unless given."""
+def refit(run, work, gains=None, gains_only=False):
+    """Every variant's fit of a finished loop run, measuring the pump's charge gains unless given.
+
+    Gains come, in this order, from the argument, the loop run's own charge runs, an earlier
+    measurement saved in work, or new charge runs, which are saved there. With gains_only set the
+    refit stops once it has them, which needs the probe runs alone.
+    """
     rows = json.loads((run / "model.json").read_text())["rows"]
     row = next(row for row in rows if row["fref"] == 100e6)
     params = linear.LoopParameters(**row["params"])
@@ -117,14 +173,40 @@ def refit(run, work, gains=None):
     say(f"probe {probe}: {frequency / 1e9:.5f} GHz at vtune {held_vtune:.4f} V, "
         f"{100 * offset / frequency:+.3f}% from the bench's curve")
 
+    # measure the pump's charge gains where the loop's oscillator ran at the target
+    saved = work / "gains.json"
+    if gains is None:
+        gains = logged_gains(run / "charges", row["icp"])
+        if gains is not None:
+            say("charge gains read from the loop run's own charge runs")
+    if gains is None and saved.is_file():
+        gains = tuple(json.loads(saved.read_text())["gains"])
+        say(f"charge gains read from {saved}")
+    if gains is None:
+        say(f"measuring the charge gains at vtune {held_vtune:.4f} V, trim {row['trim']}, vdd {vdd} V")
+        began = time.monotonic()
+        gains = loop.charge_gains(run / "header.spice", run / "cells.spice", work, held_vtune, row["trim"],
+                                  row["icp"], vdd)
+        say(f"charge runs took {time.monotonic() - began:.0f} s")
+        saved.write_text(json.dumps({"gains": list(gains), "vtune": held_vtune, "trim": row["trim"]}))
+    up_gain, down_gain, pump_offset = gains
+    say(f"charge gain {up_gain:.3f} with UP longer, {down_gain:.3f} with DN longer, "
+        f"static offset {pump_offset * 1e12:+.2f} ps")
+    if gains_only:
+        return {"run": str(run), "gains": list(gains), "held_vtune": held_vtune}
+
     # check the trajectory against the run's own waves
     waves = read_run_waves(run, "loop")
-    times, errors = read_trajectory(run / "trajectory.txt")
-    edges, measured = measure.phase_error_trajectory(waves["time"], waves["ref"], waves["div"], vdd / 2)
-    index = np.searchsorted(edges, times[0] - 1e-12)
-    again = measured[index:index + times.size]
-    if again.size != times.size or np.max(np.abs(again - errors)) > 1e-13:
-        raise ValueError("trajectory.txt does not match the run's waves")
+    rebuilt = rebuilt_trajectory(waves, probe_waves, period, vdd)
+    if (run / "trajectory.txt").is_file():
+        times, errors = read_trajectory(run / "trajectory.txt")
+        if rebuilt[0].size != times.size or np.max(np.abs(rebuilt[1] - errors)) > 1e-13:
+            raise ValueError("trajectory.txt does not match the run's waves")
+    else:
+        say("no trajectory.txt, so the trajectory is taken from the waves as the bench takes it")
+        times, errors = rebuilt
+        if times.size < loop.SETTLED_CYCLES + 10:
+            raise ValueError(f"only {times.size} reference cycles after the start in the loop run")
     nodes = loop.filter_nodes(waves, times[0], loop.NODE_SPAN / (N * row["fref"]))
     say(f"{times.size} cycles, first error {errors[0] * 1e12:.1f} ps, start nodes "
         + ", ".join(f"{value:.4f}" for value in nodes) + " V")
@@ -135,18 +217,13 @@ def refit(run, work, gains=None):
     say(f"C1 above the sense node over the first 0.4 us: mean {np.mean(lag) * 1e3:+.2f} mV, "
         f"range {np.min(lag) * 1e3:+.2f} to {np.max(lag) * 1e3:+.2f} mV")
 
-    # measure the pump's charge gains where the loop's oscillator ran at the target
-    if gains is None:
-        say(f"measuring the charge gains at vtune {held_vtune:.4f} V, trim {row['trim']}, vdd {vdd} V")
-        began = time.monotonic()
-        gains = loop.charge_gains(run / "header.spice", run / "cells.spice", work, held_vtune, row["trim"],
-                                  row["icp"], vdd)
-        say(f"charge runs took {time.monotonic() - began:.0f} s")
-    up_gain, down_gain, pump_offset = gains
-    say(f"charge gain {up_gain:.3f} with UP longer, {down_gain:.3f} with DN longer, "
-        f"static offset {pump_offset * 1e12:+.2f} ps")
+    # charge gain and tuning slope inside the transistor loop
+    parts = loop_parts(waves, params, curve, times, errors, vdd)
+    say(f"inside the loop: charge gain {parts['charge_gain']:.3f} over the model's Icp, zero charge at "
+        f"{parts['charge_offset_ps']:+.1f} ps, tuning slope {parts['kvco_mhz_v']:.1f} MHz/V against the model "
+        f"curve's {parts['model_kvco_mhz_v']:.1f} MHz/V over {parts['vtune_range_mv']:.1f} mV of vtune")
 
-    results = {"run": str(run), "gains": list(gains), "held_vtune": held_vtune, "variants": {}}
+    results = {"run": str(run), "gains": list(gains), "held_vtune": held_vtune, "parts": parts, "variants": {}}
     for name, measured_gains, offset_kind, servo_gain in VARIANTS:
         up, down = (up_gain, down_gain) if measured_gains else (1.0, 1.0)
         fit = agreement.fit_loop_gain(params, nodes[2], times, errors, curve=curve, nodes=nodes, up_gain=up,
@@ -167,6 +244,7 @@ def main():
     parser.add_argument("work", help="new folder for the charge runs and the results")
     parser.add_argument("--gains", help="UP gain, DN gain and static offset in ps, from an earlier refit, "
                                         "instead of the charge runs")
+    parser.add_argument("--gains-only", action="store_true", help="stop once the charge gains are measured")
     args = parser.parse_args()
 
     run, work = Path(args.run).resolve(), Path(args.work).resolve()
@@ -176,11 +254,12 @@ def main():
         up, down, offset_ps = (float(value) for value in args.gains.split(","))
         gains = (up, down, offset_ps * 1e-12)
     try:
-        results = refit(run, work, gains)
+        results = refit(run, work, gains, args.gains_only)
     except (RuntimeError, ValueError, OSError, StopIteration) as problem:
         print(f"refit failed: {problem}", file=sys.stderr)
         return 1
-    (work / "refit.json").write_text(json.dumps(results, indent=1))
+    if not args.gains_only:
+        (work / "refit.json").write_text(json.dumps(results, indent=1))
     return 0
 
 
