@@ -66,6 +66,10 @@ LOOP_NODES = ["v(ref_in)", "v(div)", "v(vtune)", "v(clk_p)", "v(clk_n)", "i(vsen
 # errors beyond and before the static offset at which the pump's charge gains are read, as in its own bench
 CHARGE_ERRORS_PS = (100.0, -100.0)
 
+# Fit the loop gain from the third reference edge on. The pump's first two pulses after the hold
+# release carried almost no charge in the ff run, a restart that no loop gain describes.
+FIT_START_CYCLE = 2
+
 LEVELS = ["circuits/top/oscillator.sp", "circuits/top/divider.sp", "circuits/top/outbuf.sp", "circuits/top/pll.sp"]
 
 
@@ -490,14 +494,21 @@ def analyse_loop(folder, vdd, row, start, cpu, curve, gains):
     model_times = np.asarray(model.times) + times[0]
     step_error = measure.trajectory_difference(times, errors, model_times, np.asarray(model.errors), PHASE_STEP)
     dc_ratio, dc_residual = agreement.loop_gain_ratio(params, vtune_start, times, errors, curve=curve, nodes=nodes)
-    say(f"loop-gain ratio to the model with the DC Icp {dc_ratio:.3f}, residual {100 * dc_residual:.1f}% "
-        f"of the first error")
+    say(f"loop-gain ratio to the model with the DC Icp from the first edge {dc_ratio:.3f}, residual "
+        f"{100 * dc_residual:.1f}% of the first error")
 
     # fit the gain and a static offset to the model with the pump's charge gains
-    fit = agreement.fit_loop_gain(params, vtune_start, times, errors, curve=curve, nodes=nodes,
+    first_fit = agreement.fit_loop_gain(params, vtune_start, times, errors, curve=curve, nodes=nodes,
+                                        up_gain=up_gain, down_gain=down_gain)
+    say(f"loop-gain ratio to the model with the pump's charge gains from the first edge {first_fit.ratio:.3f}, "
+        f"fitted offset {first_fit.offset * 1e12:+.1f} ps, residual {100 * first_fit.residual:.1f}%")
+    fit_times, fit_errors = times[FIT_START_CYCLE:], errors[FIT_START_CYCLE:]
+    fit_nodes = filter_nodes(waves, fit_times[0], NODE_SPAN / (N * row["fref"]))
+    fit = agreement.fit_loop_gain(params, fit_nodes[2], fit_times, fit_errors, curve=curve, nodes=fit_nodes,
                                   up_gain=up_gain, down_gain=down_gain)
-    say(f"loop-gain ratio to the model with the pump's charge gains {fit.ratio:.3f}, fitted offset "
-        f"{fit.offset * 1e12:+.1f} ps, residual {100 * fit.residual:.1f}% of the first error")
+    say(f"loop-gain ratio to the model with the pump's charge gains from edge {FIT_START_CYCLE + 1} "
+        f"{fit.ratio:.3f}, fitted offset {fit.offset * 1e12:+.1f} ps, residual {100 * fit.residual:.1f}% "
+        f"of the first error there")
 
     window = waves["time"] > waves["time"][-1] - 200e-9
     current = waves["ia"][window] + waves["id"][window]
@@ -513,6 +524,7 @@ def analyse_loop(folder, vdd, row, start, cpu, curve, gains):
     figure("gain_ratio", fit.ratio)
     figure("gain_fit_residual_pct", 100 * fit.residual)
     figure("gain_fit_offset_ps", fit.offset * 1e12)
+    figure("gain_ratio_first_edge", first_fit.ratio)
     figure("charge_gain_up", up_gain)
     figure("charge_gain_down", down_gain)
     figure("charge_offset_ps", pump_offset * 1e12)

@@ -115,3 +115,4 @@ def test_loop_parts_read_charge_gain_and_slope():
     assert parts["charge_offset_ps"] == pytest.approx(4.0, abs=0.2)
     assert parts["kvco_mhz_v"] == pytest.approx(250, rel=0.02)
     assert parts["model_kvco_mhz_v"] == pytest.approx(300, rel=0.01)
+    assert parts["first_gains"] == pytest.approx([0.8 * (1 - 4e-12 / error) for error in errors[:4]], rel=1e-6)

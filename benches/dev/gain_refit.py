@@ -26,14 +26,20 @@ SERVO_GAIN = 38e-6 / 20e-3
 # detector's reset pulse by corner, over which DN is on with UP in every cycle (reset_pulse_ps of the pfd bench)
 RESET_PULSE = {"tt": 270.0e-12, "ss": 371.3e-12, "ff": 202.5e-12}
 
-# variants: name, measured charge gains, offset ("free", "measured" or none), servo gain
+# variants: name, pump gains ("dc", the charge deck's or the one inside the loop), offset ("free",
+# "measured" or none), servo gain, first reference edge of the fit
 VARIANTS = (
-    ("dc", False, None, 0.0),
-    ("dc, free offset", False, "free", 0.0),
-    ("charge gains", True, None, 0.0),
-    ("charge gains, measured offset", True, "measured", 0.0),
-    ("charge gains, free offset", True, "free", 0.0),
-    ("charge gains, free offset, servo lag", True, "free", SERVO_GAIN),
+    ("dc", "dc", None, 0.0, 0),
+    ("dc, free offset", "dc", "free", 0.0, 0),
+    ("charge gains", "deck", None, 0.0, 0),
+    ("charge gains, measured offset", "deck", "measured", 0.0, 0),
+    ("charge gains, free offset", "deck", "free", 0.0, 0),
+    ("charge gains, free offset, servo lag", "deck", "free", SERVO_GAIN, 0),
+    ("gain inside the loop, free offset", "loop", "free", 0.0, 0),
+    ("dc, from edge 3", "dc", None, 0.0, loop.FIT_START_CYCLE),
+    ("dc, free offset, from edge 3", "dc", "free", 0.0, loop.FIT_START_CYCLE),
+    ("charge gains, free offset, from edge 3", "deck", "free", 0.0, loop.FIT_START_CYCLE),
+    ("charge gains, free offset, servo lag, from edge 3", "deck", "free", SERVO_GAIN, loop.FIT_START_CYCLE),
 )
 
 
@@ -114,11 +120,10 @@ def loop_parts(waves, params, curve, times, errors, vdd):
     period = 1 / params.fref
     charge = (params.c2 * waves["pump"] + params.c1 * waves["zero"] + params.c3_total * waves["vtune"]
               + params.cs * waves["sense"])
-    middles = times + period / 2
+    middles = np.concatenate([[times[0] - period / 2], times + period / 2])
     inside = middles <= waves["time"][-1]
-    held = np.interp(middles[inside], waves["time"], charge)
-    pulses = np.diff(held)
-    widths = errors[inside][1:]
+    pulses = np.diff(np.interp(middles[inside], waves["time"], charge))
+    widths = errors[:pulses.size]
     slope, intercept = np.polyfit(widths, pulses, 1)
     gain = slope / params.icp
 
@@ -131,7 +136,8 @@ def loop_parts(waves, params, curve, times, errors, vdd):
     model_kvco = float(np.mean(curve.derivative(vtunes)))
     return {"charge_gain": float(gain), "charge_offset_ps": float(-intercept / slope * 1e12),
             "kvco_mhz_v": float(kvco / 1e6), "model_kvco_mhz_v": model_kvco / 1e6,
-            "vtune_range_mv": float(np.ptp(vtunes) * 1e3)}
+            "vtune_range_mv": float(np.ptp(vtunes) * 1e3),
+            "first_gains": [float(value) for value in pulses[:4] / (params.icp * widths[:4])]}
 
 
 def supply(header):
@@ -222,11 +228,16 @@ def refit(run, work, gains=None, gains_only=False):
     say(f"inside the loop: charge gain {parts['charge_gain']:.3f} over the model's Icp, zero charge at "
         f"{parts['charge_offset_ps']:+.1f} ps, tuning slope {parts['kvco_mhz_v']:.1f} MHz/V against the model "
         f"curve's {parts['model_kvco_mhz_v']:.1f} MHz/V over {parts['vtune_range_mv']:.1f} mV of vtune")
+    say("charge of the first four cycles over Icp times the error: "
+        + ", ".join(f"{value:.2f}" for value in parts["first_gains"]))
 
     results = {"run": str(run), "gains": list(gains), "held_vtune": held_vtune, "parts": parts, "variants": {}}
-    for name, measured_gains, offset_kind, servo_gain in VARIANTS:
-        up, down = (up_gain, down_gain) if measured_gains else (1.0, 1.0)
-        fit = agreement.fit_loop_gain(params, nodes[2], times, errors, curve=curve, nodes=nodes, up_gain=up,
+    pump_gains = {"dc": (1.0, 1.0), "deck": (up_gain, down_gain), "loop": (parts["charge_gain"],) * 2}
+    for name, gain_kind, offset_kind, servo_gain, skip in VARIANTS:
+        up, down = pump_gains[gain_kind]
+        start_nodes = loop.filter_nodes(waves, times[skip], loop.NODE_SPAN / (N * row["fref"]))
+        fit = agreement.fit_loop_gain(params, start_nodes[2], times[skip:], errors[skip:], curve=curve,
+                                      nodes=start_nodes, up_gain=up,
                                       down_gain=down, free_offset=offset_kind == "free",
                                       offset=pump_offset if offset_kind == "measured" else 0.0,
                                       servo_gain=servo_gain, servo_overlap=overlap if servo_gain else 0.0)
