@@ -35,11 +35,11 @@ VARIANTS = (
     ("charge gains, measured offset", "deck", "measured", 0.0, 0),
     ("charge gains, free offset", "deck", "free", 0.0, 0),
     ("charge gains, free offset, servo lag", "deck", "free", SERVO_GAIN, 0),
-    ("gain inside the loop, free offset", "loop", "free", 0.0, 0),
     ("dc, from edge 3", "dc", None, 0.0, loop.FIT_START_CYCLE),
     ("dc, free offset, from edge 3", "dc", "free", 0.0, loop.FIT_START_CYCLE),
     ("charge gains, free offset, from edge 3", "deck", "free", 0.0, loop.FIT_START_CYCLE),
     ("charge gains, free offset, servo lag, from edge 3", "deck", "free", SERVO_GAIN, loop.FIT_START_CYCLE),
+    ("gain inside the loop, free offset, from edge 3", "loop", "free", 0.0, loop.FIT_START_CYCLE),
 )
 
 
@@ -124,7 +124,8 @@ def loop_parts(waves, params, curve, times, errors, vdd):
     inside = middles <= waves["time"][-1]
     pulses = np.diff(np.interp(middles[inside], waves["time"], charge))
     widths = errors[:pulses.size]
-    slope, intercept = np.polyfit(widths, pulses, 1)
+    skip = loop.FIT_START_CYCLE
+    slope, intercept = np.polyfit(widths[skip:], pulses[skip:], 1)
     gain = slope / params.icp
 
     divided = measure.crossings(waves["time"], waves["div"], vdd / 2, "rise")
@@ -225,7 +226,7 @@ def refit(run, work, gains=None, gains_only=False):
 
     # charge gain and tuning slope inside the transistor loop
     parts = loop_parts(waves, params, curve, times, errors, vdd)
-    say(f"inside the loop: charge gain {parts['charge_gain']:.3f} over the model's Icp, zero charge at "
+    say(f"inside the loop from edge {loop.FIT_START_CYCLE + 1}: charge gain {parts['charge_gain']:.3f} over the model's Icp, zero charge at "
         f"{parts['charge_offset_ps']:+.1f} ps, tuning slope {parts['kvco_mhz_v']:.1f} MHz/V against the model "
         f"curve's {parts['model_kvco_mhz_v']:.1f} MHz/V over {parts['vtune_range_mv']:.1f} mV of vtune")
     say("charge of the first four cycles over Icp times the error: "
