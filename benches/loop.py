@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import pump
 from benches.pll import N, ROOT, BenchError, figure, lock_point, run_ngspice, say
 from model import agreement, loop as linear, measure, timestep
 
@@ -64,6 +65,13 @@ LOOP_NODES = ["v(ref_in)", "v(div)", "v(vtune)", "v(clk_p)", "v(clk_n)", "i(vsen
               "v(xpll.xlpf.zero)", "v(xpll.xcp.outf)"]
 # Detector and pump input nodes, saved in the closed loop only
 PFD_VECTORS = ["xpll.xpfd.ref_clk", "xpll.xpfd.div_clk", "xpll.xpfd.up_q", "xpll.xpfd.dn_q", "up", "dn"]
+# errors beyond and before the static offset at which the pump's charge gains are read, as in its own bench
+CHARGE_ERRORS_PS = (100.0, -100.0)
+
+# Fit the loop gain from the third reference edge on. The pump's first two pulses after the hold
+# release carried almost no charge in the ff run, a restart that no loop gain describes.
+FIT_START_CYCLE = 2
+
 LEVELS = ["circuits/top/oscillator.sp", "circuits/top/divider.sp", "circuits/top/outbuf.sp", "circuits/top/pll.sp"]
 
 
@@ -428,12 +436,33 @@ def loop_bench(header, netlist, folder, vdd, rows, closed=True, settle_slow_node
     if not closed:
         return
 
+    say(f"measuring the pump's charge gains at vtune {held_vtune:.4f} V and trim {row['trim']}")
+    gains = charge_gains(header, netlist, folder, held_vtune, row["trim"], row["icp"], vdd)
+    say(f"charge gain {gains[0]:.3f} with UP longer and {gains[1]:.3f} with DN longer, "
+        f"static offset {gains[2] * 1e12:+.2f} ps")
+
     say("running the closed loop on transistors")
     check_operating_point(run_ngspice(folder, "loop", loop_deck(header, netlist, row, probe_state, start + length, "loop",
                                                                 reference_delay=first, hold_release=release,
                                                                 vectors=PFD_VECTORS)))
     cpu = children_cpu() - before
-    analyse_loop(folder, vdd, row, start, cpu, curve)
+    analyse_loop(folder, vdd, row, start, cpu, curve, gains)
+
+
+def charge_gains(header, netlist, folder, vtune, code, icp, vdd):
+    """Charge gains with UP and with DN the longer pulse, over icp, and the static offset in s.
+
+    The pump bench's charge deck runs the detector, pump and filter at vtune, first about zero
+    error for the offset and then 0.1 ns either side of it.
+    """
+    place = pump._prepare(folder / "charges", header, netlist)
+    charges, _ = pump.run_charges(header, netlist, place, vtune, code, pump.SWEEP_PS, "sweep", vdd=vdd,
+                                  settle=pump.SWEEP_SETTLE)
+    offset = pump.zero_charge_offset(charges)
+    errors = [offset] + [offset + error for error in CHARGE_ERRORS_PS]
+    charges, _ = pump.run_charges(header, netlist, place, vtune, code, errors, "gain", vdd=vdd)
+    up, down = (pump.charge_gain(charges, offset, error, icp) for error in CHARGE_ERRORS_PS)
+    return up, down, offset * 1e-12
 
 
 def lock_vtune(row, offset, target):
@@ -441,8 +470,13 @@ def lock_vtune(row, offset, target):
     return lock_point(measured_curve(row, offset), target)[0]
 
 
-def analyse_loop(folder, vdd, row, start, cpu, curve):
-    """Lock error, agreement with the model, power and duty cycle of a finished loop run."""
+def analyse_loop(folder, vdd, row, start, cpu, curve, gains):
+    """Lock error, agreement with the model, power and duty cycle of a finished loop run.
+
+    gains holds the pump's charge gains with UP and with DN the longer pulse and its static
+    offset in s, which the time-stepped model takes.
+    """
+    up_gain, down_gain, pump_offset = gains
     period = 1 / row["fref"]
     waves = read_loop(folder, "loop", PFD_VECTORS)
 
@@ -458,11 +492,26 @@ def analyse_loop(folder, vdd, row, start, cpu, curve):
     vtune_start = nodes[2]
     params = linear.LoopParameters(**row["params"])
     model = timestep.simulate(params, vtune_start, float(errors[0]), duration=float(times[-1] - times[0]) + period,
-                              curve=curve, nodes=nodes)
+                              curve=curve, nodes=nodes, up_current=params.icp * up_gain,
+                              down_current=params.icp * down_gain, offset=pump_offset)
     model_times = np.asarray(model.times) + times[0]
     step_error = measure.trajectory_difference(times, errors, model_times, np.asarray(model.errors), PHASE_STEP)
-    gain_ratio, residual = agreement.loop_gain_ratio(params, vtune_start, times, errors, curve=curve, nodes=nodes)
-    say(f"loop-gain ratio of transistors to model {gain_ratio:.3f}, residual {100 * residual:.1f}% of the first error")
+    dc_ratio, dc_residual = agreement.loop_gain_ratio(params, vtune_start, times, errors, curve=curve, nodes=nodes)
+    say(f"loop-gain ratio to the model with the DC Icp from the first edge {dc_ratio:.3f}, residual "
+        f"{100 * dc_residual:.1f}% of the first error")
+
+    # fit the gain and a static offset to the model with the pump's charge gains
+    first_fit = agreement.fit_loop_gain(params, vtune_start, times, errors, curve=curve, nodes=nodes,
+                                        up_gain=up_gain, down_gain=down_gain)
+    say(f"loop-gain ratio to the model with the pump's charge gains from the first edge {first_fit.ratio:.3f}, "
+        f"fitted offset {first_fit.offset * 1e12:+.1f} ps, residual {100 * first_fit.residual:.1f}%")
+    fit_times, fit_errors = times[FIT_START_CYCLE:], errors[FIT_START_CYCLE:]
+    fit_nodes = filter_nodes(waves, fit_times[0], NODE_SPAN / (N * row["fref"]))
+    fit = agreement.fit_loop_gain(params, fit_nodes[2], fit_times, fit_errors, curve=curve, nodes=fit_nodes,
+                                  up_gain=up_gain, down_gain=down_gain)
+    say(f"loop-gain ratio to the model with the pump's charge gains from edge {FIT_START_CYCLE + 1} "
+        f"{fit.ratio:.3f}, fitted offset {fit.offset * 1e12:+.1f} ps, residual {100 * fit.residual:.1f}% "
+        f"of the first error there")
 
     window = waves["time"] > waves["time"][-1] - 200e-9
     current = waves["ia"][window] + waves["id"][window]
@@ -479,7 +528,13 @@ def analyse_loop(folder, vdd, row, start, cpu, curve):
         f"UP {up_width * 1e12:.1f} ps and DN {dn_width * 1e12:.1f} ps wide at the pump's inputs")
     figure("lock_error_ps", lock_error * 1e12)
     figure("step_error_pct", step_error)
-    figure("gain_ratio", gain_ratio)
+    figure("gain_ratio", fit.ratio)
+    figure("gain_fit_residual_pct", 100 * fit.residual)
+    figure("gain_fit_offset_ps", fit.offset * 1e12)
+    figure("gain_ratio_first_edge", first_fit.ratio)
+    figure("charge_gain_up", up_gain)
+    figure("charge_gain_down", down_gain)
+    figure("charge_offset_ps", pump_offset * 1e12)
     figure("power_mw", power * 1e3)
     figure("duty_pct", duty)
     figure("cpu_s", cpu)

@@ -238,6 +238,7 @@ def model_errors(start):
 
 
 REF_DELAY = 120e-12
+EVEN_GAINS = (1.0, 1.0, 0.0)
 DIV_DELAY = 100e-12
 PULSE_WIDTH = 150e-12
 
@@ -290,35 +291,38 @@ def test_loop_figures_of_a_known_run(tmp_path, capsys):
     assert step == pytest.approx(4.0, abs=0.1)
 
     # read the figures from the printed lines
-    loop_bench.analyse_loop(tmp_path, 1.8, LOOP_ROW, LOOP_START, 12.5, LOOP_CURVE)
+    loop_bench.analyse_loop(tmp_path, 1.8, LOOP_ROW, LOOP_START, 12.5, LOOP_CURVE, EVEN_GAINS)
     output = capsys.readouterr().out
     figures = printed_figures(output)
     with capsys.disabled():
         print(output)
     assert figures["lock_error_ps"] == pytest.approx(lock * 1e12, abs=0.01)
     assert figures["step_error_pct"] == pytest.approx(step, abs=0.01)
-    assert figures["gain_ratio"] == pytest.approx(1.0, abs=0.05)
+    # the kick at cycle 3 sits at the start of the fit from the third edge, so only the first-edge fit is exact here
+    assert figures["gain_ratio_first_edge"] == pytest.approx(1.0, abs=0.05)
+    assert np.isfinite(figures["gain_ratio"]) and np.isfinite(figures["gain_fit_residual_pct"])
     assert figures["power_mw"] == pytest.approx((SUPPLY_A + SUPPLY_D) * 1.8e3, abs=1e-3)
     assert figures["duty_pct"] == pytest.approx(100 * CLOCK_DUTY, abs=0.05)
     assert figures["cpu_s"] == pytest.approx(12.5)
     assert figures["pfd_skew_ps"] == pytest.approx((REF_DELAY - DIV_DELAY) * 1e12, abs=0.5)
     assert figures["c1_slope_mv_us"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["charge_gain_up"] == 1.0 and figures["charge_gain_down"] == 1.0
     assert (tmp_path / "trajectory.txt").is_file()
 
 
 def test_loop_figures_fail_on_a_short_missing_or_garbled_run(tmp_path):
     errors = model_errors(loop_bench.PHASE_STEP)
     with pytest.raises(ValueError):
-        loop_bench.analyse_loop(tmp_path, 1.8, LOOP_ROW, LOOP_START, 1.0, LOOP_CURVE)
+        loop_bench.analyse_loop(tmp_path, 1.8, LOOP_ROW, LOOP_START, 1.0, LOOP_CURVE, EVEN_GAINS)
     write_loop_run(tmp_path, errors, cycles=loop_bench.SETTLED_CYCLES + 5)
     with pytest.raises(BenchError):
-        loop_bench.analyse_loop(tmp_path, 1.8, LOOP_ROW, LOOP_START, 1.0, LOOP_CURVE)
+        loop_bench.analyse_loop(tmp_path, 1.8, LOOP_ROW, LOOP_START, 1.0, LOOP_CURVE, EVEN_GAINS)
     write_loop_run(tmp_path, errors)
     lines = (tmp_path / "loop.txt").read_text().splitlines()
     lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
     (tmp_path / "loop.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
-        loop_bench.analyse_loop(tmp_path, 1.8, LOOP_ROW, LOOP_START, 1.0, LOOP_CURVE)
+        loop_bench.analyse_loop(tmp_path, 1.8, LOOP_ROW, LOOP_START, 1.0, LOOP_CURVE, EVEN_GAINS)
 
 
 # oscillator power figures from the bench's own lines
