@@ -38,26 +38,28 @@ Running `analyse_loop` of b9e8f11 on the ff folder gave the bench's own figures 
 1.95%, offset +9.35 ps, step_error_pct 28.5%).
 
 The two ss loop runs of another branch, which save the detector's pins as well, stopped after their transients
-on a vector that the deck does not have (upb), so they left no waves. The ss charge deck figures below were
-measured at the vtune of their last probe.
+on a vector that the deck does not have (upb), so they left no waves. The closed-loop deck of one of them was run
+again in `build/refit/ss_run` with that vector left out of its save and wrdata lines and its stop cut from 0.593
+to 0.4 us, from the same start state, model.json and netlist (36 reference cycles, ngspice exit 0). The charge
+deck at ss ran at the vtune of its last probe, and the refit took that run.
 
 ## Ratio under each model variant
 
-The residual is a share of the error at the fit's first edge (250 ps at ff, 257.5 ps from the third edge).
+The residual is a share of the error at the fit's first edge (at ff 250 ps, or 257.5 ps from the third edge).
 
-| Model | ff ratio | ff residual | ff offset |
-|---|---|---|---|
-| DC Icp | 0.714 | 8.59% | |
-| DC Icp, free offset | 0.698 | 6.29% | +14.2 ps |
-| charge gains | 0.751 | 8.84% | |
-| charge gains, measured offset | 0.747 | 7.96% | +3.3 ps |
-| charge gains, free offset | 0.731 | 6.36% | +14.9 ps |
-| charge gains, free offset, servo lag | 0.674 | 5.91% | +15.7 ps |
-| DC Icp, from edge 3 | 0.957 | 3.97% | |
-| DC Icp, free offset, from edge 3 | 0.948 | 1.88% | +8.8 ps |
-| charge gains, free offset, from edge 3 | 0.993 | 1.95% | +9.4 ps |
-| charge gains, free offset, servo lag, from edge 3 | 0.928 | 1.62% | +10.0 ps |
-| loop's own charge gain (1.000), free offset, from edge 3 | 0.948 | 1.88% | +8.8 ps |
+| Model | ff ratio | ff residual | ff offset | ss ratio | ss residual | ss offset |
+|---|---|---|---|---|---|---|
+| DC Icp | 0.714 | 8.59% | | 0.781 | 9.17% | |
+| DC Icp, free offset | 0.698 | 6.29% | +14.2 ps | 0.749 | 8.94% | -6.5 ps |
+| charge gains | 0.751 | 8.84% | | 0.734 | 9.24% | |
+| charge gains, measured offset | 0.747 | 7.96% | +3.3 ps | 0.721 | 9.12% | -2.8 ps |
+| charge gains, free offset | 0.731 | 6.36% | +14.9 ps | 0.708 | 9.09% | -5.3 ps |
+| charge gains, free offset, servo lag | 0.674 | 5.91% | +15.7 ps | 0.719 | 7.61% | +23.1 ps |
+| DC Icp, from edge 3 | 0.957 | 3.97% | | 1.002 | 4.17% | |
+| DC Icp, free offset, from edge 3 | 0.948 | 1.88% | +8.8 ps | 0.979 | 3.92% | -4.2 ps |
+| charge gains, free offset, from edge 3 | 0.993 | 1.95% | +9.4 ps | 0.934 | 4.16% | -2.3 ps |
+| charge gains, free offset, servo lag, from edge 3 | 0.928 | 1.62% | +10.0 ps | 0.929 | 2.24% | +20.7 ps |
+| loop's own charge gain, free offset, from edge 3 | 0.948 | 1.88% | +8.8 ps | 0.870 | 3.92% | -4.2 ps |
 
 | Charge deck | ff | ss |
 |---|---|---|
@@ -81,9 +83,15 @@ the model's Icp times the error and its tuning slope is 262 MHz/V against the cu
 the charge gains gives 0.993. Neither the unequal gains, the offset nor the servo lag accounts for the ff figure.
 The offset and the gains move the ratio by a few hundredths, and the servo's upper bound moves it away from 1.
 
-No ss trajectory of these benches was refitted, so the cause of the ss figure (0.830 in the sign-off run of
-ee7a3f6) has not been tested. The charge deck there splits the gains wider than at ff (1.064 and 0.888), and
-whether the restart after hold also lowers the ss figure is not known.
+At ss the same restart is seen. The first two cycles carry -0.44 and 0.55 of Icp times the error, the next two
+0.98 and 1.12, while the detector's pins carry full pulses from the first edge (UP 625 to 634 ps and DN 335 ps
+wide over the first three cycles). The missing charge is therefore in the pump. From the third edge the fit with
+the DC Icp gives 1.002 and the fit with the charge gains 0.934. At ss the charge deck's split gains fit worse than
+the DC Icp, and the loop's own charge per cycle from the third edge (1.124 of Icp times the error, against a
+tuning slope of 0.93 of the curve's) is closer to the UP gain than to the mean of the two. A free offset moves the
+ss ratio by 0.02 to 0.07, and the servo's upper bound gives 0.929 with an offset of +21 ps, which no bench has
+shown. The restart accounts for the ss figure as it does for ff. The ss run here is a different bench from the
+sign-off run of ee7a3f6 (0.830) and read 0.781 from the first edge with the DC Icp.
 
 The loop bench therefore fits the ratio from the third reference edge (`FIT_START_CYCLE` in `benches/loop.py`),
 and prints the fit from the first edge beside it. The missing charge after hold is a restart of the pump, not a
