@@ -130,8 +130,11 @@ with NMOS and PMOS input pairs set the DN current equal to the UP current at the
 keeps the idle branches at the output's level. The pump's unit current is set by a fraction of the supply across
 a resistor of R1's kind, so the product Icp R1, and with it the loop bandwidth, moves only with the supply. A 4-bit
 trim sets Icp = I0 (1 + code/16), with I0 about 350 uA, and the code of each band comes from the logic's reset
-table in `rtl/fogel_pkg.sv`. The filter drives vtune, which tunes MOS varactors that are AC-coupled to the tank's
-outer ends.
+table in `rtl/fogel_pkg.sv`. The preset switch is a T-switch whose midpoint is parked on the dump node outside
+preset, so no off device leaks into vtune. The filter drives vtune, which tunes MOS varactors that are AC-coupled
+to the tank's outer ends. Its shunt capacitance sits at vtune (C3 1.1 pF behind R3 of 200 ohm, with C2 of 0.1 pF
+at the pump node), because the varactors draw a current at twice the carrier, and the ripple it leaves on vtune
+raises the frequency. The varactors' n-wells are simulated on vtune.
 
 The oscillator's switching pairs sit on the coils' inner taps and the tank capacitance on the outer ends, so the
 devices' capacitance, which moves with the supply, loads a higher-order resonance rather than the fundamental.
@@ -143,7 +146,9 @@ pi times Vct, because the coils' common-mode branch has a Q of about 7 at 2 f0. 
 from the same unit devices drive the regulator's reference, the varactor biases and the gate bias to their
 levels, so the frequency is within 0.1% about 0.5 us after enable. Ground-isolating resistors and
 long channels hold down flicker upconversion. Core A feeds a CML tap buffer, and a dummy on core B
-keeps the loads equal. A CML divide-by-2, a CML-to-CMOS converter and four TSPC stages divide by 32, and a second
+keeps the loads equal. A CML divide-by-2, a CML-to-CMOS converter and four TSPC stages divide by 32. A small driver
+(`div_drive`) after the last stage gives the divided clock an edge that costs the detector's input buffer the same
+delay as the reference's edge, so the detector decides where the phase is read. A second
 converter drives the serializer's input load (per side, the inputs of two sky130_fd_sc_hd__clkinv_8 and 30 fF of
 wire), which every bench feeds from a supply of its own, outside the IP's power.
 
@@ -205,6 +210,7 @@ Other targets run one part while you work:
 |---|---|
 | `make osc`, `make model`, `make pump` | one bench at tt (`CORNER=ss` or `ff` for another corner) |
 | `make pfd-window` | the detector's lock window with errors of plus and minus 0.3 and 0.7 ns at every corner |
+| `signoff sim signoff/fogel.toml pfd_skew --corner ss` | the detector's input skew with the reference through 50 ohm and the divided clock from its driver, in about 30 s |
 | `make tables` | gm/ID and inverter-delay tables swept from the kit's devices into `build/tables` |
 | `make plots` | the tuning-curve and lock-transient plots in `doc/plots` |
 | `make trim-table` | the logic's trim table `rtl/fogel_pkg.sv`, chosen by `benches/trim_table.py` over every corner and reference that uses each band |
