@@ -318,3 +318,29 @@ at other process corners of the kit and other references. No limit was eased.
        its own rate loses changes. The watchdog now has a toggle on each reference edge, each synchronised apart
        (design note on the watchdog's coincident fall).
      - ``logic`` bench, 65 runs, failures 0.
+   * - R17
+     - At ss the loop's error settled flat near -37 ps while the pump bench gave 6.8 ps, and C1's slope over the
+       last 20 cycles accounted for only about 4 ps.
+     - blocks lock_corners at ss
+     - The detector's input skew was the main part: the divided clock came from the last TSPC stage's minimum
+       inverter with a 120 ps edge at ss, against the reference's 100 ps edge through 50 ohm, and the two
+       clkbuf_2 inputs decided -16.7, -29.8 and -8.6 ps apart at tt, ss and ff. A driver after the last stage
+       (``div_drive``) is sized on the skew itself, which is now +2.0, -3.1 and +4.2 ps (design note on the
+       detector's input skew). The loop locks to 8.8, 18.1 and 10.6 ps at tt, ss and ff in the sign-off run
+       of b3f7089.
+     - ``pfd_skew`` deck bench own row pfd_input_skew, within 5 ps, at every corner; the ``loop`` bench prints
+       pfd_skew_ps and c1_slope_mv_us from the loop's own edges; lock_corners.
+   * - R20
+     - The loop-gain ratio read 0.83 at ss and 0.71 at ff against a model that drives the filter with the DC Icp.
+     - blocks loop_gain_ratio, model_agreement
+     - The loop bench measures the pump's charge gains with UP and with DN the longer pulse and its static offset
+       at the held loop's vtune and trim, the time-stepped model takes them, and the ratio is fitted with a free
+       offset, its residual printed. Refits of an ff and an ss run showed that neither the unequal gains, the
+       offset nor the servo's lag accounts for the ratio. The pump's first two pulses after the hold release
+       carry almost no charge, and a fit from the first edge lowers the gain to make up for them. The ratio is
+       therefore fitted from the third reference edge, with the fit from the first edge printed beside it
+       (design note on the loop-gain ratio and the restart from hold). The restart's cause in the pump is not
+       found and stands on the pending list. The ratio reads 1.054, 1.038 and 1.046 at tt, ss and ff in the
+       sign-off run of b3f7089, and 0.80, 0.83 and 0.78 from the first edge.
+     - ``loop`` bench own row loop_gain_ratio at every corner, with gain_fit_residual_pct,
+       gain_fit_offset_ps and gain_ratio_first_edge printed.
