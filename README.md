@@ -224,7 +224,7 @@ Other targets run one part while you work:
 | `make noise-plot` | the phase noise by source at ss in `doc/plots` |
 | `make crossings` | the shortest bench of each block at ss cold, ff hot at 1.71 V and tt with high and low R and C, outside CI |
 | `make start-state` | the oscillator bench's start state `benches/osc_nodeset.sp`, from its tt operating point |
-| `make loop-seed` | the loop deck's seed operating point `benches/loop_seed.sp`, from the loop's tt operating point |
+| `make loop-seed` | the loop deck's seed operating point `benches/loop_seed.sp`, from the loop's tt operating point (its settling transient now overflows a varactor with the divided clock's driver in, see the pending list) |
 
 Run `make trim-table`, `make start-state` and `make loop-seed` again after a change to the oscillator, the bank,
 the bias or the pump. The oscillator bench fails when one of its decks needs gmin or source stepping, which is what a stale start state
