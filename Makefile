@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/fogel.toml
 CORNERS := tt ss ff
 
-.PHONY: all loop test pytest signoff osc model pump pfd-window tables plots noise-plot trim-table start-state loop-seed dev-headers lint logic crossings clean
+.PHONY: all loop test pytest signoff osc model pump pfd-window tables plots noise-plot trim-table process-corners dev-headers lint logic crossings clean
 
 all: test
 
@@ -58,19 +58,10 @@ noise-plot: $(VENV)/ready
 MODEL_RUN := build/signoff/fogel.sim.model/spec/model
 comma := ,
 space := $(subst ,, )
-TT_RUN := $(MODEL_RUN)/tt
 
 trim-table: $(VENV)/ready
 	-signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 3
 	$(PYTHON) benches/trim_table.py $(foreach corner,$(CORNERS),--run $(MODEL_RUN)/$(corner))
-
-start-state: $(VENV)/ready
-	-signoff sim $(CONFIG) model --corner tt
-	$(PYTHON) benches/start_state.py --run $(TT_RUN)
-
-loop-seed: $(VENV)/ready
-	-signoff sim $(CONFIG) model --corner tt
-	$(PYTHON) benches/loop_seed.py --run $(TT_RUN)
 
 # Logic lint in Verilator and generic synthesis in Yosys
 RTL := $(shell cat rtl/files.f)
@@ -92,6 +83,11 @@ include make/tables.mk
 
 clean:
 	rm -rf build
+
+# Model and loop benches at the kit's skewed process corners, outside CI
+process-corners: $(VENV)/ready
+	signoff sim benches/process_corners.toml model --corner sf,fs -j 2
+	signoff sim benches/process_corners.toml loop --corner sf,fs -j 2
 
 # Shortest bench of each block at the crossings of the ranges, outside CI
 crossings: $(VENV)/ready

@@ -45,9 +45,6 @@ def osc_ends():
         raise CrossingError("SIGNOFF_HEADER, SIGNOFF_NETLIST or SIGNOFF_DIR is unset")
     header, netlist, folder = str(Path(header).resolve()), str(Path(netlist).resolve()), Path(folder).resolve()
 
-    # Start from this corner's own operating point, because the bench's tt start state needed gmin stepping at
-    # ss, -40 C. The runs below still fail on any stepping.
-    osc.NODESET = corner_start_state(header, netlist, folder)
     say(f"bands {END_BANDS} at {END_VTUNES} V from rest")
     results = osc.measure_bands(header, netlist, folder, bands=END_BANDS, vtunes=END_VTUNES, jobs=jobs_setting(),
                                 switch=False)
@@ -57,12 +54,11 @@ def osc_ends():
 
 
 def pump_bench():
-    """The pump bench, its oscillator runs started from this corner's own operating point."""
-    from benches import osc, pump
+    """The pump bench, its oscillator runs started from this corner's own power-up."""
+    from benches import pump
     header, netlist, folder = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     if not header or not netlist or not folder:
         raise CrossingError("SIGNOFF_HEADER, SIGNOFF_NETLIST or SIGNOFF_DIR is unset")
-    osc.NODESET = corner_start_state(str(Path(header).resolve()), str(Path(netlist).resolve()), Path(folder).resolve())
     pump.pump_bench()
 
 
@@ -95,25 +91,6 @@ def end_figures(runs):
         if not math.isfinite(value):
             raise CrossingError(f"figure {name} is not a number")
     return figures
-
-
-def corner_start_state(header, netlist, folder):
-    """Start-state file from the operating point of band 0 at this corner, which may take gmin stepping."""
-    from benches import osc, start_state
-    place = Path(folder) / "start_state"
-    place.mkdir(parents=True, exist_ok=True)
-    text, taps = start_state.operating_point_deck(header, netlist, place)
-    (place / ".spiceinit").write_text(osc.SPICEINIT)
-    (place / "deck.sp").write_text(text)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(place))
-    with open(place / "deck.log", "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=place, env=env, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0 or not (place / "nodes.txt").is_file():
-        raise CrossingError(f"no operating point for the start state in {place}")
-    path = place / "start_state.sp"
-    path.write_text(start_state.nodeset_text(start_state.read_nodes(place / "nodes.txt", taps)))
-    say(f"start state of this corner written to {path}")
-    return path
 
 
 # reading and judging

@@ -4,6 +4,7 @@
 import math
 import re
 import resource
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,12 +22,12 @@ MIN_LOOP_TIME = 0.4e-6
 MAX_LOOP_TIME = 1.2e-6
 SETTLE_MARGIN = 1.25
 
-# Rest state of the corner, from the seed's pinned operating point and a transient in Gear
-# steps that damp the tank, so the oscillator stays at rest while the bias nodes settle. The
-# settling transient of ngspice overflowed a varactor's cosh at ff on its first step.
-SEED = ROOT / "benches/loop_seed.sp"
+# Rest state of the corner, from a power-up in Gear steps that damp the tank, so the oscillator
+# stays at rest while the bias nodes settle. Every source ramps from zero, so the run needs no
+# operating point at any corner, and only the filter starts at the model's lock vtune.
 REST_STEP = 20e-9
-REST_TIME = 4e-6
+REST_TIME = 6e-6
+POWER_UP_RAMP = 50e-9
 
 # Keep the hold release off the reference's falling edge. With both breakpoints at one instant
 # the tt run stopped there on a varactor's cosh overflow and a time step too small.
@@ -102,7 +103,7 @@ vrst rst 0 {{vdd}}
 vhold hold 0 {{vdd}}
 vref refsource 0 0"""
         analysis = f"""set filetype=ascii
-tran {REST_STEP:.3g} {REST_TIME:.3g} {REST_TIME - 3 * REST_STEP:.3g} {REST_STEP:.3g}
+tran {REST_STEP:.3g} {REST_TIME:.3g} {REST_TIME - 3 * REST_STEP:.3g} {REST_STEP:.3g} uic
 write {name}.raw"""
         method = "gear"
         kick = ""
@@ -122,7 +123,7 @@ tran {step:.4e} {stop:.4e} 0 {step:.4e}
 wrdata {name}.txt {names}"""
         method = "trap"
         kick = "\n* kick the tank\nikick 0 xpll.xosc.a_p pwl(0 0 0.2n 0 0.25n 5m 0.3n 0)\n"
-    return f"""* FOGEL closed loop, band {row['band']}, trim {row['trim']}
+    text = f"""* FOGEL closed loop, band {row['band']}, trim {row['trim']}
 .include {header}
 .include {netlist}
 {levels}
@@ -154,6 +155,10 @@ set num_threads=1
 .endc
 .end
 """
+    if rest:
+        text = re.sub(r"^(v\w+ \w+ 0) \{vdd\}$", lambda m: f"{m.group(1)} pwl(0 0 {POWER_UP_RAMP:g} {{vdd}})", text,
+                      flags=re.MULTILINE)
+    return text
 
 
 def read_nodes(path):
@@ -236,6 +241,13 @@ def slow_shifts(waves, rest, window=MEAN_WINDOW):
 
 def read_loop(folder, name, vectors=()):
     return measure.read_wrdata(folder / f"{name}.txt", LOOP_VECTORS + list(vectors))
+
+
+def check_power_up(log):
+    """Fail if the power-up run took an operating point, which it must skip."""
+    text = Path(log).read_text(errors="replace")
+    if re.search(r"gmin stepping|source stepping|Initial Transient Solution", text, re.IGNORECASE):
+        raise BenchError(f"{Path(log).name}: the power-up computed an operating point")
 
 
 def check_operating_point(log):
@@ -381,10 +393,10 @@ def loop_bench(header, netlist, folder, vdd, rows, closed=True, settle_slow_node
     target = N * row["fref"]
     before = children_cpu()
 
-    say(f"settling the loop at rest from the seed, with vtune at the model's {row['vtune']:.4f} V")
-    seed = start_state(read_state(SEED), row["vtune"], {})
-    state = write_state(folder, "loop_rest", seed, "seed with the filter at the model's lock vtune")
-    check_operating_point(run_ngspice(folder, "loop_rest", loop_deck(header, netlist, row, state, REST_TIME, "loop_rest")))
+    say(f"powering up the loop at rest, with the filter at the model's {row['vtune']:.4f} V")
+    state = write_state(folder, "loop_rest", {node: row["vtune"] for node in FILTER_NODES},
+                        "filter at the model's lock vtune")
+    check_power_up(run_ngspice(folder, "loop_rest", loop_deck(header, netlist, row, state, REST_TIME, "loop_rest")))
     rest = read_nodes(folder / "loop_rest.raw")
 
     # start the oscillator and read how far its start-up moves the slow bias nodes
@@ -436,15 +448,17 @@ def loop_bench(header, netlist, folder, vdd, rows, closed=True, settle_slow_node
     if not closed:
         return
 
-    say(f"measuring the pump's charge gains at vtune {held_vtune:.4f} V and trim {row['trim']}")
-    gains = charge_gains(header, netlist, folder, held_vtune, row["trim"], row["icp"], vdd)
+    # measure the pump's charge gains beside the closed loop, which reads them only afterwards
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        say(f"measuring the pump's charge gains at vtune {held_vtune:.4f} V and trim {row['trim']}")
+        charges = pool.submit(charge_gains, header, netlist, folder, held_vtune, row["trim"], row["icp"], vdd)
+        say("running the closed loop on transistors")
+        check_operating_point(run_ngspice(folder, "loop", loop_deck(header, netlist, row, probe_state, start + length,
+                                                                    "loop", reference_delay=first, hold_release=release,
+                                                                    vectors=PFD_VECTORS)))
+        gains = charges.result()
     say(f"charge gain {gains[0]:.3f} with UP longer and {gains[1]:.3f} with DN longer, "
         f"static offset {gains[2] * 1e12:+.2f} ps")
-
-    say("running the closed loop on transistors")
-    check_operating_point(run_ngspice(folder, "loop", loop_deck(header, netlist, row, probe_state, start + length, "loop",
-                                                                reference_delay=first, hold_release=release,
-                                                                vectors=PFD_VECTORS)))
     cpu = children_cpu() - before
     analyse_loop(folder, vdd, row, start, cpu, curve, gains)
 

@@ -10,6 +10,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -28,13 +29,21 @@ STEP = 6.25e-12
 REST_STOP = 12e-9
 REST_START = 8e-9
 SWITCH_AT = 4e-9
-SWITCH_STOP = 40e-9
+SWITCH_STOP = 36e-9
 SWITCH_START = 32e-9
 RAMP_LOW = 0.35
 RAMP_HIGH = 1.35
 RAMP_SETTLE = 11e-9
 RAMP_TIME = 25e-9
 RAMP_FIT_HALF_WIDTH = 0.06
+MIDDLE_WINDOW = (0.6, 1.1)
+END_LOW = 0.4
+END_HIGH = 1.3
+END_STEP = 12e-9
+END_HIGH_START = 16e-9
+END_STOP = 20e-9
+# Read the load near the pole that it sets with R1 and the shunt capacitance. At 25 MHz it read 15%
+# lower, because the gates' bias resistors shunt the varactors' coupling capacitors.
 LOAD_HZ = 10e6
 LOAD_VPK = 0.01
 LOAD_SETTLE = 12e-9
@@ -57,7 +66,16 @@ SWITCHES = (
 WAVE_NODES = ("x1.a_p", "x1.a_n", "x1.b_p", "x1.b_n", "x1.ta_p", "x1.ta_n", "x1.tb_p", "x1.tb_n",
               "x1.xcore.sa", "x1.xcore.sb", "x1.ct_a", "x1.ct_b", "vtune", "outp", "outn")
 
-NODESET = ROOT / "benches/osc_nodeset.sp"
+# power-up run that gives each corner its own start state
+POWER_UP_BAND = 0
+POWER_UP_VTUNE = 0.35
+POWER_UP_RAMP = 50e-9
+POWER_UP_STEP = 20e-9
+POWER_UP_TIME = 3e-6
+POWER_UP_REST_V = 1e-3
+POWER_UP_DRIVEN = {"0", "vdda", "vrest", "vserial", "en", "rst", "vtune", "vtune_in", "mode", "bank0", "bank1", "bank2"}
+POWER_UP_GATE_LINES = {f"x1.xbank.{name}" for name in ("mode_b", "mode_on", "on0", "on1", "on2")}
+POWER_UP_PER_LINE = 6
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -223,6 +241,16 @@ def band_summary(volts, freqs, slopes):
     }
 
 
+def kvco_ratio(volts, slopes, window=MIDDLE_WINDOW):
+    """Greatest over least Kvco at the curve's points inside the middle of the vtune window."""
+    inside = [slope for volt, slope in zip(volts, slopes) if window[0] - 1e-9 <= volt <= window[1] + 1e-9]
+    if len(inside) < 2:
+        raise ValueError(f"fewer than two curve points from {window[0]} to {window[1]} V")
+    if min(inside) <= 0:
+        raise ValueError("a tuning curve that does not rise has no Kvco ratio")
+    return max(inside) / min(inside)
+
+
 def overlap_codes(summary):
     """Least overlap of adjacent bands, in steps between their centres.
 
@@ -339,7 +367,7 @@ def _supply(name, node, ripple):
 
 
 def deck(header, netlist, level, taps, title, band, vtune_source, stop, pairs=(), start_mode=None, ripple=False,
-         extra_vectors=(), through_filter=False):
+         extra_vectors=(), through_filter=False, nodeset=None):
     """One oscillator run, fed by the bias block and loaded by the divider and output buffer.
 
     With through_filter the source drives the loop filter's input (node vtune_in) and the
@@ -396,7 +424,7 @@ def deck(header, netlist, level, taps, title, band, vtune_source, stop, pairs=()
         "",
         "* start from rest with a 250 fC kick, as noise would",
         "ikick 0 x1.a_p pwl(0 0 0.2n 0 0.25n 5m 0.3n 0)",
-        f".include {NODESET}",
+        f".include {nodeset if nodeset is not None else corner_state(header, netlist, level, taps)}",
         ".nodeset " + " ".join(f"v(x1.xbank.{node})={level:.3f}" for node, level in _gate_lines(start_band).items()),
         "",
         "* allow 1000 Newton iterations for the operating point, because a mismatch sample of the pump bench needed",
@@ -419,6 +447,106 @@ def deck(header, netlist, level, taps, title, band, vtune_source, stop, pairs=()
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def power_up_deck(header, netlist, level, taps):
+    """The bench's deck of band 0 at 0.35 V, powered up from zero in Gear steps that keep the tank at rest.
+
+    Every source ramps from zero with its supply, so the run needs no operating point, and the bias
+    start-up circuits find their state as on the chip. Steps of 20 ns damp the tank, so the cores stay
+    at their unstable rest point while the bias, regulator and enable windows settle.
+    """
+    text = deck(header, netlist, level, taps, "oscillator power-up", POWER_UP_BAND, f"{POWER_UP_VTUNE}",
+                POWER_UP_TIME, nodeset="")
+    text = re.sub(r"^(v\w+ \S+ 0) (\{vdd\}|[0-9.]+)$", lambda m: f"{m.group(1)} pwl(0 0 {POWER_UP_RAMP:g} {m.group(2)})",
+                  text, flags=re.MULTILINE)
+    text = re.sub(r"^(ikick .*|\.include $|\.nodeset .*)$", "", text, flags=re.MULTILINE)
+    text = text.replace(".option method=trap", ".option method=gear")
+    control = re.compile(r"^\.control$.*?^\.endc$", re.MULTILINE | re.DOTALL)
+    analysis = (f".control\nset num_threads=1\nset filetype=ascii\n"
+                f"tran {POWER_UP_STEP:g} {POWER_UP_TIME:g} {POWER_UP_TIME - 3 * POWER_UP_STEP:g} {POWER_UP_STEP:g} uic\n"
+                "write power_up.raw\n.endc")
+    if not control.search(text):
+        raise BenchError("the bench's deck has no control block")
+    return control.sub(lambda _: analysis, text)
+
+
+def last_point(path):
+    """Every vector's value at the last point of an ASCII raw file."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing raw file {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        start = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise BenchError(f"{path.name} is no ASCII raw file") from None
+    names = [line.split()[1].lower() for line in lines[first:first + count]]
+    fields = " ".join(lines[start:]).split()
+    if count < 2 or len(fields) < count + 1 or len(fields) % (count + 1):
+        raise BenchError(f"{path.name}: {len(fields)} values do not fill points of {count} variables")
+    values = {}
+    for name, text in zip(names, fields[-count:]):
+        try:
+            values[name] = float(text)
+        except ValueError:
+            raise BenchError(f"{path.name}: unreadable value for {name}: {text!r}") from None
+    return values
+
+
+def rest_nodes(values, taps):
+    """Node voltages of the power-up's last point that a start state may set.
+
+    Driven nodes, the bank's gate lines and the divider, which change with the band and the divider's
+    state, are left out, as are branch currents and the varactors' charge nodes, which KLU takes no nodeset on.
+    """
+    skip = POWER_UP_DRIVEN | POWER_UP_GATE_LINES | set(taps)
+    nodes = {}
+    for name, value in values.items():
+        name = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if name in skip or name == "time" or name.startswith("xdiv.") or "cg_int" in name or "#" in name or "(" in name:
+            continue
+        if not math.isfinite(value):
+            raise BenchError(f"power-up: {name} is not finite")
+        nodes[name] = value
+    for positive, negative in (("x1.a_p", "x1.a_n"), ("x1.b_p", "x1.b_n")):
+        if positive not in nodes or negative not in nodes:
+            raise BenchError(f"power-up: no value for {positive} or {negative}")
+        if abs(nodes[positive] - nodes[negative]) > POWER_UP_REST_V:
+            raise BenchError(f"power-up: the tank is not at rest, {positive} and {negative} differ by "
+                             f"{1e3 * abs(nodes[positive] - nodes[negative]):.1f} mV")
+    return nodes
+
+
+def nodeset_text(nodes, corner):
+    names = sorted(nodes)
+    lines = [f"* oscillator start state at {corner}, from the bench's power-up run"]
+    for start in range(0, len(names), POWER_UP_PER_LINE):
+        lines.append(".nodeset " + " ".join(f"v({name})={nodes[name]:.6g}"
+                                            for name in names[start:start + POWER_UP_PER_LINE]))
+    return "\n".join(lines) + "\n"
+
+
+_STATES = {}
+_STATES_LOCK = threading.Lock()
+
+
+def corner_state(header, netlist, level, taps):
+    """Start-state file of this corner, made once by a power-up run beside the split level."""
+    key = (str(header), str(netlist))
+    with _STATES_LOCK:
+        if key not in _STATES:
+            folder = Path(level).parent
+            progress(f"powering up the oscillator for this corner's start state in {folder / 'power_up'}")
+            place = run(folder, "power_up", power_up_deck(header, netlist, level, taps))
+            nodes = rest_nodes(last_point(place / "power_up.raw"), taps)
+            path = place / "start_state.sp"
+            path.write_text(nodeset_text(nodes, os.environ.get("SIGNOFF_CORNER", "this corner")))
+            progress(f"start state of {len(nodes)} nodes written to {path}")
+            _STATES[key] = path
+        return _STATES[key]
 
 
 def _gate_lines(band):
@@ -574,12 +702,12 @@ def static_run(setup, band, vtune, start_mode=None):
     return result
 
 
-def measure_bands(header, netlist, folder, bands=BANDS, vtunes=VTUNES, jobs=2, switch=True):
-    """Run every band from rest at each vtune, and from the other mode at 0.85 V, and measure them."""
+def measure_bands(header, netlist, folder, bands=BANDS, vtunes=VTUNES, jobs=2, switch=True, switch_vtune=0.85):
+    """Run every band from rest at each vtune, and from the other mode at switch_vtune, and measure them."""
     setup = Setup(header, netlist, folder)
     work = [(band, vtune, None) for band in bands for vtune in vtunes]
     if switch:
-        work += [(band, 0.85, 1 - (band >> 3)) for band in bands]
+        work += [(band, switch_vtune, 1 - (band >> 3)) for band in bands]
 
     def one(job):
         band, vtune, start_mode = job
@@ -598,6 +726,29 @@ def measure_bands(header, netlist, folder, bands=BANDS, vtunes=VTUNES, jobs=2, s
         else:
             results[band]["switched"] = result
     return results
+
+
+def end_run(setup, band):
+    """Start a band from rest at the low end of the window, then step vtune to the high end.
+
+    The step reaches the varactors through the filter within a nanosecond, but their coupling
+    capacitors share it, and the gate bias takes back about 5% of it over 57 ns. The high end is
+    therefore read up to about 0.05% low, which errs on the safe side for the range and the overlap.
+    """
+    source = f"pwl(0 {END_LOW} {END_STEP:.4e} {END_LOW} {END_STEP + 0.1e-9:.4e} {END_HIGH})"
+    name = f"band{band:02d}_ends"
+    place = run(setup.folder, name, setup.deck(f"oscillator band {band} window ends", band, source, END_STOP,
+                                               pairs=setup.pairs, through_filter=True))
+    data = setup.wave(place, through_filter=True)
+    t = data["time"]
+    try:
+        low = settled(t, data, band >> 3, REST_START, END_STEP)
+        high = settled(t, data, band >> 3, END_HIGH_START)
+    except (BenchError, ValueError) as error:
+        raise BenchError(f"{name}: {error}") from None
+    low["vpeak_v"], low["vpeak_pair"] = stress_peak(read_stress(place, setup.pairs))
+    high["vpeak_v"], high["vpeak_pair"] = low["vpeak_v"], low["vpeak_pair"]
+    return {"low": low, "high": high}
 
 
 def ramp_run(setup, band):
@@ -652,7 +803,7 @@ def vtune_load(header, netlist, folder, band, vtune):
 
     A LOAD_VPK sine at LOAD_HZ rides on vtune after the start, and the vtune charge is fitted
     over one whole period. Fit the charge rather than the current, because the varactors'
-    RF current is far larger than the 10 MHz current and leaks into a current fit.
+    RF current is far larger than the test current and leaks into a current fit.
     """
     setup = Setup(header, netlist, folder)
     stop = LOAD_SETTLE + 1 / LOAD_HZ
@@ -744,22 +895,23 @@ def switch_resistance(header, netlist, folder, common_v):
 
 # plot
 
-def plot(curves, checks, path):
+def plot(summary, target, ramp, static, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(6, 4.5))
-    for band, entry in sorted(curves.items()):
-        freqs = np.array(entry["f_hz"]) / 1e9
-        axes.plot(entry["vtune_v"], freqs, ".-", color="C0" if band >> 3 else "C1", linewidth=1, markersize=4)
-        axes.annotate(str(band), (entry["vtune_v"][-1], freqs[-1]), fontsize=6)
-    for band, points in checks.items():
-        axes.plot(list(points), np.array(list(points.values())) / 1e9, "x", color="k", markersize=6)
+    for band, entry in sorted(summary.items()):
+        ends = np.array([entry["f_low_hz"], entry["f_high_hz"]]) / 1e9
+        axes.plot([END_LOW, END_HIGH], ends, "o:", color="C0" if band >> 3 else "C1", linewidth=0.8, markersize=3)
+        axes.annotate(str(band), (END_HIGH, ends[-1]), fontsize=6)
+    axes.plot(ramp["vtune_v"], np.array(ramp["f_hz"]) / 1e9, ".-", color="k", linewidth=1.2, markersize=4)
+    axes.plot(list(static), np.array(list(static.values())) / 1e9, "x", color="k", markersize=6)
     axes.axhspan(3.12, 3.28, color="0.9", zorder=0)
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Oscillator tuning curves, mode 0 orange, mode 1 blue, static runs x")
+    axes.set_title(f"Band ends from rest (mode 0 orange, mode 1 blue),\nband {target} ramp (black) and static runs (x)",
+                   fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=120)
@@ -790,53 +942,58 @@ def main():
     try:
         setup = Setup(header, netlist, folder)
 
-        # tuning curves, each band started from rest
-        progress(f"running 16 bands from rest with a vtune ramp, {jobs} jobs")
+        # window ends of every band, each started from rest
+        progress(f"running 16 bands from rest at {END_LOW} V, then at {END_HIGH} V, {jobs} jobs")
         with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-            ramps = dict(pool.map(lambda band: (band, ramp_run(setup, band)), BANDS))
+            ends = dict(pool.map(lambda band: (band, end_run(setup, band)), BANDS))
         summary = {}
-        for band, ramp in sorted(ramps.items()):
-            summary[band] = band_summary(ramp["vtune_v"], ramp["f_hz"], ramp["kvco_hz_v"])
-            progress(f"band {band}: " + ", ".join(
-                f"{v:.1f} V {f / 1e9:.4f} GHz {k / 1e6:.0f} MHz/V"
-                for v, f, k in zip(ramp["vtune_v"], ramp["f_hz"], ramp["kvco_hz_v"])))
-            progress(f"band {band}: v_centre {summary[band]['v_centre_v']:.3f} V, edges "
-                     f"{summary[band]['f_low_hz'] / 1e9:.4f} to {summary[band]['f_high_hz'] / 1e9:.4f} GHz, "
-                     f"triode share {ramp['whole']['triode_share']:.3f}, taps down to "
-                     f"{ramp['whole']['tap_low_v']:.3f} V, Vct {ramp['whole']['vct_v']:.3f} V")
+        for band, end in sorted(ends.items()):
+            low, high = end["low"]["f_hz"], end["high"]["f_hz"]
+            summary[band] = {"f_low_hz": min(low, high), "f_high_hz": max(low, high), "f_centre_hz": 0.5 * (low + high)}
+            progress(f"band {band}: {low / 1e9:.4f} GHz at {END_LOW} V, {high / 1e9:.4f} GHz at {END_HIGH} V, "
+                     f"triode share {min(end['low']['triode_share'], end['high']['triode_share']):.3f}, "
+                     f"taps down to {min(end['low']['tap_low_v'], end['high']['tap_low_v']):.3f} V")
 
-        # mode check from the other mode
-        progress("starting every band from the other mode")
-        switched = measure_bands(header, netlist, folder, BANDS, (), jobs, switch=True)
+        # mode check from the other mode, against the run from rest at the same vtune
+        progress(f"starting every band from the other mode at {END_LOW} V")
+        switched = measure_bands(header, netlist, folder, BANDS, (), jobs, switch=True, switch_vtune=END_LOW)
         mode_errors = 0
         for band in BANDS:
             result = switched[band]["switched"]
-            expected = ramp_frequency(ramps[band], 0.85)
+            expected = ends[band]["low"]["f_hz"]
             if mode_error(result["phase_deg"], result["f_hz"], expected):
                 progress(f"band {band} after the mode switch runs at {result['f_hz'] / 1e9:.4f} GHz and "
                          f"{result['phase_deg']:.1f} deg against {expected / 1e9:.4f} GHz from rest")
                 mode_errors += 1
 
-        # static points against the ramp, and power, in the band nearest 3.2 GHz
+        # tuning curve of the band nearest 3.2 GHz, and its static points
         target = min(summary, key=lambda b: abs(summary[b]["f_centre_hz"] - 3.2e9))
+        progress(f"tuning curve of band {target} from a vtune ramp")
+        ramp = ramp_run(setup, target)
+        curve = band_summary(ramp["vtune_v"], ramp["f_hz"], ramp["kvco_hz_v"])
+        progress(f"band {target}: " + ", ".join(
+            f"{v:.1f} V {f / 1e9:.4f} GHz {k / 1e6:.0f} MHz/V"
+            for v, f, k in zip(ramp["vtune_v"], ramp["f_hz"], ramp["kvco_hz_v"])))
         progress(f"static runs in band {target} against its ramp")
-        static = measure_bands(header, netlist, folder, [target], VTUNES, jobs, switch=False)[target]["rest"]
-        ramp_error = max(abs(static[v]["f_hz"] / ramp_frequency(ramps[target], v) - 1) for v in VTUNES)
+        static = measure_bands(header, netlist, folder, [target], [v for v in VTUNES if v != END_LOW], jobs,
+                               switch=False)[target]["rest"]
+        static[END_LOW] = ends[target]["low"]
+        ramp_error = max(abs(static[v]["f_hz"] / ramp_frequency(ramp, v) - 1) for v in VTUNES)
         power = static[0.85]["power_w"]
 
         progress(f"supply ripple run in band {target}")
-        spur, _ = supply_spur(setup, target, summary[target]["v_centre_v"])
-        progress(f"vtune load in band {target}")
-        cvtune = vtune_load(header, netlist, folder, target, summary[target]["v_centre_v"])
+        spur, _ = supply_spur(setup, target, curve["v_centre_v"])
         ron_s1, ron_s2 = switch_resistance(header, netlist, folder, static[0.85]["vct_v"])
     except (BenchError, ValueError) as error:
         print(f"osc bench failed: {error}", file=sys.stderr)
         return 1
 
     # gather the worst cases over every run
-    runs = [(f"band {b} ramp", ramps[b]["whole"]) for b in BANDS]
+    runs = [(f"band {b} at {END_LOW} V", ends[b]["low"]) for b in BANDS]
+    runs += [(f"band {b} stepped to {END_HIGH} V", ends[b]["high"]) for b in BANDS]
     runs += [(f"band {b} switched", switched[b]["switched"]) for b in BANDS]
-    runs += [(f"band {target} at {v} V", static[v]) for v in VTUNES]
+    runs += [(f"band {target} ramp", ramp["whole"])]
+    runs += [(f"band {target} at {v} V", static[v]) for v in VTUNES if v != END_LOW]
     peak_run = max(runs, key=lambda item: item[1]["vpeak_v"])
     triode_run = min(runs, key=lambda item: item[1]["triode_share"])
     progress(f"worst stress {peak_run[1]['vpeak_v']:.3f} V across {peak_run[1]['vpeak_pair']}, {peak_run[0]}")
@@ -859,8 +1016,9 @@ def main():
         "switch_ron_ohm": ron_s1,
         "switch2_ron_ohm": ron_s2,
         "kvco_band": target,
-        "kvco_mhz_v": summary[target]["kvco_hz_v"] / 1e6,
-        "cvtune_osc_ff": cvtune * 1e15,
+        "kvco_mhz_v": curve["kvco_hz_v"] / 1e6,
+        "kvco_ratio": kvco_ratio(ramp["vtune_v"], ramp["kvco_hz_v"]),
+        "vcentre_v": curve["v_centre_v"],
         "ramp_static_error_pct": 100 * ramp_error,
         "core_power_mw": power["osc"] * 1e3,
         "tapa_power_mw": power[setup.taps[0]] * 1e3,
@@ -871,17 +1029,15 @@ def main():
         figures[f"band{band}_f_ghz"] = entry["f_centre_hz"] / 1e9
         figures[f"band{band}_flow_ghz"] = entry["f_low_hz"] / 1e9
         figures[f"band{band}_fhigh_ghz"] = entry["f_high_hz"] / 1e9
-        figures[f"band{band}_kvco_mhz_v"] = entry["kvco_hz_v"] / 1e6
-        figures[f"band{band}_vcentre_v"] = entry["v_centre_v"]
-        figures[f"band{band}_phase_deg"] = max(abs(ramps[band]["whole"]["phase_deg"]),
+        figures[f"band{band}_phase_deg"] = max(abs(ends[band]["low"]["phase_deg"]), abs(ends[band]["high"]["phase_deg"]),
                                                abs(switched[band]["switched"]["phase_deg"]))
 
     (folder / "osc_bands.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER", ""), "summary": {str(b): e for b, e in summary.items()},
-         "curves": {str(b): {k: r[k] for k in ("vtune_v", "f_hz", "kvco_hz_v", "lag_hz")} for b, r in ramps.items()},
+         "curves": {str(target): {k: ramp[k] for k in ("vtune_v", "f_hz", "kvco_hz_v", "lag_hz")}},
          "static": {str(v): r["f_hz"] for v, r in static.items()}, "target": target}, indent=1))
     if args.plot:
-        plot(ramps, {target: {v: r["f_hz"] for v, r in static.items()}}, args.plot)
+        plot(summary, target, ramp, {v: r["f_hz"] for v, r in static.items()}, args.plot)
 
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -219,15 +219,49 @@ def lock_point(curve, target):
     return vtune, kvco
 
 
-# model bench
+def lock_row(header, netlist, folder, fref, band, curve, measured, table):
+    """Loop parameters of one reference, each measured at its band's lock point."""
+    label = f"{fref / 1e6:g}".replace(".", "p")
+    vtune, kvco = lock_point(curve, N * fref)
+    code = table[band]
 
-def model_bench(header, netlist, folder, vdd, timing_and_noise=True):
+    # measure each parameter at this band's lock point
+    say(f"{fref / 1e6:g} MHz: band {band} locks at {vtune:.4f} V, measuring trim {code}, load and filter there")
+    place = folder / f"lock_{label}"
+    place.mkdir(parents=True, exist_ok=True)
+    currents = pump.currents_at(header, netlist, place / "pump", vtune, codes=[code])
+    icp = float(currents[code]["icp"])
+    load = float(osc.vtune_load(header, netlist, place / "load", band, vtune))
+    filter_values = measure_filter(header, netlist, place, vtune, code)
+
+    params = linear.LoopParameters(icp=icp, kvco=kvco, n=N, fref=fref, cvt=load, **filter_values)
+    row = {"fref": fref, "band": band, "vtune": vtune, "kvco": kvco, "trim": code, "icp": icp,
+           "icp_up": float(currents[code]["up"]), "icp_dn": float(currents[code]["dn"]), "cvt": load,
+           "bandwidth": linear.crossover(params), "margin": linear.phase_margin(params),
+           "bandwidth_3db": linear.closed_loop_bandwidth(params), "peaking": linear.peaking_db(params),
+           "params": params.__dict__, "curve": [float(f) for f in curve(np.array(VTUNE_POINTS))],
+           "curve_vtune": list(measured["vtune_v"]), "curve_f": list(measured["f_hz"])}
+    say(f"{fref / 1e6:g} MHz: band {band}, vtune {vtune:.3f} V, Kvco {kvco / 1e6:.1f} MHz/V, trim {code}, "
+        f"Icp {icp * 1e6:.0f} uA, Cvt {load * 1e15:.0f} fF, C2 {filter_values['c2'] * 1e12:.3f} pF, "
+        f"crossover {row['bandwidth'] / 1e6:.2f} MHz, margin {row['margin']:.1f} deg, "
+        f"-3 dB {row['bandwidth_3db'] / 1e6:.2f} MHz, peaking {row['peaking']:.2f} dB")
+    return row
+
+
+def read_trim_table():
     say("reading the trim table of the logic")
     try:
         table = trim.read_table(TRIM_TABLE)
     except ValueError as problem:
         raise BenchError(str(problem)) from None
     say("trim table " + " ".join(str(code) for code in table))
+    return table
+
+
+# model bench
+
+def model_bench(header, netlist, folder, vdd):
+    table = read_trim_table()
 
     say("measuring the preset level of the pump into the filter")
     preset = measure_preset(header, netlist, folder, table[8])
@@ -240,44 +274,20 @@ def model_bench(header, netlist, folder, vdd, timing_and_noise=True):
     chosen = {fref: search_band(centres, N * fref) for fref in REFERENCES}
     say("search picks " + ", ".join(f"band {band} at {fref / 1e6:g} MHz" for fref, band in chosen.items()))
 
-    say("measuring tuning curves of the chosen bands and the top band")
-    bands = sorted(set(chosen.values()) | {15})
+    say("measuring tuning curves of the chosen bands")
+    bands = sorted(set(chosen.values()))
     measured = osc.tuning_curves(header, netlist, folder / "curves", bands, jobs=1)
     curves = {band: tuning_curve(measured[band]) for band in bands}
 
-    say("measuring the divider's highest frequency")
+    say("measuring the divider's highest frequency and the top band's")
     fmax_divider = divider.divider_max_ghz(str(header), str(netlist), str(folder / "divider"), jobs=1) * 1e9
-    fmax_oscillator = max(measured[15]["f_hz"])
+    top = osc.measure_bands(str(header), str(netlist), folder / "top", bands=[15], vtunes=[VTUNE_WINDOW[1]], jobs=1,
+                            switch=False)
+    fmax_oscillator = top[15]["rest"][VTUNE_WINDOW[1]]["f_hz"]
+    say(f"band 15 at {VTUNE_WINDOW[1]} V: {fmax_oscillator / 1e9:.4f} GHz")
 
-    rows = []
-    for fref in REFERENCES:
-        band = chosen[fref]
-        label = f"{fref / 1e6:g}".replace(".", "p")
-        curve = curves[band]
-        vtune, kvco = lock_point(curve, N * fref)
-        code = table[band]
-
-        # measure each parameter at this band's lock point
-        say(f"{fref / 1e6:g} MHz: band {band} locks at {vtune:.4f} V, measuring trim {code}, load and filter there")
-        place = folder / f"lock_{label}"
-        place.mkdir(parents=True, exist_ok=True)
-        currents = pump.currents_at(header, netlist, place / "pump", vtune, codes=[code])
-        icp = float(currents[code]["icp"])
-        load = float(osc.vtune_load(header, netlist, place / "load", band, vtune))
-        filter_values = measure_filter(header, netlist, place, vtune, code)
-
-        params = linear.LoopParameters(icp=icp, kvco=kvco, n=N, fref=fref, cvt=load, **filter_values)
-        row = {"fref": fref, "band": band, "vtune": vtune, "kvco": kvco, "trim": code, "icp": icp,
-               "icp_up": float(currents[code]["up"]), "icp_dn": float(currents[code]["dn"]), "cvt": load,
-               "bandwidth": linear.crossover(params), "margin": linear.phase_margin(params),
-               "bandwidth_3db": linear.closed_loop_bandwidth(params), "peaking": linear.peaking_db(params),
-               "params": params.__dict__, "curve": [float(f) for f in curve(np.array(VTUNE_POINTS))],
-               "curve_vtune": list(measured[band]["vtune_v"]), "curve_f": list(measured[band]["f_hz"])}
-        rows.append(row)
-        say(f"{fref / 1e6:g} MHz: band {band}, vtune {vtune:.3f} V, Kvco {kvco / 1e6:.1f} MHz/V, trim {code}, "
-            f"Icp {icp * 1e6:.0f} uA, Cvt {load * 1e15:.0f} fF, C2 {filter_values['c2'] * 1e12:.3f} pF, "
-            f"crossover {row['bandwidth'] / 1e6:.2f} MHz, margin {row['margin']:.1f} deg, "
-            f"-3 dB {row['bandwidth_3db'] / 1e6:.2f} MHz, peaking {row['peaking']:.2f} dB")
+    rows = [lock_row(header, netlist, folder, fref, chosen[fref], curves[chosen[fref]], measured[chosen[fref]], table)
+            for fref in REFERENCES]
 
     figure("bw_min_mhz", min(row["bandwidth"] for row in rows) / 1e6)
     figure("bw_max_mhz", max(row["bandwidth"] for row in rows) / 1e6)
@@ -294,16 +304,40 @@ def model_bench(header, netlist, folder, vdd, timing_and_noise=True):
         figure(f"kvco_{label}_mhz_v", row["kvco"] / 1e6)
         figure(f"icp_{label}_ua", row["icp"] * 1e6)
 
-    # The loop bench leaves out the model's own lock times and noise, whose rows it does not hold.
-    if timing_and_noise:
-        lock_times.lock_bench(header, netlist, folder, rows, centres, preset, measured)
-
+    lock_times.lock_bench(header, netlist, folder, rows, centres, preset, measured)
     (folder / "model.json").write_text(json.dumps({"rows": rows, "centres": centres, "preset": preset,
                                                     "table": list(table)}, indent=1, default=float))
-
-    if timing_and_noise:
-        noise_bench.model_jitter(header, netlist, folder, vdd, rows, figure)
+    noise_bench.model_jitter(header, netlist, folder, vdd, rows, figure)
+    figure("cpu_s", osc.children_cpu())
     return rows
+
+
+# loop bench's own lock point
+
+def loop_row(header, netlist, folder, fref=100e6):
+    """The loop parameters at one reference, measuring only the bands that the search tries there."""
+    table = read_trim_table()
+    say("measuring the preset level of the pump into the filter")
+    preset = measure_preset(header, netlist, folder, table[8])
+    say(f"preset vtune {preset:.4f} V")
+
+    def frequency_of(band):
+        runs = osc.measure_bands(str(header), str(netlist), folder / "bands", bands=[band], vtunes=[preset], jobs=1,
+                                 switch=False)
+        return runs[band]["rest"][preset]["f_hz"]
+
+    band, tried = search.search_code(frequency_of, fref, N)
+    say(f"search tries " + ", ".join(f"band {code} {f / 1e9:.4f} GHz" for code, f in tried.items())
+        + f" and picks band {band} at {fref / 1e6:g} MHz")
+    measured = osc.tuning_curves(header, netlist, folder / "curves", [band], jobs=1)
+    row = lock_row(header, netlist, folder, fref, band, tuning_curve(measured[band]), measured[band], table)
+    figure("preset_v", preset)
+    figure("band", band)
+    figure("trim", row["trim"])
+    figure("kvco_mhz_v", row["kvco"] / 1e6)
+    figure("bw_mhz", row["bandwidth"] / 1e6)
+    figure("pm_deg", row["margin"])
+    return [row]
 
 
 def main():
@@ -312,10 +346,11 @@ def main():
         return 2
     try:
         header, netlist, folder, vdd = environment()
-        rows = model_bench(header, netlist, folder, vdd, timing_and_noise=sys.argv[1] == "model")
-        if sys.argv[1] == "loop":
+        if sys.argv[1] == "model":
+            model_bench(header, netlist, folder, vdd)
+        else:
             from benches import loop
-            loop.loop_bench(header, netlist, folder, vdd, rows)
+            loop.loop_bench(header, netlist, folder, vdd, loop_row(header, netlist, folder))
     except (RuntimeError, ValueError, OSError) as problem:
         print(f"pll bench failed: {problem}", file=sys.stderr)
         return 1

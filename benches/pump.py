@@ -677,6 +677,14 @@ def volt_name(volts):
     return f"{volts:.2f}".rstrip("0").replace(".", "p")
 
 
+def mismatch_sample(header):
+    """True for a mismatch sample, whose header's title line names it, as in '* tt sample 3'."""
+    lines = Path(header).read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise RuntimeError(f"{header} has no title line naming its corner")
+    return re.search(r"\bsample\s+\d+\s*$", lines[0]) is not None
+
+
 def pump_bench():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
     missing = [name for name in names if not os.environ.get(name)]
@@ -690,6 +698,9 @@ def pump_bench():
     from benches import osc
     from model import trim
     table_codes = trim.read_table(TRIM_TABLE)
+    sample = mismatch_sample(header)
+    if sample:
+        say("mismatch sample: the spur at lock alone, the only row that samples judge")
 
     # measure the DC currents and the replica match
     say("UP and DN currents over vtune")
@@ -743,21 +754,35 @@ def pump_bench():
             + f", offset {offset:+.2f} ps")
         return volts, offset
 
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        offsets = dict(pool.map(sweep, OFFSET_VOLTS))
+    if sample:
+        offsets = dict([sweep(lock)])
+        start = offsets[lock]
+        errors = [start]
+    else:
+        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+            offsets = dict(pool.map(sweep, OFFSET_VOLTS))
+        start = float(np.polyval(np.polyfit(OFFSET_VOLTS, [offsets[v] for v in OFFSET_VOLTS], 2), lock))
+        errors = [start] + [start + error for error in GAIN_PS]
 
     # measure gain and ripple about the offset at lock
-    start = float(np.polyval(np.polyfit(OFFSET_VOLTS, [offsets[v] for v in OFFSET_VOLTS], 2), lock))
-    errors = [start] + [start + error for error in GAIN_PS]
     say(f"gain and ripple at vtune {lock:.3f} V from {start:+.2f} ps running")
     charges, cycle = run_charges(header, netlist, folder, lock, code, errors, "gain_lock", ripple_cycle=True, vdd=vdd)
     say("lock: " + ", ".join(f"{e:+.1f} ps {q * 1e15:+.2f} fC" for e, q in charges.items()))
-    gains = {error: charge_gain(charges, start, error, icp) for error in GAIN_PS}
-    offsets[lock] = zero_charge_offset({e: charges[e] for e in errors[:3]})
     amplitudes = harmonics(cycle)
     spurs = spur_dbc(amplitudes, kvco, FREF)
     for n, (amplitude, spur) in enumerate(zip(amplitudes, spurs), start=1):
         say(f"harmonic {n}: ripple {amplitude * 1e6:.2f} uV, sideband {spur:.1f} dBc")
+    if sample:
+        figure("spur_dbc", max(spurs))
+        figure("static_offset_ps_lock", offsets[lock])
+        figure("kvco_mhz_per_v", kvco / 1e6)
+        figure("lock_vtune_v", lock)
+        figure("band", band)
+        figure("trim_code", code)
+        figure("cpu_s", cpu_seconds())
+        return
+    gains = {error: charge_gain(charges, start, error, icp) for error in GAIN_PS}
+    offsets[lock] = zero_charge_offset({e: charges[e] for e in errors[:3]})
 
     # print the figures
     for volts in OFFSET_VOLTS:

@@ -336,6 +336,16 @@ def fake_ramp(setup, band):
             "lag_hz": [0.0] * volts.size, "whole": whole}
 
 
+def fake_ends(setup, band):
+    """Window ends of a band 100 MHz above the one below it, 150 MHz/V about 0.85 V."""
+    ends = {}
+    for name, volts in (("low", osc.END_LOW), ("high", osc.END_HIGH)):
+        ends[name] = {"f_hz": 3.2e9 + 100e6 * (band - 8) + 150e6 * (volts - 0.85), "phase_deg": 0.5,
+                      "triode_share": 0.3, "triode_device": "a", "tap_low_v": 0.4, "vct_v": 0.9, "tap_ratio": 0.6,
+                      "vpeak_v": 1.2, "vpeak_pair": "a_p-a_n"}
+    return ends
+
+
 def test_oscillator_bench_prints_the_static_run_power(tmp_path, monkeypatch, capsys):
     for name in ("header", "netlist"):
         (tmp_path / name).write_text("* stand-in\n")
@@ -350,22 +360,27 @@ def test_oscillator_bench_prints_the_static_run_power(tmp_path, monkeypatch, cap
     data = oscillator_currents()
     monkeypatch.setattr(osc, "Setup", lambda header, netlist, folder: PowerSetup(data))
     monkeypatch.setattr(osc, "run", lambda folder, name, text: "place")
-    monkeypatch.setattr(osc, "settled", lambda t, data, mode, start: {
+    monkeypatch.setattr(osc, "settled", lambda t, data, mode, start, stop=None: {
         "f_hz": 3.2e9, "phase_deg": 0.5, "triode_share": 0.3, "triode_device": "a", "tap_low_v": 0.4,
         "vct_v": 0.9, "tap_ratio": 0.6})
+    monkeypatch.setattr(osc, "end_run", fake_ends)
     monkeypatch.setattr(osc, "read_stress", lambda place, pairs: {})
     monkeypatch.setattr(osc, "stress_peak", lambda values: (1.2, "a_p-a_n"))
     monkeypatch.setattr(osc, "ramp_run", fake_ramp)
     monkeypatch.setattr(osc, "ramp_frequency", lambda ramp, volts: float(np.interp(volts, ramp["vtune_v"],
                                                                                     ramp["f_hz"])))
     monkeypatch.setattr(osc, "supply_spur", lambda setup, band, vtune: (-60.0, None))
-    monkeypatch.setattr(osc, "vtune_load", lambda header, netlist, folder, band, vtune: 300e-15)
     monkeypatch.setattr(osc, "switch_resistance", lambda header, netlist, folder, common_v: (20.0, 25.0))
 
     assert osc.main() == 0
     figures = printed_figures(capsys.readouterr().out)
     print(", ".join(f"{name} {figures[name]:.4f} mW" for name in ("core_power_mw", "tapa_power_mw", "tapb_power_mw")))
     assert figures["kvco_band"] == 8
+    assert figures["fmin_ghz"] == pytest.approx(2.3325, abs=1e-6)
+    assert figures["fmax_ghz"] == pytest.approx(3.9675, abs=1e-6)
+    assert figures["overlap_codes"] == pytest.approx(0.35, abs=1e-6)
+    # every stand-in switched run reads 3.2 GHz, off each band's run from rest at the same vtune
+    assert figures["mode_errors"] == 16
     assert figures["core_power_mw"] == pytest.approx(4e-3 * VDD * 1e3, abs=1e-3)
     assert figures["tapa_power_mw"] == pytest.approx(1e-3 * VDD * 1e3, abs=1e-3)
     assert figures["tapb_power_mw"] == pytest.approx(1.5e-3 * VDD * 1e3, abs=1e-3)

@@ -1,6 +1,7 @@
 # Oscillator bench measurement tests
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -249,7 +250,7 @@ def test_band_summary(sign):
 
 def deck_lines(**options):
     text = osc.deck("header.spice", "cells.spice", "level.sp", ["vdd_xtapa", "vdd_xtapb"], "title", 9, "0.7000",
-                    1e-9, **options)
+                    1e-9, nodeset="start_state.sp", **options)
     return text.splitlines()
 
 
@@ -292,3 +293,73 @@ def test_bench_fails_without_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     monkeypatch.setattr("sys.argv", ["osc.py"])
     assert osc.main() == 2
+
+
+# power-up start state
+
+def test_power_up_deck_ramps_every_source_and_skips_the_operating_point():
+    text = osc.power_up_deck("header.spice", "cells.spice", "level.sp", ["vdd_xtapa", "vdd_xtapb"])
+    lines = text.splitlines()
+    sources = [line for line in lines if re.match(r"^v\w+ \S+ 0 ", line)]
+    print("\n".join(sources))
+    assert sources and all(" pwl(0 0 5e-08 " in line for line in sources)
+    assert "vt vtune 0 pwl(0 0 5e-08 0.35)" in lines
+    assert not any(line.startswith(("ikick", ".nodeset")) for line in lines)
+    assert not any(line.strip() == ".include" for line in lines)
+    assert ".option method=gear bypass=1 itl1=1000" in lines
+    assert any(line.startswith("tran ") and line.endswith(" uic") for line in lines)
+
+
+def write_state_raw(path, values):
+    names = ["time"] + list(values)
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+             "No. Points: 2", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for number, scale in enumerate((0.0, 1.0)):
+        lines.append(f" {number}\t{3e-6 * number:.9e}")
+        lines += [f"\t{scale * value:.9e}" for value in values.values()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+REST = {"v(vdda)": 1.8, "v(x1.a_p)": 0.1702, "v(x1.a_n)": 0.1701, "v(x1.b_p)": 0.1703, "v(x1.b_n)": 0.1703,
+        "v(x1.xcore.vg)": 0.82, "v(xdiv.q1)": 1.8, "v(x1.xbank.on0)": 1.8, "v(x1.xcore.xvap.cg_int1)": 0.3,
+        "i(vosc)": -5e-3, "v(vdd_xtapa)": 1.8}
+
+
+def test_rest_nodes_keep_the_settable_nodes_of_the_last_point(tmp_path):
+    write_state_raw(tmp_path / "power_up.raw", REST)
+    nodes = osc.rest_nodes(osc.last_point(tmp_path / "power_up.raw"), ["vdd_xtapa", "vdd_xtapb"])
+    assert nodes == pytest.approx({"x1.a_p": 0.1702, "x1.a_n": 0.1701, "x1.b_p": 0.1703, "x1.b_n": 0.1703,
+                                   "x1.xcore.vg": 0.82})
+    text = osc.nodeset_text(nodes, "fs")
+    assert text.startswith("* oscillator start state at fs")
+    assert ".nodeset v(x1.a_n)=0.1701 v(x1.a_p)=0.1702" in text
+
+
+def test_rest_nodes_fail_on_a_swinging_tank_or_a_bad_file(tmp_path):
+    swinging = dict(REST, **{"v(x1.b_n)": 0.1803})
+    write_state_raw(tmp_path / "swing.raw", swinging)
+    with pytest.raises(osc.BenchError, match="not at rest"):
+        osc.rest_nodes(osc.last_point(tmp_path / "swing.raw"), [])
+    write_state_raw(tmp_path / "nan.raw", dict(REST, **{"v(x1.xcore.vg)": math.nan}))
+    with pytest.raises(osc.BenchError):
+        osc.rest_nodes(osc.last_point(tmp_path / "nan.raw"), [])
+    write_state_raw(tmp_path / "cut.raw", REST)
+    (tmp_path / "cut.raw").write_text((tmp_path / "cut.raw").read_text().rsplit("\n", 3)[0])
+    with pytest.raises(osc.BenchError):
+        osc.last_point(tmp_path / "cut.raw")
+    with pytest.raises(osc.BenchError):
+        osc.last_point(tmp_path / "missing.raw")
+
+
+# Kvco spread over the middle of the window
+def test_kvco_ratio_reads_the_middle_points_only():
+    volts = [round(0.4 + 0.1 * k, 2) for k in range(10)]
+    slopes = [20e6, 60e6, 100e6, 150e6, 180e6, 200e6, 160e6, 80e6, 30e6, 10e6]
+    assert osc.kvco_ratio(volts, slopes) == pytest.approx(200 / 80)
+    assert osc.kvco_ratio(volts[::-1], slopes[::-1]) == pytest.approx(200 / 80)
+    with pytest.raises(ValueError):
+        osc.kvco_ratio(volts[:2], slopes[:2])
+    with pytest.raises(ValueError):
+        osc.kvco_ratio(volts, [-s for s in slopes])

@@ -170,6 +170,39 @@ def test_loop_operating_point_check(tmp_path):
         loop_bench.check_operating_point(tmp_path / "missing.log")
 
 
+# check the power-up run is judged from its log, which must show no operating point
+def test_loop_power_up_check(tmp_path):
+    from benches import loop as loop_bench
+    good = tmp_path / "good.log"
+    good.write_text("Using KLU as Direct Linear Solver\n\nNo. of Data Rows : 310\n")
+    loop_bench.check_power_up(good)
+    for name, text in (("gmin.log", "Note: Starting dynamic gmin stepping\n"),
+                       ("op.log", "Initial Transient Solution\n--------------------------\n")):
+        path = tmp_path / name
+        path.write_text(text)
+        with pytest.raises(pll.BenchError):
+            loop_bench.check_power_up(path)
+    with pytest.raises(OSError):
+        loop_bench.check_power_up(tmp_path / "missing.log")
+
+
+# check the rest deck powers every source up from zero and starts without an operating point
+def test_loop_rest_deck_powers_up():
+    from benches import loop as loop_bench
+    row = {"band": 8, "trim": 7, "fref": 100e6}
+    lines = loop_bench.loop_deck("header.spice", "cells.spice", row, "state.sp", loop_bench.REST_TIME,
+                                 "loop_rest").splitlines()
+    print("\n".join(line for line in lines if line.startswith("v")))
+    assert "vsupply vdd 0 pwl(0 0 5e-08 {vdd})" in lines
+    assert "vtrim0 trim0 0 pwl(0 0 5e-08 {vdd})" in lines and "vtrim3 trim3 0 {0}" in lines
+    assert "vhold hold 0 pwl(0 0 5e-08 {vdd})" in lines
+    assert any(line.startswith("tran ") and line.endswith(" uic") for line in lines)
+    closed = loop_bench.loop_deck("header.spice", "cells.spice", row, "state.sp", 1e-6, "loop",
+                                  reference_delay=5e-9).splitlines()
+    assert "vsupply vdd 0 {vdd}" in closed
+    assert not any(line.endswith(" uic") for line in closed)
+
+
 def write_raw(path, names, points):
     lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
              f"No. Points: {len(points)}", "Variables:"]

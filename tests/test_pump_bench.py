@@ -310,3 +310,17 @@ def test_preset_run_uses_the_bias_block(tmp_path, monkeypatch):
         monkeypatch.setattr(pump, "_run_log", fake(text))
         with pytest.raises((RuntimeError, ValueError)):
             pump.preset_vtune(header, netlist, tmp_path / "run")
+
+
+# mismatch samples are told apart by the header's title line
+@pytest.mark.parametrize("title, sample", [("* tt sample 3", True), ("* tt", False), ("* ss", False),
+                                           ("* tt sample", False)])
+def test_mismatch_sample_from_the_title(tmp_path, title, sample):
+    (tmp_path / "header.spice").write_text(f"{title}\n.param MC_MM_SWITCH=1\n")
+    assert pump.mismatch_sample(tmp_path / "header.spice") is sample
+
+
+def test_mismatch_sample_needs_a_title(tmp_path):
+    (tmp_path / "header.spice").write_text(".param MC_MM_SWITCH=1\n")
+    with pytest.raises(RuntimeError):
+        pump.mismatch_sample(tmp_path / "header.spice")

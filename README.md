@@ -184,8 +184,7 @@ The `model` bench measures every parameter at the corner it judges, where the lo
 The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise
 analysis and its devices are silent in transient. The design note on the noise model says what it includes and
 leaves out. Bandwidth is the open-loop unity-gain crossover, with its phase margin. The bench also prints the closed-loop
--3 dB bandwidth and its peaking. The `loop` bench starts the whole transistor deck from a seed operating point, settles its bias nodes at rest
-with the pump on hold, and measures how far the oscillator's start pulls its slow bias nodes. Up to three held
+-3 dB bandwidth and its peaking. The `loop` bench powers the whole transistor deck up from zero with the pump on hold, settles its bias nodes at rest, and measures how far the oscillator's start pulls its slow bias nodes. Up to three held
 probes then start with those nodes at their oscillating levels and move vtune until the oscillator runs within
 0.02% of N times the reference, and the bench moves the oscillator bench's curve onto that point. The closed
 loop starts from the last probe's state with a 0.3 ns phase error at a divided edge, and the model starts from
@@ -223,12 +222,12 @@ Other targets run one part while you work:
 | `make logic`, `make lint` | the logic's cocotb bench and reset test in Icarus, and its lint in Verilator and Yosys |
 | `make noise-plot` | the phase noise by source at ss in `doc/plots` |
 | `make crossings` | the shortest bench of each block at ss cold, ff hot at 1.71 V and tt with high and low R and C, outside CI |
-| `make start-state` | the oscillator bench's start state `benches/osc_nodeset.sp`, from its tt operating point |
-| `make loop-seed` | the loop deck's seed operating point `benches/loop_seed.sp`, from the loop's tt operating point (its settling transient now overflows a varactor with the divided clock's driver in, see the pending list) |
+| `make process-corners` | the model and loop benches at the kit's sf and fs process corners (`benches/process_corners.toml`), outside CI |
 
-Run `make trim-table`, `make start-state` and `make loop-seed` again after a change to the oscillator, the bank,
-the bias or the pump. The oscillator bench fails when one of its decks needs gmin or source stepping, which is what a stale start state
-shows.
+Run `make trim-table` again after a change to the oscillator, the bank, the bias or the pump. Every bench makes its
+own start state at its corner: the oscillator bench powers the oscillator up from zero in Gear steps that keep the
+tank at rest and sets its decks' operating points from the last point, and the loop bench's rest run is such a
+power-up of the whole loop. A deck that still needs gmin or source stepping fails.
 
 The development decks in `benches/dev/` close the loop on behavioural blocks and swap transistor blocks in one at
 a time. They read the corner's model header from `build/dev/`, which `make dev-headers` writes. A sign-off run

@@ -1,0 +1,34 @@
+# Start states made by each bench at its corner
+
+The oscillator bench's decks set their operating point from a committed start state, written by a generator from
+the bench's operating point at tt, and the loop bench started its rest run from a committed seed of the loop's
+tt operating point. At the kit's fs process corner (1.8 V, 27 C, `benches/process_corners.toml`) the first two
+rest runs of the oscillator bench reached their operating point only through gmin stepping, so the bench stopped
+before any figure (osc bench at fs, commit a534041). The tt values of the tank, bias and regulator nodes are too
+far from the fs solution for Newton's method from that start. The seed's generator had also stopped working once
+the divided clock's driver was added (design note on the loop seed after the divided clock's driver).
+
+Both committed states and their generators are gone. Each bench now makes its own start at its corner:
+
+- The oscillator bench first runs its own deck of band 0 at 0.35 V as a power-up. Every source ramps from zero
+  over 50 ns, the run skips the operating point (`uic`), and Gear steps of 20 ns over 3 us damp the tank, so the
+  cores stay at their rest point while the bias block, the regulator and the enable windows settle as they do on
+  the chip. The bench reads the last point, checks that both tanks are at rest (their two ends within 1 mV), and
+  writes it as the `.nodeset` of every later deck of that corner. The divider, the bank's gate lines and the
+  varactors' charge nodes are left out, as before.
+- The loop bench's rest run is the same power-up of the whole loop, with the divider in reset, the pump on hold
+  and only the filter's nodes started at the model's lock vtune. It runs 6 us instead of 4 us, because it starts
+  from zero rather than from a settled seed.
+
+The measurement decks still fail on any gmin or source stepping, and the power-up fails if its log shows an
+operating point at all.
+
+| Run (commit a534041 with these changes, fs) | Result |
+|---|---|
+| `signoff sim benches/process_corners.toml osc --corner fs` | every deck converged directly, every osc row met except the stretch supply spur (-39.6 dBc), 25.8 CPU minutes |
+| `signoff sim benches/process_corners.toml model --corner fs` | ran to its end: bandwidth 2.36 to 3.50 MHz, margin 54.9 degrees, jitter 0.245 ps, cold lock 13.05 us, relock 0.77 and 2.02 us |
+| `signoff sim benches/process_corners.toml loop --corner fs` | see below |
+
+The model run at fs misses bandwidth_max (3.5005 MHz) and phase_margin (54.92 degrees), which is finding R24 of
+the loop review: the trim table was fitted to the lock points of tt, ss and ff. Those runs were made before the
+band search picked the nearest band and before the trim table was chosen over each band's lock span.
