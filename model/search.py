@@ -6,6 +6,7 @@ from pathlib import Path
 
 LOGIC_PACKAGE = Path(__file__).resolve().parents[1] / "rtl" / "fogel_logic_pkg.sv"
 CODE_BITS = (8, 4, 2, 1)
+TOP_CODE = 15
 
 
 def logic_constant(name, path=LOGIC_PACKAGE):
@@ -30,18 +31,49 @@ def window_count(frequency, fref, n, window):
     return math.floor(window * frequency / (n * fref))
 
 
-def search_code(frequency_of, fref, n, window=None, keep_max=None):
-    """The logic's binary search over {mode, bank}: a trial bit stays set when its count is keep_max or less.
+def nearer(code, counts, target):
+    """The code or the one above it, whichever count lies nearer the target, the code itself on a tie."""
+    if code not in counts:
+        raise ValueError(f"code {code:04b} was never counted")
+    if code == TOP_CODE:
+        return code
+    if code + 1 not in counts:
+        raise ValueError(f"code {code + 1:04b} above {code:04b} was never counted")
+    if abs(counts[code + 1] - target) < abs(counts[code] - target):
+        return code + 1
+    return code
 
-    Returns the code and the frequency of every trial, which frequency_of gives at the preset vtune.
+
+def search_counts(count_of, target=None):
+    """The logic's search on counts: binary trials kept at the target or below, then the nearer neighbour.
+
+    count_of gives a code's count, and is called in the logic's order of windows. Returns the code
+    and every count, 0000 holding its fifth count when every trial failed.
     """
-    window = logic_constant("SEARCH_WINDOW") if window is None else window
-    keep_max = logic_constant("SEARCH_KEEP_MAX") if keep_max is None else keep_max
+    target = logic_constant("SEARCH_TARGET") if target is None else target
     code = 0
-    tried = {}
+    counts = {}
     for bit in CODE_BITS:
         trial = code | bit
-        tried[trial] = float(frequency_of(trial))
-        if window_count(tried[trial], fref, n, window) <= keep_max:
+        counts[trial] = count_of(trial)
+        if counts[trial] <= target:
             code = trial
+    if code == 0:
+        counts[0] = count_of(0)
+    return nearer(code, counts, target), counts
+
+
+def search_code(frequency_of, fref, n, window=None, target=None):
+    """The code that the logic's search ends on, from each code's frequency at the preset vtune.
+
+    Returns the code and the frequency of every code counted, which frequency_of gives.
+    """
+    window = logic_constant("SEARCH_WINDOW") if window is None else window
+    tried = {}
+
+    def count_of(code):
+        tried[code] = float(frequency_of(code))
+        return window_count(tried[code], fref, n, window)
+
+    code, _ = search_counts(count_of, target)
     return code, tried

@@ -14,11 +14,12 @@ package fogel_logic_pkg;
   localparam int SEARCH_WINDOW = 256;
   localparam int SEARCH_TARGET = 256;
 
-  // A band step is about 3.2 counts, so half a step above the target is 257.6 and a
-  // trial code is kept when its count is 257 or less.
-  localparam int SEARCH_KEEP_MAX = 257;
+  // A trial bit is kept when its count is at most the target, so the binary search ends
+  // just below the crossing. The code above it was counted as a trial, and the search
+  // ends on whichever of the two counts nearer the target, the lower on a tie.
 
-  // A correct search can end 3 counts from the target, so 4 or more is an error.
+  // A correct search ends within half a band step and one count of the target, about
+  // 2.7 counts, so a miss of 4 or more is an error.
   localparam int CAL_MISS = 4;
 
   // lock detector, in reference cycles

@@ -31,7 +31,11 @@ module fogel_search
   logic [8:0] window_count;
   logic [3:0] trial_bit;
   logic [2:0] own_step;
-  logic [8:0] own_count;
+  logic [8:0] own_miss;
+  logic [2:0] above_step;
+  logic [8:0] above_miss;
+  logic       take_above;
+  logic [3:0] chosen;
   logic [8:0] miss;
 
   assign busy = state != IDLE;
@@ -49,7 +53,11 @@ module fogel_search
     endcase
   end
 
-  // The chosen code was counted at the step that set its lowest one bit.
+  function automatic logic [8:0] distance(input logic [8:0] count);
+    return count >= 9'(SEARCH_TARGET) ? count - 9'(SEARCH_TARGET) : 9'(SEARCH_TARGET) - count;
+  endfunction
+
+  // The result was counted at the step that set its lowest one bit.
   always_comb begin
     if (result[0]) begin
       own_step = 3'd3;
@@ -62,8 +70,29 @@ module fogel_search
     end else begin
       own_step = 3'd4;
     end
-    own_count = counts[own_step];
-    miss = own_count >= 9'(SEARCH_TARGET) ? own_count - 9'(SEARCH_TARGET) : 9'(SEARCH_TARGET) - own_count;
+    own_miss = distance(counts[own_step]);
+  end
+
+  // The code above the result was the trial of the step at the result's lowest zero bit, and
+  // that trial failed, so its count is already held and no further window is needed.
+  always_comb begin
+    if (!result[0]) begin
+      above_step = 3'd3;
+    end else if (!result[1]) begin
+      above_step = 3'd2;
+    end else if (!result[2]) begin
+      above_step = 3'd1;
+    end else begin
+      above_step = 3'd0;
+    end
+    above_miss = distance(counts[above_step]);
+  end
+
+  // take the nearer of the two, the result on a tie and at 1111
+  always_comb begin
+    take_above = result != 4'hF && above_miss < own_miss;
+    chosen = take_above ? result + 4'd1 : result;
+    miss = take_above ? above_miss : own_miss;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -112,8 +141,8 @@ module fogel_search
             counts[step] <= window_count;
             timer <= 9'd0;
 
-            // keep the trial bit when the count lies at most half a step above the target
-            if (step != 3'd4 && window_count <= 9'(SEARCH_KEEP_MAX)) begin
+            // keep the trial bit when the count is at most the target
+            if (step != 3'd4 && window_count <= 9'(SEARCH_TARGET)) begin
               result <= result | trial_bit;
             end
             if (step >= 3'd3) begin
@@ -121,14 +150,14 @@ module fogel_search
             end else begin
               state <= GUARD;
               step <= step + 3'd1;
-              code <= (window_count <= 9'(SEARCH_KEEP_MAX) ? result | trial_bit : result) | (trial_bit >> 1);
+              code <= (window_count <= 9'(SEARCH_TARGET) ? result | trial_bit : result) | (trial_bit >> 1);
             end
           end else begin
             timer <= timer + 9'd1;
           end
         end
 
-        // count 0000 once more, or judge the chosen code by its own count
+        // count 0000 once more, or end on the nearer code, judged by its own count
         JUDGE: begin
           if (result == 4'd0 && step == 3'd3) begin
             state <= GUARD;
@@ -137,7 +166,7 @@ module fogel_search
           end else begin
             state <= IDLE;
             done <= 1'b1;
-            code <= result;
+            code <= chosen;
             cal_error <= miss >= 9'(CAL_MISS);
           end
         end

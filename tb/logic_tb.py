@@ -15,11 +15,11 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tb"))
 
 from harness import Harness, Reference, check_duty, check_order, settle_time  # noqa: E402
-from model import plant as plant_model, trim  # noqa: E402
+from model import plant as plant_model, search, trim  # noqa: E402
 
-SEARCH_WINDOW = 256
-KEEP_MAX = 257
-CAL_MISS = 4
+SEARCH_WINDOW = search.logic_constant("SEARCH_WINDOW")
+SEARCH_TARGET = search.logic_constant("SEARCH_TARGET")
+CAL_MISS = search.logic_constant("CAL_MISS")
 MONITOR_WINDOW = 1024
 TOLERANCE = 6
 START_CYCLES = 64 + 128
@@ -62,18 +62,48 @@ def band_counts(ladder, n, reference):
     return [SEARCH_WINDOW * centre / (n * reference) for centre in ladder.centres]
 
 
+def preset_counts(case):
+    """Bands that the case places at exact counts at its reference, as {band: count}."""
+    given = case.get("preset_counts", {})
+    if not isinstance(given, dict):
+        raise ValueError(f"preset_counts must be a table of band = count, got {given!r}")
+    counts = {}
+    for band, count in given.items():
+        if not band.isdigit() or not 0 <= int(band) < plant_model.BANDS:
+            raise ValueError(f"preset_counts names band {band!r}, outside 0 to {plant_model.BANDS - 1}")
+        if isinstance(count, bool) or not isinstance(count, int) or count <= 0:
+            raise ValueError(f"preset_counts gives band {band} the count {count!r}, not a positive integer")
+        counts[int(band)] = count
+    return counts
+
+
+def place_bands(ladder, n, case):
+    """The ladder with the case's preset_counts bands moved to exactly those counts at its reference."""
+    counts = preset_counts(case)
+    if not counts:
+        return ladder
+    centres = list(ladder.centres)
+    for band, count in counts.items():
+        centres[band] = count * n * case["reference_mhz"] * 1e6 / SEARCH_WINDOW
+    return plant_model.Ladder(ladder.preset, tuple(centres), ladder.curves, ladder.shared)
+
+
 def ideal_search(measured):
-    """Trial codes and the result that the keep rule gives on the measured counts."""
-    code = 0
-    trials = []
-    for step, bit in enumerate((8, 4, 2, 1)):
-        trial = code | bit
-        trials.append(trial)
-        if measured[step] <= KEEP_MAX:
-            code = trial
-    if code == 0:
-        trials.append(0)
-    return trials, code
+    """Codes in the order of their windows, and the code that the nearest rule gives on the measured counts."""
+    windows = []
+
+    def count_of(code):
+        windows.append(code)
+        return measured[len(windows) - 1]
+
+    code, _ = search.search_counts(count_of, SEARCH_TARGET)
+    return windows, code
+
+
+def band_bound(centres, band):
+    """Largest offset of a correct search's band from the target: half its larger step and one count."""
+    steps = [abs(centres[other] / centres[band] - 1) for other in (band - 1, band + 1) if 0 <= other < len(centres)]
+    return max(steps) / 2 + 1 / SEARCH_TARGET
 
 
 def own_step(code):
@@ -124,6 +154,7 @@ def release_edge(deliveries, after):
 async def start(dut, case, phase, reference=None):
     """Fresh plant and harness with the logic held in reset, then released."""
     ladder, params, pump, window = load_plant()
+    ladder = place_bands(ladder, params.n, case)
     plant = plant_model.Plant(ladder, params, pump, window=window, start_phase=phase)
     await Timer(1, unit="ns")
     dut.rst_n.value = 0
@@ -161,20 +192,23 @@ async def search_case(dut, case, phase, checks):
     else:
         ideal = [SEARCH_WINDOW * (1 + open_error / 100)] * 16
     trials, code = ideal_search(measured)
+    placed = preset_counts(case)
     say(f"  counts {measured[:len(trials)]} for trials {trials}, band {band}")
 
-    # every count against its trial's ideal count
+    # every count against its trial's ideal count, exactly for a band placed on a whole count
     for step, trial in enumerate(trials):
-        if exact(case):
-            agrees = measured[step] == ideal[trial]
+        if exact(case) or (trial in placed and case.get("order") != "mixed"):
+            agrees = abs(measured[step] - ideal[trial]) < 1e-6
         elif case.get("order") == "mixed":
             agrees = abs(measured[step] - ideal[trial]) <= 1.0
         else:
             agrees = abs(measured[step] - ideal[trial]) < 1.0
         checks.check(f"count of trial {trial:04b}", agrees,
                      f"{measured[step]} against {ideal[trial]:.2f}")
-    checks.check("band follows the keep rule on the counts", band == code, f"band {band}, rule {code}")
-    if "expected_band" in case:
+    checks.check("band follows the nearest rule on the counts", band == code, f"band {band}, rule {code}")
+
+    # In mixed order a count can move by one and end the search elsewhere.
+    if "expected_band" in case and case.get("order") != "mixed":
         checks.check("band as expected", band == case["expected_band"], f"band {band}, expected {case['expected_band']}")
 
     # the chosen code's own count decides the calibration error
@@ -182,15 +216,15 @@ async def search_case(dut, case, phase, checks):
     status = (await harness.access([("read", 1)]))[0]
     error = bool(status >> 3 & 1)
     checks.check("calibration done", status >> 2 & 1, f"STATUS 0x{status:02x}")
-    checks.check("calibration error from the chosen code's own count", error == (abs(own - 256) >= CAL_MISS),
+    checks.check("calibration error from the chosen code's own count", error == (abs(own - SEARCH_TARGET) >= CAL_MISS),
                  f"own count {own}, error {int(error)}")
     checks.check("calibration error as expected", error == case["calibration_error"],
                  f"expected {int(case['calibration_error'])}")
     if not case["calibration_error"] and open_error is None:
-        step = ladder.centres[min(band + 1, 15)] / ladder.centres[min(band + 1, 15) - 1] - 1
+        bound = band_bound(ladder.centres, band)
         offset = ladder.centres[band] / (params.n * reference) - 1
-        checks.check("chosen band within 0.8 of a step of the target", abs(offset) <= 0.8 * step,
-                     f"{100 * offset:+.2f}% against a step of {100 * step:.2f}%")
+        checks.check("chosen band within half its larger step and one count of the target", abs(offset) <= bound,
+                     f"{100 * offset:+.2f}% against {100 * bound:.2f}%")
 
     # lock, or none where no band reaches the target
     locked = await harness.run_cycles(LOCK_CYCLES, until=lambda h: h.state["lock"])
@@ -354,7 +388,7 @@ async def reset_case(dut, case, phase, checks):
     measured = read_counts(dut)
     _, code = ideal_search(measured)
     checks.check("a new search after the reset", harness.searches == searches + 1, f"{harness.searches} in all")
-    checks.check("band follows the keep rule", harness.state["band"] == code, f"band {harness.state['band']}")
+    checks.check("band follows the nearest rule", harness.state["band"] == code, f"band {harness.state['band']}")
     checks.check("lock after the reset", harness.state["lock"])
     return harness
 
@@ -451,6 +485,7 @@ def load_cases():
                 raise ValueError(f"{path.name}: missing {key}")
         try:
             check_duty(case["reference_duty"])
+            preset_counts(case)
             orders = case.setdefault("coincident", ["apart"])
             if not isinstance(orders, list) or not orders:
                 raise ValueError(f"coincident must be a list of orders, got {orders!r}")

@@ -19,14 +19,22 @@ def test_search_picks_nearest_centre():
         assert pll.search_band(centres, centres[code] - 5e6) == code
 
 
-def test_search_keeps_a_band_up_to_257_counts():
+def test_search_takes_the_band_above_only_when_its_count_is_nearer():
     centres = ladder()
     target = 3.2e9
 
-    # band 8 reads 257 counts just below 1 + 2/256 of the target, 258 above it
-    centres[8] = target * (1 + 1.99 / 256)
+    # band 7 reads 253 counts, and band 8 258, 259 or 260
+    centres[7] = target * (1 - 2.5 / 256)
+    centres[8] = target * (1 + 2.5 / 256)
     assert pll.search_band(centres, target) == 8
-    centres[8] = target * (1 + 2.01 / 256)
+    centres[8] = target * (1 + 3.5 / 256)
+    assert pll.search_band(centres, target) == 7
+    centres[8] = target * (1 + 4.5 / 256)
+    assert pll.search_band(centres, target) == 7
+
+    # band 7 reads 255 against band 8 at 258
+    centres[7] = target * (1 - 0.5 / 256)
+    centres[8] = target * (1 + 2.5 / 256)
     assert pll.search_band(centres, target) == 7
 
 

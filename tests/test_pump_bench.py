@@ -136,16 +136,21 @@ def test_search_ends_on_the_nearest_band():
     for code in range(16):
         for shift in (-12e6, 12e6):
             found, tried = pump.search_band(centres.get, centres[code] + shift)
-            assert found == code
-            assert len(tried) == 4
+            assert found == code and found in tried
+
+            # a fifth window only for 0000
+            assert len(tried) == (5 if 0 in tried else 4)
 
 
 def test_search_follows_the_logic_count():
     centres = ladder()
     target = 3.2e9
-    centres[8] = target * (1 + 1.99 / 256)
+
+    # band 7 reads 253 counts, and band 8 258 or 259
+    centres[7] = target * (1 - 2.5 / 256)
+    centres[8] = target * (1 + 2.5 / 256)
     assert pump.search_band(centres.get, target)[0] == 8
-    centres[8] = target * (1 + 2.01 / 256)
+    centres[8] = target * (1 + 3.5 / 256)
     assert pump.search_band(centres.get, target)[0] == 7
 
 

@@ -4,10 +4,14 @@ import pytest
 
 from model import search
 
+TARGET = 256
+
 
 def test_constants_come_from_the_logic_package():
     assert search.logic_constant("SEARCH_WINDOW") == 256
-    assert search.logic_constant("SEARCH_KEEP_MAX") == 257
+    assert search.logic_constant("SEARCH_TARGET") == TARGET
+    with pytest.raises(ValueError):
+        search.logic_constant("SEARCH_KEEP_MAX")
 
 
 def test_constant_missing_or_file_missing_fails(tmp_path):
@@ -28,16 +32,88 @@ def test_window_count():
         search.window_count(0.0, 100e6, 32, 256)
 
 
-def test_search_reads_four_trials_and_ends_below_the_keep_limit():
-    ladder = {code: 2.88e9 * 1.0125 ** code for code in range(16)}
-    for fref in (97.5e6, 100e6, 102.5e6):
-        code, tried = search.search_code(ladder.get, fref, 32)
-        print(f"{fref / 1e6:g} MHz: code {code}, trials {sorted(tried)}")
-        assert len(tried) == 4
-        assert search.window_count(ladder[code], fref, 32, 256) <= 257
-        if code < 15:
-            assert search.window_count(ladder[code + 1], fref, 32, 256) > 257
+class Counter:
+    """Counts of a ladder that crosses the target just above one code, with the order of the windows."""
 
-    # a ladder entirely above or below the target ends at a code's end
-    assert search.search_code(lambda code: 4e9, 100e6, 32)[0] == 0
-    assert search.search_code(lambda code: 2e9, 100e6, 32)[0] == 15
+    def __init__(self, crossing, below=TARGET, above=TARGET + 1):
+        self.crossing = crossing
+        self.below = below
+        self.above = above
+        self.windows = []
+
+    def __call__(self, code):
+        self.windows.append(code)
+        return self.below if code <= self.crossing else self.above
+
+
+@pytest.mark.parametrize("end", range(16))
+def test_the_code_above_every_end_was_counted_as_a_failed_trial(end):
+    counter = Counter(end)
+    code, counts = search.search_counts(counter, TARGET)
+    print(f"end {end:04b}: windows {[f'{trial:04b}' for trial in counter.windows]}")
+    assert code == end
+
+    # four windows, and the fifth only for 0000
+    assert len(counter.windows) == (5 if end == 0 else 4)
+    assert len(set(counter.windows)) == len(counter.windows)
+    if end < 15:
+        assert end + 1 in counter.windows[:4]
+        assert counts[end + 1] > TARGET
+    assert end in counts
+
+
+@pytest.mark.parametrize("end", [0, 5, 14])
+def test_the_nearer_neighbour_is_taken_and_a_tie_keeps_the_lower(end):
+    # above nearer
+    assert search.search_counts(Counter(end, 253, 257), TARGET)[0] == end + 1
+    assert search.search_counts(Counter(end, 254, 257), TARGET)[0] == end + 1
+
+    # below nearer
+    assert search.search_counts(Counter(end, 255, 258), TARGET)[0] == end
+    assert search.search_counts(Counter(end, 256, 260), TARGET)[0] == end
+
+    # tie
+    assert search.search_counts(Counter(end, 254, 258), TARGET)[0] == end
+
+
+def test_the_top_code_has_no_neighbour():
+    assert search.search_counts(Counter(15, 250), TARGET)[0] == 15
+    assert search.nearer(15, {15: 200}, TARGET) == 15
+
+
+def test_nearer_refuses_codes_never_counted():
+    with pytest.raises(ValueError):
+        search.nearer(6, {7: 256}, TARGET)
+    with pytest.raises(ValueError):
+        search.nearer(6, {6: 256, 8: 258}, TARGET)
+
+
+def test_search_on_frequencies_ends_on_the_nearest_band():
+    ladder = {code: 2.88e9 * 1.0125 ** code for code in range(16)}
+    ends = set()
+    for step in range(200):
+        fref = 88e6 + step * 0.1e6
+        code, tried = search.search_code(ladder.get, fref, 32)
+        counts = {band: search.window_count(ladder[band], fref, 32, 256) for band in range(16)}
+        nearest = min(range(16), key=lambda band: (abs(counts[band] - TARGET), band))
+        assert code == nearest, f"{fref / 1e6:.1f} MHz: code {code}, nearest {nearest}"
+        assert set(tried) <= set(range(16)) and len(tried) in (4, 5)
+        assert tried[code] == ladder[code]
+        ends.add(code)
+    print(f"codes reached from 88 to 108 MHz: {sorted(ends)}")
+    assert ends == set(range(16))
+
+
+def test_search_on_frequencies_at_the_ends_of_the_ladder():
+    # entirely above: every trial fails and 0000 gets its fifth window
+    code, tried = search.search_code(lambda code: 4e9, 100e6, 32)
+    assert code == 0 and sorted(tried) == [0, 1, 2, 4, 8]
+
+    # entirely below: every trial is kept
+    code, tried = search.search_code(lambda code: 2e9, 100e6, 32)
+    assert code == 15 and sorted(tried) == [8, 12, 14, 15]
+
+    # 0001 at 257 counts is nearer than 0000 at 253
+    ladder = {code: 100e6 / 8 * (253.5 + 4 * code) for code in range(16)}
+    code, tried = search.search_code(ladder.get, 100e6, 32)
+    assert code == 1 and 0 in tried

@@ -1,5 +1,5 @@
-# Band 8 counts 258.3 and is not kept, so a correct search ends on band 7 at 253.8 counts,
-# 2 to 3 counts from the target, and must leave the calibration error clear
+# Band 7 counts 253.8 and band 8 counts 258.3, so both lie 2 to 3 counts from the target. The
+# window's phase decides which one the nearest rule takes, and the calibration error must stay clear
 kind = "search"
 reference_mhz = 99.30
 reference_duty = 0.4
