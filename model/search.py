@@ -44,26 +44,27 @@ def nearer(code, counts, target):
     return code
 
 
-def search_counts(count_of, target=None):
-    """The logic's search on counts: binary trials kept at the target or below, then the nearer neighbour.
+def search_counts(count_of, target=None, keep_max=None):
+    """The logic's search on counts: binary trials kept at keep_max or below, then the nearer neighbour.
 
     count_of gives a code's count, and is called in the logic's order of windows. Returns the code
     and every count, 0000 holding its fifth count when every trial failed.
     """
     target = logic_constant("SEARCH_TARGET") if target is None else target
+    keep_max = logic_constant("SEARCH_KEEP_MAX") if keep_max is None else keep_max
     code = 0
     counts = {}
     for bit in CODE_BITS:
         trial = code | bit
         counts[trial] = count_of(trial)
-        if counts[trial] <= target:
+        if counts[trial] <= keep_max:
             code = trial
     if code == 0:
         counts[0] = count_of(0)
     return nearer(code, counts, target), counts
 
 
-def search_code(frequency_of, fref, n, window=None, target=None):
+def search_code(frequency_of, fref, n, window=None, target=None, keep_max=None):
     """The code that the logic's search ends on, from each code's frequency at the preset vtune.
 
     Returns the code and the frequency of every code counted, which frequency_of gives.
@@ -75,5 +76,5 @@ def search_code(frequency_of, fref, n, window=None, target=None):
         tried[code] = float(frequency_of(code))
         return window_count(tried[code], fref, n, window)
 
-    code, _ = search_counts(count_of, target)
+    code, _ = search_counts(count_of, target, keep_max)
     return code, tried

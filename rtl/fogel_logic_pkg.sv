@@ -14,12 +14,16 @@ package fogel_logic_pkg;
   localparam int SEARCH_WINDOW = 256;
   localparam int SEARCH_TARGET = 256;
 
-  // A trial bit is kept when its count is at most the target, so the binary search ends
-  // just below the crossing. The code above it was counted as a trial, and the search
-  // ends on whichever of the two counts nearer the target, the lower on a tie.
+  // The binary search keeps a trial bit when its count is 257 or less, and then ends on
+  // the nearer to the target of its result and the code above it, the lower on a tie.
+  // The limit stays one count above the target, so the trials and their windows are those
+  // of the plain search: a code at 257 ends the search itself, and 0000 gets its fifth
+  // window only when 0001 reads 258 or more. A band step is over 3 counts, so the band
+  // below a result at 257 can never lie nearer.
+  localparam int SEARCH_KEEP_MAX = 257;
 
-  // A correct search ends within half a band step and one count of the target, about
-  // 2.7 counts, so a miss of 4 or more is an error.
+  // The nearer of the two counts misses the target by at most half their difference,
+  // 3 counts for a band step of 4.5, so a miss of 4 or more is an error.
   localparam int CAL_MISS = 4;
 
   // lock detector, in reference cycles

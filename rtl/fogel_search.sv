@@ -141,8 +141,8 @@ module fogel_search
             counts[step] <= window_count;
             timer <= 9'd0;
 
-            // keep the trial bit when the count is at most the target
-            if (step != 3'd4 && window_count <= 9'(SEARCH_TARGET)) begin
+            // keep the trial bit when the count is at most one above the target
+            if (step != 3'd4 && window_count <= 9'(SEARCH_KEEP_MAX)) begin
               result <= result | trial_bit;
             end
             if (step >= 3'd3) begin
@@ -150,7 +150,7 @@ module fogel_search
             end else begin
               state <= GUARD;
               step <= step + 3'd1;
-              code <= (window_count <= 9'(SEARCH_TARGET) ? result | trial_bit : result) | (trial_bit >> 1);
+              code <= (window_count <= 9'(SEARCH_KEEP_MAX) ? result | trial_bit : result) | (trial_bit >> 1);
             end
           end else begin
             timer <= timer + 9'd1;

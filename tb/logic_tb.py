@@ -19,6 +19,7 @@ from model import plant as plant_model, search, trim  # noqa: E402
 
 SEARCH_WINDOW = search.logic_constant("SEARCH_WINDOW")
 SEARCH_TARGET = search.logic_constant("SEARCH_TARGET")
+KEEP_MAX = search.logic_constant("SEARCH_KEEP_MAX")
 CAL_MISS = search.logic_constant("CAL_MISS")
 MONITOR_WINDOW = 1024
 TOLERANCE = 6
@@ -96,7 +97,7 @@ def ideal_search(measured):
         windows.append(code)
         return measured[len(windows) - 1]
 
-    code, _ = search.search_counts(count_of, SEARCH_TARGET)
+    code, _ = search.search_counts(count_of, SEARCH_TARGET, KEEP_MAX)
     return windows, code
 
 
@@ -206,6 +207,13 @@ async def search_case(dut, case, phase, checks):
         checks.check(f"count of trial {trial:04b}", agrees,
                      f"{measured[step]} against {ideal[trial]:.2f}")
     checks.check("band follows the nearest rule on the counts", band == code, f"band {band}, rule {code}")
+
+    # the fifth count is left at 0 unless 0000 was counted again
+    windows = 4 + (measured[4] != 0)
+    checks.check("windows as the rule gives", windows == len(trials), f"{windows} windows, rule {len(trials)}")
+    if "expected_windows" in case:
+        checks.check("windows as expected", windows == case["expected_windows"],
+                     f"{windows} windows, expected {case['expected_windows']}")
 
     # In mixed order a count can move by one and end the search elsewhere.
     if "expected_band" in case and case.get("order") != "mixed":

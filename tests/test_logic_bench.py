@@ -76,20 +76,24 @@ def test_nearest_rule_on_known_counts():
     trials, code = logic_tb.ideal_search([263, 249, 256, 258, 0])
     assert trials == [8, 4, 6, 7] and code == 6
 
-    # 0110 fails at 257, and 0101 at 257 is nearer than 0100 at 249
+    # 257 keeps a trial bit, so 0111 ends the search itself
     trials, code = logic_tb.ideal_search([263, 249, 257, 257, 0])
-    assert trials == [8, 4, 6, 5] and code == 5
+    assert trials == [8, 4, 6, 7] and code == 7
 
     # 1000, counted first, against 0111
     assert logic_tb.ideal_search([263, 249, 253, 255, 0])[1] == 7
-    assert logic_tb.ideal_search([257, 249, 253, 254, 0])[1] == 8
-    assert logic_tb.ideal_search([257, 249, 253, 255, 0])[1] == 7
+    assert logic_tb.ideal_search([258, 249, 252, 253, 0])[1] == 8
+    assert logic_tb.ideal_search([258, 249, 252, 254, 0])[1] == 7
 
     # every trial fails: 0000 with its fifth count against 0001
     trials, code = logic_tb.ideal_search([298, 282, 275, 270, 267])
     assert trials == [8, 4, 2, 1, 0] and code == 0
-    assert logic_tb.ideal_search([298, 282, 275, 257, 254])[1] == 1
-    assert logic_tb.ideal_search([298, 282, 275, 258, 254])[1] == 0
+    assert logic_tb.ideal_search([298, 282, 275, 258, 253])[1] == 1
+    assert logic_tb.ideal_search([298, 282, 275, 259, 254])[1] == 0
+
+    # 0001 at 257 is kept and needs no fifth count
+    trials, code = logic_tb.ideal_search([298, 282, 275, 257, 0])
+    assert trials == [8, 4, 2, 1] and code == 1
 
 
 def test_placed_bands_count_exactly_at_the_case_reference():

@@ -5,13 +5,13 @@ import pytest
 from model import search
 
 TARGET = 256
+KEEP_MAX = 257
 
 
 def test_constants_come_from_the_logic_package():
     assert search.logic_constant("SEARCH_WINDOW") == 256
     assert search.logic_constant("SEARCH_TARGET") == TARGET
-    with pytest.raises(ValueError):
-        search.logic_constant("SEARCH_KEEP_MAX")
+    assert search.logic_constant("SEARCH_KEEP_MAX") == KEEP_MAX
 
 
 def test_constant_missing_or_file_missing_fails(tmp_path):
@@ -35,7 +35,7 @@ def test_window_count():
 class Counter:
     """Counts of a ladder that crosses the target just above one code, with the order of the windows."""
 
-    def __init__(self, crossing, below=TARGET, above=TARGET + 1):
+    def __init__(self, crossing, below=KEEP_MAX, above=KEEP_MAX + 1):
         self.crossing = crossing
         self.below = below
         self.above = above
@@ -49,7 +49,7 @@ class Counter:
 @pytest.mark.parametrize("end", range(16))
 def test_the_code_above_every_end_was_counted_as_a_failed_trial(end):
     counter = Counter(end)
-    code, counts = search.search_counts(counter, TARGET)
+    code, counts = search.search_counts(counter, TARGET, KEEP_MAX)
     print(f"end {end:04b}: windows {[f'{trial:04b}' for trial in counter.windows]}")
     assert code == end
 
@@ -58,26 +58,26 @@ def test_the_code_above_every_end_was_counted_as_a_failed_trial(end):
     assert len(set(counter.windows)) == len(counter.windows)
     if end < 15:
         assert end + 1 in counter.windows[:4]
-        assert counts[end + 1] > TARGET
+        assert counts[end + 1] > KEEP_MAX
     assert end in counts
 
 
 @pytest.mark.parametrize("end", [0, 5, 14])
 def test_the_nearer_neighbour_is_taken_and_a_tie_keeps_the_lower(end):
     # above nearer
-    assert search.search_counts(Counter(end, 253, 257), TARGET)[0] == end + 1
-    assert search.search_counts(Counter(end, 254, 257), TARGET)[0] == end + 1
+    assert search.search_counts(Counter(end, 253, 258), TARGET, KEEP_MAX)[0] == end + 1
+    assert search.search_counts(Counter(end, 250, 259), TARGET, KEEP_MAX)[0] == end + 1
 
-    # below nearer
-    assert search.search_counts(Counter(end, 255, 258), TARGET)[0] == end
-    assert search.search_counts(Counter(end, 256, 260), TARGET)[0] == end
+    # below nearer, also above the target
+    assert search.search_counts(Counter(end, 255, 258), TARGET, KEEP_MAX)[0] == end
+    assert search.search_counts(Counter(end, 257, 260), TARGET, KEEP_MAX)[0] == end
 
     # tie
-    assert search.search_counts(Counter(end, 254, 258), TARGET)[0] == end
+    assert search.search_counts(Counter(end, 254, 258), TARGET, KEEP_MAX)[0] == end
 
 
 def test_the_top_code_has_no_neighbour():
-    assert search.search_counts(Counter(15, 250), TARGET)[0] == 15
+    assert search.search_counts(Counter(15, 250), TARGET, KEEP_MAX)[0] == 15
     assert search.nearer(15, {15: 200}, TARGET) == 15
 
 
@@ -113,7 +113,12 @@ def test_search_on_frequencies_at_the_ends_of_the_ladder():
     code, tried = search.search_code(lambda code: 2e9, 100e6, 32)
     assert code == 15 and sorted(tried) == [8, 12, 14, 15]
 
-    # 0001 at 257 counts is nearer than 0000 at 253
-    ladder = {code: 100e6 / 8 * (253.5 + 4 * code) for code in range(16)}
+    # 0001 fails at 258 and is nearer than 0000 at 253
+    ladder = {code: 100e6 / 8 * (253.5 + 5 * code) for code in range(16)}
     code, tried = search.search_code(ladder.get, 100e6, 32)
-    assert code == 1 and 0 in tried
+    assert code == 1 and sorted(tried) == [0, 1, 2, 4, 8]
+
+    # 0001 at 257 is kept, so 0000 is not counted
+    ladder = {code: 100e6 / 8 * (253.5 + 3.5 * code) for code in range(16)}
+    code, tried = search.search_code(ladder.get, 100e6, 32)
+    assert code == 1 and sorted(tried) == [1, 2, 4, 8]

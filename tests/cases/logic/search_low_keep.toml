@@ -7,3 +7,4 @@ start_phases = [0.0, 0.6]
 preset_counts = {0 = 255, 1 = 258}
 expected_band = 0
 calibration_error = false
+expected_windows = 5

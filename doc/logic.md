@@ -58,16 +58,24 @@ The oscillator step lasts 128 cycles because the oscillator's bias filters need 
 
 ### Band search
 
-Each trial counts divided-clock edges over 256 reference cycles, which is 256 at the target. A band step is
-about 1.25%, or 3.2 counts, so the count is compared with 257.6, half a step above the target, and the integer rule
-is that a trial bit is kept when its count is 257 or less. The search therefore ends on the highest band whose
-count is at most 257, which is the band whose centre lies nearest the target.
+Each trial counts divided-clock edges over 256 reference cycles, which is 256 at the target. A trial bit is
+kept when its count is 257 or less, so the binary search ends on the highest code whose count is at most 257. The
+search then takes whichever of that code and the code above it counts nearer 256, and keeps the lower code on a
+tie. Code 1111 has no code above it. A band step is about 3.2 counts, so the band below a result that counts 257
+never lies nearer, and the code taken is the band whose frequency at the preset lies nearest the target.
 
-Every trial's count is kept. The chosen code was counted at the step that set its lowest one bit, so that count
-decides the calibration error, and code 0000 is counted a fifth time. A correct search can end up to 3 counts from
-the target, because the chosen band can lie up to 0.8 of a step away and each end of the window adds up to one
-count. The calibration error is therefore set when the chosen code's count misses 256 by 4 counts or more. A
-target outside every band lies more than 1.5 steps from the nearest centre and misses by at least 4.
+The code above the result needs no window of its own. Its lowest one bit is the result's lowest zero bit, and
+its upper bits are the result's, so it is exactly the trial of the step at that bit, which failed. Code 1000, for
+example, is the first trial of a search that ends on 0111, and 0001 the fourth of one that ends on 0000. The
+keep limit stays at 257 rather than 256 for the same reason: the trials, their windows and the search's length
+are those of the binary search alone, and 0000 is counted a fifth time only when every trial fails.
+
+The chosen code was counted at the step that set its lowest one bit, so that count decides the calibration error.
+The nearer of the two counts misses 256 by at most half their difference, which is 2 counts for a band step of
+about 3.5 counts and 3 for a step of 4.5. The error is therefore set when the chosen code's count misses 256 by 4
+counts or more. A target outside every band lies more than 1.5 steps from the nearest centre and misses by at
+least 4. The chosen band's frequency at the preset lies within half its larger step to a neighbour and one count
+(N fref / 256) of the target, and the trim table is chosen over the span of vtune that this allows.
 
 ### Lock, loss of lock and relock
 
@@ -166,9 +174,10 @@ edge as a fraction of its period) and each of its orders:
 
 | Kind | Cases | Checked |
 |---|---|---|
-| search | 97.5, 98.7, 99.3 (boundary), 100, 101.2 and 102.5 MHz | every trial's count within one of its band's ideal count, the band from the keep rule, the chosen band within 0.8 of a step of the target, calibration error clear, lock |
+| search | 97.5, 98.7, 99.3 (boundary), 100, 101.2 and 102.5 MHz | every trial's count within one of its band's ideal count, the band and the number of windows from the nearest rule, the chosen band within half its larger step and one count of the target, calibration error clear, lock |
 | search, duty | 100 MHz at 30% and 70% high | as the other searches |
-| search, coincident | open loop at exactly 32 times 100 MHz, in phase, four orders | every trial counts exactly 256 (255 to 257 in `mixed`), band 1111, calibration error clear, lock |
+| search, placed | bands 0 and 1 at 90 MHz, 14 and 15 at 109 MHz, 7 and 8 at 100 MHz, placed on exact counts | as the other searches, with the placed counts exact, and the band expected: the code above where it counts nearer, the code itself where it counts nearer and on a tie, and 0001 at 257 kept without a fifth window |
+| search, coincident | open loop at exactly 32 times 100 MHz, in phase, four orders | every trial counts exactly 256 (255 to 257 in `mixed`), band 1111 in a fixed order, calibration error clear, lock |
 | search, outside | 86 and 115 MHz | calibration error set from the chosen code's own count (0000 with its fifth count at 86 MHz), never locked |
 | monitor | +1%, -1%, +0.25%, -0.25%, four phases each, oscillator open loop | three windows each, every count within one of 1024 (1 + error), flagged at 1% and never at 0.25%, the MONITOR registers |
 | monitor, coincident | open loop at exactly 1024 counts, in phase, four orders | every count exactly 1024 (1023 to 1025 in `mixed`), never flagged |
@@ -180,7 +189,9 @@ edge as a fraction of its period) and each of its orders:
 | registers | every address after lock | reset values, STATUS, TRIM from the table, writes to TOLERANCE and the table, a search started from CTRL |
 | torn read | open loop 0.05% slow, counts alternating between 1023 and 1024 | a window end between the two reads that changes the high byte, and the read giving the count before it |
 
-A search, monitor or watchdog case with `exact_counts` requires each count to equal its ideal value. In the
+A search case with `preset_counts` (band = count) moves those bands to exactly that count at its reference, and
+their counts must then be exact, because a window whose length is a whole number of divided periods reads the same
+at any phase. A search, monitor or watchdog case with `exact_counts` requires each count to equal its ideal value. In the
 coincident cases every window starts and ends on a coincident edge. In a fixed order it is delivered the same way
 at both ends, so the window holds exactly the divided edges of its reference cycles, and a count one off is a
 failure. In `mixed` order the two ends can differ, and a count one off is the quantization of one that the Gray
