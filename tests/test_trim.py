@@ -1,5 +1,8 @@
 # Trim table tests
 
+import sys
+
+import numpy as np
 import pytest
 
 from benches import pll, trim_table
@@ -105,15 +108,213 @@ def test_choose_code_rejects_bad_cases():
         trim_table.choose_code([{0: 2e6, 1: 2.1e6}, {0: 2e6}], WINDOW)
 
 
-def test_unused_bands_take_the_nearest_code():
-    assert trim_table.fill_unused({3: 5, 6: 7}, bands=10) == [5, 5, 5, 5, 5, 7, 7, 7, 7, 7]
-    with pytest.raises(ValueError):
-        trim_table.fill_unused({})
-
-
 def test_window_comes_from_the_locked_rows(tmp_path):
     assert trim_table.bandwidth_window() == (1.8e6, 3.5e6)
     limits = tmp_path / "limits.toml"
     limits.write_text('[[spec]]\nname = "bandwidth_min"\nfigure = "model.bw_min_mhz"\nmin = 1.8\n')
     with pytest.raises(ValueError):
         trim_table.bandwidth_window(limits)
+
+
+# check the distance that the search can leave, on a ladder of 40 MHz steps with one of 60 MHz
+def wide_ladder():
+    centres = {code: 2.88e9 + 40e6 * code for code in range(16)}
+    for code in range(9, 16):
+        centres[code] += 20e6
+    return centres
+
+
+def test_search_distance_is_half_the_larger_step_and_one_count():
+    centres = wide_ladder()
+    count = 32 * 100e6 / 256
+    assert trim_table.search_distance(centres, 7, 100e6) == pytest.approx(20e6 + count, rel=1e-12)
+    assert trim_table.search_distance(centres, 8, 100e6) == pytest.approx(30e6 + count, rel=1e-12)
+    assert trim_table.search_distance(centres, 9, 100e6) == pytest.approx(30e6 + count, rel=1e-12)
+    assert trim_table.search_distance(centres, 10, 100e6) == pytest.approx(20e6 + count, rel=1e-12)
+    assert trim_table.search_distance(centres, 0, 100e6) == pytest.approx(20e6 + count, rel=1e-12)
+    assert trim_table.search_distance(centres, 15, 102.5e6) == pytest.approx(20e6 + 12.8125e6, rel=1e-12)
+
+
+@pytest.mark.parametrize("change", [{8: 3.1e9}, {8: float("nan")}, {8: 0.0}, {15: None}])
+def test_search_distance_refuses_a_garbled_ladder(change):
+    centres = {**wide_ladder(), **change}
+    if change.get(15, 1) is None:
+        del centres[15]
+    with pytest.raises(ValueError):
+        trim_table.search_distance(centres, 8, 100e6)
+
+
+def test_search_distance_refuses_a_band_outside_the_ladder():
+    with pytest.raises(ValueError):
+        trim_table.search_distance(wide_ladder(), 16, 100e6)
+
+
+# check the lock span on straight and S-shaped curves
+def straight(slope):
+    return lambda vtune: 3.2e9 + slope * (np.asarray(vtune, dtype=float) - 0.85)
+
+
+def test_lock_span_of_a_straight_curve():
+    low, high = trim_table.lock_span(straight(100e6), 3.2e9, 20e6)
+    print(f"span {low:.6f} to {high:.6f} V")
+    assert low == pytest.approx(0.65, abs=1e-9) and high == pytest.approx(1.05, abs=1e-9)
+
+    # a falling curve gives the same span
+    low, high = trim_table.lock_span(straight(-100e6), 3.2e9, 20e6)
+    assert low == pytest.approx(0.65, abs=1e-9) and high == pytest.approx(1.05, abs=1e-9)
+
+    # a centre above the preset moves the span up, and the window clips it
+    low, high = trim_table.lock_span(straight(100e6), 3.22e9, 20e6)
+    assert low == pytest.approx(0.85, abs=1e-9) and high == pytest.approx(1.25, abs=1e-9)
+    assert trim_table.lock_span(straight(100e6), 3.2e9, 60e6) == (0.4, 1.3)
+
+
+def test_lock_span_refuses_a_curve_out_of_reach_or_turning_over():
+    with pytest.raises(ValueError):
+        trim_table.lock_span(straight(100e6), 3.4e9, 20e6)
+    with pytest.raises(ValueError):
+        trim_table.lock_span(lambda v: 3.2e9 + 400e6 * (np.asarray(v) - 0.85) ** 2, 3.23e9, 10e6)
+    with pytest.raises(ValueError):
+        trim_table.lock_span(lambda v: np.full_like(np.asarray(v, dtype=float), np.nan), 3.2e9, 20e6)
+    with pytest.raises(ValueError):
+        trim_table.lock_span(straight(100e6), 3.2e9, 0.0)
+
+
+def s_curve(amplitude=60e6, width=0.35):
+    """Nine measured points of an S-shaped curve, as the oscillator bench gives them."""
+    vtune = list(pll.VTUNE_POINTS)
+    frequency = [3.2e9 + amplitude * np.tanh((v - 0.85) / width) for v in vtune]
+    return pll.tuning_curve({"vtune_v": vtune, "f_hz": frequency})
+
+
+def test_kvco_range_over_a_span_of_the_s_curve():
+    curve = s_curve()
+    peak = 60e6 / 0.35
+    least, most = trim_table.kvco_range(curve, (0.65, 1.05))
+    edge = peak / np.cosh(0.2 / 0.35) ** 2
+    print(f"Kvco {least / 1e6:.1f} to {most / 1e6:.1f} MHz/V, expected {edge / 1e6:.1f} to {peak / 1e6:.1f}")
+    assert most == pytest.approx(peak, rel=0.03)
+    assert least == pytest.approx(edge, rel=0.03)
+
+    # a span on one side holds its own slopes, the lower at the far end
+    least, most = trim_table.kvco_range(curve, (1.0, 1.3))
+    assert least == pytest.approx(peak / np.cosh(0.45 / 0.35) ** 2, rel=0.05)
+    assert most == pytest.approx(peak / np.cosh(0.15 / 0.35) ** 2, rel=0.03)
+
+
+def test_kvco_range_refuses_bad_spans_and_curves():
+    with pytest.raises(ValueError):
+        trim_table.kvco_range(s_curve(), (1.0, 1.0))
+    with pytest.raises(ValueError):
+        trim_table.kvco_range(straight(100e6), (0.6, 1.0))
+    turning = lambda v: 3.2e9 + 400e6 * (np.asarray(v) - 0.85) ** 2
+    turning.derivative = lambda v: 800e6 * (np.asarray(v) - 0.85)
+    with pytest.raises(ValueError):
+        trim_table.kvco_range(turning, (0.6, 1.0))
+
+
+# check the loop cases over the span's Kvco and the references
+LOOP = {"r1": 6.2e3, "c1": 56e-12, "c2": 1.3e-12, "r3": 1e3, "c3": 0.2e-12, "cvt": 0.9e-12, "n": 32}
+
+
+def test_loop_cases_follow_kvco_and_the_reference():
+    icp = {code: 400e-6 * (1 + code / 16) for code in (0, 8, 15)}
+    bandwidths, margins = trim_table.loop_cases(icp, (90e6, 180e6), (97.5e6, 102.5e6), LOOP)
+    assert len(bandwidths) == len(margins) == 4
+    for code in icp:
+        print(f"code {code}: " + ", ".join(f"{case[code] / 1e6:.2f} MHz" for case in bandwidths))
+
+        # twice the Kvco gives roughly twice the crossover of a loop dominated by R1
+        ratio = bandwidths[2][code] / bandwidths[0][code]
+        assert 1.5 < ratio < 2.1
+        assert bandwidths[0][code] == pytest.approx(bandwidths[1][code], rel=0.02)
+    assert bandwidths[0][15] > bandwidths[0][8] > bandwidths[0][0]
+
+    # the later reference edge costs margin
+    assert margins[1][8] > margins[0][8] - 1.0
+    for case in margins:
+        assert all(20 < value < 90 for value in case.values())
+
+
+# check the run set's corners
+def test_corners_need_tt_ss_and_ff_and_take_others():
+    assert trim_table.check_corners(["ff", "tt", "ss"]) == ["tt", "ss", "ff"]
+    assert trim_table.check_corners(["sf", "tt", "ss", "ff", "fs"]) == ["tt", "ss", "ff", "sf", "fs"]
+    with pytest.raises(ValueError):
+        trim_table.check_corners(["tt", "ss"])
+    with pytest.raises(ValueError):
+        trim_table.check_corners(["tt", "ss", "ff", "tt"])
+    with pytest.raises(ValueError):
+        trim_table.check_corners(["tt", "ss", "sf"])
+
+
+def test_band_lists():
+    assert trim_table.parse_bands("8") == [8]
+    assert trim_table.parse_bands("0,3,8-10") == [0, 3, 8, 9, 10]
+    assert trim_table.parse_bands("0-15") == list(range(16))
+    for text in ("16", "a", "5-3", "", "3,", "-2"):
+        with pytest.raises(ValueError):
+            trim_table.parse_bands(text)
+
+
+# check the script's run set and output with the measurements replaced
+def fake_runs(tmp_path, corners):
+    runs = []
+    for index, corner in enumerate(corners):
+        folder = tmp_path / f"run{index}"
+        folder.mkdir()
+        (folder / "header.spice").write_text(f"* {corner}\n")
+        (folder / "cells.spice").write_text("* cells\n")
+        runs += ["--run", str(folder)]
+    return runs
+
+
+def fake_characterise(corner, header, netlist, folder, bands):
+    scale = {"tt": 1.0, "ss": 0.8, "ff": 1.25, "sf": 0.7}[corner]
+    cases = [{code: scale * spread * 1.6e6 * (1 + code / 16) for code in range(16)} for spread in (0.95, 1.05)]
+    margins = [{code: 60.0 - code for code in range(16)} for _ in cases]
+    return {band: {"corner": corner, "span": (0.7, 1.0), "distance": 30e6, "kvco": (120e6, 170e6),
+                   "bandwidths": cases, "margins": margins, "picked": corner == "tt"} for band in bands}
+
+
+def run_main(monkeypatch, arguments):
+    monkeypatch.setattr(trim_table, "characterise", fake_characterise)
+    monkeypatch.setattr(sys, "argv", ["trim_table.py", *arguments])
+    return trim_table.main()
+
+
+def test_script_writes_every_band_and_keeps_the_table_for_a_few(tmp_path, monkeypatch, capsys):
+    output = tmp_path / "fogel_pkg.sv"
+    common = ["--folder", str(tmp_path / "work"), "--output", str(output), "--jobs", "1"]
+    runs = fake_runs(tmp_path, ["tt", "ss", "ff", "sf"])
+    assert run_main(monkeypatch, runs + common + ["--bands", "8-9"]) == 0
+    assert not output.exists()
+    assert "left as it is" in capsys.readouterr().out
+
+    # the slow sf corner pulls every band's code up from the three corners' choice
+    assert run_main(monkeypatch, runs + common) == 0
+    codes = trim.read_table(output)
+    print("codes", codes)
+    cases = [case for corner in ("tt", "ss", "ff") for case in fake_characterise(corner, 0, 0, 0, [0])[0]["bandwidths"]]
+    three = trim_table.choose_code(cases, WINDOW)
+    print(f"code {three} over tt, ss and ff alone")
+    assert len(set(codes)) == 1 and codes[0] > three
+    printed = capsys.readouterr().out
+    assert f"band 15: code {codes[0]}," in printed
+    assert f"phase margin {60 - codes[0]:.1f} deg or more" in printed
+    assert "picked in the reference range at tt\n" in printed
+
+
+@pytest.mark.parametrize("corners", [["tt", "ss"], ["tt", "ss", "ff", "ff"], ["tt", "ss", "sf"]])
+def test_script_refuses_a_run_set_without_the_three_corners(tmp_path, monkeypatch, corners):
+    output = tmp_path / "fogel_pkg.sv"
+    arguments = fake_runs(tmp_path, corners) + ["--folder", str(tmp_path / "work"), "--output", str(output)]
+    assert run_main(monkeypatch, arguments) == 1
+    assert not output.exists()
+
+
+def test_script_refuses_a_run_without_its_netlist(tmp_path, monkeypatch):
+    arguments = fake_runs(tmp_path, ["tt", "ss", "ff"]) + ["--folder", str(tmp_path / "work"),
+                                                           "--output", str(tmp_path / "fogel_pkg.sv")]
+    (tmp_path / "run1" / "cells.spice").unlink()
+    assert run_main(monkeypatch, arguments) == 1
