@@ -214,9 +214,7 @@ async def search_case(dut, case, phase, checks):
     if "expected_windows" in case:
         checks.check("windows as expected", windows == case["expected_windows"],
                      f"{windows} windows, expected {case['expected_windows']}")
-
-    # In mixed order a count can move by one and end the search elsewhere.
-    if "expected_band" in case and case.get("order") != "mixed":
+    if "expected_band" in case:
         checks.check("band as expected", band == case["expected_band"], f"band {band}, expected {case['expected_band']}")
 
     # the chosen code's own count decides the calibration error

@@ -1,8 +1,7 @@
 # Search with the oscillator open loop at exactly 32 times the reference and in phase, so every
-# divided edge falls on a rising reference edge. In a fixed order each trial must count exactly 256
-# and keep its bit, so the search ends on 1111. In mixed order a trial counts 255 to 257, and one at
-# 257 clears its bit, so the band is not checked there. The error must stay clear, and the loop in
-# phase must lock
+# divided edge falls on a rising reference edge. In a fixed order each trial must count exactly 256,
+# and in mixed order 255 to 257. Each keeps every bit, so the search ends on 1111 with the error
+# clear, and the loop in phase must lock
 kind = "search"
 reference_mhz = 100.0
 reference_duty = 0.4

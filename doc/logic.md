@@ -177,7 +177,7 @@ edge as a fraction of its period) and each of its orders:
 | search | 97.5, 98.7, 99.3 (boundary), 100, 101.2 and 102.5 MHz | every trial's count within one of its band's ideal count, the band and the number of windows from the nearest rule, the chosen band within half its larger step and one count of the target, calibration error clear, lock |
 | search, duty | 100 MHz at 30% and 70% high | as the other searches |
 | search, placed | bands 0 and 1 at 90 MHz, 14 and 15 at 109 MHz, 7 and 8 at 100 MHz, placed on exact counts | as the other searches, with the placed counts exact, and the band expected: the code above where it counts nearer, the code itself where it counts nearer and on a tie, and 0001 at 257 kept without a fifth window |
-| search, coincident | open loop at exactly 32 times 100 MHz, in phase, four orders | every trial counts exactly 256 (255 to 257 in `mixed`), band 1111 in a fixed order, calibration error clear, lock |
+| search, coincident | open loop at exactly 32 times 100 MHz, in phase, four orders | every trial counts exactly 256 (255 to 257 in `mixed`), band 1111, calibration error clear, lock |
 | search, outside | 86 and 115 MHz | calibration error set from the chosen code's own count (0000 with its fifth count at 86 MHz), never locked |
 | monitor | +1%, -1%, +0.25%, -0.25%, four phases each, oscillator open loop | three windows each, every count within one of 1024 (1 + error), flagged at 1% and never at 0.25%, the MONITOR registers |
 | monitor, coincident | open loop at exactly 1024 counts, in phase, four orders | every count exactly 1024 (1023 to 1025 in `mixed`), never flagged |
