@@ -14,12 +14,11 @@ package fogel_logic_pkg;
   localparam int SEARCH_WINDOW = 256;
   localparam int SEARCH_TARGET = 256;
 
-  // The binary search keeps a trial bit when its count is 257 or less, and then ends on
-  // the nearer to the target of its result and the code above it, the lower on a tie.
-  // The limit stays one count above the target, so the trials and their windows are those
-  // of the plain search: a code at 257 ends the search itself, and 0000 gets its fifth
-  // window only when 0001 reads 258 or more. A band step is over 3 counts, so the band
-  // below a result at 257 can never lie nearer.
+  // A trial bit is kept at 257 or less, and the search then ends on whichever of its
+  // result and the code above it counts nearer the target, the lower on a tie. Keep the
+  // limit one count above the target, because at 256 a 0001 reading 257 would cost 0000 a
+  // fifth window. With band steps of about 3.2 counts the band below a result at 257 is
+  // never nearer.
   localparam int SEARCH_KEEP_MAX = 257;
 
   // The nearer of the two counts misses the target by at most half their difference,

@@ -45,3 +45,23 @@ preset. That distance is half the larger of the band's steps to its neighbours a
 102.5 MHz), and the span is clipped to 0.4 to 1.3 V. The crossover at every code is taken at the least and
 greatest Kvco of the span, at 97.5, 100 and 102.5 MHz, and at every corner given. Every band is characterised,
 and the table in `rtl/fogel_pkg.sv` was not made again.
+
+A development run on bands 8 and 12 shows that the present curves cannot be trimmed over that span. The run used
+the header and cell netlists that signoff writes at tt, ss and ff, from a scratch bench with every cell, at commit
+5ec95c9 (`build/venv/bin/python benches/trim_table.py --run RUN/tt --run RUN/ss --run RUN/ff --bands 8,12 --jobs 2`).
+
+| Band | Corner | Span | Kvco |
+|---|---|---|---|
+| 8 | tt | 0.768 to 1.129 V | 70 to 199 MHz/V |
+| 8 | ss | 0.744 to 1.300 V | 11 to 153 MHz/V |
+| 8 | ff | 0.765 to 1.093 V | 50 to 280 MHz/V |
+| 12 | tt | 0.772 to 1.106 V | 97 to 217 MHz/V |
+| 12 | ss | 0.744 to 1.236 V | 40 to 168 MHz/V |
+| 12 | ff | 0.773 to 1.052 V | 89 to 303 MHz/V |
+
+Both bands take code 15, where the crossover spans 0.30 to 4.97 MHz for band 8 and 0.78 to 5.32 MHz for band 12,
+against the rows' 1.8 to 3.5 MHz, with a phase margin of at least 37.7 and 51.0 degrees. Kvco varies by about 25
+times over band 8's spans and 8 times over band 12's, and the bandwidth window allows 1.94, so no code holds the
+bandwidth until the tuning curve is flattened. At ss band 8's span runs into the flat top of its curve at 1.3 V.
+The search at these netlists picks bands 6 to 11 at tt, 10 to 14 at ss and 0 to 6 at ff over 97.5 to 102.5 MHz, so
+band 8 is used only at tt and band 12 only at ss, and the other corners' spans still set their codes.
