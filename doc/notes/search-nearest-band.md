@@ -32,8 +32,8 @@ counts 257 would need a band step under 2 counts to lie nearer, and the steps ar
 New cases place two bands on exact counts, so that every window phase reads the same count: 0000 and 0001 at
 90 MHz, 1110 and 1111 at 109 MHz, and 0111 and 1000 at 100 MHz. They cover the code above taken, the result kept
 and a tie at both ends of the range, and 0001 kept at 257 without a fifth window. The bench checks the number of
-windows against the rule in every search. `signoff sim signoff/fogel.toml logic --corner tt` at commit 03c0262 gave
-0 failures over 81 runs, 4 outside cases flagged and 0 unknown reset bits, in 187.5 CPU seconds. The boundary case
+windows against the rule in every search. `signoff sim signoff/fogel.toml logic --corner tt` at commit cf796e4 gave
+0 failures over 81 runs, 4 outside cases flagged and 0 unknown reset bits, in 181.4 CPU seconds. The boundary case
 at 99.3 MHz, with band 7 at 253.8 counts and band 8 at 258.3, ends on band 7 at three start phases and on band 8
 at the fourth.
 
@@ -63,5 +63,5 @@ Both bands take code 15, where the crossover spans 0.30 to 4.97 MHz for band 8 a
 against the rows' 1.8 to 3.5 MHz, with a phase margin of at least 37.7 and 51.0 degrees. Kvco varies by about 25
 times over band 8's spans and 8 times over band 12's, and the bandwidth window allows 1.94, so no code holds the
 bandwidth until the tuning curve is flattened. At ss band 8's span runs into the flat top of its curve at 1.3 V.
-The search at these netlists picks bands 6 to 11 at tt, 10 to 14 at ss and 0 to 6 at ff over 97.5 to 102.5 MHz, so
+The search at these netlists picks bands 6 to 11 at tt, 10 to 14 at ss and 1 to 7 at ff over 97.5 to 102.5 MHz, so
 band 8 is used only at tt and band 12 only at ss, and the other corners' spans still set their codes.
