@@ -14,11 +14,15 @@ package fogel_logic_pkg;
   localparam int SEARCH_WINDOW = 256;
   localparam int SEARCH_TARGET = 256;
 
-  // A band step is about 3.2 counts, so half a step above the target is 257.6 and a
-  // trial code is kept when its count is 257 or less.
+  // A trial bit is kept at 257 or less, and the search then ends on whichever of its
+  // result and the code above it counts nearer the target, the lower on a tie. Keep the
+  // limit one count above the target, because at 256 a 0001 reading 257 would cost 0000 a
+  // fifth window. With band steps of about 3.2 counts the band below a result at 257 is
+  // never nearer.
   localparam int SEARCH_KEEP_MAX = 257;
 
-  // A correct search can end 3 counts from the target, so 4 or more is an error.
+  // The nearer of the two counts misses the target by at most half their difference,
+  // 3 counts for a band step of 4.5, so a miss of 4 or more is an error.
   localparam int CAL_MISS = 4;
 
   // lock detector, in reference cycles
