@@ -55,13 +55,13 @@ noise-plot: $(VENV)/ready
 # Generated files, from the headers and netlist of model bench runs
 # The run's own verdict is ignored here, because rows that are still pending fail it; each
 # generator fails by itself when the run left no header or netlist.
-MODEL_RUN := build/signoff/fogel.sim.model/spec/model
 comma := ,
 space := $(subst ,, )
+NETLIST_RUN := build/signoff/fogel.sim.netlists/spec/netlists
 
 trim-table: $(VENV)/ready
-	-signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 3
-	$(PYTHON) benches/trim_table.py $(foreach corner,$(CORNERS),--run $(MODEL_RUN)/$(corner))
+	signoff sim benches/netlists.toml netlists --corner $(subst $(space),$(comma),$(CORNERS))
+	$(PYTHON) benches/trim_table.py $(foreach corner,$(CORNERS),--run $(NETLIST_RUN)/$(corner))
 
 # Logic lint in Verilator and generic synthesis in Yosys
 RTL := $(shell cat rtl/files.f)

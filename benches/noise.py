@@ -61,9 +61,11 @@ SWITCHING_DEVICES = (
 GATE_NODES = ("x1.xcore.gap", "x1.xcore.gan", "x1.xcore.gbp", "x1.xcore.gbn")
 BIAS_INSTANTS = 16
 
-# varactor network of each core in osc_core: centre tap and tank nodes; its bias string (xroa1...),
-# ripple capacitor (xcoa) and, for each group, coupling MIMs, bias resistors and varactors
-VARACTOR_CORES = (("a", "ct_a", "a_p", "a_n"), ("b", "ct_b", "b_p", "b_n"))
+# varactor network of each core in osc_core: bias level, centre tap, varactor gates, tank nodes, instances
+VARACTOR_NETWORKS = (
+    ("a", "vba", "ct_a", "ga_p", "ga_n", "a_p", "a_n", ("xroa", "xcoa", "xrap", "xran", "xcap", "xcan", "xvap", "xvan")),
+    ("b", "vbb", "ct_b", "gb_p", "gb_n", "b_p", "b_n", ("xrob", "xcob", "xrbp", "xrbn", "xcbp", "xcbn", "xvbp", "xvbn")),
+)
 
 # pump and detector
 PUMP_NOISE_SWEEP = "dec 10 1k 1g"
@@ -181,30 +183,6 @@ def element_nets(words):
     if kind == "m":
         return [1, 2, 3, 4]
     raise BenchError(f"no rule for the nets of {words[0]}")
-
-
-def varactor_network(cell, core):
-    """One core's varactor network in osc_core: instances, their nets, and each varactor's gate and size."""
-    pattern = re.compile(rf"(xro{core}\d+|xco{core}|x[rcv]{core}[pn]\d+)")
-    instances = [words[0].lower() for words in cell["lines"] if pattern.fullmatch(words[0].lower())]
-    varactors = {}
-    for words in cell["lines"]:
-        if re.fullmatch(rf"xv{core}[pn]\d+", words[0].lower()):
-            sizes = [word for word in words if word.lower().startswith("vm=")]
-            if len(sizes) != 1:
-                raise BenchError(f"{words[0]} of osc_core has no single vm")
-            try:
-                size = float(sizes[0].split("=", 1)[1])
-            except ValueError:
-                raise BenchError(f"{words[0]} of osc_core has an unreadable {sizes[0]}") from None
-            varactors[words[0].lower()] = (words[element_nets(words)[0]].lower(), size)
-    strings = [name for name in instances if name.startswith(f"xro{core}")]
-    if not strings or len(varactors) < 2 or len(varactors) % 2:
-        raise BenchError(f"the varactor network of core {core} was not found in osc_core")
-    nets = []
-    for name in instances:
-        nets += [net for net in element_nets_of(cell, name) if net not in nets]
-    return instances, nets, varactors
 
 
 def device_line(cell, instance, nets):
@@ -595,11 +573,10 @@ def tank_noise(header, netlist, folder, band, centre_taps, vtune, carrier, vdd):
             f"vcta_{copy} ct_a_{copy} 0 {centre_taps[0]:.4f}",
             f"vctb_{copy} ct_b_{copy} 0 {centre_taps[1]:.4f}",
         ]
-        for core, *_ in VARACTOR_CORES:
-            instances, names, _ = varactor_network(cells["osc_core"], core)
-            nets = {name: f"{name}_{copy}" for name in names}
+        for core, bias, tap, gate_p, gate_n, tank_p, tank_n, instances in VARACTOR_NETWORKS:
+            nets = {name: f"{name}_{copy}" for name in (bias, tap, gate_p, gate_n, tank_p, tank_n)}
             nets.update({"vtune": "vtune", "vss": "0", "#suffix": copy})
-            lines.append(f"ibias_{core}_{copy} vdda vb{core}_{copy} 20u")
+            lines.append(f"ibias_{core}_{copy} vdda {bias}_{copy} 20u")
             lines += [device_line(cells["osc_core"], name, nets) for name in instances]
     lines += ["ip_a a_n_a a_p_a dc 0 ac 1", "ip_b b_n_b b_p_b dc 0 ac 1", "",
               ".control", "set num_threads=1", "op",
@@ -619,34 +596,30 @@ def tank_noise(header, netlist, folder, band, centre_taps, vtune, carrier, vdd):
 def varactor_bias_noise(header, netlist, folder, centre_taps, vtune, grid):
     """Noise at the varactors' own terminals from their bias network, as an equivalent noise at vtune (V^2/Hz).
 
-    The bias strings, resistors and filters of osc_core are copied with the tank nodes on their
+    The bias resistors and their filters of osc_core are copied with the tank nodes on their
     centre taps, which the coils tie them to at offset frequencies. Each varactor is given a
-    share of Kvco in proportion to its size, and a chain of controlled sources sums every
-    varactor's gate of a core with its share, so that the noise that the groups share through
-    their string adds coherently.
+    share of Kvco in proportion to its size, and the two of a core add coherently for the part
+    that the core's common bias level carries.
     """
     cells = subcircuits(Path(netlist).read_text(errors="replace"))
     if "osc_core" not in cells:
         raise BenchError("osc_core not found in the netlist")
-    core_cell = cells["osc_core"]
-    networks = {core: varactor_network(core_cell, core) for core, *_ in VARACTOR_CORES}
-    total = sum(size for _, _, varactors in networks.values() for _, size in varactors.values())
+    core = cells["osc_core"]
+    sizes = {}
+    for words in core["lines"]:
+        for word in words:
+            if word.lower().startswith("vm=") and words[0].lower() in ("xvap", "xvan", "xvbp", "xvbn"):
+                sizes[words[0].lower()] = float(word.split("=")[1])
+    if len(sizes) != 4:
+        raise BenchError("the four varactors of osc_core were not found with their sizes")
     lines = ["varactor bias network of the oscillator", f".include {header}", f".include {netlist}", "",
              "vsupply vdda 0 {vdd}", f"vtune vtune 0 dc {vtune:.4f} ac 1"]
-    for (core, tap, tank_p, tank_n), level in zip(VARACTOR_CORES, centre_taps):
-        instances, names, varactors = networks[core]
-        nets = {name: name for name in names}
-        nets.update({tank_p: tap, tank_n: tap, "vss": "0", "#suffix": "n"})
-        lines += [f"vtap_{core} {tap} 0 {level:.4f}", f"ibias_{core} vdda vb{core} 20u"]
-        lines += [device_line(core_cell, name, nets) for name in instances]
-
-        # weighted sum of the core's varactor gates
-        below = "0"
-        for index, (name, (gate, size)) in enumerate(sorted(varactors.items())):
-            node = f"sum_{core}{index}"
-            lines.append(f"esum_{core}{index} {node} {below} {gate} 0 {size / total:.6g}")
-            below = node
-    analyses = [f"v(sum_{core}{len(networks[core][2]) - 1})" for core, *_ in VARACTOR_CORES]
+    for (copy, bias, tap, gate_p, gate_n, tank_p, tank_n, instances), level in zip(VARACTOR_NETWORKS, centre_taps):
+        nets = {bias: bias, tap: tap, gate_p: gate_p, gate_n: gate_n, tank_p: tap, tank_n: tap, "vtune": "vtune",
+                "vss": "0", "#suffix": "n"}
+        lines += [f"vtap_{copy} {tap} 0 {level:.4f}", f"ibias_{copy} vdda {bias} 20u"]
+        lines += [device_line(core, name, nets) for name in instances]
+    analyses = ["v(ga_p)", "v(ga_p, ga_n)", "v(gb_p)", "v(gb_p, gb_n)"]
     lines += ["", ".control", "set num_threads=1", "op"]
     for index, output in enumerate(analyses):
         lines += [f"noise {output} vtune {PUMP_NOISE_SWEEP}",
@@ -657,7 +630,12 @@ def varactor_bias_noise(header, netlist, folder, centre_taps, vtune, grid):
     for index in range(len(analyses)):
         frequency, _, voltage = read_noise(place / f"varactor_{index}.txt")
         densities.append(log_interp(grid, frequency, voltage))
-    return sum(densities)
+    total = sum(sizes.values())
+    share_a = sizes["xvap"] / total
+    share_b = sizes["xvbp"] / total
+    summed_a = np.maximum(4 * densities[0] - densities[1], 0.0)
+    summed_b = np.maximum(4 * densities[2] - densities[3], 0.0)
+    return share_a ** 2 * summed_a + share_b ** 2 * summed_b
 
 
 def oscillator_sources(isf, devices, tank, grid):

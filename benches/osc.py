@@ -76,6 +76,7 @@ POWER_UP_REST_V = 1e-3
 POWER_UP_DRIVEN = {"0", "vdda", "vrest", "vserial", "en", "rst", "vtune", "vtune_in", "mode", "bank0", "bank1", "bank2"}
 POWER_UP_GATE_LINES = {f"x1.xbank.{name}" for name in ("mode_b", "mode_on", "on0", "on1", "on2")}
 POWER_UP_PER_LINE = 6
+VARACTOR_INSIDE = re.compile(r"\.(p2|cg_int\d*)$")
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -500,13 +501,15 @@ def rest_nodes(values, taps):
     """Node voltages of the power-up's last point that a start state may set.
 
     Driven nodes, the bank's gate lines and the divider, which change with the band and the divider's
-    state, are left out, as are branch currents and the varactors' charge nodes, which KLU takes no nodeset on.
+    state, are left out, as are branch currents and the kit varactor's inner nodes. Those follow vtune, and
+    at ff a deck that held vtune at 0.85 V needed gmin stepping against their power-up level of 0.35 V.
     """
     skip = POWER_UP_DRIVEN | POWER_UP_GATE_LINES | set(taps)
     nodes = {}
     for name, value in values.items():
         name = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-        if name in skip or name == "time" or name.startswith("xdiv.") or "cg_int" in name or "#" in name or "(" in name:
+        if name in skip or name == "time" or name.startswith("xdiv.") or VARACTOR_INSIDE.search(name) or "#" in name \
+                or "(" in name:
             continue
         if not math.isfinite(value):
             raise BenchError(f"power-up: {name} is not finite")

@@ -101,81 +101,41 @@ xctan ta_n vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ same as xctap
 xctbp tb_p vss sky130_fd_pr__cap_mim_m3_1 w=26.92 l=26.92 $ 1.5 pF, 1.16x core A
 xctbn tb_n vss sky130_fd_pr__cap_mim_m3_1 w=26.92 l=26.92 $ same as xctbp
 
-* varactor bias, staggered groups
-* The regulator sources 20 uA into each of vba and vbb. Each feeds a resistor string down to
-* its own centre tap, so a step of the tap at start-up moves every bias with it. The string's
-* taps bias the varactor groups at staggered levels, so their S-curves add to a flatter one.
-xroa1 vba1 ct_a vss sky130_fd_pr__res_high_po w=0.35 l=36.13 $ 0.71 V at tt, group 1's bias above the tap
-xroa2 vba2 vba1 vss sky130_fd_pr__res_high_po w=0.35 l=9.52 $ 200 mV at tt between groups 1 and 2
-xroa3 vba vba2 vss sky130_fd_pr__res_high_po w=0.35 l=9.52 $ 200 mV at tt between groups 2 and 3
-xcoa vba ct_a sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF, 0.3 MHz corner for the current's ripple
-xrob1 vbb1 ct_b vss sky130_fd_pr__res_high_po w=0.35 l=36.13 $ same as xroa1
-xrob2 vbb2 vbb1 vss sky130_fd_pr__res_high_po w=0.35 l=9.52 $ same as xroa2
-xrob3 vbb vbb2 vss sky130_fd_pr__res_high_po w=0.35 l=9.52 $ same as xroa3
+* varactor bias, one level a core
+* The regulator sources 20 uA into each of vba and vbb. Refer each bias to its own centre tap,
+* so a step of the tap at start-up moves the bias with it.
+xroa vba ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ 0.81 V above the tap, puts v_centre mid-window with the switching cores
+xrob vbb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ same as xroa
+xcoa vba ct_a sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF, 0.4 MHz corner for the current's ripple, 0.4 us to settle
 xcob vbb ct_b sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF
 
 * varactors on core A
-* Each group's coupling MIMs are 17x its varactor maximum, so vtune reaches the varactor with at
-* least 0.94 of its swing at any frequency and Kvco stays flat through the loop bandwidth. Each
-* group's bias resistor and short-window switch scale with its share, so every group keeps the
-* same RC corner and charges alike at enable. A switch bypasses each bias resistor in the short
-* window. The top group's gates keep the names ga_p and ga_n, which the loop bench reads among
-* its slow nodes.
-xcap1 a_p ga1_p sky130_fd_pr__cap_mim_m3_1 w=31.84 l=31.84 $ 2.03 pF, the group's share (0.375) of 5.41 pF
-xcan1 a_n ga1_n sky130_fd_pr__cap_mim_m3_1 w=31.84 l=31.84 $ same as xcap1
-xrap1 vba1 ga1_p vss sky130_fd_pr__res_high_po w=0.35 l=29.61 $ 10 kohm over the share, one RC corner for every group
-xran1 vba1 ga1_n vss sky130_fd_pr__res_high_po w=0.35 l=29.61 $ same as xrap1
-xmsap1 vba1 early ga1_p vdda sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 2 um times the share
-xmsan1 vba1 early ga1_n vdda sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ same as xmsap1
-xvap1 ga1_p vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=39 $ 3 of the 8 rows, lowest bias, holds Kvco at the window's low end
-xvan1 ga1_n vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=39 $ same as xvap1
-xcap2 a_p ga2_p sky130_fd_pr__cap_mim_m3_1 w=18.38 l=18.38 $ 0.68 pF, the group's share (0.125) of 5.41 pF
-xcan2 a_n ga2_n sky130_fd_pr__cap_mim_m3_1 w=18.38 l=18.38 $ same as xcap2
-xrap2 vba2 ga2_p vss sky130_fd_pr__res_high_po w=0.35 l=90.77 $ 10 kohm over the share, one RC corner for every group
-xran2 vba2 ga2_n vss sky130_fd_pr__res_high_po w=0.35 l=90.77 $ same as xrap2
-xmsap2 vba2 early ga2_p vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width, 2 um times the share is below it
-xmsan2 vba2 early ga2_n vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmsap2
-xvap2 ga2_p vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=13 $ 1 row, fills the dip between groups 1 and 3
-xvan2 ga2_n vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=13 $ same as xvap2
-xcap3 a_p ga_p sky130_fd_pr__cap_mim_m3_1 w=36.77 l=36.77 $ 2.7 pF, the group's share (0.5) of 5.41 pF
-xcan3 a_n ga_n sky130_fd_pr__cap_mim_m3_1 w=36.77 l=36.77 $ same as xcap3
-xrap3 vba ga_p vss sky130_fd_pr__res_high_po w=0.35 l=21.97 $ 10 kohm over the share, one RC corner for every group
-xran3 vba ga_n vss sky130_fd_pr__res_high_po w=0.35 l=21.97 $ same as xrap3
-xmsap3 vba early ga_p vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 um times the share
-xmsan3 vba early ga_n vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xmsap3
-xvap3 ga_p vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=52 $ 4 rows, highest bias, carries Kvco up to 1.05 V at ff
-xvan3 ga_n vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=52 $ same as xvap3
-* The kit's varactor has no n-well junction, so each side's well is added on vtune. The sign-off
+* The coupling MIMs are 17x the varactor maximum, so vtune reaches the varactor with at least
+* 0.94 of its swing at any frequency and Kvco stays flat through the loop bandwidth.
+xcap a_p ga_p sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ 5.4 pF
+xcan a_n ga_n sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+xrap vba ga_p vss sky130_fd_pr__res_high_po w=0.35 l=10.5 $ 10 kohm, 45x the tank resistance
+xran vba ga_n vss sky130_fd_pr__res_high_po w=0.35 l=10.5
+* Bypass the varactors' resistors in the short window.
+xmsap vba early ga_p vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 3 kohm on, 1 fF on the tank
+xmsan vba early ga_n vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xmsap
+xvap ga_p vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=104 $ 320 fF maximum, L 0.25 for Q 8 to 20
+xvan ga_n vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=104
+* The kit's varactor has no n-well junction, so each group's well is added on vtune. The sign-off
 * library has no substrate to n-well diode, and its substrate to deep n-well junction stands in, with
-* about 1.3 times the n-well's capacitance and more leakage. The groups share one well a side.
+* about 1.3 times the n-well's capacitance and more leakage. Well sizes from the layout rules.
 xdwap vss vtune sky130_fd_pr__model__parasitic__diode_ps2dn area=186.1 perim=54.6 $ 8 rows of 13 fingers, 12.99 by 14.33 um
 xdwan vss vtune sky130_fd_pr__model__parasitic__diode_ps2dn area=186.1 perim=54.6 $ same as xdwap
 
 * varactors on core B
-xcbp1 b_p gb1_p sky130_fd_pr__cap_mim_m3_1 w=34.15 l=34.15 $ 2.33 pF, the group's share (0.372) of 6.27 pF
-xcbn1 b_n gb1_n sky130_fd_pr__cap_mim_m3_1 w=34.15 l=34.15 $ same as xcbp1
-xrbp1 vbb1 gb1_p vss sky130_fd_pr__res_high_po w=0.35 l=29.87 $ 10 kohm over the share, one RC corner for every group
-xrbn1 vbb1 gb1_n vss sky130_fd_pr__res_high_po w=0.35 l=29.87 $ same as xrbp1
-xmsbp1 vbb1 early gb1_p vdda sky130_fd_pr__pfet_01v8 w=0.74 l=0.15 nf=1 ad=0.2157 as=0.2157 pd=2.068 ps=2.068 $ 2 um times the share
-xmsbn1 vbb1 early gb1_n vdda sky130_fd_pr__pfet_01v8 w=0.74 l=0.15 nf=1 ad=0.2157 as=0.2157 pd=2.068 ps=2.068 $ same as xmsbp1
-xvbp1 gb1_p vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=45 $ 1.16x group 1 of core A
-xvbn1 gb1_n vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=45 $ same as xvbp1
-xcbp2 b_p gb2_p sky130_fd_pr__cap_mim_m3_1 w=19.72 l=19.72 $ 0.78 pF, the group's share (0.124) of 6.27 pF
-xcbn2 b_n gb2_n sky130_fd_pr__cap_mim_m3_1 w=19.72 l=19.72 $ same as xcbp2
-xrbp2 vbb2 gb2_p vss sky130_fd_pr__res_high_po w=0.35 l=91.54 $ 10 kohm over the share, one RC corner for every group
-xrbn2 vbb2 gb2_n vss sky130_fd_pr__res_high_po w=0.35 l=91.54 $ same as xrbp2
-xmsbp2 vbb2 early gb2_p vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width, 2 um times the share is below it
-xmsbn2 vbb2 early gb2_n vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmsbp2
-xvbp2 gb2_p vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=15 $ 1.16x group 2 of core A
-xvbn2 gb2_n vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=15 $ same as xvbp2
-xcbp3 b_p gb_p sky130_fd_pr__cap_mim_m3_1 w=39.76 l=39.76 $ 3.16 pF, the group's share (0.504) of 6.27 pF
-xcbn3 b_n gb_n sky130_fd_pr__cap_mim_m3_1 w=39.76 l=39.76 $ same as xcbp3
-xrbp3 vbb gb_p vss sky130_fd_pr__res_high_po w=0.35 l=21.78 $ 10 kohm over the share, one RC corner for every group
-xrbn3 vbb gb_n vss sky130_fd_pr__res_high_po w=0.35 l=21.78 $ same as xrbp3
-xmsbp3 vbb early gb_p vdda sky130_fd_pr__pfet_01v8 w=1.01 l=0.15 nf=1 ad=0.2924 as=0.2924 pd=2.597 ps=2.597 $ 2 um times the share
-xmsbn3 vbb early gb_n vdda sky130_fd_pr__pfet_01v8 w=1.01 l=0.15 nf=1 ad=0.2924 as=0.2924 pd=2.597 ps=2.597 $ same as xmsbp3
-xvbp3 gb_p vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=61 $ 1.16x group 3 of core A
-xvbn3 gb_n vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=61 $ same as xvbp3
+xcbp b_p gb_p sky130_fd_pr__cap_mim_m3_1 w=56 l=56 $ 6.3 pF, 1.16x core A
+xcbn b_n gb_n sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+xrbp vbb gb_p vss sky130_fd_pr__res_high_po w=0.35 l=10.5
+xrbn vbb gb_n vss sky130_fd_pr__res_high_po w=0.35 l=10.5
+xmsbp vbb early gb_p vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xmsap
+xmsbn vbb early gb_n vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xmsap
+xvbp gb_p vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=121 $ 1.16x core A
+xvbn gb_n vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=121
 xdwbp vss vtune sky130_fd_pr__model__parasitic__diode_ps2dn area=219.3 perim=61.6 $ 11 rows of 11 fingers, 11.15 by 19.67 um
 xdwbn vss vtune sky130_fd_pr__model__parasitic__diode_ps2dn area=219.3 perim=61.6 $ same as xdwbp
 .ends osc_core

@@ -58,77 +58,74 @@ xmsr1 fref win vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 xmsr2 fref win vfilt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypasses xrfr in the window
 
 * varactor bias copies, 32 units a core
-* Each copy unit is one resistor as long as the core's three-segment string. The string has two
-* more heads, which do not follow the body over corners and temperature, so the copy sits within
-* 2 mV of vba at ss and ff.
 xmvac fva bpc vdda vdda sky130_fd_pr__pfet_01v8 w=128 l=1 nf=32 ad=18.56 as=19.14 pd=146.56 ps=151.14 $ 32 x xmpva
-xrva1 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva2 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva3 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva4 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva5 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva6 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva7 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva8 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva9 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva10 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva11 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva12 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva13 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva14 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva15 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva16 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva17 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva18 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva19 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva20 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva21 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva22 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva23 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva24 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva25 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva26 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva27 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva28 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva29 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva30 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva31 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
-xrva32 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vba to the tap
+xrva1 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva2 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva3 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva4 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva5 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva6 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva7 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva8 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva9 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva10 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva11 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva12 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva13 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva14 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva15 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva16 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva17 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva18 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva19 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva20 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva21 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva22 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva23 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva24 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva25 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva26 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva27 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva28 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva29 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva30 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva31 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+xrva32 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
 xmvan fva win vba vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ transmission gate, the NMOS carries the start
 xmvap fva late vba vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=62.16 $ and the PMOS the last 0.4 V
 xmvbc fvb bpc vdda vdda sky130_fd_pr__pfet_01v8 w=128 l=1 nf=32 ad=18.56 as=19.14 pd=146.56 ps=151.14 $ 32 x xmpvb
-xrvb1 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb2 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb3 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb4 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb5 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb6 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb7 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb8 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb9 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb10 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb11 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb12 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb13 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb14 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb15 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb16 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb17 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb18 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb19 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb20 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb21 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb22 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb23 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb24 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb25 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb26 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb27 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb28 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb29 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb30 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb31 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
-xrvb32 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=57.1 $ one unit of the string from vbb to the tap
+xrvb1 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb2 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb3 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb4 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb5 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb6 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb7 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb8 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb9 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb10 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb11 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb12 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb13 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb14 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb15 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb16 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb17 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb18 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb19 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb20 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb21 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb22 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb23 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb24 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb25 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb26 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb27 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb28 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb29 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb30 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb31 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
+xrvb32 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
 xmvbn fvb win vbb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as xmvan
 xmvbp fvb late vbb vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=62.16 $ same as xmvap
 

@@ -443,54 +443,6 @@ def test_opened_cell_exposes_internal_nets():
         bench.device_line(cells["inv2"], "x3", {"y": "out", "#suffix": "k"})
 
 
-CORE_CELL = """.subckt osc_core vdda vss a_p a_n ct_a vtune vba
-xroa1 vba1 ct_a vss sky130_fd_pr__res_high_po w=0.35 l=36
-xroa2 vba vba1 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcoa vba ct_a sky130_fd_pr__cap_mim_m3_1 w=64 l=64
-xcap1 a_p ga1_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcan1 a_n ga1_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrap1 vba1 ga1_p vss sky130_fd_pr__res_high_po w=0.35 l=30
-xran1 vba1 ga1_n vss sky130_fd_pr__res_high_po w=0.35 l=30
-xmsap1 vba1 early ga1_p vdda sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
-xvap1 ga1_p vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=39
-xvan1 ga1_n vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=39
-xcap2 a_p ga_p sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xcan2 a_n ga_n sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xrap2 vba ga_p vss sky130_fd_pr__res_high_po w=0.35 l=20
-xran2 vba ga_n vss sky130_fd_pr__res_high_po w=0.35 l=20
-xvap2 ga_p vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=65
-xvan2 ga_n vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=65
-xcga1 a_n gap sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-.ends osc_core
-"""
-
-
-def test_varactor_network_finds_every_group():
-    cell = bench.subcircuits(CORE_CELL)["osc_core"]
-    instances, nets, varactors = bench.varactor_network(cell, "a")
-    print(instances, nets, varactors)
-    assert instances[:3] == ["xroa1", "xroa2", "xcoa"]
-    assert len(instances) == 15
-    assert "xmsap1" not in instances and "xcga1" not in instances
-    assert varactors == {"xvap1": ("ga1_p", 39.0), "xvan1": ("ga1_n", 39.0),
-                         "xvap2": ("ga_p", 65.0), "xvan2": ("ga_n", 65.0)}
-    assert set(nets) == {"vba", "vba1", "ct_a", "vss", "a_p", "a_n", "ga1_p", "ga1_n", "ga_p", "ga_n", "vtune"}
-
-
-def test_varactor_network_fails_on_missing_or_garbled_parts():
-    with pytest.raises(bench.BenchError):
-        bench.varactor_network(bench.subcircuits(CORE_CELL)["osc_core"], "b")
-    with pytest.raises(bench.BenchError):
-        bench.varactor_network(bench.subcircuits(CORE_CELL.replace("vm=65", "vm=6S"))["osc_core"], "a")
-    with pytest.raises(bench.BenchError):
-        bench.varactor_network(bench.subcircuits(CORE_CELL.replace(" vm=39\nxvan1", "\nxvan1"))["osc_core"], "a")
-    with pytest.raises(bench.BenchError):
-        unpaired = CORE_CELL.replace("xvan2 ga_n vtune vss sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=65\n", "")
-        bench.varactor_network(bench.subcircuits(unpaired)["osc_core"], "a")
-    with pytest.raises(bench.BenchError):
-        bench.varactor_network(bench.subcircuits(CORE_CELL.replace("xroa", "xrxa"))["osc_core"], "a")
-
-
 def kick_charge(line):
     points = [float(value) for value in " ".join(line.split()[3:]).strip("pwl()").split()]
     return np.trapezoid(points[1::2], points[0::2])

@@ -323,7 +323,7 @@ def write_state_raw(path, values):
 
 
 REST = {"v(vdda)": 1.8, "v(x1.a_p)": 0.1702, "v(x1.a_n)": 0.1701, "v(x1.b_p)": 0.1703, "v(x1.b_n)": 0.1703,
-        "v(x1.xcore.vg)": 0.82, "v(xdiv.q1)": 1.8, "v(x1.xbank.on0)": 1.8, "v(x1.xcore.xvap.cg_int1)": 0.3,
+        "v(x1.xcore.vg)": 0.82, "v(xdiv.q1)": 1.8, "v(x1.xbank.on0)": 1.8, "v(x1.xcore.xvap.cg_int1)": 0.3, "v(x1.xcore.xvap1.p2)": 0.35,
         "i(vosc)": -5e-3, "v(vdd_xtapa)": 1.8}
 
 

@@ -172,7 +172,7 @@ The `model` bench measures every parameter at the corner it judges, where the lo
 
 | Parameter | Where it is measured |
 |---|---|
-| band search | the 16 bands' frequencies at the measured preset level, searched as the hardware does |
+| band search | the 16 bands' frequencies at the measured preset level, searched as the hardware does: the binary search's result or the code above it, whichever counts nearer the target, from counts the search already holds |
 | Kvco | the local slope of the chosen band's tuning curve (ten points, 0.4 to 1.3 V) at its lock vtune |
 | vtune load | the chosen band, oscillating at its lock vtune |
 | Icp | the trim code that the logic's table holds for the band, at the lock vtune |
@@ -218,7 +218,7 @@ Other targets run one part while you work:
 | `signoff sim signoff/fogel.toml pfd_skew --corner ss` | the detector's input skew with the reference through 50 ohm and the divided clock from its driver, in about 30 s |
 | `make tables` | gm/ID and inverter-delay tables swept from the kit's devices into `build/tables` |
 | `make plots` | the tuning-curve and lock-transient plots in `doc/plots` |
-| `make trim-table` | the logic's trim table `rtl/fogel_pkg.sv`, chosen by `benches/trim_table.py` over every corner and reference that uses each band |
+| `make trim-table` | the logic's trim table `rtl/fogel_pkg.sv`, chosen by `benches/trim_table.py` for each band over the span of vtune where the search can leave the lock, at tt, ss and ff |
 | `make logic`, `make lint` | the logic's cocotb bench and reset test in Icarus, and its lint in Verilator and Yosys |
 | `make noise-plot` | the phase noise by source at ss in `doc/plots` |
 | `make crossings` | the shortest bench of each block at ss cold, ff hot at 1.71 V and tt with high and low R and C, outside CI |

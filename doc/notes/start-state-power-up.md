@@ -23,12 +23,15 @@ Both committed states and their generators are gone. Each bench now makes its ow
 The measurement decks still fail on any gmin or source stepping, and the power-up fails if its log shows an
 operating point at all.
 
-| Run (commit a534041 with these changes, fs) | Result |
+| Run at fs, on the tree of commit 1985f0e (the osc run still with 40 ns mode checks) | Result |
 |---|---|
 | `signoff sim benches/process_corners.toml osc --corner fs` | every deck converged directly, every osc row met except the stretch supply spur (-39.6 dBc), 25.8 CPU minutes |
 | `signoff sim benches/process_corners.toml model --corner fs` | ran to its end: bandwidth 2.36 to 3.50 MHz, margin 54.9 degrees, jitter 0.245 ps, cold lock 13.05 us, relock 0.77 and 2.02 us |
-| `signoff sim benches/process_corners.toml loop --corner fs` | see below |
+| `signoff sim benches/process_corners.toml loop --corner fs` | ran to its end: lock error 19.2 ps, step error 7.3%, loop-gain ratio 1.154 (own row 0.9 to 1.1 missed), probe offset +0.196%, power 27.7 mW, duty 50.0%, 38 CPU minutes from the rest run on |
+| `signoff sim benches/process_corners.toml pump --corner fs` | ran to its end with its six mismatch samples: static offset 9.6 ps (missed, as at every corner), spur -62.9 dBc, samples -66.2 to -58.8 dBc, idle current 0.027 nA |
 
 The model run at fs misses bandwidth_max (3.5005 MHz) and phase_margin (54.92 degrees), which is finding R24 of
-the loop review: the trim table was fitted to the lock points of tt, ss and ff. Those runs were made before the
-band search picked the nearest band and before the trim table was chosen over each band's lock span.
+the loop review: the trim table was fitted to the lock points of tt, ss and ff. At fs the loop-gain ratio of the
+transistor run (1.154) is also outside its own row. These runs were made before the band search picked the
+nearest band, before the varactors were split into groups and before the trim table was chosen over each band's
+lock span, so they record the start states at fs, not the final loop there.
