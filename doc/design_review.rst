@@ -344,3 +344,30 @@ at other process corners of the kit and other references. No limit was eased.
        sign-off run of b3f7089, and 0.80, 0.83 and 0.78 from the first edge.
      - ``loop`` bench own row loop_gain_ratio at every corner, with gain_fit_residual_pct,
        gain_fit_offset_ps and gain_ratio_first_edge printed.
+   * - R23
+     - At another process corner of the kit the oscillator's band decks and the loop's load decks reached their
+       operating point only through gmin or source stepping, so the model and loop benches stopped before any
+       figure. The committed start state and seed were made at tt alone.
+     - degrades every bench outside tt, ss and ff
+     - Each bench makes its own start at its corner. The oscillator bench powers its deck up from zero in Gear
+       steps that keep the tank at rest and sets every later deck's operating point from the last point, less
+       the driven nodes, the bank's gate lines, the divider and the varactors' inner nodes, and the loop's rest
+       run is the same power-up of the whole loop. Both committed states and their generators are gone, and the
+       measurement decks still fail on any stepping (design note on the start states made by each bench).
+     - The osc, model, loop and pump benches ran to their ends at fs (``benches/process_corners.toml``,
+       ``make process-corners``), with their figures and misses in that note; every sign-off corner. In the
+       sign-off run of 44787f9 the loop's probe offset at ss read +0.251% against the own row's 0.2%, likely
+       from a bias node not settled at the end of the loop's power-up, and stands on the pending list.
+   * - R24
+     - The search left the lock anywhere from the preset to about a band step above it, where the varactors'
+       S-curve moves Kvco by up to 4 times, and the trim table was fitted to the lock points of the three judged
+       corners. At another corner the table gives a bandwidth outside 1.8 to 3.5 MHz.
+     - blocks bandwidth_max and phase_margin off the fitted points
+     - The search ends on the nearest band, from counts it already holds, so the cold lock takes no longer
+       (design note on the band search to the nearest band). A trim chosen over the whole span where the search
+       can leave the lock found no code that holds the window, with the single S-curve and with varactors in
+       three staggered groups, which flattened Kvco within a corner but lowered it by about a third. Neither was
+       taken, and the table stays fitted to the lock points (design note on Kvco over the span where the lock
+       can land). It stands on the pending list.
+     - ``logic`` bench cases of the nearest band and ``tests/test_search.py``; bandwidth_min, bandwidth_max and
+       phase_margin at every sign-off corner; the model bench at fs read 3.5005 MHz and 54.9 degrees.

@@ -21,49 +21,53 @@ rst_n, register port ─▶ logic (sequencer, band search, pump trim, lock detec
 ## Results
 
 All figures below come from one sign-off run, `.ci/run` (which runs `make test`) in a fresh clone of commit
-b3f7089 with `../shared` beside it and an empty HOME on 2026-12-21, whose report is
-`build/signoff/fogel/report.json`. The commits after it change only the README, the pending list, the design
-review, the notes and the plots. "Schematic" means a transistor-level bench on the hand-written schematics with
-junction areas and estimated wire loads. "Model" means the phase-domain model, fed by block simulations of those
-schematics made at the same corner in the same bench run. No layout has been drawn or extracted yet.
+44787f9 with `../shared` beside it and an empty HOME on 2026-12-22, whose report is
+`build/signoff/fogel/report.json`. That run ended SIGNOFF FAIL, because the own row probe_offset missed at ss and
+because the pending row model_agreement had nothing failing under it any more. The commit after it puts
+probe_offset on the pending list with its reason, removes the model_agreement row, raises the model bench's time-out from 60 to 80
+minutes, and brings this README, the notes, the design review and the plots; no circuit or bench changed, and the
+whole `.ci/run` was not repeated on it. "Schematic" means a transistor-level bench on the hand-written schematics with junction areas
+and estimated wire loads. "Model" means the phase-domain model, fed by block simulations of those schematics made
+at the same corner in the same bench run. No layout has been drawn or extracted yet.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest frequency (range_low) | at most 3.12 GHz | 2.915 | 2.802 | 3.027 | schematic, `osc` |
+| Lowest frequency (range_low) | at most 3.12 GHz | 2.917 | 2.805 | 3.029 | schematic, `osc` |
 | Highest frequency (range_high) | at least 3.28 GHz | 3.476 | 3.352 | 3.610 | schematic, `osc` |
-| Band overlap (band_overlap) | at least 1 code | 2.36 | 1.48 | 2.96 | schematic, `osc` |
-| Device stress (device_stress) | at most 1.95 V | 1.871 | 1.773 | 1.945 | schematic, `osc` |
-| Switching class (own row switching_class) | at least 0.35 of a period | 0.401 | 0.367 | 0.422 | schematic, `osc` |
+| Band overlap (band_overlap) | at least 1 code | 2.24 | 1.39 | 2.93 | schematic, `osc` |
+| Device stress (device_stress) | at most 1.95 V | 1.871 | 1.773 | 1.942 | schematic, `osc` |
+| Switching class (own row switching_class) | at least 0.35 of a period | 0.401 | 0.367 | 0.423 | schematic, `osc` |
 | Mode errors (own row mode_errors) | at most 0 bands | 0 | 0 | 0 | schematic, `osc` |
-| Tap-to-tank swing (own row series_resonance_taps) | at most 0.9 | 0.766 | 0.766 | 0.765 | schematic, `osc` |
+| Tap-to-tank swing (own row series_resonance_taps) | at most 0.9 | 0.766 | 0.767 | 0.764 | schematic, `osc` |
+| Kvco of the band nearest 3.2 GHz at its v_centre (osc.kvco_mhz_v) | figure only | 200 | 161 | 249 | schematic, `osc` |
 | Least bandwidth after trim (bandwidth_min) | at least 1.8 MHz | 2.25 | 2.29 | 2.67 | model, `model` |
 | Greatest bandwidth after trim (bandwidth_max) | at most 3.5 MHz | 3.06 | 2.61 | 3.18 | model, `model` |
-| Phase margin (phase_margin) | at least 55 deg | 58.0 | 58.4 | 57.1 | model, `model` |
+| Phase margin (phase_margin) | at least 55 deg | 58.0 | 58.3 | 57.3 | model, `model` |
 | Divider margin (divider_margin) | at least 10 % | 128 | 128 | 119 | schematic divider, `model` |
-| Random jitter, 10 kHz to 50 MHz (jitter) | at most 1.5 ps at ss | 0.235 | 0.310 | 0.233 | estimate, `model` |
+| Random jitter, 10 kHz to 50 MHz (jitter) | at most 1.5 ps at ss | 0.241 | 0.310 | 0.237 | estimate, `model` |
 | Cold lock (cold_lock) | at most 20 us | 14.3 | 14.6 | 13.6 | model with the logic, `model` |
 | Relock after a 0.5% step (relock_step) | at most 2 us | 0.85 | 1.15 | 0.60 | model with the logic, `model` |
-| Relock after a 2 us dropout (relock_dropout) | at most 5 us | 1.36 | 2.31 | 1.00 | model with the logic, `model` |
+| Relock after a 2 us dropout (relock_dropout) | at most 5 us | 1.36 | 2.32 | 1.00 | model with the logic, `model` |
 | Searches started by step and dropout (relock_searches) | 0 | 0 | 0 | 0 | model with the logic, `model` |
-| Reference spur (spur) | at most -42 dBc | -65.6 | -54.8 | -56.5 | schematic, `pump` |
+| Reference spur (spur) | at most -42 dBc | -65.6 | -54.9 | -56.5 | schematic, `pump` |
 | Static offset of detector and pump (own row pump_static_offset) | at most 5 ps | **8.0** | **7.0** | **7.4** | schematic, `pump` |
 | Charge gain at +0.1 ns (own row pump_gain_up) | 0.8 to 1.25 | 1.020 | 1.039 | 0.951 | schematic, `pump` |
 | Charge gain at -0.1 ns (own row pump_gain_down) | 0.8 to 1.25 | 0.876 | 0.899 | 0.898 | schematic, `pump` |
-| Idle pump's current into vtune at 0.85 V (own row pump_idle_current) | at most 20 nA | 0.005 | -2.47 | 0.0005 | schematic, `pump` |
-| Reference spur over 6 mismatch samples at tt (spur_mismatch) | at most -42 dBc | -64.3, worst of 6 samples | | | schematic, `pump` |
-| Lock error, last 20 cycles (lock_typical, lock_corners) | at most 20 ps | 8.8 | 18.1 | 10.6 | schematic, `loop` |
-| Model against transistors (model_agreement) | at most 20 % of the step | **24.2** | 17.8 | **25.0** | schematic and model, `loop` |
-| Loop-gain ratio from the third edge (own row loop_gain_ratio) | 0.9 to 1.1 | 1.054 | 1.038 | 1.046 | schematic and model, `loop` |
-| Loop-gain ratio from the first edge (loop.gain_ratio_first_edge) | figure only | 0.804 | 0.831 | 0.777 | schematic and model, `loop` |
-| Loop's oscillator against the oscillator bench's curve (own row probe_offset) | within 0.2% | +0.133% | +0.132% | +0.141% | schematic, `loop` |
-| C1's slope over the last 20 cycles (loop.c1_slope_mv_us) | figure only | +4.17 | -8.42 | +2.18 | schematic, `loop` |
+| Idle pump's current into vtune at 0.85 V (own row pump_idle_current) | at most 20 nA | 0.00483 | -2.47 | 0.000514 | schematic, `pump` |
+| Lock error, last 20 cycles (lock_typical, lock_corners) | at most 20 ps | 10.3 | 12.7 | 13.1 | schematic, `loop` |
+| Model against transistors (model_agreement) | at most 20 % of the step | 9.8 | 6.0 | 6.6 | schematic and model, `loop` |
+| Loop-gain ratio from the third edge (own row loop_gain_ratio) | 0.9 to 1.1 | 1.089 | 1.019 | 1.020 | schematic and model, `loop` |
+| Loop-gain ratio from the first edge (loop.gain_ratio_first_edge) | figure only | 1.025 | 0.956 | 0.942 | schematic and model, `loop` |
+| Loop's oscillator against the oscillator bench's curve (own row probe_offset) | within 0.2 % | +0.169 | **+0.251** | +0.156 | schematic, `loop` |
+| C1's slope over the last 20 cycles (loop.c1_slope_mv_us) | figure only | +7.69 | +0.37 | +2.11 | schematic, `loop` |
 | Detector's input skew in the loop (loop.pfd_skew_ps) | figure only | +2.0 | -3.2 | +4.1 | schematic, `loop` |
 | Detector's input skew (own row pfd_input_skew) | within 5 ps | +2.0 | -3.1 | +4.2 | schematic, `pfd_skew` |
-| Power of the locked loop (power) | at most 36 mW at tt | 27.5 | 27.5 | 24.9 | schematic, `loop` |
-| Supply spur, 20 mVpp at 5 MHz (supply_spur, stretch) | at most -50 dBc | **-42.5** | **-39.4** | **-42.5** | schematic, `osc` |
-| Inter-core phase (core_phase, stretch) | at most 10 deg | 0.70 | 1.18 | 0.47 | schematic, `osc` |
+| Power of the locked loop (power) | at most 36 mW at tt | 26.8 | 26.2 | 24.5 | schematic, `loop` |
+| Supply spur, 20 mVpp at 5 MHz (supply_spur, stretch) | at most -50 dBc | **-39.3** | **-38.9** | **-43.1** | schematic, `osc` |
+| Inter-core phase (core_phase, stretch) | at most 10 deg | 0.70 | 1.19 | 0.47 | schematic, `osc` |
 | Output duty cycle (duty_cycle, stretch) | 47 to 53 % | 50.0 | 50.0 | 50.0 | schematic, `loop` |
-| Logic bench failures, monitor rows, outside band, reset unknowns | 0, 0, 0, at least 1, 0 | 0, 0, 0, 4, 0 (65 runs) | | | RTL in Icarus around the model, `logic` |
+| Reference spur over 6 mismatch samples at tt (spur_mismatch) | at most -42 dBc | -64.2, worst of 6 samples | | | schematic, `pump` |
+| Logic bench failures, monitor rows, outside band, reset unknowns | 0, 0, 0, at least 1, 0 | 0, 0, 0, 4, 0 | | | RTL in Icarus around the model, `logic` |
 | Flow rows | | not run yet | | | pending |
 
 Figures in bold miss their limit. Every one of them stands on the pending list `signoff/pending` with its reason,
@@ -73,32 +77,38 @@ current.
 
 What the table shows, in short:
 
+- Every bench makes its own start state at its corner. The oscillator bench powers its deck up from zero in Gear
+  steps that keep the tank at rest and sets its decks' operating points from the last point, and the loop's rest
+  run is a power-up of the whole loop, so no committed start state or seed is left. At the kit's fs corner, where
+  the oscillator's decks needed gmin stepping before, the osc, model, pump and loop benches ran to their ends
+  (`make process-corners`, the design note on the start states made by each bench). There the model missed
+  bandwidth_max (3.5005 MHz) and phase_margin (54.9 degrees) and the loop its own gain-ratio row (1.154).
+- The band search ends on the nearer of its binary result and the code above it, from counts it already holds,
+  so the cold lock takes no longer. At the sign-off corners it picks the same bands as before. A pump trim chosen
+  over the whole span where the search can leave the lock held no bandwidth window, with the single S-curve nor
+  with varactors in three staggered groups, which flattened Kvco within each corner but lowered it by about a
+  third. The trim table therefore stays fitted to the lock points of tt, ss and ff, and the item is on the
+  pending list (the design note on Kvco over the span where the lock can land).
+- The oscillator bench now reads each band's window ends from one run from rest with a vtune step and checks
+  every band's mode against its run from rest at the same vtune, with one tuning curve (the band nearest 3.2 GHz)
+  for Kvco and the plot. The plot shows every band's ends and that curve.
 - The cores switch in inverse class-D at every corner: the pairs' gates are coupled from the outer ends, R_G is
-  small, and tap capacitors tune the common mode near 2 f0. Range, overlap and stress hold, with 5 mV of stress
+  small, and tap capacitors tune the common mode near 2 f0. Range, overlap and stress hold, with 8 mV of stress
   margin at ff.
-- The filter's shunt capacitance now sits at vtune (C3 1.1 pF behind 200 ohm, C2 0.1 pF), and the oscillator
-  bench drives vtune through the filter, so its tuning curve carries the shift that the varactors' ripple at twice
-  the carrier gives in the loop. The ripple fell from about 85 to 44 mVpp at tt, not to the 10 mVpp that about
-  10 pF at vtune would need, because the margin allows about 2.7 pF of shunt capacitance with R1, C1 and Icp as
-  they are. The loop's held oscillator now runs +0.13 to +0.14% of the bench's curve, where it ran 0.64 to 0.77%
-  above it. The varactors' n-wells are simulated on vtune, with the sign-off library's substrate to deep n-well
-  junction standing in for the n-well diode it lacks.
-- The trim table, the oscillator bench's start state and the loop seed were made again for this filter. Every
-  bandwidth lies inside 1.8 to 3.5 MHz with at least 57 degrees of margin.
-- The preset switch is a T-switch parked on the dump node outside preset. The idle pump's current into vtune is
-  at most 2.5 nA at the sign-off corners, where the lvt switch leaked 182 nA at ss. At ff, 125 C, 1.71 V the UP
-  steering switch still leaks 28 nA (the crossings note).
-- The divided clock reaches the detector through a driver sized on the detector's input skew, which was -16.7,
-  -29.8 and -8.6 ps at tt, ss and ff and is now +2.0, -3.1 and +4.2 ps in the `pfd_skew` deck. That skew was
-  most of the -37 ps lock error at ss. The loop now locks to 8.8, 18.1 and 10.6 ps at tt, ss and ff (it read 37.1 ps at ss before), with C1 moving +4.2, -8.4 and +2.2 mV/us over the last 20 cycles.
-- The loop bench measures the pump's charge gains with UP and with DN the longer pulse and its static offset, and
-  the time-stepped model takes them. The loop-gain ratio is fitted with a free offset from the third reference
-  edge, because the pump's first two pulses after the hold release carry almost no charge (the design note on the
-  loop-gain ratio and the restart from hold). The fit from the first edge is printed beside it. It reads 1.054, 1.038 and 1.046 at tt, ss and ff with residuals under 2%, and 0.80, 0.83 and 0.78 from the first edge. The model's agreement with the transistors misses at tt and ff (24.2 and 25.0% of the step), mostly because of that restart.
-- The logic bench runs its cases at reference duties of 30, 40 and 70% and with coincident edges in four orders
-  of delivery. A case of coincident falling edges found that the watchdog could raise hold with the reference
-  present, and the watchdog now toggles on both reference edges.
-- The jitter estimate is 0.23 to 0.31 ps, dominated by the detector and pump.
+- The filter's shunt capacitance sits at vtune (C3 1.1 pF behind 200 ohm, C2 0.1 pF), and the oscillator bench
+  drives vtune through the filter, so its curve carries the shift that the varactors' ripple at twice the carrier
+  gives in the loop. The ripple is about 44 mVpp at tt, not the 10 mVpp that about 10 pF at vtune would need,
+  because the margin allows about 2.7 pF of shunt capacitance with R1, C1 and Icp as they are.
+- Every bandwidth lies inside 1.8 to 3.5 MHz at tt, ss and ff with at least 57 degrees of margin, with the trim
+  table fitted to those corners' lock points.
+- The idle pump's current into vtune is at most 2.5 nA at the sign-off corners, through the T-switch preset.
+- The loop locks to 10.3, 12.7 and 13.1 ps at tt, ss and ff. With the rest state from the power-up, the fit of
+  the loop gain from the first edge reads 0.94 to 1.03, where the old seed gave 0.78 to 0.83 because the pump's
+  first pulses after the hold release carried almost no charge, and the model agrees with the transistors within
+  6.0 to 9.8% of the step at every corner. The held oscillator now runs +0.16 to +0.25% off the oscillator
+  bench's curve, which misses the own row at ss, and it drifts more after the start than it did from the seed, so
+  a bias node that has not settled at the end of the 6 us power-up is the likely cause (pending list).
+- The jitter estimate is 0.24 to 0.31 ps, dominated by the detector and pump.
 - The pump's static offset is 7 to 8 ps against the 5 ps own row. Three attempts after the replica servo are
   recorded in the design note on the pump's source knee, and none was taken.
 
@@ -106,17 +116,19 @@ The benches print their own CPU time in the same run:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `osc` | 60.0 min | 57.3 min | 59.9 min |
-| `model` (with lock times and noise) | 30.7 min | 31.1 min | 31.5 min |
-| `pump` | 12.3 min (six mismatch samples 10.3 to 12.2 min each) | 10.9 min | 12.5 min |
-| `loop`, from its rest run to its end | 40.7 min | 39.1 min | 37.6 min |
-| `logic` | 3.1 min, once | | |
+| `osc` | 35.5 min | 33.3 min | 34.7 min |
+| `model` (with lock times and noise) | 28.6 min | 29.0 min | 30.3 min |
+| `pump` | 11.0 min (six mismatch samples 6.4 to 7.3 min each) | 10.3 min | 12.6 min |
+| `loop`, from its rest run to its end | 46.5 min | 44.8 min | 44.0 min |
+| `logic` | 2.9 min, once | | |
 
-The checks took 107 minutes of wall time on 8 cores, and `.ci/run` ended SIGNOFF FAIL only because three pending rows had nothing failing under them (lock_corners, loop_gain_ratio, probe_offset), which were then removed. Every bench of every corner runs
-side by side, more ngspice processes than the 8 cores, and the loop bench starts only after the others, so its
-three corners run alone at the end. The oscillator bench took 36 CPU minutes a corner in the run of ee7a3f6;
-the filter's nodes in its decks and the crowded machine both add to that, and which share each accounts for was
-not measured.
+`.ci/run` took 86 minutes on 8 cores (the checks 84.5), against 107 for the checks in the run before, and short
+of the 45 minutes asked for. signoff starts the benches in the order in which the rows first name them, at most 8
+at once, so the loop's three corners started only when 8 of the 15 oscillator, model and pump runs had ended, 32 to 37
+minutes in, and ran 47 to 50 minutes. Each bench's time-out is at least twice its wall time in this run: osc 90
+(32 minutes of wall time), model 80 (39, raised from 60 after this run), pump 60 (15), loop 150 (50) and logic 20
+(3). The design note on the sign-off run time
+gives what was cut and what was tried.
 
 ![Tuning curves at tt](doc/plots/osc_tuning.png)
 
@@ -160,7 +172,8 @@ wire), which every bench feeds from a supply of its own, outside the IP's power.
 
 The logic in `rtl/` runs in the reference domain. After reset it enables the bias and the oscillator, presets
 vtune to the bands' centre, and searches {mode, bank} by counting divided-clock edges over 256 reference cycles
-with a Gray counter in the divided-clock domain. It then loads the band's pump trim, closes the loop and waits for
+with a Gray counter in the divided-clock domain, and ends on the nearer of the binary search's result and the
+code above it, whose count the search already holds. It then loads the band's pump trim, closes the loop and waits for
 lock, which it declares after 64 cycles without the detector's `early` flag. A watchdog on the divided clock
 holds the pump through a reference dropout, and a monitor counts the divided clock over 1024 reference cycles and
 flags an error of more than 6 counts. The Control logic page of the documentation (`doc/logic.md`) gives the
@@ -218,7 +231,7 @@ Other targets run one part while you work:
 | `signoff sim signoff/fogel.toml pfd_skew --corner ss` | the detector's input skew with the reference through 50 ohm and the divided clock from its driver, in about 30 s |
 | `make tables` | gm/ID and inverter-delay tables swept from the kit's devices into `build/tables` |
 | `make plots` | the tuning-curve and lock-transient plots in `doc/plots` |
-| `make trim-table` | the logic's trim table `rtl/fogel_pkg.sv`, chosen by `benches/trim_table.py` for each band over the span of vtune where the search can leave the lock, at tt, ss and ff |
+| `make trim-table` | the logic's trim table `rtl/fogel_pkg.sv`, chosen by `benches/trim_table.py` over every corner and reference that uses each band, from the netlists that `benches/netlists.toml` writes |
 | `make logic`, `make lint` | the logic's cocotb bench and reset test in Icarus, and its lint in Verilator and Yosys |
 | `make noise-plot` | the phase noise by source at ss in `doc/plots` |
 | `make crossings` | the shortest bench of each block at ss cold, ff hot at 1.71 V and tt with high and low R and C, outside CI |

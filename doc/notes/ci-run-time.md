@@ -45,6 +45,21 @@ brought the run near 45 minutes.
 
 ## Result
 
-The sign-off run of this issue's last commit is given in the README's table of CPU times. The loop bench, at
-about 40 CPU minutes a corner, still starts only after about 20 minutes and sets the run's length, so the run
-misses the 45 minutes asked for, and the pending row loop-run-time holds the figures.
+`.ci/run` of 44787f9 took 86 minutes on 8 cores, the checks 84.5 (107 before). The benches took these CPU
+minutes:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| osc | 35.5 | 33.3 | 34.7 |
+| model | 28.6 | 29.0 | 30.3 |
+| pump | 11.0 | 10.3 | 12.6 |
+| pump, each mismatch sample | 6.4 to 7.3 | | |
+| loop, from its rest run on | 46.5 | 44.8 | 44.0 |
+
+The oscillator bench ran 30 to 32 minutes of wall time and the model bench 38 to 39, with every bench of every
+corner side by side, and the loop's corners started when the oscillator's ended, 32 to 37 minutes in, and ran 47
+to 50 minutes. The oscillator bench took about 1.7 times its 20-minute goal, because its 16 mode checks
+of 36 ns each and the 212 ns supply-ripple run alone take about 22 CPU minutes in a crowded run (two thirds of its 1193 ns), and the whole run
+misses 45 minutes by about 40, because the loop's closed transistor run takes about 28 CPU minutes on its own. The
+pending row loop-run-time holds the figures. The model bench's time-out was raised from 60 to 80 minutes after
+this run, to twice its wall time.

@@ -39,12 +39,13 @@ at the fourth.
 
 ## Trim table over the lock span
 
-`benches/trim_table.py` now chooses each band's code from the band's Kvco over the span of vtune where its curve
-lies within the largest distance that the search can leave between the target and the band's frequency at the
-preset. That distance is half the larger of the band's steps to its neighbours and one count (N fref / 256 at
+A version of `benches/trim_table.py` (commit 03c0262) chose each band's code from the band's Kvco over the span
+of vtune where its curve lies within the largest distance that the search can leave between the target and the
+band's frequency at the preset. It was not kept: the script in the project is again the one that fits the
+lock points, which made the table in `rtl/fogel_pkg.sv` (design note on Kvco over the span where the lock can
+land). That distance is half the larger of the band's steps to its neighbours and one count (N fref / 256 at
 102.5 MHz), and the span is clipped to 0.4 to 1.3 V. The crossover at every code is taken at the least and
-greatest Kvco of the span, at 97.5, 100 and 102.5 MHz, and at every corner given. Every band is characterised,
-and the table in `rtl/fogel_pkg.sv` was not made again.
+greatest Kvco of the span, at 97.5, 100 and 102.5 MHz, and at every corner given.
 
 A development run on bands 8 and 12 shows that the present curves cannot be trimmed over that span. The run used
 the header and cell netlists that signoff writes at tt, ss and ff, from a scratch bench with every cell, at commit

@@ -35,3 +35,14 @@ the loop review: the trim table was fitted to the lock points of tt, ss and ff. 
 transistor run (1.154) is also outside its own row. These runs were made before the band search picked the
 nearest band, before the varactors were split into groups and before the trim table was chosen over each band's
 lock span, so they record the start states at fs, not the final loop there.
+
+## In the sign-off run
+
+In `.ci/run` of 44787f9 every bench ran to its end at tt, ss and ff with the power-up starts. The loop's held
+oscillator ran +0.169, +0.251 and +0.156% off the oscillator bench's curve at tt, ss and ff, where it ran +0.133,
++0.132 and +0.141% from the seed (run of b3f7089), so the own row probe_offset missed at ss. It drifted -10.8
+MHz/us at tt over its held probe, against +3.1 MHz/us from the seed. Both point at a bias node that has not
+settled at the end of the 6 us power-up, which the old seed, an operating point, had settled. The same change
+took away most of the pump's restart after the hold release: the loop-gain fit from the first edge reads 1.025,
+0.956 and 0.942 (0.80, 0.83 and 0.78 before), and the model agrees with the transistors within 9.8, 6.0 and 6.6%
+of the step. A longer power-up has not been through a sign-off run.
