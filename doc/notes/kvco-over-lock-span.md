@@ -38,7 +38,7 @@ netlists).
 | ss | 0.924 V | 10 to 14 | 49 to 103 MHz/V, 0.66 to 1.30 V | 80 to 125 MHz/V |
 | ff | 0.854 V | 2 to 7 | 158 to 198 MHz/V, 0.73 to 1.04 V | 197 to 233 MHz/V |
 
-Within a corner the curve is much flatter than before (1.2 times over the span at tt, 1.25 at ff), but the groups
+The whole oscillator bench held every row with the groups (`signoff sim signoff/fogel.toml osc` at tt, ss and ff on a7a206f): overlap 2.12, 1.25 and 2.85 codes (2.36, 1.48 and 2.96 before), stress 1.870, 1.861 and 1.944 V, the ss figure now on the top group's varactor gate, and the largest over least Kvco from 0.7 to 1.05 V, worst of bands 0, 12 and 15, fell from 1.81, 1.55 and 4.03 to 1.20, 1.16 and 1.34 at tt, ss and ff. Within a corner the curve is much flatter than before (1.2 times over the span at tt, 1.25 at ff), but the groups
 spread the same capacitance over a wider voltage, so Kvco fell by about a third, most at ss, and the span at ss
 widened until it reached the flat end at 1.3 V. Taken over every corner, no code held the window: the chooser
 gave code 15 to every band, with crossovers from 0.70 to 3.13 MHz (band 0) up to 1.40 to 4.20 MHz (band 15) and

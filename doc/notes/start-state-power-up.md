@@ -45,4 +45,6 @@ MHz/us at tt over its held probe, against +3.1 MHz/us from the seed. Both point 
 settled at the end of the 6 us power-up, which the old seed, an operating point, had settled. The same change
 took away most of the pump's restart after the hold release: the loop-gain fit from the first edge reads 1.025,
 0.956 and 0.942 (0.80, 0.83 and 0.78 before), and the model agrees with the transistors within 9.8, 6.0 and 6.6%
-of the step. A longer power-up has not been through a sign-off run.
+of the step.
+
+A development run confirmed the cause at ss: the loop bench up to its probes (`loop_bench` with `closed=False`, on the sign-off run's ss netlists of 44787f9) with a 20 us power-up read a probe offset of +0.156% and a drift apart from vtune of +0.61 MHz/us, against +0.251% and -2.41 MHz/us with 6 us. That power-up took about 9 minutes, so a settled start that costs less (for example an operating point from the power-up's last point, as the oscillator bench takes it) is the next step. Neither has been through a sign-off run.
