@@ -36,6 +36,14 @@ transistor run (1.154) is also outside its own row. These runs were made before 
 nearest band, before the varactors were split into groups and before the trim table was chosen over each band's
 lock span, so they record the start states at fs, not the final loop there.
 
+## The varactors' inner nodes
+
+The first version of the start state kept the kit varactor's inner nodes (`p2`, which follows vtune, and the
+`cg_int` charge nodes). A load deck that held vtune at 0.85 V at ff then needed gmin stepping against their
+power-up level of 0.35 V and stopped on a cosh overflow in the varactor (trim table run at ff, commit 8821eaa).
+With those nodes left out of the nodeset, the same deck's operating point converged directly. They are now left
+out at every corner.
+
 ## In the sign-off run
 
 In `.ci/run` of 44787f9 every bench ran to its end at tt, ss and ff with the power-up starts. The loop's held
