@@ -15,8 +15,7 @@ from model import agreement, loop as linear, measure, timestep
 
 PHASE_STEP = 0.3e-9
 SETTLE_TIME = 40e-9
-# three 10 ns windows after the settling time give the held frequency's drift
-PROBE_TIME = 70e-9
+PROBE_TIME = 100e-9
 PROBES = 3
 PROBE_TOLERANCE = 2e-4
 MIN_LOOP_TIME = 0.4e-6
@@ -24,17 +23,11 @@ MAX_LOOP_TIME = 1.2e-6
 SETTLE_MARGIN = 1.25
 
 # Rest state of the corner, from a power-up in Gear steps that damp the tank, so the oscillator
-# stays at rest while the bias nodes come up. Every source ramps from zero, so the run needs no
-# operating point at any corner, and only the filter starts at the model's lock vtune. The
-# power-up's last point then leads an operating point as nodesets, with the filter, which floats
-# while the pump is on hold, pinned at the model's lock vtune. Over 6 us the power-up alone left the
-# regulator's and the core's bias nodes 11 to 62 mV from where 20 us of it takes them (at ss, 9
-# minutes of run), which put the held oscillator 0.25% off its curve. The operating point from 1 us
-# of power-up converged directly at ss and came within 3.2 mV of the 20 us levels on those nodes.
+# stays at rest while the bias nodes settle. Every source ramps from zero, so the run needs no
+# operating point at any corner, and only the filter starts at the model's lock vtune.
 REST_STEP = 20e-9
-REST_TIME = 1e-6
+REST_TIME = 6e-6
 POWER_UP_RAMP = 50e-9
-SETTLE_STEPS = 2
 
 # Keep the hold release off the reference's falling edge. With both breakpoints at one instant
 # the tt run stopped there on a varactor's cosh overflow and a time step too small.
@@ -93,15 +86,12 @@ def controls(row):
     return "\n".join(f"v{node} {node} 0 {{{'vdd' if level else 0}}}" for node, level in levels.items())
 
 
-def loop_deck(header, netlist, row, state, stop, name, reference_delay=None, hold_release=None, vectors=(),
-              settle=False):
+def loop_deck(header, netlist, row, state, stop, name, reference_delay=None, hold_release=None, vectors=()):
     """The whole loop from a start state, or at rest from it when no reference delay is given.
 
     The rest run keeps the divider in reset, the pump on hold and the reference low, and takes Gear
-    steps of REST_STEP: from zero with every supply ramped and no operating point (the power-up),
-    or with settle from the operating point that its state file's nodesets lead to. Every other
-    run kicks the tank, releases the divider at RESET_RELEASE and runs at STEPS_PER_CYCLE points an
-    oscillator cycle.
+    steps of REST_STEP. Every other run kicks the tank, releases the divider at RESET_RELEASE and
+    runs at STEPS_PER_CYCLE points an oscillator cycle.
     """
     rest = reference_delay is None
     period = 1 / row["fref"]
@@ -112,12 +102,8 @@ def loop_deck(header, netlist, row, state, stop, name, reference_delay=None, hol
 vrst rst 0 {{vdd}}
 vhold hold 0 {{vdd}}
 vref refsource 0 0"""
-        if settle:
-            run = f"tran {REST_STEP:.3g} {SETTLE_STEPS * REST_STEP:.3g} 0 {REST_STEP:.3g}"
-        else:
-            run = f"tran {REST_STEP:.3g} {stop:.3g} {stop - 3 * REST_STEP:.3g} {REST_STEP:.3g} uic"
         analysis = f"""set filetype=ascii
-{run}
+tran {REST_STEP:.3g} {REST_TIME:.3g} {REST_TIME - 3 * REST_STEP:.3g} {REST_STEP:.3g} uic
 write {name}.raw"""
         method = "gear"
         kick = ""
@@ -159,7 +145,7 @@ xpll vdda vddd 0 ref_in en mode bank0 bank1 bank2 trim0 trim1 trim2 trim3 preset
 vserial vserial 0 {{vdd}}
 xload 0 vserial clk_p clk_n serializer_load
 {kick}
-* start state: every node pinned for the operating point, or led there by nodesets when settling
+* start state, every node pinned for the operating point
 .include {state}
 
 .option method={method} klu bypass=1
@@ -169,7 +155,7 @@ set num_threads=1
 .endc
 .end
 """
-    if rest and not settle:
+    if rest:
         text = re.sub(r"^(v\w+ \w+ 0) \{vdd\}$", lambda m: f"{m.group(1)} pwl(0 0 {POWER_UP_RAMP:g} {{vdd}})", text,
                       flags=re.MULTILINE)
     return text
@@ -215,15 +201,6 @@ def state_text(nodes, title, per_line=6):
     lines = [f"* {title}"]
     for start in range(0, len(names), per_line):
         lines.append(".ic " + " ".join(f"v({name})={nodes[name]:.9g}" for name in names[start:start + per_line]))
-    return "\n".join(lines) + "\n"
-
-
-def settle_text(nodes, vtune, title, per_line=6):
-    """Nodesets at the power-up's last point, and the floating filter pinned at vtune."""
-    names = sorted(node for node in nodes if node not in FILTER_NODES)
-    lines = [f"* {title}", ".ic " + " ".join(f"v({node})={vtune:.9g}" for node in FILTER_NODES)]
-    for start in range(0, len(names), per_line):
-        lines.append(".nodeset " + " ".join(f"v({name})={nodes[name]:.9g}" for name in names[start:start + per_line]))
     return "\n".join(lines) + "\n"
 
 
@@ -420,13 +397,7 @@ def loop_bench(header, netlist, folder, vdd, rows, closed=True, settle_slow_node
     state = write_state(folder, "loop_rest", {node: row["vtune"] for node in FILTER_NODES},
                         "filter at the model's lock vtune")
     check_power_up(run_ngspice(folder, "loop_rest", loop_deck(header, netlist, row, state, REST_TIME, "loop_rest")))
-    say("settling the bias at the operating point that the power-up's last point leads to")
-    state = folder / "loop_settle_state.sp"
-    state.write_text(settle_text(read_nodes(folder / "loop_rest.raw"), row["vtune"],
-                                 "power-up's last point as nodesets, filter at the model's lock vtune"))
-    check_operating_point(run_ngspice(folder, "loop_settle", loop_deck(header, netlist, row, state, 0.0, "loop_settle",
-                                                                       settle=True)))
-    rest = read_nodes(folder / "loop_settle.raw")
+    rest = read_nodes(folder / "loop_rest.raw")
 
     # start the oscillator and read how far its start-up moves the slow bias nodes
     say("starting the oscillator with the pump on hold")

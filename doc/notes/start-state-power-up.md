@@ -17,9 +17,8 @@ Both committed states and their generators are gone. Each bench now makes its ow
   writes it as the `.nodeset` of every later deck of that corner. The divider, the bank's gate lines and the
   varactors' charge nodes are left out, as before.
 - The loop bench's rest run is the same power-up of the whole loop, with the divider in reset, the pump on hold
-  and only the filter's nodes started at the model's lock vtune. It runs 1 us, and its last point then leads an
-  operating point of the same deck as nodesets, with the filter pinned at the model's lock vtune (see the last
-  section).
+  and only the filter's nodes started at the model's lock vtune. It runs 6 us instead of 4 us, because it starts
+  from zero rather than from a settled seed.
 
 The measurement decks still fail on any gmin or source stepping, and the power-up fails if its log shows an
 operating point at all.
@@ -57,31 +56,3 @@ took away most of the pump's restart after the hold release: the loop-gain fit f
 of the step.
 
 A development run confirmed the cause at ss: the loop bench up to its probes (`loop_bench` with `closed=False`, on the sign-off run's ss netlists of 44787f9) with a 20 us power-up read a probe offset of +0.156% and a drift apart from vtune of +0.61 MHz/us, against +0.251% and -2.41 MHz/us with 6 us. That power-up took about 9 minutes, so a settled start that costs less (for example an operating point from the power-up's last point, as the oscillator bench takes it) is the next step. Neither has been through a sign-off run.
-
-## The loop's rest from an operating point
-
-The loop's rest state is now the operating point of the rest deck (divider in reset, pump on hold, reference
-low), reached from the power-up's last point given as `.nodeset` lines, with only the filter's nodes pinned by
-`.ic` at the model's lock vtune, because they float while the pump is on hold. The power-up is cut from 6 us to
-1 us. The operating point must converge without gmin or source stepping, as every other measurement deck's.
-
-On the ss netlists of the sign-off run of 44787f9 (development runs of `benches/loop.py` on the tree of this
-change), the operating point from the 1 us power-up converged directly in 71 s, after 52 s of power-up. It put the
-regulator's pass gate, the core's fast gate node, the gate bias and the varactor bias within 3.2, 0.9, 1.1 and
-0.7 mV of where the 20 us power-up left them, where the 6 us power-up had left them 62, 24, 19 and 11 mV away. The
-divider's latches and the detector's sampling flip-flops came up in other states than in the power-up, which the
-run's reset and first edges decide in any case.
-
-| Run at ss, development run of the loop bench with the operating-point start | 6 us power-up (sign-off run of 44787f9) | 1 us power-up and operating point |
-|---|---|---|
-| probe_offset (%) | +0.251 | +0.147 |
-| lock error (ps) | 12.7 | 18.0 |
-| model agreement (% of the step) | 6.0 | 7.9 |
-| loop-gain ratio from edge 3 / first edge | 1.019 / 0.956 | 0.993 / 0.914 |
-| power (mW) | 26.2 | 27.3 |
-| CPU minutes from the rest run on | 44.8 | 38.5 |
-
-The probe offset is back inside its own row. The lock error grew by 5 ps: the error sits flat at -16 to -18 ps
-over the last 300 ns, with C1 falling 7.8 mV/us, which is the pump's static offset (7.0 ps at ss in its own bench,
-pending), the detector's input skew of -3.2 ps and a few picoseconds of tracking the oscillator's drift after its
-start, which the held probe read as -3.3 MHz/us apart from vtune over its shorter window.
