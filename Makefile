@@ -59,9 +59,11 @@ comma := ,
 space := $(subst ,, )
 NETLIST_RUN := build/signoff/fogel.sim.netlists/spec/netlists
 
+TRIM_CORNERS := $(CORNERS) sf fs ss_cold ff_hot_low tt_rc_high tt_rc_low
+
 trim-table: $(VENV)/ready
-	signoff sim benches/netlists.toml netlists --corner $(subst $(space),$(comma),$(CORNERS))
-	$(PYTHON) benches/trim_table.py $(foreach corner,$(CORNERS),--run $(NETLIST_RUN)/$(corner))
+	signoff sim benches/netlists.toml netlists --corner $(subst $(space),$(comma),$(TRIM_CORNERS))
+	$(PYTHON) benches/trim_table.py $(foreach corner,$(TRIM_CORNERS),--run $(NETLIST_RUN)/$(corner))
 
 # Logic lint in Verilator and generic synthesis in Yosys
 RTL := $(shell cat rtl/files.f)

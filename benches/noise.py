@@ -63,8 +63,8 @@ BIAS_INSTANTS = 16
 
 # varactor network of each core in osc_core: bias level, centre tap, varactor gates, tank nodes, instances
 VARACTOR_NETWORKS = (
-    ("a", "vba", "ct_a", "ga_p", "ga_n", "a_p", "a_n", ("xroa", "xcoa", "xrap", "xran", "xcap", "xcan", "xvap", "xvan")),
-    ("b", "vbb", "ct_b", "gb_p", "gb_n", "b_p", "b_n", ("xrob", "xcob", "xrbp", "xrbn", "xcbp", "xcbn", "xvbp", "xvbn")),
+    ("a", "vba", "ct_a", "ga_p", "ga_n", "a_p", "a_n", ("xrta", "xroa", "xcoa", "xrap", "xran", "xcap", "xcan", "xvap", "xvan")),
+    ("b", "vbb", "ct_b", "gb_p", "gb_n", "b_p", "b_n", ("xrtb", "xrob", "xcob", "xrbp", "xrbn", "xcbp", "xcbn", "xvbp", "xvbn")),
 )
 
 # pump and detector
@@ -575,8 +575,7 @@ def tank_noise(header, netlist, folder, band, centre_taps, vtune, carrier, vdd):
         ]
         for core, bias, tap, gate_p, gate_n, tank_p, tank_n, instances in VARACTOR_NETWORKS:
             nets = {name: f"{name}_{copy}" for name in (bias, tap, gate_p, gate_n, tank_p, tank_n)}
-            nets.update({"vtune": "vtune", "vss": "0", "#suffix": copy})
-            lines.append(f"ibias_{core}_{copy} vdda {bias}_{copy} 20u")
+            nets.update({"vtune": "vtune", "vdda": "vdda", "vss": "0", "#suffix": copy})
             lines += [device_line(cells["osc_core"], name, nets) for name in instances]
     lines += ["ip_a a_n_a a_p_a dc 0 ac 1", "ip_b b_n_b b_p_b dc 0 ac 1", "",
               ".control", "set num_threads=1", "op",
@@ -616,8 +615,8 @@ def varactor_bias_noise(header, netlist, folder, centre_taps, vtune, grid):
              "vsupply vdda 0 {vdd}", f"vtune vtune 0 dc {vtune:.4f} ac 1"]
     for (copy, bias, tap, gate_p, gate_n, tank_p, tank_n, instances), level in zip(VARACTOR_NETWORKS, centre_taps):
         nets = {bias: bias, tap: tap, gate_p: gate_p, gate_n: gate_n, tank_p: tap, tank_n: tap, "vtune": "vtune",
-                "vss": "0", "#suffix": "n"}
-        lines += [f"vtap_{copy} {tap} 0 {level:.4f}", f"ibias_{copy} vdda {bias} 20u"]
+                "vdda": "vdda", "vss": "0", "#suffix": "n"}
+        lines.append(f"vtap_{copy} {tap} 0 {level:.4f}")
         lines += [device_line(core, name, nets) for name in instances]
     analyses = ["v(ga_p)", "v(ga_p, ga_n)", "v(gb_p)", "v(gb_p, gb_n)"]
     lines += ["", ".control", "set num_threads=1", "op"]

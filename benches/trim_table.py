@@ -20,7 +20,7 @@ from model import loop as linear, trim  # noqa: E402
 SOURCE = "benches/trim_table.py"
 LIMITS = ROOT / "signoff" / "fogel.limits.toml"
 REFERENCE_GRID = tuple(float(f) for f in np.linspace(97.5e6, 102.5e6, 21))
-CORNERS = ("tt", "ss", "ff")
+REQUIRED_CORNERS = ("tt", "ss", "ff")
 
 
 def say(text):
@@ -112,7 +112,7 @@ def characterise(corner, header, netlist, folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Characterise the bands at tt, ss and ff and write the pump trim table")
+    parser = argparse.ArgumentParser(description="Characterise the bands at every corner given and write the pump trim table")
     parser.add_argument("--run", action="append", required=True,
                         help="a model bench folder from signoff sim holding header.spice and cells.spice, one a corner")
     parser.add_argument("--folder", default=str(ROOT / "build" / "trim_table"))
@@ -128,8 +128,11 @@ def main():
                 if not path.is_file():
                     raise ValueError(f"missing file {path}")
             runs[corner_of(header)] = (header, netlist)
-        if sorted(runs) != sorted(CORNERS):
-            raise ValueError(f"the table needs one run at each of {', '.join(CORNERS)}, got {', '.join(sorted(runs))}")
+        missing = [corner for corner in REQUIRED_CORNERS if corner not in runs]
+        if missing or len(runs) != len(args.run):
+            raise ValueError(f"the table needs one run at each of {', '.join(REQUIRED_CORNERS)} and at most one at any "
+                             f"other corner, got {', '.join(corner_of(Path(run, 'header.spice')) for run in args.run)}")
+        corners = list(runs)
         folder = Path(args.folder).resolve()
         folder.mkdir(parents=True, exist_ok=True)
 
@@ -139,9 +142,9 @@ def main():
             os.environ["SPICE_USERINIT_DIR"] = str(folder)
 
         # characterise the corners side by side, one ngspice run at a time in each
-        with ThreadPoolExecutor(len(CORNERS)) as pool:
-            jobs = {corner: pool.submit(characterise, corner, *runs[corner], folder / corner) for corner in CORNERS}
-            cases = [case for corner in CORNERS for case in jobs[corner].result()]
+        with ThreadPoolExecutor(len(corners)) as pool:
+            jobs = {corner: pool.submit(characterise, corner, *runs[corner], folder / corner) for corner in corners}
+            cases = [case for corner in corners for case in jobs[corner].result()]
 
         chosen = {}
         for band in sorted({case["band"] for case in cases}):

@@ -180,25 +180,25 @@ xmdb7 gd_d db2 vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16
 xmdb8 gd_d db2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as mda8
 
 * preset out to v_centre
-* v_centre is the varactor bias (bias current through res_high_po) less the varactor's own
-* offset, which the kit moves by 0.11 V with the process. The level is therefore 0.3 vdda plus a
-* copy of the bias current through the divider's 2 kohm, both set so that it sits on v_centre at
-* tt, ss and ff. Everything is switched off outside preset to save 0.6 mW.
+* v_centre is the varactor bias, 0.562 of the way from the centre tap to vdda, less the varactor's
+* own offset. The level is therefore 4/9 of vdda plus a copy of the bias current through the
+* divider's 2.2 kohm, which stands for the tap's share as the regulator sets the tap with the same
+* current in res_high_po. The kit moves the varactor's offset by 0.11 V with the process, which no
+* level here follows. Everything is switched off outside preset to save 0.4 mW.
 xmpm pdn ibias vss vss sky130_fd_pr__nfet_01v8 l=1 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ copy of mbias, 20 uA
 xmps pd preset pdn vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drain-side switch, leaves the copy's Vgs alone
-xmpd pd pd vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 5 uA/um and L 1 as in the regulator's varactor-bias mirror
+xmpd pd pd vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 5 uA/um and L 1 as in the regulator's mirror
 xmpoff pd preset vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the mirror off outside preset
-xmpo vc pd vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=37.6 nf=4 ad=5.452 as=8.178 pd=38.76 ps=58.14  $ 9.4 x mpd, 188 uA sets the bias-current share
+xmpo vc pd vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=6.7 nf=2 ad=0.97 as=1.94 pd=7.28 ps=14.56  $ 1.67 x mpd, 33 uA in 2.2 kohm is 0.44 of the tap's 20 uA in 8.5 kohm
 xrpt1 vdda vc vss sky130_fd_pr__res_high_po w=0.35 l=19.6  $ 20 kohm unit, same width as the varactor bias resistors
 xrpt2 vdda vc vss sky130_fd_pr__res_high_po w=0.35 l=19.6  $ same unit
 xrpt3 vdda vc vss sky130_fd_pr__res_high_po w=0.35 l=19.6  $ same unit
-xrpb1 vc vf vss sky130_fd_pr__res_high_po w=0.35 l=19.6  $ same unit, 7 below 3 above give 0.3 vdda
+xrpt4 vdda vc vss sky130_fd_pr__res_high_po w=0.35 l=19.6  $ same unit
+xrpb1 vc vf vss sky130_fd_pr__res_high_po w=0.35 l=19.6  $ same unit, 5 below 4 above give 4/9 vdda
 xrpb2 vc vf vss sky130_fd_pr__res_high_po w=0.35 l=19.6  $ same unit
 xrpb3 vc vf vss sky130_fd_pr__res_high_po w=0.35 l=19.6  $ same unit
 xrpb4 vc vf vss sky130_fd_pr__res_high_po w=0.35 l=19.6  $ same unit
 xrpb5 vc vf vss sky130_fd_pr__res_high_po w=0.35 l=19.6  $ same unit
-xrpb6 vc vf vss sky130_fd_pr__res_high_po w=0.35 l=19.6  $ same unit
-xrpb7 vc vf vss sky130_fd_pr__res_high_po w=0.35 l=19.6  $ same unit
 xmpf vf preset vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ foot, so the divider draws current only in preset
 cw_vc vc vss 3f  $ wire 30 um across the resistor bank
 
@@ -207,7 +207,7 @@ cw_vc vc vss 3f  $ wire 30 um across the resistor bank
 * it. The midpoint is parked on dump, which follows out, so that this leakage goes into dump and
 * the out-side gate holds at most about 30 mV (ff, 125 C).
 xmprn2 mid preset vc vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ twice the old single gate, so the pair keeps the preset's settling time
-xmprp2 mid presetb vc vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ twice the old single gate, lvt for the 0.86 to 0.95 V level
+xmprp2 mid presetb vc vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ twice the old single gate, lvt for the 0.8 to 0.95 V level
 xmprn1 out preset mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ matches mprn2
 xmprp1 out presetb mid vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ matches mprp2
 xmpkn mid presetb dump vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ carries only mprp2's leakage, 6 uA at ff and 125 C

@@ -102,11 +102,15 @@ xctbp tb_p vss sky130_fd_pr__cap_mim_m3_1 w=26.92 l=26.92 $ 1.5 pF, 1.16x core A
 xctbn tb_n vss sky130_fd_pr__cap_mim_m3_1 w=26.92 l=26.92 $ same as xctbp
 
 * varactor bias, one level a core
-* The regulator sources 20 uA into each of vba and vbb. Refer each bias to its own centre tap,
-* so a step of the tap at start-up moves the bias with it.
-xroa vba ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ 0.81 V above the tap, puts v_centre mid-window with the switching cores
-xrob vbb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ same as xroa
-xcoa vba ct_a sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF, 0.4 MHz corner for the current's ripple, 0.4 us to settle
+* A res_high_po divider between vdda and the centre tap sets each bias, so the varactors'
+* gate-to-well bias at the preset holds over temperature and the resistor corners, which a bias
+* current in one resistor did not (vba 0.77 to 1.43 V at the crossings). The regulator's copies
+* of this divider drive vba and vbb for the first 0.5 us after enable.
+xrta vdda vba vss sky130_fd_pr__res_high_po w=0.35 l=218 $ 200 kohm, 112 kohm at vba with xroa, 0.18 MHz with xcoa against supply ripple
+xroa vba ct_a vss sky130_fd_pr__res_high_po w=0.35 l=280 $ 257 kohm, vba 0.562 of the way up from the tap puts v_centre near 0.88 V at tt
+xrtb vdda vbb vss sky130_fd_pr__res_high_po w=0.35 l=218 $ same as xrta
+xrob vbb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=280 $ same as xroa
+xcoa vba ct_a sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF
 xcob vbb ct_b sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF
 
 * varactors on core A

@@ -12,10 +12,6 @@ xmnm bp bn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 
 xmpd bp bp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 5 uA/um
 xmpr vref bp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA into the reference resistor
 xmpt tail bp vdda vdda sky130_fd_pr__pfet_01v8 w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ 240 uA amplifier tail, settles Vct within 12 ns of the cores' start
-* Take the varactor biases from this mirror, whose long channels hold them against a supply ripple.
-* A short-channel copy in the core moved them by 7 mV for 10 mV of supply, a -25 dBc spur at tt.
-xmpva vba bp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA to core A's varactor bias
-xmpvb vbb bp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA to core B's varactor bias
 
 * reference, the bias current into a resistor
 xrref vref vss vss sky130_fd_pr__res_high_po w=0.35 l=8.5 $ 8.5 kohm, Vct 0.17 V at 20 uA and 0.21 V at ss, where R is high
@@ -25,9 +21,9 @@ xrfr vref vfilt vss sky130_fd_pr__res_high_po w=0.35 l=95 $ 100 kohm, no DC curr
 xcfr vfilt vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, 0.8 MHz corner, 0.2 us to settle at enable
 
 * fast settle after enable
-* The reference filter and the varactor biases take 0.2 to 1 us to charge from their 20 uA.
-* For about 0.5 us after en rises, copies built from the same unit mirror and resistor drive
-* them. A copy of N units sits at exactly the level of its one-unit original, so the switches
+* The reference filter takes 0.2 us to charge from its 20 uA and the varactor biases 0.8 us
+* through their dividers. For about 0.5 us after en rises, copies built from the same unit
+* devices drive them. A copy of N units sits at exactly the level of its one-unit original, so the switches
 * carry no current once settled, and a corner moves both alike.
 xrdl en dly vss sky130_fd_pr__res_high_po w=0.35 l=190 $ 200 kohm
 xcdl dly vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, 10% longer than the core's window
@@ -38,7 +34,7 @@ xmln late late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as
 * The copies' gates sit on bpc, a switched copy of bp. At the end of the window the output
 * switches open and bpc is cut from bp, and then bpc is pulled up. Stopping the copies at
 * their drains instead dumped their channel charge into bp and dipped every mirror current, which
-* took 11 mV off vfilt and 36 mV off vba. late_b falls too slowly to drive any of these.
+* took 11 mV off vfilt. late_b falls too slowly to drive any of these.
 xmwn win late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, no load
 xmwp win late vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, no load
 xmcn late2 win vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, no load
@@ -57,75 +53,77 @@ xrrf4 fref vss vss sky130_fd_pr__res_high_po w=0.35 l=8.5 $ copy unit of xrref
 xmsr1 fref win vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ no current once settled
 xmsr2 fref win vfilt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypasses xrfr in the window
 
-* varactor bias copies, 32 units a core
-xmvac fva bpc vdda vdda sky130_fd_pr__pfet_01v8 w=128 l=1 nf=32 ad=18.56 as=19.14 pd=146.56 ps=151.14 $ 32 x xmpva
-xrva1 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva2 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva3 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva4 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva5 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva6 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva7 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva8 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva9 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva10 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva11 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva12 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva13 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva14 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva15 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva16 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva17 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva18 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva19 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva20 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva21 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva22 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva23 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva24 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva25 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva26 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva27 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva28 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva29 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva30 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva31 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
-xrva32 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xroa
+* varactor bias copies, 16 units a side
+* Each copy is the core's divider in 16 parallel units, so it sits at the divider's level at every
+* corner. Its top is switched from vdda only while enabled and inside the window.
+xmvt1 vtop en_b vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.3 ps=103.6 $ 30 ohm, both copies draw 112 uA, so the copies sit 3 mV low
+xmvt2 vtc late vtop vdda sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.3 ps=103.6 $ same as xmvt1, off after the window
+xrvat1 vtc fva vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrta
+xrvat2 vtc fva vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrta
+xrvat3 vtc fva vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrta
+xrvat4 vtc fva vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrta
+xrvat5 vtc fva vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrta
+xrvat6 vtc fva vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrta
+xrvat7 vtc fva vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrta
+xrvat8 vtc fva vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrta
+xrvat9 vtc fva vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrta
+xrvat10 vtc fva vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrta
+xrvat11 vtc fva vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrta
+xrvat12 vtc fva vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrta
+xrvat13 vtc fva vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrta
+xrvat14 vtc fva vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrta
+xrvat15 vtc fva vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrta
+xrvat16 vtc fva vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrta
+xrva1 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xroa
+xrva2 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xroa
+xrva3 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xroa
+xrva4 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xroa
+xrva5 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xroa
+xrva6 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xroa
+xrva7 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xroa
+xrva8 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xroa
+xrva9 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xroa
+xrva10 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xroa
+xrva11 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xroa
+xrva12 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xroa
+xrva13 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xroa
+xrva14 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xroa
+xrva15 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xroa
+xrva16 fva ct_a vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xroa
+xrvbt1 vtc fvb vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrtb
+xrvbt2 vtc fvb vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrtb
+xrvbt3 vtc fvb vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrtb
+xrvbt4 vtc fvb vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrtb
+xrvbt5 vtc fvb vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrtb
+xrvbt6 vtc fvb vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrtb
+xrvbt7 vtc fvb vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrtb
+xrvbt8 vtc fvb vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrtb
+xrvbt9 vtc fvb vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrtb
+xrvbt10 vtc fvb vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrtb
+xrvbt11 vtc fvb vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrtb
+xrvbt12 vtc fvb vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrtb
+xrvbt13 vtc fvb vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrtb
+xrvbt14 vtc fvb vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrtb
+xrvbt15 vtc fvb vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrtb
+xrvbt16 vtc fvb vss sky130_fd_pr__res_high_po w=0.35 l=218 $ copy unit of xrtb
+xrvb1 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xrob
+xrvb2 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xrob
+xrvb3 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xrob
+xrvb4 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xrob
+xrvb5 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xrob
+xrvb6 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xrob
+xrvb7 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xrob
+xrvb8 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xrob
+xrvb9 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xrob
+xrvb10 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xrob
+xrvb11 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xrob
+xrvb12 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xrob
+xrvb13 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xrob
+xrvb14 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xrob
+xrvb15 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xrob
+xrvb16 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=280 $ copy unit of xrob
 xmvan fva win vba vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ transmission gate, the NMOS carries the start
 xmvap fva late vba vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=62.16 $ and the PMOS the last 0.4 V
-xmvbc fvb bpc vdda vdda sky130_fd_pr__pfet_01v8 w=128 l=1 nf=32 ad=18.56 as=19.14 pd=146.56 ps=151.14 $ 32 x xmpvb
-xrvb1 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb2 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb3 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb4 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb5 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb6 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb7 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb8 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb9 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb10 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb11 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb12 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb13 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb14 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb15 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb16 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb17 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb18 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb19 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb20 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb21 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb22 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb23 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb24 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb25 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb26 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb27 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb28 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb29 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb30 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb31 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
-xrvb32 fvb ct_b vss sky130_fd_pr__res_high_po w=0.35 l=44 $ copy unit of xrob
 xmvbn fvb win vbb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as xmvan
 xmvbp fvb late vbb vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=62.16 $ same as xmvap
 

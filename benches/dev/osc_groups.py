@@ -15,7 +15,6 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from benches import osc  # noqa: E402
 
-VDD = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 SPAN = (0.7, 1.05)
 SPAN_POINTS = tuple(round(0.7 + 0.05 * k, 2) for k in range(8))
 
@@ -92,11 +91,19 @@ def report(corner, band, entry):
           f"triode share {entry['triode_share']:.3f}, tap ratio {entry['tap_ratio']:.3f}", flush=True)
 
 
+def supply_of(header):
+    """Supply voltage set by a corner's header."""
+    found = re.findall(r"^\.param vdd=(\S+)\s*$", Path(header).read_text(), flags=re.MULTILINE)
+    if len(found) != 1:
+        raise SystemExit(f"osc_groups: {header} sets vdd {len(found)} times")
+    return float(found[0])
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("name")
     parser.add_argument("--cells", default="build/varactor/base", help="folder with CORNER/header.spice and cells.spice")
-    parser.add_argument("--corner", action="append", choices=sorted(VDD))
+    parser.add_argument("--corner", action="append", help="a folder name under --cells")
     parser.add_argument("--band", action="append", type=int)
     parser.add_argument("--cell", action="append", default=[], help="CELL=FILE, a variant of one subcircuit")
     parser.add_argument("--jobs", type=int, default=3)
@@ -108,8 +115,8 @@ def main():
 
     # corners one after another, because the deck reads the supply from the environment
     for corner in corners:
-        os.environ["SIGNOFF_VDD"] = str(VDD[corner])
         source = ROOT / args.cells / corner
+        os.environ["SIGNOFF_VDD"] = str(supply_of(source / "header.spice"))
         folder = ROOT / "build/varactor/runs" / args.name / corner
         folder.mkdir(parents=True, exist_ok=True)
         setup = osc.Setup((source / "header.spice").resolve(), netlist(folder, source / "cells.spice", overrides),
