@@ -165,25 +165,43 @@ def fit_filter(data_in, data_out):
 
     def residual(logs):
         values = nominal * np.exp(logs)
-        params = linear.LoopParameters(icp=1.0, kvco=1.0, r1=values[0], c1=values[1], c2=values[2], r3=values[3],
-                                       c3=values[4], rs=values[5], cs=values[6])
-        s = linear.laplace(frequency)
-        z_model = linear.impedance(params, s)
-        h_model = linear.vtune_transfer(params, s)
-        return np.concatenate([np.log(np.abs(z_model / impedance)), np.angle(z_model / impedance),
-                               np.log(np.abs(h_model / transfer)), np.angle(h_model / transfer)])
+        try:
+            params = linear.LoopParameters(icp=1.0, kvco=1.0, r1=values[0], c1=values[1], c2=values[2], r3=values[3],
+                                           c3=values[4], rs=values[5], cs=values[6])
+            s = linear.laplace(frequency)
+            z_model = linear.impedance(params, s)
+            h_model = linear.vtune_transfer(params, s)
+            misses = np.concatenate([np.log(np.abs(z_model / impedance)), np.angle(z_model / impedance),
+                                     np.log(np.abs(h_model / transfer)), np.angle(h_model / transfer)])
+        except Exception as problem:
+            raise BenchError(f"filter fit failed: {problem}") from None
+        if not np.all(np.isfinite(misses)):
+            raise BenchError("filter fit met a response that is not a number")
+        return misses
 
-    fit = optimize.least_squares(residual, np.zeros(nominal.size), method="lm")
+    # Hold each value within a factor of 3 of its start, because data that are no RC filter drove
+    # an unbounded cs to infinity. The corners move R and C by about 0.8 to 1.25 and the tt fit lies
+    # within 1.2 of the start, so a real corner stays well inside, even with C2 holding the pump's
+    # drain capacitance, which moves with vtune. The bounds also keep cs below C1, so R1 and C1
+    # always name the larger branch.
+    # Tighten the tolerances, because at their defaults the search stopped with rs 2% off on exact data.
+    bound = np.log(3.0)
+    try:
+        fit = optimize.least_squares(residual, np.zeros(nominal.size), bounds=(-bound, bound), method="trf",
+                                     xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=2000)
+    except ValueError as problem:
+        raise BenchError(f"filter fit failed: {problem}") from None
+    if not fit.success:
+        raise BenchError(f"filter fit did not converge: {fit.message}")
+    names = ("r1", "c1", "c2", "r3", "c3", "rs", "cs")
+    pinned = [name for name, log in zip(names, fit.x) if abs(log) > bound - 1e-3]
+    if pinned:
+        bounds = "its bound" if len(pinned) == 1 else "their bounds"
+        raise BenchError(f"filter fit ran {', '.join(pinned)} to {bounds}, so the data are not this filter")
     worst = float(np.max(np.abs(fit.fun)))
-    if not np.isfinite(worst) or worst > 0.02:
+    if worst > 0.02:
         raise BenchError(f"filter fit misses the simulated response by {100 * worst:.1f}%")
-    r1, c1, c2, r3, c3, rs, cs = nominal * np.exp(fit.x)
-
-    # The two series RC branches at the pump node give the same impedance either way round, so
-    # name the one with the larger capacitor R1 and C1.
-    if cs > c1:
-        r1, c1, rs, cs = rs, cs, r1, c1
-    return {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3": c3, "rs": rs, "cs": cs}
+    return dict(zip(names, (float(value) for value in nominal * np.exp(fit.x))))
 
 
 # band search and lock point
@@ -260,6 +278,16 @@ def read_trim_table():
 
 # model bench
 
+def worst_figures(rows):
+    """Print the least and greatest bandwidths, the least margin and the greatest peaking of the rows."""
+    figure("bw_min_mhz", min(row["bandwidth"] for row in rows) / 1e6)
+    figure("bw_max_mhz", max(row["bandwidth"] for row in rows) / 1e6)
+    figure("pm_min_deg", min(row["margin"] for row in rows))
+    figure("bw3db_min_mhz", min(row["bandwidth_3db"] for row in rows) / 1e6)
+    figure("bw3db_max_mhz", max(row["bandwidth_3db"] for row in rows) / 1e6)
+    figure("peaking_max_db", max(row["peaking"] for row in rows))
+
+
 def model_bench(header, netlist, folder, vdd):
     table = read_trim_table()
 
@@ -289,12 +317,7 @@ def model_bench(header, netlist, folder, vdd):
     rows = [lock_row(header, netlist, folder, fref, chosen[fref], curves[chosen[fref]], measured[chosen[fref]], table)
             for fref in REFERENCES]
 
-    figure("bw_min_mhz", min(row["bandwidth"] for row in rows) / 1e6)
-    figure("bw_max_mhz", max(row["bandwidth"] for row in rows) / 1e6)
-    figure("pm_min_deg", min(row["margin"] for row in rows))
-    figure("bw3db_min_mhz", min(row["bandwidth_3db"] for row in rows) / 1e6)
-    figure("bw3db_max_mhz", max(row["bandwidth_3db"] for row in rows) / 1e6)
-    figure("peaking_max_db", max(row["peaking"] for row in rows))
+    worst_figures(rows)
     figure("div_margin_pct", 100 * (fmax_divider / fmax_oscillator - 1))
     figure("preset_v", preset)
     for row in rows:

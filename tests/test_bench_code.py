@@ -1,5 +1,7 @@
 # Bench code behind the binding rows
 
+import contextlib
+import io
 import re
 
 import numpy as np
@@ -229,22 +231,29 @@ def pulses(rises, falls, high, edge=EDGE):
     return np.array(points)
 
 
-def model_errors(start):
-    """Phase errors of the model loop started at rest from the error start, one a reference cycle."""
-    params = linear.LoopParameters(**LOOP_ROW["params"])
-    run = timestep.simulate(params, LOOP_VTUNE, start, duration=LOOP_CYCLES * LOOP_PERIOD, curve=LOOP_CURVE,
+def model_errors(start, ratio=1.0, cycles=LOOP_CYCLES):
+    """Phase errors of the model loop started at rest from the error start, one a reference cycle.
+
+    ratio scales the model's Icp, and so its loop gain.
+    """
+    params = linear.LoopParameters(**dict(LOOP_ROW["params"], icp=ratio * LOOP_ROW["params"]["icp"]))
+    run = timestep.simulate(params, LOOP_VTUNE, start, duration=cycles * LOOP_PERIOD, curve=LOOP_CURVE,
                             nodes=[LOOP_VTUNE] * 4)
-    return np.asarray(run.errors)[:LOOP_CYCLES]
+    return np.asarray(run.errors)[:cycles]
 
 
 REF_DELAY = 120e-12
+C1_RAMP_START = LOOP_START + 40 * LOOP_PERIOD
 EVEN_GAINS = (1.0, 1.0, 0.0)
 DIV_DELAY = 100e-12
 PULSE_WIDTH = 150e-12
 
 
-def write_loop_run(folder, errors, cycles=LOOP_CYCLES):
-    """A loop.txt as the loop run writes it, with the divided edges at errors from the reference edges."""
+def write_loop_run(folder, errors, cycles=LOOP_CYCLES, c1_slope=0.0):
+    """A loop.txt as the loop run writes it, with the divided edges at errors from the reference edges.
+
+    C1 holds the start's vtune until C1_RAMP_START, and then ramps at c1_slope in V/s.
+    """
     held = 4
     references = LOOP_START + LOOP_PERIOD * np.arange(-held, cycles)
     divided = references + np.concatenate([np.full(held, errors[0]), errors[:cycles]])
@@ -262,7 +271,7 @@ def write_loop_run(folder, errors, cycles=LOOP_CYCLES):
     waves["clk_n"] = 1.8 - waves["clk_p"]
     waves.update(vtune=np.full(time.size, LOOP_VTUNE), ia=np.full(time.size, SUPPLY_A),
                  id=np.full(time.size, SUPPLY_D), pump=np.full(time.size, LOOP_VTUNE),
-                 zero=np.full(time.size, LOOP_VTUNE), sense=np.full(time.size, LOOP_VTUNE))
+                 zero=LOOP_VTUNE + c1_slope * np.maximum(time - C1_RAMP_START, 0.0), sense=np.full(time.size, LOOP_VTUNE))
     columns = []
     waves["xpll.xpfd.up_q"], waves["xpll.xpfd.dn_q"] = waves["up"], waves["dn"]
     for name in loop_bench.LOOP_VECTORS + loop_bench.PFD_VECTORS:
@@ -323,6 +332,38 @@ def test_loop_figures_fail_on_a_short_missing_or_garbled_run(tmp_path):
     (tmp_path / "loop.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
         loop_bench.analyse_loop(tmp_path, 1.8, LOOP_ROW, LOOP_START, 1.0, LOOP_CURVE, EVEN_GAINS)
+
+
+# loop figures of a run whose loop gain is 1.2 times the model's, with C1 ramping in lock
+KNOWN_RATIO = 1.2
+KNOWN_C1_SLOPE = -2.4e3
+
+
+@pytest.fixture(scope="module")
+def known_gain_figures(tmp_path_factory):
+    # From the third edge, where the gain fit starts, the run is the model at 1.2 times Icp started
+    # with its filter at rest, as the run's constant filter nodes show there.
+    head = model_errors(loop_bench.PHASE_STEP, KNOWN_RATIO)
+    start = loop_bench.FIT_START_CYCLE
+    errors = np.concatenate([head[:start], model_errors(head[start], KNOWN_RATIO, LOOP_CYCLES - start)])
+    folder = tmp_path_factory.mktemp("known_gain")
+    write_loop_run(folder, errors, c1_slope=KNOWN_C1_SLOPE)
+    output = io.StringIO()
+    with contextlib.redirect_stdout(output):
+        loop_bench.analyse_loop(folder, 1.8, LOOP_ROW, LOOP_START, 1.0, LOOP_CURVE, EVEN_GAINS)
+    return printed_figures(output.getvalue())
+
+
+def test_loop_gain_ratio_of_a_known_run(known_gain_figures):
+    print(f"gain ratio {known_gain_figures['gain_ratio']:.4f}, residual "
+          f"{known_gain_figures['gain_fit_residual_pct']:.3f}%, run made at {KNOWN_RATIO}")
+    assert known_gain_figures["gain_ratio"] == pytest.approx(KNOWN_RATIO, abs=0.005)
+    assert known_gain_figures["gain_fit_residual_pct"] < 0.1
+
+
+def test_c1_slope_of_a_known_ramp(known_gain_figures):
+    print(f"C1 slope {known_gain_figures['c1_slope_mv_us']:.4f} mV/us, ramp {KNOWN_C1_SLOPE * 1e-3:.4f} mV/us")
+    assert known_gain_figures["c1_slope_mv_us"] == pytest.approx(KNOWN_C1_SLOPE * 1e-3, rel=1e-6)
 
 
 # oscillator power figures from the bench's own lines

@@ -1,5 +1,7 @@
 # Band search, lock point and trim of the loop bench
 
+import re
+
 import numpy as np
 import pytest
 
@@ -70,6 +72,23 @@ def test_figure_rejects_nan(capsys):
         pll.figure("x", float("nan"))
     pll.figure("bw_min_mhz", 2.5)
     assert capsys.readouterr().out.strip() == "bw_min_mhz = 2.5"
+
+
+# check the model bench's worst-of figures on unequal rows, whatever their order
+WORST_ROWS = [{"bandwidth": 2.31e6, "margin": 58.4, "bandwidth_3db": 3.62e6, "peaking": 1.41},
+              {"bandwidth": 2.05e6, "margin": 61.2, "bandwidth_3db": 3.95e6, "peaking": 1.18},
+              {"bandwidth": 2.57e6, "margin": 56.9, "bandwidth_3db": 3.37e6, "peaking": 1.72}]
+
+
+def test_model_bench_worst_figures(capsys):
+    expected = {"bw_min_mhz": 2.05, "bw_max_mhz": 2.57, "pm_min_deg": 56.9, "bw3db_min_mhz": 3.37,
+                "bw3db_max_mhz": 3.95, "peaking_max_db": 1.72}
+    for order, rows in (("given", WORST_ROWS), ("reversed", WORST_ROWS[::-1])):
+        pll.worst_figures(rows)
+        printed = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M)}
+        with capsys.disabled():
+            print(f"rows {order}: " + ", ".join(f"{name} {value:g}" for name, value in printed.items()))
+        assert printed == pytest.approx(expected, rel=1e-6)
 
 
 def test_environment_missing_fails(monkeypatch):
@@ -158,6 +177,45 @@ def test_filter_fit_rejects_bad_data():
     wrong[:, 2] = -wrong[:, 2]
     with pytest.raises(pll.BenchError):
         pll.fit_filter(wrong, data_out)
+
+
+def test_filter_fit_rejects_a_value_at_its_bound():
+    # a sense resistor 3.6 times its start fits within 0.1%, but only with rs at its bound
+    values = {"r1": 6.2e3, "c1": 56e-12, "c2": 0.67e-12, "r3": 200.0, "c3": 1.1e-12, "rs": 720e3, "cs": 2e-12}
+    with pytest.raises(pll.BenchError, match="rs to its bound"):
+        pll.fit_filter(*ac_data(values))
+
+    # a C2 four times its start cannot be fitted at all
+    values.update(rs=200e3, c2=2.7e-12)
+    with pytest.raises(pll.BenchError, match="bound"):
+        pll.fit_filter(*ac_data(values))
+
+
+def test_filter_fit_rejects_a_response_that_is_not_a_number():
+    values = {"r1": 6.2e3, "c1": 56e-12, "c2": 0.67e-12, "r3": 200.0, "c3": 1.3e-12, "rs": 200e3, "cs": 2e-12}
+    data_in, data_out = ac_data(values)
+    for row, column in ((40, 1), (0, 2)):
+        garbled = data_in.copy()
+        garbled[row, column] = np.nan
+        with pytest.raises(pll.BenchError, match="not a number"):
+            pll.fit_filter(garbled, data_out)
+
+    # a pump node shorted at one frequency makes the transfer to vtune infinite
+    shorted = data_in.copy()
+    shorted[60, 1:] = 0.0
+    with pytest.raises(pll.BenchError, match="not a number"):
+        pll.fit_filter(shorted, data_out)
+
+
+def test_filter_fit_reports_a_failure_inside_its_model(monkeypatch):
+    def broken(params, s):
+        raise ValueError("no impedance")
+
+    values = {"r1": 6.2e3, "c1": 56e-12, "c2": 0.67e-12, "r3": 200.0, "c3": 1.3e-12, "rs": 200e3, "cs": 2e-12}
+    data = ac_data(values)
+    monkeypatch.setattr(pll.linear, "impedance", broken)
+    with pytest.raises(pll.BenchError, match="no impedance"):
+        pll.fit_filter(*data)
 
 
 # check the loop run's operating point is judged from its log
