@@ -180,12 +180,12 @@ def fit_filter(data_in, data_out):
         return misses
 
     # Hold each value within a factor of 3 of its start, because data that are no RC filter drove
-    # an unbounded cs to infinity. The corners move R and C by about 0.8 to 1.25 and the tt fit lies
-    # within 1.2 of the start, so a real corner stays well inside, even with C2 holding the pump's
-    # drain capacitance, which moves with vtune. The bounds also keep cs below C1, so R1 and C1
-    # always name the larger branch.
-    # Tighten the tolerances, because at their defaults the search stopped with rs 2% off on exact data.
+    # an unbounded cs to infinity. The corners move R and C by about 0.8 to 1.25, so every real
+    # corner stays well inside, even with C2 holding the pump's drain capacitance, which also moves
+    # with vtune. The bounds also keep cs below C1, so R1 and C1 always name the larger branch.
     bound = np.log(3.0)
+
+    # tighten the tolerances, because at their defaults the search stopped with rs a few percent off on exact data
     try:
         fit = optimize.least_squares(residual, np.zeros(nominal.size), bounds=(-bound, bound), method="trf",
                                      xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=2000)

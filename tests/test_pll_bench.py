@@ -179,8 +179,22 @@ def test_filter_fit_rejects_bad_data():
         pll.fit_filter(wrong, data_out)
 
 
+# every resistor moves by one factor, every MIM capacitor by another and C2 with the pump's drain, beyond the corners
+@pytest.mark.parametrize("resistors", [0.7, 1.4])
+@pytest.mark.parametrize("capacitors", [0.7, 1.4])
+@pytest.mark.parametrize("shunt", [0.7, 1.4])
+def test_filter_fit_recovers_the_corners(resistors, capacitors, shunt):
+    drawn = {"r1": 6.2e3, "c1": 56.1e-12, "c2": 0.67e-12, "r3": 200.0, "c3": 1.115e-12, "rs": 200e3, "cs": 2e-12}
+    values = {name: value * (resistors if name[0] == "r" else capacitors) for name, value in drawn.items()}
+    values["c2"] = shunt * drawn["c2"]
+    fitted = pll.fit_filter(*ac_data(values))
+    print(", ".join(f"{name} {fitted[name] / value:.6f}" for name, value in values.items()))
+    for name, value in values.items():
+        assert fitted[name] / value == pytest.approx(1, abs=1e-3)
+
+
 def test_filter_fit_rejects_a_value_at_its_bound():
-    # a sense resistor 3.6 times its start fits within 0.1%, but only with rs at its bound
+    # a sense resistor 3.6 times its start can only be fitted with rs at its bound
     values = {"r1": 6.2e3, "c1": 56e-12, "c2": 0.67e-12, "r3": 200.0, "c3": 1.1e-12, "rs": 720e3, "cs": 2e-12}
     with pytest.raises(pll.BenchError, match="rs to its bound"):
         pll.fit_filter(*ac_data(values))
