@@ -15,7 +15,7 @@ if str(ROOT) not in sys.path:
 
 CONFIG = "benches/crossings.toml"
 ROW_FILES = ("signoff/fogel.limits.toml", "signoff/fogel.toml")
-CORNERS = ("ss_cold", "ff_hot_low", "tt_rc_high", "tt_rc_low")
+CORNERS = ("ss_cold", "ff_hot_low", "tt_rc_high", "tt_rc_low", "tt_hv", "ss_hot_hv")
 BENCHES = ("bias", "pfd", "divider", "osc_ends", "pump_crossing")
 END_BANDS = (0, 15)
 END_VTUNES = (0.4, 1.3)
@@ -49,6 +49,10 @@ def osc_ends():
     results = osc.measure_bands(header, netlist, folder, bands=END_BANDS, vtunes=END_VTUNES, jobs=jobs_setting(),
                                 switch=False)
     runs = [results[band]["rest"][vtune] for band in END_BANDS for vtune in END_VTUNES]
+    worst = max(((band, vtune) for band in END_BANDS for vtune in END_VTUNES),
+                key=lambda key: results[key[0]]["rest"][key[1]]["vpeak_v"])
+    peak = results[worst[0]]["rest"][worst[1]]
+    say(f"worst stress {peak['vpeak_v']:.4f} V across {peak['vpeak_pair']}, band {worst[0]} at {worst[1]} V")
     for name, value in end_figures(runs).items():
         print(f"{name} = {value:.6g}", flush=True)
 
