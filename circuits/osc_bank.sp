@@ -1,9 +1,21 @@
 * osc_bank mode switches and capacitor bank
 .subckt osc_bank a_p a_n b_p b_n mode bank0 bank1 bank2 vdda vss
 
+* mode switch gate rail
+* Drive the gates of S1 and S2 from vgl, 0.96 of vdda, rather than from vdda. Their channels
+* follow the tank's outer ends, which dip about 70 mV below ground, and with the gate at vdda
+* that put 1.97 V from gate to channel at 1.89 V. The bank switches sit at vsd and keep vdda.
+xrgt vdda vgl vss sky130_fd_pr__res_high_po w=2.85 l=3.2 $ 0.5 kohm, recharges the rail in 6 ns after a mode switch
+xrgb vgl vss vss sky130_fd_pr__res_high_po w=2.85 l=104.6 $ 12 kohm, 24x xrgt for 0.96 of vdda, 140 uA at 1.8 V
+xcgl1 vgl vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF units, 10 pF holds the rail within 13% as a 1.5 pF mode line rises
+xcgl2 vgl vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcgl3 vgl vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcgl4 vgl vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcgl5 vgl vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
 * control inverters
 xmin0 mode_b mode vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 1 ns into the 1.5 pF mode line at ss
-xmip0 mode_b mode vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 2x the NMOS for equal strength
+xmip0 mode_b mode vgl vgl sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 2x the NMOS for equal strength
 xmin1 on0 bank0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 150 ohm against the switches' overlap
 xmip1 on0 bank0 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x the NMOS for equal strength
 xmin2 on1 bank1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xmin1
@@ -11,7 +23,7 @@ xmip2 on1 bank1 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.3
 xmin3 on2 bank2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xmin1
 xmip3 on2 bank2 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x the NMOS for equal strength
 xmin4 mode_on mode_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as xmin0, S1 gets its own driver
-xmip4 mode_on mode_b vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 2x the NMOS
+xmip4 mode_on mode_b vgl vgl sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 2x the NMOS
 
 * gate line decoupling
 * The switches' overlap couples the tank's second harmonic onto the gate lines, 25 mV peak
