@@ -4,10 +4,11 @@
 * mode switch gate rail
 * Drive the gates of S1 and S2 from vgl, 0.96 of vdda, rather than from vdda. Their channels
 * follow the tank's outer ends, which dip about 70 mV below ground, and with the gate at vdda
-* that put 1.97 V from gate to channel at 1.89 V. The bank switches sit at vsd and keep vdda.
-xrgt vdda vgl vss sky130_fd_pr__res_high_po w=2.85 l=3.2 $ 0.5 kohm, recharges the rail in 6 ns after a mode switch
-xrgb vgl vss vss sky130_fd_pr__res_high_po w=2.85 l=104.6 $ 12 kohm, 24x xrgt for 0.96 of vdda, 140 uA at 1.8 V
-xcgl1 vgl vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF units, 10 pF holds the rail within 13% as a 1.5 pF mode line rises
+* that put 1.97 V from gate to channel at 1.89 V. At 1.71 V the gates still get 1.64 V, which
+* raises S1's on-resistance at ss from 20.4 to 21.5 ohm. The bank switches sit at vsd and keep vdda.
+xrgt vdda vgl vss sky130_fd_pr__res_high_po w=2.85 l=3.2 $ 0.5 kohm, rail back within 6 mV 28 ns after a mode switch at ss
+xrgb vgl vss vss sky130_fd_pr__res_high_po w=2.85 l=104.6 $ 12 kohm, 24x xrgt for 0.96 of vdda, 1.81 V at 1.89 V, 140 uA
+xcgl1 vgl vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF units, 10 pF holds the rail within 10% as a mode line rises
 xcgl2 vgl vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcgl3 vgl vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcgl4 vgl vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
