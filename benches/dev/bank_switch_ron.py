@@ -16,6 +16,9 @@ TEST_CURRENT = 1e-3
 SETTLE = 1e-6
 LINES = ("mode_b", "mode_on", "on0", "on2", "vsd", "vgl")
 VALUE_LINE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+SWITCH_UP = 200e-9
+SWITCH_DOWN = 400e-9
+SWITCH_READ = 28e-9
 
 # Each run closes one coupling switch (S1 in mode 1, S2 in mode 0) and every bank switch. The coupling
 # switch is read through the cell's ports, and the bank switches of bits 0 and 2 on core A by a current
@@ -54,6 +57,64 @@ echo "bit2 = $&bit2"
 .endc
 .end
 """
+
+
+# The mode steps from 0 to 1 and back, and each mode line is read 28 ns after it starts to rise, where
+# the oscillator bench's switched runs begin their window, against its level just before the next step.
+STEP_DECK = """mode steps at {level} V
+.include {header}
+.include {cell}
+
+* supplies, tank nodes and controls
+vdd vdda 0 pwl(0 0 1n {supply})
+vap a_p 0 {level}
+vbp b_p 0 {level}
+van a_n 0 {level}
+vbn b_n 0 {level}
+vmode mode 0 pwl(0 0 {up} 0 {up_end} {supply} {down} {supply} {down_end} 0)
+vb0 bank0 0 0
+vb1 bank1 0 0
+vb2 bank2 0 0
+xbank a_p a_n b_p b_n mode bank0 bank1 bank2 vdda 0 osc_bank
+
+.control
+set num_threads=1
+tran 20p {stop} 0 20p uic
+meas tran on_read find v(xbank.mode_on) at={up_read}
+meas tran on_level find v(xbank.mode_on) at={down}
+meas tran b_read find v(xbank.mode_b) at={down_read}
+meas tran b_level find v(xbank.mode_b) at={stop}
+meas tran rail_before find v({rail}) at={up}
+meas tran rail_low min v({rail}) from={up} to={down}
+let on_short = on_level - on_read
+let b_short = b_level - b_read
+let rail_drop = 1 - rail_low/rail_before
+echo "on_short = $&on_short"
+echo "b_short = $&b_short"
+echo "rail_drop = $&rail_drop"
+.endc
+.end
+"""
+
+
+def step_deck(header, cell, level, supply, rail):
+    return STEP_DECK.format(level=level, header=header, cell=cell, supply=supply, up=SWITCH_UP, up_end=SWITCH_UP + 0.1e-9,
+                            down=SWITCH_DOWN, down_end=SWITCH_DOWN + 0.1e-9, up_read=SWITCH_UP + SWITCH_READ,
+                            down_read=SWITCH_DOWN + SWITCH_READ, stop=SWITCH_DOWN + SWITCH_UP, rail=rail)
+
+
+def run(place, text):
+    """Run one deck in its own folder and return its log, failing on any ngspice error."""
+    place.mkdir(exist_ok=True)
+    (place / ".spiceinit").write_text((place.parent / ".spiceinit").read_text())
+    (place / "deck.sp").write_text(text)
+    with open(place / "deck.log", "w") as handle:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=place, env=dict(os.environ, SPICE_USERINIT_DIR=str(place)),
+                              stdout=handle, stderr=subprocess.STDOUT)
+    log = (place / "deck.log").read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"^\s*(error|fatal)|timestep too small", log, re.I | re.M):
+        raise SystemExit(f"bank_switch_ron: ngspice failed, see {place / 'deck.log'}")
+    return log
 
 
 def bank_text(commit):
@@ -120,24 +181,22 @@ def main():
     print(f"bank_switch_ron: {args.corner} at {supply:.2f} V, bank from {args.commit or 'the worktree'}", flush=True)
 
     # run each mode at each tank level
+    cell = (folder / "osc_bank.sp").resolve()
     for level in LEVELS:
         for mode, switch in ((1, "S1"), (0, "S2")):
-            place = folder / f"mode{mode}_{level:.2f}"
-            place.mkdir(exist_ok=True)
-            (place / ".spiceinit").write_text((folder / ".spiceinit").read_text())
-            (place / "deck.sp").write_text(deck(header.resolve(), (folder / "osc_bank.sp").resolve(), level, mode,
-                                                supply, nodes))
-            with open(place / "deck.log", "w") as handle:
-                done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=place,
-                                      env=dict(os.environ, SPICE_USERINIT_DIR=str(place)),
-                                      stdout=handle, stderr=subprocess.STDOUT)
-            log = (place / "deck.log").read_text(errors="replace")
-            if done.returncode != 0 or re.search(r"^\s*(error|fatal)|timestep too small", log, re.I | re.M):
-                raise SystemExit(f"bank_switch_ron: ngspice failed, see {place / 'deck.log'}")
+            log = run(folder / f"mode{mode}_{level:.2f}", deck(header.resolve(), cell, level, mode, supply, nodes))
             values = read_values(log, ["coupling", "bit0", "bit2"] + nodes)
             lines = ", ".join(f"{node} {values[node]:.4f} V" for node in nodes)
             print(f"tank at {level:.2f} V, {switch} closed: {switch} {values['coupling']:.2f} ohm, "
                   f"bit 0 {values['bit0']:.2f} ohm, bit 2 {values['bit2']:.2f} ohm ({lines})", flush=True)
+
+    # step the mode both ways with the tank at 0.2 V
+    rail = "xbank.vgl" if "vgl" in nodes else "vdda"
+    log = run(folder / "mode_steps", step_deck(header.resolve(), cell, 0.2, supply, rail))
+    values = read_values(log, ["on_short", "b_short", "rail_drop"])
+    print(f"mode steps: {rail} falls {100 * values['rail_drop']:.1f}% as mode_on rises, and 28 ns after each step "
+          f"mode_on is {1e3 * values['on_short']:.1f} mV and mode_b {1e3 * values['b_short']:.1f} mV short of their levels",
+          flush=True)
     return 0
 
 
