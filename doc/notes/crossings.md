@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-The sign-off corners pair slow devices with the hot end and fast devices with the cold end. The specification also asks that each block's shortest bench runs once, outside CI, where its ranges cross the other way. `make crossings` does this. It runs each bench through `signoff sim` with the configuration `benches/crossings.toml`, which includes the project's sign-off configuration (and so the locked limits) and adds four corners of its own. It is kept outside `signoff/` so that CI does not run it whole.
+The sign-off corners pair slow devices with the hot end and fast devices with the cold end. The specification also asks that each block's shortest bench runs once, outside CI, where its ranges cross the other way. `make crossings` does this. It runs each bench through `signoff sim` with the configuration `benches/crossings.toml`, which includes the project's sign-off configuration (and so the locked limits) and adds six corners of its own. It is kept outside `signoff/` so that CI does not run it whole.
 
 | Crossing | Process | Supply | Temperature | R and C |
 |---|---|---|---|---|
@@ -8,6 +8,10 @@ The sign-off corners pair slow devices with the hot end and fast devices with th
 | ff_hot_low | ff | 1.71 V | 125 C | low |
 | tt_rc_high | tt | 1.8 V | 27 C | high |
 | tt_rc_low | tt | 1.8 V | 27 C | low |
+| tt_hv | tt | 1.89 V | 27 C | typical |
+| ss_hot_hv | ss | 1.89 V | 125 C | high |
+
+The crossings tt_hv and ss_hot_hv check device stress at the high supply. Their band ends (`signoff sim benches/crossings.toml osc_ends --corner tt_hv`, and `--corner ss_hot_hv`, at commit 9513d36) pass every row, with a stress of 1.908 V at both, where the gate lines from vdda gave 1.969 and 1.968 V (see the design note on device stress at the high supply). The other benches have not been run at these two crossings yet.
 
 | Bench | Block | What it runs |
 |---|---|---|
