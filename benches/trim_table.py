@@ -2,6 +2,7 @@
 # Pump trim table generator
 
 import argparse
+import json
 import math
 import os
 import sys
@@ -154,6 +155,15 @@ def main():
             where = ", ".join(sorted({case["corner"] for case in using}))
             say(f"band {band}: code {code}, {min(spread):.2f} to {max(spread):.2f} MHz over {len(using)} cases at {where}")
         codes = fill_unused(chosen)
+
+        # keep every case for the notes, and print each corner's spread with the chosen codes
+        (folder / "cases.json").write_text(json.dumps(cases, indent=1))
+        for corner in corners:
+            using = [case for case in cases if case["corner"] == corner]
+            spread = [case["bandwidths"][chosen[case["band"]]] / 1e6 for case in using]
+            kvco = [case["kvco"] / 1e6 for case in using]
+            say(f"{corner}: {min(spread):.2f} to {max(spread):.2f} MHz with the chosen codes, Kvco at lock "
+                f"{min(kvco):.0f} to {max(kvco):.0f} MHz/V")
     except (RuntimeError, ValueError, OSError) as problem:
         print(f"trim table failed: {problem}", file=sys.stderr)
         return 1
