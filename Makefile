@@ -91,6 +91,6 @@ process-corners: $(VENV)/ready
 	signoff sim benches/process_corners.toml model --corner sf,fs -j 2
 	signoff sim benches/process_corners.toml loop --corner sf,fs -j 2
 
-# Shortest bench of each block at the crossings of the ranges, outside CI
+# Shortest bench of each block, and the model bench, at the crossings of the ranges, outside CI
 crossings: $(VENV)/ready
 	$(PYTHON) benches/crossings.py run

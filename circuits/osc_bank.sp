@@ -53,7 +53,7 @@ xccp a_p b_p sky130_fd_pr__cap_mim_m3_1 w=10.22 l=10.22 $ Cc 210 fF, S1 adds its
 xccn a_n b_n sky130_fd_pr__cap_mim_m3_1 w=10.22 l=10.22
 
 * S1 across Cc, closed in mode 1
-xms1p a_p mode_on b_p ws1p sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ low Vt for the 0.88 V tank common mode, 33 ohm measured
+xms1p a_p mode_on b_p ws1p sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ low Vt for more drive at the gate rail, 13 ohm measured at tt
 xms1n a_n mode_on b_n ws1n sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 * Tie R_B of S1 and S2 to the tank node rather than vss: with the bulk at 0 V the
 * bulk follows the tank swing down to -0.45 V and puts 2.24 V from gate to bulk.
