@@ -161,7 +161,7 @@ def fit_filter(data_in, data_out):
     frequency = data_in[:, 0]
     impedance = data_in[:, 1] + 1j * data_in[:, 2]
     transfer = (data_out[:, 1] + 1j * data_out[:, 2]) / impedance
-    nominal = np.array([6.2e3, 56e-12, 0.67e-12, 200.0, 1.1e-12, 200e3, 2e-12])
+    nominal = np.array([6.2e3, 56e-12, 0.67e-12, 200.0, 1.1e-12, 36e3, 2.2e-12])
 
     def residual(logs):
         values = nominal * np.exp(logs)
@@ -179,6 +179,8 @@ def fit_filter(data_in, data_out):
             raise BenchError("filter fit met a response that is not a number")
         return misses
 
+    # Start the servo's sense branch at the 36 kohm and 2.2 pF that the AC runs fit at tt, because its
+    # drawn 200 kohm and 2 pF are seen through the servo's input stage.
     # Hold each value within a factor of 3 of its start, because data that are no RC filter drove
     # an unbounded cs to infinity. The corners move R and C by about 0.8 to 1.25, so every real
     # corner stays well inside, even with C2 holding the pump's drain capacitance, which also moves

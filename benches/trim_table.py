@@ -104,11 +104,11 @@ def characterise(corner, header, netlist, folder):
     cases = []
     for fref, band in picks:
         vtune, kvco = pll.lock_point(curves[band], pll.N * fref)
-        bandwidths = {code: linear.crossover(linear.LoopParameters(icp=icp[code], kvco=kvco, n=pll.N, fref=fref,
-                                                                   cvt=load, **filter_values))
-                      for code in icp}
-        cases.append({"corner": corner, "fref": fref, "band": band, "vtune": vtune, "kvco": kvco,
-                      "bandwidths": bandwidths})
+        loops = {code: linear.LoopParameters(icp=icp[code], kvco=kvco, n=pll.N, fref=fref, cvt=load, **filter_values)
+                 for code in icp}
+        cases.append({"corner": corner, "fref": fref, "band": band, "vtune": float(vtune), "kvco": float(kvco),
+                      "bandwidths": {code: float(linear.crossover(params)) for code, params in loops.items()},
+                      "margins": {code: float(linear.phase_margin(params)) for code, params in loops.items()}})
     return cases
 
 
@@ -162,8 +162,9 @@ def main():
             using = [case for case in cases if case["corner"] == corner]
             spread = [case["bandwidths"][chosen[case["band"]]] / 1e6 for case in using]
             kvco = [case["kvco"] / 1e6 for case in using]
-            say(f"{corner}: {min(spread):.2f} to {max(spread):.2f} MHz with the chosen codes, Kvco at lock "
-                f"{min(kvco):.0f} to {max(kvco):.0f} MHz/V")
+            margin_least = min(case["margins"][chosen[case["band"]]] for case in using)
+            say(f"{corner}: {min(spread):.2f} to {max(spread):.2f} MHz and at least {margin_least:.1f} degrees with the "
+                f"chosen codes, Kvco at lock {min(kvco):.0f} to {max(kvco):.0f} MHz/V")
     except (RuntimeError, ValueError, OSError) as problem:
         print(f"trim table failed: {problem}", file=sys.stderr)
         return 1

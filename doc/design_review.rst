@@ -371,3 +371,98 @@ at other process corners of the kit and other references. No limit was eased.
        can land). It stands on the pending list.
      - ``logic`` bench cases of the nearest band and ``tests/test_search.py``; bandwidth_min, bandwidth_max and
        phase_margin at every sign-off corner; the model bench at fs read 3.5005 MHz and 54.9 degrees.
+
+Review of the filter, the detector's skew, the nearest band and the start states
+--------------------------------------------------------------------------------
+
+The landings that moved the filter's capacitance to vtune, parked the preset switch, added the varactors' wells
+and the divided clock's driver, picked the nearest band and let each bench make its own start state were reviewed
+as they landed. The netlists, notes and pending list were read, the coils' quality factor was taken from an AC
+deck of each coil, the band ends were run at 1.89 V, one-line edits of the bench and model code were run against
+the tests, and the model and loop benches were run at another process corner of the kit, at the other ends of the
+reference range, at the hot crossing and with a larger phase error. No limit was eased. R29, R30 and R33 to R35
+are open and are taken after the logic's flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - On a clean clone the filter fit's search drove a log-parameter to overflow on bad data, and the model
+       raised ``ValueError`` inside the residual, so ``test_filter_fit_rejects_bad_data`` failed. Only cocotb was
+       pinned.
+     - blocks CI
+     - Each fitted value is bounded to a third to three times its start, and a failed, non-converged, pinned or
+       non-finite fit, or an exception inside the residual, is a ``BenchError`` (design note on the model bench's
+       code tests). Every requirement is pinned to the version that CI installs.
+     - ``tests/test_pll_bench.py``, the fit at the corners and its failures; ``.ci/run`` on a clean clone.
+   * - R26
+     - Each coil's pi model gave a Q of 12.2 at 3.2 GHz, not 11.
+     - costs margin on every oscillator row
+     - The series resistors of coil_a and coil_b were scaled by 1.104 and 1.108, to Q 11.0 at 3.2 GHz (design
+       note on the coils' damping).
+     - ``coil_q`` deck bench, own rows coil_a_q and coil_b_q (11.0 +- 0.2) at every corner.
+   * - R27
+     - The closed mode switch's gate line sat at vdda while the tank's outer ends dipped below ground, 1.969 V at
+       tt, 27 C, 1.89 V and 1.968 V at ss, 125 C, 1.89 V.
+     - blocks device_stress inside the supply and temperature ranges
+     - S1 and S2 are driven from a rail at 0.96 of vdda (design note on device stress at 1.89 V). The worst pair
+       is then 1.908 V at both conditions.
+     - ``make crossings`` corners tt_hv and ss_hot_hv (band ends); device_stress at every corner.
+   * - R28
+     - The varactors' gate bias was a bias current in one res_high_po, so the C-V curve slid along vtune with
+       temperature and the beta multiplier while the preset stayed put. At ss, -40 C, 1.71 V the 102.5 MHz target
+       locked on the flat top of its band (0.10 MHz, 14 degrees), and at sf two references gave 1.23 and
+       1.24 MHz.
+     - blocks the bandwidth rows off the sign-off corners
+     - The bias is a res_high_po divider between vdda and the centre tap, and the preset follows vdda and the tap,
+       so only the kit's own process shift of the varactor (0.112 V) is left between them. The trim table is chosen
+       over tt, ss, ff, sf, fs and the four crossings at 21 references (design note on the varactor bias over
+       process and temperature). RESULTS_R28
+     - bandwidth and margin rows at every sign-off corner; ``make trim-table`` over nine corners;
+       ``make process-corners`` and ``make crossings`` run the model bench.
+   * - R29
+     - The loop at sf locked with 62.7 ps of static error.
+     - blocks lock at the skewed corners
+     - Open, taken after the logic's flow.
+     - none yet
+   * - R30
+     - A 2 ns step drove vtune to 0.06 V and slipped a cycle, and the model has neither the pump's compliance nor
+       vtune's limits.
+     - risks relock_dropout
+     - Open, taken after the logic's flow.
+     - none yet
+   * - R31
+     - At ff, 125 C, 1.71 V the loop's start deck needed gmin stepping.
+     - degrades the crossings
+     - RESULTS_R31
+     - RESULTS_R31_RUN
+   * - R32
+     - ``pm_min_deg`` taken as the largest margin, ``gain_ratio`` printed as its inverse and ``c1_slope_mv_us``
+       scaled 1000 times too small each left every test passing.
+     - blocks the evidence of phase_margin and loop_gain_ratio
+     - The worst-of figures come from one function that the model bench calls, and the loop's analysis is tested
+       on a synthetic run at a loop gain of 1.2 with C1 falling 2.4 mV/us (design note on the model bench's code
+       tests).
+     - ``test_model_bench_worst_figures``, ``test_loop_gain_ratio_of_a_known_run`` and
+       ``test_c1_slope_of_a_known_ramp``, each failing under its edit.
+   * - R33
+     - The lock error is read while C1 still moves 7.7 mV/us at tt.
+     - costs margin on lock_typical
+     - Open, taken after the logic's flow.
+     - none yet
+   * - R34
+     - The loop-gain ratio read 1.171 at tt, 97.5 MHz and 1.154 at fs.
+     - degrades bandwidth_max and phase_margin off CI's lock points
+     - Open, taken after the logic's flow.
+     - none yet
+   * - R35
+     - The duty is read at the crossings of clk_p minus clk_n, which two identical halves hold at 50.0%.
+     - minor (stretch row)
+     - Open, taken after the logic's flow.
+     - none yet

@@ -140,7 +140,7 @@ def ac_data(values, frequency=np.logspace(5, 9, 81)):
 
 
 def test_filter_fit_recovers_values():
-    values = {"r1": 7.1e3, "c1": 50e-12, "c2": 0.8e-12, "r3": 170.0, "c3": 1.15e-12, "rs": 180e3, "cs": 2.2e-12}
+    values = {"r1": 7.1e3, "c1": 50e-12, "c2": 0.8e-12, "r3": 170.0, "c3": 1.15e-12, "rs": 32e3, "cs": 2.2e-12}
     fitted = pll.fit_filter(*ac_data(values))
     for name, value in values.items():
         print(f"{name} {fitted[name]:.4g} against {value:.4g}")
@@ -148,7 +148,7 @@ def test_filter_fit_recovers_values():
 
 
 def test_filter_fit_recovers_the_shunt_at_vtune():
-    values = {"r1": 6.5e3, "c1": 53e-12, "c2": 0.6e-12, "r3": 230.0, "c3": 1.4e-12, "rs": 190e3, "cs": 2.1e-12}
+    values = {"r1": 6.5e3, "c1": 53e-12, "c2": 0.6e-12, "r3": 230.0, "c3": 1.4e-12, "rs": 34e3, "cs": 2.1e-12}
     fitted = pll.fit_filter(*ac_data(values))
     for name, value in values.items():
         print(f"{name} {fitted[name]:.4g} against {value:.4g}")
@@ -156,16 +156,16 @@ def test_filter_fit_recovers_the_shunt_at_vtune():
 
 
 def test_filter_fit_names_the_larger_branch_r1():
-    values = {"r1": 180e3, "c1": 2.2e-12, "c2": 0.8e-12, "r3": 170.0, "c3": 1.15e-12, "rs": 7.1e3, "cs": 50e-12}
+    values = {"r1": 32e3, "c1": 2.2e-12, "c2": 0.8e-12, "r3": 170.0, "c3": 1.15e-12, "rs": 7.1e3, "cs": 50e-12}
     fitted = pll.fit_filter(*ac_data(values))
     assert fitted["r1"] / 7.1e3 == pytest.approx(1, abs=1e-3)
     assert fitted["c1"] / 50e-12 == pytest.approx(1, abs=1e-3)
-    assert fitted["rs"] / 180e3 == pytest.approx(1, abs=1e-3)
+    assert fitted["rs"] / 32e3 == pytest.approx(1, abs=1e-3)
     assert fitted["cs"] / 2.2e-12 == pytest.approx(1, abs=1e-3)
 
 
 def test_filter_fit_rejects_bad_data():
-    values = {"r1": 6.2e3, "c1": 56e-12, "c2": 0.67e-12, "r3": 200.0, "c3": 1.3e-12, "rs": 200e3, "cs": 2e-12}
+    values = {"r1": 6.2e3, "c1": 56e-12, "c2": 0.67e-12, "r3": 200.0, "c3": 1.3e-12, "rs": 36e3, "cs": 2e-12}
     data_in, data_out = ac_data(values)
     with pytest.raises(pll.BenchError):
         pll.fit_filter(data_in[:5], data_out[:5])
@@ -184,7 +184,7 @@ def test_filter_fit_rejects_bad_data():
 @pytest.mark.parametrize("capacitors", [0.7, 1.4])
 @pytest.mark.parametrize("shunt", [0.7, 1.4])
 def test_filter_fit_recovers_the_corners(resistors, capacitors, shunt):
-    drawn = {"r1": 6.2e3, "c1": 56.1e-12, "c2": 0.67e-12, "r3": 200.0, "c3": 1.115e-12, "rs": 200e3, "cs": 2e-12}
+    drawn = {"r1": 6.2e3, "c1": 56.1e-12, "c2": 0.67e-12, "r3": 200.0, "c3": 1.115e-12, "rs": 36e3, "cs": 2e-12}
     values = {name: value * (resistors if name[0] == "r" else capacitors) for name, value in drawn.items()}
     values["c2"] = shunt * drawn["c2"]
     fitted = pll.fit_filter(*ac_data(values))
@@ -195,18 +195,18 @@ def test_filter_fit_recovers_the_corners(resistors, capacitors, shunt):
 
 def test_filter_fit_rejects_a_value_at_its_bound():
     # a sense resistor 3.6 times its start can only be fitted with rs at its bound
-    values = {"r1": 6.2e3, "c1": 56e-12, "c2": 0.67e-12, "r3": 200.0, "c3": 1.1e-12, "rs": 720e3, "cs": 2e-12}
+    values = {"r1": 6.2e3, "c1": 56e-12, "c2": 0.67e-12, "r3": 200.0, "c3": 1.1e-12, "rs": 130e3, "cs": 2e-12}
     with pytest.raises(pll.BenchError, match="rs to its bound"):
         pll.fit_filter(*ac_data(values))
 
     # a C2 four times its start cannot be fitted at all
-    values.update(rs=200e3, c2=2.7e-12)
+    values.update(rs=36e3, c2=2.7e-12)
     with pytest.raises(pll.BenchError, match="bound"):
         pll.fit_filter(*ac_data(values))
 
 
 def test_filter_fit_rejects_a_response_that_is_not_a_number():
-    values = {"r1": 6.2e3, "c1": 56e-12, "c2": 0.67e-12, "r3": 200.0, "c3": 1.3e-12, "rs": 200e3, "cs": 2e-12}
+    values = {"r1": 6.2e3, "c1": 56e-12, "c2": 0.67e-12, "r3": 200.0, "c3": 1.3e-12, "rs": 36e3, "cs": 2e-12}
     data_in, data_out = ac_data(values)
     for row, column in ((40, 1), (0, 2)):
         garbled = data_in.copy()
@@ -225,7 +225,7 @@ def test_filter_fit_reports_a_failure_inside_its_model(monkeypatch):
     def broken(params, s):
         raise ValueError("no impedance")
 
-    values = {"r1": 6.2e3, "c1": 56e-12, "c2": 0.67e-12, "r3": 200.0, "c3": 1.3e-12, "rs": 200e3, "cs": 2e-12}
+    values = {"r1": 6.2e3, "c1": 56e-12, "c2": 0.67e-12, "r3": 200.0, "c3": 1.3e-12, "rs": 36e3, "cs": 2e-12}
     data = ac_data(values)
     monkeypatch.setattr(pll.linear, "impedance", broken)
     with pytest.raises(pll.BenchError, match="no impedance"):
