@@ -42,9 +42,11 @@ MEAN_WINDOW = 4e-9
 NODE_SPAN = 8
 
 # Leave out of the start state the nodes that a source drives, the varactors' charge nodes, which
-# KLU takes no .ic on, and the coils' inner nodes. A pin on both ends of a coil turns a microvolt
-# between them into amperes through the coil at the operating point.
-UNPINNED = re.compile(r"cg_int|\.xcoil[ab]\.|#|^i\(")
+# KLU takes no .ic on, the coils' inner nodes and the transistors' own body nodes. A pin on both
+# ends of a coil turns a microvolt between them into amperes through the coil at the operating
+# point. The kit cells' inner nodes (a_27_47#) stay pinned, because with the detector's flip-flops
+# left free the start at ff, 125 C and 1.71 V needed gmin stepping.
+UNPINNED = re.compile(r"cg_int|\.xcoil[ab]\.|#([ds]?body|branch)$|^i\(")
 DRIVEN = {"0", "vdd", "vdda", "vddd", "vserial", "refsource", "en", "mode", "bank0", "bank1", "bank2",
           "trim0", "trim1", "trim2", "trim3", "preset", "hold", "rst"}
 FILTER_NODES = ("vtune", "xpll.pump", "xpll.xlpf.zero", "xpll.xlpf.xr1.rb", "xpll.xlpf.xr3.rb", "xpll.xcp.outf")
@@ -361,7 +363,7 @@ def read_state(path):
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"missing start state {path}")
-    found = re.findall(r"v\(([\w.]+)\)=(\S+)", path.read_text())
+    found = re.findall(r"v\(([\w.#]+)\)=(\S+)", path.read_text())
     try:
         nodes = {name.lower(): float(value) for name, value in found if not UNPINNED.search(name.lower())}
     except ValueError:
@@ -387,26 +389,35 @@ def held_run(header, netlist, folder, row, state, name, stop, vectors=()):
     return read_loop(folder, name, vectors)
 
 
+def power_up(header, netlist, folder, row):
+    """Rest state of the loop from its power-up with the filter at the row's vtune."""
+    say(f"powering up the loop at rest, with the filter at the model's {row['vtune']:.4f} V")
+    state = write_state(folder, "loop_rest", {node: row["vtune"] for node in FILTER_NODES},
+                        "filter at the model's lock vtune")
+    check_power_up(run_ngspice(folder, "loop_rest", loop_deck(header, netlist, row, state, REST_TIME, "loop_rest")))
+    return read_nodes(folder / "loop_rest.raw")
+
+
+def start_oscillator(header, netlist, folder, row, rest, vectors):
+    """Held run from the rest state, and how far the oscillator's start-up moves the slow bias nodes."""
+    say("starting the oscillator with the pump on hold")
+    state = write_state(folder, "loop_start", start_state(rest, row["vtune"], {}), "rest state")
+    waves = held_run(header, netlist, folder, row, state, "loop_start", SETTLE_TIME, vectors)
+    shifts = slow_shifts(waves, rest)
+    say("slow nodes moved by " + ", ".join(f"{node.split('.')[-1]} {shift * 1e3:+.1f} mV"
+                                            for node, shift in shifts.items()))
+    return waves, shifts
+
+
 def loop_bench(header, netlist, folder, vdd, rows, closed=True, settle_slow_nodes=True):
     row = next(row for row in rows if row["fref"] == 100e6)
     period = 1 / row["fref"]
     target = N * row["fref"]
     before = children_cpu()
 
-    say(f"powering up the loop at rest, with the filter at the model's {row['vtune']:.4f} V")
-    state = write_state(folder, "loop_rest", {node: row["vtune"] for node in FILTER_NODES},
-                        "filter at the model's lock vtune")
-    check_power_up(run_ngspice(folder, "loop_rest", loop_deck(header, netlist, row, state, REST_TIME, "loop_rest")))
-    rest = read_nodes(folder / "loop_rest.raw")
-
-    # start the oscillator and read how far its start-up moves the slow bias nodes
-    say("starting the oscillator with the pump on hold")
+    rest = power_up(header, netlist, folder, row)
     vectors = list(TANK) + sorted(set(SLOW_NODES) | set(SLOW_NODES.values()))
-    state = write_state(folder, "loop_start", start_state(rest, row["vtune"], {}), "rest state")
-    waves = held_run(header, netlist, folder, row, state, "loop_start", SETTLE_TIME, vectors)
-    shifts = slow_shifts(waves, rest)
-    say("slow nodes moved by " + ", ".join(f"{node.split('.')[-1]} {shift * 1e3:+.1f} mV"
-                                            for node, shift in shifts.items()))
+    waves, shifts = start_oscillator(header, netlist, folder, row, rest, vectors)
     if not settle_slow_nodes:
         shifts = {node: 0.0 for node in shifts}
     frequency, held_vtune, offset = probe_offset(waves, measured_curve(row), SETTLE_TIME / 2, SETTLE_TIME)

@@ -303,14 +303,17 @@ def rest_names():
 def test_loop_rest_nodes(tmp_path):
     from benches import loop as loop_bench
     nodes = rest_names()
-    names = ["time", "v(vdda)", "en", "xpll.xosc.xcoila.xop", "l.xpll.xosc.xcoila.lop#branch",
-             "xpll.xosc.xcore.xvap.cg_int1", "i(vsupply)"] + nodes
-    first = [0.0] + [1.8, 1.8, 0.2, 1e-3, 0.0, -1e-2] + [0.1] * len(nodes)
-    last = [4e-6] + [1.8, 1.8, 0.2, 1e-3, 0.0, -1e-2] + [0.5 + 0.01 * index for index in range(len(nodes))]
+    dropped = ["v(vdda)", "en", "xpll.xosc.xcoila.xop", "l.xpll.xosc.xcoila.lop#branch", "xpll.xosc.xcore.xvap.cg_int1",
+               "i(vsupply)", "v(m.xpll.xpfd.xupff.x0.msky130_fd_pr__nfet_01v8#body)",
+               "v(m.xpll.xpfd.xupff.x0.msky130_fd_pr__nfet_01v8#dbody)"]
+    names = ["time"] + dropped + ["v(xpll.xpfd.xupff.a_27_47#)"] + nodes
+    first = [0.0] + [1.8, 1.8, 0.2, 1e-3, 0.0, -1e-2, 0.0, 0.0] + [1.7] + [0.1] * len(nodes)
+    last = [4e-6] + [1.8, 1.8, 0.2, 1e-3, 0.0, -1e-2, 0.0, 0.0] + [1.75] + [0.5 + 0.01 * index for index in range(len(nodes))]
     write_raw(tmp_path / "rest.raw", names, [first, last])
     read = loop_bench.read_nodes(tmp_path / "rest.raw")
     print(f"{len(read)} nodes read")
-    assert sorted(read) == nodes
+    assert sorted(read) == sorted(nodes + ["xpll.xpfd.xupff.a_27_47#"])
+    assert read["xpll.xpfd.xupff.a_27_47#"] == pytest.approx(1.75)
     for index, node in enumerate(nodes):
         assert read[node] == pytest.approx(0.5 + 0.01 * index)
 
@@ -331,6 +334,7 @@ def test_loop_start_state(tmp_path):
     from benches import loop as loop_bench
     rest = {node: 0.4 for node in rest_names()}
     rest["xpll.xpfd.up_q"] = 1.8
+    rest["xpll.xpfd.xupff.a_27_47#"] = 1.7
     shifts = {"xpll.xosc.xcore.vgf": -0.025, "xpll.xosc.vba": 0.003}
     state = loop_bench.start_state(rest, 0.87, shifts)
     assert all(state[node] == 0.87 for node in loop_bench.FILTER_NODES)
