@@ -96,6 +96,19 @@ def test_choose_code_keeps_the_worst_case_nearest_when_none_fits():
     assert abs(trim_table.margin(low, WINDOW) - trim_table.margin(high, WINDOW)) < 0.1
 
 
+def test_choose_code_holds_the_judged_cases_first():
+    # a slow case outside the judged ones would pull the code up and push the judged fast case out
+    cases = cases_for(1.5, 0.7)
+    balanced = trim_table.choose_code(cases, WINDOW)
+    assert cases[0][balanced] > WINDOW[1]
+    for order in ((0, 1), (1, 0)):
+        ordered = [cases[index] for index in order]
+        judged = [order.index(0)]
+        chosen = trim_table.choose_code(ordered, WINDOW, judged)
+        assert WINDOW[0] <= cases[0][chosen] <= WINDOW[1]
+        assert chosen < balanced
+
+
 def test_choose_code_rejects_bad_cases():
     with pytest.raises(ValueError):
         trim_table.choose_code([], WINDOW)

@@ -152,7 +152,11 @@ table in `rtl/fogel_pkg.sv`. The preset switch is a T-switch whose midpoint is p
 preset, so no off device leaks into vtune. The filter drives vtune, which tunes MOS varactors that are AC-coupled
 to the tank's outer ends. Its shunt capacitance sits at vtune (C3 1.1 pF behind R3 of 200 ohm, with C2 of 0.1 pF
 at the pump node), because the varactors draw a current at twice the carrier, and the ripple it leaves on vtune
-raises the frequency. The varactors' n-wells are simulated on vtune.
+raises the frequency. The varactors' n-wells are simulated on vtune. The varactors' gate bias is a res_high_po
+divider, 0.562 of the way from the centre tap to vdda, so it holds over temperature and the resistor corners. The
+preset level is 4/9 of vdda plus a copy of the bias current in the divider's own resistance, which follows the
+centre tap's share of that bias, so the preset stays on the varactors' C-V midpoint except for the kit's own
+process shift of the varactor (0.112 V at ss, sf, ff and fs).
 
 The oscillator's switching pairs sit on the coils' inner taps and the tank capacitance on the outer ends, so the
 devices' capacitance, which moves with the supply, loads a higher-order resonance rather than the fundamental.
@@ -160,9 +164,11 @@ A regulator (`osc_reg`) holds both centre taps at about 0.175 V, with 40 pF at e
 current. The pairs' gates are AC-coupled from the opposite outer ends and biased from a threshold replica, and
 MIM capacitors from each tap to ground tune the taps' common mode near twice the carrier, so that the free tap
 can rise as the on device holds the other at ground. The taps peak at about 2.2 times Vct rather than the ideal
-pi times Vct, because the coils' common-mode branch has a Q of about 7 at 2 f0. For about 0.5 us after enable, copies built
-from the same unit devices drive the regulator's reference, the varactor biases and the gate bias to their
-levels, so the frequency is within 0.1% about 0.5 us after enable. Ground-isolating resistors and
+pi times Vct, because the coils' common-mode branch has a low Q at 2 f0. Each coil's series resistance gives it
+a Q of 11.0 at 3.2 GHz (the `coil_q` bench). For about 0.5 us after enable, copies built from the same unit
+devices drive the regulator's reference, the varactor biases and the gate bias to their levels. The mode
+switches' gates are driven from a rail at 0.96 of vdda, which keeps them under 1.92 V at 1.89 V while the tank's
+outer ends dip below ground. Ground-isolating resistors and
 long channels hold down flicker upconversion. Core A feeds a CML tap buffer, and a dummy on core B
 keeps the loads equal. A CML divide-by-2, a CML-to-CMOS converter and four TSPC stages divide by 32. A small driver
 (`div_drive`) after the last stage gives the divided clock an edge that costs the detector's input buffer the same
@@ -190,7 +196,7 @@ The `model` bench measures every parameter at the corner it judges, where the lo
 | vtune load | the chosen band, oscillating at its lock vtune |
 | Icp | the trim code that the logic's table holds for the band, at the lock vtune |
 | filter | an AC run of the pump and the filter together, fitted with R1, C1, C2, R3, C3 and the servo's sense branch |
-| preset | the pump's preset level into the filter, which tracks the bands' centre over the corners |
+| preset | the pump's preset level into the filter, measured at the corner |
 | cold lock and relock | the logic itself in Icarus, through cocotb, around a loop plant fed by the measurements above |
 | jitter | `.noise` of each block at its bias points and the oscillator's impulse sensitivity from 40 charge kicks, through the loop's transfer functions from 10 kHz to 50 MHz |
 
@@ -231,10 +237,10 @@ Other targets run one part while you work:
 | `signoff sim signoff/fogel.toml pfd_skew --corner ss` | the detector's input skew with the reference through 50 ohm and the divided clock from its driver, in about 30 s |
 | `make tables` | gm/ID and inverter-delay tables swept from the kit's devices into `build/tables` |
 | `make plots` | the tuning-curve and lock-transient plots in `doc/plots` |
-| `make trim-table` | the logic's trim table `rtl/fogel_pkg.sv`, chosen by `benches/trim_table.py` over every corner and reference that uses each band, from the netlists that `benches/netlists.toml` writes |
+| `make trim-table` | the logic's trim table `rtl/fogel_pkg.sv`, chosen by `benches/trim_table.py` over every case that uses each band at tt, ss, ff, sf, fs and the four crossings, 21 references from 97.5 to 102.5 MHz, from the netlists that `benches/netlists.toml` writes |
 | `make logic`, `make lint` | the logic's cocotb bench and reset test in Icarus, and its lint in Verilator and Yosys |
 | `make noise-plot` | the phase noise by source at ss in `doc/plots` |
-| `make crossings` | the shortest bench of each block at ss cold, ff hot at 1.71 V and tt with high and low R and C, outside CI |
+| `make crossings` | the shortest bench of each block, and the model bench, at ss cold, ff hot at 1.71 V, tt with high and low R and C, and the band ends at 1.89 V at tt, 27 C and at ss, 125 C, outside CI |
 | `make process-corners` | the model and loop benches at the kit's sf and fs process corners (`benches/process_corners.toml`), outside CI |
 
 Run `make trim-table` again after a change to the oscillator, the bank, the bias or the pump. Every bench makes its
