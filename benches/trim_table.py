@@ -2,6 +2,7 @@
 # Pump trim table generator
 
 import argparse
+import json
 import math
 import os
 import sys
@@ -20,7 +21,14 @@ from model import loop as linear, trim  # noqa: E402
 SOURCE = "benches/trim_table.py"
 LIMITS = ROOT / "signoff" / "fogel.limits.toml"
 REFERENCE_GRID = tuple(float(f) for f in np.linspace(97.5e6, 102.5e6, 21))
-CORNERS = ("tt", "ss", "ff")
+# The sign-off corners are required, and a code that holds them inside the window is preferred, because
+# the other corners can ask for a spread of Kvco at lock that no code holds (design note on the varactor bias
+# over process and temperature).
+REQUIRED_CORNERS = ("tt", "ss", "ff")
+
+# The model bench measures Kvco, Icp and the load again at each lock point, so the sign-off corners are held
+# 3% inside the window where a code allows it.
+JUDGED_GUARD = 0.03
 
 
 def say(text):
@@ -42,10 +50,12 @@ def margin(bandwidth, window):
     return min(math.log(bandwidth / low), math.log(high / bandwidth))
 
 
-def choose_code(cases, window):
+def choose_code(cases, window, judged=()):
     """Code whose worst case over every corner and reference that uses the band lies deepest inside the window.
 
-    cases holds one {code: bandwidth} a corner and reference; a tie goes to the lower code.
+    cases holds one {code: bandwidth} a corner and reference; a tie goes to the lower code. Where some
+    codes hold every judged case (the indexes into cases of the sign-off corners) 3% inside the window,
+    or else inside it, the choice is made among those alone.
     """
     if not cases:
         raise ValueError("no case uses this band")
@@ -57,6 +67,10 @@ def choose_code(cases, window):
             if not np.isfinite(bandwidth) or bandwidth <= 0:
                 raise ValueError(f"code {code} gives a bandwidth of {bandwidth}")
     worst = {code: min(margin(case[code], window) for case in cases) for code in codes}
+    for guard in (JUDGED_GUARD, 0.0):
+        holding = [code for code in codes if all(margin(cases[index][code], window) >= guard for index in judged)]
+        if holding:
+            return max(holding, key=lambda code: (worst[code], -code))
     return max(codes, key=lambda code: (worst[code], -code))
 
 
@@ -103,16 +117,16 @@ def characterise(corner, header, netlist, folder):
     cases = []
     for fref, band in picks:
         vtune, kvco = pll.lock_point(curves[band], pll.N * fref)
-        bandwidths = {code: linear.crossover(linear.LoopParameters(icp=icp[code], kvco=kvco, n=pll.N, fref=fref,
-                                                                   cvt=load, **filter_values))
-                      for code in icp}
-        cases.append({"corner": corner, "fref": fref, "band": band, "vtune": vtune, "kvco": kvco,
-                      "bandwidths": bandwidths})
+        loops = {code: linear.LoopParameters(icp=icp[code], kvco=kvco, n=pll.N, fref=fref, cvt=load, **filter_values)
+                 for code in icp}
+        cases.append({"corner": corner, "fref": fref, "band": band, "vtune": float(vtune), "kvco": float(kvco),
+                      "bandwidths": {code: float(linear.crossover(params)) for code, params in loops.items()},
+                      "margins": {code: float(linear.phase_margin(params)) for code, params in loops.items()}})
     return cases
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Characterise the bands at tt, ss and ff and write the pump trim table")
+    parser = argparse.ArgumentParser(description="Characterise the bands at every corner given and write the pump trim table")
     parser.add_argument("--run", action="append", required=True,
                         help="a model bench folder from signoff sim holding header.spice and cells.spice, one a corner")
     parser.add_argument("--folder", default=str(ROOT / "build" / "trim_table"))
@@ -128,8 +142,11 @@ def main():
                 if not path.is_file():
                     raise ValueError(f"missing file {path}")
             runs[corner_of(header)] = (header, netlist)
-        if sorted(runs) != sorted(CORNERS):
-            raise ValueError(f"the table needs one run at each of {', '.join(CORNERS)}, got {', '.join(sorted(runs))}")
+        missing = [corner for corner in REQUIRED_CORNERS if corner not in runs]
+        if missing or len(runs) != len(args.run):
+            raise ValueError(f"the table needs one run at each of {', '.join(REQUIRED_CORNERS)} and at most one at any "
+                             f"other corner, got {', '.join(corner_of(Path(run, 'header.spice')) for run in args.run)}")
+        corners = list(runs)
         folder = Path(args.folder).resolve()
         folder.mkdir(parents=True, exist_ok=True)
 
@@ -139,18 +156,29 @@ def main():
             os.environ["SPICE_USERINIT_DIR"] = str(folder)
 
         # characterise the corners side by side, one ngspice run at a time in each
-        with ThreadPoolExecutor(len(CORNERS)) as pool:
-            jobs = {corner: pool.submit(characterise, corner, *runs[corner], folder / corner) for corner in CORNERS}
-            cases = [case for corner in CORNERS for case in jobs[corner].result()]
+        with ThreadPoolExecutor(len(corners)) as pool:
+            jobs = {corner: pool.submit(characterise, corner, *runs[corner], folder / corner) for corner in corners}
+            cases = [case for corner in corners for case in jobs[corner].result()]
 
         chosen = {}
         for band in sorted({case["band"] for case in cases}):
             using = [case for case in cases if case["band"] == band]
-            code = chosen[band] = choose_code([case["bandwidths"] for case in using], window)
+            judged = [index for index, case in enumerate(using) if case["corner"] in REQUIRED_CORNERS]
+            code = chosen[band] = choose_code([case["bandwidths"] for case in using], window, judged)
             spread = [case["bandwidths"][code] / 1e6 for case in using]
             where = ", ".join(sorted({case["corner"] for case in using}))
             say(f"band {band}: code {code}, {min(spread):.2f} to {max(spread):.2f} MHz over {len(using)} cases at {where}")
         codes = fill_unused(chosen)
+
+        # keep every case for the notes, and print each corner's spread with the chosen codes
+        (folder / "cases.json").write_text(json.dumps(cases, indent=1))
+        for corner in corners:
+            using = [case for case in cases if case["corner"] == corner]
+            spread = [case["bandwidths"][chosen[case["band"]]] / 1e6 for case in using]
+            kvco = [case["kvco"] / 1e6 for case in using]
+            margin_least = min(case["margins"][chosen[case["band"]]] for case in using)
+            say(f"{corner}: {min(spread):.2f} to {max(spread):.2f} MHz and at least {margin_least:.1f} degrees with the "
+                f"chosen codes, Kvco at lock {min(kvco):.0f} to {max(kvco):.0f} MHz/V")
     except (RuntimeError, ValueError, OSError) as problem:
         print(f"trim table failed: {problem}", file=sys.stderr)
         return 1
