@@ -104,8 +104,10 @@ def loop_deck(header, netlist, row, state, stop, name, reference_delay=None, hol
 vrst rst 0 {{vdd}}
 vhold hold 0 {{vdd}}
 vref refsource 0 0"""
+        # Give half the Gear step as the print step, because ngspice sizes its first step from it. At ff
+        # a first step from 20 ns drove the varactor model's cosh out of range at the initial time point.
         analysis = f"""set filetype=ascii
-tran {REST_STEP:.3g} {REST_TIME:.3g} {REST_TIME - 3 * REST_STEP:.3g} {REST_STEP:.3g} uic
+tran {REST_STEP / 2:.3g} {REST_TIME:.3g} {REST_TIME - 3 * REST_STEP:.3g} {REST_STEP:.3g} uic
 write {name}.raw"""
         method = "gear"
         kick = ""

@@ -179,8 +179,7 @@ def fit_filter(data_in, data_out):
             raise BenchError("filter fit met a response that is not a number")
         return misses
 
-    # Start the servo's sense branch at the 36 kohm and 2.2 pF that the AC runs fit at tt, because its
-    # drawn 200 kohm and 2 pF are seen through the servo's input stage.
+    # Start the servo's sense branch at the 36 kohm and 2.2 pF that the AC runs fit at tt (xrof and xcof).
     # Hold each value within a factor of 3 of its start, because data that are no RC filter drove
     # an unbounded cs to infinity. The corners move R and C by about 0.8 to 1.25, so every real
     # corner stays well inside, even with C2 holding the pump's drain capacitance, which also moves

@@ -75,8 +75,8 @@ xcrep rep vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF, servo crossover 
 
 * filter the servo's view of out
 * The ripple on out at each pulse would otherwise reach the down mirror straight through the
-* amplifier, about 38 uA of down current per 20 mV. A 400 kHz corner leaves only the slow vtune.
-xrof out outf vss sky130_fd_pr__res_high_po w=0.35 l=35  $ about 200 kohm
+* amplifier, about 38 uA of down current per 20 mV. The corner is 2.2 MHz as drawn, well below the 100 MHz pulses.
+xrof out outf vss sky130_fd_pr__res_high_po w=0.35 l=35  $ about 36 kohm, 2.2 MHz corner with xcof
 xcof outf vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF
 
 * compare rep with out on both input pairs
