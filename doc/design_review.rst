@@ -423,7 +423,9 @@ are open and are taken after the logic's flow.
      - The bias is a res_high_po divider between vdda and the centre tap, and the preset follows vdda and the tap,
        so only the kit's own process shift of the varactor (0.112 V) is left between them. The trim table is chosen
        over tt, ss, ff, sf, fs and the four crossings at 21 references (design note on the varactor bias over
-       process and temperature). RESULTS_R28
+       process and temperature). By that characterisation the bandwidth runs from
+       1.45 MHz (ss, -40 C, 1.71 V) to 3.77 MHz with 52.9 degrees (fs), and Kvco at lock spans 93 to 259 MHz/V, so
+       the 1.5 to 1 aimed at is not reached; it stands on the pending list.
      - bandwidth and margin rows at every sign-off corner; ``make trim-table`` over nine corners;
        ``make process-corners`` and ``make crossings`` run the model bench.
    * - R29
@@ -440,8 +442,11 @@ are open and are taken after the logic's flow.
    * - R31
      - At ff, 125 C, 1.71 V the loop's start deck needed gmin stepping.
      - degrades the crossings
-     - RESULTS_R31
-     - RESULTS_R31_RUN
+     - The start state keeps the kit cells' inner nodes pinned, among them the detector's flip-flop latches, which
+       Newton's method had to find from zero (design note on the loop's start at the hot crossing). The start
+       then converges directly at the hot crossing, tt, ss and ff.
+     - ``benches/dev/loop_start_check.py`` at the four corners, and the loop bench once at the hot crossing, which
+       converged through its closed loop and then found that the CML divider does not divide there (open).
    * - R32
      - ``pm_min_deg`` taken as the largest margin, ``gain_ratio`` printed as its inverse and ``c1_slope_mv_us``
        scaled 1000 times too small each left every test passing.
