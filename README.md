@@ -57,7 +57,7 @@ italics. They stand on the pending list (design note on the impulse sensitivity 
 | Greatest bandwidth after trim (bandwidth_max) | at most 3.5 MHz | *3.42* | 2.51 | 3.17 | model, `model` |
 | Phase margin (phase_margin) | at least 55 deg | *56.3* | 58.0 | 55.8 | model, `model` |
 | Divider margin (divider_margin) | at least 10 % | *128* | 128 | 120 | schematic divider, `model` |
-| Random jitter, 10 kHz to 50 MHz (jitter) | at most 1.5 ps at ss | not ended | 0.296 | 0.222 | estimate, `model` |
+| Random jitter, 10 kHz to 50 MHz (jitter) | at most 1.5 ps at ss | no figure, the bench stopped | 0.296 | 0.222 | estimate, `model` |
 | Cold lock (cold_lock) | at most 20 us | *14.0* | 14.2 | 14.6 | model with the logic, `model` |
 | Relock after a 0.5% step (relock_step) | at most 2 us | *0.77* | 1.16 | 0.58 | model with the logic, `model` |
 | Relock after a 2 us dropout (relock_dropout) | at most 5 us | *1.89* | 2.14 | 1.04 | model with the logic, `model` |
@@ -94,7 +94,7 @@ The benches print their own CPU time in the same run:
 | Bench | tt | ss | ff |
 |---|---|---|---|
 | `osc` | 49.2 min | 47.2 min | 49.7 min |
-| `model` | not ended | 39.0 min | 34.8 min
+| `model` | stopped in its noise stage | 39.0 min | 34.8 min |
 | `pump` | 15.4 min | 14.7 min | 14.9 min |
 | `loop` | 54.2 min | not ended | not ended |
 
