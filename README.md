@@ -22,10 +22,11 @@ rst_n, register port ─▶ logic (sequencer, band search, pump trim, lock detec
 
 The figures below come from one sign-off run, `.ci/run` (which runs `make test`) in a fresh clone of commit
 c84b0c9 with `../shared` beside it and an empty HOME on 2026-12-22, whose report is
-`build/signoff/fogel/report.json`. That run cannot end in a pass or an open verdict: the model bench at tt stopped in its noise stage the own
-row loop_gain_ratio missed at tt and lock_corners at ss (34.9 ps), and none was on the pending list of c84b0c9. It also ran for more than the 75
-minutes asked for. The loop bench at ff and some pump mismatch samples had not ended
-when this README was written, 84 minutes into the run, and their cells read "not ended". The commit after it puts every item that
+`build/signoff/fogel/report.json`. That run ended SIGNOFF FAIL after 86 minutes on 8 cores (75 asked for): the model bench at tt stopped in its
+noise stage, the own row loop_gain_ratio missed at tt and ff (1.181 and 1.311), lock_corners missed at ss
+(34.9 ps), and the coil_q rows gave no value because their rows did not say that the coils have no supply. The
+loop bench's ff figures (lock error 14.0 ps, agreement 14.6%) are not in the table below, which was written
+while the loop at ff still ran, and its cells read "not ended". The commit after it puts every item that
 had failed in that run by then on the pending list `signoff/pending` with its reason, and brings this README, the notes, the
 design review and the plots. No circuit or bench changed after c84b0c9, and the whole `.ci/run` was not repeated
 on the commit after it. "Schematic" means a transistor-level bench on the hand-written schematics with junction
