@@ -25,8 +25,7 @@ c84b0c9 with `../shared` beside it and an empty HOME on 2026-12-22, whose report
 `build/signoff/fogel/report.json`. That run ended SIGNOFF FAIL after 86 minutes on 8 cores (75 asked for): the model bench at tt stopped in its
 noise stage, the own row loop_gain_ratio missed at tt and ff (1.181 and 1.311), lock_corners missed at ss
 (34.9 ps), and the coil_q rows gave no value because their rows did not say that the coils have no supply. The
-loop bench's ff figures (lock error 14.0 ps, agreement 14.6%) are not in the table below, which was written
-while the loop at ff still ran, and its cells read "not ended". The commit after it puts every item that
+whole run took 86 minutes of wall time. The commit after it puts every item that
 had failed in that run by then on the pending list `signoff/pending` with its reason, and brings this README, the notes, the
 design review and the plots. No circuit or bench changed after c84b0c9, and the whole `.ci/run` was not repeated
 on the commit after it. "Schematic" means a transistor-level bench on the hand-written schematics with junction
@@ -39,11 +38,11 @@ italics. They stand on the pending list (design note on the impulse sensitivity 
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lock error, last 20 cycles (lock_typical, lock_corners) | at most 20 ps | 5.5 | **34.9** | not ended | schematic, `loop` |
-| Model against transistors (model_agreement) | at most 20 % of the step | 5.6 | 12.1 | not ended | schematic and model, `loop` |
-| Loop-gain ratio from the third edge (own row loop_gain_ratio) | 0.9 to 1.1 | **1.181** | 1.030 | not ended | schematic and model, `loop` |
+| Lock error, last 20 cycles (lock_typical, lock_corners) | at most 20 ps | 5.5 | **34.9** | 14.0 | schematic, `loop` |
+| Model against transistors (model_agreement) | at most 20 % of the step | 5.6 | 12.1 | 14.6 | schematic and model, `loop` |
+| Loop-gain ratio from the third edge (own row loop_gain_ratio) | 0.9 to 1.1 | **1.181** | 1.030 | **1.311** | schematic and model, `loop` |
 | Loop's oscillator against the oscillator bench's curve (own row probe_offset) | within 0.2 % | **+0.283** | **+0.361** | **+0.239** | schematic, `loop` |
-| Power of the locked loop (power) | at most 36 mW at tt | 28.2 | 27.3 | not ended | schematic, `loop` |
+| Power of the locked loop (power) | at most 36 mW at tt | 28.2 | 27.3 | 25.9 | schematic, `loop` |
 | Lowest frequency (range_low) | at most 3.12 GHz | 2.909 | 2.802 | 3.017 | schematic, `osc` |
 | Highest frequency (range_high) | at least 3.28 GHz | 3.469 | 3.349 | 3.593 | schematic, `osc` |
 | Band overlap (band_overlap) | at least 1 code | 2.29 | 1.30 | 2.88 | schematic, `osc` |
@@ -68,7 +67,7 @@ italics. They stand on the pending list (design note on the impulse sensitivity 
 | Charge gain at -0.1 ns (own row pump_gain_down) | 0.8 to 1.25 | 0.913 | 0.876 | 0.924 | schematic, `pump` |
 | Supply spur, 20 mVpp at 5 MHz (supply_spur, stretch) | at most -50 dBc | -42.8 | -38.9 | -45.7 | schematic, `osc` |
 | Inter-core phase (core_phase, stretch) | at most 10 deg | 0.73 | 1.25 | 0.48 | schematic, `osc` |
-| Output duty cycle (duty_cycle, stretch) | 47 to 53 % | 50.0 | 50.0 | not ended | schematic, `loop` |
+| Output duty cycle (duty_cycle, stretch) | 47 to 53 % | 50.0 | 50.0 | 50.0 | schematic, `loop` |
 
 Figures in bold miss their limit, and each of them stands on the pending list with its reason. Stretch rows are
 printed and gate nothing. The own rows of the detector and the bias hold at every corner: the detector's lock
@@ -97,7 +96,7 @@ The benches print their own CPU time in the same run:
 | `osc` | 49.2 min | 47.2 min | 49.7 min |
 | `model` | stopped in its noise stage | 39.0 min | 34.8 min |
 | `pump` | 15.4 min | 14.7 min | 14.9 min |
-| `loop` | 54.2 min | not ended | not ended |
+| `loop` | 54.2 min | 63.8 min | 67.2 min |
 
 
 The CPU times were read from the benches that had ended; the oscillator bench took about 48 CPU minutes a corner in this run, against 21 in a run of the oscillator bench alone at tt, because the run was crowded. The whole run's wall time is not given here, because it had not ended.
