@@ -93,4 +93,4 @@ process-corners: $(VENV)/ready
 
 # Shortest bench of each block, and the model bench, at the crossings of the ranges, outside CI
 crossings: $(VENV)/ready
-	$(PYTHON) benches/crossings.py run
+	$(PYTHON) benches/crossings.py run --parallel 4 --jobs 2

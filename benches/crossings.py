@@ -7,6 +7,7 @@ import os
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -175,8 +176,13 @@ def limit_text(row):
 
 # running
 
+def out_folder(bench, corner):
+    """Each bench and crossing its own signoff folder, so that crossings can run side by side."""
+    return f"build/signoff/crossings/{bench}_{corner}"
+
+
 def command(bench, corner):
-    return ["signoff", "sim", CONFIG, bench, "--corner", corner]
+    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out_folder(bench, corner)]
 
 
 def run_bench(bench, corner, folder, jobs=2):
@@ -188,7 +194,7 @@ def run_bench(bench, corner, folder, jobs=2):
     log.write_text(result.stdout + result.stderr)
 
     # keep the run's own log, because the next run of the same bench empties its folder
-    place = ROOT / "build/signoff" / f"fogel.sim.{bench}" / "spec" / bench / corner
+    place = ROOT / out_folder(bench, corner) / "spec" / bench / corner
     for name in ("command.log", "run.log"):
         if (place / name).is_file():
             (folder / f"{bench}_{corner}.{name}").write_text((place / name).read_text(errors="replace"))
@@ -221,6 +227,7 @@ def main():
     parser.add_argument("--benches", nargs="+", default=BENCHES)
     parser.add_argument("--folder", default="build/crossings")
     parser.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs of one bench")
+    parser.add_argument("--parallel", type=int, default=1, help="crossings run side by side")
     arguments = parser.parse_args()
     try:
         if arguments.action == "osc-ends":
@@ -236,7 +243,8 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         order = sorted(arguments.benches, key=lambda bench: bench == "divider")
         results, failures = {}, []
-        for corner in arguments.corners:
+
+        def run_corner(corner):
             for bench in order:
                 try:
                     figures = run_bench(bench, corner, folder, max(1, arguments.jobs))
@@ -252,6 +260,11 @@ def main():
                 results[(bench, corner)] = figures
                 say(f"{bench} at {corner}: " + ("no figures" if figures is None else
                                                 ", ".join(f"{k}={v}" for k, v in figures.items())))
+
+        # crossings side by side, each its benches in order
+        with ThreadPoolExecutor(max_workers=max(1, arguments.parallel)) as pool:
+            for done in [pool.submit(run_corner, corner) for corner in arguments.corners]:
+                done.result()
 
         # write the table
         text, unmeasured = table(dict(sorted(results.items(), key=lambda item: BENCHES.index(item[0][0]))), rows)

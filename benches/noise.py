@@ -24,6 +24,13 @@ KICK_SPACING = 8
 KICK_CHARGE = 20e-15
 KICK_WIDTH = 10e-12
 SETTLE_CYCLES = 3.5
+
+# The kick run takes half the oscillator bench's time step. The trapezoidal rule runs the tank slow
+# by (2 pi f h)^2 / 12 only while the step is long, and each pulse cuts the step, so a pulse of no
+# charge moved the phase by itself: at 6.25 ps the empty slots spread 1.77 mrad at tt against 8.6
+# mrad rms of kicks, at 3.125 ps 0.36 mrad (design note on the impulse sensitivity at tt with the
+# divider bias).
+KICK_STEP = 3.125e-12
 ISF_HARMONICS = 3
 
 # Kicks begin once the regulator has settled (about 12 ns after the start from rest), because
@@ -457,7 +464,7 @@ def oscillator_isf(header, netlist, folder, band, vtune, frequency):
     stop = plan[-1][1] + (KICK_SPACING + 0.5) * period
     setup = osc.Setup(header, netlist, folder)
     text = setup.deck(f"oscillator impulse sensitivity, band {band}", band, f"{vtune:.4f}", stop,
-                      extra_vectors=[f"v({node})" for node in GATE_NODES])
+                      extra_vectors=[f"v({node})" for node in GATE_NODES], step=KICK_STEP)
     marker = ".option method=trap"
     if marker not in text:
         raise BenchError("the oscillator deck has no options line to place the kicks before")

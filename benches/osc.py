@@ -368,7 +368,7 @@ def _supply(name, node, ripple):
 
 
 def deck(header, netlist, level, taps, title, band, vtune_source, stop, pairs=(), start_mode=None, ripple=False,
-         extra_vectors=(), through_filter=False, nodeset=None):
+         extra_vectors=(), through_filter=False, nodeset=None, step=STEP):
     """One oscillator run, fed by the bias block and loaded by the divider and output buffer.
 
     With through_filter the source drives the loop filter's input (node vtune_in) and the
@@ -433,7 +433,7 @@ def deck(header, netlist, level, taps, title, band, vtune_source, stop, pairs=()
         ".option method=trap bypass=1 itl1=1000",
         ".control",
         "set num_threads=1",
-        f"tran {STEP:g} {stop:g} 0 {STEP:g}",
+        f"tran {step:g} {stop:g} 0 {step:g}",
     ]
     if pairs:
         for index, (a, b) in enumerate(pairs):
