@@ -19,7 +19,7 @@ xcc_n in_n ck_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF, 8 x the clock pair'
 * master latch, tracks with in_p high
 * The hold pair is wider than the data pair and the loads are 1.2 kohm, so
 * that each latch keeps a loop gain of 1.17 with its tail shared at ff,
-* 125 C and low R. At 1.0 the divider stays in its balanced state there.
+* 125 C and low R. Near 1.0 the divider is slow to leave its balanced state.
 xrm_p vdda m_p vss sky130_fd_pr__res_high_po w=2 l=6.2 $ 1.2 kohm, 0.59 V swing at 0.49 mA, 0.49 V at ff 125 C low R
 xrm_n vdda m_n vss sky130_fd_pr__res_high_po w=2 l=6.2 $ 1.2 kohm, 0.59 V swing at 0.49 mA, 0.49 V at ff 125 C low R
 xckm_t m_track ck_p tail_m vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 31 uA/um at balance, steers fully on 0.3 V
