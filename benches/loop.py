@@ -35,6 +35,10 @@ HOLD_LEAD = 0.3
 STEPS_PER_CYCLE = 50
 SETTLED_CYCLES = 20
 RESET_RELEASE = 8e-9
+
+# A count of one more or less moves the divided period by 3%, and the probes end far closer to
+# the target than this.
+DIVISION_TOLERANCE = 0.015
 MEAN_WINDOW = 4e-9
 
 # Average the filter's nodes over eight oscillator cycles before the starting edge, all of them
@@ -323,6 +327,21 @@ def start_edges(divided_edges, period, settle, step):
     return start, first, start - HOLD_LEAD * period
 
 
+def check_division(divided_edges, period, after, tolerance=DIVISION_TOLERANCE):
+    """Fail unless the held run's divided clock, from after on, rises once a reference period.
+
+    A divider that divides by another ratio, or not at all, leaves the closed loop nothing to lock to.
+    """
+    edges = divided_edges[divided_edges >= after]
+    if edges.size < 3:
+        raise BenchError(f"only {edges.size} divided edges after {after * 1e9:.1f} ns in the held run")
+    intervals = np.diff(edges)
+    worst = float(intervals[np.argmax(np.abs(intervals / period - 1))])
+    if abs(worst / period - 1) > tolerance:
+        raise BenchError(f"the divided clock rises {worst * 1e9:.2f} ns apart in the held run, "
+                         f"not once in {period * 1e9:.2f} ns")
+
+
 def run_length(row, error, curve, nodes, settle_threshold=20e-12):
     """Transistor run after the start edge: the model's settling time and the cycles that judge lock."""
     params = linear.LoopParameters(**row["params"])
@@ -452,6 +471,7 @@ def loop_bench(header, netlist, folder, vdd, rows, closed=True, settle_slow_node
     figure("probe_drift_mhz_us", own_drift / 1e12)
 
     edges = measure.crossings(waves["time"], waves["div"], vdd / 2, "rise")
+    check_division(edges, period, SETTLE_TIME / 2)
     start, first, release = start_edges(edges[edges > RESET_RELEASE], period, SETTLE_TIME, PHASE_STEP)
     say(f"starting edge at {start * 1e9:.3f} ns, first reference edge at {first * 1e9:.3f} ns, "
         f"hold released at {release * 1e9:.3f} ns")

@@ -329,6 +329,18 @@ def test_loop_rest_nodes(tmp_path):
             loop_bench.read_nodes(tmp_path / name)
 
 
+# check a divided clock at the reference period passes, and one divided by twice the ratio, one a
+# count short, or one that stops fails
+def test_loop_division_check():
+    from benches import loop as loop_bench
+    period = 10e-9
+    loop_bench.check_division(np.array([8.3e-9, 11.5e-9, 21.5e-9, 31.502e-9, 41.499e-9]), period, 20e-9)
+    for edges in (np.array([21.5e-9, 41.5e-9, 61.5e-9, 81.5e-9]), np.array([21.5e-9, 31.19e-9, 40.88e-9]),
+                  np.array([21.5e-9, 31.5e-9])):
+        with pytest.raises(pll.BenchError):
+            loop_bench.check_division(edges, period, 20e-9)
+
+
 # check the start state: filter at the chosen vtune, slow nodes moved, detector cleared, and back from its file
 def test_loop_start_state(tmp_path):
     from benches import loop as loop_bench

@@ -80,7 +80,8 @@ after it gives about 0.8 GHz instead of 1.6 GHz. The divider bench at the same c
 limit of 2.5 GHz"). This looks like the balanced state of the design note "CML divider stuck in its balanced state",
 with the latch's loop gain lowered by the heat and the low resistors, and it has not been fixed.
 
-A check that stops the loop bench when the held run's divided clock does not rise once a reference period was
-written beside this work (commit 8557c93) and is not merged, because it has not run at the sign-off corners. The
-lock error, agreement, gain ratio, power and duty at the hot crossing are not measured until the divider divides
-there.
+The loop bench now checks that the held run's divided clock rises once a reference period, within 1.5%, from 20
+ns on, so a divider that divides by another ratio stops the bench with that reason before the closed loop. On the
+held probe of the second run it reads 20.08 ns between edges, and a 60 ns held run at tt (band 9, vtune
+0.85 V, from the rest state of the tt run above) passes it with edges 9.97 ns apart. The lock error, agreement, gain ratio, power and
+duty at the hot crossing are not measured until the divider divides there.
