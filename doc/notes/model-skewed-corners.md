@@ -7,9 +7,10 @@ run alone with one ngspice thread:
     signoff sim benches/process_corners.toml model --corner sf --out build/xm/sf
     signoff sim benches/crossings.toml model --corner ss_cold --out build/xm/ss_cold
 
-and the same for fs, ff_hot_low, tt_rc_high and tt_rc_low. The tt row comes from the same bench at tt on commit
-95b8394, whose only change is the kick run's time step (design note on empty kick slots that read a step). Each
-run took 21 to 22 CPU minutes.
+and the same for fs, tt_rc_high and tt_rc_low. The tt row comes from the same bench at tt on commit 95b8394, whose
+only change is the kick run's time step (design note on empty kick slots that read a step), and the ff_hot_low row
+from commit cad8d18, with the CML divider mended for that crossing (design note on the CML divider balanced at the
+hot crossing). Each run that ended took 21 to 22 CPU minutes.
 
 ## Lock points
 
@@ -36,27 +37,35 @@ band, and Kvco is the tuning curve's slope at the lock vtune.
 | tt_rc_low | 97.5 MHz | 2, 5 | 0.802 V | 196.5 | 543 | 2.45 | 57.5 | 3.95 | 1.76 |
 | tt_rc_low | 100 MHz | 5, 7 | 0.811 V | 210.4 | 593 | 2.80 | 57.3 | 4.62 | 1.63 |
 | tt_rc_low | 102.5 MHz | 7, 6 | 0.927 V | 216.9 | 562 | 2.76 | 58.1 | 4.49 | 1.61 |
+| ff_hot_low | 97.5 MHz | 3, 4 | 0.819 V | 206.7 | 491 | 2.44 | 57.0 | 4.01 | 1.72 |
+| ff_hot_low | 100 MHz | 6, 7 | 0.816 V | 218.0 | 564 | 2.89 | 56.5 | 4.87 | 1.58 |
+| ff_hot_low | 102.5 MHz | 8, 6 | 0.889 V | 258.7 | 536 | 3.22 | 56.3 | 5.50 | 1.49 |
 
-Figures in bold miss the specification's bandwidth of 1.8 to 3.5 MHz or its margin of 55 degrees. Over these 18
-points Kvco at lock spans 102.9 to 228.6 MHz/V (2.2 to 1), against 1.5 to 1 aimed at. Without the ss_cold point
-at 97.5 MHz it spans 149.2 to 228.6 (1.5 to 1).
+Figures in bold miss the specification's bandwidth of 1.8 to 3.5 MHz or its margin of 55 degrees. Over these 21
+points Kvco at lock spans 102.9 to 258.7 MHz/V (2.5 to 1), against 1.5 to 1 aimed at. Without the ss_cold point
+at 97.5 MHz it spans 149.2 to 258.7 (1.7 to 1).
 
-At ff_hot_low the bench stopped before its lock points: "the chain does not divide by 32 at the lower limit of
-2.5 GHz". The CML divider does not toggle at that crossing (design note on the loop start at the hot crossing),
-so no figure exists there until it does.
+On commit 95d5eeb the bench at ff_hot_low stopped before its lock points ("the chain does not divide by 32 at the
+lower limit of 2.5 GHz"), because the CML divider did not toggle at that crossing. The rows above come from the
+run after the divider's mend.
 
 ## Lock and relock
 
 | Corner | Cold lock (us) | Relock after the step (us) | Relock after the dropout (us) | Searches after the dropout | Jitter (ps) |
 |---|---|---|---|---|---|
 | tt | 14.02 | 0.77 | 1.89 | 0 | 0.241 |
-| sf | 15.17 | 1.23 | 1.74 | 0 | see below |
+| sf | 15.17 | 1.23 | 1.74 | 0 | no figure |
 | fs | 15.02 | 0.79 | 1.93 | 0 | 0.312 |
 | ss_cold | **24.50** | **19.90** | **29.85** | 0 | 0.293 |
 | tt_rc_high | 13.64 | 1.04 | 1.82 | 0 | 0.244 |
 | tt_rc_low | 13.14 | 0.61 | 1.56 | 0 | 0.232 |
+| ff_hot_low | 13.94 | 0.64 | 1.03 | 0 | 0.266 |
 
-The limits are 20 us for the cold lock, 2 us after the step and 5 us after the dropout.
+The limits are 20 us for the cold lock, 2 us after the step and 5 us after the dropout. At sf the noise stage did
+not end: the deck that holds the edge stages (the detector's and divider's kit cells and the TSPC stages) at their
+switching points for `.noise` failed gmin and source stepping and then ran its transient operating point for 48
+CPU minutes, and the run was stopped there. So sf has no jitter figure, and signoff took none of its figures,
+though the bench had printed every lock and relock figure above. The same deck converged at tt, ss, ff, fs and the four crossings above.
 
 ## The miss at ss_cold
 
