@@ -425,7 +425,11 @@ are open and are taken after the logic's flow.
        over tt, ss, ff, sf, fs and the four crossings at 21 references (design note on the varactor bias over
        process and temperature). By that characterisation the bandwidth runs from
        1.45 MHz (ss, -40 C, 1.71 V) to 3.77 MHz with 52.9 degrees (fs), and Kvco at lock spans 93 to 259 MHz/V, so
-       the 1.5 to 1 aimed at is not reached; it stands on the pending list.
+       the 1.5 to 1 aimed at is not reached; it stands on the pending list. The model bench, run once at sf, fs
+       and the four crossings it covers, misses at fs, 102.5 MHz (3.79 MHz, 53.5 degrees) and at ss, -40 C,
+       1.71 V, where 97.5 MHz gives 1.59 MHz and the search leaves 100 MHz on the flat top of band 11, so the
+       relock after the dropout takes 29.85 us (design note on the model bench at the kit's skewed corners and at
+       the crossings). These stand on the pending list as well.
      - bandwidth and margin rows at every sign-off corner; ``make trim-table`` over nine corners;
        ``make process-corners`` and ``make crossings`` run the model bench.
    * - R29
@@ -446,7 +450,10 @@ are open and are taken after the logic's flow.
        Newton's method had to find from zero (design note on the loop's start at the hot crossing). The start
        then converges directly at the hot crossing, tt, ss and ff.
      - ``benches/dev/loop_start_check.py`` at the four corners, and the loop bench once at the hot crossing, which
-       converged through its closed loop and then found that the CML divider does not divide there (open).
+       converged through its closed loop and then found that the CML divider does not divide there. The divider's
+       latches were mended for that crossing (design note on the CML divider balanced at the hot crossing), the
+       divider bench divides at every corner and crossing, and the loop bench stops when the held run's divided
+       clock does not rise once a reference period.
    * - R32
      - ``pm_min_deg`` taken as the largest margin, ``gain_ratio`` printed as its inverse and ``c1_slope_mv_us``
        scaled 1000 times too small each left every test passing.

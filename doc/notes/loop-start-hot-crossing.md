@@ -78,10 +78,32 @@ at ff_hot_low: its outputs sit near 1.44 V with a few tens of millivolts between
 after it gives about 0.8 GHz instead of 1.6 GHz. The divider bench at the same crossing fails in the same way
 (`signoff sim benches/crossings.toml divider --corner ff_hot_low`: "the chain does not divide by 32 at the lower
 limit of 2.5 GHz"). This looks like the balanced state of the design note "CML divider stuck in its balanced state",
-with the latch's loop gain lowered by the heat and the low resistors, and it has not been fixed.
+with the latch's loop gain lowered by the heat and the low resistors. It was mended in the latches (design note on
+the CML divider balanced at the hot crossing).
 
 The loop bench now checks that the held run's divided clock rises once a reference period, within 1.5%, from 20
 ns on, so a divider that divides by another ratio stops the bench with that reason before the closed loop. On the
 held probe of the second run it reads 20.08 ns between edges, and a 60 ns held run at tt (band 9, vtune
-0.85 V, from the rest state of the tt run above) passes it with edges 9.97 ns apart. The lock error, agreement, gain ratio, power and
-duty at the hot crossing are not measured until the divider divides there.
+0.85 V, from the rest state of the tt run above) passes it with edges 9.97 ns apart.
+
+## The bench at the hot crossing with the mended divider
+
+`signoff sim benches/crossings.toml loop --corner ff_hot_low` on commit cad8d18, with one ngspice thread, passed
+the divided clock's check and ran through its closed loop in 33.8 CPU minutes:
+
+| Figure | Value | Row |
+|---|---|---|
+| band, trim, lock vtune | 6, 7, 0.816 V (search tried bands 8, 4, 6 and 7) | |
+| kvco_mhz_v, bw_mhz, pm_deg | 218.0, 2.89, 56.5 | |
+| probe_offset_pct | +0.238 | probe_offset, within 0.2: missed |
+| lock_error_ps | 19.20 (mean error over the last 20 cycles +18.31 ps) | lock_corners, at most 20: met |
+| step_error_pct | 10.8 | model_agreement, at most 20: met |
+| gain_ratio (from edge 3) | 1.222, fitted offset +21.5 ps | loop_gain_ratio, 0.9 to 1.1: missed |
+| charge gains, static offset | 1.083 and 0.961, +1.63 ps | |
+| c1_slope_mv_us | 5.11 | |
+| power_mw | 27.9 | |
+
+The lock error is almost all the fitted static offset of about 21 ps, which neither the pump's charge offset
+(+1.6 ps) nor the detector's input skew (+2.3 ps) accounts for, as at ss in the sign-off run of c84b0c9 and at
+the kit's sf corner in a review. The gain ratio and the probe offset miss here as at the sign-off corners. These
+stand on the pending list with the loop's offset at the skewed corners and its gain away from CI's lock points.
