@@ -21,85 +21,81 @@ rst_n, register port ─▶ logic (sequencer, band search, pump trim, lock detec
 ## Results
 
 The figures below come from one sign-off run, `.ci/run` (which runs `make test`) in a fresh clone of commit
-c84b0c9 with `../shared` beside it and an empty HOME on 2026-12-22, whose report is
-`build/signoff/fogel/report.json`. That run ended SIGNOFF FAIL after 86 minutes on 8 cores (75 asked for): the model bench at tt stopped in its
-noise stage, the own row loop_gain_ratio missed at tt and ff (1.181 and 1.311), lock_corners missed at ss
-(34.9 ps), and the coil_q rows gave no value because their rows did not say that the coils have no supply. The
-whole run took 86 minutes of wall time. The commit after it puts every item that
-had failed in that run by then on the pending list `signoff/pending` with its reason, and brings this README, the notes, the
-design review and the plots. No circuit or bench changed after c84b0c9, and the whole `.ci/run` was not repeated
-on the commit after it. "Schematic" means a transistor-level bench on the hand-written schematics with junction
-areas and estimated wire loads. "Model" means the phase-domain model, fed by block simulations of those schematics
-made at the same corner in the same bench run. No layout has been drawn or extracted yet.
-
-The model bench at tt stopped in its noise stage (the oscillator's impulse sensitivity), after it had printed its
-bandwidth, margin, divider and lock figures, so signoff took none of the tt model figures, which are shown in
-italics. They stand on the pending list (design note on the impulse sensitivity at tt with the divider bias).
+cad8d18 with `../shared` beside it and an empty HOME on 2026-12-23, whose report is
+`build/signoff/fogel/report.json`. That run ended SIGNOFF OPEN after 62.5 minutes of wall time on 8 cores (the
+sign-off checks took 60.7 minutes), with every failing item on the pending list `signoff/pending`. For its first
+20 minutes a loop bench at another corner shared the machine. The commits after cad8d18 change only the design
+notes, the design review, this README, the plots and the pending list's own rows, whose keys have no colon.
+"Schematic" means a transistor-level bench on the hand-written schematics with junction areas and estimated wire
+loads. "Model" means the phase-domain model, fed by block simulations of those schematics made at the same corner
+in the same bench run. No layout has been drawn or extracted yet.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lock error, last 20 cycles (lock_typical, lock_corners) | at most 20 ps | 5.5 | **34.9** | 14.0 | schematic, `loop` |
-| Model against transistors (model_agreement) | at most 20 % of the step | 5.6 | 12.1 | 14.6 | schematic and model, `loop` |
-| Loop-gain ratio from the third edge (own row loop_gain_ratio) | 0.9 to 1.1 | **1.181** | 1.030 | **1.311** | schematic and model, `loop` |
-| Loop's oscillator against the oscillator bench's curve (own row probe_offset) | within 0.2 % | **+0.283** | **+0.361** | **+0.239** | schematic, `loop` |
-| Power of the locked loop (power) | at most 36 mW at tt | 28.2 | 27.3 | 25.9 | schematic, `loop` |
+| Lock error, last 20 cycles (lock_typical, lock_corners) | at most 20 ps | 6.7 | **33.3** | 10.1 | schematic, `loop` |
+| Model against transistors (model_agreement) | at most 20 % of the step | 6.2 | 11.5 | 13.1 | schematic and model, `loop` |
+| Loop-gain ratio from the third edge (own row loop_gain_ratio) | 0.9 to 1.1 | **1.193** | 1.018 | **1.320** | schematic and model, `loop` |
+| Loop's oscillator against the oscillator bench's curve (own row probe_offset) | within 0.2 % | **+0.284** | **+0.367** | **+0.235** | schematic, `loop` |
+| Power of the locked loop (power) | at most 36 mW at tt | 28.3 | 27.4 | 25.9 | schematic, `loop` |
 | Lowest frequency (range_low) | at most 3.12 GHz | 2.909 | 2.802 | 3.017 | schematic, `osc` |
 | Highest frequency (range_high) | at least 3.28 GHz | 3.469 | 3.349 | 3.593 | schematic, `osc` |
-| Band overlap (band_overlap) | at least 1 code | 2.29 | 1.30 | 2.88 | schematic, `osc` |
+| Band overlap (band_overlap) | at least 1 code | 2.28 | 1.31 | 2.88 | schematic, `osc` |
 | Device stress (device_stress) | at most 1.95 V | 1.813 | 1.722 | 1.897 | schematic, `osc` |
 | Switching class (own row switching_class) | at least 0.35 of a period | 0.400 | 0.364 | 0.419 | schematic, `osc` |
 | Mode errors (own row mode_errors) | at most 0 bands | 0 | 0 | 0 | schematic, `osc` |
-| Tap-to-tank swing (own row series_resonance_taps) | at most 0.9 | 0.767 | 0.768 | 0.765 | schematic, `osc` |
+| Tap-to-tank swing (own row series_resonance_taps) | at most 0.9 | 0.766 | 0.768 | 0.765 | schematic, `osc` |
 | Kvco of the band nearest 3.2 GHz (osc.kvco_mhz_v) | figure only | 203 | 165 | 261 | schematic, `osc` |
 | Coil A's Q at 3.2 GHz (own row coil_a_q) | 10.8 to 11.2 | 10.999 | 10.999 | 10.999 | coil model, `coil_q` |
 | Coil B's Q at 3.2 GHz (own row coil_b_q) | 10.8 to 11.2 | 11.000 | 11.000 | 11.000 | coil model, `coil_q` |
-| Least bandwidth after trim (bandwidth_min) | at least 1.8 MHz | *2.51* | 2.15 | 2.49 | model, `model` |
-| Greatest bandwidth after trim (bandwidth_max) | at most 3.5 MHz | *3.42* | 2.51 | 3.17 | model, `model` |
-| Phase margin (phase_margin) | at least 55 deg | *56.3* | 58.0 | 55.8 | model, `model` |
-| Divider margin (divider_margin) | at least 10 % | *128* | 128 | 120 | schematic divider, `model` |
-| Random jitter, 10 kHz to 50 MHz (jitter) | at most 1.5 ps at ss | no figure, the bench stopped | 0.296 | 0.222 | estimate, `model` |
-| Cold lock (cold_lock) | at most 20 us | *14.0* | 14.2 | 14.6 | model with the logic, `model` |
-| Relock after a 0.5% step (relock_step) | at most 2 us | *0.77* | 1.16 | 0.58 | model with the logic, `model` |
-| Relock after a 2 us dropout (relock_dropout) | at most 5 us | *1.89* | 2.14 | 1.04 | model with the logic, `model` |
-| Reference spur (spur) | at most -42 dBc | -66.1 | -55.2 | -61.9 | schematic, `pump` |
+| Least bandwidth after trim (bandwidth_min) | at least 1.8 MHz | 2.51 | 2.14 | 2.49 | model, `model` |
+| Greatest bandwidth after trim (bandwidth_max) | at most 3.5 MHz | 3.42 | 2.51 | 3.16 | model, `model` |
+| Phase margin (phase_margin) | at least 55 deg | 56.3 | 58.0 | 55.8 | model, `model` |
+| Divider margin (divider_margin) | at least 10 % | 128 | 128 | 120 | schematic divider, `model` |
+| Random jitter, 10 kHz to 50 MHz (jitter) | at most 1.5 ps at ss | 0.243 | 0.299 | 0.215 | estimate, `model` |
+| Cold lock (cold_lock) | at most 20 us | 14.0 | 14.2 | 14.6 | model with the logic, `model` |
+| Relock after a 0.5% step (relock_step) | at most 2 us | 0.77 | 1.16 | 0.58 | model with the logic, `model` |
+| Relock after a 2 us dropout (relock_dropout) | at most 5 us | 1.89 | 2.14 | 1.04 | model with the logic, `model` |
+| Reference spur (spur) | at most -42 dBc | -66.1 | -55.2 | -62.0 | schematic, `pump` |
 | Static offset of detector and pump (own row pump_static_offset) | at most 5 ps | **5.5** | **6.0** | 3.6 | schematic, `pump` |
 | Charge gain at +0.1 ns (own row pump_gain_up) | 0.8 to 1.25 | 1.038 | 1.003 | 0.996 | schematic, `pump` |
 | Charge gain at -0.1 ns (own row pump_gain_down) | 0.8 to 1.25 | 0.913 | 0.876 | 0.924 | schematic, `pump` |
-| Supply spur, 20 mVpp at 5 MHz (supply_spur, stretch) | at most -50 dBc | -42.8 | -38.9 | -45.7 | schematic, `osc` |
+| Supply spur, 20 mVpp at 5 MHz (supply_spur, stretch) | at most -50 dBc | -42.1 | -37.5 | -45.1 | schematic, `osc` |
 | Inter-core phase (core_phase, stretch) | at most 10 deg | 0.73 | 1.25 | 0.48 | schematic, `osc` |
 | Output duty cycle (duty_cycle, stretch) | 47 to 53 % | 50.0 | 50.0 | 50.0 | schematic, `loop` |
 
 Figures in bold miss their limit, and each of them stands on the pending list with its reason. Stretch rows are
 printed and gate nothing. The own rows of the detector and the bias hold at every corner: the detector's lock
-window and dead zone, its input skew, and the bias start-up and current.
+window and dead zone, its input skew, and the bias start-up and current. The logic's flow rows are not built yet
+and stand on the pending list.
+
+Outside CI's three corners, the model bench was run once at the kit's sf and fs corners and at four crossings of
+the ranges, and the shorter benches of each block at six crossings (design notes on the model bench at the kit's
+skewed corners and at the crossings, and on the crossings of the ranges). The model misses at fs, 102.5 MHz (3.79
+MHz, 53.5 degrees) and at ss, -40 C, 1.71 V, where 97.5 MHz gives 1.59 MHz and the search leaves 100 MHz on the
+flat top of a band, so the relock after the dropout takes 29.85 us. These stand on the pending list.
 
 What changed in this run:
 
-- The varactors' gate bias is a res_high_po divider between vdda and the centre tap, and the preset follows
-  vdda and the tap, so the varactors' operating point at the preset holds over temperature and the resistor
-  corners. Only the kit's own process shift of the varactor (0.112 V) is left between them. `make trim-table`
-  chooses the trim table over tt, ss, ff, sf, fs and the four crossings at 21 references. By its
-  characterisation the bandwidth there runs from 1.45 MHz (ss at -40 C, 1.71 V) to 3.77 MHz with 52.9 degrees
-  (fs), and Kvco at lock spans 93 to 259 MHz/V (design note on the varactor bias over process and temperature;
-  pending list).
-- The coils' series resistors give a Q of 11.0 at 3.2 GHz, held by the `coil_q` bench's own rows.
-- The mode switches' gates are driven from a rail at 0.96 of vdda. The band ends at 1.89 V read 1.908 V of stress
-  at tt, 27 C and at ss, 125 C (1.969 and 1.968 V before), and are crossings of `make crossings`.
-- The loop's start state keeps the detector's flip-flop latches pinned, so the start at ff, 125 C, 1.71 V
-  converges directly. The loop bench there then found that the CML divider does not divide at that crossing.
-- The filter fit is bounded and turns any failed fit into a bench error, and every package is pinned.
+- The kick run of the oscillator's impulse sensitivity takes 3.125 ps steps, half the oscillator bench's, because
+  a pulse of no charge moved the phase through the time step by itself, and the model bench at tt had stopped on
+  that check (design note on empty kick slots that read a step). The empty slots now spread 0.3 mrad against 8.4
+  mrad of kicks at tt.
+- The CML divider's hold pairs are 8 um wide and its loads 1.2 kohm, so each latch keeps a loop gain above 1 with
+  its tail shared at ff, 125 C, 1.71 V, where it stayed balanced and did not divide (design note on the CML
+  divider balanced at the hot crossing). Its supply current and input load did not change. The loop bench now
+  stops when the held run's divided clock does not rise once a reference period.
+- `make crossings` runs the crossings side by side, each bench and crossing in its own signoff folder.
 
-The benches print their own CPU time in the same run:
+The benches print their own CPU time in the same run, and the wall time is read from each run folder:
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| `osc` | 49.2 min | 47.2 min | 49.7 min |
-| `model` | stopped in its noise stage | 39.0 min | 34.8 min |
-| `pump` | 15.4 min | 14.7 min | 14.9 min |
-| `loop` | 54.2 min | 63.8 min | 67.2 min |
+| Bench | tt | ss | ff | Wall time, longest corner | Time-out |
+|---|---|---|---|---|---|
+| `osc` | 32.6 min | 31.3 min | 33.6 min | 27 min | 90 min |
+| `model` | 29.6 min | 29.4 min | 27.2 min | 38 min | 80 min |
+| `pump` | 10.3 min | 9.6 min | 11.3 min | 9 min | 60 min |
+| `loop` | 40.1 min | 44.0 min | 49.6 min | 60 min | 150 min |
 
-
-The CPU times were read from the benches that had ended; the oscillator bench took about 48 CPU minutes a corner in this run, against 21 in a run of the oscillator bench alone at tt, because the run was crowded. The whole run's wall time is not given here, because it had not ended.
+The pump's six mismatch samples at tt took 5.5 to 6.1 CPU minutes each.
 
 ![Tuning curves at tt](doc/plots/osc_tuning.png)
 
@@ -107,7 +103,7 @@ The CPU times were read from the benches that had ended; the oscillator bench to
 
 ![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
-The tuning curves and the phase noise come from this run; the lock transient is the one of the sign-off run of 44787f9, because this run's loop at tt had not written its plot when the README was written.
+The three plots come from this run.
 
 ## How it works
 
