@@ -69,7 +69,9 @@ window and dead zone, its input skew, and the bias start-up and current. The log
 and stand on the pending list.
 
 Outside CI's three corners, the model bench was run once at the kit's sf and fs corners and at four crossings of
-the ranges, and the shorter benches of each block at six crossings (design notes on the model bench at the kit's
+the ranges (commit 95d5eeb, and cad8d18 at ff, 125 C, 1.71 V), and the shorter benches of each block at six
+crossings (commit 95b8394, the divider on 22f5c0a). These figures are model figures fed by schematic blocks, and
+schematic figures for the shorter benches (design notes on the model bench at the kit's
 skewed corners and at the crossings, and on the crossings of the ranges). The model misses at fs, 102.5 MHz (3.79
 MHz, 53.5 degrees) and at ss, -40 C, 1.71 V, where 97.5 MHz gives 1.59 MHz and the search leaves 100 MHz on the
 flat top of a band, so the relock after the dropout takes 29.85 us. These stand on the pending list.
@@ -95,7 +97,10 @@ The benches print their own CPU time in the same run, and the wall time is read 
 | `pump` | 10.3 min | 9.6 min | 11.3 min | 9 min | 60 min |
 | `loop` | 40.1 min | 44.0 min | 49.6 min | 60 min | 150 min |
 
-The pump's six mismatch samples at tt took 5.5 to 6.1 CPU minutes each.
+The pump's six mismatch samples at tt took 5.5 to 6.1 CPU minutes each. The logic bench took 2.7 CPU minutes
+(2.7 minutes of wall time, time-out 20 minutes). The deck benches, which run on signoff's default time-out, took
+at tt, ss and ff: `pfd` 100, 101 and 91 s, `pfd_skew` 24, 28 and 26 s, `bias` about 1 s and `coil_q` under 1 s
+of ngspice time each. The whole run took 62.5 minutes of wall time.
 
 ![Tuning curves at tt](doc/plots/osc_tuning.png)
 

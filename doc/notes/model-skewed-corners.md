@@ -65,7 +65,7 @@ The limits are 20 us for the cold lock, 2 us after the step and 5 us after the d
 not end: the deck that holds the edge stages (the detector's and divider's kit cells and the TSPC stages) at their
 switching points for `.noise` failed gmin and source stepping and then ran its transient operating point for 48
 CPU minutes, and the run was stopped there. So sf has no jitter figure, and signoff took none of its figures,
-though the bench had printed every lock and relock figure above. The same deck converged at tt, ss, ff, fs and the four crossings above.
+though the bench had printed every lock and relock figure above. The same deck converged at tt, ss, ff, fs and the four crossings above. Its cause at sf has not been found. The deck holds every stage at mid-supply through an inductor while its kit flip-flop loads and the CML-to-CMOS converter's keeper latch sit beside it, so a load whose latch has two states near that point is the first suspect. The next step is to run the stages one at a time at sf and give the failing one a start state.
 
 ## The miss at ss_cold
 
