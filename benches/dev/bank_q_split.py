@@ -20,7 +20,7 @@ OMEGA = 2 * math.pi * 3.2e9
 CONTROL = """.control
 set num_threads=1
 let omega = 2*pi*3.2e9
-foreach code 0 1
+foreach code 0 7
     alterparam mode = 1
     alterparam code = $code
     reset
@@ -39,7 +39,7 @@ end
 .endc
 .end
 """
-NAMES = [f"{kind}_{core}_{code}" for kind in "gc" for core in "ab" for code in "01"]
+NAMES = [f"{kind}_{core}_{code}" for kind in "gc" for core in "ab" for code in "07"]
 
 
 def run(place, deck, cells, init):
@@ -95,13 +95,13 @@ def main():
 
         # on-state loss of the switches, and off-state loss of the bias resistors
         for core in "ab":
-            switch_loss = alone[f"g_{core}_0"] - alone[f"g_{core}_1"]
-            bias_loss = drawn[f"g_{core}_1"] - alone[f"g_{core}_1"]
-            step = drawn[f"c_{core}_0"] - drawn[f"c_{core}_1"]
-            step_alone = alone[f"c_{core}_0"] - alone[f"c_{core}_1"]
-            quality = OMEGA * step / (drawn[f"g_{core}_0"] - drawn[f"g_{core}_1"])
+            switch_loss = alone[f"g_{core}_0"] - alone[f"g_{core}_7"]
+            bias_loss = drawn[f"g_{core}_7"] - alone[f"g_{core}_7"]
+            step = drawn[f"c_{core}_0"] - drawn[f"c_{core}_7"]
+            step_alone = alone[f"c_{core}_0"] - alone[f"c_{core}_7"]
+            quality = OMEGA * step / (drawn[f"g_{core}_0"] - drawn[f"g_{core}_7"])
             print(f"  core {core.upper()}: code 0 {1e6 * drawn[f'g_{core}_0']:.1f} uS {1e15 * drawn[f'c_{core}_0']:.1f} fF, "
-                  f"code 7 {1e6 * drawn[f'g_{core}_1']:.1f} uS {1e15 * drawn[f'c_{core}_1']:.1f} fF, step Q {quality:.1f}; "
+                  f"code 7 {1e6 * drawn[f'g_{core}_7']:.1f} uS {1e15 * drawn[f'c_{core}_7']:.1f} fF, step Q {quality:.1f}; "
                   f"closed switches {1e6 * switch_loss:.1f} uS, open bits' bias resistors {1e6 * bias_loss:.1f} uS, "
                   f"Q with bias resistors {LONGER}x long {OMEGA * step_alone / switch_loss:.1f} "
                   f"({1e15 * step_alone:.1f} fF)", flush=True)
