@@ -4,9 +4,11 @@ PYTHON_BASE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/fogel.toml
+BANK_CONFIG := signoff/bank.toml
+BANK_LAYOUT := build/layout/osc_bank.gds
 CORNERS := tt ss ff
 
-.PHONY: all loop test pytest signoff osc model pump pfd-window tables plots noise-plot trim-table process-corners dev-headers lint logic crossings clean
+.PHONY: all loop test pytest signoff osc model pump pfd-window tables plots noise-plot trim-table process-corners dev-headers lint logic crossings layout layout-plot clean
 
 all: test
 
@@ -26,8 +28,22 @@ test: pytest signoff
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run even when the first fails, and the target fails when either does.
+# The bank's layout is drawn inline rather than by $(MAKE) layout, which make -n would run in full.
 signoff: $(VENV)/ready
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	$(DRAW_BANK) && signoff run $(BANK_CONFIG) || status=1; \
+	exit $$status
+
+# Bank layout and its plot
+DRAW_BANK = mkdir -p $(dir $(BANK_LAYOUT)) && $(PYTHON) layout/osc_bank.py $(BANK_LAYOUT)
+
+layout: $(VENV)/ready
+	$(DRAW_BANK)
+
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd gds=$(BANK_LAYOUT) -rd png=doc/plots/osc_bank_layout.png
 
 # Single benches while designing
 osc model pump: $(VENV)/ready

@@ -184,8 +184,9 @@ trajectory (row loop_gain_ratio, 0.9 to 1.1).
 
 ## Getting started
 
-You need the tools of this machine (ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3.11) and the project's
-sign-off command, `signoff`, which judges every figure against the locked limits in `signoff/fogel.limits.toml`.
+You need the tools of this machine (ngspice, KLayout, Magic, Netgen, the SKY130 kit under `$PDK_ROOT`, Python
+3.11) and the project's sign-off command, `signoff`, which judges every figure against the locked limits in
+`signoff/fogel.limits.toml`.
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
 is on the pending list `signoff/pending`.
 
@@ -193,7 +194,8 @@ Run the closed loop on transistors at the typical corner, which prints its lock 
 
     make loop
 
-Run the tests (the unit tests of the model and measurement code, then the whole sign-off run at every corner):
+Run the tests (the unit tests of the model and measurement code, then the whole sign-off run at every corner, and
+the drawn bank's own sign-off run, `signoff/bank.toml`, after its layout is drawn):
 
     make test
 
@@ -213,6 +215,9 @@ Other targets run one part while you work:
 | `make noise-plot` | the phase noise by source at ss in `doc/plots` |
 | `make crossings` | the shortest bench of each block, and the model bench, at ss cold, ff hot at 1.71 V, tt with high and low R and C, and the band ends at 1.89 V at tt, 27 C and at ss, 125 C, outside CI |
 | `make process-corners` | the model and loop benches at the kit's sf and fs process corners (`benches/process_corners.toml`), outside CI |
+| `make layout` | the bank's layout, `build/layout/osc_bank.gds`, drawn by `layout/osc_bank.py` |
+| `make layout-plot` | the bank's layout and its plot, `doc/plots/osc_bank_layout.png`, drawn by KLayout with the kit's colours |
+| `signoff sim signoff/bank.toml bank --corner tt --schematic` | the Q of the bank's switched capacitance at 3.2 GHz on the schematic, in about a second |
 
 Run `make trim-table` again after a change to the oscillator, the bank, the bias or the pump. Every bench makes its
 own start state at its corner: the oscillator bench powers the oscillator up from zero in Gear steps that keep the
