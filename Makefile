@@ -28,12 +28,14 @@ test: pytest signoff
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run even when the first fails, and the target fails when either does.
-# The bank's layout is drawn inline rather than by $(MAKE) layout, which make -n would run in full.
+# The oscillator benches simulate the extracted bank, so the layout is drawn first. Both
+# configurations run even when the first fails, and the target fails when either does.
+# The layout is drawn inline rather than by $(MAKE) layout, which make -n would run in full.
 signoff: $(VENV)/ready
+	$(DRAW_BANK)
 	status=0; \
+	signoff run $(BANK_CONFIG) || status=1; \
 	signoff run $(CONFIG) || status=1; \
-	$(DRAW_BANK) && signoff run $(BANK_CONFIG) || status=1; \
 	exit $$status
 
 # Bank layout and its plot
