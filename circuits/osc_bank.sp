@@ -45,12 +45,12 @@ xrsdb vsd vss vss sky130_fd_pr__res_high_po w=0.35 l=10.5 $ 10 kohm, vsd 0.15 V 
 xcsd vsd vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, keeps vsd within 30 mV through the step
 
 * fixed tank capacitance
-xcfa a_p a_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 0.17 pF, sets the top band with the core's tap capacitors
-xcfb b_p b_n sky130_fd_pr__cap_mim_m3_1 w=9.73 l=9.73 $ 0.2 pF, 1.16x core A
+xcfa a_p a_n sky130_fd_pr__cap_mim_m3_1 w=7.68 l=7.68 $ 0.125 pF, sets band 8 with the core's tap capacitors and the drawn bank's wiring
+xcfb b_p b_n sky130_fd_pr__cap_mim_m3_1 w=8.28 l=8.28 $ 0.145 pF, the same for core B
 
 * coupling capacitors between like nodes
-xccp a_p b_p sky130_fd_pr__cap_mim_m3_1 w=10.22 l=10.22 $ Cc 210 fF, S1 adds its own off capacitance
-xccn a_n b_n sky130_fd_pr__cap_mim_m3_1 w=10.22 l=10.22
+xccp a_p b_p sky130_fd_pr__cap_mim_m3_1 w=9.66 l=9.66 $ Cc 195 fF, S1 and 20 fF of drawn wiring between the cores add to it
+xccn a_n b_n sky130_fd_pr__cap_mim_m3_1 w=9.66 l=9.66
 
 * S1 across Cc, closed in mode 1
 xms1p a_p mode_on b_p ws1p sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ low Vt for more drive at the gate rail, 13 ohm measured at tt

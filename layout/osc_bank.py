@@ -294,6 +294,9 @@ def device(builder, name, *args, **kwargs):
 # channel of met2 lines below the lower buses.
 
 BUS = 21.0
+CFA = 7.68
+CFB = 8.28
+CC = 9.66
 BUS_WIDTH = 3.0
 LINE = 0.6
 CHANNEL = ["vdda", "vsd", "on0", "on1", "on2", "mode_on", "mode_b"]
@@ -311,6 +314,27 @@ def drop(block, net, x0, y_top):
     y0, y1 = channel_y(net)
     block.rect("met3", x0, y0, x0 + LINE, y_top)
     block.stack("met2", "met3", x0, y0, x0 + LINE, y1)
+
+
+def channel_users(cell):
+    """x spans of the met3 lines that already cross the channel."""
+    flat = cell.copy(cell.name + "_flat")
+    flat.flatten()
+    low = channel_y(CHANNEL[-1])[0]
+    spans = []
+    for polygon in flat.polygons:
+        if (polygon.layer, polygon.datatype) == LAYER["met3"]:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            if y0 < CHANNEL_TOP and y1 > low:
+                spans.append((x0, x1))
+    return spans
+
+
+def free(spans, x, width=LINE, space=0.5):
+    """The first x at or right of x where a line keeps its spacing from every span."""
+    while any(x < right + space and x + width > left - space for left, right in spans):
+        x += 0.1
+    return snap(x)
 
 
 def bank_column(library, core, bit, width, fingers, cap):
@@ -386,7 +410,7 @@ def centre(library):
     spine = (59.0, 60.0)
     switch = device(mos, "mode_switch", 5, 12, lvt=True, iso=True)
     resistor_made = device(resistor, "bias_res", 0.35, 20)
-    cc = device(mim, "coupling_cap", 10.22, 10.22)
+    cc = device(mim, "coupling_cap", CC, CC)
     tracks = {"b_p": track, "b_n": (-track[1], -track[0])}
     for sx, gate_net, sources in ((19.5, "mode_on", ("b_p", "b_n")), (46.5, "mode_b", ("b_n", "b_p"))):
         for mirror, net in (("", sources[0]), ("y", sources[1])):
@@ -547,7 +571,7 @@ def main():
     top = Block(library, "osc_bank")
 
     # core A: fixed capacitor and bank, from the left edge
-    top.place(fixed_cap(library, "fixed_cap_a", 9.0), 1.0, 0)
+    top.place(fixed_cap(library, "fixed_cap_a", CFA), 1.0, 0)
     x = 12.0
     for bit, (width, fingers, cap) in enumerate(((6, 4, 5.51), (6, 8, 7.78), (6, 16, 11.02))):
         column = bank_column(library, "a", bit, width, fingers, cap)
@@ -565,7 +589,7 @@ def main():
         box = column[1]["box"]
         top.place(column, x + box[2] + 1.0, 0, "x")
         x += box[2] - box[0] + 2.0
-    size = 9.73
+    size = CFB
     top.place(fixed_cap(library, "fixed_cap_b", size), x + 1.0 + size, 0, "x")
     right = x + size + 2.2
 
@@ -590,6 +614,8 @@ def main():
     top.rect("met3", 1.8, lower_top, lower[-1][2][2] + 0.2, DECAP_TOP - 45.0 - 1.4)
 
     # gate line drivers, each over its decoupling capacitor
+    # Their lines into the channel are moved right until they clear the tank's drops.
+    spans = channel_users(top.cell)
     mode_n = device(mos, "driver_mode_n", 4, 2)
     mode_p = device(mos, "driver_mode_p", 8, 2, kind="p")
     bank_n = device(mos, "driver_bank_n", 4, 1)
@@ -599,8 +625,12 @@ def main():
                ("bank2", "on2", bank_n, bank_p, "vdda")]
     rails = {}
     for (net_in, net_out, nmos, pmos, supply), (net, cap, box) in zip(drivers, upper):
-        n, p = inverter(top, net_out, box[0] + 6.0, nmos, pmos, net_in, net_out, supply)
-        line = box[0] + 9.0
+        x = box[0] + 6.0
+        while free(spans, x + 3.0) != snap(x + 3.0) or free(spans, x - 2.65) != snap(x - 2.65):
+            x += 0.1
+        n, p = inverter(top, net_out, snap(x), nmos, pmos, net_in, net_out, supply)
+        line = snap(x) + 3.0
+        spans += [(line, line + LINE), (snap(x) - 2.65, snap(x) - 2.05)]
         y = cap["top"][3]
         top.rect("met4", line, y - 0.3, line + LINE, DECAP_TOP + 2.2)
         top.stack("met3", "met4", line, DECAP_TOP + 1.4, line + LINE, DECAP_TOP + 2.2)
@@ -625,7 +655,7 @@ def main():
     top.stack("met1", "met3", 2.5, xrsdt["b"][1] - 0.15, 3.1, xrsdt["b"][3] + 0.15)
     drop(top, "vdda", 2.5, xrsdt["b"][1])
     vdda = rails["vdda"]
-    tie = vdda[2] + 3.0
+    tie = free(spans, vdda[2] + 3.0)
     top.stack("met2", "met3", tie, vdda[1], tie + LINE, vdda[3])
     top.rect("met2", vdda[0], vdda[1], tie + LINE, vdda[3])
     drop(top, "vdda", tie, vdda[3])
@@ -647,12 +677,15 @@ def main():
     top.rect("met4", gap, first[1] + 2.0, gap + LINE, DECAP_TOP + 2.2)
 
     # vsd from its divider and its decoupling
-    top.stack("met1", "met3", 121.0, xrsdt["a"][1] - 0.15, 121.6, xrsdt["a"][3] + 0.15)
-    drop(top, "vsd", 121.0, xrsdt["a"][3] + 0.15)
+    junction = free(spans, xrsdt["a"][0])
+    assert junction + LINE <= xrsdt["a"][2], "no room for the vsd divider's line"
+    top.stack("met1", "met3", junction, xrsdt["a"][1] - 0.15, junction + LINE, xrsdt["a"][3] + 0.15)
+    drop(top, "vsd", junction, xrsdt["a"][3] + 0.15)
     _, cap, box = upper[-1]
-    top.rect("met4", box[0] + 1.0, cap["top"][3] - 0.3, box[0] + 1.0 + LINE, DECAP_TOP + 2.2)
-    top.stack("met3", "met4", box[0] + 1.0, DECAP_TOP + 1.4, box[0] + 1.0 + LINE, DECAP_TOP + 2.2)
-    drop(top, "vsd", box[0] + 1.0, DECAP_TOP + 2.2)
+    strap = free(spans, box[0] + 1.0)
+    top.rect("met4", strap, cap["top"][3] - 0.3, strap + LINE, DECAP_TOP + 2.2)
+    top.stack("met3", "met4", strap, DECAP_TOP + 1.4, strap + LINE, DECAP_TOP + 2.2)
+    drop(top, "vsd", strap, DECAP_TOP + 2.2)
 
     # vss: divider ends, rail, substrate and the decoupling plates
     vss = rails["vss"]
