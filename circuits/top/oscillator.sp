@@ -10,7 +10,11 @@ xtapa vdda vss a_p a_n out_p out_n ib_tapa osc_tap
 xtapb vdda vss b_p b_n dum_p dum_n ib_tapb osc_tap
 
 * wire loads, 0.1 fF/um
-cwap a_p vss 15f $ wire 150 um, coil to bank
+* The drawn bank sits between the coils, core A's ends on its left edge and core B's on its right,
+* each pair 45 um apart centre to centre about the bank's centre line. Only the leads from each
+* coil's ends to those edges, about 150 um, are estimated here. The bank's own wiring comes from
+* its extraction.
+cwap a_p vss 15f $ wire 150 um, coil A's end to the bank's edge
 cwan a_n vss 15f $ wire 150 um
 cwbp b_p vss 15f $ wire 150 um
 cwbn b_n vss 15f $ wire 150 um

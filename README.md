@@ -156,6 +156,26 @@ holds the pump through a reference dropout, and a monitor counts the divided clo
 flags an error of more than 6 counts. The Control logic page of the documentation (`doc/logic.md`) gives the
 registers, the start-up sequence and the clock-domain crossing.
 
+## The drawn bank
+
+The oscillator bank `osc_bank` is the one drawn block. `layout/osc_bank.py` draws it with gdstk from the kit's
+layers, device by device, since the kit's KLayout PCells cannot be used here. The bank sits between the two coils,
+with core A's ends (`a_p`, `a_n`) labelled on met4 at its left edge and core B's (`b_p`, `b_n`) at its right edge,
+each pair 45 um apart about the centre line, so the leads from both coils arrive the same way. Those leads, about
+150 um each, are the only tank wiring still estimated (15 fF each in the oscillator level). The tank buses run on
+met4, and each bank bit is a column of two MIMs with their switch in its own deep n-well between them and the
+switch's three bias resistors beside it. S1, S2 and the coupling capacitors sit between the two banks, and the gate
+line drivers, the vsd and gate-rail dividers and the decoupling capacitors sit below a channel of met2 control
+lines.
+
+![Bank layout](doc/plots/osc_bank_layout.png)
+
+`signoff/bank.toml` signs off the drawn block alone: zero DRC errors in the kit's KLayout deck and in Magic's full
+rules, an LVS match of 73 devices and 10 ports, and the extraction with its wiring capacitance, which every
+oscillator, model, pump and loop bench of `signoff/fogel.toml` then simulates in place of the schematic. The bank's
+own row, `bank_quality`, is read on the extracted bank alone by `benches/bank_q.sp`. A layout fault in that
+configuration draws a bank unit at its neighbour's size and must fail LVS.
+
 ## The model and where its parameters come from
 
 The `model` bench measures every parameter at the corner it judges, where the loop uses it:
@@ -239,5 +259,6 @@ used for the class-D trials in the design notes.
 | `rtl/` | the control logic, and its package with the pump trim table |
 | `tb/` | the logic's cocotb bench and its reset test |
 | `signoff/` | the configurations, the locked limits and the pending list |
+| `layout/` | the gdstk script of the bank's layout and the KLayout script of its plot |
 | `doc/` | design review, design notes and plots |
 | `tests/` | pytest tests, and the logic bench's cases in `tests/cases/` |
