@@ -24,7 +24,7 @@ The bank holds the mode switches S1 and S2 with their R_B, the coupling capacito
 | Capacitance switched in, core A (fF) | figure only | 161.1 | 184.1 | 138.9 | extracted layout | the same run |
 | Area (um2) | figure only | 36607 | | | drawn layout | the same run |
 
-The figure in bold misses its limit and stands on the pending list, with its attempts in the design note on the bank quality with wider switches and longer bias resistors.
+The figure in bold misses its limit and stands on the pending list, with its attempts in the design note on the bank quality with wider switches, longer bias resistors and low-threshold switches.
 
 ### Extracted against schematic
 
