@@ -4,21 +4,21 @@ package fogel_pkg;
   // Pump trim code loaded at reset, band k in bits 4k+3 to 4k, band code {mode, bank[2:0]}
   localparam logic [63:0] TRIM_RESET = {
     4'd6,  // band 15
-    4'd10,  // band 14
-    4'd15,  // band 13
-    4'd14,  // band 12
-    4'd14,  // band 11
+    4'd12,  // band 14
+    4'd12,  // band 13
+    4'd13,  // band 12
+    4'd13,  // band 11
     4'd13,  // band 10
-    4'd14,  // band 9
+    4'd10,  // band 9
     4'd6,  // band 8
-    4'd6,  // band 7
+    4'd5,  // band 7
     4'd7,  // band 6
-    4'd7,  // band 5
+    4'd8,  // band 5
     4'd6,  // band 4
     4'd4,  // band 3
-    4'd5,  // band 2
-    4'd5,  // band 1
-    4'd5   // band 0
+    4'd6,  // band 2
+    4'd6,  // band 1
+    4'd6   // band 0
   };
 
 endpackage
