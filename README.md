@@ -21,47 +21,51 @@ rst_n, register port ─▶ logic (sequencer, band search, pump trim, lock detec
 ## Results
 
 The figures below come from one sign-off run, `.ci/run` (which runs `make test`) in a fresh clone of commit
-cad8d18 with `../shared` beside it and an empty HOME on 2026-12-23, whose report is
-`build/signoff/fogel/report.json`. That run ended SIGNOFF OPEN after 62.5 minutes of wall time on 8 cores (the
-sign-off checks took 60.7 minutes), with every failing item on the pending list `signoff/pending`. For its first
-20 minutes a loop bench at another corner shared the machine. The commits after cad8d18 change only the design
-notes, the design review, this README, the plots and the pending list's own rows, whose keys have no colon.
-"Schematic" means a transistor-level bench on the hand-written schematics with junction areas and estimated wire
-loads. "Model" means the phase-domain model, fed by block simulations of those schematics made at the same corner
-in the same bench run. No layout has been drawn or extracted yet.
+64fc159 with `../shared` beside it and an empty HOME on 2026-12-23, whose reports are
+`build/signoff/bank/report.json` and `build/signoff/fogel/report.json`. That run took 82.6 minutes of wall time on
+8 cores. The bank's configuration ended SIGNOFF OPEN in under a minute and the whole clock multiplier's SIGNOFF OPEN
+after 80.4 minutes of sign-off checks, with every failing item on the pending list `signoff/pending`. The commits
+after 64fc159 change only the design notes, this README, the datasheet, the plots, the pending list's reason texts
+and the model bench's time-out. "Schematic" means a transistor-level bench on the hand-written schematics with
+junction areas and estimated wire loads, with the oscillator bank extracted from its layout (Magic's wiring
+capacitance) in every bench that holds it. "Model" means the phase-domain model, fed by block simulations of those
+netlists made at the same corner in the same bench run. "Extracted bank" marks the rows that the drawn bank sets
+directly.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lock error, last 20 cycles (lock_typical, lock_corners) | at most 20 ps | 6.7 | **33.3** | 10.1 | schematic, `loop` |
-| Model against transistors (model_agreement) | at most 20 % of the step | 6.2 | 11.5 | 13.1 | schematic and model, `loop` |
-| Loop-gain ratio from the third edge (own row loop_gain_ratio) | 0.9 to 1.1 | **1.193** | 1.018 | **1.320** | schematic and model, `loop` |
-| Loop's oscillator against the oscillator bench's curve (own row probe_offset) | within 0.2 % | **+0.284** | **+0.367** | **+0.235** | schematic, `loop` |
-| Power of the locked loop (power) | at most 36 mW at tt | 28.3 | 27.4 | 25.9 | schematic, `loop` |
-| Lowest frequency (range_low) | at most 3.12 GHz | 2.909 | 2.802 | 3.017 | schematic, `osc` |
-| Highest frequency (range_high) | at least 3.28 GHz | 3.469 | 3.349 | 3.593 | schematic, `osc` |
-| Band overlap (band_overlap) | at least 1 code | 2.28 | 1.31 | 2.88 | schematic, `osc` |
-| Device stress (device_stress) | at most 1.95 V | 1.813 | 1.722 | 1.897 | schematic, `osc` |
-| Switching class (own row switching_class) | at least 0.35 of a period | 0.400 | 0.364 | 0.419 | schematic, `osc` |
+| Lock error, last 20 cycles (lock_typical, lock_corners) | at most 20 ps | 2.9 | **33.0** | 14.7 | schematic, `loop` |
+| Model against transistors (model_agreement) | at most 20 % of the step | 6.4 | 11.6 | 14.5 | schematic and model, `loop` |
+| Loop-gain ratio from the third edge (own row loop_gain_ratio) | 0.9 to 1.1 | **1.188** | 1.009 | **1.338** | schematic and model, `loop` |
+| Loop's oscillator against the oscillator bench's curve (own row probe_offset) | within 0.2 % | **+0.293** | **+0.377** | **+0.265** | schematic, `loop` |
+| Power of the locked loop (power) | at most 36 mW at tt | 28.1 | 27.4 | 25.9 | schematic, `loop` |
+| Lowest frequency (range_low) | at most 3.12 GHz | 2.922 | 2.821 | 3.023 | extracted bank, `osc` |
+| Highest frequency (range_high) | at least 3.28 GHz | 3.450 | 3.337 | 3.565 | extracted bank, `osc` |
+| Band overlap (band_overlap) | at least 1 code | 2.48 | 1.48 | 2.78 | extracted bank, `osc` |
+| Device stress (device_stress) | at most 1.95 V | 1.813 | 1.723 | 1.897 | extracted bank, `osc` |
+| Switching class (own row switching_class) | at least 0.35 of a period | 0.402 | 0.367 | 0.421 | schematic, `osc` |
 | Mode errors (own row mode_errors) | at most 0 bands | 0 | 0 | 0 | schematic, `osc` |
 | Tap-to-tank swing (own row series_resonance_taps) | at most 0.9 | 0.766 | 0.768 | 0.765 | schematic, `osc` |
-| Kvco of the band nearest 3.2 GHz (osc.kvco_mhz_v) | figure only | 203 | 165 | 261 | schematic, `osc` |
+| Kvco of the band nearest 3.2 GHz (osc.kvco_mhz_v) | figure only | 200 | 163 | 259 | schematic, `osc` |
 | Coil A's Q at 3.2 GHz (own row coil_a_q) | 10.8 to 11.2 | 10.999 | 10.999 | 10.999 | coil model, `coil_q` |
 | Coil B's Q at 3.2 GHz (own row coil_b_q) | 10.8 to 11.2 | 11.000 | 11.000 | 11.000 | coil model, `coil_q` |
-| Least bandwidth after trim (bandwidth_min) | at least 1.8 MHz | 2.51 | 2.14 | 2.49 | model, `model` |
-| Greatest bandwidth after trim (bandwidth_max) | at most 3.5 MHz | 3.42 | 2.51 | 3.16 | model, `model` |
-| Phase margin (phase_margin) | at least 55 deg | 56.3 | 58.0 | 55.8 | model, `model` |
-| Divider margin (divider_margin) | at least 10 % | 128 | 128 | 120 | schematic divider, `model` |
-| Random jitter, 10 kHz to 50 MHz (jitter) | at most 1.5 ps at ss | 0.243 | 0.299 | 0.215 | estimate, `model` |
-| Cold lock (cold_lock) | at most 20 us | 14.0 | 14.2 | 14.6 | model with the logic, `model` |
-| Relock after a 0.5% step (relock_step) | at most 2 us | 0.77 | 1.16 | 0.58 | model with the logic, `model` |
-| Relock after a 2 us dropout (relock_dropout) | at most 5 us | 1.89 | 2.14 | 1.04 | model with the logic, `model` |
-| Reference spur (spur) | at most -42 dBc | -66.1 | -55.2 | -62.0 | schematic, `pump` |
-| Static offset of detector and pump (own row pump_static_offset) | at most 5 ps | **5.5** | **6.0** | 3.6 | schematic, `pump` |
-| Charge gain at +0.1 ns (own row pump_gain_up) | 0.8 to 1.25 | 1.038 | 1.003 | 0.996 | schematic, `pump` |
-| Charge gain at -0.1 ns (own row pump_gain_down) | 0.8 to 1.25 | 0.913 | 0.876 | 0.924 | schematic, `pump` |
-| Supply spur, 20 mVpp at 5 MHz (supply_spur, stretch) | at most -50 dBc | -42.1 | -37.5 | -45.1 | schematic, `osc` |
-| Inter-core phase (core_phase, stretch) | at most 10 deg | 0.73 | 1.25 | 0.48 | schematic, `osc` |
+| Least bandwidth after trim (bandwidth_min) | at least 1.8 MHz | 2.52 | 1.98 | 2.43 | model, `model` |
+| Greatest bandwidth after trim (bandwidth_max) | at most 3.5 MHz | 3.35 | 2.48 | 3.33 | model, `model` |
+| Phase margin (phase_margin) | at least 55 deg | 56.3 | 57.8 | 55.9 | model, `model` |
+| Divider margin (divider_margin) | at least 10 % | 129 | 129 | 122 | schematic divider, `model` |
+| Random jitter, 10 kHz to 50 MHz (jitter) | at most 1.5 ps at ss | 0.246 | 0.294 | 0.218 | estimate, `model` |
+| Cold lock (cold_lock) | at most 20 us | 14.0 | 14.2 | 14.3 | model with the logic, `model` |
+| Relock after a 0.5% step (relock_step) | at most 2 us | 0.81 | 1.18 | 0.57 | model with the logic, `model` |
+| Relock after a 2 us dropout (relock_dropout) | at most 5 us | 1.24 | 1.40 | 1.77 | model with the logic, `model` |
+| Reference spur (spur) | at most -42 dBc | -66.6 | -55.8 | -61.3 | schematic, `pump` |
+| Static offset of detector and pump (own row pump_static_offset) | at most 5 ps | **7.3** | **5.1** | 3.6 | schematic, `pump` |
+| Charge gain at +0.1 ns (own row pump_gain_up) | 0.8 to 1.25 | 1.032 | 1.035 | 0.981 | schematic, `pump` |
+| Charge gain at -0.1 ns (own row pump_gain_down) | 0.8 to 1.25 | 0.893 | 0.898 | 0.904 | schematic, `pump` |
+| Supply spur, 20 mVpp at 5 MHz (supply_spur, stretch) | at most -50 dBc | -40.2 | -36.3 | -45.0 | schematic, `osc` |
+| Inter-core phase (core_phase, stretch) | at most 10 deg | 0.75 | 1.30 | 0.50 | schematic, `osc` |
 | Output duty cycle (duty_cycle, stretch) | 47 to 53 % | 50.0 | 50.0 | 50.0 | schematic, `loop` |
+| Q of the bank's switched capacitance at 3.2 GHz (bank_quality, `signoff/bank.toml`) | at least 40 | 45.3 | **22.0** | 310 | extracted bank, `bank` |
+| Area of the drawn bank (osc_bank.area_um2) | figure only | 36607 um2 | | | drawn layout |
 
 Figures in bold miss their limit, and each of them stands on the pending list with its reason. Stretch rows are
 printed and gate nothing. The own rows of the detector and the bias hold at every corner: the detector's lock
@@ -76,31 +80,37 @@ skewed corners and at the crossings, and on the crossings of the ranges). The mo
 MHz, 53.5 degrees) and at ss, -40 C, 1.71 V, where 97.5 MHz gives 1.59 MHz and the search leaves 100 MHz on the
 flat top of a band, so the relock after the dropout takes 29.85 us. These stand on the pending list.
 
+Those runs used the schematic bank and the trim table before it was made again on the extracted bank. That table's
+own characterisation (`make trim-table`, commit c31b2a1) predicts at least 1.44 MHz at ss, -40 C, 1.71 V and at
+least 54.2 degrees at fs, and the model bench has not been run off the sign-off corners since.
+
 What changed in this run:
 
-- The kick run of the oscillator's impulse sensitivity takes 3.125 ps steps, half the oscillator bench's, because
-  a pulse of no charge moved the phase through the time step by itself, and the model bench at tt had stopped on
-  that check (design note on empty kick slots that read a step). The empty slots now spread 0.3 mrad against 8.4
-  mrad of kicks at tt.
-- The CML divider's hold pairs are 8 um wide and its loads 1.2 kohm, so each latch keeps a loop gain above 1 with
-  its tail shared at ff, 125 C, 1.71 V, where it stayed balanced and did not divide (design note on the CML
-  divider balanced at the hot crossing). Its supply current and input load did not change. The loop bench now
-  stops when the held run's divided clock does not rise once a reference period.
-- `make crossings` runs the crossings side by side, each bench and crossing in its own signoff folder.
+- The oscillator bank is drawn (`layout/osc_bank.py`) and signed off on its own (`signoff/bank.toml`): zero DRC
+  errors in both decks, an LVS match, and its row bank_quality from the extracted bank, which misses at ss. Every
+  bench that holds the bank simulates its extraction (the section on the drawn bank below).
+- The extraction's wiring lowered every band by 1.8 to 2.5% at tt and took range_high at ss below its limit, so
+  the fixed capacitors and Cc were cut to hold the bands at the mode boundary (design note on the oscillator with
+  the extracted bank). The pump trim table was then made again with `make trim-table` on the extracted bank,
+  because at ff the search had moved to a band whose code gave 3.76 MHz and 54.7 degrees.
+- `make signoff` draws the bank and runs its configuration before the whole clock multiplier's.
 
 The benches print their own CPU time in the same run, and the wall time is read from each run folder:
 
 | Bench | tt | ss | ff | Wall time, longest corner | Time-out |
 |---|---|---|---|---|---|
-| `osc` | 32.6 min | 31.3 min | 33.6 min | 27 min | 90 min |
-| `model` | 29.6 min | 29.4 min | 27.2 min | 38 min | 80 min |
-| `pump` | 10.3 min | 9.6 min | 11.3 min | 9 min | 60 min |
-| `loop` | 40.1 min | 44.0 min | 49.6 min | 60 min | 150 min |
+| `osc` | 50.3 min | 49.1 min | 51.0 min | 40 min | 90 min |
+| `model` | 43.7 min | 42.8 min | 40.2 min | 53 min | 110 min |
+| `pump` | 12.3 min | 11.5 min | 13.8 min | 11 min | 60 min |
+| `loop` | 53.0 min | 55.2 min | 61.6 min | 77 min | 150 min |
 
-The pump's six mismatch samples at tt took 5.5 to 6.1 CPU minutes each. The logic bench took 2.7 CPU minutes
-(2.7 minutes of wall time, time-out 20 minutes). The deck benches, which run on signoff's default time-out, took
-at tt, ss and ff: `pfd` 100, 101 and 91 s, `pfd_skew` 24, 28 and 26 s, `bias` about 1 s and `coil_q` under 1 s
-of ngspice time each. The whole run took 62.5 minutes of wall time.
+The extracted bank's coupling capacitances made the oscillator bench about half as long again in CPU time as with
+the schematic bank (32.6 minutes at tt in the sign-off run of cad8d18), and the loop and model benches a third
+longer. The model bench's time-out was raised from 80 to 110 minutes after this run, so that it stays twice its
+longest wall time; nothing else was changed. The pump's six mismatch samples at tt took 7.1 to 8.4 CPU minutes
+each. The logic bench took 3.9 CPU minutes. The deck benches took at tt, ss and ff: `pfd` 156, 137 and 108 s,
+`pfd_skew` 26, 25 and 24 s, `bias` about 1 s and `coil_q` under 1 s of ngspice time each. The bank's own configuration took under a
+minute: DRC 15 s, LVS and extraction 3 s each, its bench at three corners 5 s and its layout fault 6 s.
 
 ![Tuning curves at tt](doc/plots/osc_tuning.png)
 
