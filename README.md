@@ -180,11 +180,12 @@ lines.
 
 ![Bank layout](doc/plots/osc_bank_layout.png)
 
-`signoff/bank.toml` signs off the drawn block alone: zero DRC errors in the kit's KLayout deck and in Magic's full
-rules, an LVS match of 73 devices and 10 ports, and the extraction with its wiring capacitance, which every
-oscillator, model, pump and loop bench of `signoff/fogel.toml` then simulates in place of the schematic. The bank's
-own row, `bank_quality`, is read on the extracted bank alone by `benches/bank_q.sp`. A layout fault in that
-configuration draws a bank unit at its neighbour's size and must fail LVS.
+`signoff/bank.toml` signs off the drawn block alone. In the sign-off run of 64fc159 it found zero DRC errors in the
+kit's KLayout deck and in Magic's full rules, an LVS match of 73 devices and 10 ports, and 1986 fF of extracted
+wiring capacitance. That extracted netlist is what every oscillator, model, pump and loop bench of
+`signoff/fogel.toml` simulates in place of the schematic. The bank's own row, `bank_quality`, is read on the
+extracted bank alone by `benches/bank_q.sp`. A layout fault in that configuration draws a bank unit at its
+neighbour's size, and the same run caught it at LVS.
 
 ## The model and where its parameters come from
 

@@ -20,7 +20,7 @@ The bank holds the mode switches S1 and S2 with their R_B, the coupling capacito
 
 | Figure | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Q of the switched capacitance at 3.2 GHz (bank_quality) | at least 40 | 45.3 | **22.0** | 310 | extracted layout | `signoff run signoff/bank.toml`, commit 9c22bf3 |
+| Q of the switched capacitance at 3.2 GHz (bank_quality) | at least 40 | 45.3 | **22.0** | 310 | extracted layout | `signoff run signoff/bank.toml` in the sign-off run (`.ci/run`) of 64fc159 |
 | Capacitance switched in, core A (fF) | figure only | 161.1 | 184.1 | 138.9 | extracted layout | the same run |
 | Area (um2) | figure only | 36607 | | | drawn layout | the same run |
 
@@ -28,7 +28,7 @@ The figure in bold misses its limit and stands on the pending list, with its att
 
 ### Extracted against schematic
 
-The same circuits at tt, with the bank extracted and with its schematic, in the oscillator bench (commit 9c22bf3). The extraction's wiring adds 3.6 to 5.2% to the tank capacitance and lowers every band by 1.8 to 2.5%. The fixed capacitors and Cc are sized for the extracted bank (design note on the oscillator with the extracted bank).
+The same circuits at tt, with the bank extracted and with its schematic, in the oscillator bench (`signoff sim signoff/fogel.toml osc --corner tt`, with and without `--schematic`, on the circuits of commit 9c22bf3). The extracted figures equal those of the sign-off run of 64fc159. The extraction's wiring adds 3.6 to 5.2% to the tank capacitance and lowers every band by 1.8 to 2.5%. The fixed capacitors and Cc are sized for the extracted bank (design note on the oscillator with the extracted bank).
 
 | Band | Schematic (GHz) | Extracted (GHz) | Shift (%) | Tank capacitance, extracted / schematic |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # The oscillator with the extracted bank
 
-Once the bank was drawn, the oscillator bench simulated its extraction in place of the schematic. Magic's extraction (`parasitics = "c"`) adds about 2 pF of wiring capacitance to the bank, most of it on the supplies and control lines. Each tank end carries 86 to 103 fF of it: about 22 fF to ground, 19.6 fF between a_p and b_p and between a_n and b_n, 9 fF between a_p and b_n and between a_n and b_p, 8 fF between a_p and a_n, and 6 to 13 fF to the bottom plates of the largest bank bits.
+Once the bank was drawn, the oscillator bench simulated its extraction in place of the schematic. Magic's extraction (`parasitics = "c"`, `signoff extract` on the layout of commit a2fd8bc) adds about 2 pF of wiring capacitance to the bank, most of it on the supplies and control lines. Each tank end carries 86 to 103 fF of it: about 22 fF to ground, 19.6 fF between a_p and b_p and between a_n and b_n, 9 fF between a_p and b_n and between a_n and b_p, 8 fF between a_p and a_n, and 6 to 13 fF to the bottom plates of the largest bank bits.
 
 ## First run: bands 2% low, range_high missed at ss
 
@@ -8,7 +8,7 @@ The oscillator bench on the layout of commit a2fd8bc, whose capacitors were stil
 
 ## Fix: fixed and coupling capacitors trimmed
 
-The capacitance of each core's port at 3.2 GHz was read at codes 0 and 7 in both modes, with the bank bench's drive, on the extracted bank and on the schematic bank of cad8d18. The fixed capacitors were cut so that the two bands at the mode boundary (band 7, mode 0 at code 7, and band 8, mode 1 at code 0) keep their capacitance, and Cc was cut by the extra mode step. At tt the ports then read within 2.4 fF of the schematic bank at those two bands, 10 fF above it at band 15 and 14 fF below it at band 0.
+The capacitance of each core's port at 3.2 GHz was read at codes 0 and 7 in both modes, with the bank bench's drive (a development copy of `benches/bank_q.sp` that prints each port's capacitance, run with `signoff sim` at tt, ss and ff), on the extracted bank and on the schematic bank of cad8d18. The fixed capacitors were cut so that the two bands at the mode boundary (band 7, mode 0 at code 7, and band 8, mode 1 at code 0) keep their capacitance, and Cc was cut by the extra mode step. At tt the ports then read within 2.4 fF of the schematic bank at those two bands, 10 fF above it at band 15 and 14 fF below it at band 0.
 
 | Capacitor | Before | After |
 |---|---|---|

@@ -1,6 +1,6 @@
 # DRC and LVS failures met while drawing the bank
 
-The bank is drawn by `layout/osc_bank.py` from the kit's layers. Each device was first drawn alone in a scratch cell and checked with `signoff run --only drc,lvs` on a one-device schematic, then the block was checked the same way against `circuits/osc_bank.sp` after each floorplan step. These are the failures met on the way, in the order they came, each with its cause and fix. The last run of the whole block (commit that adds the layout) passes both DRC decks and matches 73 devices and 10 ports.
+The bank is drawn by `layout/osc_bank.py` from the kit's layers. Each device was first drawn alone in a scratch cell and checked with `signoff run --only drc,lvs` on a one-device schematic, then the block was checked the same way against `circuits/osc_bank.sp` after each floorplan step. These are the failures met on the way, in the order they came, each with its cause and fix. The run of the whole block on commit a2fd8bc passes both DRC decks and matches 73 devices and 10 ports, and so does the sign-off run of 64fc159.
 
 ## Devices alone
 
@@ -22,5 +22,12 @@ The bank is drawn by `layout/osc_bank.py` from the kit's layers. Each device was
 | met3.2 (both decks) | the vdda tie of the bank drivers' rail | 0.12 µm from the output line of the last driver | the tie moved 1.5 µm right |
 | capm.11 (Magic) | the lower row of gate-rail capacitors | their capm 1.0 µm from the upper row's met3 plate, which was a separate shape although both are vss | the two rows' plates are joined in met3 |
 | psdm.1 (KLayout) | between the two vsd divider resistors | their psdm 0.09 µm apart after the rpm fix | the psdm of the two now overlaps, with rpm still 1.04 µm apart |
+
+## While redrawing for the first attempt on the bank's Q
+
+| Check | Seen | Cause | Fix |
+|---|---|---|---|
+| LVS | R_B of S1 and S2 drawn as res_xhigh_po | the script kept one device cell per name, and the bank bits' new res_xhigh_po segments took the name that R_B's res_high_po cell had | R_B's resistor cell has a name of its own |
+| met3.2 (both decks) | a driver's output line 0.15 um from a bank column's drop in the channel | the drivers' lines were placed over their capacitors without regard to the tank's drops, and the wider columns moved those drops | each line that enters the channel from below is moved right until it clears every met3 line already there; main took this fix |
 
 No extraction failure was met. Magic extracts each res_high_po of width 0.35 µm as `sky130_fd_pr__res_high_po_0p35` with the drawn body length, and each MIM with its capm rectangle.
