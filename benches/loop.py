@@ -67,6 +67,14 @@ SLOW_NODES.update({"xpll.xosc.vbb": "xpll.xosc.ct_b", CORE + "gb_p": "xpll.xosc.
 SLOW_NODES["xpll.xosc.xreg.vfilt"] = "xpll.xosc.xreg.vref"
 TANK = ("xpll.xosc.a_p", "xpll.xosc.a_n")
 
+# Varactor bias dividers of osc_core, each level with its tap, its two resistors and the nodes that
+# sit at the level at DC. The divider settles in about 2 us after its window, so the power-up leaves
+# it tens of millivolts short, while the oscillator bench's runs start from its DC operating point.
+DIVIDERS = {
+    "xpll.xosc.vba": ("xpll.xosc.ct_a", "xrta", "xroa", ("ga_p", "ga_n", "xrap.", "xran.")),
+    "xpll.xosc.vbb": ("xpll.xosc.ct_b", "xrtb", "xrob", ("gb_p", "gb_n", "xrbp.", "xrbn.")),
+}
+
 LOOP_VECTORS = ["ref", "div", "vtune", "clk_p", "clk_n", "ia", "id", "pump", "zero", "sense"]
 LOOP_NODES = ["v(ref_in)", "v(div)", "v(vtune)", "v(clk_p)", "v(clk_n)", "i(vsensea)", "i(vsensed)", "v(xpll.pump)",
               "v(xpll.xlpf.zero)", "v(xpll.xcp.outf)"]
@@ -245,6 +253,59 @@ def slow_shifts(waves, rest, window=MEAN_WINDOW):
         settled = cycle_mean(waves["time"], waves[reference], tank, window) + rest[node] - rest[reference]
         shifts[node] = settled - cycle_mean(waves["time"], waves[node], tank, window)
     return shifts
+
+
+def divider_lines(netlist):
+    """Element lines of the varactor bias dividers' resistors in osc_core, by instance name."""
+    text = Path(netlist).read_text()
+    lower = text.lower()
+    start = lower.find(".subckt osc_core ")
+    stop = lower.find(".ends", start)
+    if start < 0 or stop < 0:
+        raise BenchError("the netlist holds no osc_core")
+    found = {}
+    for line in text[start:stop].splitlines():
+        words = line.split()
+        if words and words[0].lower() in {name for _, top, bottom, _ in DIVIDERS.values() for name in (top, bottom)}:
+            found[words[0].lower()] = words
+    missing = [name for _, top, bottom, _ in DIVIDERS.values() for name in (top, bottom) if name not in found]
+    if missing:
+        raise BenchError(f"osc_core lacks the divider resistors {', '.join(missing)}")
+    return found
+
+
+def divider_levels(header, netlist, folder, rest):
+    """DC level of each varactor bias divider at the rest state's supply and tap, from its own resistors."""
+    lines = divider_lines(netlist)
+    deck = [f"* varactor bias dividers at the rest taps", f".include {header}", "vtop top 0 {vdd}"]
+    for index, (level, (tap, top, bottom, _)) in enumerate(DIVIDERS.items()):
+        deck.append(f"vtap{index} tap{index} 0 {rest[tap]:.9g}")
+        deck.append(" ".join([lines[top][0] + f"_{index}", "top", f"level{index}", "0"] + lines[top][4:]))
+        deck.append(" ".join([lines[bottom][0] + f"_{index}", f"level{index}", f"tap{index}", "0"] + lines[bottom][4:]))
+    deck += [".control", "set num_threads=1", "op"]
+    deck += [f"echo \"level{index} = $&v(level{index})\"" for index in range(len(DIVIDERS))]
+    deck += [".endc", ".end", ""]
+    log = run_ngspice(folder, "divider_levels", "\n".join(deck)).read_text(errors="replace")
+    levels = {}
+    for index, level in enumerate(DIVIDERS):
+        found = re.findall(rf"^level{index} = ([-+0-9.eE]+)\s*$", log, re.M)
+        if len(found) != 1:
+            raise BenchError(f"the divider run printed no level for {level}")
+        levels[level] = float(found[0])
+    return levels
+
+
+def settle_dividers(rest, levels):
+    """Rest state with each divider's level and the nodes that follow it moved to the divider's DC level."""
+    state = dict(rest)
+    for level, value in levels.items():
+        shift = value - rest[level]
+        followers = [CORE + name for name in DIVIDERS[level][3]]
+        for node in rest:
+            if node == level or any(node == name or (name.endswith(".") and node.startswith(name))
+                                    for name in followers):
+                state[node] = rest[node] + shift
+    return state
 
 
 def read_loop(folder, name, vectors=()):
@@ -437,6 +498,12 @@ def loop_bench(header, netlist, folder, vdd, rows, closed=True, settle_slow_node
     before = children_cpu()
 
     rest = power_up(header, netlist, folder, row)
+    levels = divider_levels(header, netlist, folder, rest)
+    say("varactor bias at the end of the power-up " + ", ".join(
+        f"{level.split('.')[-1]} {rest[level]:.4f} V against its divider's {value:.4f} V"
+        for level, value in levels.items()))
+    figure("varactor_bias_power_up_mv", 1e3 * max((rest[level] - value for level, value in levels.items()), key=abs))
+    rest = settle_dividers(rest, levels)
     vectors = list(TANK) + sorted(set(SLOW_NODES) | set(SLOW_NODES.values()))
     waves, shifts = start_oscillator(header, netlist, folder, row, rest, vectors)
     if not settle_slow_nodes:
@@ -484,7 +551,8 @@ def loop_bench(header, netlist, folder, vdd, rows, closed=True, settle_slow_node
     # measure the pump's charge gains beside the closed loop, which reads them only afterwards
     with ThreadPoolExecutor(max_workers=2) as pool:
         say(f"measuring the pump's charge gains at vtune {held_vtune:.4f} V and trim {row['trim']}")
-        charges = pool.submit(charge_gains, header, netlist, folder, held_vtune, row["trim"], row["icp"], vdd)
+        charges = pool.submit(charge_gains, header, netlist, folder, row["band"], held_vtune, row["trim"], row["icp"],
+                              vdd)
         say("running the closed loop on transistors")
         check_operating_point(run_ngspice(folder, "loop", loop_deck(header, netlist, row, probe_state, start + length,
                                                                     "loop", reference_delay=first, hold_release=release,
@@ -496,18 +564,20 @@ def loop_bench(header, netlist, folder, vdd, rows, closed=True, settle_slow_node
     analyse_loop(folder, vdd, row, start, cpu, curve, gains)
 
 
-def charge_gains(header, netlist, folder, vtune, code, icp, vdd):
+def charge_gains(header, netlist, folder, band, vtune, code, icp, vdd):
     """Charge gains with UP and with DN the longer pulse, over icp, and the static offset in s.
 
-    The pump bench's charge deck runs the detector, pump and filter at vtune, first about zero
-    error for the offset and then 0.1 ns either side of it.
+    The pump bench's charge deck runs the detector, pump and filter at vtune, with the oscillator's
+    current at twice the carrier drawn from vtune as band gives it there, first about zero error for
+    the offset and then 0.1 ns either side of it.
     """
     place = pump._prepare(folder / "charges", header, netlist)
+    carrier = pump.measure_carrier(header, netlist, place / "carrier", band, vtune, vdd)
     charges, _ = pump.run_charges(header, netlist, place, vtune, code, pump.SWEEP_PS, "sweep", vdd=vdd,
-                                  settle=pump.SWEEP_SETTLE)
+                                  settle=pump.SWEEP_SETTLE, carrier=carrier)
     offset = pump.zero_charge_offset(charges)
     errors = [offset] + [offset + error for error in CHARGE_ERRORS_PS]
-    charges, _ = pump.run_charges(header, netlist, place, vtune, code, errors, "gain", vdd=vdd)
+    charges, _ = pump.run_charges(header, netlist, place, vtune, code, errors, "gain", vdd=vdd, carrier=carrier)
     up, down = (pump.charge_gain(charges, offset, error, icp) for error in CHARGE_ERRORS_PS)
     return up, down, offset * 1e-12
 

@@ -405,6 +405,7 @@ rdiv div_source div 50
 xpfd vddd 0 ref div up upb dn dnb early pfd
 xcp vdda 0 up upb dn dnb t0 t1 t2 t3 preset hold pump ib cp
 xlpf out vtune 0 lpf
+{carrier}
 
 * measure the pump current
 * The 0 V source is the ammeter between pump and filter and carries no voltage.
@@ -441,6 +442,10 @@ START_NS = 2.0
 LEAD_CYCLES = 20
 SETTLE_CYCLES = 4
 STEP_PS = 50
+# print step with the carrier's current at vtune, 25 points a cycle at 6.4 GHz
+CARRIER_STEP_PS = 6.25
+# the divided clock's edge crosses mid-supply half way up its 100 ps ramp
+EDGE_MIDDLE_NS = 0.05
 
 
 def cycle_plan(errors_ps, settle=SETTLE_CYCLES, lead=LEAD_CYCLES):
@@ -453,8 +458,29 @@ def cycle_plan(errors_ps, settle=SETTLE_CYCLES, lead=LEAD_CYCLES):
     return plan, measured
 
 
+def carrier_lines(carrier, plan, period_ns=PERIOD_NS):
+    """Source at vtune that draws the oscillator's current at twice the carrier, locked to the divided clock.
+
+    carrier is (amplitude in A, phase in rad) against the divided clock's rising edge at mid-supply,
+    as carrier_ripple reads them. The phase follows each cycle's error, as the oscillator does in
+    the loop, and moves at the start of each measured window, so that no window holds a jump.
+    """
+    amplitude, phase = carrier
+    omega = 2 * math.pi * 2 * N / (period_ns * 1e-9)
+    points = [f"0 {plan[0] * 1e-3:.6f}"]
+    for cycle in range(1, len(plan)):
+        move = START_NS + cycle * period_ns - 0.4 * period_ns
+        points.append(f"{move:.4f}n {plan[cycle - 1] * 1e-3:.6f} {move + 0.01:.4f}n {plan[cycle] * 1e-3:.6f}")
+    edge = START_NS + EDGE_MIDDLE_NS
+    return "\n".join([
+        "* the oscillator's current at twice the carrier, locked to the divided clock",
+        "vshift shift 0 pwl(" + " ".join(points) + ")",
+        f"bcarrier vtune 0 i={amplitude:.6e}*cos({omega:.9e}*(time-{edge:.4f}e-9-v(shift)*1e-9)+{phase:.6f})",
+    ])
+
+
 def charge_deck(header, netlist, vtune, code, errors_ps, ripple_cycle=False, period_ns=PERIOD_NS, vdd=1.8,
-                settle=SETTLE_CYCLES):
+                settle=SETTLE_CYCLES, carrier=None):
     plan, measured = cycle_plan(errors_ps, settle=settle)
     points = []
     for cycle, error in enumerate(plan + [plan[-1]]):
@@ -477,8 +503,9 @@ def charge_deck(header, netlist, vtune, code, errors_ps, ripple_cycle=False, per
     stop = START_NS + (len(plan) + 0.7) * period_ns
     text = CHARGE_DECK.format(vtune=f"{vtune:.4f}", code=code, header=header, netlist=netlist, trims=trims,
                               start=START_NS, high=period_ns / 2 - 0.1, period=period_ns,
-                              div_points="\n".join(points), step=STEP_PS, stop=f"{stop:.3f}",
-                              measures="\n".join(measures), ripple=ripple)
+                              div_points="\n".join(points), step=STEP_PS if carrier is None else CARRIER_STEP_PS,
+                              stop=f"{stop:.3f}", measures="\n".join(measures), ripple=ripple,
+                              carrier="" if carrier is None else carrier_lines(carrier, plan, period_ns))
     return text, measured
 
 
@@ -518,8 +545,9 @@ def read_skews(text):
 
 
 def run_charges(header, netlist, folder, vtune, code, errors_ps, name, ripple_cycle=False, vdd=1.8,
-                settle=SETTLE_CYCLES):
-    text, measured = charge_deck(header, netlist, vtune, code, errors_ps, ripple_cycle, vdd=vdd, settle=settle)
+                settle=SETTLE_CYCLES, carrier=None):
+    text, measured = charge_deck(header, netlist, vtune, code, errors_ps, ripple_cycle, vdd=vdd, settle=settle,
+                                 carrier=carrier)
     body = _run_log(folder, name, text)
     charges = read_charges(body, errors_ps)
     skews = read_skews(body)
@@ -639,6 +667,71 @@ def lock_point(frequency_at, target, start_v, start_f, window=VTUNE_WINDOW, span
     return lock, kvco
 
 
+# the oscillator's current into vtune at twice the carrier
+
+CARRIER_RELEASE = 4e-9
+CARRIER_START = 14e-9
+CARRIER_STOP = 34e-9
+CARRIER_GRID = 0.5e-12
+
+
+def carrier_ripple(time, current, divided, output, vdd, start):
+    """Amplitude in A and phase in rad of the current at twice the carrier, and the carrier in Hz.
+
+    The current is read as amplitude cos(2 pi 2 f (t - edge) + phase), where edge is the last rising
+    edge of the divided clock at mid-supply and f the carrier counted from the output's rising
+    crossings, both after start. A constant and a slope are fitted beside it.
+    """
+    from model import measure
+    time = np.asarray(time, dtype=float)
+    edges = measure.crossings(time, divided, vdd / 2, "rise")
+    edges = edges[edges >= start]
+    cycles = measure.crossings(time, output, 0.0, "rise")
+    cycles = cycles[cycles >= start]
+    if edges.size < 1 or cycles.size < 10:
+        raise ValueError(f"the run holds {edges.size} divided edges and {cycles.size} carrier cycles after the start")
+    carrier = (cycles.size - 1) / (cycles[-1] - cycles[0])
+    grid = np.arange(cycles[0], cycles[-1], CARRIER_GRID)
+    values = np.interp(grid, time, np.asarray(current, dtype=float))
+    if not np.all(np.isfinite(values)):
+        raise ValueError("the current at vtune is not a number")
+    angle = 2 * np.pi * 2 * carrier * (grid - edges[-1])
+    basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(grid), grid - grid.mean()])
+    (cosine, sine, _, _), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(math.hypot(cosine, sine)), float(math.atan2(-sine, cosine)), float(carrier)
+
+
+def carrier_deck(setup, band, vtune):
+    """The oscillator bench's run through the filter, with an ammeter at the oscillator's vtune and the divider running."""
+    text = setup.deck(f"oscillator band {band} current into vtune at {vtune:.3f} V", band, f"{vtune:.4f}",
+                      CARRIER_STOP, through_filter=True, extra_vectors=("i(vvaractors)", "v(div)"))
+    edits = {
+        "xfilter vtune_in vtune 0 lpf": "xfilter vtune_in vtune_filter 0 lpf\nvvaractors vtune_filter vtune 0",
+        "cwire_vtune vtune 0": "cwire_vtune vtune_filter 0",
+        "vrst rst 0 {vdd}": f"vrst rst 0 pwl(0 {{vdd}} {CARRIER_RELEASE:.4e} {{vdd}} {CARRIER_RELEASE + 1e-10:.4e} 0)",
+    }
+    for old, new in edits.items():
+        if text.count(old) != 1:
+            raise RuntimeError(f"the oscillator deck holds {text.count(old)} lines {old!r}, one expected")
+        text = text.replace(old, new)
+    return text
+
+
+def measure_carrier(header, netlist, folder, band, vtune, vdd):
+    """The oscillator's current into vtune at twice the carrier in band at vtune, as (amplitude, phase)."""
+    sys.path.insert(0, str(ROOT))
+    from benches import osc
+    setup = osc.Setup(header, netlist, folder)
+    name = f"carrier_band{band:02d}_v{vtune:.3f}"
+    place = osc.run(setup.folder, name, carrier_deck(setup, band, vtune))
+    data = setup.wave(place, ("i_varactors", "div"), through_filter=True)
+    amplitude, phase, carrier = carrier_ripple(data["time"], data["i_varactors"], data["div"],
+                                               data["outp"] - data["outn"], vdd, CARRIER_START)
+    say(f"band {band} at vtune {vtune:.3f} V: {carrier / 1e9:.4f} GHz, current at twice the carrier "
+        f"{amplitude * 1e3:.3f} mA at {math.degrees(phase):+.1f} deg from the divided edge")
+    return amplitude, phase
+
+
 # pump bench
 
 N = 32
@@ -744,11 +837,18 @@ def pump_bench():
     icp = currents_at(header, netlist, folder / "trim", lock, codes=[code])[code]["icp"]
     say(f"trim code {code} from the logic's table, Icp {icp * 1e6:.1f} uA at lock")
 
+    # measure the oscillator's current at twice the carrier, which the loop's vtune carries
+    points = [lock] if sample else list(OFFSET_VOLTS) + [lock]
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        carriers = dict(zip(points, pool.map(lambda volts: measure_carrier(header, netlist, folder / "carrier", band,
+                                                                           volts, vdd), points)))
+
     # find the static offset at each vtune
     def sweep(volts):
         name = f"sweep_{volt_name(volts)}"
         say(f"charge sweep at vtune {volts:.3f} V running")
-        charges, _ = run_charges(header, netlist, folder, volts, code, SWEEP_PS, name, vdd=vdd, settle=SWEEP_SETTLE)
+        charges, _ = run_charges(header, netlist, folder, volts, code, SWEEP_PS, name, vdd=vdd, settle=SWEEP_SETTLE,
+                                 carrier=carriers[volts])
         offset = zero_charge_offset(charges)
         say(f"vtune {volts:.3f} V: " + ", ".join(f"{e:+.0f} ps {q * 1e15:+.2f} fC" for e, q in charges.items())
             + f", offset {offset:+.2f} ps")
@@ -766,7 +866,8 @@ def pump_bench():
 
     # measure gain and ripple about the offset at lock
     say(f"gain and ripple at vtune {lock:.3f} V from {start:+.2f} ps running")
-    charges, cycle = run_charges(header, netlist, folder, lock, code, errors, "gain_lock", ripple_cycle=True, vdd=vdd)
+    charges, cycle = run_charges(header, netlist, folder, lock, code, errors, "gain_lock", ripple_cycle=True, vdd=vdd,
+                                 carrier=carriers[lock])
     say("lock: " + ", ".join(f"{e:+.1f} ps {q * 1e15:+.2f} fC" for e, q in charges.items()))
     amplitudes = harmonics(cycle)
     spurs = spur_dbc(amplitudes, kvco, FREF)
@@ -784,6 +885,16 @@ def pump_bench():
     gains = {error: charge_gain(charges, start, error, icp) for error in GAIN_PS}
     offsets[lock] = zero_charge_offset({e: charges[e] for e in errors[:3]})
 
+    # the model's crossover and margin with this Icp and Kvco, and the filter and load measured at lock
+    from benches import pll
+    from model import loop as linear
+    say(f"filter and oscillator load at vtune {lock:.3f} V")
+    filter_values = pll.measure_filter(header, netlist, folder, lock, code)
+    load = osc.vtune_load(str(header), str(netlist), folder / "load", band, lock)
+    params = linear.LoopParameters(icp=icp, kvco=kvco, n=N, fref=FREF, cvt=load, **filter_values)
+    crossover, margin = linear.crossover(params), linear.phase_margin(params)
+    say(f"model with the pump's Icp: crossover {crossover / 1e6:.3f} MHz, margin {margin:.1f} deg")
+
     # print the figures
     for volts in OFFSET_VOLTS:
         figure(f"static_offset_ps_{volt_name(volts)}", offsets[volts])
@@ -797,6 +908,10 @@ def pump_bench():
     figure("band", band)
     figure("trim_code", code)
     figure("icp_ua", icp * 1e6)
+    figure("carrier_current_ma", carriers[lock][0] * 1e3)
+    figure("carrier_phase_deg", math.degrees(carriers[lock][1]))
+    figure("crossover_mhz", crossover / 1e6)
+    figure("margin_deg", margin)
     figure("icp_ua_code8", icp_at(8, 0.85, table) * 1e6)
     figure("mismatch_pct", max(mismatch_pct(table[c]) for c in table))
     figure("idle_current_na", idle * 1e9)

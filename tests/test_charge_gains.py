@@ -5,6 +5,7 @@ import pytest
 from benches import loop, pump
 
 ICP = 600e-6
+CARRIER = (2.1e-3, 0.7)
 
 
 def fake_charges(up_gain, down_gain, offset_ps, calls):
@@ -14,7 +15,7 @@ def fake_charges(up_gain, down_gain, offset_ps, calls):
     about zero error is exact.
     """
     def run_charges(header, netlist, folder, vtune, code, errors_ps, name, **options):
-        calls.append((name, vtune, code, list(errors_ps)))
+        calls.append((name, vtune, code, list(errors_ps), options.get("carrier")))
         charges = {}
         for error in errors_ps:
             beyond = error - offset_ps
@@ -28,15 +29,16 @@ def fake_charges(up_gain, down_gain, offset_ps, calls):
 def test_gains_and_offset_come_back(tmp_path, monkeypatch, up_gain, down_gain, offset_ps):
     calls = []
     monkeypatch.setattr(pump, "run_charges", fake_charges(up_gain, down_gain, offset_ps, calls))
+    monkeypatch.setattr(pump, "measure_carrier", lambda *args: CARRIER)
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* tt\n")
     netlist.write_text("* cells\n")
-    up, down, offset = loop.charge_gains(header, netlist, tmp_path, 0.81, 6, ICP, 1.8)
+    up, down, offset = loop.charge_gains(header, netlist, tmp_path, 12, 0.81, 6, ICP, 1.8)
     print(f"made {up_gain}, {down_gain}, {offset_ps} ps; read {up:.4f}, {down:.4f}, {offset * 1e12:.3f} ps; "
           f"runs {[call[0] for call in calls]}")
     assert (up, down) == pytest.approx((up_gain, down_gain), abs=0.002)
     assert offset * 1e12 == pytest.approx(offset_ps, abs=0.01)
-    assert all(call[1] == 0.81 and call[2] == 6 for call in calls)
+    assert all(call[1] == 0.81 and call[2] == 6 and call[4] == CARRIER for call in calls)
     assert calls[-1][3][1] > calls[-1][3][0] > calls[-1][3][2]
 
 
@@ -44,7 +46,8 @@ def test_missing_charge_fails(tmp_path, monkeypatch):
     def short_run(header, netlist, folder, vtune, code, errors_ps, name, **options):
         return {float(errors_ps[0]): 1e-15}, None
     monkeypatch.setattr(pump, "run_charges", short_run)
+    monkeypatch.setattr(pump, "measure_carrier", lambda *args: CARRIER)
     (tmp_path / "header.spice").write_text("* tt\n")
     (tmp_path / "cells.spice").write_text("* cells\n")
     with pytest.raises(ValueError):
-        loop.charge_gains(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 0.81, 6, ICP, 1.8)
+        loop.charge_gains(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 12, 0.81, 6, ICP, 1.8)

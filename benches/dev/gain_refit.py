@@ -192,7 +192,7 @@ def refit(run, work, gains=None, gains_only=False):
     if gains is None:
         say(f"measuring the charge gains at vtune {held_vtune:.4f} V, trim {row['trim']}, vdd {vdd} V")
         began = time.monotonic()
-        gains = loop.charge_gains(run / "header.spice", run / "cells.spice", work, held_vtune, row["trim"],
+        gains = loop.charge_gains(run / "header.spice", run / "cells.spice", work, row["band"], held_vtune, row["trim"],
                                   row["icp"], vdd)
         say(f"charge runs took {time.monotonic() - began:.0f} s")
         saved.write_text(json.dumps({"gains": list(gains), "vtune": held_vtune, "trim": row["trim"]}))
