@@ -106,6 +106,32 @@ def test_sampling_delay_costs_half_a_period():
     assert cost == pytest.approx(360 * fc * PLAN.tref / 2, rel=1e-6)
 
 
+def summed_phase(params, frequency):
+    """Phase of G in rad from its factors: two integrators, the R1 C1 zero, two filter poles and half a period's delay."""
+    c1, c2, c3 = params.c1, params.c2, params.c3_total
+    r1, r3 = params.r1, params.r3
+
+    # poles of 1 / (C1 (1 + s R3 C3) + C2 (1 + s R1 C1) (1 + s R3 C3) + C3 (1 + s R1 C1))
+    quadratic = [c2 * r1 * c1 * r3 * c3, c1 * r3 * c3 + c2 * (r1 * c1 + r3 * c3) + c3 * r1 * c1, c1 + c2 + c3]
+    poles = -np.roots(quadratic).real
+    assert np.all(poles > 0)
+
+    w = 2 * math.pi * frequency
+    phase = -math.pi + math.atan(w * r1 * c1) - sum(math.atan(w / pole) for pole in poles)
+    return phase - w * params.tref / 2
+
+
+@pytest.mark.parametrize("frequency", [2e6, 12.5e6])
+def test_open_loop_phase_is_the_sum_of_its_factors(frequency):
+    expected = summed_phase(PLAN, frequency)
+    gain = loop.open_loop_gain(PLAN, loop.laplace(frequency))
+    difference = float(np.angle(gain * np.exp(-1j * expected)))
+    print(f"{frequency / 1e6:.1f} MHz: angle of G {math.degrees(np.angle(gain)):.3f} deg, "
+          f"factors {math.degrees(expected):.3f} deg")
+    assert math.degrees(difference) == pytest.approx(0.0, abs=1e-6)
+    assert float(loop.open_loop_phase_deg(PLAN, frequency)) == pytest.approx(math.degrees(expected), abs=1e-6)
+
+
 def test_vtune_load_lowers_phase_margin():
     margins = [loop.phase_margin(dataclasses.replace(PLAN, cvt=cvt)) for cvt in (0.0, 0.8e-12, 2.0e-12)]
     print("PM with Cvt 0, 0.8 and 2 pF: " + ", ".join(f"{pm:.2f}" for pm in margins))

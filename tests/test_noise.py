@@ -309,6 +309,30 @@ def test_phase_jump_at_an_empty_slot_fails(which, jump):
         bench.read_isf(edges, plan, PERIOD, CHARGE)
 
 
+def test_one_jump_among_five_empty_slots_is_judged_by_the_largest():
+    # Four of the five empty slots read a fifth of the jump off their mean and the jumped one four fifths.
+    say("a phase jump at the third of five empty slots")
+    known = {"tank_a": tank_isf, "tap_a": tap_isf, "tank_b": lambda x: 0.8 * tank_isf(x + 0.3),
+             "tap_b": lambda x: 1.2 * tap_isf(x - 0.2)}
+    plan = bench.kick_plan(PERIOD, sites=tuple(known), start=6e-9)
+    empty = [time for site, time, _ in plan if site is None]
+    assert len(empty) == 5
+    edges = synthetic_edges(plan, known, cycles=460, drift=settling_drift)
+
+    # take a jump of 1 mrad, below the limit, then 3 mrad, above it
+    small = edges.copy()
+    small[small > empty[2] + 1e-12] -= 1e-3 / (2 * np.pi) * PERIOD
+    *_, figures = bench.read_isf(small, plan, PERIOD, CHARGE)
+    say(f"1 mrad jump: largest empty step {figures['empty'] * 1e3:.4f} mrad, kicks {figures['typical'] * 1e3:.3f} mrad rms")
+    assert figures["empty"] == pytest.approx(0.8e-3, rel=0.03)
+
+    large = edges.copy()
+    large[large > empty[2] + 1e-12] -= 3e-3 / (2 * np.pi) * PERIOD
+    assert 0.6e-3 < bench.MAX_EMPTY_SHARE * figures["typical"] < 2.4e-3
+    with pytest.raises(ValueError, match="empty slot"):
+        bench.read_isf(large, plan, PERIOD, CHARGE)
+
+
 def test_drift_the_fit_cannot_follow_fails():
     say("a drift with a kink every few cycles")
     plan = synthetic_plan()

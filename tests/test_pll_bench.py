@@ -179,6 +179,22 @@ def test_filter_fit_rejects_bad_data():
         pll.fit_filter(wrong, data_out)
 
 
+# check a response 3% off at one frequency fails the 2% limit, while the exact response fits
+def test_filter_fit_rejects_a_three_percent_miss():
+    values = {"r1": 6.2e3, "c1": 56e-12, "c2": 0.67e-12, "r3": 200.0, "c3": 1.1e-12, "rs": 36e3, "cs": 2.2e-12}
+    data_in, data_out = ac_data(values)
+    fitted = pll.fit_filter(data_in, data_out)
+    assert fitted["r1"] / values["r1"] == pytest.approx(1, abs=1e-3)
+
+    # scale both nodes at 10 MHz, so that the pump node's impedance alone is off
+    row = 40
+    assert data_in[row, 0] == pytest.approx(10e6)
+    data_in[row, 1:] *= 1.03
+    data_out[row, 1:] *= 1.03
+    with pytest.raises(pll.BenchError, match=r"misses the simulated response by 2\.[5-9]%"):
+        pll.fit_filter(data_in, data_out)
+
+
 # every resistor moves by one factor, every MIM capacitor by another and C2 with the pump's drain, beyond the corners
 @pytest.mark.parametrize("resistors", [0.7, 1.4])
 @pytest.mark.parametrize("capacitors", [0.7, 1.4])
@@ -339,6 +355,16 @@ def test_loop_division_check():
                   np.array([21.5e-9, 31.5e-9])):
         with pytest.raises(pll.BenchError):
             loop_bench.check_division(edges, period, 20e-9)
+
+
+# check one missing edge among good ones fails, because the check must judge the interval farthest off
+def test_loop_division_check_finds_one_missing_edge():
+    from benches import loop as loop_bench
+    period = 10e-9
+    good = np.array([21.5e-9, 31.51e-9, 41.49e-9, 51.5e-9, 61.5e-9, 71.5e-9])
+    loop_bench.check_division(good, period, 20e-9)
+    with pytest.raises(pll.BenchError, match="20.00 ns apart"):
+        loop_bench.check_division(np.delete(good, 4), period, 20e-9)
 
 
 # check the start state: filter at the chosen vtune, slow nodes moved, detector cleared, and back from its file

@@ -1,5 +1,7 @@
 # Trim table tests
 
+import math
+
 import pytest
 
 from benches import pll, trim_table
@@ -130,3 +132,52 @@ def test_window_comes_from_the_locked_rows(tmp_path):
     limits.write_text('[[spec]]\nname = "bandwidth_min"\nfigure = "model.bw_min_mhz"\nmin = 1.8\n')
     with pytest.raises(ValueError):
         trim_table.bandwidth_window(limits)
+
+
+# check the table script holds the sign-off corners and lets another corner pull only inside them
+SCALES = {"tt": 1.0, "ss": 0.85, "ff": 1.2, "sf": 0.55}
+
+
+def stub_characterise(corner, header, netlist, folder):
+    """Band 7 at 99 MHz and band 8 at 101 MHz, except sf, which uses band 7 at both."""
+    bands = (7, 7) if corner == "sf" else (7, 8)
+    cases = []
+    for fref, band, bandwidths in zip((99e6, 101e6), bands, cases_for(SCALES[corner], SCALES[corner])):
+        cases.append({"corner": corner, "fref": fref, "band": band, "vtune": 0.85, "kvco": 120e6,
+                      "bandwidths": bandwidths, "margins": dict.fromkeys(bandwidths, 60.0)})
+    return cases
+
+
+def run_table(tmp_path, monkeypatch, corners):
+    runs = []
+    for corner in corners:
+        run = tmp_path / "runs" / corner
+        run.mkdir(parents=True)
+        (run / "header.spice").write_text(f"* {corner}\n")
+        (run / "cells.spice").write_text("* cells\n")
+        runs += ["--run", str(run)]
+    output = tmp_path / "fogel_pkg.sv"
+    monkeypatch.setattr(trim_table, "characterise", stub_characterise)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["trim_table.py", *runs, "--folder", str(tmp_path / "work"),
+                                     "--output", str(output)])
+    return trim_table.main(), output
+
+
+def test_table_holds_the_signoff_corners_against_another(tmp_path, monkeypatch):
+    # Alone the sign-off corners take code 9 on band 7. The slow sf case pulls it up until ff
+    # reaches 3% inside the top of the window, at code 12, and no further.
+    assert trim_table.choose_code(cases_for(1.0, 0.85, 1.2), WINDOW) == 9
+    status, output = run_table(tmp_path, monkeypatch, ["tt", "ss", "ff", "sf"])
+    assert status == 0
+    codes = trim.read_table(output)
+    print("table", codes)
+    assert codes == (12,) * 8 + (9,) * 8
+    assert SCALES["ff"] * 1.6e6 * (1 + 12 / 16) <= WINDOW[1] * math.exp(-trim_table.JUDGED_GUARD)
+    assert SCALES["ff"] * 1.6e6 * (1 + 13 / 16) > WINDOW[1] * math.exp(-trim_table.JUDGED_GUARD)
+
+
+def test_table_needs_every_signoff_corner(tmp_path, monkeypatch):
+    status, output = run_table(tmp_path, monkeypatch, ["tt", "ff", "sf"])
+    assert status == 1
+    assert not output.exists()
