@@ -8,7 +8,7 @@ BANK_CONFIG := signoff/bank.toml
 BANK_LAYOUT := build/layout/osc_bank.gds
 CORNERS := tt ss ff
 
-.PHONY: all loop test pytest signoff osc model pump pfd-window tables plots noise-plot trim-table process-corners dev-headers lint logic crossings layout layout-plot clean
+.PHONY: all loop test pytest signoff osc model pump pfd-window tables plots noise-plot trim-table process-corners mismatch dev-headers lint logic crossings layout layout-plot clean
 
 all: test
 
@@ -108,6 +108,10 @@ clean:
 process-corners: $(VENV)/ready
 	signoff sim benches/process_corners.toml model --corner sf,fs -j 2
 	signoff sim benches/process_corners.toml loop --corner sf,fs -j 2
+
+# Loop bench over two mismatch samples at tt, outside CI
+mismatch: $(VENV)/ready
+	signoff sim benches/mismatch.toml loop --corner tt --samples 2 --seed 7 -j 2
 
 # Shortest bench of each block, and the model bench, at the crossings of the ranges, outside CI
 crossings: $(VENV)/ready

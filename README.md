@@ -246,6 +246,7 @@ Other targets run one part while you work:
 | `make noise-plot` | the phase noise by source at ss in `doc/plots` |
 | `make crossings` | the shortest bench of each block, and the model bench, at ss cold, ff hot at 1.71 V, tt with high and low R and C, and the band ends at 1.89 V at tt, 27 C and at ss, 125 C, outside CI |
 | `make process-corners` | the model and loop benches at the kit's sf and fs process corners (`benches/process_corners.toml`), outside CI |
+| `make mismatch` | the loop bench at tt over two mismatch samples with seed 7 (`benches/mismatch.toml`), printing each sample's lock error and pump charge offset, outside CI |
 | `make layout` | the bank's layout, `build/layout/osc_bank.gds`, drawn by `layout/osc_bank.py` |
 | `make layout-plot` | the bank's layout and its plot, `doc/plots/osc_bank_layout.png`, drawn by KLayout with the kit's colours |
 | `signoff sim signoff/bank.toml bank --corner tt --schematic` | the Q of the bank's switched capacitance at 3.2 GHz on the schematic, in about a second |
