@@ -8,7 +8,7 @@ BANK_CONFIG := signoff/bank.toml
 BANK_LAYOUT := build/layout/osc_bank.gds
 CORNERS := tt ss ff
 
-.PHONY: all loop test pytest signoff osc model pump pfd-window tables plots noise-plot trim-table process-corners mismatch dev-headers lint logic crossings layout layout-plot clean
+.PHONY: all loop test pytest signoff osc model pump pfd-window tables plots noise-plot trim-table process-corners mismatch loop-references dev-headers lint logic crossings layout layout-plot clean
 
 all: test
 
@@ -112,6 +112,15 @@ process-corners: $(VENV)/ready
 # Loop bench over two mismatch samples at tt, outside CI
 mismatch: $(VENV)/ready
 	signoff sim benches/mismatch.toml loop --corner tt --samples 2 --seed 7 -j 2
+
+# Loop bench at tt at the ends of the reference range, outside CI
+# Each reference gets its own run folder, because signoff sim empties the one it writes. Both
+# run even when the first fails, and the target fails when either does.
+loop-references: $(VENV)/ready
+	status=0; \
+	FOGEL_LOOP_FREF_MHZ=97.5 signoff sim $(CONFIG) loop --corner tt --out build/signoff/loop_97p5 || status=1; \
+	FOGEL_LOOP_FREF_MHZ=102.5 signoff sim $(CONFIG) loop --corner tt --out build/signoff/loop_102p5 || status=1; \
+	exit $$status
 
 # Shortest bench of each block, and the model bench, at the crossings of the ranges, outside CI
 crossings: $(VENV)/ready

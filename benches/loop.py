@@ -430,8 +430,10 @@ def start_oscillator(header, netlist, folder, row, rest, vectors):
     return waves, shifts
 
 
-def loop_bench(header, netlist, folder, vdd, rows, closed=True, settle_slow_nodes=True):
-    row = next(row for row in rows if row["fref"] == 100e6)
+def loop_bench(header, netlist, folder, vdd, rows, closed=True, settle_slow_nodes=True, fref=100e6):
+    row = next((row for row in rows if row["fref"] == fref), None)
+    if row is None:
+        raise BenchError(f"no lock point at {fref / 1e6:g} MHz among the rows")
     period = 1 / row["fref"]
     target = N * row["fref"]
     before = children_cpu()

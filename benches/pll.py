@@ -50,6 +50,21 @@ def environment():
     return header.resolve(), netlist.resolve(), folder.resolve(), float(os.environ["SIGNOFF_VDD"])
 
 
+def loop_reference():
+    """The loop bench's reference in Hz from FOGEL_LOOP_FREF_MHZ, 100 MHz when it is unset."""
+    text = os.environ.get("FOGEL_LOOP_FREF_MHZ")
+    if text is None:
+        return 100e6
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"FOGEL_LOOP_FREF_MHZ is '{text}', not a number") from None
+    low, high = min(REFERENCES) / 1e6, max(REFERENCES) / 1e6
+    if not low <= value <= high:
+        raise BenchError(f"FOGEL_LOOP_FREF_MHZ is {text}, outside {low:g} to {high:g} MHz")
+    return value * 1e6
+
+
 def run_ngspice(folder, name, text):
     """Write and run one deck, and fail on any ngspice error."""
     deck = folder / f"{name}.sp"
@@ -374,7 +389,8 @@ def main():
             model_bench(header, netlist, folder, vdd)
         else:
             from benches import loop
-            loop.loop_bench(header, netlist, folder, vdd, loop_row(header, netlist, folder))
+            fref = loop_reference()
+            loop.loop_bench(header, netlist, folder, vdd, loop_row(header, netlist, folder, fref), fref=fref)
     except (RuntimeError, ValueError, OSError) as problem:
         print(f"pll bench failed: {problem}", file=sys.stderr)
         return 1

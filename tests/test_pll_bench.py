@@ -97,6 +97,31 @@ def test_environment_missing_fails(monkeypatch):
         pll.environment()
 
 
+# check the loop bench's reference and its range
+def test_loop_reference_defaults_to_100_mhz(monkeypatch):
+    monkeypatch.delenv("FOGEL_LOOP_FREF_MHZ", raising=False)
+    assert pll.loop_reference() == 100e6
+
+
+@pytest.mark.parametrize("text, fref", [("97.5", 97.5e6), ("102.5", 102.5e6), ("100", 100e6), (" 98.25 ", 98.25e6)])
+def test_loop_reference_read_in_mhz(monkeypatch, text, fref):
+    monkeypatch.setenv("FOGEL_LOOP_FREF_MHZ", text)
+    assert pll.loop_reference() == fref
+
+
+@pytest.mark.parametrize("text", ["", "fast", "97.5MHz", "nan", "inf", "97.4", "102.6", "97.5e6", "0.1"])
+def test_loop_reference_outside_the_range_fails(monkeypatch, text):
+    monkeypatch.setenv("FOGEL_LOOP_FREF_MHZ", text)
+    with pytest.raises(pll.BenchError, match="FOGEL_LOOP_FREF_MHZ"):
+        pll.loop_reference()
+
+
+def test_loop_bench_needs_a_row_at_its_reference(tmp_path):
+    from benches import loop as loop_bench
+    with pytest.raises(pll.BenchError, match="97.5 MHz"):
+        loop_bench.loop_bench("header.spice", "cells.spice", tmp_path, 1.8, [{"fref": 100e6}], fref=97.5e6)
+
+
 # check Kvco is the local slope at lock on an S-shaped curve
 def s_curve(points, width=0.395, amplitude=60e6):
     return 3.2e9 + amplitude * np.tanh((np.asarray(points) - 0.85) / width)

@@ -247,6 +247,7 @@ Other targets run one part while you work:
 | `make crossings` | the shortest bench of each block, and the model bench, at ss cold, ff hot at 1.71 V, tt with high and low R and C, and the band ends at 1.89 V at tt, 27 C and at ss, 125 C, outside CI |
 | `make process-corners` | the model and loop benches at the kit's sf and fs process corners (`benches/process_corners.toml`), outside CI |
 | `make mismatch` | the loop bench at tt over two mismatch samples with seed 7 (`benches/mismatch.toml`), printing each sample's lock error and pump charge offset, outside CI |
+| `make loop-references` | the loop bench at tt with a 97.5 and a 102.5 MHz reference, in `build/signoff/loop_97p5` and `build/signoff/loop_102p5`, outside CI (the bench reads `FOGEL_LOOP_FREF_MHZ`, 97.5 to 102.5, and 100 when unset; the pump's charge gains beside the loop still come from the charge deck's 10 ns period) |
 | `make layout` | the bank's layout, `build/layout/osc_bank.gds`, drawn by `layout/osc_bank.py` |
 | `make layout-plot` | the bank's layout and its plot, `doc/plots/osc_bank_layout.png`, drawn by KLayout with the kit's colours |
 | `signoff sim signoff/bank.toml bank --corner tt --schematic` | the Q of the bank's switched capacitance at 3.2 GHz on the schematic, in about a second |
