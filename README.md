@@ -187,6 +187,11 @@ wiring capacitance. That extracted netlist is what every oscillator, model, pump
 extracted bank alone by `benches/bank_q.sp`. A layout fault in that configuration draws a bank unit at its
 neighbour's size, and the same run caught it at LVS.
 
+A circuit fault in `signoff/fogel.toml` enters coil_b's series resistors in coil_a
+(`tests/faults/coil_a_resistance.patch`). On a patched copy the `coil_q` deck reads coil_a's Q as 12.74 at tt, ss
+and ff against the row's 10.8 to 11.2, where the clean coils read 11.00, and `signoff run signoff/fogel.toml --only
+faults` reported the fault caught by `coil_a_q`. The fault simulates that row alone, in under a second a corner.
+
 ## The model and where its parameters come from
 
 The `model` bench measures every parameter at the corner it judges, where the loop uses it:
