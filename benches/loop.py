@@ -71,8 +71,8 @@ TANK = ("xpll.xosc.a_p", "xpll.xosc.a_n")
 # sit at the level at DC. The divider settles in about 2 us after its window, so the power-up leaves
 # it tens of millivolts short, while the oscillator bench's runs start from its DC operating point.
 DIVIDERS = {
-    "xpll.xosc.vba": ("xpll.xosc.ct_a", "xrta", "xroa", ("ga_p", "ga_n", "xrap.", "xran.")),
-    "xpll.xosc.vbb": ("xpll.xosc.ct_b", "xrtb", "xrob", ("gb_p", "gb_n", "xrbp.", "xrbn.")),
+    "xpll.xosc.vba": ("xpll.xosc.ct_a", "xrta", "xroa", ("ga_p", "ga_n", "xrap.", "xran.", "xroa.")),
+    "xpll.xosc.vbb": ("xpll.xosc.ct_b", "xrtb", "xrob", ("gb_p", "gb_n", "xrbp.", "xrbn.", "xrob.")),
 }
 
 LOOP_VECTORS = ["ref", "div", "vtune", "clk_p", "clk_n", "ia", "id", "pump", "zero", "sense"]

@@ -838,10 +838,13 @@ def pump_bench():
     say(f"trim code {code} from the logic's table, Icp {icp * 1e6:.1f} uA at lock")
 
     # measure the oscillator's current at twice the carrier, which the loop's vtune carries
-    points = [lock] if sample else list(OFFSET_VOLTS) + [lock]
+    # A mismatch sample judges only the spur, which that current moved by 0.4 dB at ss, so it runs without.
+    points = [] if sample else list(OFFSET_VOLTS) + [lock]
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         carriers = dict(zip(points, pool.map(lambda volts: measure_carrier(header, netlist, folder / "carrier", band,
                                                                            volts, vdd), points)))
+    if sample:
+        carriers = {lock: None}
 
     # find the static offset at each vtune
     def sweep(volts):
