@@ -478,3 +478,71 @@ are open and are taken after the logic's flow.
      - minor (stretch row)
      - Open, taken after the logic's flow.
      - none yet
+   * - R36
+     - Rows met in the sign-off run of ae91b87 (lock_corners at ss, loop_gain_ratio, probe_offset at tt and ff)
+       stood on the pending list after the run of 64fc159.
+     - blocks the sign-off
+     - Open. The loop's rest state now takes the varactor bias dividers' DC level, which the power-up left 13 to
+       28 mV short, and probe_offset reads +0.176% at tt and +0.194% at ff, but +0.247% at ss. lock_corners (40.6 ps
+       at ss) and loop_gain_ratio (1.158 at tt, 1.220 at ff) still miss, and the change that broke them is not found.
+     - the loop bench at tt, ss, ff and sf on c229b75 (design note on the loop's rows at every corner)
+   * - R37
+     - The oscillator's current at twice the carrier was thought to move the pump's zero-charge point by about 20 ps
+       at ss.
+     - blocks lock_corners at ss and pump_static_offset
+     - The pump bench and the loop's charge runs draw the current measured from the oscillator at that corner. It is
+       0.90 mA peak at ss and moves the offset by about +1 ps; R3 raised tenfold left that unchanged (attempt 1,
+       not taken). The charge decks' 50 ps step had overstated the charge slope by 5%. The loop's offset at ss
+       stays unexplained.
+     - the pump bench at ss on e52bf72 and ``benches/dev/filter_carrier.py`` (design note on the oscillator's current
+       at twice the carrier, at the pump)
+   * - R38
+     - One mismatch sample at tt locks with 21.2 ps.
+     - degrades lock_corners and the spur in silicon
+     - Open. ``make mismatch`` runs two samples at tt with seed 7; they read 25.9 and 11.9 ps. The main pump was not
+       resized yet.
+     - ``make mismatch`` on c229b75
+   * - R39
+     - At ss, -40 C, 1.71 V the search picks a band that reaches the target only on its flat top.
+     - blocks the time rows at the cold crossing
+     - Open, taken with the logic's flow.
+     - none yet
+   * - R40
+     - The varactor bias divider passes the supply above 177 kHz, and the regulator's noise is missing from the
+       jitter estimate.
+     - degrades supply_spur
+     - Open. A second pole and the regulator's noise in the noise bench are on branch work-vba, not merged, because
+       no oscillator or loop bench has run with them.
+     - none yet
+   * - R41
+     - The drawn bank's Q depends on wiring that capacitance-only extraction cannot see.
+     - degrades bank_quality
+     - Open, taken with the datasheet.
+     - none yet
+   * - R42
+     - A manual band written during a search is taken as the search's result.
+     - degrades the calibration's status
+     - Open, taken with the logic's flow.
+     - none yet
+   * - R43
+     - Some logic bench checks cannot fail.
+     - degrades the logic rows' evidence
+     - Open, taken with the logic's flow.
+     - none yet
+   * - R44
+     - Five one-line edits of bench and model code passed every test.
+     - degrades the evidence of the -3 dB bandwidth, the division check and the trim table
+     - Tests with known answers: the open-loop angle against its summed factors at 2 and 12.5 MHz, one missing
+       divided edge, five empty kick slots with one jump, a stub corner that pulls the trim code, and a 3% misfit at
+       one frequency.
+     - ``test_open_loop_phase_is_the_sum_of_its_factors``, ``test_loop_division_check_finds_one_missing_edge``,
+       ``test_one_jump_among_five_empty_slots_is_judged_by_the_largest``,
+       ``test_table_holds_the_signoff_corners_against_another`` and ``test_filter_fit_rejects_a_three_percent_miss``,
+       each failing under its edit in a scratch copy
+   * - R45
+     - The sign-off run leaves little room for the faults.
+     - risks every landing
+     - Open. Both circuit faults rerun short benches: the coil fault the coil_q deck (under a second), the pump fault
+       the pump bench (about 13 CPU minutes a corner). The oscillator bench's time cut is on branch work-osc, not
+       merged because it has not run at every corner.
+     - the landing's CI time in the README
