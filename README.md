@@ -21,12 +21,14 @@ rst_n, register port ─▶ logic (sequencer, band search, pump trim, lock detec
 ## Results
 
 The figures below come from one sign-off run, `.ci/run` (which runs `make test`) in a fresh clone of commit
-64fc159 with `../shared` beside it and an empty HOME on 2026-12-23, whose reports are
-`build/signoff/bank/report.json` and `build/signoff/fogel/report.json`. That run took 82.6 minutes of wall time on
-8 cores. The bank's configuration ended SIGNOFF OPEN in under a minute and the whole clock multiplier's SIGNOFF OPEN
-after 80.4 minutes of sign-off checks, with every failing item on the pending list `signoff/pending`. The commits
-after 64fc159 change only the design notes, this README, the datasheet, the plots, the pending list's reason texts
-and the model bench's time-out. "Schematic" means a transistor-level bench on the hand-written schematics with
+728d612 with `../shared` beside it and an empty HOME on 2026-12-23, whose reports are
+`build/signoff/bank/report.json` and `build/signoff/fogel/report.json`. That run took 89.5 minutes of wall time on
+8 cores and exited 0. The bank's configuration ended SIGNOFF OPEN and the whole clock multiplier's SIGNOFF OPEN, with
+every failing item on the pending list `signoff/pending`, and both circuit faults were caught. The commits after
+728d612 change only this README, the pending list's reason texts and the pump bench's time-out. The loop's figures
+at tt, ss and ff equal those of the loop bench runs on commit c229b75 (design note on the loop's rows at every
+corner), which holds the same code. The rows of the oscillator, model and bank come from circuits that did not
+change since the run of 64fc159 and read as they did there. "Schematic" means a transistor-level bench on the hand-written schematics with
 junction areas and estimated wire loads, with the oscillator bank extracted from its layout (Magic's wiring
 capacitance) in every bench that holds it. "Model" means the phase-domain model, fed by block simulations of those
 netlists made at the same corner in the same bench run. "Extracted bank" marks the rows that the drawn bank sets
@@ -34,11 +36,11 @@ directly.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lock error, last 20 cycles (lock_typical, lock_corners) | at most 20 ps | 2.9 | **33.0** | 14.7 | schematic, `loop` |
-| Model against transistors (model_agreement) | at most 20 % of the step | 6.4 | 11.6 | 14.5 | schematic and model, `loop` |
-| Loop-gain ratio from the third edge (own row loop_gain_ratio) | 0.9 to 1.1 | **1.188** | 1.009 | **1.338** | schematic and model, `loop` |
-| Loop's oscillator against the oscillator bench's curve (own row probe_offset) | within 0.2 % | **+0.293** | **+0.377** | **+0.265** | schematic, `loop` |
-| Power of the locked loop (power) | at most 36 mW at tt | 28.1 | 27.4 | 25.9 | schematic, `loop` |
+| Lock error, last 20 cycles (lock_typical, lock_corners) | at most 20 ps | 7.4 | **40.6** | 13.1 | schematic, `loop` |
+| Model against transistors (model_agreement) | at most 20 % of the step | 5.3 | 12.7 | 12.1 | schematic and model, `loop` |
+| Loop-gain ratio from the third edge (own row loop_gain_ratio) | 0.9 to 1.1 | **1.158** | 1.047 | **1.220** | schematic and model, `loop` |
+| Loop's oscillator against the oscillator bench's curve (own row probe_offset) | within 0.2 % | +0.176 | **+0.247** | +0.194 | schematic, `loop` |
+| Power of the locked loop (power) | at most 36 mW at tt | 28.1 | 27.3 | 25.8 | schematic, `loop` |
 | Lowest frequency (range_low) | at most 3.12 GHz | 2.922 | 2.821 | 3.023 | extracted bank, `osc` |
 | Highest frequency (range_high) | at least 3.28 GHz | 3.450 | 3.337 | 3.565 | extracted bank, `osc` |
 | Band overlap (band_overlap) | at least 1 code | 2.48 | 1.48 | 2.78 | extracted bank, `osc` |
@@ -57,10 +59,11 @@ directly.
 | Cold lock (cold_lock) | at most 20 us | 14.0 | 14.2 | 14.3 | model with the logic, `model` |
 | Relock after a 0.5% step (relock_step) | at most 2 us | 0.81 | 1.18 | 0.57 | model with the logic, `model` |
 | Relock after a 2 us dropout (relock_dropout) | at most 5 us | 1.24 | 1.40 | 1.77 | model with the logic, `model` |
-| Reference spur (spur) | at most -42 dBc | -66.6 | -55.8 | -61.3 | schematic, `pump` |
-| Static offset of detector and pump (own row pump_static_offset) | at most 5 ps | **7.3** | **5.1** | 3.6 | schematic, `pump` |
-| Charge gain at +0.1 ns (own row pump_gain_up) | 0.8 to 1.25 | 1.032 | 1.035 | 0.981 | schematic, `pump` |
-| Charge gain at -0.1 ns (own row pump_gain_down) | 0.8 to 1.25 | 0.893 | 0.898 | 0.904 | schematic, `pump` |
+| Reference spur (spur) | at most -42 dBc | -70.6 | -56.2 | -61.1 | schematic, `pump` |
+| Static offset of detector and pump (own row pump_static_offset) | at most 5 ps | **6.6** | **6.2** | 3.7 | schematic, `pump` |
+| Model's crossover with the pump's Icp (own row pump_crossover) | 1.8 to 3.5 MHz | 2.99 | 2.34 | 3.06 | schematic and model, `pump` |
+| Charge gain at +0.1 ns (own row pump_gain_up) | 0.8 to 1.25 | 1.009 | 0.993 | 0.967 | schematic, `pump` |
+| Charge gain at -0.1 ns (own row pump_gain_down) | 0.8 to 1.25 | 0.890 | 0.870 | 0.910 | schematic, `pump` |
 | Supply spur, 20 mVpp at 5 MHz (supply_spur, stretch) | at most -50 dBc | -40.2 | -36.3 | -45.0 | schematic, `osc` |
 | Inter-core phase (core_phase, stretch) | at most 10 deg | 0.75 | 1.30 | 0.50 | schematic, `osc` |
 | Output duty cycle (duty_cycle, stretch) | 47 to 53 % | 50.0 | 50.0 | 50.0 | schematic, `loop` |
@@ -86,31 +89,30 @@ least 54.2 degrees at fs, and the model bench has not been run off the sign-off 
 
 What changed in this run:
 
-- The oscillator bank is drawn (`layout/osc_bank.py`) and signed off on its own (`signoff/bank.toml`): zero DRC
-  errors in both decks, an LVS match, and its row bank_quality from the extracted bank, which misses at ss. Every
-  bench that holds the bank simulates its extraction (the section on the drawn bank below).
-- The extraction's wiring lowered every band by 1.8 to 2.5% at tt and took range_high at ss below its limit, so
-  the fixed capacitors and Cc were cut to hold the bands at the mode boundary (design note on the oscillator with
-  the extracted bank). The pump trim table was then made again with `make trim-table` on the extracted bank,
-  because at ff the search had moved to a band whose code gave 3.76 MHz and 54.7 degrees.
-- `make signoff` draws the bank and runs its configuration before the whole clock multiplier's.
+- The pump bench and the loop's charge runs draw the oscillator's current at twice the carrier from vtune, with
+  the amplitude and phase that the oscillator gives in the same run, and take a 6.25 ps step (design note on the
+  oscillator's current at twice the carrier, at the pump). The pump bench also prints the model's crossover with
+  its own Icp, held by the own row pump_crossover, which the pump fault moves.
+- The loop's rest state takes each varactor bias divider's DC level, which the 6 us power-up left 13 to 28 mV short.
+  probe_offset now holds at tt and ff (design note on the loop's rows at every corner).
+- Two circuit faults, the coil's resistance and the pump's slice, run after every other check.
 
 The benches print their own CPU time in the same run, and the wall time is read from each run folder:
 
 | Bench | tt | ss | ff | Wall time, longest corner | Time-out |
 |---|---|---|---|---|---|
-| `osc` | 50.3 min | 49.1 min | 51.0 min | 40 min | 90 min |
-| `model` | 43.7 min | 42.8 min | 40.2 min | 53 min | 110 min |
-| `pump` | 12.3 min | 11.5 min | 13.8 min | 11 min | 60 min |
-| `loop` | 53.0 min | 55.2 min | 61.6 min | 77 min | 150 min |
+| `osc` | 34.8 min | 34.3 min | 35.9 min | 35 min | 90 min |
+| `model` | 29.4 min | 29.2 min | 26.3 min | 46 min | 110 min |
+| `pump` | 27.1 min | 27.1 min | 26.8 min | 33 min | 70 min |
+| `loop` | 46.8 min | 48.7 min | 50.9 min | 70 min | 150 min |
 
-The extracted bank's coupling capacitances made the oscillator bench about half as long again in CPU time as with
-the schematic bank (32.6 minutes at tt in the sign-off run of cad8d18), and the loop and model benches a third
-longer. The model bench's time-out was raised from 80 to 110 minutes after this run, so that it stays twice its
-longest wall time; nothing else was changed. The pump's six mismatch samples at tt took 7.1 to 8.4 CPU minutes
-each. The logic bench took 3.9 CPU minutes. The deck benches took at tt, ss and ff: `pfd` 156, 137 and 108 s,
-`pfd_skew` 26, 25 and 24 s, `bias` about 1 s and `coil_q` under 1 s of ngspice time each. The bank's own configuration took under a
-minute: DRC 15 s, LVS and extraction 3 s each, its bench at three corners 5 s and its layout fault 6 s.
+The pump bench's nominal runs now draw the carrier's current, with four short oscillator runs and charge decks at a
+6.25 ps step, which made them about twice as long. Its six mismatch samples at tt run without it and took 3.4 to
+4.8 CPU minutes each. The pump's time-out was raised from 60 to 70 minutes after this run, so that it stays twice
+its longest wall time. The oscillator, model and loop benches ran with less CPU time than in the run of 64fc159
+(50.3, 43.7 and 53.0 minutes at tt) on the same circuits, so part of each bench's CPU time depends on how crowded
+the machine is. The faults run after every other check: the coil fault's deck in seconds, and the pump fault's
+bench at each corner.
 
 ![Tuning curves at tt](doc/plots/osc_tuning.png)
 
@@ -192,6 +194,14 @@ A circuit fault in `signoff/fogel.toml` enters coil_b's series resistors in coil
 and ff against the row's 10.8 to 11.2, where the clean coils read 11.00, and `signoff run signoff/fogel.toml --only
 faults` reported the fault caught by `coil_a_q`. The fault simulates that row alone, in under a second a corner.
 
+A second circuit fault draws the pump's fixed trim slice (xms16) with the device line of the 4-unit bit-2 slice
+(`tests/faults/pump_slice_weight.patch`), which lowers Icp at every trim code. The pump bench prints the crossover
+that the phase-domain model gives with the pump's Icp at the band's trim code, Kvco at the lock vtune and the
+filter and oscillator load measured there, and the own row pump_crossover holds it to the bandwidth limits of
+1.8 to 3.5 MHz. With the fixed slice at the bit-3 weight (8 units) on a copy, the pump bench at ss read 1.773
+MHz where the clean pump reads 2.340 MHz (commit e52bf72), so the patch uses the 4-unit line to stand clear of
+the limit. The fault reruns only the pump bench, about 13 CPU minutes a corner.
+
 ## The model and where its parameters come from
 
 The `model` bench measures every parameter at the corner it judges, where the loop uses it:
@@ -251,7 +261,7 @@ Other targets run one part while you work:
 | `make noise-plot` | the phase noise by source at ss in `doc/plots` |
 | `make crossings` | the shortest bench of each block, and the model bench, at ss cold, ff hot at 1.71 V, tt with high and low R and C, and the band ends at 1.89 V at tt, 27 C and at ss, 125 C, outside CI |
 | `make process-corners` | the model and loop benches at the kit's sf and fs process corners (`benches/process_corners.toml`), outside CI |
-| `make mismatch` | the loop bench at tt over two mismatch samples with seed 7 (`benches/mismatch.toml`), printing each sample's lock error and pump charge offset, outside CI |
+| `make mismatch` | the loop bench at tt over two mismatch samples with seed 7 (`benches/mismatch.toml`), printing each sample's lock error and pump charge offset, outside CI (signoff runs the nominal tt as well) |
 | `make loop-references` | the loop bench at tt with a 97.5 and a 102.5 MHz reference, in `build/signoff/loop_97p5` and `build/signoff/loop_102p5`, outside CI (the bench reads `FOGEL_LOOP_FREF_MHZ`, 97.5 to 102.5, and 100 when unset; the pump's charge gains beside the loop still come from the charge deck's 10 ns period) |
 | `make layout` | the bank's layout, `build/layout/osc_bank.gds`, drawn by `layout/osc_bank.py` |
 | `make layout-plot` | the bank's layout and its plot, `doc/plots/osc_bank_layout.png`, drawn by KLayout with the kit's colours |
