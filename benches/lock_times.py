@@ -28,13 +28,14 @@ def say(text):
     report.say(text, "lock")
 
 
-def plant_data(centres, preset, curves, row):
+def plant_data(centres, preset, curves, row, offset=0.0):
     """Plant tables from the corner's measurements: the ladder at the preset vtune, the measured
-    tuning curves, and the loop of the row's reference with its pump current per trim step."""
+    tuning curves, and the loop of the row's reference with its pump current per trim step and
+    the detector and pump's static offset in s."""
     params = row["params"]
     unit = row["icp"] / (1 + row["trim"] / 16)
     loop = {name: float(params[name]) for name in ("r1", "c1", "c2", "r3", "c3", "cvt", "rs", "cs")}
-    loop.update(pump_unit=unit, kvco=float(row["kvco"]), n=int(params["n"]))
+    loop.update(pump_unit=unit, pump_offset=float(offset), kvco=float(row["kvco"]), n=int(params["n"]))
     return {
         "oscillator": {
             "preset_v": float(preset),
@@ -74,8 +75,12 @@ def settled(result, key, run_key, label):
     return result[run_key] * 1e6
 
 
-def lock_bench(header, netlist, folder, rows, centres, preset, measured):
-    """Cold lock and relock figures with the SystemVerilog logic around this corner's plant."""
+def lock_bench(header, netlist, folder, rows, centres, preset, measured, offset=0.0):
+    """Cold lock and relock figures with the SystemVerilog logic around this corner's plant.
+
+    offset is the detector and pump's static offset in s, the error at which they give no net
+    charge, so the plant's loop settles there as the transistors do.
+    """
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     row = next((row for row in rows if row["fref"] == REFERENCE), None)
     if row is None:
@@ -86,7 +91,7 @@ def lock_bench(header, netlist, folder, rows, centres, preset, measured):
     # measure the curve of any band that the logic closes on without one
     for _ in range(ATTEMPTS):
         say(f"logic around the plant at {REFERENCE / 1e6:g} MHz, curves of bands {sorted(curves)}")
-        result = run_logic(place, plant_data(centres, preset, curves, row))
+        result = run_logic(place, plant_data(centres, preset, curves, row, offset))
         band = result.get("missing_band")
         if band is None:
             break

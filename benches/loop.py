@@ -139,6 +139,11 @@ tran {step:.4e} {stop:.4e} 0 {step:.4e}
 wrdata {name}.txt {names}"""
         method = "trap"
         kick = "\n* kick the tank\nikick 0 xpll.xosc.a_p pwl(0 0 0.2n 0 0.25n 5m 0.3n 0)\n"
+    # Leave device bypass off once the tank swings. At the default tolerances it holds a device's
+    # last evaluation while its voltages creep, which froze the pump's slow cascode tails between
+    # pulses and moved its net charge by about 15 fC a cycle at ss, a phase offset of some 35 ps.
+    # The rest run keeps it, because without it the varactor model's cosh overflowed there at ss.
+    options = f"method={method} klu bypass=1" if rest else f"method={method} klu"
     text = f"""* FOGEL closed loop, band {row['band']}, trim {row['trim']}
 .include {header}
 .include {netlist}
@@ -164,7 +169,7 @@ xload 0 vserial clk_p clk_n serializer_load
 * start state, every node pinned for the operating point
 .include {state}
 
-.option method={method} klu bypass=1
+.option {options}
 .control
 set num_threads=1
 {analysis}
@@ -573,11 +578,8 @@ def charge_gains(header, netlist, folder, band, vtune, code, icp, vdd):
     current at twice the carrier drawn from vtune as band gives it there, first about zero error for
     the offset and then 0.1 ns either side of it.
     """
-    place = pump._prepare(folder / "charges", header, netlist)
-    carrier = pump.measure_carrier(header, netlist, place / "carrier", band, vtune, vdd)
-    charges, _ = pump.run_charges(header, netlist, place, vtune, code, pump.SWEEP_PS, "sweep", vdd=vdd,
-                                  settle=pump.SWEEP_SETTLE, carrier=carrier)
-    offset = pump.zero_charge_offset(charges)
+    place = folder / "charges"
+    offset, carrier = pump.static_offset(header, netlist, place, band, vtune, code, vdd)
     errors = [offset] + [offset + error for error in CHARGE_ERRORS_PS]
     charges, _ = pump.run_charges(header, netlist, place, vtune, code, errors, "gain", vdd=vdd, carrier=carrier)
     up, down = (pump.charge_gain(charges, offset, error, icp) for error in CHARGE_ERRORS_PS)

@@ -343,7 +343,14 @@ def model_bench(header, netlist, folder, vdd):
         figure(f"kvco_{label}_mhz_v", row["kvco"] / 1e6)
         figure(f"icp_{label}_ua", row["icp"] * 1e6)
 
-    lock_times.lock_bench(header, netlist, folder, rows, centres, preset, measured)
+    # take the detector and pump's static offset where the loop locks at the lock bench's reference
+    lock = next(row for row in rows if row["fref"] == lock_times.REFERENCE)
+    say(f"measuring the static offset of detector and pump at vtune {lock['vtune']:.4f} V and trim {lock['trim']}")
+    offset, _ = pump.static_offset(header, netlist, folder / "offset", lock["band"], lock["vtune"], lock["trim"], vdd)
+    say(f"static offset {offset:+.2f} ps")
+    figure("pump_offset_ps", offset)
+
+    lock_times.lock_bench(header, netlist, folder, rows, centres, preset, measured, offset * 1e-12)
     (folder / "model.json").write_text(json.dumps({"rows": rows, "centres": centres, "preset": preset,
                                                     "table": list(table)}, indent=1, default=float))
     noise_bench.model_jitter(header, netlist, folder, vdd, rows, figure)

@@ -732,6 +732,19 @@ def measure_carrier(header, netlist, folder, band, vtune, vdd):
     return amplitude, phase
 
 
+def static_offset(header, netlist, folder, band, vtune, code, vdd):
+    """Error in ps at which the detector and pump give no net charge, and the carrier's current used.
+
+    The charge deck runs at vtune and trim code, with the oscillator's current at twice the
+    carrier drawn from vtune as band gives it there.
+    """
+    place = _prepare(folder, header, netlist)
+    carrier = measure_carrier(header, netlist, place / "carrier", band, vtune, vdd)
+    charges, _ = run_charges(header, netlist, place, vtune, code, SWEEP_PS, "sweep", vdd=vdd, settle=SWEEP_SETTLE,
+                             carrier=carrier)
+    return zero_charge_offset(charges), carrier
+
+
 # pump bench
 
 N = 32

@@ -15,6 +15,9 @@ BANDS = 16
 TRIM_STEPS = 16
 LOCK_WINDOW = 0.5e-9
 
+# far beyond the offset of a working pump, and short against the lock window
+MAX_OFFSET = 0.2e-9
+
 
 class PlantError(ValueError):
     pass
@@ -84,12 +87,17 @@ def _curve(points, name):
 
 @dataclass(frozen=True)
 class Pump:
-    """Pump current Icp = I0 (1 + code/16), its polarity, and the output's headroom."""
+    """Pump current Icp = I0 (1 + code/16), its polarity, the output's headroom and its static offset.
+
+    The static offset (s) is the phase error, positive when the divided clock lags, at which the
+    detector and pump give no net charge in a cycle.
+    """
 
     unit: float
     polarity: float = 1.0
     low: float = 0.1
     high: float = 1.7
+    offset: float = 0.0
 
     def __post_init__(self):
         if not measure._scalar(self.unit, "unit") > 0:
@@ -98,6 +106,8 @@ class Pump:
             raise PlantError("the pump's polarity must be +1 or -1")
         if not self.low < self.high:
             raise PlantError("the pump's headroom window is empty")
+        if not abs(measure._scalar(self.offset, "offset")) < MAX_OFFSET:
+            raise PlantError(f"the pump's static offset must lie within {MAX_OFFSET * 1e9:g} ns")
 
     def current(self, code):
         return self.unit * (1 + code / TRIM_STEPS)
@@ -123,6 +133,11 @@ class Plant:
     and phase error of every pair of edges that reset the detector. `early` follows the detector's
     lock window: UP, delayed by the window, is sampled when DN rises, and DN, delayed by the
     same window, when UP rises.
+
+    The pump's own pulses start from the detector's edges, the UP pulse later by the pump's
+    static offset when it is positive and the DN pulse later by its magnitude when it is negative,
+    and end together once both have started. The net charge of a cycle is then Icp times the
+    error less the offset, so the loop settles with the offset as its phase error.
     """
 
     def __init__(self, ladder, params, pump, window=LOCK_WINDOW, start_phase=0.0):
@@ -152,8 +167,10 @@ class Plant:
         self.running = False
         self.left = 0.0
 
-        # detector
+        # detector, and the pump's pulses with their pending starts
         self.up = self.down = False
+        self.pump_up = self.pump_down = False
+        self.pump_up_at = self.pump_down_at = None
         self.up_time = self.down_time = 0.0
         self.sample_up = self.sample_down = False
         self.last_error = None
@@ -215,7 +232,7 @@ class Plant:
         """Pump current into the filter, zero on hold, preset or past the output's headroom."""
         if self.controls.hold or self._preset():
             return 0.0
-        current = self.pump.polarity * self.pump.current(self.controls.trim) * (self.up - self.down)
+        current = self.pump.polarity * self.pump.current(self.controls.trim) * (self.pump_up - self.pump_down)
         node = float(self.filter.to_nodes[0] @ self.state)
         if (current > 0 and node >= self.pump.high) or (current < 0 and node <= self.pump.low):
             return 0.0
@@ -228,6 +245,27 @@ class Plant:
         limit = float(limit)
         if limit < self.time:
             raise PlantError(f"cannot step back from {self.time:.6g} s to {limit:.6g} s")
+
+        # start each pending pump pulse at its own time, since it changes the current
+        while (start := self._next_start()) is not None and start < limit:
+            edge = self._advance(start)
+            if edge is not None:
+                return edge
+            self._start_pulses()
+        return self._advance(limit)
+
+    def _next_start(self):
+        pending = [time for time in (self.pump_up_at, self.pump_down_at) if time is not None]
+        return min(pending) if pending else None
+
+    def _start_pulses(self):
+        if self.pump_up_at is not None and self.pump_up_at <= self.time:
+            self.pump_up, self.pump_up_at = True, None
+        if self.pump_down_at is not None and self.pump_down_at <= self.time:
+            self.pump_down, self.pump_down_at = True, None
+        self._pump_pair()
+
+    def _advance(self, limit):
         span = limit - self.time
         current = self._current()
 
@@ -257,7 +295,11 @@ class Plant:
         return self._divided_edge()
 
     def edge_within(self, span):
-        """True when a divided edge comes within span from now, without moving the plant."""
+        """True when a divided edge comes within span from now, without moving the plant.
+
+        A pump pulse that starts inside the span is left out, which moves the divided edge by far
+        less than the picosecond in which the caller looks for it.
+        """
         if not self.running or span < 0:
             return False
         if self._preset() or self.open_frequency is not None:
@@ -279,7 +321,10 @@ class Plant:
         if not self.down:
             self.sample_up = self.up and self.time - self.up_time > self.window
             self.down, self.down_time = True, self.time
+            if not self.pump_down and self.pump_down_at is None:
+                self.pump_down_at = self.time + max(-self.pump.offset, 0.0)
         self._pair()
+        self._start_pulses()
         return self.time
 
     def reference_edge(self):
@@ -287,13 +332,20 @@ class Plant:
         if not self.up:
             self.sample_down = self.down and self.time - self.down_time > self.window
             self.up, self.up_time = True, self.time
+            if not self.pump_up and self.pump_up_at is None:
+                self.pump_up_at = self.time + max(self.pump.offset, 0.0)
         self._pair()
+        self._start_pulses()
 
     def _pair(self):
         if self.up and self.down:
             self.last_error = self.down_time - self.up_time
             self.pairs.append((self.up_time, self.last_error))
             self.up = self.down = False
+
+    def _pump_pair(self):
+        if self.pump_up and self.pump_down:
+            self.pump_up = self.pump_down = False
 
 
 def _table(data, key, where):
@@ -354,7 +406,11 @@ def plant_from(data, where):
     kvco = _number(loop, "kvco", where)
     if kvco == 0:
         raise PlantError(f"{where}: kvco must not be zero")
-    pump = Pump(unit=_number(loop, "pump_unit", where), polarity=math.copysign(1.0, kvco))
+    offset = _number(loop, "pump_offset", where) if "pump_offset" in loop else 0.0
+    try:
+        pump = Pump(unit=_number(loop, "pump_unit", where), polarity=math.copysign(1.0, kvco), offset=offset)
+    except PlantError as problem:
+        raise PlantError(f"{where}: {problem}") from None
     try:
         params = LoopParameters(icp=pump.current(8), kvco=kvco, n=int(_number(loop, "n", where)), **values)
     except ValueError as problem:

@@ -36,6 +36,19 @@ def test_plant_data_reads_back():
         ladder.curve(9)
 
 
+@pytest.mark.parametrize("offset", [-24.4e-12, 6.6e-12])
+def test_static_offset_reaches_the_plant(monkeypatch, tmp_path, offset):
+    data = lock_times.plant_data(CENTRES, 0.85, {8: curve(8)}, ROW, offset)
+    _, _, pump, _ = plant.plant_from(data, "corner")
+    assert pump.offset == pytest.approx(offset, abs=1e-18)
+    seen = []
+    monkeypatch.setattr(lock_times, "run_logic", lambda folder, data: seen.append(data["loop"]["pump_offset"]) or RESULT)
+    lock_times.lock_bench("h", "n", tmp_path, [ROW], CENTRES, 0.85, {8: curve(8)}, offset)
+    print(f"plant offset {seen[0] * 1e12:+.1f} ps")
+    assert seen == [pytest.approx(offset, abs=1e-18)]
+    assert plant.plant_from(lock_times.plant_data(CENTRES, 0.85, {8: curve(8)}, ROW), "corner")[2].offset == 0.0
+
+
 def test_missing_band_is_measured_then_run_again(monkeypatch, tmp_path, capsys):
     runs, measured = [], []
 

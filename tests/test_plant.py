@@ -21,10 +21,10 @@ CENTRES = [3.2e9 * 1.0135 ** (band - 8) for band in range(16)]
 FILTER = dict(r1=6.2e3, c1=56e-12, c2=1.3e-12, r3=8e3, c3=0.4e-12, cvt=0.3e-12)
 
 
-def make_plant(unit=400e-6, start_phase=0.0, shared=(VTUNE, STRAIGHT)):
+def make_plant(unit=400e-6, start_phase=0.0, shared=(VTUNE, STRAIGHT), offset=0.0):
     ladder = plant.Ladder(preset=0.85, centres=CENTRES, shared=shared)
     params = loop.LoopParameters(icp=unit * (1 + 2 / 16), kvco=170e6, n=N, **FILTER)
-    return plant.Plant(ladder, params, plant.Pump(unit=unit), start_phase=start_phase)
+    return plant.Plant(ladder, params, plant.Pump(unit=unit, offset=offset), start_phase=start_phase)
 
 
 def run(model, band, preset, cycles, hold=False, trim=2, first_edge=True):
@@ -70,12 +70,12 @@ def test_shared_curve_is_scaled_to_each_band():
 
 # closed loop against the time-stepped model
 
-def step_errors(unit, error, cycles):
+def step_errors(unit, error, cycles, offset=0.0):
     """Paired errors of the plant after a phase step from rest at the preset vtune."""
     # A lag pairs the divided edge with the reference edge at 0. A lead pairs it with the
     # edge at Tref, so the edge at 0 is left out.
     phase = 1 - error * FREF if error > 0 else -error * FREF
-    model = make_plant(unit=unit, start_phase=phase)
+    model = make_plant(unit=unit, start_phase=phase, offset=offset)
     _, errors = run(model, 8, preset=False, cycles=cycles, first_edge=error > 0)
     return np.array(errors)
 
@@ -102,6 +102,43 @@ def test_doubled_pump_current_fails_the_comparison():
     worst = np.max(np.abs(doubled[:count] - reference.errors[:count])) / error
     print(f"doubled Icp: worst difference {100 * worst:.1f}% of the step")
     assert worst > 0.05
+
+
+# static offset of the detector and pump
+
+@pytest.mark.parametrize("error, offset", [(30e-12, 25e-12), (30e-12, -25e-12), (-30e-12, 7e-12), (-30e-12, -40e-12)])
+def test_offset_matches_the_time_stepped_model(error, offset):
+    cycles = 300
+    params = loop.LoopParameters(icp=450e-6, kvco=170e6, n=N, fref=FREF, **FILTER)
+    curve = make_plant().ladder.curve(8)
+    reference = timestep.simulate(params, 0.85, error, duration=cycles / FREF, curve=curve, offset=offset)
+    ours = step_errors(400e-6, error, cycles, offset=offset)
+    count = min(ours.size, reference.errors.size)
+    worst = np.max(np.abs(ours[:count] - reference.errors[:count]))
+    print(f"offset {offset * 1e12:+.0f} ps: last error {ours[-1] * 1e12:+.2f} ps, model {reference.errors[count - 1] * 1e12:+.2f} ps, "
+          f"worst difference {worst * 1e12:.3f} ps")
+    assert worst < 0.3e-12
+    assert ours[-1] == pytest.approx(offset, abs=1e-12)
+
+
+def test_offset_of_the_wrong_sign_misses_the_time_stepped_model():
+    params = loop.LoopParameters(icp=450e-6, kvco=170e6, n=N, fref=FREF, **FILTER)
+    reference = timestep.simulate(params, 0.85, 30e-12, duration=3e-6, curve=make_plant().ladder.curve(8), offset=25e-12)
+    ours = step_errors(400e-6, 30e-12, 300, offset=-25e-12)
+    print(f"last error {ours[-1] * 1e12:+.2f} ps against {reference.errors[-1] * 1e12:+.2f} ps")
+    assert abs(ours[-1] - reference.errors[-1]) > 40e-12
+
+
+def test_offset_reads_from_the_plant_file_and_is_bounded(tmp_path):
+    text = CASE.read_text()
+    path = tmp_path / "logic_plant.toml"
+    path.write_text(text.replace("pump_unit = 400e-6", "pump_unit = 400e-6\npump_offset = -38e-12"))
+    _, _, pump, _ = plant.read_plant(path)
+    assert pump.offset == pytest.approx(-38e-12, abs=1e-18)
+    assert plant.read_plant(CASE)[2].offset == 0.0
+    path.write_text(text.replace("pump_unit = 400e-6", "pump_unit = 400e-6\npump_offset = 0.3e-9"))
+    with pytest.raises(plant.PlantError, match="static offset"):
+        plant.read_plant(path)
 
 
 def test_hold_stops_the_pump():

@@ -324,6 +324,23 @@ def test_loop_rest_deck_powers_up():
     assert not any(line.endswith(" uic") for line in closed)
 
 
+# device bypass froze the pump's cascode tails in the closed loop, so only the quiet rest run takes it
+def test_running_loop_decks_leave_device_bypass_off():
+    from benches import loop as loop_bench
+    row = {"band": 8, "trim": 7, "fref": 100e6}
+    rest = loop_bench.loop_deck("header.spice", "cells.spice", row, "state.sp", loop_bench.REST_TIME, "loop_rest")
+    closed = loop_bench.loop_deck("header.spice", "cells.spice", row, "state.sp", 1e-6, "loop", reference_delay=5e-9)
+    held = loop_bench.loop_deck("header.spice", "cells.spice", row, "state.sp", 1e-7, "loop_probe1",
+                                reference_delay=5e-9, hold_release=2e-7)
+    found = {}
+    for name, deck in (("rest", rest), ("closed", closed), ("held", held)):
+        options = [line for line in deck.splitlines() if line.lower().startswith(".option")]
+        print(name, options)
+        assert len(options) == 1 and "klu" in options[0]
+        found[name] = "bypass" in options[0].lower()
+    assert found == {"rest": True, "closed": False, "held": False}
+
+
 def write_raw(path, names, points):
     lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
              f"No. Points: {len(points)}", "Variables:"]
