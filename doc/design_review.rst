@@ -482,10 +482,12 @@ are open and are taken after the logic's flow.
      - Rows met in the sign-off run of ae91b87 (lock_corners at ss, loop_gain_ratio, probe_offset at tt and ff)
        stood on the pending list after the run of 64fc159.
      - blocks the sign-off
-     - Open. The loop's rest state now takes the varactor bias dividers' DC level, which the power-up left 13 to
-       28 mV short, and probe_offset reads +0.176% at tt and +0.194% at ff, but +0.247% at ss. lock_corners (40.6 ps
-       at ss) and loop_gain_ratio (1.158 at tt, 1.220 at ff) still miss, and the change that broke them is not found.
-     - the loop bench at tt, ss, ff and sf on c229b75 (design note on the loop's rows at every corner)
+     - Open. The loop's rest state takes the varactor bias dividers' DC level, and probe_offset reads +0.182% at
+       tt and +0.196% at ff, but +0.261% at ss. lock_corners holds again at tt, ss and ff (10.0, 10.2 and 2.3 ps)
+       since the running loop decks leave device bypass off (R46). loop_gain_ratio still misses (1.153, 1.111 and
+       1.234), and its cause is not found.
+     - the loop bench at tt, ss, ff and sf on c229b75 (design note on the loop's rows at every corner), and at
+       tt, ss and ff on cecfbca (design note on device bypass in the loop decks)
    * - R37
      - The oscillator's current at twice the carrier was thought to move the pump's zero-charge point by about 20 ps
        at ss.
@@ -493,7 +495,7 @@ are open and are taken after the logic's flow.
      - The pump bench and the loop's charge runs draw the current measured from the oscillator at that corner. It is
        0.90 mA peak at ss and moves the offset by about +1 ps; R3 raised tenfold left that unchanged (attempt 1,
        not taken). The charge decks' 50 ps step had overstated the charge slope by 5%. The loop's offset at ss
-       stays unexplained.
+       came from device bypass in the loop decks (R46).
      - the pump bench at ss on e52bf72 and ``benches/dev/filter_carrier.py`` (design note on the oscillator's current
        at twice the carrier, at the pump)
    * - R38
@@ -546,3 +548,8 @@ are open and are taken after the logic's flow.
        the pump bench (about 13 CPU minutes a corner). The oscillator bench's time cut is on branch work-osc, not
        merged because it has not run at every corner.
      - the landing's CI time in the README
+   * - R46
+     - Device bypass in the loop decks froze the pump's cascode tails between pulses; ss locked 38 ps off.
+     - blocks lock_corners
+     - Held and closed loop decks run without bypass.
+     - loop bench on cecfbca (design note on device bypass in the loop decks)

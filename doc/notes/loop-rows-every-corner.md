@@ -24,7 +24,7 @@ Each varactor bias divider has a time constant of about 2 us with its 8 pF and t
 
 The divider correction took the probe offset under its limit at tt and ff and cut it at ss, where the rest of it is the oscillator bench's own measuring window. A 300 ns run of the bench's deck at ss (band 12, 0.809 V) reads 3.20028 GHz over 8 to 12 ns and 3.20205 to 3.20236 GHz from 20 ns on, while the centre tap moves from 0.213 to 0.198 V. The bench's curve therefore reads about 0.06% low.
 
-The lock error at ss grew from 33.0 to 40.6 ps with the lock vtune moving from 0.736 to 0.759 V. The last 20 cycles sit at -38.3 ps with DN 44 ps wider than UP at the pump's inputs, which the pump bench's charge offset (+2.3 ps) does not explain. The same holds at sf. Its cause is not found.
+The lock error at ss grew from 33.0 to 40.6 ps with the lock vtune moving from 0.736 to 0.759 V. The last 20 cycles sit at -38.3 ps with DN 44 ps wider than UP at the pump's inputs, which the pump bench's charge offset (+2.3 ps) does not explain. The same holds at sf. The cause was device bypass in the running loop decks, which moved the pump's charge between pulses, not the circuit; every loop figure in this note comes from decks with bypass, and the design note on device bypass in the loop decks gives the figures without it.
 
 ## Mismatch at tt
 

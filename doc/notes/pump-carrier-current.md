@@ -33,4 +33,4 @@ The loop's fitted offset at ss (about -19.5 ps in the sign-off runs) is therefor
 
 The loop bench at ss on commit c229b75 before the divider correction of its rest state (run in `build/signoff/loop_ss_r1`, the charge gains taken with the current) locked with 33.0 ps of error. Over its last 20 cycles the mean error was -28.2 ps, with the DN pulse 32 ps wider than the UP pulse at the pump's inputs. The gain fit's offset read -19.1 ps, and the pump's own charge offset at the loop's held vtune (0.736 V) read +2.7 ps, so the two disagree by 21.8 ps, against the 5 ps aimed at. The charge gains read 1.015 (UP longer) and 0.870 (DN longer), and the loop-gain ratio 1.039.
 
-A longer run of the same oscillator deck at ss (band 12, vtune 0.736 V, 300 ns) shows that the oscillator also draws a DC current from vtune once its varactor gates have settled: -0.38 uA over 14 to 54 ns, then +0.67 to +0.69 uA in every 40 ns window from 50 to 290 ns. The charge decks do not draw this DC part yet, because the measurement window of `measure_carrier` ends at 34 ns. On its own it would move the pump's zero-charge point by about +13 ps at ss, away from the loop's -19 ps, so the loop's offset at ss is still not explained by what the oscillator draws from vtune.
+A longer run of the same oscillator deck at ss (band 12, vtune 0.736 V, 300 ns) shows that the oscillator also draws a DC current from vtune once its varactor gates have settled: -0.38 uA over 14 to 54 ns, then +0.67 to +0.69 uA in every 40 ns window from 50 to 290 ns. The charge decks do not draw this DC part yet, because the measurement window of `measure_carrier` ends at 34 ns. That deck runs with device bypass, as the oscillator bench does. The closed loop deck at ss without bypass drew 0.15 fC a cycle from vtune, 15 nA, so the 0.68 uA is not taken as the oscillator's DC current, and the charge decks still draw none. The loop's offset at ss came from device bypass in the loop decks, not from the circuit (design note on device bypass in the loop decks); the figures of this section come from decks with bypass.
