@@ -21,14 +21,13 @@ rst_n, register port ─▶ logic (sequencer, band search, pump trim, lock detec
 ## Results
 
 The figures below come from one sign-off run, `.ci/run` (which runs `make test`) in a fresh clone of commit
-728d612 with `../shared` beside it and an empty HOME on 2026-12-23, whose reports are
-`build/signoff/bank/report.json` and `build/signoff/fogel/report.json`. That run took 89.5 minutes of wall time on
-8 cores and exited 0. The bank's configuration ended SIGNOFF OPEN and the whole clock multiplier's SIGNOFF OPEN, with
-every failing item on the pending list `signoff/pending`, and both circuit faults were caught. The commits after
-728d612 change only this README, the pending list's reason texts and the pump bench's time-out. The loop's figures
-at tt, ss and ff equal those of the loop bench runs on commit c229b75 (design note on the loop's rows at every
-corner), which holds the same code. The rows of the oscillator, model and bank come from circuits that did not
-change since the run of 64fc159 and read as they did there. "Schematic" means a transistor-level bench on the hand-written schematics with
+ed01969 with `../shared` beside it and an empty HOME on 2026-12-24, whose reports are
+`build/signoff/bank/report.json` and `build/signoff/fogel/report.json`. That run took 150.9 minutes of wall time
+on 8 cores and exited 0, with one loop bench of `make mismatch` running beside it for its first 55 minutes. The
+bank's configuration ended SIGNOFF OPEN and the whole clock multiplier's SIGNOFF OPEN, with every failing item on
+the pending list `signoff/pending`, and both circuit faults were caught. The commits after ed01969 change only this
+README, its three plots (copied from that run), the pending list's reason texts, the design review's row R45 and the design note on device bypass in the loop decks. "Schematic" means
+a transistor-level bench on the hand-written schematics with
 junction areas and estimated wire loads, with the oscillator bank extracted from its layout (Magic's wiring
 capacitance) in every bench that holds it. "Model" means the phase-domain model, fed by block simulations of those
 netlists made at the same corner in the same bench run. "Extracted bank" marks the rows that the drawn bank sets
@@ -36,11 +35,11 @@ directly.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lock error, last 20 cycles (lock_typical, lock_corners) | at most 20 ps | 7.4 | **40.6** | 13.1 | schematic, `loop` |
-| Model against transistors (model_agreement) | at most 20 % of the step | 5.3 | 12.7 | 12.1 | schematic and model, `loop` |
-| Loop-gain ratio from the third edge (own row loop_gain_ratio) | 0.9 to 1.1 | **1.158** | 1.047 | **1.220** | schematic and model, `loop` |
-| Loop's oscillator against the oscillator bench's curve (own row probe_offset) | within 0.2 % | +0.176 | **+0.247** | +0.194 | schematic, `loop` |
-| Power of the locked loop (power) | at most 36 mW at tt | 28.1 | 27.3 | 25.8 | schematic, `loop` |
+| Lock error, last 20 cycles (lock_typical, lock_corners) | at most 20 ps | 10.0 | 10.2 | 2.3 | schematic, `loop` |
+| Model against transistors (model_agreement) | at most 20 % of the step | 4.8 | 5.2 | 5.1 | schematic and model, `loop` |
+| Loop-gain ratio from the third edge (own row loop_gain_ratio) | 0.9 to 1.1 | **1.153** | **1.111** | **1.234** | schematic and model, `loop` |
+| Loop's oscillator against the oscillator bench's curve (own row probe_offset) | within 0.2 % | +0.182 | **+0.261** | +0.196 | schematic, `loop` |
+| Power of the locked loop (power) | at most 36 mW at tt | 27.7 | 27.2 | 25.6 | schematic, `loop` |
 | Lowest frequency (range_low) | at most 3.12 GHz | 2.922 | 2.821 | 3.023 | extracted bank, `osc` |
 | Highest frequency (range_high) | at least 3.28 GHz | 3.450 | 3.337 | 3.565 | extracted bank, `osc` |
 | Band overlap (band_overlap) | at least 1 code | 2.48 | 1.48 | 2.78 | extracted bank, `osc` |
@@ -56,9 +55,10 @@ directly.
 | Phase margin (phase_margin) | at least 55 deg | 56.3 | 57.8 | 55.9 | model, `model` |
 | Divider margin (divider_margin) | at least 10 % | 129 | 129 | 122 | schematic divider, `model` |
 | Random jitter, 10 kHz to 50 MHz (jitter) | at most 1.5 ps at ss | 0.246 | 0.294 | 0.218 | estimate, `model` |
-| Cold lock (cold_lock) | at most 20 us | 14.0 | 14.2 | 14.3 | model with the logic, `model` |
-| Relock after a 0.5% step (relock_step) | at most 2 us | 0.81 | 1.18 | 0.57 | model with the logic, `model` |
-| Relock after a 2 us dropout (relock_dropout) | at most 5 us | 1.24 | 1.40 | 1.77 | model with the logic, `model` |
+| Static offset of detector and pump at the 100 MHz lock point (model.pump_offset_ps) | figure only | -3.2 | +1.5 | -0.4 | schematic, `model` |
+| Cold lock (cold_lock) | at most 20 us | 14.00 | 14.22 | 14.27 | model with the logic, `model` |
+| Relock after a 0.5% step (relock_step) | at most 2 us | 0.77 | 1.21 | 0.57 | model with the logic, `model` |
+| Relock after a 2 us dropout (relock_dropout) | at most 5 us | 1.19 | 1.43 | 1.77 | model with the logic, `model` |
 | Reference spur (spur) | at most -42 dBc | -70.6 | -56.2 | -61.1 | schematic, `pump` |
 | Static offset of detector and pump (own row pump_static_offset) | at most 5 ps | **6.6** | **6.2** | 3.7 | schematic, `pump` |
 | Model's crossover with the pump's Icp (own row pump_crossover) | 1.8 to 3.5 MHz | 2.99 | 2.34 | 3.06 | schematic and model, `pump` |
@@ -75,44 +75,43 @@ printed and gate nothing. The own rows of the detector and the bias hold at ever
 window and dead zone, its input skew, and the bias start-up and current. The logic's flow rows are not built yet
 and stand on the pending list.
 
-Outside CI's three corners, the model bench was run once at the kit's sf and fs corners and at four crossings of
-the ranges (commit 95d5eeb, and cad8d18 at ff, 125 C, 1.71 V), and the shorter benches of each block at six
-crossings (commit 95b8394, the divider on 22f5c0a). These figures are model figures fed by schematic blocks, and
-schematic figures for the shorter benches (design notes on the model bench at the kit's
-skewed corners and at the crossings, and on the crossings of the ranges). The model misses at fs, 102.5 MHz (3.79
-MHz, 53.5 degrees) and at ss, -40 C, 1.71 V, where 97.5 MHz gives 1.59 MHz and the search leaves 100 MHz on the
-flat top of a band, so the relock after the dropout takes 29.85 us. These stand on the pending list.
-
-Those runs used the schematic bank and the trim table before it was made again on the extracted bank. That table's
-own characterisation (`make trim-table`, commit c31b2a1) predicts at least 1.44 MHz at ss, -40 C, 1.71 V and at
-least 54.2 degrees at fs, and the model bench has not been run off the sign-off corners since.
+Outside CI's three corners, the model and loop benches were run once on commit cecfbca at the kit's sf and fs
+corners and at the crossings ss_cold, ff_hot_low, tt_rc_high and tt_rc_low, and the loop bench over two mismatch
+samples at tt (design note on device bypass in the loop decks); the shorter benches of each block ran at six
+crossings on commit 95b8394, the divider on 22f5c0a (design note on the crossings of the ranges). At sf the
+detector and pump's own static offset, -18.6 ps, makes the model's cold lock take 43.64 us and the loop lock with
+24.3 ps. At ss, -40 C, 1.71 V the logic's search ends on a band whose flat top holds 3.2 GHz, so the model's cold
+lock takes 27.99 us and its relocks do not settle, 97.5 MHz gives a crossover of 1.73 MHz, and the loop bench
+stops in its rest run on a varactor model's overflow. One mismatch sample locks with 30.6 ps. The loop-gain ratio
+misses at every corner and crossing that ran. These stand on the pending list; fs, ff_hot_low, tt_rc_high and
+tt_rc_low meet the model's bandwidth, margin and time rows.
 
 What changed in this run:
 
-- The pump bench and the loop's charge runs draw the oscillator's current at twice the carrier from vtune, with
-  the amplitude and phase that the oscillator gives in the same run, and take a 6.25 ps step (design note on the
-  oscillator's current at twice the carrier, at the pump). The pump bench also prints the model's crossover with
-  its own Icp, held by the own row pump_crossover, which the pump fault moves.
-- The loop's rest state takes each varactor bias divider's DC level, which the 6 us power-up left 13 to 28 mV short.
-  probe_offset now holds at tt and ff (design note on the loop's rows at every corner).
-- Two circuit faults, the coil's resistance and the pump's slice, run after every other check.
+- The held probes and the closed loop of the loop bench run without device bypass, which at ngspice's default
+  tolerances had moved the pump's charge between pulses by about 15 fC a cycle at ss and set the loop 38 ps off
+  there (design note on device bypass in the loop decks). lock_corners holds again at tt, ss and ff.
+- The model bench measures the detector and pump's static offset at its 100 MHz lock point, and the plant of the
+  cold lock and relocks settles at that offset, where before it settled at zero error.
 
 The benches print their own CPU time in the same run, and the wall time is read from each run folder:
 
 | Bench | tt | ss | ff | Wall time, longest corner | Time-out |
 |---|---|---|---|---|---|
-| `osc` | 34.8 min | 34.3 min | 35.9 min | 35 min | 90 min |
-| `model` | 29.4 min | 29.2 min | 26.3 min | 46 min | 110 min |
-| `pump` | 27.1 min | 27.1 min | 26.8 min | 33 min | 70 min |
-| `loop` | 46.8 min | 48.7 min | 50.9 min | 70 min | 150 min |
+| `osc` | 46.0 min | 44.7 min | 46.6 min | 43 min | 90 min |
+| `model` | 50.5 min | 50.4 min | 55.3 min | 71 min | 110 min |
+| `pump` | 47.3 min | 47.8 min | 49.0 min | 46 min | 70 min |
+| `loop` | 77.1 min | 80.0 min | 75.3 min | 92 min | 150 min |
 
-The pump bench's nominal runs now draw the carrier's current, with four short oscillator runs and charge decks at a
-6.25 ps step, which made them about twice as long. Its six mismatch samples at tt run without it and took 3.4 to
-4.8 CPU minutes each. The pump's time-out was raised from 60 to 70 minutes after this run, so that it stays twice
-its longest wall time. The oscillator, model and loop benches ran with less CPU time than in the run of 64fc159
-(50.3, 43.7 and 53.0 minutes at tt) on the same circuits, so part of each bench's CPU time depends on how crowded
-the machine is. The faults run after every other check: the coil fault's deck in seconds, and the pump fault's
-bench at each corner.
+The oscillator and pump benches did not change since the run of 728d612, where they took 34.8 and 27.1 CPU
+minutes at tt; here they took 46.0 and 47.3, so the CPU times here also depend on this machine and on how crowded
+it was, the mismatch run beside it included. The loop bench's CPU time rose by about 30 minutes a corner against that run's
+46.8 to 50.9, partly from device bypass left off and partly from the machine. The model bench's static offset
+takes an oscillator run and a charge sweep, about 13 minutes of wall time a corner. The pump bench's six mismatch
+samples at tt took 6.3 to 8.0 CPU minutes each. The faults run after every other check: the coil fault's deck in
+seconds, and the pump fault's bench at each corner, 38.8 minutes here. The whole run's 150.9 minutes are over the 120 minutes that
+CI may take and the 90 that a landing's run should stay under; this stands on the pending list under
+loop-run-time.
 
 ![Tuning curves at tt](doc/plots/osc_tuning.png)
 
@@ -214,6 +213,7 @@ The `model` bench measures every parameter at the corner it judges, where the lo
 | Icp | the trim code that the logic's table holds for the band, at the lock vtune |
 | filter | an AC run of the pump and the filter together, fitted with R1, C1, C2, R3, C3 and the servo's sense branch |
 | preset | the pump's preset level into the filter, measured at the corner |
+| static offset | the pump bench's charge deck at the 100 MHz row's lock vtune and trim code, with the oscillator's current at twice the carrier drawn from vtune; the plant of the cold lock and relocks starts its UP or DN pulse later by it, so its phase error settles there |
 | cold lock and relock | the logic itself in Icarus, through cocotb, around a loop plant fed by the measurements above |
 | jitter | `.noise` of each block at its bias points and the oscillator's impulse sensitivity from 40 charge kicks, through the loop's transfer functions from 10 kHz to 50 MHz |
 
@@ -222,7 +222,9 @@ analysis and its devices are silent in transient. The design note on the noise m
 leaves out. Bandwidth is the open-loop unity-gain crossover, with its phase margin. The bench also prints the closed-loop
 -3 dB bandwidth and its peaking. The `loop` bench powers the whole transistor deck up from zero with the pump on hold, settles its bias nodes at rest, and measures how far the oscillator's start pulls its slow bias nodes. Up to three held
 probes then start with those nodes at their oscillating levels and move vtune until the oscillator runs within
-0.02% of N times the reference, and the bench moves the oscillator bench's curve onto that point. The closed
+0.02% of N times the reference, and the bench moves the oscillator bench's curve onto that point. The held
+probes and the closed loop run without device bypass, which at ngspice's default tolerances froze the pump's
+slow cascode tails between pulses (design note on device bypass in the loop decks). The closed
 loop starts from the last probe's state with a 0.3 ns phase error at a divided edge, and the model starts from
 the filter's node voltages that the transistors show there, averaged over eight oscillator cycles. The bench fits
 the ratio of loop gains that brings the model onto the transistor

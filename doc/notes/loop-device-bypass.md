@@ -93,18 +93,21 @@ The same commit at the crossings of the ranges (`benches/crossings.toml`) and ov
 | tt_rc_high | 14.1 | **1.148** | -3.7 | -6.5 | +0.138 | 70.4 |
 | tt_rc_low | 4.7 | **1.151** | +3.7 | +1.5 | +0.166 | 67.9 |
 | tt, mismatch sample 1 (seed 7) | **30.6** | **1.193** | -19.2 | -35.2 | **+0.279** | 69.4 |
+| tt, mismatch sample 2 (seed 7) | 14.1 | **1.177** | -5.0 | +8.8 | +0.055 | 61.8 |
 
 At ss_cold the loop bench stopped in its rest run, 1.31 us into the power-up, where a varactor's charge term
 overflowed its cosh and the time step collapsed. That rest deck keeps device bypass and is the one of the commits
-before, so ss_cold has no loop figure. Sample 1's error is its pump's own offset under mismatch. With bypass, at
+before, so ss_cold has no loop figure. Sample 1's error is its pump's own offset under mismatch. In both samples the charge deck's offset and the fitted offset disagree by 14 to 16 ps; whether the two decks draw the same mismatch for the pump was not checked. With bypass, at
 ff_hot_low on commit cad8d18, the loop had locked with 19.2 ps, most of it a fitted offset of +21.5 ps.
 
-The model bench at ss_cold and ff_hot_low on the same commit:
+The model bench at the four crossings on the same commit:
 
 | Model bench | static offset (ps) | cold lock (us) | relock after the step (us) | relock after the dropout (us) | crossover (MHz) | margin (deg) |
 |---|---|---|---|---|---|---|
 | ss_cold | -11.6 | **27.99** | **19.90**, not settled | **29.85**, not settled | **1.73** to 2.70 | 58.4 |
 | ff_hot_low | +0.4 | 13.40 | 0.64 | 0.93 | 2.40 to 3.23 | 55.6 |
+| tt_rc_high | -6.8 | 13.59 | 0.95 | 1.75 | 2.60 to 2.96 | 57.0 |
+| tt_rc_low | +1.2 | 14.13 | 0.62 | 1.48 | 2.50 to 2.93 | 57.3 |
 
 At ss_cold the logic's search ends on band 11 for 100 MHz, whose flat top holds 3.2 GHz, and the loop loses lock
 there; that and the 1.73 MHz crossover at 97.5 MHz come from the preset above the varactors' steep middle at that
