@@ -8,7 +8,7 @@ BANK_CONFIG := signoff/bank.toml
 BANK_LAYOUT := build/layout/osc_bank.gds
 CORNERS := tt ss ff
 
-.PHONY: all loop test pytest signoff osc model pump pfd-window tables plots noise-plot trim-table process-corners mismatch loop-references dev-headers lint logic crossings layout layout-plot clean
+.PHONY: all loop test pytest signoff osc model pump crossover pfd-window tables plots noise-plot trim-table process-corners mismatch loop-references dev-headers lint logic crossings layout layout-plot clean
 
 all: test
 
@@ -48,7 +48,7 @@ layout-plot: layout
 	klayout -zz -r layout/plot.py -rd gds=$(BANK_LAYOUT) -rd png=doc/plots/osc_bank_layout.png
 
 # Single benches while designing
-osc model pump: $(VENV)/ready
+osc model pump crossover: $(VENV)/ready
 	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
 
 # Lock window of the detector at every corner

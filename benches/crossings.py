@@ -17,7 +17,7 @@ if str(ROOT) not in sys.path:
 CONFIG = "benches/crossings.toml"
 ROW_FILES = ("signoff/fogel.limits.toml", "signoff/fogel.toml")
 CORNERS = ("ss_cold", "ff_hot_low", "tt_rc_high", "tt_rc_low", "tt_hv", "ss_hot_hv")
-BENCHES = ("bias", "pfd", "divider", "osc_ends", "pump_crossing", "model")
+BENCHES = ("bias", "pfd", "divider", "osc_ends", "pump_crossing", "crossover", "model")
 END_BANDS = (0, 15)
 END_VTUNES = (0.4, 1.3)
 

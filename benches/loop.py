@@ -496,7 +496,12 @@ def start_oscillator(header, netlist, folder, row, rest, vectors):
     return waves, shifts
 
 
-def loop_bench(header, netlist, folder, vdd, rows, closed=True, settle_slow_nodes=True, fref=100e6):
+def loop_bench(header, netlist, folder, vdd, rows, closed=True, settle_slow_nodes=True, fref=100e6, measuring=None):
+    """Power up, probe and close the loop on transistors at the row of reference fref.
+
+    measuring, when given, is the running measurement of the row's Icp, load and filter, which
+    the run's length needs first; the power-up and probes run beside it.
+    """
     row = next((row for row in rows if row["fref"] == fref), None)
     if row is None:
         raise BenchError(f"no lock point at {fref / 1e6:g} MHz among the rows")
@@ -550,6 +555,8 @@ def loop_bench(header, netlist, folder, vdd, rows, closed=True, settle_slow_node
     say(f"starting edge at {start * 1e9:.3f} ns, first reference edge at {first * 1e9:.3f} ns, "
         f"hold released at {release * 1e9:.3f} ns")
 
+    if measuring is not None:
+        measuring.result()
     length, settled = run_length(row, PHASE_STEP, curve, filter_nodes(waves, start, NODE_SPAN / target))
     say(f"model settles to 20 ps in {settled * 1e6:.3f} us, transistor run {length * 1e6:.3f} us after the start")
     if not closed:

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -253,13 +254,18 @@ def lock_point(curve, target):
     return vtune, kvco
 
 
-def lock_row(header, netlist, folder, fref, band, curve, measured, table):
-    """Loop parameters of one reference, each measured at its band's lock point."""
-    label = f"{fref / 1e6:g}".replace(".", "p")
+def lock_point_row(fref, band, curve, measured, table):
+    """One reference's lock point on its band's measured curve, with the band's trim code."""
     vtune, kvco = lock_point(curve, N * fref)
-    code = table[band]
+    return {"fref": fref, "band": band, "vtune": vtune, "kvco": kvco, "trim": table[band],
+            "curve": [float(f) for f in curve(np.array(VTUNE_POINTS))],
+            "curve_vtune": list(measured["vtune_v"]), "curve_f": list(measured["f_hz"])}
 
-    # measure each parameter at this band's lock point
+
+def measure_row(header, netlist, folder, row):
+    """Measure Icp, the oscillator's load and the filter at the row's lock point, and add the loop's figures."""
+    fref, band, vtune, kvco, code = (row[key] for key in ("fref", "band", "vtune", "kvco", "trim"))
+    label = f"{fref / 1e6:g}".replace(".", "p")
     say(f"{fref / 1e6:g} MHz: band {band} locks at {vtune:.4f} V, measuring trim {code}, load and filter there")
     place = folder / f"lock_{label}"
     place.mkdir(parents=True, exist_ok=True)
@@ -269,17 +275,20 @@ def lock_row(header, netlist, folder, fref, band, curve, measured, table):
     filter_values = measure_filter(header, netlist, place, vtune, code)
 
     params = linear.LoopParameters(icp=icp, kvco=kvco, n=N, fref=fref, cvt=load, **filter_values)
-    row = {"fref": fref, "band": band, "vtune": vtune, "kvco": kvco, "trim": code, "icp": icp,
-           "icp_up": float(currents[code]["up"]), "icp_dn": float(currents[code]["dn"]), "cvt": load,
-           "bandwidth": linear.crossover(params), "margin": linear.phase_margin(params),
-           "bandwidth_3db": linear.closed_loop_bandwidth(params), "peaking": linear.peaking_db(params),
-           "params": params.__dict__, "curve": [float(f) for f in curve(np.array(VTUNE_POINTS))],
-           "curve_vtune": list(measured["vtune_v"]), "curve_f": list(measured["f_hz"])}
+    row.update({"icp": icp, "icp_up": float(currents[code]["up"]), "icp_dn": float(currents[code]["dn"]), "cvt": load,
+                "bandwidth": linear.crossover(params), "margin": linear.phase_margin(params),
+                "bandwidth_3db": linear.closed_loop_bandwidth(params), "peaking": linear.peaking_db(params),
+                "params": params.__dict__})
     say(f"{fref / 1e6:g} MHz: band {band}, vtune {vtune:.3f} V, Kvco {kvco / 1e6:.1f} MHz/V, trim {code}, "
         f"Icp {icp * 1e6:.0f} uA, Cvt {load * 1e15:.0f} fF, C2 {filter_values['c2'] * 1e12:.3f} pF, "
         f"crossover {row['bandwidth'] / 1e6:.2f} MHz, margin {row['margin']:.1f} deg, "
         f"-3 dB {row['bandwidth_3db'] / 1e6:.2f} MHz, peaking {row['peaking']:.2f} dB")
     return row
+
+
+def lock_row(header, netlist, folder, fref, band, curve, measured, table):
+    """Loop parameters of one reference, each measured at its band's lock point."""
+    return measure_row(header, netlist, folder, lock_point_row(fref, band, curve, measured, table))
 
 
 def read_trim_table():
@@ -343,17 +352,21 @@ def model_bench(header, netlist, folder, vdd):
         figure(f"kvco_{label}_mhz_v", row["kvco"] / 1e6)
         figure(f"icp_{label}_ua", row["icp"] * 1e6)
 
-    # take the detector and pump's static offset where the loop locks at the lock bench's reference
+    # take the detector and pump's static offset where the loop locks at the lock bench's reference,
+    # beside the noise stage, which does not need it
     lock = next(row for row in rows if row["fref"] == lock_times.REFERENCE)
     say(f"measuring the static offset of detector and pump at vtune {lock['vtune']:.4f} V and trim {lock['trim']}")
-    offset, _ = pump.static_offset(header, netlist, folder / "offset", lock["band"], lock["vtune"], lock["trim"], vdd)
+    (folder / "model.json").write_text(json.dumps({"rows": rows, "centres": centres, "preset": preset,
+                                                    "table": list(table)}, indent=1, default=float))
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        pending = pool.submit(pump.static_offset, header, netlist, folder / "offset", lock["band"], lock["vtune"],
+                              lock["trim"], vdd)
+        noise_bench.model_jitter(header, netlist, folder, vdd, rows, figure)
+        offset, _ = pending.result()
     say(f"static offset {offset:+.2f} ps")
     figure("pump_offset_ps", offset)
 
     lock_times.lock_bench(header, netlist, folder, rows, centres, preset, measured, offset * 1e-12)
-    (folder / "model.json").write_text(json.dumps({"rows": rows, "centres": centres, "preset": preset,
-                                                    "table": list(table)}, indent=1, default=float))
-    noise_bench.model_jitter(header, netlist, folder, vdd, rows, figure)
     figure("cpu_s", osc.children_cpu())
     return rows
 
@@ -361,7 +374,11 @@ def model_bench(header, netlist, folder, vdd):
 # loop bench's own lock point
 
 def loop_row(header, netlist, folder, fref=100e6):
-    """The loop parameters at one reference, measuring only the bands that the search tries there."""
+    """The lock point at one reference, measuring only the bands that the search tries there.
+
+    The row's Icp, load and filter are measured afterwards by measure_loop_row, which the loop
+    bench runs beside its power-up and probes, because only the closed loop's length needs them.
+    """
     table = read_trim_table()
     say("measuring the preset level of the pump into the filter")
     preset = measure_preset(header, netlist, folder, table[8])
@@ -376,14 +393,20 @@ def loop_row(header, netlist, folder, fref=100e6):
     say(f"search tries " + ", ".join(f"band {code} {f / 1e9:.4f} GHz" for code, f in tried.items())
         + f" and picks band {band} at {fref / 1e6:g} MHz")
     measured = osc.tuning_curves(header, netlist, folder / "curves", [band], jobs=1)
-    row = lock_row(header, netlist, folder, fref, band, tuning_curve(measured[band]), measured[band], table)
+    row = lock_point_row(fref, band, tuning_curve(measured[band]), measured[band], table)
     figure("preset_v", preset)
     figure("band", band)
     figure("trim", row["trim"])
     figure("kvco_mhz_v", row["kvco"] / 1e6)
+    return row
+
+
+def measure_loop_row(header, netlist, folder, row):
+    """The loop row's Icp, load and filter, and its crossover and margin as figures."""
+    measure_row(header, netlist, folder, row)
     figure("bw_mhz", row["bandwidth"] / 1e6)
     figure("pm_deg", row["margin"])
-    return [row]
+    return row
 
 
 def main():
@@ -397,7 +420,10 @@ def main():
         else:
             from benches import loop
             fref = loop_reference()
-            loop.loop_bench(header, netlist, folder, vdd, loop_row(header, netlist, folder, fref), fref=fref)
+            row = loop_row(header, netlist, folder, fref)
+            with ThreadPoolExecutor(max_workers=1) as pool:
+                measuring = pool.submit(measure_loop_row, header, netlist, folder, row)
+                loop.loop_bench(header, netlist, folder, vdd, [row], fref=fref, measuring=measuring)
     except (RuntimeError, ValueError, OSError) as problem:
         print(f"pll bench failed: {problem}", file=sys.stderr)
         return 1

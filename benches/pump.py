@@ -791,7 +791,8 @@ def mismatch_sample(header):
     return re.search(r"\bsample\s+\d+\s*$", lines[0]) is not None
 
 
-def pump_bench():
+def bench_environment():
+    """Header, netlist, run folder and supply of a signoff command bench."""
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
@@ -799,25 +800,18 @@ def pump_bench():
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     folder = _prepare(os.environ["SIGNOFF_DIR"], header, netlist)
-    vdd = float(os.environ["SIGNOFF_VDD"])
     sys.path.insert(0, str(ROOT))
+    return header, netlist, folder, float(os.environ["SIGNOFF_VDD"])
+
+
+def lock_setup(header, netlist, folder):
+    """Band, trim code, lock vtune, Kvco and Icp at 100 MHz, as the hardware's search and table leave them.
+
+    The band search runs each band from rest at the preset level, Kvco is the slope at the lock vtune,
+    and Icp is the mean of UP and DN at the trim code that the logic's table gives the band.
+    """
     from benches import osc
     from model import trim
-    table_codes = trim.read_table(TRIM_TABLE)
-    sample = mismatch_sample(header)
-    if sample:
-        say("mismatch sample: the spur at lock alone, the only row that samples judge")
-
-    # measure the DC currents and the replica match
-    say("UP and DN currents over vtune")
-    table = measure_pump(header, netlist, folder / "currents", jobs=JOBS, codes=(0, 8, 15), volts=MISMATCH_VOLTS)
-    for code in sorted(table):
-        for volts in MISMATCH_VOLTS:
-            say(f"code {code:2d} vtune {volts:.3f} V  up {table[code]['up'][volts] * 1e6:7.2f} uA"
-                f"  dn {table[code]['dn'][volts] * 1e6:7.2f} uA")
-    for code in sorted(table):
-        say(f"code {code:2d} idle current into vtune at {IDLE_VOLTS:.2f} V: {table[code]['idle'][IDLE_VOLTS] * 1e9:+.4f} nA")
-    idle = idle_current(table, IDLE_VOLTS)
     preset = preset_vtune(header, netlist, folder)
     say(f"preset vtune {preset:.4f} V")
 
@@ -846,9 +840,30 @@ def pump_bench():
     say(f"lock vtune {lock:.3f} V, Kvco {kvco / 1e6:.1f} MHz/V")
 
     # take the band's trim code from the logic's table, and its Icp at the lock vtune
-    code = table_codes[band]
+    code = trim.read_table(TRIM_TABLE)[band]
     icp = currents_at(header, netlist, folder / "trim", lock, codes=[code])[code]["icp"]
     say(f"trim code {code} from the logic's table, Icp {icp * 1e6:.1f} uA at lock")
+    return {"preset": preset, "band": band, "lock": lock, "kvco": kvco, "code": code, "icp": icp}
+
+
+def pump_bench():
+    header, netlist, folder, vdd = bench_environment()
+    sample = mismatch_sample(header)
+    if sample:
+        say("mismatch sample: the spur at lock alone, the only row that samples judge")
+
+    # measure the DC currents and the replica match
+    say("UP and DN currents over vtune")
+    table = measure_pump(header, netlist, folder / "currents", jobs=JOBS, codes=(0, 8, 15), volts=MISMATCH_VOLTS)
+    for code in sorted(table):
+        for volts in MISMATCH_VOLTS:
+            say(f"code {code:2d} vtune {volts:.3f} V  up {table[code]['up'][volts] * 1e6:7.2f} uA"
+                f"  dn {table[code]['dn'][volts] * 1e6:7.2f} uA")
+    for code in sorted(table):
+        say(f"code {code:2d} idle current into vtune at {IDLE_VOLTS:.2f} V: {table[code]['idle'][IDLE_VOLTS] * 1e9:+.4f} nA")
+    idle = idle_current(table, IDLE_VOLTS)
+    setup = lock_setup(header, netlist, folder)
+    band, lock, kvco, code, icp = (setup[key] for key in ("band", "lock", "kvco", "code", "icp"))
 
     # measure the oscillator's current at twice the carrier, which the loop's vtune carries
     # A mismatch sample judges only the spur, which that current moved by 0.4 dB at ss, so it runs without.
@@ -901,16 +916,6 @@ def pump_bench():
     gains = {error: charge_gain(charges, start, error, icp) for error in GAIN_PS}
     offsets[lock] = zero_charge_offset({e: charges[e] for e in errors[:3]})
 
-    # the model's crossover and margin with this Icp and Kvco, and the filter and load measured at lock
-    from benches import pll
-    from model import loop as linear
-    say(f"filter and oscillator load at vtune {lock:.3f} V")
-    filter_values = pll.measure_filter(header, netlist, folder, lock, code)
-    load = osc.vtune_load(str(header), str(netlist), folder / "load", band, lock)
-    params = linear.LoopParameters(icp=icp, kvco=kvco, n=N, fref=FREF, cvt=load, **filter_values)
-    crossover, margin = linear.crossover(params), linear.phase_margin(params)
-    say(f"model with the pump's Icp: crossover {crossover / 1e6:.3f} MHz, margin {margin:.1f} deg")
-
     # print the figures
     for volts in OFFSET_VOLTS:
         figure(f"static_offset_ps_{volt_name(volts)}", offsets[volts])
@@ -926,14 +931,40 @@ def pump_bench():
     figure("icp_ua", icp * 1e6)
     figure("carrier_current_ma", carriers[lock][0] * 1e3)
     figure("carrier_phase_deg", math.degrees(carriers[lock][1]))
-    figure("crossover_mhz", crossover / 1e6)
-    figure("margin_deg", margin)
     figure("icp_ua_code8", icp_at(8, 0.85, table) * 1e6)
     figure("mismatch_pct", max(mismatch_pct(table[c]) for c in table))
     figure("idle_current_na", idle * 1e9)
     figure("idle_current_na_magnitude", abs(idle) * 1e9)
-    figure("preset_v", preset)
+    figure("preset_v", setup["preset"])
     figure("cp_power_mw", table[8]["supply"] * vdd * 1e3)
+    figure("cpu_s", cpu_seconds())
+
+
+def crossover_bench():
+    """The model's crossover and margin at 100 MHz with the pump's own Icp at its trim code.
+
+    Kvco, the filter and the oscillator's load on vtune are each measured at the lock vtune of the
+    band that the search picks. This short bench is the one that the pump's fault reruns.
+    """
+    header, netlist, folder, _ = bench_environment()
+    setup = lock_setup(header, netlist, folder)
+    from benches import osc, pll
+    from model import loop as linear
+    lock = setup["lock"]
+    say(f"filter and oscillator load at vtune {lock:.3f} V")
+    filter_values = pll.measure_filter(header, netlist, folder, lock, setup["code"])
+    load = osc.vtune_load(str(header), str(netlist), folder / "load", setup["band"], lock)
+    params = linear.LoopParameters(icp=setup["icp"], kvco=setup["kvco"], n=N, fref=FREF, cvt=load, **filter_values)
+    crossover, margin = linear.crossover(params), linear.phase_margin(params)
+    say(f"model with the pump's Icp: crossover {crossover / 1e6:.3f} MHz, margin {margin:.1f} deg")
+    figure("crossover_mhz", crossover / 1e6)
+    figure("margin_deg", margin)
+    figure("kvco_mhz_per_v", setup["kvco"] / 1e6)
+    figure("lock_vtune_v", lock)
+    figure("band", setup["band"])
+    figure("trim_code", setup["code"])
+    figure("icp_ua", setup["icp"] * 1e6)
+    figure("load_ff", load * 1e15)
     figure("cpu_s", cpu_seconds())
 
 
@@ -969,6 +1000,8 @@ if __name__ == "__main__":
     try:
         if sys.argv[1:2] == ["bench"]:
             pump_bench()
+        elif sys.argv[1:2] == ["crossover"]:
+            crossover_bench()
         else:
             main()
     except Exception as error:

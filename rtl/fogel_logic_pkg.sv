@@ -17,8 +17,8 @@ package fogel_logic_pkg;
   // A trial bit is kept at 257 or less, and the search then ends on whichever of its
   // result and the code above it counts nearer the target, the lower on a tie. Keep the
   // limit one count above the target, because at 256 a 0001 reading 257 would cost 0000 a
-  // fifth window. With band steps of about 3.2 counts the band below a result at 257 is
-  // never nearer.
+  // fifth window. A count can read one more with the window's phase, so where a band's
+  // count lies within one of this limit the search ends on that band or on the one below.
   localparam int SEARCH_KEEP_MAX = 257;
 
   // The nearer of the two counts misses the target by at most half their difference,

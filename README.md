@@ -50,8 +50,8 @@ directly.
 | Kvco of the band nearest 3.2 GHz (osc.kvco_mhz_v) | figure only | 200 | 163 | 259 | schematic, `osc` |
 | Coil A's Q at 3.2 GHz (own row coil_a_q) | 10.8 to 11.2 | 10.999 | 10.999 | 10.999 | coil model, `coil_q` |
 | Coil B's Q at 3.2 GHz (own row coil_b_q) | 10.8 to 11.2 | 11.000 | 11.000 | 11.000 | coil model, `coil_q` |
-| Least bandwidth after trim (bandwidth_min) | at least 1.8 MHz | 2.52 | 1.98 | 2.43 | model, `model` |
-| Greatest bandwidth after trim (bandwidth_max) | at most 3.5 MHz | 3.35 | 2.48 | 3.33 | model, `model` |
+| Least bandwidth after trim (bandwidth_min) | at least 1.8 MHz | 2.52 | 1.98, **fails on the band below** | 2.43 | model, `model` |
+| Greatest bandwidth after trim (bandwidth_max) | at most 3.5 MHz | 3.35 | 2.48 | 3.33, **fails on the band below** | model, `model` |
 | Phase margin (phase_margin) | at least 55 deg | 56.3 | 57.8 | 55.9 | model, `model` |
 | Divider margin (divider_margin) | at least 10 % | 129 | 129 | 122 | schematic divider, `model` |
 | Random jitter, 10 kHz to 50 MHz (jitter) | at most 1.5 ps at ss | 0.246 | 0.294 | 0.218 | estimate, `model` |
@@ -61,7 +61,7 @@ directly.
 | Relock after a 2 us dropout (relock_dropout) | at most 5 us | 1.19 | 1.43 | 1.77 | model with the logic, `model` |
 | Reference spur (spur) | at most -42 dBc | -70.6 | -56.2 | -61.1 | schematic, `pump` |
 | Static offset of detector and pump (own row pump_static_offset) | at most 5 ps | **6.6** | **6.2** | 3.7 | schematic, `pump` |
-| Model's crossover with the pump's Icp (own row pump_crossover) | 1.8 to 3.5 MHz | 2.99 | 2.34 | 3.06 | schematic and model, `pump` |
+| Model's crossover with the pump's Icp (own row pump_crossover) | 1.8 to 3.5 MHz | 2.99 | 2.34 | 3.06 | schematic and model, `crossover` |
 | Charge gain at +0.1 ns (own row pump_gain_up) | 0.8 to 1.25 | 1.009 | 0.993 | 0.967 | schematic, `pump` |
 | Charge gain at -0.1 ns (own row pump_gain_down) | 0.8 to 1.25 | 0.890 | 0.870 | 0.910 | schematic, `pump` |
 | Supply spur, 20 mVpp at 5 MHz (supply_spur, stretch) | at most -50 dBc | -40.2 | -36.3 | -45.0 | schematic, `osc` |
@@ -71,7 +71,12 @@ directly.
 | Area of the drawn bank (osc_bank.area_um2) | figure only | 36607 um2 | | | drawn layout |
 
 Figures in bold miss their limit, and each of them stands on the pending list with its reason. Stretch rows are
-printed and gate nothing. The own rows of the detector and the bias hold at every corner: the detector's lock
+printed and gate nothing. The model bench judges the bandwidth at the band that its search reaches at 97.5, 100
+and 102.5 MHz with every count rounded down. Where a count reads one more with the window's phase, the search can
+end on the band below, near the top of each band's range of references, and a characterisation that the
+project's benches have not repeated found the loop there crossing over under 1.8 MHz at ss and over 3.5 MHz at
+ff. No bench of the project judges those bands yet, so bandwidth_min at ss and bandwidth_max at ff stand as
+failing on the pending list (search-band-below). The own rows of the detector and the bias hold at every corner: the detector's lock
 window and dead zone, its input skew, and the bias start-up and current. The logic's flow rows are not built yet
 and stand on the pending list.
 
@@ -194,12 +199,14 @@ and ff against the row's 10.8 to 11.2, where the clean coils read 11.00, and `si
 faults` reported the fault caught by `coil_a_q`. The fault simulates that row alone, in under a second a corner.
 
 A second circuit fault draws the pump's fixed trim slice (xms16) with the device line of the 4-unit bit-2 slice
-(`tests/faults/pump_slice_weight.patch`), which lowers Icp at every trim code. The pump bench prints the crossover
-that the phase-domain model gives with the pump's Icp at the band's trim code, Kvco at the lock vtune and the
-filter and oscillator load measured there, and the own row pump_crossover holds it to the bandwidth limits of
-1.8 to 3.5 MHz. With the fixed slice at the bit-3 weight (8 units) on a copy, the pump bench at ss read 1.773
+(`tests/faults/pump_slice_weight.patch`), which lowers Icp at every trim code. The short `crossover` bench
+(`benches/pump.py crossover`) searches the band at the preset level as the hardware does, and prints the
+crossover that the phase-domain model gives with the pump's Icp at the band's trim code, Kvco at the lock vtune
+and the filter and oscillator load measured there; the own row pump_crossover holds it to the bandwidth limits
+of 1.8 to 3.5 MHz. With the fixed slice at the bit-3 weight (8 units) on a copy, the pump bench at ss read 1.773
 MHz where the clean pump reads 2.340 MHz (commit e52bf72), so the patch uses the 4-unit line to stand clear of
-the limit. The fault reruns only the pump bench, about 13 CPU minutes a corner.
+the limit. On the working tree of this change, before it was committed, `signoff sim` of the `crossover` bench at ss read
+2.340 MHz clean and 1.479 MHz on a patched copy, in 6.0 CPU minutes each. The fault reruns only that bench.
 
 ## The model and where its parameters come from
 
@@ -207,7 +214,7 @@ The `model` bench measures every parameter at the corner it judges, where the lo
 
 | Parameter | Where it is measured |
 |---|---|
-| band search | the 16 bands' frequencies at the measured preset level, searched as the hardware does: the binary search's result or the code above it, whichever counts nearer the target, from counts the search already holds |
+| band search | the 16 bands' frequencies at the measured preset level, searched as the hardware's logic searches them: the binary search's result or the code above it, whichever counts nearer the target, from counts the search already holds. The model reads every count rounded down, which is one of the outcomes that the hardware can give; with the window's phase a count can read one more, and the search can then end on the band below |
 | Kvco | the local slope of the chosen band's tuning curve (ten points, 0.4 to 1.3 V) at its lock vtune |
 | vtune load | the chosen band, oscillating at its lock vtune |
 | Icp | the trim code that the logic's table holds for the band, at the lock vtune |
@@ -253,7 +260,7 @@ Other targets run one part while you work:
 
 | Target | What it runs |
 |---|---|
-| `make osc`, `make model`, `make pump` | one bench at tt (`CORNER=ss` or `ff` for another corner) |
+| `make osc`, `make model`, `make pump`, `make crossover` | one bench at tt (`CORNER=ss` or `ff` for another corner) |
 | `make pfd-window` | the detector's lock window with errors of plus and minus 0.3 and 0.7 ns at every corner |
 | `signoff sim signoff/fogel.toml pfd_skew --corner ss` | the detector's input skew with the reference through 50 ohm and the divided clock from its driver, in about 30 s |
 | `make tables` | gm/ID and inverter-delay tables swept from the kit's devices into `build/tables` |

@@ -61,8 +61,9 @@ The oscillator step lasts 128 cycles because the oscillator's bias filters need 
 Each trial counts divided-clock edges over 256 reference cycles, which is 256 at the target. A trial bit is
 kept when its count is 257 or less, so the binary search ends on the highest code whose count is at most 257. The
 search then takes whichever of that code and the code above it counts nearer 256, and keeps the lower code on a
-tie. Code 1111 has no code above it. A band step is about 3.2 counts, so the band below a result that counts 257
-never lies nearer, and the code taken is the band whose frequency at the preset lies nearest the target.
+tie. Code 1111 has no code above it. Each count can read one more with the window's phase, so where a band's
+count lies within one of the keep limit the search ends on that band or on the band below, and the code taken is
+not always the band nearest the target.
 
 The code above the result needs no window of its own. Its lowest one bit is the result's lowest zero bit, and
 its upper bits are the result's, so it is exactly the trial of the step at that bit, which failed. Code 1000, for
@@ -75,7 +76,8 @@ The nearer of the two counts misses 256 by at most half their difference, which 
 about 3.5 counts and 3 for a step of 4.5. The error is therefore set when the chosen code's count misses 256 by 4
 counts or more. A target outside every band lies more than 1.5 steps from the nearest centre and misses by at
 least 4. The chosen band's frequency at the preset lies within half its larger step to a neighbour and one count
-(N fref / 256) of the target, and the trim table is chosen over the span of vtune that this allows.
+(N fref / 256) of the target. The trim table is chosen at the lock points of the model's search, which reads
+every count rounded down.
 
 ### Lock, loss of lock and relock
 

@@ -63,3 +63,41 @@ of 36 ns each and the 212 ns supply-ripple run alone take about 22 CPU minutes i
 misses 45 minutes by about 40, because the loop's closed transistor run takes about 28 CPU minutes on its own. The
 pending row loop-run-time holds the figures. The model bench's time-out was raised from 60 to 80 minutes after
 this run, to twice its wall time.
+
+## Attempt 3: the fault's own bench, and the loop's chain first
+
+The CI run of ed01969 did not end within CI's 120 minutes, and the project's own run of it took 150.9 minutes on
+8 cores. There the pump fault reran the whole pump bench after every other check (38.8 minutes), and the loop's
+closed transistor run, about 42 CPU minutes at tt alone, took 64 minutes of wall time, because every corner of
+every bench runs side by side and the oscillator, model and pump benches run two ngspice runs each at times, so the
+8 cores held up to about 16 runs. Three changes were made, none of them to a circuit or to a deck's options:
+
+- The model's crossover with the pump's Icp comes from a short bench of its own, `crossover`
+  (`benches/pump.py crossover`): the band search at the preset, Kvco at the lock vtune, Icp at the table's trim
+  code and the filter and load there, as the pump bench measured them. The pump bench no longer measures the filter
+  and load. On the working tree of this change, `signoff sim` of the new bench at ss read 2.340 MHz clean and
+  1.479 MHz on a copy with the pump fault's patch, in 6.0 CPU minutes each, so the fault now reruns a bench under
+  the plan's 15 CPU minutes.
+- The oscillator, model, pump and crossover benches run at nice 10, so that the loop bench's runs, the longest
+  chain of the sign-off run, keep a core each where the machine holds more runs than cores.
+- The model bench measures its static offset beside its noise stage, and the loop bench measures its row's Icp,
+  load and filter beside its power-up and probes, which need only the lock point; the closed loop's length is the
+  first thing that needs them.
+
+Tried and not taken, each on decks of the run of ed01969 in a scratch folder:
+
+| Change | Run | CPU | Against the deck as it runs |
+|---|---|---|---|
+| none (`method=trap klu`) | closed loop at ss, first 160 ns | 506 s | the same waveform to the last digit |
+| `bypass=1` | the same | 476 s | divided edges up to 322 ps off |
+| `bypass=1 reltol=1e-4` | the same | 530 s | edges within 1.5 ps, vtune 2.1 mV lower after 16 cycles |
+| largest step 10 ps instead of 6.25 | closed loop at tt, first 160 ns | 6.2 min of wall time | edges up to 583 ps off |
+| largest step 12.5 ps | the same | 5.4 min of wall time | edges up to 555 ps off |
+| `klu` in the oscillator decks | band 9's window ends at tt | 42.3 s against 47.3 | frequency within 8 ppm |
+| `klu` in the charge deck | the pump's sweep at 0.85 V, tt | 314 s against 339 | the same charges to six digits |
+
+Device bypass buys about 6% on the closed loop, so the loop decks keep it off. A longer step moves the
+oscillator's frequency, because the trapezoidal rule's frequency error grows with the square of the step, and the
+run at 6.25 ps had not ended when those two had. KLU in the oscillator decks was not taken, because the design note
+on solver options and the start state records it failing in the ripple run, and KLU in the charge deck was run at
+one corner only.

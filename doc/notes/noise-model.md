@@ -76,7 +76,7 @@ The filter fit sees R1-C1 and the sense branch as two series RC branches on the 
 | `jitter_reference_ps`, `jitter_pump_ps`, `jitter_filter_ps`, `jitter_divider_ps`, `jitter_osc_ps`, `jitter_output_ps` | each block's share, as in the table above |
 | `osc_pn_1mhz_dbc` | the free-running oscillator's phase noise at 1 MHz, L(f) |
 | `pump_on_ps` | time per cycle in which UP and DN are both on in lock |
-| `noise_cpu_s` | CPU time of the noise measurements |
+| `noise_cpu_s` | CPU time of the simulations that ended during the noise stage, the model bench's static-offset runs beside it included |
 | `model_cpu_s` | CPU time of every simulation that the bench had run by then |
 
 The plot `phase_noise.png` in the bench's folder shows L(f) at the output by block. `make noise-plot` runs the bench at ss and copies it to `doc/plots/phase_noise_ss.png`.
