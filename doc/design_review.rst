@@ -544,10 +544,9 @@ are open and are taken after the logic's flow.
    * - R45
      - The sign-off run leaves little room for the faults.
      - risks every landing
-     - Open. Both circuit faults rerun short benches: the coil fault the coil_q deck (under a second), the pump fault
-       the pump bench (about 13 CPU minutes a corner on the machine of 728d612, 49 on that of ed01969). The run of
-       ed01969 took 150.9 minutes. The oscillator bench's time cut is on branch work-osc, not merged because it has
-       not run at every corner.
+     - Open. The coil fault reruns the coil_q deck, the pump fault the crossover bench (6.3 to 6.5 CPU minutes a
+       corner); both took 418 s. The run of ec9ec9e took 105.1 minutes, inside 120 but over 90; the model bench at
+       ff ended last.
      - the landing's CI time in the README
    * - R46
      - Device bypass in the loop decks froze the pump's cascode tails between pulses; ss locked 38 ps off.

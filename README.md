@@ -21,12 +21,13 @@ rst_n, register port ─▶ logic (sequencer, band search, pump trim, lock detec
 ## Results
 
 The figures below come from one sign-off run, `.ci/run` (which runs `make test`) in a fresh clone of commit
-ed01969 with `../shared` beside it and an empty HOME on 2026-12-24, whose reports are
-`build/signoff/bank/report.json` and `build/signoff/fogel/report.json`. That run took 150.9 minutes of wall time
-on 8 cores and exited 0, with one loop bench of `make mismatch` running beside it for its first 55 minutes. The
-bank's configuration ended SIGNOFF OPEN and the whole clock multiplier's SIGNOFF OPEN, with every failing item on
-the pending list `signoff/pending`, and both circuit faults were caught. The commits after ed01969 change only this
-README, its three plots (copied from that run), the pending list's reason texts, the design review's row R45 and the design note on device bypass in the loop decks. "Schematic" means
+ec9ec9e with `../shared` beside it and an empty HOME, started on 2026-12-24 at 22:45 UTC, whose reports are
+`build/signoff/bank/report.json` and `build/signoff/fogel/report.json`. That run took 105.1 minutes of wall time
+on 8 cores, with nothing else running beside it, and exited 0. The bank's configuration ended SIGNOFF OPEN and the
+whole clock multiplier's SIGNOFF OPEN, with every failing item on the pending list `signoff/pending`, and both
+circuit faults were caught. Every figure of the table is the same as in the run of ed01969, whose circuits and
+decks this commit keeps. The commits after ec9ec9e change only this README, the pending list's reason texts, the
+design review's row R45 and the design note on the sign-off run time. "Schematic" means
 a transistor-level bench on the hand-written schematics with
 junction areas and estimated wire loads, with the oscillator bank extracted from its layout (Magic's wiring
 capacitance) in every bench that holds it. "Model" means the phase-domain model, fed by block simulations of those
@@ -98,24 +99,29 @@ What changed in this run:
   there (design note on device bypass in the loop decks). lock_corners holds again at tt, ss and ff.
 - The model bench measures the detector and pump's static offset at its 100 MHz lock point, and the plant of the
   cold lock and relocks settles at that offset, where before it settled at zero error.
+- The model's crossover with the pump's Icp comes from the short `crossover` bench, which the pump fault reruns in
+  place of the whole pump bench. The oscillator, model, pump and crossover benches run at nice 10, so that the
+  loop bench's transistor runs keep a core each; the model bench measures its static offset beside its noise
+  stage, and the loop bench its row's Icp, load and filter beside its power-up and probes (design note on the
+  sign-off run time).
 
 The benches print their own CPU time in the same run, and the wall time is read from each run folder:
 
 | Bench | tt | ss | ff | Wall time, longest corner | Time-out |
 |---|---|---|---|---|---|
-| `osc` | 46.0 min | 44.7 min | 46.6 min | 43 min | 90 min |
-| `model` | 50.5 min | 50.4 min | 55.3 min | 71 min | 110 min |
-| `pump` | 47.3 min | 47.8 min | 49.0 min | 46 min | 70 min |
-| `loop` | 77.1 min | 80.0 min | 75.3 min | 92 min | 150 min |
+| `osc` | 46.1 min | 45.4 min | 46.7 min | 49 min | 90 min |
+| `model` | 48.9 min | 49.1 min | 47.1 min | 67 min | 110 min |
+| `pump` | 38.4 min | 37.9 min | 38.8 min | 35 min | 90 min |
+| `crossover` | 6.5 min | 6.3 min | 6.3 min | 6 min | 40 min |
+| `loop` | 69.7 min | 72.1 min | 67.8 min | 60 min | 150 min |
 
-The oscillator and pump benches did not change since the run of 728d612, where they took 34.8 and 27.1 CPU
-minutes at tt; here they took 46.0 and 47.3, so the CPU times here also depend on this machine and on how crowded
-it was, the mismatch run beside it included. The loop bench's CPU time rose by about 30 minutes a corner against that run's
-46.8 to 50.9, partly from device bypass left off and partly from the machine. The model bench's static offset
-takes an oscillator run and a charge sweep, about 13 minutes of wall time a corner. The pump bench's six mismatch
-samples at tt took 6.3 to 8.0 CPU minutes each. The faults run after every other check: the coil fault's deck in
-seconds, and the pump fault's bench at each corner, 38.8 minutes here. The whole run's 150.9 minutes are over the 120 minutes that
-CI may take and the 90 that a landing's run should stay under; this stands on the pending list under
+Every corner of every bench runs side by side, so these CPU times are those of a machine with about 12 runs on 8
+cores; the loop bench at tt alone, on the working tree of this commit, took 55.6 CPU minutes and 46.5 minutes of
+wall time with the same figures. The loop's three corners ran from 22:48 to 23:48, and the model bench at ff,
+which started only when the oscillator benches had ended, ran last, until 00:23. The pump bench's six mismatch
+samples at tt took 6.4 to 6.8 CPU minutes each. The faults run after every other check, the coil fault's deck and
+the crossover bench at each corner, and took 418 s. The whole run's 105.1 minutes are inside the 120 minutes that
+CI may take but over the 90 that a landing's run should stay under; this stands on the pending list under
 loop-run-time.
 
 ![Tuning curves at tt](doc/plots/osc_tuning.png)
@@ -206,7 +212,8 @@ and the filter and oscillator load measured there; the own row pump_crossover ho
 of 1.8 to 3.5 MHz. With the fixed slice at the bit-3 weight (8 units) on a copy, the pump bench at ss read 1.773
 MHz where the clean pump reads 2.340 MHz (commit e52bf72), so the patch uses the 4-unit line to stand clear of
 the limit. On the working tree of this change, before it was committed, `signoff sim` of the `crossover` bench at ss read
-2.340 MHz clean and 1.479 MHz on a patched copy, in 6.0 CPU minutes each. The fault reruns only that bench.
+2.340 MHz clean and 1.479 MHz on a patched copy, in 6.0 CPU minutes each. The fault reruns only that bench; in
+the sign-off run of ec9ec9e both faults took 418 s together.
 
 ## The model and where its parameters come from
 

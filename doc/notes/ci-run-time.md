@@ -101,3 +101,21 @@ oscillator's frequency, because the trapezoidal rule's frequency error grows wit
 run at 6.25 ps had not ended when those two had. KLU in the oscillator decks was not taken, because the design note
 on solver options and the start state records it failing in the ripple run, and KLU in the charge deck was run at
 one corner only.
+
+`.ci/run` of ec9ec9e, in a fresh clone with nothing beside it, took 105.1 minutes on 8 cores and exited 0, with
+every figure as in the run of ed01969. The benches took these CPU minutes, with about 12 runs on the 8 cores:
+
+| Bench | tt | ss | ff | Wall time, longest corner |
+|---|---|---|---|---|
+| osc | 46.1 | 45.4 | 46.7 | 49 |
+| model | 48.9 | 49.1 | 47.1 | 67 |
+| pump | 38.4 | 37.9 | 38.8 | 35 |
+| crossover | 6.5 | 6.3 | 6.3 | 6 |
+| loop | 69.7 | 72.1 | 67.8 | 60 |
+
+The loop's corners ran from 0 to 60 minutes in, against 92 minutes before; the loop bench at tt alone on the
+same tree took 55.6 CPU minutes and 46.5 of wall time, so a crowded machine still slows each run by about a
+quarter even at nice 0. The model bench at ff started only when the oscillator benches had ended, 48 minutes in,
+and ended last, 95 minutes in; the faults then took 418 s. The run is inside CI's 120 minutes but over the 90
+aimed at. The model bench runs its 16 band runs, its curves and its three lock points one ngspice run at a time;
+running them two at a time once cores are free is the next cut.
