@@ -553,3 +553,9 @@ are open and are taken after the logic's flow.
      - blocks lock_corners
      - Held and closed loop decks run without bypass.
      - loop bench on cecfbca (design note on device bypass in the loop decks)
+   * - R47
+     - A count can read one more with the window's phase, so the search can end one band below, where the band's trim
+       does not hold the bandwidth.
+     - blocks bandwidth_min at ss and bandwidth_max at ff
+     - Open. The logic page states it; pending row search-band-below.
+     - none yet: no bench judges the band below

@@ -27,7 +27,7 @@ on 8 cores, with nothing else running beside it, and exited 0. The bank's config
 whole clock multiplier's SIGNOFF OPEN, with every failing item on the pending list `signoff/pending`, and both
 circuit faults were caught. Every figure of the table is the same as in the run of ed01969, whose circuits and
 decks this commit keeps. The commits after ec9ec9e change only this README, the pending list's reason texts, the
-design review's row R45 and the design note on the sign-off run time. "Schematic" means
+design review's rows R45 and R47 and the design note on the sign-off run time. "Schematic" means
 a transistor-level bench on the hand-written schematics with
 junction areas and estimated wire loads, with the oscillator bank extracted from its layout (Magic's wiring
 capacitance) in every bench that holds it. "Model" means the phase-domain model, fed by block simulations of those
@@ -116,8 +116,8 @@ The benches print their own CPU time in the same run, and the wall time is read 
 | `loop` | 69.7 min | 72.1 min | 67.8 min | 60 min | 150 min |
 
 Every corner of every bench runs side by side, so these CPU times are those of a machine with about 12 runs on 8
-cores; the loop bench at tt alone, on the working tree of this commit, took 55.6 CPU minutes and 46.5 minutes of
-wall time with the same figures. The loop's three corners ran from 22:48 to 23:48, and the model bench at ff,
+cores; the loop bench at tt alone (schematic), on the working tree that became commit ec9ec9e, took 55.6 CPU
+minutes and 46.5 minutes of wall time with the same figures. The loop's three corners ran from 22:48 to 23:48, and the model bench at ff,
 which started only when the oscillator benches had ended, ran last, until 00:23. The pump bench's six mismatch
 samples at tt took 6.4 to 6.8 CPU minutes each. The faults run after every other check, the coil fault's deck and
 the crossover bench at each corner, and took 418 s. The whole run's 105.1 minutes are inside the 120 minutes that
@@ -211,8 +211,9 @@ crossover that the phase-domain model gives with the pump's Icp at the band's tr
 and the filter and oscillator load measured there; the own row pump_crossover holds it to the bandwidth limits
 of 1.8 to 3.5 MHz. With the fixed slice at the bit-3 weight (8 units) on a copy, the pump bench at ss read 1.773
 MHz where the clean pump reads 2.340 MHz (commit e52bf72), so the patch uses the 4-unit line to stand clear of
-the limit. On the working tree of this change, before it was committed, `signoff sim` of the `crossover` bench at ss read
-2.340 MHz clean and 1.479 MHz on a patched copy, in 6.0 CPU minutes each. The fault reruns only that bench; in
+the limit. On the working tree that became commit ec9ec9e, before it was committed, `signoff sim` of the
+`crossover` bench at ss (schematic and model) read 2.340 MHz clean and 1.479 MHz on a patched copy, in 6.0 CPU
+minutes each. The fault reruns only that bench; in
 the sign-off run of ec9ec9e both faults took 418 s together.
 
 ## The model and where its parameters come from

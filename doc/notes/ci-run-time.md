@@ -75,7 +75,7 @@ every bench runs side by side and the oscillator, model and pump benches run two
 - The model's crossover with the pump's Icp comes from a short bench of its own, `crossover`
   (`benches/pump.py crossover`): the band search at the preset, Kvco at the lock vtune, Icp at the table's trim
   code and the filter and load there, as the pump bench measured them. The pump bench no longer measures the filter
-  and load. On the working tree of this change, `signoff sim` of the new bench at ss read 2.340 MHz clean and
+  and load. On the working tree that became commit ec9ec9e, `signoff sim` of the new bench at ss read 2.340 MHz clean and
   1.479 MHz on a copy with the pump fault's patch, in 6.0 CPU minutes each, so the fault now reruns a bench under
   the plan's 15 CPU minutes.
 - The oscillator, model, pump and crossover benches run at nice 10, so that the loop bench's runs, the longest
@@ -83,6 +83,11 @@ every bench runs side by side and the oscillator, model and pump benches run two
 - The model bench measures its static offset beside its noise stage, and the loop bench measures its row's Icp,
   load and filter beside its power-up and probes, which need only the lock point; the closed loop's length is the
   first thing that needs them.
+
+The first run of the pump bench after the split (ff, on the working tree) stopped at its first message with "No
+module named 'benches'", because the path to the project's modules was set only in the new lock-point setup,
+which the pump bench reaches after its current sweep. The path is now set with the bench's environment, and the
+rerun at ff gave the figures of the run of ed01969.
 
 Tried and not taken, each on decks of the run of ed01969 in a scratch folder:
 
