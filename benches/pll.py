@@ -24,6 +24,20 @@ VTUNE_WINDOW = (0.4, 1.3)
 CURVE_POINTS = 9
 TRIM_TABLE = ROOT / "rtl" / "fogel_pkg.sv"
 
+# The whole reference range in steps of 20 kHz, where the search's every outcome is judged. A step
+# is a twentieth of a count at 256, so every band change and every change of read lies within 20 kHz of a point.
+SEARCH_STEP = 20e3
+SEARCH_GRID = tuple(float(f) for f in np.linspace(min(REFERENCES), max(REFERENCES),
+                                                 round((max(REFERENCES) - min(REFERENCES)) / SEARCH_STEP) + 1))
+
+# vtunes where the pump's currents at every code are taken for the screen of the outcomes
+ICP_VTUNES = (0.55, 0.7, 0.85, 1.0, 1.15, 1.3)
+
+# A band's curve is measured once its screened extreme lies within 5% of the worst crossover of every
+# band, or within half a degree of the least margin.
+NEAR_WORST = 0.05
+NEAR_WORST_DEG = 0.5
+
 # points of the curve handed to the loop run, resampled from the measured one
 VTUNE_POINTS = tuple(round(float(v), 4) for v in np.linspace(*VTUNE_WINDOW, CURVE_POINTS))
 
@@ -228,6 +242,66 @@ def search_band(centres, target):
     return search.search_code(centres.__getitem__, target / N, N)[0]
 
 
+def ladder_estimate(known):
+    """Every band's frequency at the preset: measured bands as measured, the rest interpolated in band index.
+
+    Only the choice of the bands to measure next uses it.
+    """
+    bands = sorted(known)
+    values = [known[band] for band in bands]
+    step = (values[-1] - values[0]) / (bands[-1] - bands[0]) if len(bands) > 1 else 0.01 * values[0]
+    estimate = {}
+    for band in range(16):
+        if band < bands[0]:
+            estimate[band] = values[0] + (band - bands[0]) * step
+        elif band > bands[-1]:
+            estimate[band] = values[-1] + (band - bands[-1]) * step
+        else:
+            estimate[band] = float(np.interp(band, bands, values))
+    return estimate
+
+
+def search_outcomes(centres, fref):
+    """Bands that the logic's search can end on at one reference, each count read either way, and the bands it counts."""
+    window = search.logic_constant("SEARCH_WINDOW")
+
+    def reads(band):
+        if band not in centres:
+            raise BenchError(f"the search at {fref / 1e6:.2f} MHz counts band {band}, which was not measured")
+        return search.window_reads(centres[band], fref, N, window)
+
+    return search.search_outcomes(reads)
+
+
+def band_ladder(header, netlist, folder, preset, references=SEARCH_GRID):
+    """Frequency at the preset of every band that the search counts at some reference, each count read either way.
+
+    Bands are measured two at a time, in rounds, until the outcomes on the measured bands count no other band.
+    Band 0 is always measured, because the logic holds it from reset until the search starts.
+    """
+    known = {}
+    wanted = {0, 4, 8, 12}
+    while wanted:
+        runs = osc.measure_bands(str(header), str(netlist), folder, bands=sorted(wanted), vtunes=[preset], jobs=2,
+                                 switch=False)
+        known.update({band: runs[band]["rest"][preset]["f_hz"] for band in wanted})
+        estimate = ladder_estimate(known)
+        counted = set()
+        for fref in references:
+            counted |= search_outcomes(estimate, fref)[1]
+        wanted = counted - set(known)
+    return known
+
+
+def outcome_spans(centres, references=SEARCH_GRID):
+    """References at which the search can end on each band, each count read either way."""
+    spans = {}
+    for fref in references:
+        for band in search_outcomes(centres, fref)[0]:
+            spans.setdefault(band, []).append(fref)
+    return spans
+
+
 def tuning_curve(entry):
     """Callable tuning curve of one band from at least CURVE_POINTS measured points."""
     vtune, frequency = entry["vtune_v"], entry["f_hz"]
@@ -262,12 +336,12 @@ def lock_point_row(fref, band, curve, measured, table):
             "curve_vtune": list(measured["vtune_v"]), "curve_f": list(measured["f_hz"])}
 
 
-def measure_row(header, netlist, folder, row):
+def measure_row(header, netlist, folder, row, name=None):
     """Measure Icp, the oscillator's load and the filter at the row's lock point, and add the loop's figures."""
     fref, band, vtune, kvco, code = (row[key] for key in ("fref", "band", "vtune", "kvco", "trim"))
     label = f"{fref / 1e6:g}".replace(".", "p")
     say(f"{fref / 1e6:g} MHz: band {band} locks at {vtune:.4f} V, measuring trim {code}, load and filter there")
-    place = folder / f"lock_{label}"
+    place = folder / (name or f"lock_{label}")
     place.mkdir(parents=True, exist_ok=True)
     currents = pump.currents_at(header, netlist, place / "pump", vtune, codes=[code])
     icp = float(currents[code]["icp"])
@@ -301,6 +375,156 @@ def read_trim_table():
     return table
 
 
+# every band that the search can end on
+
+FILTER_NAMES = ("r1", "c1", "c2", "r3", "c3", "rs", "cs", "cvt")
+
+
+def pump_currents(header, netlist, folder):
+    """Icp of every code at each of ICP_VTUNES."""
+    found = {}
+    for vtune in ICP_VTUNES:
+        currents = pump.currents_at(header, netlist, folder, vtune)
+        found[vtune] = {code: float(entry["icp"]) for code, entry in currents.items()}
+    return found
+
+
+def icp_at(currents, code, vtune):
+    """Icp of a code at a vtune, linear between the vtunes where it was measured."""
+    return float(np.interp(vtune, ICP_VTUNES, [currents[point][code] for point in ICP_VTUNES]))
+
+
+def band_curves(centres, measured):
+    """Each band's curve: its own where measured, else the nearest measured band's scaled by their ratio at the preset."""
+    curves = {}
+    for band in centres:
+        if band in measured:
+            curves[band] = tuning_curve(measured[band])
+        else:
+            nearest = min(measured, key=lambda other: (abs(other - band), other))
+            ratio = centres[band] / centres[nearest]
+            curves[band] = tuning_curve({"vtune_v": measured[nearest]["vtune_v"],
+                                         "f_hz": [f * ratio for f in measured[nearest]["f_hz"]]})
+    return curves
+
+
+def screen(spans, curves, rows, currents, table):
+    """Crossover and margin of every outcome, the load and filter taken between the reference rows' lock points.
+
+    The filter and the load are interpolated in vtune between the rows and held beyond them. A lock
+    outside the vtune window is returned apart.
+    """
+    order = sorted(rows, key=lambda row: row["vtune"])
+    points, outside = [], []
+    for band, references in sorted(spans.items()):
+        for fref in references:
+            try:
+                vtune, kvco = lock_point(curves[band], N * fref)
+            except BenchError:
+                outside.append({"band": band, "fref": fref})
+                continue
+            values = {name: float(np.interp(vtune, [row["vtune"] for row in order],
+                                             [row["params"][name] for row in order])) for name in FILTER_NAMES}
+            params = linear.LoopParameters(icp=icp_at(currents, table[band], vtune), kvco=kvco, n=N, fref=fref, **values)
+            points.append({"band": band, "fref": fref, "vtune": float(vtune), "kvco": float(kvco),
+                           "bandwidth": float(linear.crossover(params)), "margin": float(linear.phase_margin(params))})
+    return points, outside
+
+
+WORST = {"bw_min": (lambda point: point["bandwidth"], min),
+         "bw_max": (lambda point: point["bandwidth"], max),
+         "pm_min": (lambda point: point["margin"], min)}
+
+
+def worst_points(points):
+    """The outcome with the least crossover, the greatest, and the least margin."""
+    return {kind: pick(points, key=key) for kind, (key, pick) in WORST.items()}
+
+
+def near_worst_bands(points):
+    """Bands whose screened extreme lies near the worst of all, for each kind of extreme."""
+    worst = worst_points(points)
+    near = set()
+    for point in points:
+        if (point["bandwidth"] <= worst["bw_min"]["bandwidth"] * (1 + NEAR_WORST)
+                or point["bandwidth"] >= worst["bw_max"]["bandwidth"] / (1 + NEAR_WORST)
+                or point["margin"] <= worst["pm_min"]["margin"] + NEAR_WORST_DEG):
+            near.add(point["band"])
+    return near
+
+
+def judge_search(header, netlist, folder, centres, measured, rows, table):
+    """Every band that the search can end on over the reference range, each count read either way.
+
+    Each outcome locks where its band reaches the target. Every outcome is screened on the bands'
+    curves, a band's own once it is measured, and the curves of the bands near the worst are
+    measured until all of them are. Icp, the load and the filter are then measured at the worst
+    outcomes, and the figures come from those rows and the reference rows.
+    """
+    spans = outcome_spans(centres)
+    say("search can end on " + ", ".join(f"band {band} from {min(refs) / 1e6:.2f} to {max(refs) / 1e6:.2f} MHz"
+                                         for band, refs in sorted(spans.items())))
+    say("measuring the pump's currents at every code for the screen")
+    currents = pump_currents(header, netlist, folder / "search_pump")
+    while True:
+        points, outside = screen(spans, band_curves(centres, measured), rows, currents, table)
+        if not points:
+            raise BenchError("no outcome of the search locks inside the vtune window")
+        wanted = sorted(near_worst_bands(points) - set(measured))
+        if not wanted:
+            break
+        say(f"measuring the tuning curves of bands {wanted}, near the worst outcomes")
+        measured.update(osc.tuning_curves(header, netlist, folder / "curves", wanted, jobs=2))
+
+    for band in sorted(spans):
+        own = [point for point in points if point["band"] == band]
+        if own:
+            say(f"band {band}: {len(own)} references, lock {min(p['vtune'] for p in own):.3f} to "
+                f"{max(p['vtune'] for p in own):.3f} V, Kvco {min(p['kvco'] for p in own) / 1e6:.0f} to "
+                f"{max(p['kvco'] for p in own) / 1e6:.0f} MHz/V, trim {table[band]}, screened crossover "
+                f"{min(p['bandwidth'] for p in own) / 1e6:.2f} to {max(p['bandwidth'] for p in own) / 1e6:.2f} MHz, "
+                f"margin {min(p['margin'] for p in own):.1f} deg")
+    for point in outside:
+        say(f"band {point['band']} at {point['fref'] / 1e6:.2f} MHz locks outside the vtune window")
+
+    # measure the worst outcomes in full, two at a time
+    worst = worst_points(points)
+    chosen = {}
+    for kind, point in worst.items():
+        chosen.setdefault((point["band"], point["fref"]), []).append(kind)
+    curves = band_curves(centres, measured)
+
+    def measure(key):
+        band, fref = key
+        row = lock_point_row(fref, band, curves[band], measured[band], table)
+        name = f"search_band{band:02d}_{fref / 1e6:.2f}".replace(".", "p")
+        return measure_row(header, netlist, folder, row, name)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        measured_rows = list(pool.map(measure, chosen))
+    for row, kinds in zip(measured_rows, chosen.values()):
+        row["kinds"] = kinds
+
+    judged = measured_rows + list(rows)
+    least = min(judged, key=lambda row: row["bandwidth"])
+    most = max(judged, key=lambda row: row["bandwidth"])
+    weakest = min(judged, key=lambda row: row["margin"])
+    figure("search_bw_min_mhz", least["bandwidth"] / 1e6)
+    figure("search_bw_max_mhz", most["bandwidth"] / 1e6)
+    figure("search_pm_min_deg", weakest["margin"])
+    for kind, row in (("bw_min", least), ("bw_max", most), ("pm_min", weakest)):
+        figure(f"search_{kind}_ref_mhz", row["fref"] / 1e6)
+        figure(f"search_{kind}_band", row["band"])
+        figure(f"search_{kind}_vtune", row["vtune"])
+    figure("search_screen_bw_min_mhz", worst["bw_min"]["bandwidth"] / 1e6)
+    figure("search_screen_bw_max_mhz", worst["bw_max"]["bandwidth"] / 1e6)
+    figure("search_screen_pm_min_deg", worst["pm_min"]["margin"])
+    figure("search_outside_window", len(outside))
+    return {"spans": {str(band): refs for band, refs in spans.items()}, "points": points, "outside": outside,
+            "currents": {str(vtune): values for vtune, values in currents.items()},
+            "curves": {str(band): entry for band, entry in measured.items()}, "rows": measured_rows}
+
+
 # model bench
 
 def worst_figures(rows):
@@ -320,16 +544,17 @@ def model_bench(header, netlist, folder, vdd):
     preset = measure_preset(header, netlist, folder, table[8])
     say(f"preset vtune {preset:.4f} V")
 
-    say("measuring every band at the preset vtune")
-    ladder = osc.measure_bands(str(header), str(netlist), folder / "bands", bands=range(16), vtunes=[preset], jobs=1, switch=False)
-    centres = {band: ladder[band]["rest"][preset]["f_hz"] for band in range(16)}
+    say("measuring every band that the search counts over the reference range, each count read either way")
+    centres = band_ladder(header, netlist, folder / "bands", preset)
+    say("bands at the preset: " + ", ".join(f"{band} {f / 1e9:.4f}" for band, f in sorted(centres.items())) + " GHz")
 
     chosen = {fref: search_band(centres, N * fref) for fref in REFERENCES}
-    say("search picks " + ", ".join(f"band {band} at {fref / 1e6:g} MHz" for fref, band in chosen.items()))
+    say("search reading every count rounded down picks "
+        + ", ".join(f"band {band} at {fref / 1e6:g} MHz" for fref, band in chosen.items()))
 
     say("measuring tuning curves of the chosen bands")
     bands = sorted(set(chosen.values()))
-    measured = osc.tuning_curves(header, netlist, folder / "curves", bands, jobs=1)
+    measured = osc.tuning_curves(header, netlist, folder / "curves", bands, jobs=2)
     curves = {band: tuning_curve(measured[band]) for band in bands}
 
     say("measuring the divider's highest frequency and the top band's")
@@ -339,8 +564,9 @@ def model_bench(header, netlist, folder, vdd):
     fmax_oscillator = top[15]["rest"][VTUNE_WINDOW[1]]["f_hz"]
     say(f"band 15 at {VTUNE_WINDOW[1]} V: {fmax_oscillator / 1e9:.4f} GHz")
 
-    rows = [lock_row(header, netlist, folder, fref, chosen[fref], curves[chosen[fref]], measured[chosen[fref]], table)
-            for fref in REFERENCES]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        rows = list(pool.map(lambda fref: lock_row(header, netlist, folder, fref, chosen[fref], curves[chosen[fref]],
+                                                   measured[chosen[fref]], table), REFERENCES))
 
     worst_figures(rows)
     figure("div_margin_pct", 100 * (fmax_divider / fmax_oscillator - 1))
@@ -352,12 +578,15 @@ def model_bench(header, netlist, folder, vdd):
         figure(f"kvco_{label}_mhz_v", row["kvco"] / 1e6)
         figure(f"icp_{label}_ua", row["icp"] * 1e6)
 
+    say("judging every band that the search can end on from 97.5 to 102.5 MHz")
+    judged = judge_search(header, netlist, folder, centres, dict(measured), rows, table)
+    (folder / "model.json").write_text(json.dumps({"rows": rows, "centres": centres, "preset": preset,
+                                                    "table": list(table), "search": judged}, indent=1, default=float))
+
     # take the detector and pump's static offset where the loop locks at the lock bench's reference,
     # beside the noise stage, which does not need it
     lock = next(row for row in rows if row["fref"] == lock_times.REFERENCE)
     say(f"measuring the static offset of detector and pump at vtune {lock['vtune']:.4f} V and trim {lock['trim']}")
-    (folder / "model.json").write_text(json.dumps({"rows": rows, "centres": centres, "preset": preset,
-                                                    "table": list(table)}, indent=1, default=float))
     with ThreadPoolExecutor(max_workers=1) as pool:
         pending = pool.submit(pump.static_offset, header, netlist, folder / "offset", lock["band"], lock["vtune"],
                               lock["trim"], vdd)
@@ -366,7 +595,12 @@ def model_bench(header, netlist, folder, vdd):
     say(f"static offset {offset:+.2f} ps")
     figure("pump_offset_ps", offset)
 
-    lock_times.lock_bench(header, netlist, folder, rows, centres, preset, measured, offset * 1e-12)
+    # The logic's plant runs each band at its frequency at the preset while preset is asserted. Band 0, which
+    # the logic holds from reset, and every band that a search can count at some reference were measured, so
+    # the bands that hold interpolated frequencies here never run.
+    curves_measured = {int(band): entry for band, entry in judged["curves"].items()}
+    lock_times.lock_bench(header, netlist, folder, rows, ladder_estimate(centres), preset, curves_measured,
+                          offset * 1e-12)
     figure("cpu_s", osc.children_cpu())
     return rows
 

@@ -31,6 +31,13 @@ def window_count(frequency, fref, n, window):
     return math.floor(window * frequency / (n * fref))
 
 
+def window_reads(frequency, fref, n, window):
+    """Every count a window can read: rounded down, and one more unless the count is whole."""
+    low = window_count(frequency, fref, n, window)
+    exact = window * frequency / (n * fref)
+    return (low,) if low == exact else (low, low + 1)
+
+
 def nearer(code, counts, target):
     """The code or the one above it, whichever count lies nearer the target, the code itself on a tie."""
     if code not in counts:
@@ -78,3 +85,34 @@ def search_code(frequency_of, fref, n, window=None, target=None, keep_max=None):
 
     code, _ = search_counts(count_of, target, keep_max)
     return code, tried
+
+
+def search_outcomes(reads_of, target=None, keep_max=None):
+    """Every code that the logic's search can end on, each count read as any of its possible values.
+
+    reads_of gives the counts that a code's window can read. Returns the set of codes and the set of
+    codes counted on the way.
+    """
+    ended, counted = set(), set()
+    paths = [()]
+    while paths:
+        path = paths.pop()
+        branches = []
+
+        def count_of(code):
+            options = reads_of(code)
+            if not options:
+                raise ValueError(f"code {code:04b} can read no count")
+            index = len(branches)
+            branches.append(len(options))
+            counted.add(code)
+            return options[path[index]] if index < len(path) else options[0]
+
+        code, _ = search_counts(count_of, target, keep_max)
+        ended.add(code)
+
+        # every other read of a window after the path's fixed ones starts a path of its own
+        for index in range(len(path), len(branches)):
+            for choice in range(1, branches[index]):
+                paths.append(path + (0,) * (index - len(path)) + (choice,))
+    return ended, counted

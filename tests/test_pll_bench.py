@@ -594,3 +594,41 @@ def test_preset_level_read_from_the_log(tmp_path, monkeypatch):
         monkeypatch.setattr(pll, "run_ngspice", fake(text))
         with pytest.raises(pll.BenchError):
             pll.measure_preset("h", "n", tmp_path, 8)
+
+
+# every band that the search can end on
+def test_ladder_estimate_keeps_measured_bands_and_fills_the_rest():
+    known = {4: 3.0e9, 8: 3.1e9, 12: 3.2e9}
+    estimate = pll.ladder_estimate(known)
+    assert sorted(estimate) == list(range(16))
+    assert all(estimate[band] == known[band] for band in known)
+    assert estimate[6] == pytest.approx(3.05e9)
+    assert estimate[0] == pytest.approx(2.9e9) and estimate[15] == pytest.approx(3.275e9)
+
+
+def test_outcome_spans_cover_both_reads_and_refuse_unmeasured_bands():
+    centres = {band: 100e6 / 8 * (250.0 + 2.5 * band) for band in range(16)}
+    spans = pll.outcome_spans(centres, references=(100e6,))
+    # band 3 counts 257.5 and band 2 255.0
+    assert set(spans) == {2, 3}
+    partial = {band: value for band, value in centres.items() if band != 3}
+    with pytest.raises(pll.BenchError):
+        pll.outcome_spans(partial, references=(100e6,))
+
+
+def test_band_curves_scale_the_nearest_measured_band():
+    vtune = list(np.linspace(0.4, 1.3, 9))
+    measured = {6: {"vtune_v": vtune, "f_hz": [3.0e9 + 0.2e9 * (v - 0.85) for v in vtune]}}
+    curves = pll.band_curves({6: 3.0e9, 7: 3.03e9}, measured)
+    assert float(curves[6](0.85)) == pytest.approx(3.0e9)
+    assert float(curves[7](0.85)) == pytest.approx(3.03e9)
+    assert float(curves[7].derivative(0.85)) == pytest.approx(0.2e9 * 1.01)
+
+
+def test_worst_outcomes_and_the_bands_near_them():
+    points = [{"band": 1, "bandwidth": 1.0e6, "margin": 60.0}, {"band": 2, "bandwidth": 1.04e6, "margin": 59.0},
+              {"band": 3, "bandwidth": 2.0e6, "margin": 58.0}, {"band": 4, "bandwidth": 3.9e6, "margin": 54.0},
+              {"band": 5, "bandwidth": 3.0e6, "margin": 54.4}]
+    worst = pll.worst_points(points)
+    assert worst["bw_min"]["band"] == 1 and worst["bw_max"]["band"] == 4 and worst["pm_min"]["band"] == 4
+    assert pll.near_worst_bands(points) == {1, 2, 4, 5}

@@ -122,3 +122,34 @@ def test_search_on_frequencies_at_the_ends_of_the_ladder():
     ladder = {code: 100e6 / 8 * (253.5 + 3.5 * code) for code in range(16)}
     code, tried = search.search_code(ladder.get, 100e6, 32)
     assert code == 1 and sorted(tried) == [1, 2, 4, 8]
+
+
+def test_window_reads():
+    assert search.window_reads(3.2e9, 100e6, 32, 256) == (256,)
+    assert search.window_reads(3.2e9 * 257.5 / 256, 100e6, 32, 256) == (257, 258)
+    assert search.window_reads(3.2e9 * 255.2 / 256, 100e6, 32, 256) == (255, 256)
+
+
+def test_outcomes_of_a_count_within_one_of_the_keep_limit():
+    # band 10 counts 257.5 and band 9 255.0 (the case at ss and 97.70 MHz): 257 keeps band 10 and
+    # 258 leaves band 9, nearer at 255 than band 10 at 258
+    counts = {code: 255.0 + 2.5 * (code - 9) for code in range(16)}
+    ended, counted = search.search_outcomes(lambda code: search.window_reads(counts[code] * 12.5e6, 100e6, 32, 256))
+    assert ended == {9, 10}
+    assert {8, 10} <= counted
+
+    # rounded down, the search takes band 10 alone
+    code, _ = search.search_counts(lambda code: int(counts[code] // 1), TARGET, KEEP_MAX)
+    assert code == 10
+
+
+def test_outcomes_with_whole_counts_are_the_search_itself():
+    counts = {code: 250 + 3 * code for code in range(16)}
+    ended, counted = search.search_outcomes(lambda code: (counts[code],))
+    code, held = search.search_counts(counts.get, TARGET, KEEP_MAX)
+    assert ended == {code} and counted == set(held)
+
+
+def test_outcomes_refuse_a_code_with_no_count():
+    with pytest.raises(ValueError):
+        search.search_outcomes(lambda code: ())
