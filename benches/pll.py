@@ -38,6 +38,10 @@ ICP_VTUNES = (0.55, 0.7, 0.85, 1.0, 1.15, 1.3)
 NEAR_WORST = 0.05
 NEAR_WORST_DEG = 0.5
 
+# The screen takes the load and filter between the measured rows, so each row measured at a worst outcome
+# can move the worst elsewhere. Rows are added until it stays put, at most this many rounds.
+WORST_ROUNDS = 3
+
 # points of the curve handed to the loop run, resampled from the measured one
 VTUNE_POINTS = tuple(round(float(v), 4) for v in np.linspace(*VTUNE_WINDOW, CURVE_POINTS))
 
@@ -459,22 +463,43 @@ def judge_search(header, netlist, folder, centres, measured, rows, table):
     Each outcome locks where its band reaches the target. Every outcome is screened on the bands'
     curves, a band's own once it is measured, and the curves of the bands near the worst are
     measured until all of them are. Icp, the load and the filter are then measured at the worst
-    outcomes, and the figures come from those rows and the reference rows.
+    outcomes, and the screen runs again with those rows until its worst outcomes have all been
+    measured. The figures come from the measured rows and the reference rows.
     """
     spans = outcome_spans(centres)
     say("search can end on " + ", ".join(f"band {band} from {min(refs) / 1e6:.2f} to {max(refs) / 1e6:.2f} MHz"
                                          for band, refs in sorted(spans.items())))
     say("measuring the pump's currents at every code for the screen")
     currents = pump_currents(header, netlist, folder / "search_pump")
-    while True:
-        points, outside = screen(spans, band_curves(centres, measured), rows, currents, table)
-        if not points:
-            raise BenchError("no outcome of the search locks inside the vtune window")
-        wanted = sorted(near_worst_bands(points) - set(measured))
-        if not wanted:
+
+    def measure(key):
+        band, fref = key
+        row = lock_point_row(fref, band, band_curves(centres, measured)[band], measured[band], table)
+        name = f"search_band{band:02d}_{fref / 1e6:.2f}".replace(".", "p")
+        return measure_row(header, netlist, folder, row, name)
+
+    # screen, measure the curves near the worst, then the worst outcomes in full, until the worst stay put
+    measured_rows = []
+    for attempt in range(WORST_ROUNDS):
+        while True:
+            points, outside = screen(spans, band_curves(centres, measured), list(rows) + measured_rows, currents, table)
+            if not points:
+                raise BenchError("no outcome of the search locks inside the vtune window")
+            wanted = sorted(near_worst_bands(points) - set(measured))
+            if not wanted:
+                break
+            say(f"measuring the tuning curves of bands {wanted}, near the worst outcomes")
+            measured.update(osc.tuning_curves(header, netlist, folder / "curves", wanted, jobs=2))
+        worst = worst_points(points)
+        done = {(row["band"], row["fref"]) for row in measured_rows}
+        keys = [key for key in dict.fromkeys((point["band"], point["fref"]) for point in worst.values())
+                if key not in done]
+        if not keys:
             break
-        say(f"measuring the tuning curves of bands {wanted}, near the worst outcomes")
-        measured.update(osc.tuning_curves(header, netlist, folder / "curves", wanted, jobs=2))
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            measured_rows += list(pool.map(measure, keys))
+    else:
+        say(f"the screen's worst outcomes still moved after {WORST_ROUNDS} rounds of measured rows")
 
     for band in sorted(spans):
         own = [point for point in points if point["band"] == band]
@@ -486,24 +511,6 @@ def judge_search(header, netlist, folder, centres, measured, rows, table):
                 f"margin {min(p['margin'] for p in own):.1f} deg")
     for point in outside:
         say(f"band {point['band']} at {point['fref'] / 1e6:.2f} MHz locks outside the vtune window")
-
-    # measure the worst outcomes in full, two at a time
-    worst = worst_points(points)
-    chosen = {}
-    for kind, point in worst.items():
-        chosen.setdefault((point["band"], point["fref"]), []).append(kind)
-    curves = band_curves(centres, measured)
-
-    def measure(key):
-        band, fref = key
-        row = lock_point_row(fref, band, curves[band], measured[band], table)
-        name = f"search_band{band:02d}_{fref / 1e6:.2f}".replace(".", "p")
-        return measure_row(header, netlist, folder, row, name)
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        measured_rows = list(pool.map(measure, chosen))
-    for row, kinds in zip(measured_rows, chosen.values()):
-        row["kinds"] = kinds
 
     judged = measured_rows + list(rows)
     least = min(judged, key=lambda row: row["bandwidth"])
