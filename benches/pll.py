@@ -89,9 +89,11 @@ def run_ngspice(folder, name, text):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    body = log.read_text(errors="replace")
+
+    # keep the notes on stderr apart, because they can land inside an echoed line of stdout
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True)
+    body = (done.stdout + done.stderr).decode(errors="replace")
+    log.write_text(body)
     if done.returncode != 0 or ERROR_LINE.search(body):
         line = next((line for line in body.splitlines() if ERROR_LINE.search(line)), f"exit code {done.returncode}")
         raise BenchError(f"ngspice failed on {deck.name}: {line.strip()[:160]}")
@@ -585,20 +587,20 @@ def model_bench(header, netlist, folder, vdd):
         figure(f"kvco_{label}_mhz_v", row["kvco"] / 1e6)
         figure(f"icp_{label}_ua", row["icp"] * 1e6)
 
-    say("judging every band that the search can end on from 97.5 to 102.5 MHz")
-    judged = judge_search(header, netlist, folder, centres, dict(measured), rows, table)
-    (folder / "model.json").write_text(json.dumps({"rows": rows, "centres": centres, "preset": preset,
-                                                    "table": list(table), "search": judged}, indent=1, default=float))
-
-    # take the detector and pump's static offset where the loop locks at the lock bench's reference,
-    # beside the noise stage, which does not need it
+    # Judge every outcome of the search and take the detector and pump's static offset where the loop locks
+    # at the lock bench's reference, both beside the noise stage, which needs neither.
     lock = next(row for row in rows if row["fref"] == lock_times.REFERENCE)
+    say("judging every band that the search can end on from 97.5 to 102.5 MHz")
     say(f"measuring the static offset of detector and pump at vtune {lock['vtune']:.4f} V and trim {lock['trim']}")
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        judging = pool.submit(judge_search, header, netlist, folder, centres, dict(measured), rows, table)
         pending = pool.submit(pump.static_offset, header, netlist, folder / "offset", lock["band"], lock["vtune"],
                               lock["trim"], vdd)
         noise_bench.model_jitter(header, netlist, folder, vdd, rows, figure)
         offset, _ = pending.result()
+        judged = judging.result()
+    (folder / "model.json").write_text(json.dumps({"rows": rows, "centres": centres, "preset": preset,
+                                                    "table": list(table), "search": judged}, indent=1, default=float))
     say(f"static offset {offset:+.2f} ps")
     figure("pump_offset_ps", offset)
 

@@ -325,10 +325,11 @@ def _run_log(folder, name, text):
     log = folder / f"{name}.log"
     deck.write_text(text)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                              stdout=handle, stderr=subprocess.STDOUT)
-    body = log.read_text(errors="replace")
+
+    # keep the notes on stderr apart, because they can land inside an echoed line of stdout
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True)
+    body = (done.stdout + done.stderr).decode(errors="replace")
+    log.write_text(body)
     if done.returncode != 0 or ERROR_LINE.search(body):
         line = next((line for line in body.splitlines() if ERROR_LINE.search(line)), f"exit {done.returncode}")
         raise RuntimeError(f"ngspice failed on {deck.name}: {line.strip()[:160]}")
