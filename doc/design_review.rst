@@ -545,7 +545,7 @@ are open and are taken after the logic's flow.
      - The sign-off run leaves little room for the faults.
      - risks every landing
      - Open. The coil fault reruns the coil_q deck, the pump fault the crossover bench (6.3 to 6.5 CPU minutes a
-       corner); both took 418 s. The run of ec9ec9e took 105.1 minutes, inside 120 but over 90; the model bench at
+       corner); both took 387 s. The run of 1bc99ec took 113.1 minutes, inside 120 but over 90; the pump bench at
        ff ended last.
      - the landing's CI time in the README
    * - R46
@@ -554,8 +554,7 @@ are open and are taken after the logic's flow.
      - Held and closed loop decks run without bypass.
      - loop bench on cecfbca (design note on device bypass in the loop decks)
    * - R47
-     - A count can read one more with the window's phase, so the search can end one band below, where the band's trim
-       does not hold the bandwidth.
-     - blocks bandwidth_min at ss and bandwidth_max at ff
-     - Open. The logic page states it; pending row search-band-below.
-     - none yet: no bench judges the band below
+     - A count can read one more, so the search can end a band below, beyond its trim.
+     - blocks search_bandwidth_min (ss), search_bandwidth_max (ff)
+     - Open; every outcome judged; three attempts failed.
+     - run of 1bc99ec; design note on the band search's outcomes

@@ -21,13 +21,14 @@ rst_n, register port ─▶ logic (sequencer, band search, pump trim, lock detec
 ## Results
 
 The figures below come from one sign-off run, `.ci/run` (which runs `make test`) in a fresh clone of commit
-ec9ec9e with `../shared` beside it and an empty HOME, started on 2026-12-24 at 22:45 UTC, whose reports are
-`build/signoff/bank/report.json` and `build/signoff/fogel/report.json`. That run took 105.1 minutes of wall time
+1bc99ec with `../shared` beside it and an empty HOME, started on 2026-12-25 at 04:57 UTC, whose reports are
+`build/signoff/bank/report.json` and `build/signoff/fogel/report.json`. That run took 113.1 minutes of wall time
 on 8 cores, with nothing else running beside it, and exited 0. The bank's configuration ended SIGNOFF OPEN and the
 whole clock multiplier's SIGNOFF OPEN, with every failing item on the pending list `signoff/pending`, and both
-circuit faults were caught. Every figure of the table is the same as in the run of ed01969, whose circuits and
-decks this commit keeps. The commits after ec9ec9e change only this README, the pending list's reason texts, the
-design review's rows R45 and R47 and the design note on the sign-off run time. "Schematic" means
+circuit faults were caught. Every figure of the table that the run of ec9ec9e also gave is the same, because the
+circuits and decks are those of that commit. The commits after 1bc99ec change only this README, the pending list's
+reason texts, the logic page, the design review's row R47 and the design notes on the band search's outcomes
+and on the sign-off run time. "Schematic" means
 a transistor-level bench on the hand-written schematics with
 junction areas and estimated wire loads, with the oscillator bank extracted from its layout (Magic's wiring
 capacitance) in every bench that holds it. "Model" means the phase-domain model, fed by block simulations of those
@@ -51,9 +52,13 @@ directly.
 | Kvco of the band nearest 3.2 GHz (osc.kvco_mhz_v) | figure only | 200 | 163 | 259 | schematic, `osc` |
 | Coil A's Q at 3.2 GHz (own row coil_a_q) | 10.8 to 11.2 | 10.999 | 10.999 | 10.999 | coil model, `coil_q` |
 | Coil B's Q at 3.2 GHz (own row coil_b_q) | 10.8 to 11.2 | 11.000 | 11.000 | 11.000 | coil model, `coil_q` |
-| Least bandwidth after trim (bandwidth_min) | at least 1.8 MHz | 2.52 | 1.98, **fails on the band below** | 2.43 | model, `model` |
-| Greatest bandwidth after trim (bandwidth_max) | at most 3.5 MHz | 3.35 | 2.48 | 3.33, **fails on the band below** | model, `model` |
-| Phase margin (phase_margin) | at least 55 deg | 56.3 | 57.8 | 55.9 | model, `model` |
+| Least bandwidth after trim, at 97.5, 100 and 102.5 MHz (bandwidth_min) | at least 1.8 MHz | 2.52 | 1.98 | 2.43 | model, `model` |
+| Greatest bandwidth after trim, at 97.5, 100 and 102.5 MHz (bandwidth_max) | at most 3.5 MHz | 3.35 | 2.48 | 3.33 | model, `model` |
+| Phase margin, at 97.5, 100 and 102.5 MHz (phase_margin) | at least 55 deg | 56.3 | 57.8 | 55.9 | model, `model` |
+| Least bandwidth at every outcome of the band search (own row search_bandwidth_min) | at least 1.8 MHz | 2.14 | **0.818** | 1.81 | model, `model` |
+| Greatest bandwidth at every outcome of the band search (own row search_bandwidth_max) | at most 3.5 MHz | 3.38 | 2.59 | **3.66** | model, `model` |
+| Phase margin at every outcome of the band search (own row search_phase_margin) | at least 55 deg | 56.3 | 57.5 | 55.5 | model, `model` |
+| Outcomes of the band search locking outside 0.4 to 1.3 V (own row lock_inside_window) | 0 | 0 | 0 | 0 | model, `model` |
 | Divider margin (divider_margin) | at least 10 % | 129 | 129 | 122 | schematic divider, `model` |
 | Random jitter, 10 kHz to 50 MHz (jitter) | at most 1.5 ps at ss | 0.246 | 0.294 | 0.218 | estimate, `model` |
 | Static offset of detector and pump at the 100 MHz lock point (model.pump_offset_ps) | figure only | -3.2 | +1.5 | -0.4 | schematic, `model` |
@@ -72,12 +77,12 @@ directly.
 | Area of the drawn bank (osc_bank.area_um2) | figure only | 36607 um2 | | | drawn layout |
 
 Figures in bold miss their limit, and each of them stands on the pending list with its reason. Stretch rows are
-printed and gate nothing. The model bench judges the bandwidth at the band that its search reaches at 97.5, 100
-and 102.5 MHz with every count rounded down. Where a count reads one more with the window's phase, the search can
-end on the band below, near the top of each band's range of references, and a characterisation that the
-project's benches have not repeated found the loop there crossing over under 1.8 MHz at ss and over 3.5 MHz at
-ff. No bench of the project judges those bands yet, so bandwidth_min at ss and bandwidth_max at ff stand as
-failing on the pending list (search-band-below). The own rows of the detector and the bias hold at every corner: the detector's lock
+printed and gate nothing. The model bench's rows at 97.5, 100 and 102.5 MHz take the band that its search reaches
+with every count rounded down. A count can also read one more with the window's phase, so where a band's count
+lies within one of the keep limit the search ends on that band or on the band below, and the lock on the band
+below lies up to about 1.6 counts above that band's frequency at the preset. The own rows search_bandwidth_min,
+search_bandwidth_max and search_phase_margin judge every band that the search can end on from 97.5 to 102.5 MHz,
+and they miss at ss and ff (design note on the band search's outcomes). The own rows of the detector and the bias hold at every corner: the detector's lock
 window and dead zone, its input skew, and the bias start-up and current. The logic's flow rows are not built yet
 and stand on the pending list.
 
@@ -94,34 +99,30 @@ tt_rc_low meet the model's bandwidth, margin and time rows.
 
 What changed in this run:
 
-- The held probes and the closed loop of the loop bench run without device bypass, which at ngspice's default
-  tolerances had moved the pump's charge between pulses by about 15 fC a cycle at ss and set the loop 38 ps off
-  there (design note on device bypass in the loop decks). lock_corners holds again at tt, ss and ff.
-- The model bench measures the detector and pump's static offset at its 100 MHz lock point, and the plant of the
-  cold lock and relocks settles at that offset, where before it settled at zero error.
-- The model's crossover with the pump's Icp comes from the short `crossover` bench, which the pump fault reruns in
-  place of the whole pump bench. The oscillator, model, pump and crossover benches run at nice 10, so that the
-  loop bench's transistor runs keep a core each; the model bench measures its static offset beside its noise
-  stage, and the loop bench its row's Icp, load and filter beside its power-up and probes (design note on the
-  sign-off run time).
+- The model bench judges every band that the band search can end on from 97.5 to 102.5 MHz in 20 kHz steps, with
+  each count read either way, in the own rows search_bandwidth_min, search_bandwidth_max, search_phase_margin and
+  lock_inside_window (design note on the band search's outcomes). It measures band 0 and only the bands that some
+  search counts at the preset, runs its band rounds, curves and rows two at a time, and judges the outcomes beside
+  its noise stage.
+- The pump's and the model's ngspice runs keep ngspice's notes on stderr apart from the lines they echo, after a
+  note landed inside one in the first run of these changes (design note on the sign-off run time).
 
 The benches print their own CPU time in the same run, and the wall time is read from each run folder:
 
 | Bench | tt | ss | ff | Wall time, longest corner | Time-out |
 |---|---|---|---|---|---|
-| `osc` | 46.1 min | 45.4 min | 46.7 min | 49 min | 90 min |
-| `model` | 48.9 min | 49.1 min | 47.1 min | 67 min | 110 min |
-| `pump` | 38.4 min | 37.9 min | 38.8 min | 35 min | 90 min |
-| `crossover` | 6.5 min | 6.3 min | 6.3 min | 6 min | 40 min |
-| `loop` | 69.7 min | 72.1 min | 67.8 min | 60 min | 150 min |
+| `osc` | 50.6 min | 49.3 min | 50.7 min | 68 min | 90 min |
+| `model` | 70.0 min | 67.7 min | 66.7 min | 71 min | 110 min |
+| `pump` | 39.3 min | 38.7 min | 39.6 min | 38 min | 90 min |
+| `crossover` | 7.8 min | 7.2 min | 7.5 min | 9 min | 40 min |
+| `loop` | 71.2 min | 71.3 min | 67.1 min | 60 min | 150 min |
 
-Every corner of every bench runs side by side, so these CPU times are those of a machine with about 12 runs on 8
-cores; the loop bench at tt alone (schematic), on the working tree that became commit ec9ec9e, took 55.6 CPU
-minutes and 46.5 minutes of wall time with the same figures. The loop's three corners ran from 22:48 to 23:48, and the model bench at ff,
-which started only when the oscillator benches had ended, ran last, until 00:23. The pump bench's six mismatch
-samples at tt took 6.4 to 6.8 CPU minutes each. The faults run after every other check, the coil fault's deck and
-the crossover bench at each corner, and took 418 s. The whole run's 105.1 minutes are inside the 120 minutes that
-CI may take but over the 90 that a landing's run should stay under; this stands on the pending list under
+Every corner of every bench runs side by side, so these CPU times are those of a crowded machine. The loop's three
+corners ran from 05:01 to 06:01. The model bench at ff started when the loop at ff ended, at 05:56, and ended at
+06:39, and the pump bench at ff, which started at 06:08, ended last, at 06:44. The pump bench's six mismatch
+samples at tt ran beside them. The faults run after every other check, the coil fault's deck and the crossover
+bench at each corner, and took 387 s. The whole run's 113.1 minutes are inside the 120 minutes that CI may
+take but over the 90 that a landing's run should stay under; this stands on the pending list under
 loop-run-time.
 
 ![Tuning curves at tt](doc/plots/osc_tuning.png)
@@ -130,7 +131,7 @@ loop-run-time.
 
 ![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
-The three plots come from this run.
+The three plots come from the sign-off run of ec9ec9e, whose circuits and decks this commit keeps.
 
 ## How it works
 
@@ -214,7 +215,7 @@ MHz where the clean pump reads 2.340 MHz (commit e52bf72), so the patch uses the
 the limit. On the working tree that became commit ec9ec9e, before it was committed, `signoff sim` of the
 `crossover` bench at ss (schematic and model) read 2.340 MHz clean and 1.479 MHz on a patched copy, in 6.0 CPU
 minutes each. The fault reruns only that bench; in
-the sign-off run of ec9ec9e both faults took 418 s together.
+the sign-off run of 1bc99ec both faults took 387 s together.
 
 ## The model and where its parameters come from
 
@@ -222,7 +223,7 @@ The `model` bench measures every parameter at the corner it judges, where the lo
 
 | Parameter | Where it is measured |
 |---|---|
-| band search | the 16 bands' frequencies at the measured preset level, searched as the hardware's logic searches them: the binary search's result or the code above it, whichever counts nearer the target, from counts the search already holds. The model reads every count rounded down, which is one of the outcomes that the hardware can give; with the window's phase a count can read one more, and the search can then end on the band below |
+| band search | band 0, which the logic holds from reset, and every band that a search counts from 97.5 to 102.5 MHz, each measured at the preset level and searched as the hardware's logic searches them: the binary search's result or the code above it, whichever counts nearer the target, from counts the search already holds. The rows at 97.5, 100 and 102.5 MHz read every count rounded down. The own rows search_bandwidth_min, search_bandwidth_max and search_phase_margin take every band that the search can end on in 20 kHz steps, with each count read either way, each locked where its own curve reaches the target and measured in full at the worst outcomes |
 | Kvco | the local slope of the chosen band's tuning curve (ten points, 0.4 to 1.3 V) at its lock vtune |
 | vtune load | the chosen band, oscillating at its lock vtune |
 | Icp | the trim code that the logic's table holds for the band, at the lock vtune |

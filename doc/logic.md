@@ -77,7 +77,9 @@ about 3.5 counts and 3 for a step of 4.5. The error is therefore set when the ch
 counts or more. A target outside every band lies more than 1.5 steps from the nearest centre and misses by at
 least 4. The chosen band's frequency at the preset lies within half its larger step to a neighbour and one count
 (N fref / 256) of the target. The trim table is chosen at the lock points of the model's search, which reads
-every count rounded down.
+every count rounded down. The model bench judges the table at every band that the search can end on with each
+count read either way, and the bands below miss the bandwidth at ss and ff (design note on the band search's
+outcomes).
 
 ### Lock, loss of lock and relock
 

@@ -124,3 +124,33 @@ quarter even at nice 0. The model bench at ff started only when the oscillator b
 and ended last, 95 minutes in; the faults then took 418 s. The run is inside CI's 120 minutes but over the 90
 aimed at. The model bench runs its 16 band runs, its curves and its three lock points one ngspice run at a time;
 running them two at a time once cores are free is the next cut.
+
+## The model bench's outcomes of the band search
+
+The model bench now judges every band that the band search can end on (design note on every outcome of the
+band search), which adds the tuning curves of the bands near the worst outcomes, DC runs of the pump at six
+vtunes and two or three more rows measured in full, and measures fewer bands at the preset, only band 0 and the
+bands that some search counts. To keep its wall time, it runs its band rounds, curves and rows two at a time,
+and the judgement beside its noise stage. Run alone, one corner at a time on 8 cores, it took 44.3 CPU minutes
+and 27 minutes of wall time at ss, before band 0 joined the ladder, and 53.7 CPU minutes and 35 minutes at ff on
+b238c5a, before its worst outcomes were measured in rounds.
+
+The first sign-off run of these changes, on 45a884d, was stopped 62 minutes in, because the model bench at tt had
+failed: ngspice's notes on gmin stepping, which it writes to stderr, landed inside the echoed line of one code's
+current in the pump's DC run at 0.7 V, so the line could not be read. The pump's and the model's runs now keep
+stderr apart and append it to the log after stdout.
+
+`.ci/run` of 1bc99ec, in a fresh clone with nothing beside it, took 113.1 minutes on 8 cores and exited 0, with
+every figure of the run of ec9ec9e unchanged and the faults in 387 s:
+
+| Bench | tt | ss | ff | Wall time, longest corner |
+|---|---|---|---|---|
+| osc | 50.6 | 49.3 | 50.7 | 68 |
+| model | 70.0 | 67.7 | 66.7 | 71 |
+| pump | 39.3 | 38.7 | 39.6 | 38 |
+| crossover | 7.8 | 7.2 | 7.5 | 9 |
+| loop | 71.2 | 71.3 | 67.1 | 60 |
+
+The model benches at tt and ss, with up to four runs each beside the loops, slowed the oscillator benches, which
+ended 66 to 68 minutes in against 49 before, so the pump benches started only then, and the pump bench at ff ended
+last, 107 minutes in. The run is still inside CI's 120 minutes, with 7 to spare.
