@@ -27,7 +27,7 @@ on 8 cores, with nothing else running beside it, and exited 0. The bank's config
 whole clock multiplier's SIGNOFF OPEN, with every failing item on the pending list `signoff/pending`, and both
 circuit faults were caught. Every figure of the table that the run of ec9ec9e also gave is the same, because the
 circuits and decks are those of that commit. The commits after 1bc99ec change only this README, the pending list's
-reason texts, the logic page, the design review's row R47 and the design notes on the band search's outcomes
+rows of the band search's outcomes and reason texts, the logic page, the design review's row R47 and the design notes on the band search's outcomes
 and on the sign-off run time. "Schematic" means
 a transistor-level bench on the hand-written schematics with
 junction areas and estimated wire loads, with the oscillator bank extracted from its layout (Magic's wiring

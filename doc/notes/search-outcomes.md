@@ -38,6 +38,18 @@ In the sign-off run of 1bc99ec the outcomes with the least and greatest crossove
 The least margins are 56.3 degrees at tt (the 102.5 MHz row), 57.5 at ss and 55.5 at ff, and no outcome locks
 outside 0.4 to 1.3 V.
 
+## Two faults of the bench while it was built
+
+The first version measured only the bands that a search counts and gave the rest interpolated frequencies. The
+model at ss then read a cold lock of 14.53 us against 14.22 us, because the logic holds band 0 from reset and the
+plant's divided clock runs at band 0's frequency until the search starts, so the window phases moved. Band 0 is now
+always measured, and the sign-off run of 1bc99ec gives 14.00, 14.22 and 14.27 us again.
+
+The screen takes the load and filter between the measured rows and holds them beyond. At ff the row at band 4's
+lowest lock, 0.800 V, read a load of 1348 fF against about 1200 fF at the reference rows, so a measured row can move
+the worst outcome elsewhere. The screen now runs again with every measured row until its worst outcomes all have
+rows of their own, at most three rounds.
+
 ## Why the search alone cannot hold the window
 
 The varactors' Kvco peaks near 0.70 V at ss and near 1.05 V at ff, with the preset at 0.85 and 0.90 V. Over the
@@ -75,5 +87,5 @@ taken up to 2.5 counts over it, which moves the locks at ff further below the pr
 
 The search can shorten the spread only with longer windows, and each extra window of 256 cycles adds 2.64 us
 to the cold lock, which is 14.0 to 14.3 us against 20. A narrower span of Kvco needs the preset to follow the
-varactors' C-V midpoint over process (pending row kvco-at-lock). The rows stay on the pending list under
-fogel:spec:search_*.
+varactors' C-V midpoint over process (pending row kvco-at-lock). search_bandwidth_min and
+search_bandwidth_max stay on the pending list with these figures.
