@@ -129,7 +129,9 @@ def mos(name, width, fingers, length=0.15, kind="n", lvt=False, iso=False):
         rect(cell, "poly", x, -0.13, x + length, bar0 + 0.01)
     rect(cell, "poly", end - 0.09, bar0, gate1 + 0.09, bar1)
     cuts(cell, "licon", end, width + 0.25, gate1, width + 0.42, 0.17, 0.17)
-    rect(cell, "npc", end - 0.1, width + 0.15, gate1 + 0.1, width + 0.52)
+    # npc encloses every gate licon by 0.1 (licon.15); one finger's licon is wider than its gate
+    npc0, npc1 = min(end, (end + gate1 - 0.17) / 2) - 0.1, max(gate1, (end + gate1 + 0.17) / 2) + 0.1
+    rect(cell, "npc", npc0, width + 0.15, npc1, width + 0.52)
     rect(cell, "li", -0.75, width + 0.25, gate1 + 0.1, width + 0.42)
     rect(cell, "mcon", -0.72, width + 0.25, -0.55, width + 0.42)
     if lvt:
