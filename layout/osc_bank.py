@@ -129,7 +129,7 @@ def mos(name, width, fingers, length=0.15, kind="n", lvt=False, iso=False):
         rect(cell, "poly", x, -0.13, x + length, bar0 + 0.01)
     rect(cell, "poly", end - 0.09, bar0, gate1 + 0.09, bar1)
     cuts(cell, "licon", end, width + 0.25, gate1, width + 0.42, 0.17, 0.17)
-    # npc encloses every gate licon by 0.1 (licon.15); one finger's licon is wider than its gate
+    # Keep npc 0.1 past each gate licon (licon.15), which is wider than a lone gate
     npc0, npc1 = min(end, (end + gate1 - 0.17) / 2) - 0.1, max(gate1, (end + gate1 + 0.17) / 2) + 0.1
     rect(cell, "npc", npc0, width + 0.15, npc1, width + 0.52)
     rect(cell, "li", -0.75, width + 0.25, gate1 + 0.1, width + 0.42)

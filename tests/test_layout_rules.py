@@ -1,15 +1,15 @@
-# The kit's rule licon.15 on the drawn bank, which the sign-off DRC deck does not run.
+# Kit rules outside the sign-off deck
 
 import re
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import gdstk
 import pytest
 
-from tests.conftest import ROOT
-
+ROOT = Path(__file__).resolve().parents[1]
 RULES = ROOT / "layout" / "npc_enclosure.drc"
 COUNT = re.compile(r"^licon\.15 markers (\d+) of (\d+) poly licons$")
 
@@ -36,10 +36,9 @@ def test_bank_npc_encloses_poly_licons(tmp_path):
     assert found == 0
 
 
-# a marker for each short side of a contact
 @pytest.mark.parametrize("margin, expected", [(0.1, 0), (0.09, 4)])
 def test_rule_reads_a_short_enclosure(tmp_path, margin, expected):
-    # one poly contact, its npc drawn at the given margin
+    # Draw one poly contact with its npc at the margin
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell("case")
     cell.add(gdstk.rectangle((0, 0), (0.5, 0.5), layer=66, datatype=20))

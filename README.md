@@ -193,12 +193,15 @@ lines.
 
 ![Bank layout](doc/plots/osc_bank_layout.png)
 
-`signoff/bank.toml` signs off the drawn block alone. In the sign-off run of 64fc159 it found zero DRC errors in the
-kit's KLayout deck and in Magic's full rules, an LVS match of 73 devices and 10 ports, and 1986 fF of extracted
-wiring capacitance. That extracted netlist is what every oscillator, model, pump and loop bench of
-`signoff/fogel.toml` simulates in place of the schematic. The bank's own row, `bank_quality`, is read on the
-extracted bank alone by `benches/bank_q.sp`. A layout fault in that configuration draws a bank unit at its
-neighbour's size, and the same run caught it at LVS.
+`signoff/bank.toml` signs off the drawn block alone. In the run of `signoff run signoff/bank.toml` on 1126ef1 it
+found zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 73 devices and 10 ports,
+and 1986 fF of extracted wiring capacitance. That extracted netlist is what every oscillator, model, pump and loop
+bench of `signoff/fogel.toml` simulates in place of the schematic. The bank's own row, `bank_quality`, is read on
+the extracted bank alone by `benches/bank_q.sp`. A layout fault in that configuration draws a bank unit at its
+neighbour's size, and the same run caught it at LVS. The KLayout deck has no rule licon.15, npc around each poly
+contact by 0.1 um, so `layout/npc_enclosure.drc` checks it in the unit tests (`tests/test_layout_rules.py`). On
+1126ef1 it found no marker on the bank's 216 poly contacts, and it finds one on each side of a contact drawn at
+0.09 um.
 
 A circuit fault in `signoff/fogel.toml` enters coil_b's series resistors in coil_a
 (`tests/faults/coil_a_resistance.patch`). On a patched copy the `coil_q` deck reads coil_a's Q as 12.74 at tt, ss
@@ -305,6 +308,6 @@ used for the class-D trials in the design notes.
 | `rtl/` | the control logic, and its package with the pump trim table |
 | `tb/` | the logic's cocotb bench and its reset test |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `layout/` | the gdstk script of the bank's layout and the KLayout script of its plot |
+| `layout/` | the gdstk script of the bank's layout, the KLayout script of its plot and its own rule check of licon.15 |
 | `doc/` | design review, design notes and plots |
 | `tests/` | pytest tests, and the logic bench's cases in `tests/cases/` |

@@ -1,6 +1,6 @@
 # DRC and LVS failures met while drawing the bank
 
-The bank is drawn by `layout/osc_bank.py` from the kit's layers. Each device was first drawn alone in a scratch cell and checked with `signoff run --only drc,lvs` on a one-device schematic, then the block was checked the same way against `circuits/osc_bank.sp` after each floorplan step. These are the failures met on the way, in the order they came, each with its cause and fix. The run of the whole block on commit a2fd8bc passes both DRC decks and matches 73 devices and 10 ports, and so does the sign-off run of 64fc159.
+The bank is drawn by `layout/osc_bank.py` from the kit's layers. Each device was first drawn alone in a scratch cell and checked with `signoff run --only drc,lvs` on a one-device schematic, then the block was checked the same way against `circuits/osc_bank.sp` after each floorplan step. These are the failures met on the way, in the order they came, each with its cause and fix. The run of the whole block on commit a2fd8bc passes both DRC decks and matches 73 devices and 10 ports, and so does the sign-off run of 64fc159. The drawn npc is checked against licon.15 by the project's own rule script, since neither deck flags a short enclosure there.
 
 ## Devices alone
 
@@ -31,3 +31,9 @@ The bank is drawn by `layout/osc_bank.py` from the kit's layers. Each device was
 | met3.2 (both decks) | a driver's output line 0.15 um from a bank column's drop in the channel | the drivers' lines were placed over their capacitors without regard to the tank's drops, and the wider columns moved those drops | each line that enters the channel from below is moved right until it clears every met3 line already there; main took this fix |
 
 No extraction failure was met. Magic extracts each res_high_po of width 0.35 µm as `sky130_fd_pr__res_high_po_0p35` with the drawn body length, and each MIM with its capm rectangle.
+
+## Against a kit rule outside the sign-off decks
+
+| Check | Seen | Cause | Fix |
+|---|---|---|---|
+| licon.15 (the kit's rule, not in its KLayout deck) | 12 markers on the gate contacts of the bank's six one-finger devices | the gate bar's npc ended 0.1 µm past the gate, and a lone gate's 0.17 µm licon overhangs its 0.15 µm gate by 0.01 µm on each side, so npc enclosed it by 0.09 µm | the npc box follows the licon span, and `layout/npc_enclosure.drc` runs the rule in the unit tests |
