@@ -26,10 +26,13 @@ The figures below come from one sign-off run, `.ci/run` (which runs `make test`)
 on 8 cores, with nothing else running beside it, and exited 0. The bank's configuration ended SIGNOFF OPEN and the
 whole clock multiplier's SIGNOFF OPEN, with every failing item on the pending list `signoff/pending`, and both
 circuit faults were caught. Every figure of the table that the run of ec9ec9e also gave is the same, because the
-circuits and decks are those of that commit. The commits after 1bc99ec change only this README, the pending list's
-rows of the band search's outcomes and reason texts, the logic page, the design review's row R47 and the design notes on the band search's outcomes
-and on the sign-off run time. "Schematic" means
-a transistor-level bench on the hand-written schematics with
+circuits and decks are those of that commit. The commits after 1bc99ec change this README, the pending list's rows
+of the band search's outcomes and reason texts, the logic page, the design review's row R47, the design notes on the
+band search's outcomes, on the sign-off run time and on the bank's layout checks, and the bank layout's npc around
+the gate contacts of its one-finger devices, with its own rule check in the unit tests. The npc change leaves the
+extracted bank netlist the same, and `.ci/run` of 55c4ea9 in a fresh clone, started on 2026-12-26 at 05:41 UTC,
+gave every figure of the table unchanged, exited 0 and took 84.1 minutes. "Schematic" means a transistor-level bench
+on the hand-written schematics with
 junction areas and estimated wire loads, with the oscillator bank extracted from its layout (Magic's wiring
 capacitance) in every bench that holds it. "Model" means the phase-domain model, fed by block simulations of those
 netlists made at the same corner in the same bench run. "Extracted bank" marks the rows that the drawn bank sets

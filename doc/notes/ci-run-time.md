@@ -154,3 +154,18 @@ every figure of the run of ec9ec9e unchanged and the faults in 387 s:
 The model benches at tt and ss, with up to four runs each beside the loops, slowed the oscillator benches, which
 ended 66 to 68 minutes in against 49 before, so the pump benches started only then, and the pump bench at ff ended
 last, 107 minutes in. The run is still inside CI's 120 minutes, with 7 to spare.
+
+`.ci/run` of 55c4ea9, whose benches and figures are those of 1bc99ec, took 84.1 minutes in a fresh clone with
+nothing beside it, exited 0 and ran the faults in 264 s. The landing's run of b93bdea, with the same benches, took
+110.4 minutes and the run of 1bc99ec 113.1, so the same benches can differ by about a quarter from run to run. The benches took these CPU minutes:
+
+| Bench | tt | ss | ff | Wall time, longest corner |
+|---|---|---|---|---|
+| osc | 41.9 | 41.2 | 42.6 | 56 |
+| model | 61.0 | 59.2 | 42.7 | 57 |
+| pump | 26.7 | 25.3 | 25.1 | 23 |
+| crossover | 4.2 | 4.0 | 4.1 | 5 |
+| loop | 58.9 | 62.9 | 55.4 | 55 |
+
+The model bench at ff started when the loop at ff ended, 51 minutes in, and the pump benches ended last, 79
+minutes in. Wall times are read from the files' times in each run folder.
