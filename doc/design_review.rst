@@ -545,8 +545,8 @@ are open and are taken after the logic's flow.
      - The sign-off run leaves little room for the faults.
      - risks every landing
      - Open. The coil fault reruns the coil_q deck, the pump fault the crossover bench (6.3 to 6.5 CPU minutes a
-       corner); both took 387 s. The run of 1bc99ec took 113.1 minutes, inside 120 but over 90; the pump bench at
-       ff ended last.
+       corner); both took 264 s in the run of 55c4ea9. That run took 84.1 minutes, but the same benches took 113.1
+       on 1bc99ec and 110.4 at the landing of b93bdea, over 90.
      - the landing's CI time in the README
    * - R46
      - Device bypass in the loop decks froze the pump's cascode tails between pulses; ss locked 38 ps off.
@@ -558,3 +558,8 @@ are open and are taken after the logic's flow.
      - blocks search_bandwidth_min (ss), search_bandwidth_max (ff)
      - Open; every outcome judged; three attempts failed.
      - run of 1bc99ec; design note on the band search's outcomes
+   * - R48
+     - The bank's npc enclosed each one-finger gate contact by 0.09 um, against licon.15's 0.1 um.
+     - breaks a kit rule that the sign-off decks do not flag
+     - Closed. The npc box follows the contacts; an own rule script checks licon.15 on the drawn bank.
+     - ``tests/test_layout_rules.py`` (0 markers on 216 poly contacts, 4 on a case at 0.09 um); bank run of 1126ef1

@@ -110,22 +110,24 @@ What changed in this run:
 - The pump's and the model's ngspice runs keep ngspice's notes on stderr apart from the lines they echo, after a
   note landed inside one in the first run of these changes (design note on the sign-off run time).
 
-The benches print their own CPU time in the same run, and the wall time is read from each run folder:
+The benches print their own CPU time, and the wall time is read from each run folder. These come from the last
+`.ci/run`, on 55c4ea9, whose benches are those of 1bc99ec:
 
 | Bench | tt | ss | ff | Wall time, longest corner | Time-out |
 |---|---|---|---|---|---|
-| `osc` | 50.6 min | 49.3 min | 50.7 min | 68 min | 90 min |
-| `model` | 70.0 min | 67.7 min | 66.7 min | 71 min | 110 min |
-| `pump` | 39.3 min | 38.7 min | 39.6 min | 38 min | 90 min |
-| `crossover` | 7.8 min | 7.2 min | 7.5 min | 9 min | 40 min |
-| `loop` | 71.2 min | 71.3 min | 67.1 min | 60 min | 150 min |
+| `osc` | 41.9 min | 41.2 min | 42.6 min | 56 min | 90 min |
+| `model` | 61.0 min | 59.2 min | 42.7 min | 57 min | 110 min |
+| `pump` | 26.7 min | 25.3 min | 25.1 min | 23 min | 90 min |
+| `crossover` | 4.2 min | 4.0 min | 4.1 min | 5 min | 40 min |
+| `loop` | 58.9 min | 62.9 min | 55.4 min | 55 min | 150 min |
 
 Every corner of every bench runs side by side, so these CPU times are those of a crowded machine. The loop's three
-corners ran from 05:01 to 06:01. The model bench at ff started when the loop at ff ended, at 05:56, and ended at
-06:39, and the pump bench at ff, which started at 06:08, ended last, at 06:44. The pump bench's six mismatch
-samples at tt ran beside them. The faults run after every other check, the coil fault's deck and the crossover
-bench at each corner, and took 387 s. The whole run's 113.1 minutes are inside the 120 minutes that CI may
-take but over the 90 that a landing's run should stay under; this stands on the pending list under
+corners ran from 05:43 to 06:39. The model bench at ff started when the loop at ff ended, at 06:32, and ended at
+07:00, and the pump benches at tt, ss and ff started at 06:36 to 06:39 and ended at 06:59 to 07:01. The pump
+bench's six mismatch samples at tt ran beside them, 4.6 to 5.5 CPU minutes each. The faults run after every other
+check, the coil fault's deck and the crossover bench at each corner, and took 264 s. The whole run took 84.1
+minutes of wall time. The run of 1bc99ec, with the same benches, took 113.1 minutes and the landing's run of
+b93bdea 110.4, over the 90 that a landing's run should stay under, so this stands on the pending list under
 loop-run-time.
 
 ![Tuning curves at tt](doc/plots/osc_tuning.png)
